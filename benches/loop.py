@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+"""Whole-loop lock run"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from eggtap import characterise, deck, ngspice, waveform  # noqa: E402
+
+DIVIDE = 16
+TARGET_HZ = 800e6
+LEAD_S = 1e-9
+CYCLES = 130
+SHORT_CYCLES = 10
+LOCK_TOLERANCE_S = 40e-12
+LOCK_RUN = 20
+RESET_RELEASE_S = 4e-9
+PRE_RUN_S = 50e-9
+ENABLE_AHEAD_S = 3e-9
+LOOP_STEP_S = 25e-12
+PERIOD_S = 1 / deck.REFERENCE_HZ
+SETTLING_EDGE_S = 5e-9
+CHIP_SAVED = ["v(xchip.ref)", "v(div_out)", "v(vctl)", "v(phase0)", "i(vdd)"]
+CORE_SAVED = ["v(ref)", "v(div_out)", "v(vctl)"]
+
+
+def chip_deck(corner, point, reference_edge, pfd_enable, stop, output):
+    """The whole transistor deck started at the lock point's band and vctl, divider released early."""
+    bench = deck.Testbench(corner, f"EGGTAP loop on transistors, N = {DIVIDE}, band {point['band']}")
+    characterise.prepare(bench)
+    bench.lines.clear()
+    bench.reference(reference_edge, stop)
+    bench.control("det_en", 1)
+    bench.code("band", point["band"], 3)
+    bench.code("nsel", DIVIDE - 10, 3)
+    bench.step("rstb", [(0.0, 0), (RESET_RELEASE_S, 1)])
+    if pfd_enable is None:
+        bench.control("pfd_en", 0)
+    else:
+        bench.step("pfd_en", [(0.0, 0), (pfd_enable, 1)])
+    for node in characterise.VCTL_NODES:
+        bench.start_at(node, point["vctl"])
+    for node, level in characterise.RING_KICK.items():
+        bench.start_at(node, level * corner.vdd)
+    bench.save(*CHIP_SAVED)
+    return bench.text(stop, LOOP_STEP_S, output)
+
+
+def settling_deck(corner, point, stop, output):
+    """Transistor bias, PFD, pump and filter around a ring and divider fitted to this corner's tuning curve."""
+    core = deck.LoopCore(corner, f"EGGTAP settling run, N = {DIVIDE}, behavioural ring and divider")
+    core.clock("reference", "ref", SETTLING_EDGE_S)
+    core.enable_pfd(SETTLING_EDGE_S - ENABLE_AHEAD_S)
+    coefficients = np.polyfit(np.array(point["voltages"]) - point["vctl"], point["tuning"], 2)
+    second, first, constant = coefficients
+    vdd = corner.vdd
+    offset = point["vctl"]
+    start_phase = DIVIDE - TARGET_HZ * (SETTLING_EDGE_S + LEAD_S)
+    core.lines += [
+        "* ring fitted to this corner's tuning curve, phase in cycles",
+        f"bfrequency frequency 0 v = max({constant:.6e} + {first:.6e}*(v(vctl)-{offset:.5f})"
+        f" + {second:.6e}*(v(vctl)-{offset:.5f})^2, 1e8)",
+        "gphase 0 phase value = {v(frequency)}",
+        "cphase phase 0 1",
+        "* divider: one rising edge each N cycles, then the reference's buffer for real edges",
+        f"bdivider divider 0 v = {vdd / 2} * (1 + tanh(40 * sin(2 * pi * v(phase) / {DIVIDE})))",
+        "xfeedback1 divider vss vss vdd vdd divider_bar sky130_fd_sc_hd__inv_2",
+        "xfeedback2 divider_bar vss vss vdd vdd div_out sky130_fd_sc_hd__inv_4",
+    ]
+    core.initial.update({"vctl": point["vctl"], "xfilter.rz": point["vctl"], "phase": start_phase})
+    return core.text(stop, LOOP_STEP_S, CORE_SAVED, output)
+
+
+def read_errors(folder, name, reference_vector, vdd, after, saved):
+    table = waveform.read_table(folder / f"{name}.txt", saved)
+    reference = waveform.rising_edges(table["time"], table[reference_vector], vdd / 2)
+    feedback = waveform.rising_edges(table["time"], table["v(div_out)"], vdd / 2)
+    reference = reference[reference > after]
+    feedback = feedback[feedback > after]
+    return table, reference, feedback, waveform.phase_errors(reference, feedback, PERIOD_S)
+
+
+def report_lock(errors, label):
+    """Print the lock figures of a run; None where it never locks."""
+    index = waveform.lock_index(errors, LOCK_TOLERANCE_S, LOCK_RUN)
+    print(f"loop: {label}: {errors.size} reference cycles measured, first error {errors[0] * 1e12:.1f} ps")
+    if index is None:
+        print(f"loop: {label}: no lock; last errors {np.round(errors[-5:] * 1e12, 1)} ps", flush=True)
+        return None
+    print(f"loop: {label}: lock after {index} reference cycles, "
+          f"largest error after it {np.max(np.abs(errors[index:])) * 1e12:.1f} ps", flush=True)
+    return index
+
+
+def correction(table, reference):
+    """vctl change across the first reference edge while the reference leads."""
+    levels = waveform.samples_at(table["time"], table["v(vctl)"], [reference[0] - 0.2e-9, reference[0] + 2e-9])
+    return (levels[1] - levels[0]) * 1e3
+
+
+def transistor_run(corner, folder, point, cycles, name):
+    """Place the reference 1 ns ahead of a divider edge, then run the whole deck for cycles."""
+    trial_edge = RESET_RELEASE_S + 2e-9
+    log, cpu_pre = ngspice.run(chip_deck(corner, point, trial_edge, None, PRE_RUN_S, f"{name}_pre.txt"),
+                               folder, f"{name}_pre")
+    table = waveform.read_table(folder / f"{name}_pre.txt", CHIP_SAVED)
+    reference = waveform.rising_edges(table["time"], table["v(xchip.ref)"], corner.vdd / 2)
+    feedback = waveform.rising_edges(table["time"], table["v(div_out)"], corner.vdd / 2)
+    later = feedback[feedback > PRE_RUN_S / 2]
+    if later.size == 0 or reference.size == 0:
+        raise waveform.MeasurementError("no divider or reference edge in the pre-run")
+    start = later[0] - LEAD_S
+    first_edge = trial_edge + np.mod(start - reference[0], PERIOD_S)
+    stop = start + cycles * PERIOD_S + 1e-9
+    print(f"loop: {name}: reference edge at {start * 1e9:.3f} ns, run to {stop * 1e9:.1f} ns", flush=True)
+    log, cpu = ngspice.run(chip_deck(corner, point, first_edge, start - ENABLE_AHEAD_S, stop, f"{name}.txt"),
+                           folder, name)
+    table, reference, feedback, errors = read_errors(folder, name, "v(xchip.ref)", corner.vdd,
+                                                     start - PERIOD_S / 2, CHIP_SAVED)
+    return table, reference, feedback, errors, cpu_pre + cpu
+
+
+def divide_counts(table, feedback, vdd):
+    """Phase 0 rising edges in each divider period."""
+    clock = waveform.rising_edges(table["time"], table["v(phase0)"], vdd / 2)
+    return np.array([np.count_nonzero((clock > low) & (clock <= high)) for low, high in zip(feedback, feedback[1:])])
+
+
+def power(table, vdd, stop, cycles):
+    time = table["time"]
+    return waveform.average_power(time, np.full_like(time, vdd), -table["i(vdd)"], stop - cycles * PERIOD_S, stop)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--full", action="store_true", default=os.environ.get("EGGTAP_LOOP") == "full",
+                        help="run the whole transistor deck for 130 reference cycles instead of the two-run form "
+                             "(also set by EGGTAP_LOOP=full)")
+    arguments = parser.parse_args()
+    corner = ngspice.Corner()
+    folder = corner.folder
+    print(f"loop: corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C", flush=True)
+
+    # find the band and vctl for 800 MHz at N = 16
+    point = characterise.lock_point(corner, folder, TARGET_HZ)
+    cpu_total = point["cpu"]
+    for code, frequency in enumerate(point["bands"]):
+        print(f"loop: band {code} at vmid {frequency / 1e6:.1f} MHz")
+    print(f"vmid_v = {point['vmid']:.4f}")
+    print(f"band = {point['band']}")
+    print(f"vctl_start_v = {point['vctl']:.4f}")
+    print(f"kvco_ghz_per_v = {point['gain'] / 1e9:.3f}", flush=True)
+
+    if arguments.full:
+        # whole transistor deck for the full lock run
+        table, reference, feedback, errors, cpu = transistor_run(corner, folder, point, CYCLES, "loop_main")
+        cpu_total += cpu
+        np.savetxt(folder / "loop_errors.txt", errors, header="feedback less reference edge (s), a reference cycle each")
+        print(f"loop_cpu_s = {cpu:.0f}")
+        index = report_lock(errors, "whole transistor deck")
+        step = correction(table, reference)
+        print(f"vctl_step_mv = {step:.3f}")
+        print(f"correction_sign = {int(np.sign(step))}")
+        counts = divide_counts(table, feedback, corner.vdd)
+        print(f"count_errors = {np.count_nonzero(counts != DIVIDE)}")
+        if index is None:
+            return 1
+        print(f"lock_cycles = {index}")
+        print(f"held_error_ps = {np.max(np.abs(errors[index:])) * 1e12:.1f}")
+        print(f"power_mw = {power(table, corner.vdd, reference[-1], 20) * 1e3:.3f}")
+        print(f"cpu_s = {cpu_total:.0f}")
+        return 0
+
+    # settling run with the ring and divider fitted at this corner
+    stop = SETTLING_EDGE_S + CYCLES * PERIOD_S + 1e-9
+    log, cpu = ngspice.run(settling_deck(corner, point, stop, "settling.txt"), folder, "settling")
+    cpu_total += cpu
+    print(f"loop: settling run took {cpu:.0f} s", flush=True)
+    table, reference, feedback, settling = read_errors(folder, "settling", "v(ref)", corner.vdd,
+                                                       SETTLING_EDGE_S - PERIOD_S / 2, CORE_SAVED)
+    np.savetxt(folder / "loop_errors.txt", settling, header="settling run: feedback less reference edge (s)")
+    index = report_lock(settling, "settling run")
+
+    # ten cycles on transistors alone
+    table, reference, feedback, errors, cpu = transistor_run(corner, folder, point, SHORT_CYCLES, "transistors")
+    cpu_total += cpu
+    print(f"loop_cpu_s = {cpu:.0f}")
+    np.savetxt(folder / "transistor_errors.txt", errors, header="transistors: feedback less reference edge (s)")
+    print("loop: transistors: errors " + " ".join(f"{error * 1e12:.1f}" for error in errors) + " ps")
+    counts = divide_counts(table, feedback, corner.vdd)
+    print("loop: transistors: phase 0 edges a divider period " + " ".join(str(count) for count in counts))
+    print(f"count_errors = {np.count_nonzero(counts != DIVIDE)}")
+    step = correction(table, reference)
+    print(f"vctl_step_mv = {step:.3f}")
+    print(f"correction_sign = {int(np.sign(step))}")
+    shrink = (errors[0] - errors[min(errors.size, SHORT_CYCLES) - 1]) / errors[0]
+    print(f"error_reduction_pct = {100 * shrink:.1f}")
+    compared = min(errors.size, settling.size, SHORT_CYCLES)
+    difference = np.max(np.abs(errors[:compared] - settling[:compared])) / abs(errors[0])
+    print(f"two_run_difference_pct = {100 * difference:.1f}")
+    print(f"power_mw = {power(table, corner.vdd, reference[-1], 5) * 1e3:.3f}")
+    print(f"cpu_s = {cpu_total:.0f}")
+    if index is None:
+        return 1
+    print(f"lock_cycles = {index}")
+    print(f"held_error_ps = {np.max(np.abs(settling[index:])) * 1e12:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

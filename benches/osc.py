@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""Oscillator range and gain bench"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from eggtap import characterise, ngspice, oscillator  # noqa: E402
+
+WINDOW_V = 0.3
+OFFSETS_V = [-0.3, -0.1, 0.0, 0.1, 0.3]
+
+
+def main():
+    corner = ngspice.Corner()
+    folder = corner.folder
+    print(f"osc: corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C", flush=True)
+
+    # tuning curve of every band across the window
+    middle, cpu_total = characterise.vmid(corner, folder)
+    print(f"vmid_v = {middle:.4f}")
+    voltages = [middle + offset for offset in OFFSETS_V]
+    steps = [(band, volts) for band in range(8) for volts in voltages]
+    frequencies, cpu = characterise.sweep(corner, folder, steps, "tuning")
+    cpu_total += cpu
+    curves = frequencies.reshape(8, len(voltages))
+    np.savetxt(folder / "tuning.txt", curves / 1e6,
+               header="MHz at vctl " + " ".join(f"{v:.3f}" for v in voltages) + " V, a band a row")
+    for band, curve in enumerate(curves):
+        print(f"osc: band {band}: " + ", ".join(f"{f / 1e6:.1f}" for f in curve) + " MHz", flush=True)
+        print(f"f_vmid_band{band}_mhz = {curve[OFFSETS_V.index(0.0)] / 1e6:.2f}")
+
+    # range, overlap and gain
+    window = [curve[[0, -1]] for curve in curves]
+    cover = oscillator.coverage(window)
+    print(f"cover_low_mhz = {cover.low / 1e6:.2f}")
+    print(f"cover_high_mhz = {cover.high / 1e6:.2f}")
+    for band, overlap in enumerate(cover.overlaps):
+        print(f"osc: overlap of bands {band} and {band + 1}: {overlap:.1f} %")
+        print(f"band_overlap_pct = {overlap:.2f}")
+    band, volts, gain = oscillator.gain_at(voltages, curves, 800e6)
+    print(f"band_800 = {band}")
+    print(f"vctl_800_v = {volts:.4f}")
+    print(f"kvco_800_ghz_per_v = {gain / 1e9:.3f}")
+    print(f"window_low_v = {middle - WINDOW_V:.4f}")
+    print(f"window_high_v = {middle + WINDOW_V:.4f}")
+    print(f"cpu_s = {cpu_total:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

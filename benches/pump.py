@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+"""PFD and charge pump bench with the oscillator's gain"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from eggtap import characterise, deck, ngspice, waveform  # noqa: E402
+
+OFFSETS_V = [-0.3, -0.15, 0.0, 0.15, 0.3]
+PROBE_S = 30e-12
+SETTLE_CYCLES = 4
+MEASURE_CYCLES = 6
+LEAD_S = 1e-9
+FIRST_EDGE_S = 10e-9
+PERIOD_S = 1 / deck.REFERENCE_HZ
+FILTER_F = 64e-12 + 3e-12
+STEP_S = 5e-12
+SAVED = ["v(vctl)", "v(ref)", "v(div_out)"]
+
+
+def pump_deck(corner, vctl, offset):
+    """PFD, pump, filter and bias with ref and div from sources; div lags ref by offset."""
+    core = deck.LoopCore(corner, f"EGGTAP PFD and pump at vctl {vctl:.3f} V, div {offset * 1e12:.1f} ps behind ref")
+    core.clock("reference", "ref", FIRST_EDGE_S)
+    core.clock("feedback", "div_out", FIRST_EDGE_S + offset)
+    core.enable_pfd(FIRST_EDGE_S - 3e-9)
+    for node in characterise.VCTL_NODES:
+        core.initial[node.replace("xchip.", "")] = vctl
+    stop = FIRST_EDGE_S + (SETTLE_CYCLES + MEASURE_CYCLES + 1) * PERIOD_S
+    return core.text(stop, STEP_S, SAVED, "pump.txt")
+
+
+def charge_run(corner, folder, vctl, offset, name):
+    """Net charge per reference cycle into vctl, the ripple fundamental, and the table."""
+    log, cpu = ngspice.run(pump_deck(corner, vctl, offset).replace("pump.txt", f"{name}.txt"), folder, name)
+    table = waveform.read_table(folder / f"{name}.txt", SAVED)
+    reference = waveform.rising_edges(table["time"], table["v(ref)"], corner.vdd / 2)
+    if reference.size < SETTLE_CYCLES + MEASURE_CYCLES + 1:
+        raise waveform.MeasurementError(f"{name}: {reference.size} reference edges")
+    instants = reference[SETTLE_CYCLES:SETTLE_CYCLES + MEASURE_CYCLES + 1] - 0.5e-9
+    levels = waveform.samples_at(table["time"], table["v(vctl)"], instants)
+    charge = FILTER_F * (levels[-1] - levels[0]) / MEASURE_CYCLES
+    ripple = waveform.fundamental(table["time"], table["v(vctl)"], deck.REFERENCE_HZ, instants[-2])
+    return charge, ripple, table, cpu
+
+
+def balance(corner, folder, vctl, label):
+    """Offset of div behind ref at which the net charge is zero, the pump gain and the ripple there."""
+    early, _, _, cpu_a = charge_run(corner, folder, vctl, -PROBE_S, f"pump_{label}_early")
+    late, _, _, cpu_b = charge_run(corner, folder, vctl, PROBE_S, f"pump_{label}_late")
+    slope = (late - early) / (2 * PROBE_S)
+    if slope == 0:
+        raise waveform.MeasurementError(f"{label}: no change of charge with phase")
+    zero = PROBE_S - late / slope
+    left, ripple, _, cpu_c = charge_run(corner, folder, vctl, zero, f"pump_{label}_zero")
+    return zero, slope, ripple, left, cpu_a + cpu_b + cpu_c
+
+
+def main():
+    corner = ngspice.Corner()
+    folder = corner.folder
+    print(f"pump: corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C, seed '{corner.seed}'", flush=True)
+
+    # oscillator's gain at 800 MHz
+    point = characterise.lock_point(corner, folder, 800e6)
+    cpu_total = point["cpu"]
+    vmid = point["vmid"]
+    print(f"vmid_v = {vmid:.4f}")
+    print(f"vctl_800_v = {point['vctl']:.4f}")
+    print(f"kvco_ghz_per_v = {point['gain'] / 1e9:.3f}", flush=True)
+
+    # static phase error across the window
+    for offset in OFFSETS_V:
+        volts = vmid + offset
+        zero, slope, ripple, left, cpu = balance(corner, folder, volts, f"{volts:.3f}")
+        cpu_total += cpu
+        print(f"pump: vctl {volts:.3f} V: error {zero * 1e12:.2f} ps, pump {abs(slope) * 1e6:.2f} uA, "
+              f"{left * 1e15:.3f} fC left a cycle", flush=True)
+        print(f"static_phase_error_ps = {zero * 1e12:.2f}")
+        print(f"pump_current_ua = {abs(slope) * 1e6:.3f}")
+
+    # spur at the 800 MHz point
+    zero, slope, ripple, left, cpu = balance(corner, folder, point["vctl"], "lock")
+    cpu_total += cpu
+    spur = 20 * math.log10(abs(point["gain"]) * ripple / (2 * deck.REFERENCE_HZ))
+    print(f"static_phase_error_ps = {zero * 1e12:.2f}")
+    print(f"ripple_uv = {ripple * 1e6:.2f}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"icp_r_v = {abs(slope) * characterise.FILTER_OHM:.4f}")
+
+    # sign of the correction with the reference 1 ns ahead
+    _, _, table, cpu = charge_run(corner, folder, vmid, LEAD_S, "pump_lead")
+    cpu_total += cpu
+    reference = waveform.rising_edges(table["time"], table["v(ref)"], corner.vdd / 2)
+    levels = waveform.samples_at(table["time"], table["v(vctl)"], [reference[0] - 0.2e-9, reference[0] + 3e-9])
+    step_mv = (levels[1] - levels[0]) * 1e3
+    print(f"vctl_step_mv = {step_mv:.3f}")
+    print(f"correction_sign = {int(np.sign(step_mv))}")
+    print(f"cpu_s = {cpu_total:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""EGGTAP bench and model support."""

@@ -1,0 +1,108 @@
+"""ngspice runs for the benches"""
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+BENCH_CELLS = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__dfxtp_2"]
+FATAL = re.compile(
+    r"^(error|.*\berror:|.*timestep too small|.*simulation\(s\) aborted|.*singular matrix"
+    r"|.*could not find|.*unknown subckt|.*no such vector|.*measure.*failed)",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that did not finish cleanly."""
+
+
+class Corner:
+    """The corner that signoff hands a command bench, read from its environment."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                     "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not environ.get(name)]
+        if missing:
+            raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.name = environ["SIGNOFF_CORNER"]
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        self.seed = environ.get("SIGNOFF_SEED", "")
+        pdk = environ.get("PDK_ROOT", "")
+        self.standard_cells = Path(pdk) / STANDARD_CELLS
+        for path in (self.header, self.netlist, self.standard_cells):
+            if not path.is_file():
+                raise SimulationError(f"missing {path}")
+
+    def kit_cells(self, names):
+        """Write the kit's standard cells that a bench adds, apart from those already in the netlist."""
+        present = set(re.findall(r"^\.subckt\s+(\S+)", self.netlist.read_text(), re.IGNORECASE | re.MULTILINE))
+        wanted = set(names) - present
+        found = {}
+        for block in re.findall(r"^\.subckt\s.*?^\.ends.*?$", self.standard_cells.read_text(),
+                                re.IGNORECASE | re.MULTILINE | re.DOTALL):
+            name = block.split()[1]
+            if name in wanted:
+                found[name] = block
+        missing = wanted - set(found)
+        if missing:
+            raise SimulationError("kit cells not found: " + ", ".join(sorted(missing)))
+        path = self.folder / "kit_cells.spice"
+        path.write_text("* kit cells copied from " + str(self.standard_cells) + "\n"
+                        + "\n".join(found[name] for name in sorted(found)) + "\n")
+        return path
+
+    def includes(self, top=None):
+        """Model, cell and top-level includes for a deck at this corner."""
+        lines = [f".include {self.header}", f".include {self.netlist}",
+                 f".include {self.kit_cells(BENCH_CELLS)}"]
+        if top is not None:
+            lines.append(f".include {Path(top).resolve()}")
+        return "\n".join(lines)
+
+
+def run(deck, folder, name):
+    """Write one deck into folder, run it in batch mode and return its log and CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    return run_file(folder / f"{name}.sp", folder)
+
+
+def run_file(deck, folder):
+    """Run a deck file from folder in batch mode; fail on any error."""
+    deck = Path(deck).resolve()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    log_path = folder / f"{deck.stem}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT, check=False)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"{deck.stem}: ngspice exited {result.returncode}; see {log_path}")
+    fatal = FATAL.search(text)
+    if fatal:
+        raise SimulationError(f"{deck.stem}: '{fatal.group(0).strip()}' in {log_path}")
+    return text, cpu
+
+
+def figure(text, name):
+    """The last 'name = value' that a deck printed, as a float."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+    if not found:
+        raise SimulationError(f"no value printed for {name}")
+    return float(found[-1])

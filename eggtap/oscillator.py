@@ -1,0 +1,52 @@
+"""Tuning-curve figures"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from eggtap.waveform import MeasurementError
+
+
+@dataclass
+class Coverage:
+    low: float
+    high: float
+    overlaps: list
+
+
+def coverage(curves):
+    """Range and adjacent-band overlap of tuning curves, one row a band from fastest to slowest.
+
+    Each row holds f at rising vctl, so its first point is the band's upper edge and
+    its last the lower edge. Overlap of bands k and k+1 is the upper edge of k+1 less
+    the lower edge of k, over the lower edge of k, in percent.
+    """
+    curves = np.asarray(curves, dtype=float)
+    if curves.ndim != 2 or curves.shape[0] < 2 or curves.shape[1] < 2:
+        raise MeasurementError("need two bands or more of two points or more")
+    if not np.all(np.isfinite(curves)) or np.any(curves <= 0):
+        raise MeasurementError("tuning curves hold a value that is not a positive frequency")
+    upper = curves.max(axis=1)
+    lower = curves.min(axis=1)
+    overlaps = [100 * (upper[band + 1] - lower[band]) / lower[band] for band in range(curves.shape[0] - 1)]
+    return Coverage(low=float(lower.min()), high=float(upper.max()), overlaps=overlaps)
+
+
+def gain_at(voltages, curves, target):
+    """Band whose curve reaches target nearest the window's middle, the vctl there and the local gain."""
+    voltages = np.asarray(voltages, dtype=float)
+    curves = np.asarray(curves, dtype=float)
+    middle = voltages.mean()
+    best = None
+    for band, curve in enumerate(curves):
+        if not curve.min() <= target <= curve.max():
+            continue
+        order = np.argsort(curve)
+        volts = float(np.interp(target, curve[order], voltages[order]))
+        if best is None or abs(volts - middle) < abs(best[1] - middle):
+            index = min(max(np.searchsorted(voltages, volts), 1), voltages.size - 1)
+            gain = (curve[index] - curve[index - 1]) / (voltages[index] - voltages[index - 1])
+            best = (band, volts, float(gain))
+    if best is None:
+        raise MeasurementError(f"no band reaches {target / 1e6:.1f} MHz")
+    return best

@@ -1,0 +1,130 @@
+"""Waveform measurements"""
+
+import numpy as np
+
+
+class MeasurementError(RuntimeError):
+    """A waveform that cannot give the figure asked of it."""
+
+
+def read_table(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            if not header:
+                raise MeasurementError(f"{path} is empty")
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if not header or data.size == 0:
+        raise MeasurementError(f"{path} holds no data")
+    if data.shape[1] != len(header):
+        raise MeasurementError(f"{path}: {len(header)} names for {data.shape[1]} columns")
+    columns = {}
+    for name in ["time"] + list(names):
+        if name not in header:
+            raise MeasurementError(f"{path} has no column {name}")
+        columns[name] = data[:, header.index(name)]
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds values that are not finite")
+    if np.any(np.diff(columns["time"]) <= 0):
+        raise MeasurementError(f"{path}: time does not rise")
+    return columns
+
+
+def rising_edges(time, signal, threshold):
+    """Times at which signal crosses threshold upwards, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 2:
+        raise MeasurementError("time and signal must be equal arrays of two points or more")
+    below = signal[:-1] < threshold
+    above = signal[1:] >= threshold
+    index = np.nonzero(below & above)[0]
+    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def falling_edges(time, signal, threshold):
+    """Times at which signal crosses threshold downwards."""
+    return rising_edges(time, -np.asarray(signal, dtype=float), -threshold)
+
+
+def mean_period(edges, count=None):
+    """Mean period over the last count intervals of a train of edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasurementError("fewer than two edges")
+    if count is not None:
+        if edges.size < count + 1:
+            raise MeasurementError(f"{edges.size} edges for {count} periods")
+        edges = edges[-(count + 1):]
+    return (edges[-1] - edges[0]) / (edges.size - 1)
+
+
+def phase_errors(reference, feedback, period):
+    """Feedback edge less reference edge for each reference edge.
+
+    Positive means the reference is ahead. Each reference edge takes the
+    feedback edge nearest to it; one that has none within half a period
+    ends the list, because the loop has slipped a cycle there.
+    """
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if period <= 0:
+        raise MeasurementError("period must be positive")
+    if reference.size == 0 or feedback.size == 0:
+        raise MeasurementError("no reference or no feedback edges")
+    errors = []
+    for edge in reference:
+        nearest = feedback[np.argmin(np.abs(feedback - edge))]
+        if abs(nearest - edge) >= period / 2:
+            break
+        errors.append(nearest - edge)
+    return np.array(errors)
+
+
+def lock_index(errors, tolerance, run):
+    """First index from which run errors in a row lie within tolerance, else None."""
+    errors = np.asarray(errors, dtype=float)
+    inside = np.abs(errors) < tolerance
+    count = 0
+    for index, good in enumerate(inside):
+        count = count + 1 if good else 0
+        if count == run:
+            return index - run + 1
+    return None
+
+
+def average_power(time, voltage, current, start, stop):
+    """Mean of voltage times current drawn, between start and stop, by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start} to {stop} lies outside the run")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    power = np.interp(grid, time, np.asarray(voltage, dtype=float) * np.asarray(current, dtype=float))
+    return np.trapezoid(power, grid) / (stop - start)
+
+
+def fundamental(time, signal, frequency, start):
+    """Amplitude of the component at frequency over one period from start, with the linear trend removed."""
+    time = np.asarray(time, dtype=float)
+    period = 1 / frequency
+    stop = start + period
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"period from {start} lies outside the run")
+    grid = np.linspace(start, stop, 2001)
+    values = np.interp(grid, time, np.asarray(signal, dtype=float))
+    values = values - (values[0] + (values[-1] - values[0]) * (grid - start) / period)
+    phasor = np.trapezoid(values * np.exp(-2j * np.pi * frequency * (grid - start)), grid) * 2 / period
+    return float(abs(phasor))
+
+
+def samples_at(time, signal, instants):
+    """Signal interpolated at the given instants, each inside the run."""
+    time = np.asarray(time, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0 or instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasurementError("sampling instants outside the run")
+    return np.interp(instants, time, np.asarray(signal, dtype=float))

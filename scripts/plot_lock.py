@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""Lock transient plot from a loop run folder"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from eggtap import waveform  # noqa: E402
+
+PERIOD_S = 20e-9
+
+
+def main(folder, output):
+    folder = Path(folder)
+    print(f"plot_lock: reading {folder}")
+    table = waveform.read_table(folder / "loop_main.txt", ["v(vctl)"])
+    errors = np.loadtxt(folder / "loop_errors.txt", ndmin=1)
+    log = (folder / "command.log").read_text() if (folder / "command.log").exists() else ""
+    start = table["time"][0]
+
+    # draw vctl and phase error against reference cycles
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
+    cycles = (table["time"] - start) / PERIOD_S
+    upper.plot(cycles, table["v(vctl)"], linewidth=0.6)
+    upper.set_ylabel("vctl (V)")
+    lower.plot(np.arange(errors.size), errors * 1e12, marker=".", linewidth=0.6)
+    lower.axhline(40, color="grey", linewidth=0.5)
+    lower.axhline(-40, color="grey", linewidth=0.5)
+    lower.set_ylabel("feedback less reference (ps)")
+    lower.set_xlabel("reference cycles")
+    lower.set_yscale("symlog", linthresh=50)
+    corner = folder.name
+    upper.set_title(f"Lock transient, transistors, {corner} corner (bench loop)")
+    for line in log.splitlines():
+        if line.startswith("lock_cycles"):
+            lower.text(0.98, 0.9, line, transform=lower.transAxes, ha="right")
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plot_lock: wrote {output}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot_lock.py RUN_FOLDER OUTPUT.png")
+    main(sys.argv[1], sys.argv[2])

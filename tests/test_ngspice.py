@@ -1,0 +1,56 @@
+"""ngspice runner tests"""
+
+import pytest
+
+from eggtap import ngspice
+
+
+def corner_environment(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt inv_a a y\n.ends inv_a\n")
+    cells = tmp_path / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    cells.parent.mkdir(parents=True)
+    cells.write_text(".subckt inv_a a y\n.ends\n.subckt inv_b a y\nr1 a y 1\n.ends\n.subckt buf_c a x\n.ends\n")
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+            "SIGNOFF_CORNER": "typical", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "PDK_ROOT": str(tmp_path)}
+
+
+def test_corner_needs_signoff_environment(tmp_path):
+    environment = corner_environment(tmp_path)
+    del environment["SIGNOFF_NETLIST"]
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.Corner(environment)
+
+
+def test_corner_needs_files(tmp_path):
+    environment = corner_environment(tmp_path)
+    environment["SIGNOFF_HEADER"] = str(tmp_path / "absent.spice")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.Corner(environment)
+
+
+def test_kit_cells_copies_only_missing_cells(tmp_path):
+    corner = ngspice.Corner(corner_environment(tmp_path))
+    text = corner.kit_cells(["inv_a", "inv_b"]).read_text()
+    assert ".subckt inv_b" in text
+    assert ".subckt inv_a" not in text
+    assert "buf_c" not in text
+    with pytest.raises(ngspice.SimulationError):
+        corner.kit_cells(["nand_z"])
+
+
+def test_figure_takes_last_value():
+    assert ngspice.figure("x = 1\nx = 2.5e-3\n", "x") == pytest.approx(2.5e-3)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.figure("y = 1\n", "x")
+
+
+def test_run_good_and_failing_decks(tmp_path):
+    log, cpu = ngspice.run("divider check\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n",
+                           tmp_path, "good")
+    assert ngspice.figure(log, "v(b)") == pytest.approx(0.75)
+    assert cpu >= 0
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run("broken\nv1 a 0 1\nx1 a b nosuchcell\n.control\nop\n.endc\n.end\n", tmp_path, "broken")

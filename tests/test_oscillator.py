@@ -1,0 +1,87 @@
+"""Tuning-curve figure tests"""
+
+import numpy as np
+import pytest
+
+from eggtap import characterise, oscillator
+from eggtap.waveform import MeasurementError
+
+VOLTS = [0.45, 0.65, 0.85, 1.05]
+
+
+def test_coverage_known_bands():
+    curves = np.array([
+        [1000e6, 900e6, 800e6, 700e6],
+        [800e6, 720e6, 640e6, 560e6],
+        [650e6, 585e6, 520e6, 455e6],
+    ])
+    cover = oscillator.coverage(curves)
+    assert cover.low == pytest.approx(455e6)
+    assert cover.high == pytest.approx(1000e6)
+    assert cover.overlaps == pytest.approx([100 * (800 - 700) / 700, 100 * (650 - 560) / 560])
+
+
+def test_coverage_in_both_orders():
+    curves = np.array([[900e6, 600e6], [1000e6, 500e6]])
+    for rows in (curves, curves[::-1]):
+        cover = oscillator.coverage(rows)
+        assert cover.low == pytest.approx(500e6)
+        assert cover.high == pytest.approx(1000e6)
+
+
+def test_coverage_gap_is_negative():
+    cover = oscillator.coverage([[900e6, 800e6], [700e6, 600e6]])
+    assert cover.overlaps[0] == pytest.approx(-12.5)
+
+
+def test_coverage_rejects_garbage():
+    with pytest.raises(MeasurementError):
+        oscillator.coverage([[900e6, 800e6]])
+    with pytest.raises(MeasurementError):
+        oscillator.coverage([[900e6, np.nan], [700e6, 600e6]])
+    with pytest.raises(MeasurementError):
+        oscillator.coverage([[900e6, 0.0], [700e6, 600e6]])
+
+
+def test_gain_at_picks_band_nearest_middle_and_sign():
+    curves = np.array([
+        [1100e6, 1000e6, 900e6, 800e6],
+        [950e6, 850e6, 750e6, 650e6],
+    ])
+    band, volts, gain = oscillator.gain_at(VOLTS, curves, 800e6)
+    assert band == 1
+    assert volts == pytest.approx(0.75)
+    assert gain == pytest.approx(-0.5e9)
+    band, volts, gain = oscillator.gain_at(VOLTS, curves[::-1], 800e6)
+    assert band == 0
+
+
+def test_gain_at_unreachable():
+    with pytest.raises(MeasurementError):
+        oscillator.gain_at(VOLTS, [[700e6, 650e6, 600e6, 550e6]], 800e6)
+
+
+def test_nearest_band_and_voltage():
+    assert characterise.nearest_band([900e6, 830e6, 795e6], 800e6) == 2
+    assert characterise.nearest_band([795e6, 830e6, 900e6], 800e6) == 0
+    volts, gain = characterise.voltage_for([0.6, 0.75, 0.9], [900e6, 800e6, 700e6], 850e6)
+    assert volts == pytest.approx(0.675)
+    assert gain == pytest.approx(-100e6 / 0.15)
+    with pytest.raises(MeasurementError):
+        characterise.voltage_for([0.6, 0.75, 0.9], [900e6, 800e6, 700e6], 950e6)
+    with pytest.raises(MeasurementError):
+        characterise.nearest_band([], 800e6)
+
+
+def test_voltage_for_follows_curvature():
+    voltages = np.array([0.6, 0.75, 0.9])
+    curve = 1.2e9 - 1.0e9 * voltages - 0.8e9 * (voltages - 0.6) ** 2
+    target = 1.2e9 - 1.0e9 * 0.8 - 0.8e9 * 0.2 ** 2
+    volts, gain = characterise.voltage_for(voltages, curve, target)
+    assert volts == pytest.approx(0.8, abs=1e-6)
+    assert gain == pytest.approx(-1.0e9 - 1.6e9 * 0.2, rel=1e-6)
+
+
+def test_voltage_for_needs_three_points():
+    with pytest.raises(MeasurementError):
+        characterise.voltage_for([0.6, 0.9], [900e6, 700e6], 800e6)

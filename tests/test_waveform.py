@@ -1,0 +1,124 @@
+"""Waveform measurement tests"""
+
+import numpy as np
+import pytest
+
+from eggtap import waveform
+
+
+def square(time, period, delay, duty=0.5, rise=20e-12):
+    """Trapezoid clock from 0 to 1 V with linear edges."""
+    phase = np.mod(time - delay, period)
+    high = duty * period
+    return np.clip(np.minimum(phase / rise, (high + rise - phase) / rise), 0.0, 1.0)
+
+
+def test_rising_edges_known_times():
+    time = np.arange(0, 20e-9, 1e-12)
+    edges = waveform.rising_edges(time, square(time, 1.25e-9, 0.3e-9), 0.5)
+    assert edges[0] == pytest.approx(0.3e-9 + 10e-12, abs=0.5e-12)
+    assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, 1.25e-9), abs=0.5e-12)
+
+
+def test_falling_edges_are_not_rising_edges():
+    time = np.arange(0, 5e-9, 1e-12)
+    signal = square(time, 1e-9, 0.1e-9, duty=0.3)
+    rising = waveform.rising_edges(time, signal, 0.5)
+    falling = waveform.falling_edges(time, signal, 0.5)
+    assert falling[0] - rising[0] == pytest.approx(0.3e-9, abs=1e-12)
+
+
+def test_mean_period_catches_factor_of_two():
+    edges = np.arange(10) * 1.25e-9
+    assert waveform.mean_period(edges) == pytest.approx(1.25e-9)
+    assert waveform.mean_period(edges, count=4) == pytest.approx(1.25e-9)
+
+
+def test_mean_period_needs_edges():
+    with pytest.raises(waveform.MeasurementError):
+        waveform.mean_period([1e-9])
+    with pytest.raises(waveform.MeasurementError):
+        waveform.mean_period(np.arange(3) * 1e-9, count=5)
+
+
+def test_phase_error_sign_reference_ahead_is_positive():
+    reference = np.arange(5) * 20e-9
+    feedback = reference + 1e-9
+    assert waveform.phase_errors(reference, feedback, 20e-9) == pytest.approx(np.full(5, 1e-9))
+    assert waveform.phase_errors(feedback, reference, 20e-9) == pytest.approx(np.full(5, -1e-9))
+
+
+def test_phase_error_stops_at_a_slip():
+    reference = np.arange(6) * 20e-9
+    feedback = np.array([0.5e-9, 20.4e-9, 40.2e-9, 75e-9])
+    errors = waveform.phase_errors(reference, feedback, 20e-9)
+    assert errors == pytest.approx([0.5e-9, 0.4e-9, 0.2e-9])
+
+
+def test_phase_error_rejects_missing_input():
+    with pytest.raises(waveform.MeasurementError):
+        waveform.phase_errors([], [1e-9], 20e-9)
+    with pytest.raises(waveform.MeasurementError):
+        waveform.phase_errors([0.0], [1e-9], 0.0)
+
+
+def test_lock_index_counts_run_in_a_row():
+    errors = np.array([900, 400, 50, 30, -30, 45, 10, 5, -5, 2, 1, 0]) * 1e-12
+    assert waveform.lock_index(errors, 40e-12, 3) == 6
+    assert waveform.lock_index(errors, 40e-12, 7) is None
+    assert waveform.lock_index(errors[::-1], 40e-12, 3) == 0
+
+
+def test_average_power_of_known_current():
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.where(time < 50e-9, 1e-3, 3e-3)
+    voltage = np.full_like(time, 1.8)
+    assert waveform.average_power(time, voltage, current, 60e-9, 90e-9) == pytest.approx(5.4e-3)
+    assert waveform.average_power(time, voltage, current, 0, 40e-9) == pytest.approx(1.8e-3)
+    with pytest.raises(waveform.MeasurementError):
+        waveform.average_power(time, voltage, current, 50e-9, 200e-9)
+
+
+def test_read_table_garbled_and_missing(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("time v(a)\n0 0\n1e-9 1\n")
+    table = waveform.read_table(good, ["v(a)"])
+    assert table["v(a)"][1] == 1
+    with pytest.raises(waveform.MeasurementError):
+        waveform.read_table(good, ["v(b)"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(a)\n0 0\n1e-9 x\n")
+    with pytest.raises(waveform.MeasurementError):
+        waveform.read_table(garbled, ["v(a)"])
+    with pytest.raises(waveform.MeasurementError):
+        waveform.read_table(tmp_path / "absent.txt", ["v(a)"])
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(waveform.MeasurementError):
+        waveform.read_table(empty, ["v(a)"])
+
+
+def test_fundamental_of_sine_on_a_ramp():
+    time = np.linspace(0, 60e-9, 60001)
+    signal = 0.75 - 2e6 * time + 0.4e-3 * np.sin(2 * np.pi * 50e6 * time + 0.3)
+    assert waveform.fundamental(time, signal, 50e6, 20e-9) == pytest.approx(0.4e-3, rel=0.02)
+    assert waveform.fundamental(time, 2 * signal, 50e6, 20e-9) == pytest.approx(0.8e-3, rel=0.02)
+
+
+def test_fundamental_ignores_second_harmonic():
+    time = np.linspace(0, 40e-9, 40001)
+    signal = 1e-3 * np.sin(2 * np.pi * 100e6 * time)
+    assert waveform.fundamental(time, signal, 50e6, 0) < 1e-6
+
+
+def test_fundamental_outside_run():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(waveform.MeasurementError):
+        waveform.fundamental(time, time, 50e6, 0)
+
+
+def test_samples_at():
+    time = np.linspace(0, 1, 11)
+    assert waveform.samples_at(time, 2 * time, [0.25, 0.5]) == pytest.approx([0.5, 1.0])
+    with pytest.raises(waveform.MeasurementError):
+        waveform.samples_at(time, time, [1.5])
