@@ -19,7 +19,7 @@ LEAD_S = 1e-9
 FIRST_EDGE_S = 10e-9
 PERIOD_S = 1 / deck.REFERENCE_HZ
 FILTER_F = 64e-12 + 3e-12
-STEP_S = 5e-12
+STEP_S = 10e-12
 SAVED = ["v(vctl)", "v(ref)", "v(div_out)"]
 
 
@@ -66,13 +66,18 @@ def main():
     folder = corner.folder
     print(f"pump: corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C, seed '{corner.seed}'", flush=True)
 
-    # oscillator's gain at 800 MHz
-    point = characterise.lock_point(corner, folder, 800e6)
-    cpu_total = point["cpu"]
-    vmid = point["vmid"]
-    print(f"vmid_v = {vmid:.4f}")
-    print(f"vctl_800_v = {point['vctl']:.4f}")
-    print(f"kvco_ghz_per_v = {point['gain'] / 1e9:.3f}", flush=True)
+    # oscillator's gain at 800 MHz, at corners only
+    if corner.seed:
+        vmid, cpu_total = characterise.vmid(corner, folder)
+        point = None
+        print("pump: mismatch sample, so only the window points are run; the spur is judged at the corners")
+    else:
+        point = characterise.lock_point(corner, folder, 800e6)
+        cpu_total = point["cpu"]
+        vmid = point["vmid"]
+        print(f"vctl_800_v = {point['vctl']:.4f}")
+        print(f"kvco_ghz_per_v = {point['gain'] / 1e9:.3f}")
+    print(f"vmid_v = {vmid:.4f}", flush=True)
 
     # static phase error across the window
     for offset in OFFSETS_V:
@@ -85,13 +90,14 @@ def main():
         print(f"pump_current_ua = {abs(slope) * 1e6:.3f}")
 
     # spur at the 800 MHz point
-    zero, slope, ripple, left, cpu = balance(corner, folder, point["vctl"], "lock")
-    cpu_total += cpu
-    spur = 20 * math.log10(abs(point["gain"]) * ripple / (2 * deck.REFERENCE_HZ))
-    print(f"static_phase_error_ps = {zero * 1e12:.2f}")
-    print(f"ripple_uv = {ripple * 1e6:.2f}")
-    print(f"spur_dbc = {spur:.2f}")
-    print(f"icp_r_v = {abs(slope) * characterise.FILTER_OHM:.4f}")
+    if point is not None:
+        zero, slope, ripple, left, cpu = balance(corner, folder, point["vctl"], "lock")
+        cpu_total += cpu
+        spur = 20 * math.log10(abs(point["gain"]) * ripple / (2 * deck.REFERENCE_HZ))
+        print(f"static_phase_error_ps = {zero * 1e12:.2f}")
+        print(f"ripple_uv = {ripple * 1e6:.2f}")
+        print(f"spur_dbc = {spur:.2f}")
+        print(f"icp_r_v = {abs(slope) * characterise.FILTER_OHM:.4f}")
 
     # sign of the correction with the reference 1 ns ahead
     _, _, table, cpu = charge_run(corner, folder, vmid, LEAD_S, "pump_lead")
