@@ -90,3 +90,33 @@ First review
      - medium
      - ``nsel[2:0]`` = N − 10.
      - Divider testbench counts every ratio 10 to 16; bench ``divider`` is not built yet.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found three more cases, with nothing simulated. Each was then run on the cells as far as they exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or finding
+     - Test or run
+   * - R2-1
+     - A band found at -40 C is held while the die heats to 125 C. If f followed mobility times overdrive, vctl would leave the window and the bandwidth would fall below 1.2 MHz, or pass 5 MHz when cooling.
+     - medium
+     - At typical the held band stays 0.198 V inside the window and the bandwidth estimate keeps 8% above 1.2 MHz when heating, because the bias cell holds the overdrive at vmid and I_cp·R. The hot ring's gain, not the held band, sets the low bandwidth. The slow corner is not run yet.
+     - ``benches/dev/temperature_hold.sp``; the note on one band from -40 C to 125 C. The slow-corner run and the model's bandwidth with a held band are on the pending list.
+   * - R2-2
+     - A lock window of 64 ± 1 accepts a loop that slips a cycle every 2 µs (792 MHz at N = 16), so lock stays high without phase lock.
+     - high
+     - The lock detector keeps a running difference of divided edges and reference cycles from the first good window and declares loss of lock outside ±1 (the logic guide, lock detector).
+     - cocotb case with a slow frequency error. Not built yet, on the pending list.
+   * - R2-3
+     - Trim encoding and detector polarity were undefined, so a sign-and-magnitude corrector under a two's-complement search ends near 45.8% while both block benches pass.
+     - high
+     - Two's complement, positive raises phase k's duty, ``cmp`` = 1 means phase k is above 50% and the code must go down (phase buffer and duty detector guides, logic guide).
+     - ``benches/dev/trim_polarity.sp`` runs the signed search on both cells: final codes -5 and +4 from 51.5% and 48.5% inputs. The ``duty`` bench with the RTL's code sequence and the model's trim data are not built yet.

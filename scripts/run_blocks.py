@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Block testbenches at typical"""
+"""Block and development testbenches at typical"""
 
 import re
 import sys
@@ -14,7 +14,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILI
 
 
 def main(names):
-    decks = sorted((ROOT / "benches" / "blocks").glob("*_tb.sp"))
+    decks = sorted((ROOT / "benches" / "blocks").glob("*_tb.sp")) + sorted((ROOT / "benches" / "dev").glob("*.sp"))
     if names:
         decks = [deck for deck in decks if deck.stem.removesuffix("_tb") in names]
     failures = 0

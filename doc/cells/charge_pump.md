@@ -64,4 +64,4 @@ The sink switch needs its gate about 0.45 V above vctl, so the pump is sensitive
 
 ## Running the testbench
 
-Run the deck from your own run folder, for example `cd /tmp/eggtap/pump && ngspice -b /work/main/benches/blocks/charge_pump_tb.sp`, with the `.spiceinit` of the project. The model library takes about 12 s to load, and the whole run takes about 4 minutes on one thread. The bench sweeps two static copies (one sinking, one sourcing) against a swept vctl, then pulses five copies preset to the five control voltages with `.ic` for two reference cycles. It stops without transient figures if the transient ends early.
+Run the deck with `python3 scripts/run_blocks.py charge_pump`, which gives it the project's `.spiceinit`. The model library takes about 12 s to load, and the whole run takes about 4 minutes on one thread. The bench sweeps two static copies (one sinking, one sourcing) against a swept vctl, then pulses five copies preset to the five control voltages with `.ic` for two reference cycles. It stops without transient figures if the transient ends early.

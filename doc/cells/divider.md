@@ -97,7 +97,7 @@ The highest clock that counts right at typical is 3.4 GHz, a little over twice t
 Run the testbench from a folder whose `.spiceinit` sets `ngbehavior=hsa`, `num_threads=1` and `ng_nomodcheck`:
 
 ```
-cd /tmp/eggtap/divider && ngspice -b /work/main/benches/blocks/divider_tb.sp
+python3 scripts/run_blocks.py divider
 ```
 
 The testbench prints a line as each case starts, then `cycles_*`, `miscounts_*`, `latency_cycles_*` and `clk_to_out_ps_*` for the case. It ends with `miscounts`, the total over all cases, which must be 0. It takes about 9 minutes on one thread.

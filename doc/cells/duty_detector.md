@@ -32,10 +32,10 @@ The 800 MHz ripple on each averager output is about 3 mV peak. The two ripples a
 
 ## Testbench
 
-`benches/blocks/duty_detector_tb.sp` drives the eight phases at 800 MHz from shaped sources through kit `inv_2` drivers, each with a 5 fF wire estimate. Each pair threshold is a PWL source, and the `skew` parameter cancels the rise and fall mismatch of the drivers. `clk`, `sel` and `en` also come through kit inverters, `ibias` is a 10 uA source, and `cmp` drives the D pin of a `dfxtp_1` clocked by `clk`. Run it from `/tmp/eggtap/duty_detector`:
+`benches/blocks/duty_detector_tb.sp` drives the eight phases at 800 MHz from shaped sources through kit `inv_2` drivers, each with a 5 fF wire estimate. Each pair threshold is a PWL source, and the `skew` parameter cancels the rise and fall mismatch of the drivers. `clk`, `sel` and `en` also come through kit inverters, `ibias` is a 10 uA source, and `cmp` drives the D pin of a `dfxtp_1` clocked by `clk`. Run it with the project's block runner:
 
 ```
-ngspice -b /work/main/benches/blocks/duty_detector_tb.sp
+python3 scripts/run_blocks.py duty_detector
 ```
 
 The 640 ns transient takes about 3.5 minutes on one core. Each segment starts 1 ns after a rising edge of `clk` and reverses the expected decision, so a swapped sign fails at once.

@@ -29,7 +29,7 @@ The ring itself only starts from noise, so the testbench kicks all eight ring no
 
 ## Testbench
 
-Run `benches/blocks/osc_tb.sp` from a folder that holds the project's `.spiceinit` (for example `cd /tmp/eggtap/ring && ngspice -b /work/main/benches/blocks/osc_tb.sp`). It takes about 6.5 minutes at tt, 1.8 V, 27 C. vctl and the band bits come through 1 kOhm, and each phase drives an inverter of pfet W 2 and nfet W 1 (L 0.15 um) with 10 fF. The ring and the replica have their own supplies, so their currents are measured apart. The deck ends with `any_run_failed = 0` when every measurement succeeded.
+Run `benches/blocks/osc_tb.sp` from a folder that holds the project's `.spiceinit` (`python3 scripts/run_blocks.py osc` does this in `build/blocks/`). It takes about 6.5 minutes at tt, 1.8 V, 27 C. vctl and the band bits come through 1 kOhm, and each phase drives an inverter of pfet W 2 and nfet W 1 (L 0.15 um) with 10 fF. The ring and the replica have their own supplies, so their currents are measured apart. The deck ends with `any_run_failed = 0` when every measurement succeeded.
 
 ## Results
 
