@@ -6,7 +6,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: all venv lock osc pump loop blocks test signoff pending ci clean
+.PHONY: all venv lock lock-full osc pump loop blocks test signoff pending ci clean
 
 all: test
 
@@ -19,8 +19,13 @@ $(PYTHON_VENV)/.installed: requirements.txt
 
 # lock run at one corner, with its plot
 lock: venv
-	EGGTAP_LOOP=full signoff sim signoff/eggtap.toml loop --corner $(CORNER)
+	signoff sim signoff/eggtap.toml loop --corner $(CORNER) --samples 0
 	python3 scripts/plot_lock.py build/signoff/eggtap.sim.loop/spec/loop/$(CORNER) doc/plots/lock_$(CORNER).png
+
+# whole transistor deck for all 130 reference cycles, about two hours a corner
+lock-full: venv
+	EGGTAP_LOOP=full signoff sim signoff/eggtap.toml loop --corner $(CORNER) --samples 0
+	python3 scripts/plot_lock.py build/signoff/eggtap.sim.loop/spec/loop/$(CORNER) doc/plots/lock_full_$(CORNER).png
 
 osc pump loop: venv
 	signoff sim signoff/eggtap.toml $@ --corner $(CORNER) --samples 0

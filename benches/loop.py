@@ -98,9 +98,8 @@ def report_lock(errors, label):
 
 
 def correction(table, reference):
-    """vctl change across the first reference edge while the reference leads."""
-    levels = waveform.samples_at(table["time"], table["v(vctl)"], [reference[0] - 0.2e-9, reference[0] + 2e-9])
-    return (levels[1] - levels[0]) * 1e3
+    """vctl change in mV across the first reference edge while the reference leads."""
+    return waveform.change_across(table["time"], table["v(vctl)"], reference[0], 0.2e-9, 2e-9) * 1e3
 
 
 def transistor_run(corner, folder, point, cycles, name):
@@ -205,6 +204,9 @@ def main():
     print(f"two_run_difference_pct = {100 * difference:.1f}")
     print(f"power_mw = {power(table, corner.vdd, reference[-1], 5) * 1e3:.3f}")
     print(f"cpu_s = {cpu_total:.0f}")
+    if np.count_nonzero(counts != DIVIDE) or step >= 0 or shrink <= 0:
+        print("loop: the transistor run does not confirm the settling run, so no lock figure is given")
+        return 1
     if index is None:
         return 1
     print(f"lock_cycles = {index}")

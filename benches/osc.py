@@ -11,7 +11,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from eggtap import characterise, ngspice, oscillator  # noqa: E402
 
 WINDOW_V = 0.3
-OFFSETS_V = [-0.3, -0.1, 0.0, 0.1, 0.3]
+MEASURE_S = 8e-9
+# long enough for two edges of the slowest band at the window's top at the slow corner
+LONG_MEASURE_S = 12e-9
+OFFSETS_V = [-0.3, 0.0, 0.3]
 
 
 def main():
@@ -23,10 +26,11 @@ def main():
     middle, cpu_total = characterise.vmid(corner, folder)
     print(f"vmid_v = {middle:.4f}")
     voltages = [middle + offset for offset in OFFSETS_V]
-    steps = [(band, volts) for band in range(8) for volts in voltages]
-    frequencies, cpu = characterise.sweep(corner, folder, steps, "tuning")
+    steps = [(band, volts) for volts in voltages for band in range(8)]
+    windows = [LONG_MEASURE_S if offset > 0.2 else MEASURE_S for offset in OFFSETS_V for _ in range(8)]
+    frequencies, cpu = characterise.sweep(corner, folder, steps, "tuning", measure=windows)
     cpu_total += cpu
-    curves = frequencies.reshape(8, len(voltages))
+    curves = frequencies.reshape(len(voltages), 8).T
     np.savetxt(folder / "tuning.txt", curves / 1e6,
                header="MHz at vctl " + " ".join(f"{v:.3f}" for v in voltages) + " V, a band a row")
     for band, curve in enumerate(curves):

@@ -13,8 +13,8 @@ from eggtap import characterise, deck, ngspice, waveform  # noqa: E402
 
 OFFSETS_V = [-0.3, -0.15, 0.0, 0.15, 0.3]
 PROBE_S = 30e-12
-SETTLE_CYCLES = 4
-MEASURE_CYCLES = 6
+SETTLE_CYCLES = 3
+MEASURE_CYCLES = 4
 LEAD_S = 1e-9
 FIRST_EDGE_S = 10e-9
 PERIOD_S = 1 / deck.REFERENCE_HZ
@@ -49,16 +49,25 @@ def charge_run(corner, folder, vctl, offset, name):
     return charge, ripple, table, cpu
 
 
+def filter_resistance(corner, folder):
+    """The loop filter's zero resistor at this corner, from its own device line."""
+    line = next(line for line in (deck.ROOT / "spice" / "loop_filter.spice").read_text().splitlines()
+                if line.upper().startswith("XR1 "))
+    device = " ".join(line.split("$")[0].split()[4:])
+    text = (f"EGGTAP loop filter resistor\n.include {corner.header}\nvprobe probe 0 1\n"
+            f"xresistor probe 0 0 {device}\n.control\nop\nprint -i(vprobe)\n.endc\n.end\n")
+    log, cpu = ngspice.run(text, folder, "filter_resistor")
+    return 1 / ngspice.figure(log, "-i(vprobe)"), cpu
+
+
 def balance(corner, folder, vctl, label):
-    """Offset of div behind ref at which the net charge is zero, the pump gain and the ripple there."""
-    early, _, _, cpu_a = charge_run(corner, folder, vctl, -PROBE_S, f"pump_{label}_early")
-    late, _, _, cpu_b = charge_run(corner, folder, vctl, PROBE_S, f"pump_{label}_late")
+    """Offset of div behind ref at which the net charge is zero, and the gain of PFD and pump together."""
+    early, _, _, cpu_early = charge_run(corner, folder, vctl, -PROBE_S, f"pump_{label}_early")
+    late, _, _, cpu_late = charge_run(corner, folder, vctl, PROBE_S, f"pump_{label}_late")
     slope = (late - early) / (2 * PROBE_S)
     if slope == 0:
         raise waveform.MeasurementError(f"{label}: no change of charge with phase")
-    zero = PROBE_S - late / slope
-    left, ripple, _, cpu_c = charge_run(corner, folder, vctl, zero, f"pump_{label}_zero")
-    return zero, slope, ripple, left, cpu_a + cpu_b + cpu_c
+    return PROBE_S - late / slope, slope, cpu_early + cpu_late
 
 
 def main():
@@ -82,29 +91,33 @@ def main():
     # static phase error across the window
     for offset in OFFSETS_V:
         volts = vmid + offset
-        zero, slope, ripple, left, cpu = balance(corner, folder, volts, f"{volts:.3f}")
+        zero, slope, cpu = balance(corner, folder, volts, f"{volts:.3f}")
         cpu_total += cpu
-        print(f"pump: vctl {volts:.3f} V: error {zero * 1e12:.2f} ps, pump {abs(slope) * 1e6:.2f} uA, "
-              f"{left * 1e15:.3f} fC left a cycle", flush=True)
+        print(f"pump: vctl {volts:.3f} V: error {zero * 1e12:.2f} ps, pump {abs(slope) * 1e6:.2f} uA", flush=True)
         print(f"static_phase_error_ps = {zero * 1e12:.2f}")
         print(f"pump_current_ua = {abs(slope) * 1e6:.3f}")
 
     # spur at the 800 MHz point
     if point is not None:
-        zero, slope, ripple, left, cpu = balance(corner, folder, point["vctl"], "lock")
-        cpu_total += cpu
+        zero, slope, cpu = balance(corner, folder, point["vctl"], "lock")
+        left, ripple, _, cpu_zero = charge_run(corner, folder, point["vctl"], zero, "pump_lock_zero")
+        cpu_total += cpu + cpu_zero
+        print(f"pump: 800 MHz point: {left * 1e15:.3f} fC left a cycle at the balance")
         spur = 20 * math.log10(abs(point["gain"]) * ripple / (2 * deck.REFERENCE_HZ))
         print(f"static_phase_error_ps = {zero * 1e12:.2f}")
         print(f"ripple_uv = {ripple * 1e6:.2f}")
         print(f"spur_dbc = {spur:.2f}")
-        print(f"icp_r_v = {abs(slope) * characterise.FILTER_OHM:.4f}")
+        resistance, cpu = filter_resistance(corner, folder)
+        cpu_total += cpu
+        print(f"filter_r_kohm = {resistance / 1e3:.4f}")
+        print(f"pump_gain_ua = {abs(slope) * 1e6:.3f}")
+        print(f"icp_r_v = {abs(slope) * resistance:.4f}")
 
     # sign of the correction with the reference 1 ns ahead
     _, _, table, cpu = charge_run(corner, folder, vmid, LEAD_S, "pump_lead")
     cpu_total += cpu
     reference = waveform.rising_edges(table["time"], table["v(ref)"], corner.vdd / 2)
-    levels = waveform.samples_at(table["time"], table["v(vctl)"], [reference[0] - 0.2e-9, reference[0] + 3e-9])
-    step_mv = (levels[1] - levels[0]) * 1e3
+    step_mv = waveform.change_across(table["time"], table["v(vctl)"], reference[0], 0.2e-9, 3e-9) * 1e3
     print(f"vctl_step_mv = {step_mv:.3f}")
     print(f"correction_sign = {int(np.sign(step_mv))}")
     print(f"cpu_s = {cpu_total:.0f}")

@@ -9,8 +9,8 @@ VCTL_NODES = ["vctl", "xchip.xfilter.rz"]
 # leaves the band plates under it at another level and skews that pair's phases
 RING_KICK = {f"xchip.xring.n{node}": share for node, share in
              enumerate([0.889, 0.839, 0.722, 0.606, 0.556, 0.606, 0.722, 0.839])}
-FILTER_OHM = 5.5e3
 SETTLE_S = 4e-9
+VCTL_SETTLE_S = 24e-9
 MEASURE_S = 8e-9
 START_S = 4e-9
 FREQUENCY_STEP_S = 25e-12
@@ -43,12 +43,23 @@ def vmid(corner, folder):
     return ngspice.figure(log, "v(vctl)"), cpu
 
 
-def sweep(corner, folder, steps, name):
-    """Frequency of phase 0 at each (band, vctl) step, vctl forced from a bench source."""
+def sweep(corner, folder, steps, name, measure=MEASURE_S):
+    """Frequency of phase 0 at each (band, vctl) step, vctl forced from a bench source.
+
+    A change of vctl gets VCTL_SETTLE_S, because vbn follows through the replica
+    bias in a few nanoseconds; a change of band alone settles within a period.
+    measure is one window for every step or a list with one for each step.
+    """
+    windows = list(measure) if np.iterable(measure) else [measure] * len(steps)
     bench = deck.Testbench(corner, f"EGGTAP oscillator sweep {name}")
     prepare(bench)
-    step = SETTLE_S + MEASURE_S
-    starts = [START_S + index * step for index in range(len(steps))]
+    starts, settles, time, previous = [], [], START_S, None
+    for (_, volts), window in zip(steps, windows):
+        settle = SETTLE_S if volts == previous else VCTL_SETTLE_S
+        starts.append(time)
+        settles.append(settle)
+        time += settle + window
+        previous = volts
     bench.code_steps("band", 3, [(start, band) for start, (band, _) in zip(starts, steps)])
     points = [(0.0, steps[0][1])]
     for start, (_, volts) in zip(starts[1:], steps[1:]):
@@ -57,21 +68,20 @@ def sweep(corner, folder, steps, name):
     for node, level in RING_KICK.items():
         bench.start_at(node, level * corner.vdd)
     bench.save("v(phase0)")
-    stop = starts[-1] + step
-    log, cpu = ngspice.run(bench.text(stop, FREQUENCY_STEP_S, f"{name}.txt"), folder, name)
+    log, cpu = ngspice.run(bench.text(time, FREQUENCY_STEP_S, f"{name}.txt"), folder, name)
     table = waveform.read_table(folder / f"{name}.txt", ["v(phase0)"])
-    return window_frequencies(table, starts, corner.vdd / 2), cpu
+    stops = [start + settle + window for start, settle, window in zip(starts, settles, windows)]
+    return window_frequencies(table, stops, windows, corner.vdd / 2), cpu
 
 
-def window_frequencies(table, starts, threshold):
-    """Mean frequency of phase 0 over the last MEASURE_S of each step."""
+def window_frequencies(table, stops, windows, threshold):
+    """Mean frequency of phase 0 over each window that ends at its stop."""
     edges = waveform.rising_edges(table["time"], table["v(phase0)"], threshold)
     frequencies = []
-    for start in starts:
-        stop = start + SETTLE_S + MEASURE_S
-        inside = edges[(edges > stop - MEASURE_S) & (edges <= stop)]
+    for stop, window in zip(stops, windows):
+        inside = edges[(edges > stop - window) & (edges <= stop)]
         if inside.size < 2:
-            raise waveform.MeasurementError(f"phase 0 has {inside.size} edges in the step at {start:.3e} s")
+            raise waveform.MeasurementError(f"phase 0 has {inside.size} edges in the window ending at {stop:.3e} s")
         frequencies.append(1 / waveform.mean_period(inside))
     return np.array(frequencies)
 

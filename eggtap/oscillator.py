@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from eggtap.characterise import voltage_for
 from eggtap.waveform import MeasurementError
 
 
@@ -35,18 +36,14 @@ def coverage(curves):
 def gain_at(voltages, curves, target):
     """Band whose curve reaches target nearest the window's middle, the vctl there and the local gain."""
     voltages = np.asarray(voltages, dtype=float)
-    curves = np.asarray(curves, dtype=float)
     middle = voltages.mean()
     best = None
-    for band, curve in enumerate(curves):
+    for band, curve in enumerate(np.asarray(curves, dtype=float)):
         if not curve.min() <= target <= curve.max():
             continue
-        order = np.argsort(curve)
-        volts = float(np.interp(target, curve[order], voltages[order]))
+        volts, gain = voltage_for(voltages, curve, target)
         if best is None or abs(volts - middle) < abs(best[1] - middle):
-            index = min(max(np.searchsorted(voltages, volts), 1), voltages.size - 1)
-            gain = (curve[index] - curve[index - 1]) / (voltages[index] - voltages[index - 1])
-            best = (band, volts, float(gain))
+            best = (band, volts, gain)
     if best is None:
         raise MeasurementError(f"no band reaches {target / 1e6:.1f} MHz")
     return best

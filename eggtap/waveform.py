@@ -128,3 +128,9 @@ def samples_at(time, signal, instants):
     if instants.size == 0 or instants.min() < time[0] or instants.max() > time[-1]:
         raise MeasurementError("sampling instants outside the run")
     return np.interp(instants, time, np.asarray(signal, dtype=float))
+
+
+def change_across(time, signal, instant, before, after):
+    """Change of signal from before ahead of instant to after past it."""
+    levels = samples_at(time, signal, [instant - before, instant + after])
+    return float(levels[1] - levels[0])

@@ -20,7 +20,8 @@ PERIOD_S = 20e-9
 def main(folder, output):
     folder = Path(folder)
     print(f"plot_lock: reading {folder}")
-    table = waveform.read_table(folder / "loop_main.txt", ["v(vctl)"])
+    whole = (folder / "loop_main.txt").exists()
+    table = waveform.read_table(folder / ("loop_main.txt" if whole else "settling.txt"), ["v(vctl)"])
     errors = np.loadtxt(folder / "loop_errors.txt", ndmin=1)
     log = (folder / "command.log").read_text() if (folder / "command.log").exists() else ""
     start = table["time"][0]
@@ -37,12 +38,13 @@ def main(folder, output):
     lower.set_xlabel("reference cycles")
     lower.set_yscale("symlog", linthresh=50)
     corner = folder.name
-    upper.set_title(f"Lock transient, transistors, {corner} corner (bench loop)")
+    run = "whole transistor deck" if whole else "settling run of the two-run form"
+    upper.set_title(f"Lock at N = 16, {corner} corner, {run} (bench loop)", fontsize=9)
     for line in log.splitlines():
         if line.startswith("lock_cycles"):
             lower.text(0.98, 0.9, line, transform=lower.transAxes, ha="right")
     figure.tight_layout()
-    figure.savefig(output)
+    figure.savefig(output, metadata={"Software": "scripts/plot_lock.py from a run folder of bench loop"})
     print(f"plot_lock: wrote {output}")
 
 

@@ -85,3 +85,14 @@ def test_voltage_for_follows_curvature():
 def test_voltage_for_needs_three_points():
     with pytest.raises(MeasurementError):
         characterise.voltage_for([0.6, 0.9], [900e6, 700e6], 800e6)
+
+
+def test_window_frequencies_known_steps():
+    time = np.arange(0, 40e-9, 2e-12)
+    frequency = np.where(time < 20e-9, 800e6, 500e6)
+    phase = np.cumsum(frequency) * 2e-12
+    table = {"time": time, "v(phase0)": 0.9 * (1 + np.sin(2 * np.pi * phase))}
+    found = characterise.window_frequencies(table, [20e-9, 40e-9], [8e-9, 12e-9], 0.9)
+    assert found == pytest.approx([800e6, 500e6], rel=1e-3)
+    with pytest.raises(MeasurementError):
+        characterise.window_frequencies(table, [40e-9], [1e-9], 0.9)

@@ -122,3 +122,12 @@ def test_samples_at():
     assert waveform.samples_at(time, 2 * time, [0.25, 0.5]) == pytest.approx([0.5, 1.0])
     with pytest.raises(waveform.MeasurementError):
         waveform.samples_at(time, time, [1.5])
+
+
+def test_change_across_sign():
+    time = np.linspace(0, 10e-9, 101)
+    falling = np.where(time < 5e-9, 0.75, 0.74)
+    assert waveform.change_across(time, falling, 5e-9, 0.2e-9, 2e-9) == pytest.approx(-0.01)
+    assert waveform.change_across(time, -falling, 5e-9, 0.2e-9, 2e-9) == pytest.approx(0.01)
+    with pytest.raises(waveform.MeasurementError):
+        waveform.change_across(time, falling, 9.5e-9, 0.2e-9, 2e-9)
