@@ -36,10 +36,7 @@ def vmid(corner, folder):
     prepare(bench)
     bench.control("preset", 1)
     bench.code("band", 0, 3)
-    text = bench.text(1e-9, 1e-9, "unused.txt")
-    start = text.index(".tran")
-    text = text[:start] + ".control\nop\nprint v(vctl)\n.endc\n.end\n"
-    log, cpu = ngspice.run(text, folder, "vmid")
+    log, cpu = ngspice.run(bench.operating_point("v(vctl)"), folder, "vmid")
     return ngspice.figure(log, "v(vctl)"), cpu
 
 

@@ -21,6 +21,20 @@ def top_wires(nets):
     return wires
 
 
+def transient(initial, saved, stop, max_step, output):
+    """Initial conditions, a trap transient and the saved vectors written to output."""
+    lines = []
+    if initial:
+        lines.append(".ic " + " ".join(f"v({node})={volts:.4f}" for node, volts in initial.items()))
+    lines.append(".options method=trap klu")
+    if saved:
+        lines.append(".save " + " ".join(saved))
+    lines += [f".tran {max_step / 5:.3e} {stop:.6e} 0 {max_step:.3e}",
+              ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              f"wrdata {output} " + " ".join(saved), ".endc", ".end"]
+    return lines
+
+
 def level(bit, vdd):
     """Logic level of one bit."""
     return vdd if bit else 0.0
@@ -95,8 +109,8 @@ class Testbench:
     def save(self, *vectors):
         self.saved.extend(vectors)
 
-    def text(self, stop, max_step, output):
-        """The whole deck."""
+    def netlist(self):
+        """The chip, its controls and its phase loads, without an analysis."""
         vdd = self.corner.vdd
         pins = ["ref_clk", "en", "pfd_en", "preset", "band2", "band1", "band0",
                 "nsel2", "nsel1", "nsel0", "rstb"]
@@ -127,20 +141,16 @@ class Testbench:
                             f"sampled{index}_{lane} sky130_fd_sc_hd__dfxtp_2")
             deck.append(f"cwire{index} phase{index} 0 {PHASE_WIRE_F}")
         deck.append("")
-        if self.initial:
-            deck.append(".ic " + " ".join(f"v({node})={volts:.4f}" for node, volts in self.initial.items()))
-        deck.append(".options method=trap klu")
-        if self.saved:
-            deck.append(".save " + " ".join(self.saved))
-        deck.append(f".tran {max_step / 5:.3e} {stop:.6e} 0 {max_step:.3e}")
-        deck.append(".control")
-        deck.append("run")
-        deck.append("set wr_singlescale")
-        deck.append("set wr_vecnames")
-        deck.append("option numdgt=9")
-        deck.append(f"wrdata {output} " + " ".join(self.saved))
-        deck.append(".endc")
-        deck.append(".end")
+        return deck
+
+    def text(self, stop, max_step, output):
+        """The whole deck with a transient."""
+        deck = self.netlist() + transient(self.initial, self.saved, stop, max_step, output)
+        return "\n".join(deck) + "\n"
+
+    def operating_point(self, vector):
+        """The whole deck with an operating point that prints one vector."""
+        deck = self.netlist() + [".options klu", ".control", "op", f"print {vector}", ".endc", ".end"]
         return "\n".join(deck) + "\n"
 
 
@@ -193,11 +203,5 @@ class LoopCore:
                  "ad=2.32 as=2.32 pd=16.58 ps=16.58"]
         deck += [f"cw_{net} {net} vss {farads}" for net, farads in top_wires(self.NETS).items()]
         deck.append("")
-        if self.initial:
-            deck.append(".ic " + " ".join(f"v({node})={volts:.4f}" for node, volts in self.initial.items()))
-        deck += [".options method=trap klu",
-                 ".save " + " ".join(saved),
-                 f".tran {max_step / 5:.3e} {stop:.6e} 0 {max_step:.3e}",
-                 ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-                 f"wrdata {output} " + " ".join(saved), ".endc", ".end"]
+        deck += transient(self.initial, saved, stop, max_step, output)
         return "\n".join(deck) + "\n"
