@@ -64,7 +64,7 @@ First review
      - The CI budget was undercounted at 300 core-minutes.
      - medium
      - ``model`` and ``loop`` are separate benches of one script; the first timed run restates the budget.
-     - The CPU seconds of each run are printed by ``loop``, ``osc`` and ``pump`` and recorded in the README.
+     - The CPU seconds of each run are printed by ``loop``, ``osc`` and ``pump`` and recorded in the README. The whole transistor deck needs about 2.3 s of CPU a simulated nanosecond, so ``loop`` uses the two-run form at every corner.
    * - DR-11
      - A pair's duty is the sum of its four intervals, so ±1% duty after trim allows 12.5 ps of spacing error.
      - medium
