@@ -127,7 +127,7 @@ def transistor_run(corner, folder, point, cycles, name):
 def divide_counts(table, feedback, vdd):
     """Phase 0 rising edges in each divider period."""
     clock = waveform.rising_edges(table["time"], table["v(phase0)"], vdd / 2)
-    return np.array([np.count_nonzero((clock > low) & (clock <= high)) for low, high in zip(feedback, feedback[1:])])
+    return waveform.counts_between(clock, feedback)
 
 
 def power(table, vdd, stop, cycles):

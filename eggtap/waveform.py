@@ -134,3 +134,12 @@ def change_across(time, signal, instant, before, after):
     """Change of signal from before ahead of instant to after past it."""
     levels = samples_at(time, signal, [instant - before, instant + after])
     return float(levels[1] - levels[0])
+
+
+def counts_between(edges, frames):
+    """Number of edges after each frame edge up to and including the next."""
+    edges = np.asarray(edges, dtype=float)
+    frames = np.asarray(frames, dtype=float)
+    if frames.size < 2:
+        raise MeasurementError("fewer than two frame edges")
+    return np.array([np.count_nonzero((edges > low) & (edges <= high)) for low, high in zip(frames, frames[1:])])

@@ -131,3 +131,11 @@ def test_change_across_sign():
     assert waveform.change_across(time, -falling, 5e-9, 0.2e-9, 2e-9) == pytest.approx(0.01)
     with pytest.raises(waveform.MeasurementError):
         waveform.change_across(time, falling, 9.5e-9, 0.2e-9, 2e-9)
+
+
+def test_counts_between_divider_periods():
+    clock = np.arange(1, 100) * 1.25e-9
+    frames = np.array([0.6e-9, 20.6e-9, 40.6e-9, 53.1e-9])
+    assert list(waveform.counts_between(clock, frames)) == [16, 16, 10]
+    with pytest.raises(waveform.MeasurementError):
+        waveform.counts_between(clock, [1e-9])
