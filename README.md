@@ -15,7 +15,7 @@ logic (ref_clk): sequencer, band search, duty trim, lock detect, registers â—„â”
 
 ## Results
 
-All figures below come from the schematic, that is the first-cut transistor cells with estimated wire loads. No block is drawn yet, and the loop model is not built, so no figure comes from an extraction or from the model. Unless a row says otherwise, every figure comes from the CI run of commit 37dc0b4 (`.ci/run` in a fresh clone, which runs `signoff run signoff/eggtap.toml` at the typical corner (tt, 1.8 V, 27 C), the slow corner (ss, 1.71 V, 125 C, high R and C) and the fast corner (ff, 1.89 V, -40 C, low R and C), with ten mismatch samples at typical).
+All figures below come from the schematic, that is the first-cut transistor cells with estimated wire loads. No block is drawn yet, and the loop model is not built, so no figure comes from an extraction or from the model. Unless a row says otherwise, every figure comes from the CI run of commit 37dc0b4 (`.ci/run` in a fresh clone, which runs `signoff run signoff/eggtap.toml` at the typical corner (tt, 1.8 V, 27 C), the slow corner (ss, 1.71 V, 125 C, high R and C) and the fast corner (ff, 1.89 V, -40 C, low R and C), with ten mismatch samples at typical). That run ended with SIGNOFF OPEN, took 97 minutes of wall time on 8 cores including the planted fault's runs, and found the planted fault.
 
 | figure | typical | slow | fast | limit | bench |
 |---|---|---|---|---|---|
