@@ -6,47 +6,52 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: all venv lock lock-full osc pump loop blocks test signoff pending ci clean
+.PHONY: all help venv lock lock-full osc pump phases duty model loop logic sampler-load blocks test signoff pending ci clean
 
 all: test
 
-venv: $(PYTHON_VENV)/.installed
+help: ## list the targets
+	@grep -E '^[a-z][a-z -]*:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 28
+	@echo "CORNER=typical, slow or fast picks the corner of a bench (default typical)"
+
+venv: $(PYTHON_VENV)/.installed ## Python packages of requirements.txt in build/venv
 
 $(PYTHON_VENV)/.installed: requirements.txt
 	/usr/bin/python3 -m venv $(PYTHON_VENV)
 	$(PYTHON_VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# lock run at one corner, with its plot
-lock: venv
-	signoff sim signoff/eggtap.toml loop --corner $(CORNER) --samples 0
-	python3 scripts/plot_lock.py build/signoff/eggtap.sim.loop/spec/loop/$(CORNER) doc/plots/lock_$(CORNER).png
+lock: venv ## lock run at CORNER in the two-run form, with its plot
+	python3 scripts/lock.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
 
-# whole transistor deck for all 130 reference cycles, about two hours a corner
-lock-full: venv
-	EGGTAP_LOOP=full signoff sim signoff/eggtap.toml loop --corner $(CORNER) --samples 0
-	python3 scripts/plot_lock.py build/signoff/eggtap.sim.loop/spec/loop/$(CORNER) doc/plots/lock_full_$(CORNER).png
+lock-full: venv ## whole transistor deck for 130 reference cycles, about two hours a corner
+	EGGTAP_LOOP=full python3 scripts/lock.py --corner $(CORNER) --plot doc/plots/lock_full_$(CORNER).png
 
-osc pump loop: venv
+osc pump phases duty model loop: venv ## one bench at CORNER without mismatch samples
 	signoff sim signoff/eggtap.toml $@ --corner $(CORNER) --samples 0
 
-# block testbenches at typical, outside sign-off
-blocks:
+logic: venv ## reset test and cocotb bench of the logic against the loop model
+	python3 -m tests.logic.bench
+
+sampler-load: venv ## sampler clock load against the full flip-flops
+	python3 scripts/check_sampler_load.py
+
+blocks: venv ## block and development testbenches at typical, outside sign-off
 	python3 scripts/run_blocks.py
 
-test: venv
+test: venv ## the project's tests, signoff run on each configuration, then the pending list
 	python3 -m pytest -q tests
 	$(MAKE) --no-print-directory signoff pending
 
-signoff:
+signoff: ## signoff run on each configuration in signoff/
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-pending:
+pending: ## print the pending list
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 
-ci:
+ci: ## what CI runs
 	bash .ci/run
 
-clean:
+clean: ## remove build/
 	rm -rf build

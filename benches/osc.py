@@ -11,9 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from eggtap import characterise, ngspice, oscillator  # noqa: E402
 
 WINDOW_V = 0.3
-MEASURE_S = 8e-9
-# long enough for two edges of the slowest band at the window's top at the slow corner
-LONG_MEASURE_S = 12e-9
+# two edges of the slowest band at the window's top at the slow corner
+TOP_FAST_S = 7e-9
+TOP_SLOW_S = 12e-9
 OFFSETS_V = [-0.3, 0.0, 0.3]
 
 
@@ -27,8 +27,10 @@ def main():
     print(f"vmid_v = {middle:.4f}")
     voltages = [middle + offset for offset in OFFSETS_V]
     steps = [(band, volts) for volts in voltages for band in range(8)]
-    windows = [LONG_MEASURE_S if offset > 0.2 else MEASURE_S for offset in OFFSETS_V for _ in range(8)]
-    frequencies, cpu = characterise.sweep(corner, folder, steps, "tuning", measure=windows)
+    windows = characterise.windows(range(8), characterise.MEASURE_S, characterise.MEASURE_S)
+    windows += characterise.windows(range(8))
+    windows += characterise.windows(range(8), TOP_FAST_S, TOP_SLOW_S)
+    frequencies, cpu = characterise.sweep(corner, folder, steps, "tuning", windows)
     cpu_total += cpu
     curves = frequencies.reshape(len(voltages), 8).T
     np.savetxt(folder / "tuning.txt", curves / 1e6,

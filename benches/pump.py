@@ -23,7 +23,7 @@ STEP_S = 10e-12
 SAVED = ["v(vctl)", "v(ref)", "v(div_out)"]
 
 
-def pump_deck(corner, vctl, offset):
+def pump_deck(corner, vctl, offset, output):
     """PFD, pump, filter and bias with ref and div from sources; div lags ref by offset."""
     core = deck.LoopCore(corner, f"EGGTAP PFD and pump at vctl {vctl:.3f} V, div {offset * 1e12:.1f} ps behind ref")
     core.clock("reference", "ref", FIRST_EDGE_S)
@@ -32,12 +32,12 @@ def pump_deck(corner, vctl, offset):
     for node in characterise.VCTL_NODES:
         core.initial[node.replace("xchip.", "")] = vctl
     stop = FIRST_EDGE_S + (SETTLE_CYCLES + MEASURE_CYCLES + 1) * PERIOD_S
-    return core.text(stop, STEP_S, SAVED, "pump.txt")
+    return core.text(stop, STEP_S, SAVED, output)
 
 
 def charge_run(corner, folder, vctl, offset, name):
     """Net charge per reference cycle into vctl, the ripple fundamental, and the table."""
-    log, cpu = ngspice.run(pump_deck(corner, vctl, offset).replace("pump.txt", f"{name}.txt"), folder, name)
+    log, cpu = ngspice.run(pump_deck(corner, vctl, offset, f"{name}.txt"), folder, name)
     table = waveform.read_table(folder / f"{name}.txt", SAVED)
     reference = waveform.rising_edges(table["time"], table["v(ref)"], corner.vdd / 2)
     if reference.size < SETTLE_CYCLES + MEASURE_CYCLES + 1:

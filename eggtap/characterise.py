@@ -1,4 +1,4 @@
-"""Oscillator characterisation on the whole chip"""
+"""Oscillator characterisation on the oscillator deck"""
 
 import numpy as np
 
@@ -7,12 +7,13 @@ from eggtap import deck, ngspice, waveform
 VCTL_NODES = ["vctl", "xchip.xfilter.rz"]
 # one snapshot of the oscillation on all eight nodes, as shares of vdd, because a kick on one pair
 # leaves the band plates under it at another level and skews that pair's phases
-RING_KICK = {f"xchip.xring.n{node}": share for node, share in
-             enumerate([0.889, 0.839, 0.722, 0.606, 0.556, 0.606, 0.722, 0.839])}
-SETTLE_S = 4e-9
-VCTL_SETTLE_S = 24e-9
-MEASURE_S = 8e-9
-START_S = 4e-9
+RING_KICK = [0.889, 0.839, 0.722, 0.606, 0.556, 0.606, 0.722, 0.839]
+SETTLE_S = 3e-9
+# two edges of each band at vmid at the slow corner, the slow bands needing longer
+MEASURE_S = 4e-9
+SLOW_MEASURE_S = 7e-9
+SLOW_BANDS = range(4, 8)
+START_S = 2e-9
 FREQUENCY_STEP_S = 25e-12
 
 
@@ -25,49 +26,68 @@ def prepare(bench):
     bench.control("det_en", 0)
     bench.code("nsel", 6, 3)
     bench.code("sel", 0, 2)
-    for pair in range(4):
-        bench.code(f"trim{pair}_", 0, 5)
+    bench.control("mode", 0)
+    hold_codes(bench)
     bench.no_reference()
 
 
+def hold_codes(bench, band=0, trims=(0, 0, 0, 0), commons=(0, 0, 0, 0)):
+    """Bias on, band and every pair's trims held at codes, half steps off."""
+    bench.control("en", 1)
+    bench.code("band", band, 3)
+    for pair in range(4):
+        bench.code(f"trim{pair}_", trims[pair] & 31, 5)
+        bench.code(f"common{pair}_", commons[pair] & 31, 5)
+        bench.control(f"trim{pair}_half", 0)
+        bench.control(f"common{pair}_half", 0)
+
+
 def vmid(corner, folder):
-    """vmid from the bias cell, read at vctl through the closed preset switch."""
-    bench = deck.Testbench(corner, "EGGTAP vmid operating point")
-    prepare(bench)
-    bench.control("preset", 1)
-    bench.code("band", 0, 3)
-    log, cpu = ngspice.run(bench.operating_point("v(vctl)"), folder, "vmid")
+    """vmid from the bias cell, read at vctl through the closed preset switch with the PFD held in reset."""
+    core = deck.LoopCore(corner, "EGGTAP vmid operating point")
+    log, cpu = ngspice.run(core.operating_point("v(vctl)"), folder, "vmid")
     return ngspice.figure(log, "v(vctl)"), cpu
 
 
 def sweep(corner, folder, steps, name, measure=MEASURE_S):
     """Frequency of phase 0 at each (band, vctl) step, vctl forced from a bench source.
 
-    A change of vctl gets VCTL_SETTLE_S, because vbn follows through the replica
-    bias in a few nanoseconds; a change of band alone settles within a period.
+    Each run of steps at one vctl is its own deck, which starts from the operating
+    point at that vctl, because vbn takes tens of nanoseconds to follow a vctl step
+    through the replica bias. A change of band alone settles within SETTLE_S.
     measure is one window for every step or a list with one for each step.
     """
     windows = list(measure) if np.iterable(measure) else [measure] * len(steps)
-    bench = deck.Testbench(corner, f"EGGTAP oscillator sweep {name}")
-    prepare(bench)
-    starts, settles, time, previous = [], [], START_S, None
-    for (_, volts), window in zip(steps, windows):
-        settle = SETTLE_S if volts == previous else VCTL_SETTLE_S
+    frequencies, cpu_total, first = [], 0.0, 0
+    while first < len(steps):
+        volts = steps[first][1]
+        last = first
+        while last + 1 < len(steps) and steps[last + 1][1] == volts:
+            last += 1
+        label = name if first == 0 and last == len(steps) - 1 else f"{name}_{len(frequencies)}"
+        found, cpu = fixed_vctl(corner, folder, volts, [band for band, _ in steps[first:last + 1]],
+                                windows[first:last + 1], label)
+        frequencies += list(found)
+        cpu_total += cpu
+        first = last + 1
+    return np.array(frequencies), cpu_total
+
+
+def fixed_vctl(corner, folder, volts, bands, windows, name):
+    """Frequency of phase 0 in each band in turn, with vctl held from the operating point on."""
+    bench = deck.Oscillator(corner, f"EGGTAP oscillator at vctl {volts:.4f} V, bands {bands}")
+    hold_codes(bench)
+    starts, time = [], START_S
+    for window in windows:
         starts.append(time)
-        settles.append(settle)
-        time += settle + window
-        previous = volts
-    bench.code_steps("band", 3, [(start, band) for start, (band, _) in zip(starts, steps)])
-    points = [(0.0, steps[0][1])]
-    for start, (_, volts) in zip(starts[1:], steps[1:]):
-        points += [(start, points[-1][1]), (start + 0.2e-9, volts)]
-    bench.drive_vctl(points)
-    for node, level in RING_KICK.items():
-        bench.start_at(node, level * corner.vdd)
+        time += SETTLE_S + window
+    bench.code_steps("band", 3, list(zip(starts, bands)))
+    bench.drive_vctl([(0.0, volts)])
+    bench.kick(RING_KICK)
     bench.save("v(phase0)")
     log, cpu = ngspice.run(bench.text(time, FREQUENCY_STEP_S, f"{name}.txt"), folder, name)
     table = waveform.read_table(folder / f"{name}.txt", ["v(phase0)"])
-    stops = [start + settle + window for start, settle, window in zip(starts, settles, windows)]
+    stops = [start + SETTLE_S + window for start, window in zip(starts, windows)]
     return window_frequencies(table, stops, windows, corner.vdd / 2), cpu
 
 
@@ -83,14 +103,20 @@ def window_frequencies(table, stops, windows, threshold):
     return np.array(frequencies)
 
 
+def windows(bands, fast=MEASURE_S, slow=SLOW_MEASURE_S):
+    """Measuring window of each band, longer for the slow bands."""
+    return [slow if band in SLOW_BANDS else fast for band in bands]
+
+
 def band_sweep(corner, folder, middle):
     """Frequency of every band at vmid, as the band search counts it."""
-    return sweep(corner, folder, [(band, middle) for band in range(8)], "band_sweep")
+    return sweep(corner, folder, [(band, middle) for band in range(8)], "band_sweep", windows(range(8)))
 
 
 def tuning_curve(corner, folder, band, voltages):
     """Frequency of one band at each forced vctl."""
-    return sweep(corner, folder, [(band, volts) for volts in voltages], f"tuning_band{band}")
+    return sweep(corner, folder, [(band, volts) for volts in voltages], f"tuning_band{band}",
+                 windows([band] * len(voltages)))
 
 
 def nearest_band(frequencies, target):
@@ -133,9 +159,10 @@ def lock_point(corner, folder, target):
     frequencies, cpu = band_sweep(corner, folder, middle)
     cpu_total += cpu
     band = nearest_band(frequencies, target)
-    voltages = [middle - 0.15, middle, middle + 0.15]
-    tuning, cpu = tuning_curve(corner, folder, band, voltages)
+    sides, cpu = tuning_curve(corner, folder, band, [middle - 0.15, middle + 0.15])
     cpu_total += cpu
+    voltages = [middle - 0.15, middle, middle + 0.15]
+    tuning = np.array([sides[0], frequencies[band], sides[1]])
     volts, gain = voltage_for(voltages, tuning, target)
     return {"vmid": middle, "bands": frequencies, "band": band, "voltages": voltages,
             "tuning": tuning, "vctl": volts, "gain": gain, "cpu": cpu_total}

@@ -1,6 +1,10 @@
 """Testbench decks around the EGGTAP top level"""
 
+import re
 from pathlib import Path
+
+from eggtap import loads
+from eggtap.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "eggtap.spice"
@@ -45,8 +49,27 @@ def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
 
-class Testbench:
-    """The whole chip with its phase loads, driven as the logic would drive it."""
+def ports(cell):
+    """Port names of a cell, in order, from its own netlist."""
+    text = (ROOT / "spice" / f"{cell}.spice").read_text()
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*?)$((?:\n\+.*$)*)", text, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise SimulationError(f"spice/{cell}.spice has no subcircuit {cell}")
+    return (match.group(1) + " " + match.group(2).replace("+", " ")).split()
+
+
+def instance(cell, name, nets):
+    """Instance line of a cell with each port's net looked up by port name."""
+    missing = [port for port in ports(cell) if port not in nets]
+    if missing:
+        raise SimulationError(f"{name}: no net for port " + ", ".join(missing) + f" of {cell}")
+    return f"{name} " + " ".join(nets[port] for port in ports(cell)) + f" {cell}"
+
+
+class Deck:
+    """Controls, bench sources, initial conditions and saved vectors of a transistor deck."""
+
+    RING = "xchip.xring"
 
     def __init__(self, corner, title):
         self.corner = corner
@@ -83,6 +106,56 @@ class Testbench:
         for index in range(width):
             self.step(f"{prefix}{index}", [(time, (code >> index) & 1) for time, code in steps])
 
+    def drive_vctl(self, points):
+        """Force vctl from a bench source through (time, volts) points, for characterisation only."""
+        pwl = " ".join(f"{time:.4e} {volts:.4f}" for time, volts in points)
+        self.lines.append(f"vforce vctl_force 0 pwl({pwl})")
+        self.lines.append("rforce vctl_force vctl 10")
+
+    def start_at(self, node, volts):
+        """Initial condition for a node, held through the operating point."""
+        self.initial[node] = volts
+
+    def kick(self, shares):
+        """Start the ring's eight nodes from one snapshot of its oscillation."""
+        for node, share in enumerate(shares):
+            self.start_at(f"{self.RING}.n{node}", share * self.corner.vdd)
+
+    def save(self, *vectors):
+        self.saved.extend(vectors)
+
+    def driven_controls(self, pins):
+        """Bench sources for the control pins that are set, each through a source impedance."""
+        lines = ["* controls as the logic holds them"]
+        for pin in pins:
+            if pin in self.controls:
+                lines.append(f"v{pin} {pin}_drive 0 {self.controls[pin]}")
+                lines.append(f"r{pin} {pin}_drive {pin} {SOURCE_OHM}")
+        return lines
+
+    def text(self, stop, max_step, output):
+        """The whole deck with a transient."""
+        deck = self.netlist() + transient(self.initial, self.saved, stop, max_step, output)
+        return "\n".join(deck) + "\n"
+
+    def preamble(self, pins, top=None):
+        """Title, includes, supplies with the lanes' own, the driven pins and the bench lines."""
+        vdd = self.corner.vdd
+        deck = [self.title, self.corner.includes(top), f".include {bench_loads(self.corner)}", ""]
+        deck += ["* supplies, IP apart from the samplers", f"vdd vdd 0 {vdd}", "vss vss 0 0",
+                 f"vlanes vdd_lanes 0 {vdd}", ""]
+        deck += self.driven_controls(pins)
+        deck += [""] + self.lines + [""]
+        return deck
+
+
+class Testbench(Deck):
+    """The whole chip with its phase loads, driven as the logic would drive it."""
+
+    def __init__(self, corner, title, samplers="full"):
+        super().__init__(corner, title)
+        self.samplers = samplers
+
     def reference(self, first_edge, stop):
         """50 MHz reference from a source with real edges and some impedance."""
         period = 1 / REFERENCE_HZ
@@ -96,62 +169,116 @@ class Testbench:
         """Hold the reference input low."""
         self.lines.append(f"rref ref_clk 0 {SOURCE_OHM}")
 
-    def drive_vctl(self, points):
-        """Force vctl from a bench source through (time, volts) points, for characterisation only."""
-        pwl = " ".join(f"{time:.4e} {volts:.4f}" for time, volts in points)
-        self.lines.append(f"vforce vctl_force 0 pwl({pwl})")
-        self.lines.append("rforce vctl_force vctl 10")
-
-    def start_at(self, node, volts):
-        """Initial condition for a node, held through the operating point."""
-        self.initial[node] = volts
-
-    def save(self, *vectors):
-        self.saved.extend(vectors)
-
     def netlist(self):
         """The chip, its controls and its phase loads, without an analysis."""
-        vdd = self.corner.vdd
-        pins = ["ref_clk", "en", "pfd_en", "preset", "band2", "band1", "band0",
-                "nsel2", "nsel1", "nsel0", "rstb"]
-        pins += [f"trim{pair}_{bit}" for pair in range(4) for bit in reversed(range(5))]
-        pins += ["sel1", "sel0", "det_en"]
-        pins += [f"phase{index}" for index in range(8)]
-        pins += ["div_out", "vctl", "cmp", "vdd", "vss"]
-        deck = [self.title, self.corner.includes(TOP), ""]
-        deck.append("* supplies, IP apart from the samplers")
-        deck.append(f"vdd vdd 0 {vdd}")
-        deck.append("vss vss 0 0")
-        deck.append(f"vlanes vdd_lanes 0 {vdd}")
-        deck.append("")
-        deck.append("* controls as the logic holds them")
-        for pin in pins:
-            if pin in self.controls:
-                deck.append(f"v{pin} {pin}_drive 0 {self.controls[pin]}")
-                deck.append(f"r{pin} {pin}_drive {pin} {SOURCE_OHM}")
-        deck.append("")
-        deck += self.lines
-        deck.append("")
+        pins = ports("eggtap")
+        deck = self.preamble(pins, TOP)
         deck.append("xchip " + " ".join(pins) + " eggtap")
         deck.append("")
-        deck.append("* four lanes' sampler clocks and wire on every phase")
-        for index in range(8):
-            for lane in range(SAMPLERS_PER_PHASE):
-                deck.append(f"xsampler{index}_{lane} phase{index} vss vss vss vdd_lanes vdd_lanes "
-                            f"sampled{index}_{lane} sky130_fd_sc_hd__dfxtp_2")
-            deck.append(f"cwire{index} phase{index} 0 {PHASE_WIRE_F}")
-        deck.append("")
+        deck += sampler_loads(self.samplers)
         return deck
-
-    def text(self, stop, max_step, output):
-        """The whole deck with a transient."""
-        deck = self.netlist() + transient(self.initial, self.saved, stop, max_step, output)
-        return "\n".join(deck) + "\n"
 
     def operating_point(self, vector):
         """The whole deck with an operating point that prints one vector."""
         deck = self.netlist() + [".options klu", ".control", "op", f"print {vector}", ".endc", ".end"]
         return "\n".join(deck) + "\n"
+
+
+class Oscillator(Deck):
+    """Ring, replica bias, bias and phase buffers, every phase loaded as in the chip, vctl from a bench source.
+
+    Each phase carries the divider's input stage (the top level's dummy), the duty
+    detector's devices on that phase held off, and the lanes' sampler clocks.
+    """
+
+    RING = "xring"
+    NETS = {"vctl", "vbn", "ibias_cp", "ibias_buf"}
+
+    def __init__(self, corner, title, samplers="clock"):
+        super().__init__(corner, title)
+        self.samplers = samplers
+
+    def netlist(self):
+        pins = ["en", "band2", "band1", "band0"]
+        pins += [f"{trim}{pair}_{bit}" for trim in ("trim", "common") for pair in range(4) for bit in range(5)]
+        pins += [f"{trim}{pair}_half" for trim in ("trim", "common") for pair in range(4)]
+        deck = self.preamble(pins)
+        deck.append("* blocks as joined in the top level")
+        deck += oscillator_blocks()
+        deck.append("* stand-ins for the pump's and the detector's bias inputs")
+        deck += [f"xstand_in_{net} {net} {net} vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 "
+                 "ad=2.32 as=2.32 pd=16.58 ps=16.58" for net in ("ibias_cp", "ibias_buf")]
+        deck += [f"cw_{net} {net} vss {farads}" for net, farads in top_wires(self.NETS).items()]
+        deck.append("")
+        deck.append("* divider input and detector devices on every phase")
+        for index in range(8):
+            deck.append(f"xdivider_input{index} phase{index} vdd vss divider_input")
+            deck.append(f"xdetector_input{index} phase{index} vdd vss detector_input{index}")
+        deck.append("")
+        deck += sampler_loads(self.samplers)
+        return deck
+
+
+def oscillator_blocks():
+    """Instance lines of bias, replica bias, ring and the four phase buffers."""
+    nets = {"vdd": "vdd", "vss": "vss", "en": "en", "vmid": "vmid", "ibias_cp": "ibias_cp",
+            "ibias_buf": "ibias_buf", "vctl": "vctl", "vbn": "vbn"}
+    nets.update({f"ibias_trim{pair}": f"ibias_trim{pair}" for pair in range(4)})
+    nets.update({f"band{bit}": f"band{bit}" for bit in range(3)})
+    nets.update({f"ph{node}": f"ring{node}" for node in range(8)})
+    lines = [instance("bias", "xbias", nets), instance("replica_bias", "xreplica", nets),
+             instance("ring", "xring", nets)]
+    for pair in range(4):
+        pair_nets = {"in_p": f"ring{pair}", "in_n": f"ring{pair + 4}", "out_p": f"phase{pair}",
+                     "out_n": f"phase{pair + 4}", "ibias": f"ibias_trim{pair}", "vdd": "vdd", "vss": "vss"}
+        pair_nets.update({f"trim{bit}": f"trim{pair}_{bit}" for bit in range(5)})
+        pair_nets.update({f"common{bit}": f"common{pair}_{bit}" for bit in range(5)})
+        pair_nets.update({"trim_half": f"trim{pair}_half", "common_half": f"common{pair}_half"})
+        lines.append(instance("phase_buffer", f"xpair{pair}", pair_nets))
+    return lines
+
+
+def sampler_loads(samplers):
+    """Four lanes' sampler clocks and wire on every phase, as full flip-flops or their clock-input devices."""
+    if samplers not in ("full", "clock"):
+        raise SimulationError(f"no sampler load called {samplers}")
+    lines = ["* four lanes' sampler clocks and wire on every phase"]
+    for index in range(8):
+        if samplers == "full":
+            lines += [f"xsampler{index}_{lane} phase{index} vss vss vss vdd_lanes vdd_lanes "
+                      f"sampled{index}_{lane} {loads.SAMPLER}" for lane in range(SAMPLERS_PER_PHASE)]
+        else:
+            lines.append(sampler_load(f"xsampler{index}", f"phase{index}"))
+        lines.append(f"cwire{index} phase{index} 0 {PHASE_WIRE_F}")
+    lines.append("")
+    return lines
+
+
+def sampler_load(name, net):
+    """The four lanes' sampler clock inputs on one phase, each its own instance of the clock-input devices.
+
+    One instance with m = 4 in their place moved the phase buffer's delay by 2 ps.
+    """
+    return "\n".join(f"{name}_{lane} {net} vss vdd_lanes {loads.SAMPLER_LOAD}" for lane in range(SAMPLERS_PER_PHASE))
+
+
+def bench_loads(corner):
+    """Write the bench's load subcircuits, read from the kit's and the project's netlists."""
+    text = ["* bench loads, generated by eggtap/deck.py from the kit's sampler flip-flop,",
+            "* the top level's divider-input dummy and the duty detector's phase pins", ""]
+    text.append(loads.sampler_clock_load(corner.standard_cells.read_text(), loads.SAMPLER_LEVELS))
+    dummy = [line for line in TOP.read_text().splitlines() if re.match(r"(xm|cw_)dummy1_", line, re.IGNORECASE)]
+    if not dummy:
+        raise SimulationError("the top level has no divider-input dummy on phase 1")
+    text.append(".subckt divider_input phase1 vdd vss")
+    text += dummy
+    text.append(".ends divider_input\n")
+    detector = corner.netlist.read_text()
+    for index in range(8):
+        text.append(loads.pin_dummy(detector, "duty_detector", f"ph{index}", f"detector_input{index}"))
+    path = corner.folder / "bench_loads.spice"
+    path.write_text("\n".join(text))
+    return path
 
 
 class LoopCore:
@@ -183,7 +310,12 @@ class LoopCore:
             f"x{name}2 {name}_bar vss vss vdd vdd {net} sky130_fd_sc_hd__inv_4",
         ]
 
-    def text(self, stop, max_step, saved, output):
+    def netlist(self, preset=False):
+        """Supplies, bench sources and the blocks, without an analysis; preset ties vctl to vmid."""
+        nets = {port: port for port in ("vdd", "vss", "vmid", "ibias_cp", "ibias_buf", "ref", "div_out", "pfd_en",
+                                        "up", "upb", "dn", "dnb", "vctl")}
+        nets.update({f"ibias_trim{pair}": f"ibias_trim{pair}" for pair in range(4)})
+        nets.update({"en": "vdd", "div": "div_out", "ibias": "ibias_cp", "preset": "vdd" if preset else "vss"})
         deck = [self.title,
                 self.corner.includes(),
                 "",
@@ -194,14 +326,95 @@ class LoopCore:
         deck += self.lines
         deck += ["",
                  "* blocks as joined in the top level",
-                 "xbias ibias_cp ibias_buf vmid vdd vdd vss bias",
-                 "xpfd ref div_out pfd_en up upb dn dnb vdd vss pfd",
-                 "xpump up upb dn dnb vctl ibias_cp vdd vss charge_pump",
-                 "xfilter vctl vmid vss vdd vss loop_filter",
+                 instance("bias", "xbias", nets),
+                 instance("pfd", "xpfd", {**nets, "en": "pfd_en"}),
+                 instance("charge_pump", "xpump", nets),
+                 instance("loop_filter", "xfilter", nets),
                  "* stand-in for the duty detector's bias input",
                  "xdetector_bias ibias_buf ibias_buf vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 "
                  "ad=2.32 as=2.32 pd=16.58 ps=16.58"]
         deck += [f"cw_{net} {net} vss {farads}" for net, farads in top_wires(self.NETS).items()]
         deck.append("")
-        deck += transient(self.initial, saved, stop, max_step, output)
+        return deck
+
+    def text(self, stop, max_step, saved, output):
+        deck = self.netlist() + transient(self.initial, saved, stop, max_step, output)
         return "\n".join(deck) + "\n"
+
+    def operating_point(self, vector):
+        """The blocks with the preset closed and the PFD held in reset, at their operating point."""
+        deck = self.netlist(preset=True) + ["vpfd_en pfd_en 0 0", "vref_low ref 0 0", "vdiv_low div_out 0 0",
+                                            ".options klu", ".control", "op",
+                                            f"print {vector}", ".endc", ".end"]
+        return "\n".join(deck) + "\n"
+
+
+class Detector(Deck):
+    """Bias cell, pair 0's phase buffer and the duty detector, the buffer driven at a programmed duty.
+
+    The buffer's inputs are a sawtooth compared with a threshold that follows the duty
+    program, and its complement, each through two kit inverters, so phases 0 and 4 reach
+    the detector with the phase buffer's own edges and the lanes' loads. The other six
+    phases are held low.
+    """
+
+    def __init__(self, corner, title, frequency):
+        super().__init__(corner, title)
+        self.frequency = frequency
+        self.program = [(0.0, 0.5)]
+
+    def duty(self, points):
+        """Program the duty of the phase buffer's in_p as (time, share) points."""
+        self.program = points
+
+    def reference(self, first_edge):
+        """50 MHz reference through a source impedance and the top level's reference buffer."""
+        vdd = self.corner.vdd
+        period = 1 / REFERENCE_HZ
+        self.lines += [
+            f"vref ref_source 0 pulse(0 {vdd} {first_edge - EDGE_S / 2:.6e} {EDGE_S} {EDGE_S} "
+            f"{period / 2 - EDGE_S:.6e} {period:.6e})",
+            f"rref ref_source ref_in {SOURCE_OHM}",
+            "xref1 ref_in vss vss vdd vdd ref_bar sky130_fd_sc_hd__inv_2",
+            "xref2 ref_bar vss vss vdd vdd ref sky130_fd_sc_hd__inv_4",
+        ]
+
+    def netlist(self):
+        vdd = self.corner.vdd
+        period = 1 / self.frequency
+        deck = self.preamble(["en", "det_en", "sel1", "sel0", "mode"])
+        threshold = " ".join(f"{time:.4e} {1 - share:.6f}" for time, share in self.program)
+        deck += ["* phase buffer inputs of programmed duty",
+                 f"vsaw saw 0 pulse(0 1 0 {period - 5e-12:.4e} 5e-12 0 {period:.4e})",
+                 f"vthreshold threshold 0 pwl({threshold})",
+                 f"bclock_p clock_p 0 v = {vdd / 2} * (1 + tanh(200 * (v(saw) - v(threshold))))",
+                 f"bclock_n clock_n 0 v = {vdd / 2} * (1 + tanh(200 * (v(threshold) - v(saw))))"]
+        for side in ("p", "n"):
+            deck += [f"xdrive_{side}a clock_{side} vss vss vdd vdd clock_{side}_bar sky130_fd_sc_hd__inv_2",
+                     f"xdrive_{side}b clock_{side}_bar vss vss vdd vdd in_{side} sky130_fd_sc_hd__inv_2"]
+        deck.append("* other phases held low")
+        for phase in (1, 2, 3, 5, 6, 7):
+            deck += [f"xhold{phase}a vss vss vss vdd vdd hold{phase}_bar sky130_fd_sc_hd__inv_2",
+                     f"xhold{phase}b hold{phase}_bar vss vss vdd vdd phase{phase} sky130_fd_sc_hd__inv_2"]
+        nets = {port: port for port in ("vdd", "vss", "vmid", "ibias_cp", "ibias_buf", "en", "cmp",
+                                        "sel1", "sel0", "mode", "in_p", "in_n")}
+        nets.update({f"ibias_trim{pair}": f"ibias_trim{pair}" for pair in range(4)})
+        nets.update({f"ph{phase}": f"phase{phase}" for phase in range(8)})
+        pair = {**nets, "out_p": "phase0", "out_n": "phase4", "ibias": "ibias_trim0", "trim_half": "vss",
+                "common_half": "vss"}
+        pair.update({f"{trim}{bit}": "vss" for trim in ("trim", "common") for bit in range(5)})
+        deck += ["", "* blocks as joined in the top level",
+                 instance("bias", "xbias", nets),
+                 instance("phase_buffer", "xpair0", pair),
+                 instance("duty_detector", "xdetector", {**nets, "en": "det_en", "clk": "ref", "ibias": "ibias_buf"}),
+                 "* stand-in for the pump's bias input",
+                 "xstand_in_ibias_cp ibias_cp ibias_cp vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 "
+                 "ad=2.32 as=2.32 pd=16.58 ps=16.58",
+                 "* the logic's input on cmp",
+                 "xcmp_load cmp vss vss vdd vdd cmp_bar sky130_fd_sc_hd__inv_2",
+                 "* lanes, wire and divider input on phases 0 and 4"]
+        for phase in (0, 4):
+            deck += [sampler_load(f"xsampler{phase}", f"phase{phase}"), f"cwire{phase} phase{phase} 0 {PHASE_WIRE_F}",
+                     f"xdivider_input{phase} phase{phase} vdd vss divider_input"]
+        deck.append("")
+        return deck

@@ -143,3 +143,59 @@ def counts_between(edges, frames):
     if frames.size < 2:
         raise MeasurementError("fewer than two frame edges")
     return np.array([np.count_nonzero((edges > low) & (edges <= high)) for low, high in zip(frames, frames[1:])])
+
+
+def spacing_errors(edges, period=None):
+    """Mean interval from each phase's rising edge to the next phase's, less one share of the period.
+
+    edges holds one array of rising-edge times for each phase in order; the last
+    interval runs from the last phase to the first phase's next edge. Each interval
+    is averaged over every whole cycle from the first phase's edges. The period is
+    the mean period of the first phase unless given.
+    """
+    trains = [np.asarray(train, dtype=float) for train in edges]
+    if len(trains) < 2:
+        raise MeasurementError("need two phases or more")
+    if any(train.size < 2 for train in trains):
+        raise MeasurementError("every phase needs two edges or more")
+    if period is None:
+        period = mean_period(trains[0])
+    if not np.isfinite(period) or period <= 0:
+        raise MeasurementError("period must be positive")
+    cycles = []
+    for start in trains[0][:-1]:
+        chain = [start]
+        for train in trains[1:] + [trains[0]]:
+            later = train[train > chain[-1]]
+            if later.size == 0:
+                break
+            chain.append(later[0])
+        if len(chain) == len(trains) + 1:
+            cycles.append(np.diff(chain))
+    if not cycles:
+        raise MeasurementError("no whole cycle of all phases")
+    intervals = np.array(cycles)
+    if np.any(intervals > period / 2):
+        raise MeasurementError("an interval exceeds half a period, so a phase is missing or out of order")
+    return intervals.mean(axis=0) - period / len(trains)
+
+
+def differential_edges(time, positive, negative):
+    """Times at which positive crosses above negative."""
+    return rising_edges(time, np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float), 0.0)
+
+
+def duty_cycle(time, signal, threshold, start, stop):
+    """Mean share of each whole period from start to stop that signal spends above threshold."""
+    rising = rising_edges(time, signal, threshold)
+    falling = falling_edges(time, signal, threshold)
+    rising = rising[(rising >= start) & (rising <= stop)]
+    shares = []
+    for begin, end in zip(rising, rising[1:]):
+        inside = falling[(falling > begin) & (falling < end)]
+        if inside.size != 1:
+            raise MeasurementError(f"{inside.size} falling edges in the period from {begin:.4e} s")
+        shares.append((inside[0] - begin) / (end - begin))
+    if not shares:
+        raise MeasurementError(f"no whole period from {start:.4e} to {stop:.4e} s")
+    return float(np.mean(shares))

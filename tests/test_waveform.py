@@ -139,3 +139,78 @@ def test_counts_between_divider_periods():
     assert list(waveform.counts_between(clock, frames)) == [16, 16, 10]
     with pytest.raises(waveform.MeasurementError):
         waveform.counts_between(clock, [1e-9])
+
+
+def eight_phases(offsets_ps, period=1.25e-9, cycles=6):
+    """Rising edges of eight phases with each phase's own offset from its ideal place."""
+    return [np.arange(cycles) * period + phase * period / 8 + offset * 1e-12
+            for phase, offset in enumerate(offsets_ps)]
+
+
+def test_spacing_errors_known_answer():
+    offsets = [0, 3, 0, 0, -2, 0, 0, 0]
+    errors = waveform.spacing_errors(eight_phases(offsets))
+    assert errors == pytest.approx(np.array([3, -3, 0, -2, 2, 0, 0, 0]) * 1e-12, abs=1e-15)
+    assert errors.sum() == pytest.approx(0, abs=1e-15)
+
+
+def test_spacing_errors_sign_and_order():
+    late = waveform.spacing_errors(eight_phases([0, 5, 0, 0, 0, 0, 0, 0]))
+    early = waveform.spacing_errors(eight_phases([0, -5, 0, 0, 0, 0, 0, 0]))
+    assert late[0] == pytest.approx(5e-12) and late[1] == pytest.approx(-5e-12)
+    assert early[0] == pytest.approx(-5e-12) and early[1] == pytest.approx(5e-12)
+
+
+def test_spacing_errors_uses_the_share_of_the_period():
+    errors = waveform.spacing_errors(eight_phases([0] * 8, period=2.5e-9))
+    assert errors == pytest.approx(np.zeros(8), abs=1e-15)
+    shifted = waveform.spacing_errors(eight_phases([0] * 8, period=2.5e-9), period=1.25e-9)
+    assert shifted == pytest.approx(np.full(8, 2.5e-9 / 8 - 1.25e-9 / 8))
+
+
+def test_spacing_errors_rejects_bad_input():
+    trains = eight_phases([0] * 8)
+    with pytest.raises(waveform.MeasurementError):
+        waveform.spacing_errors(trains[:1])
+    with pytest.raises(waveform.MeasurementError):
+        waveform.spacing_errors(trains[:3] + [np.array([])] + trains[4:])
+    swapped = trains[:2] + [trains[3], trains[2]] + trains[4:]
+    with pytest.raises(waveform.MeasurementError):
+        waveform.spacing_errors(swapped)
+
+
+def test_differential_edges_crossing():
+    time = np.linspace(0, 2e-9, 2001)
+    swing = 0.5 * np.sin(2 * np.pi * 1e9 * (time - 0.3e-9))
+    edges = waveform.differential_edges(time, 0.9 + swing, 0.9 - swing)
+    assert edges == pytest.approx([0.3e-9, 1.3e-9], abs=2e-12)
+    falling = waveform.differential_edges(time, 0.9 - swing, 0.9 + swing)
+    assert falling == pytest.approx([0.8e-9, 1.8e-9], abs=2e-12)
+
+
+def clock(duty, period=1.25e-9, cycles=8, points=200):
+    """A clock of the given duty with linear edges of a tenth of the period."""
+    time = np.linspace(0, cycles * period, cycles * points + 1)
+    phase = np.mod(time, period) / period
+    edge = 0.1
+    high = np.clip(np.minimum(phase / edge, (duty + edge - phase) / edge), 0, 1)
+    return time, 1.8 * high
+
+
+def test_duty_cycle_known_answers():
+    for duty in (0.3, 0.5, 0.52):
+        time, signal = clock(duty)
+        assert waveform.duty_cycle(time, signal, 0.9, 1e-9, 9e-9) == pytest.approx(duty, abs=2e-4)
+
+
+def test_duty_cycle_of_the_complement():
+    time, signal = clock(0.3)
+    assert waveform.duty_cycle(time, 1.8 - signal, 0.9, 1e-9, 9e-9) == pytest.approx(0.7, abs=2e-4)
+
+
+def test_duty_cycle_rejects_short_or_flat_input():
+    time, signal = clock(0.5)
+    with pytest.raises(waveform.MeasurementError):
+        waveform.duty_cycle(time, signal, 0.9, 1e-9, 1.5e-9)
+    with pytest.raises(waveform.MeasurementError):
+        waveform.duty_cycle(time, np.zeros_like(time), 0.9, 0, time[-1])
