@@ -1,6 +1,6 @@
 * EGGTAP bias cell
 
-.subckt bias ibias_cp ibias_buf vmid en vdd vss
+.subckt bias ibias_cp ibias_buf ibias_trim0 ibias_trim1 ibias_trim2 ibias_trim3 vmid en vdd vss
 
 * Invert en
 XMIP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size logic
@@ -30,6 +30,12 @@ XMD5 vmid enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * Source the detector bias
 XMB ibias_buf pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x unit, 10 uA
+
+* Source the phase buffer trim biases
+XMTR0 ibias_trim0 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 5 uA
+XMTR1 ibias_trim1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 5 uA
+XMTR2 ibias_trim2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 5 uA
+XMTR3 ibias_trim3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 5 uA
 
 * Divide vdd by three
 * Switch the divider at its foot so that vref rises to vdd with en low and the
@@ -101,6 +107,10 @@ XMR vss yp vmid vmid sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40
 * Load the outputs
 CWCP ibias_cp vss 10f $ wire estimate
 CWBUF ibias_buf vss 20f $ wire estimate
+CWT0 ibias_trim0 vss 20f $ wire estimate
+CWT1 ibias_trim1 vss 20f $ wire estimate
+CWT2 ibias_trim2 vss 20f $ wire estimate
+CWT3 ibias_trim3 vss 20f $ wire estimate
 CWMID vmid vss 20f $ wire estimate
 
 .ends bias

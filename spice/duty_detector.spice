@@ -1,5 +1,5 @@
 * Duty detector
-.subckt duty_detector ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel1 sel0 en clk cmp ibias vdd vss
+.subckt duty_detector ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel1 sel0 mode en clk cmp ibias vdd vss
 
 * Select decode
 XMsel0n sel0_b sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic, min size
@@ -8,6 +8,8 @@ XMsel1n sel1_b sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XMsel1p sel1_b sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for balance
 XMenn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic, min size
 XMenp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for balance
+XMmoden mode_b mode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic, min size
+XMmodep mode_b mode vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for balance
 
 * Pair 0 select, en & !sel1 & !sel0
 XMd0n1 pick0_b en d0x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 3-high stack
@@ -78,14 +80,68 @@ XC1b filter_b1 vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 $ 80 fF, 6 ns with R1 
 XR2b filter_b1 filter_b vss sky130_fd_pr__res_high_po_0p35 l=49.2 $ 50k, 4 ns with the preamp gates
 XC2b filter_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, preamp gates add about 70 fF
 
+* Build the 50% reference
+* The mux gate passes a high level through its pfet alone and a low level through its
+* nfet alone, so one copy of each feeds an averager resistor from its rail. Each resistor
+* is four strings of four R1 units, because two single units differ by 0.8% sigma, which
+* is 3.5 mV at the reference.
+XMrefp ref_h en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the mux pfet, on with en
+XMrefn ref_l en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the mux nfet, on with en
+XRrh00 ref_h rh0_1 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrh01 rh0_1 rh0_2 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrh02 rh0_2 rh0_3 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrh03 rh0_3 ref_r1 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrh10 ref_h rh1_1 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrh11 rh1_1 rh1_2 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrh12 rh1_2 rh1_3 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrh13 rh1_3 ref_r1 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrh20 ref_h rh2_1 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrh21 rh2_1 rh2_2 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrh22 rh2_2 rh2_3 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrh23 rh2_3 ref_r1 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrh30 ref_h rh3_1 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrh31 rh3_1 rh3_2 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrh32 rh3_2 rh3_3 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrh33 rh3_3 ref_r1 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrl00 ref_l rl0_1 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrl01 rl0_1 rl0_2 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrl02 rl0_2 rl0_3 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrl03 rl0_3 ref_r1 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrl10 ref_l rl1_1 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrl11 rl1_1 rl1_2 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrl12 rl1_2 rl1_3 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrl13 rl1_3 ref_r1 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrl20 ref_l rl2_1 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrl21 rl2_1 rl2_2 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrl22 rl2_2 rl2_3 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrl23 rl2_3 ref_r1 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrl30 ref_l rl3_1 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrl31 rl3_1 rl3_2 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrl32 rl3_2 rl3_3 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XRrl33 rl3_3 ref_r1 vss sky130_fd_pr__res_high_po_0p35 l=39.6
+XC1r ref_r1 vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 $ copy of C1a
+XR2r ref_r1 filter_r vss sky130_fd_pr__res_high_po_0p35 l=49.2 $ copy of R2a
+XC2r filter_r vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ copy of C2a
+
+* Steer the b input of the preamp
+* Side a passes an always-on copy of the same gates, so both inputs see their leakage and delay.
+XMsbn filter_b mode_b pre_in_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pair compare in mode 0
+XMsbp filter_b mode pre_in_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pair compare in mode 0
+XMsrn filter_r mode pre_in_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reference in mode 1
+XMsrp filter_r mode_b pre_in_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reference in mode 1
+XMsan filter_a vdd pre_in_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, matches side b
+XMsap filter_a vss pre_in_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ always on, matches side b
+XMsad filter_a vss pre_in_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held off, matches the second gate on side b
+XMsaq filter_a vdd pre_in_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ held off, matches the second gate on side b
+
 * Preamp bias
 XMbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low V_ov for tail headroom
 XMtail pre_switch ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1, 10 uA tail
 XMtailen pre_tail en pre_switch vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low drop power-down switch
 
 * Preamp
-XMpa pre_n filter_a pre_tail vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 12 um2, 1.4 mV sigma
-XMpb pre_p filter_b pre_tail vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 12 um2, 1.4 mV sigma
+XMpa pre_n pre_in_a pre_tail vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 12 um2, 1.4 mV sigma
+XMpb pre_p pre_in_b pre_tail vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 12 um2, 1.4 mV sigma
 XRla vdd pre_n vss sky130_fd_pr__res_high_po_0p35 l=99.3 $ 100k, gain about 12
 XRlb vdd pre_p vss sky130_fd_pr__res_high_po_0p35 l=99.3 $ 100k, gain about 12
 XCla pre_n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, third pole near 3.5 ns

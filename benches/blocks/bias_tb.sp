@@ -14,7 +14,17 @@ ven enraw 0 dc 1.8 pwl(0 0 100n 0 100.05n 1.8 4.5u 1.8 4.50005u 0)
 xinv1 enraw 0 0 vlog vlog enbar sky130_fd_sc_hd__inv_1
 xinv2 enbar 0 0 vlog vlog en sky130_fd_sc_hd__inv_1
 
-xdut icp ibuf vmid en vdd 0 bias
+xdut icp ibuf itr0 itr1 itr2 itr3 vmid en vdd 0 bias
+
+* Load each trim output like a phase buffer
+vmtr0 itr0 tr0d 0
+xtr0 tr0d tr0d 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=5
+vmtr1 itr1 tr1d 0
+xtr1 tr1d tr1d 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=5
+vmtr2 itr2 tr2d 0
+xtr2 tr2d tr2d 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=5
+vmtr3 itr3 tr3d 0
+xtr3 tr3d tr3d 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=5
 
 * Load ibias_cp like the pump
 * vshift lifts the stand-in's source, which moves its drain for the compliance sweep.
@@ -58,6 +68,10 @@ let ibufv = i(vmbuf)
 let isup = -i(vsup)
 let i_cp = mean(icpv[n1,n2])
 let i_buf = mean(ibufv[n1,n2])
+let i_trim0 = mean(i(vmtr0)[n1,n2])
+let i_trim1 = mean(i(vmtr1)[n1,n2])
+let i_trim2 = mean(i(vmtr2)[n1,n2])
+let i_trim3 = mean(i(vmtr3)[n1,n2])
 let vmid_v = mean(v(vmid)[n1,n2])
 let vsg_copy = mean(v(vdd)[n1,n2] - v(xdut.vw)[n1,n2])
 let vsg_load = mean(v(vdd)[n1,n2] - v(vmid)[n1,n2])
@@ -100,6 +114,15 @@ let vmid_bump_high_mv = dip_high * 1e3
 let vmid_bump_low_mv = dip_low * 1e3
 echo "i_cp_ua = $&i_cp_ua"
 echo "i_buf_ua = $&i_buf_ua"
+let i_trim_ua = vector(4)
+let i_trim_ua[0] = i_trim0 * 1e6
+let i_trim_ua[1] = i_trim1 * 1e6
+let i_trim_ua[2] = i_trim2 * 1e6
+let i_trim_ua[3] = i_trim3 * 1e6
+let i_trim_min_ua = vecmin(i_trim_ua)
+let i_trim_max_ua = vecmax(i_trim_ua)
+echo "i_trim_min_ua = $&i_trim_min_ua"
+echo "i_trim_max_ua = $&i_trim_max_ua"
 echo "vmid_v = $&vmid_v"
 echo "vsg_copy_v = $&vsg_copy"
 echo "vsg_load_at_vmid_v = $&vsg_load"

@@ -124,8 +124,8 @@ C15 nz5 0 64p
 C25 vctl5 0 3p
 .ic v(vctl5)=1.05 v(nz5)=1.05
 
-* The 4 fF wire on each driver gives 55 ps rise and 23 ps fall, and the
-* source pulse is widened so that up is 150 ps wide at 0.9 V. A flat top of
+* The 4 fF wire on each driver gives up a 79 ps rise and 33 ps fall, and
+* the source pulse is widened so that up is 137 ps wide at 0.9 V. A flat top of
 * 117 ps stops the transient at 30 ns with a timestep error.
 * R, C1 and C2 are ideal stand-ins for loop_filter.
 

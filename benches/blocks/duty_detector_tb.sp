@@ -17,8 +17,12 @@ Vbench vddb 0 {vsup}
 Ibias vddb ibias dc 10u
 
 * Phase thresholds, pair k sets phase k to d and phase k+4 to 1-d
+* Segments 10 and 11 compare phase 0 alone with the reference (mode 1). They step by 2%,
+* because the averaged level of these drivers' edges sits about 1.3% of duty below that
+* of an exact 50% phase from a phase buffer.
 Vthr0 thr0 0 PWL(0 {thr(0.52)} 71n {thr(0.52)} 71.1n {thr(0.497)} 131n {thr(0.497)} 131.1n {thr(0.503)} 191n {thr(0.503)}
-+ 191.1n {thr(0.48)} 251n {thr(0.48)} 251.1n {thr(0.503)} 311n {thr(0.503)} 311.1n {thr(0.5)})
++ 191.1n {thr(0.48)} 251n {thr(0.48)} 251.1n {thr(0.503)} 311n {thr(0.503)} 311.1n {thr(0.5)} 611n {thr(0.5)}
++ 611.1n {thr(0.52)} 671n {thr(0.52)} 671.1n {thr(0.48)})
 Vthr4 thr4 0 PWL(0 {thr(0.48)} 71n {thr(0.48)} 71.1n {thr(0.503)} 131n {thr(0.503)} 131.1n {thr(0.497)} 191n {thr(0.497)}
 + 191.1n {thr(0.52)} 251n {thr(0.52)} 251.1n {thr(0.497)} 311n {thr(0.497)} 311.1n {thr(0.5)})
 Vthr1 thr1 0 PWL(0 {thr(0.5)} 311n {thr(0.5)} 311.1n {thr(0.497)} 371n {thr(0.497)} 371.1n {thr(0.5)} 551n {thr(0.5)}
@@ -75,31 +79,33 @@ Vclksrc clksrc 0 PULSE({vsup} 0 10n 100p 100p 9.9n 20n)
 Xclk clksrc 0 0 vddb vddb clk sky130_fd_sc_hd__inv_2
 
 * Select and enable, inverted by the drivers
-Vsel0src sel0src 0 PWL(0 {vsup} 311n {vsup} 311.1n 0 371n 0 371.1n {vsup} 431n {vsup} 431.1n 0)
+Vsel0src sel0src 0 PWL(0 {vsup} 311n {vsup} 311.1n 0 371n 0 371.1n {vsup} 431n {vsup} 431.1n 0 611n 0 611.1n {vsup})
 Vsel1src sel1src 0 PWL(0 {vsup} 371n {vsup} 371.1n 0 551n 0 551.1n {vsup})
-Vensrc ensrc 0 PWL(0 0 611n 0 611.1n {vsup})
+Vmodesrc modesrc 0 PWL(0 {vsup} 611n {vsup} 611.1n 0)
+Vensrc ensrc 0 PWL(0 0 731n 0 731.1n {vsup})
 Xsel0 sel0src 0 0 vddb vddb sel0 sky130_fd_sc_hd__inv_1
 Xsel1 sel1src 0 0 vddb vddb sel1 sky130_fd_sc_hd__inv_1
+Xmode modesrc 0 0 vddb vddb mode sky130_fd_sc_hd__inv_1
 Xen ensrc 0 0 vddb vddb en sky130_fd_sc_hd__inv_1
 
 * Device under test
-Xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel1 sel0 en clk cmp ibias vdd 0 duty_detector
+Xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel1 sel0 mode en clk cmp ibias vdd 0 duty_detector
 
 * Logic flip-flop on cmp
 Xflop clk cmp 0 0 vddb vddb flop_q sky130_fd_sc_hd__dfxtp_1
 Cwire cmp 0 5f
 
-.ic v(xdut.filter_a1)=0.9 v(xdut.filter_a)=0.9 v(xdut.filter_b1)=0.9 v(xdut.filter_b)=0.9
-.tran 10p 640n 0 20p
+.ic v(xdut.filter_a1)=0.9 v(xdut.filter_a)=0.9 v(xdut.filter_b1)=0.9 v(xdut.filter_b)=0.9 v(xdut.ref_r1)=0.9 v(xdut.filter_r)=0.9
+.tran 10p 760n 0 20p
 
 .control
-echo "duty_detector_tb: transient to 640 ns"
+echo "duty_detector_tb: transient to 760 ns"
 run
 
 * Sample cmp after every decision
 echo "cmp 5 ns after each clk edge"
 let m = 0
-while m lt 32
+while m lt 38
   let tsample = 15e-9 + 20e-9 * m
   meas tran cmp_now find v(cmp) at=$&tsample
   let bit = cmp_now gt 0.9
@@ -110,7 +116,7 @@ end
 
 * Check every segment
 * Segment i starts 1 ns after a clk edge, so its third decision lands 59 ns after the change.
-let tchange = vector(10)
+let tchange = vector(12)
 let tchange[0] = 71e-9
 let tchange[1] = 131e-9
 let tchange[2] = 191e-9
@@ -121,7 +127,9 @@ let tchange[6] = 431e-9
 let tchange[7] = 491e-9
 let tchange[8] = 551e-9
 let tchange[9] = 611e-9
-let expect = vector(10)
+let tchange[10] = 671e-9
+let tchange[11] = 731e-9
+let expect = vector(12)
 let expect[0] = 0
 let expect[1] = 1
 let expect[2] = 0
@@ -131,12 +139,15 @@ let expect[5] = 1
 let expect[6] = 0
 let expect[7] = 1
 let expect[8] = 0
-let expect[9] = 0
+let expect[9] = 1
+let expect[10] = 0
+let expect[11] = 0
 let vdiff = v(xdut.filter_a) - v(xdut.filter_b)
+let vdiff_ref = v(xdut.filter_a) - v(xdut.filter_r)
 let failures = 0
 let worst = 0
 let i = 0
-while i lt 9
+while i lt 11
   let tstart = tchange[i]
   let tstop = tstart + 60e-9
   let tend = tstop - 1e-9
@@ -145,7 +156,11 @@ while i lt 9
   meas tran cmp_end find v(cmp) at=$&tend
   let tthird = tstart + 59e-9
   let tperiod = tthird - 1.25e-9
-  meas tran diff_third avg vdiff from=$&tperiod to=$&tthird
+  if i lt 9
+    meas tran diff_third avg vdiff from=$&tperiod to=$&tthird
+  else
+    meas tran diff_third avg vdiff_ref from=$&tperiod to=$&tthird
+  end
   let bit = cmp_end gt 0.9
   let want = expect[i]
   let ok = (bit eq want) and (tdecide gt tstart)
@@ -167,7 +182,7 @@ end
 echo "decision_time_worst_ns = $&worst"
 
 * Check power-down level
-meas tran cmp_off find v(cmp) at=635n
+meas tran cmp_off find v(cmp) at=755n
 let bit = cmp_off gt 0.9
 echo "cmp_with_en_low = $&bit"
 if bit
@@ -177,10 +192,13 @@ echo "decision_failures = $&failures"
 
 * Measure supply power
 meas tran idd_on avg i(vdd) from=20n to=611n
-meas tran idd_off avg i(vdd) from=620n to=640n
+meas tran idd_ref avg i(vdd) from=620n to=731n
+meas tran idd_off avg i(vdd) from=740n to=760n
 let power_uw = -idd_on * 1.8e6
+let power_ref_uw = -idd_ref * 1.8e6
 let power_off_uw = -idd_off * 1.8e6
 echo "power_uw = $&power_uw"
+echo "power_mode1_uw = $&power_ref_uw"
 echo "power_en_low_uw = $&power_off_uw"
 
 * Measure input charge per rising edge
@@ -206,14 +224,14 @@ else
 end
 
 * Measure phase duty over eight cycles of each segment
-let pair = vector(10) * 0
+let pair = vector(12) * 0
 let pair[5] = 1
 let pair[6] = 2
 let pair[7] = 3
 let pair[8] = 3
 let pair[9] = 1
 let j = 0
-while j lt 10
+while j lt 12
   let tfrom = 45e-9
   if j gt 0
     let tfrom = tchange[j - 1] + 45e-9

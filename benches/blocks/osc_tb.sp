@@ -25,9 +25,10 @@ xrep vctl vbn vddb 0 replica_bias
 xosc vctl vbn band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vddr 0 ring
 
 * phase buffer input stand-ins
+* Each phase sees the first inverter of its phase buffer. The full chip load is in benches/dev/ring_phases.py.
 .subckt phase_load in vdd vss
-XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMn out in vss vss sky130_fd_pr__nfet_01v8 w=0.615 l=0.15 ad=0.1783 as=0.1783 pd=1.81 ps=1.81
 Cl out vss 10f
 .ends phase_load
 xl0 ph0 vddl 0 phase_load
@@ -48,6 +49,7 @@ xl7 ph7 vddl 0 phase_load
 
 .control
 set noaskquit
+option klu
 setplot const
 let fgrid = vector(40)
 let vgrid = vector(5)
@@ -306,10 +308,15 @@ let vbn_op = v(vbn)
 set pl = $curplot
 setplot const
 let vbn_dc = {$pl}.vbn_op
-tran 20p 100n 0 20p uic
+* The sequencer waits 256 reference cycles before the band search, so vbn is judged at 300 ns.
+tran 20p 300n 0 20p uic
+let vbn_early = -1
 let vbn_end = -1
-meas tran vbn_end avg v(vbn) from=90n to=100n
+meas tran vbn_early avg v(vbn) from=90n to=100n
+meas tran vbn_end avg v(vbn) from=290n to=300n
+let vbn_early_mv = 1000 * (vbn_early - const.vbn_dc)
 let vbn_error_mv = 1000 * (vbn_end - const.vbn_dc)
+echo "startup_vbn_error_100ns_mv = $&vbn_early_mv"
 echo "startup_vbn_error_mv = $&vbn_error_mv"
 if abs(vbn_error_mv) > 10
   set failed = 1

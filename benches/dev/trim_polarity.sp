@@ -13,15 +13,16 @@
 .param tedge=50p
 .param duty=0.5
 
-* The kit inverter rises about 26 ps slower than it falls into this load.
+* The kit inverter rises about 45 ps slower than it falls into this load.
 * Each source is shortened and the in_n source delayed by that much, so in_p and in_n reach the cell complementary at the set duty cycle.
-.param skew=26p
+.param skew=45p
 
 * Supplies
 Vdd vdd 0 {vsup}
 Vlogic vlogic 0 {vsup}
 Vss vss 0 0
 Ibias vlogic ibias dc 10u
+Itrim vlogic itrim dc 5u
 
 * Trim code from logic, inverted by the drivers
 Vt4 t4src 0 {vsup}
@@ -45,15 +46,17 @@ Xdn src_n vss vss vlogic vlogic in_n sky130_fd_sc_hd__inv_2
 Cwp in_p vss 6f
 Cwn in_n vss 6f
 
-Xbuf in_p in_n t4 t3 t2 t1 t0 out_p out_n vdd vss phase_buffer
+Xbuf in_p in_n t4 t3 t2 t1 t0 vss vss vss vss vss vss vss out_p out_n itrim vdd vss phase_buffer
 
-* Four sampler clocks and wire
+* Four sampler clocks, wire and divider input
 .subckt lane_clocks clk vlogic vss
 Xff0 clk vss vss vss vlogic vlogic q0 sky130_fd_sc_hd__dfxtp_2
 Xff1 clk vss vss vss vlogic vlogic q1 sky130_fd_sc_hd__dfxtp_2
 Xff2 clk vss vss vss vlogic vlogic q2 sky130_fd_sc_hd__dfxtp_2
 Xff3 clk vss vss vss vlogic vlogic q3 sky130_fd_sc_hd__dfxtp_2
 Cwire clk vss 50f
+XMdp divide clk vlogic vlogic sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdn divide clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends lane_clocks
 
 Xlp out_p vlogic vss lane_clocks
@@ -64,13 +67,13 @@ Vclksrc clksrc 0 pulse({vsup} 0 19n 100p 100p 9.9n 20n)
 Xclk clksrc vss vss vlogic vlogic clk sky130_fd_sc_hd__inv_2
 
 * The unused pair inputs hang on this pair, ph1 to ph3 on out_p and ph5 to ph7 on out_n, so both outputs carry the same detector load.
-Xdet out_p out_p out_p out_p out_n out_n out_n out_n vss vss vdd clk cmp ibias vdd vss duty_detector
+Xdet out_p out_p out_p out_p out_n out_n out_n out_n vss vss vss vdd clk cmp ibias vdd vss duty_detector
 
 * Logic flip-flop on cmp
 Xflop clk cmp vss vss vlogic vlogic cmp_q sky130_fd_sc_hd__dfxtp_1
 Cwcmp cmp vss 5f
 
-.ic v(xdet.filter_a1)=0.9 v(xdet.filter_b1)=0.9 v(xdet.filter_a)=0.9 v(xdet.filter_b)=0.9
+.ic v(xdet.filter_a1)=0.9 v(xdet.filter_b1)=0.9 v(xdet.filter_a)=0.9 v(xdet.filter_b)=0.9 v(xdet.ref_r1)=0.9 v(xdet.filter_r)=0.9
 
 .control
 

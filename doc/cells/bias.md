@@ -1,6 +1,6 @@
 # Bias cell
 
-The bias cell gives the PLL its two bias currents and the centre of the control window. A constant-gm core sets 5 uA per branch and feeds every amplifier in the cell. The charge pump current is built apart from the core, as a share of vdd forced across a poly resistor, so that I_cp times the loop filter's R is a resistor ratio times vdd. vmid sits one ring load V_SG below vdd and is driven by a push-pull unity-gain buffer that can charge and discharge the loop filter through the preset switch.
+The bias cell gives the PLL its bias currents and the centre of the control window. A constant-gm core sets 5 uA per branch and feeds every amplifier in the cell. The charge pump current is built apart from the core, as a share of vdd forced across a poly resistor, so that I_cp times the loop filter's R is a resistor ratio times vdd. vmid sits one ring load V_SG below vdd and is driven by a push-pull unity-gain buffer that can charge and discharge the loop filter through the preset switch.
 
 ## Ports
 
@@ -8,6 +8,7 @@ The bias cell gives the PLL its two bias currents and the centre of the control 
 |---|---|---|
 | `ibias_cp` | output | I_cp, 16 uA sourced into the pump's diode-connected nfet |
 | `ibias_buf` | output | 10 uA constant-gm current sourced into the duty detector's diode-connected nfet |
+| `ibias_trim0` to `ibias_trim3` | output | 5 uA constant-gm current for the trim legs of phase buffer k, sourced into its diode-connected nfet |
 | `vmid` | output | buffered centre of the control window, 0.75 V at typical |
 | `en` | input | CMOS level, high enables the cell and low powers it down |
 | `vdd` | supply | 1.71 to 1.89 V |
@@ -15,7 +16,7 @@ The bias cell gives the PLL its two bias currents and the centre of the control 
 
 ## Operation
 
-The core is a beta multiplier with K = 4 (XM1 to XM4) and a res_high_po source resistor (XRS). Its pfet gate `pb` drives the 10 uA output and the tails of the two amplifiers. When you assert `en`, a weak pull-up turns on the kick device XMS3, which lifts `nb` from vdd until the sense device XMS1, a copy of XM1, carries more than the pull-up and turns the kick off. The cell starts from 0 V on every node without help.
+The core is a beta multiplier with K = 4 (XM1 to XM4) and a res_high_po source resistor (XRS). Its pfet gate `pb` drives the 10 uA output, the four 5 uA trim outputs (XMTR0 to XMTR3, each a copy of XM3) and the tails of the two amplifiers. When you assert `en`, a weak pull-up turns on the kick device XMS3, which lifts `nb` from vdd until the sense device XMS1, a copy of XM1, carries more than the pull-up and turns the kick off. The cell starts from 0 V on every node without help.
 
 I_cp comes from twelve unit resistors R_u (res_high_po_0p35, about 50 kOhm each) that divide vdd by three. An lvt-input amplifier forces this `vref` across R_b = 3 R_u through XMP, and XMO copies XMP four times, which gives
 
@@ -29,24 +30,25 @@ With `en` low the divider switch opens at its foot, `pb` and `xg` are pulled to 
 
 ## Results at typical
 
-All figures come from `benches/blocks/bias_tb.sp` (tt, 1.8 V, 27 C). The pump and detector are replaced by diode-connected nfet_01v8 stand-ins (W = 2 um, L = 1 um). vmid drives a 1 kOhm res_high_po_1p41 and a 67 pF MIM capacitor in series. Settling is counted from the en edge to the last time a signal is outside 1% of its final value.
+All figures come from `benches/blocks/bias_tb.sp` (tt, 1.8 V, 27 C). The pump and detector are replaced by diode-connected nfet_01v8 stand-ins (W = 2 um, L = 1 um), and each trim output by the phase buffer's diode of five W 0.42, L 0.5 units. vmid drives a 1 kOhm res_high_po_1p41 and a 67 pF MIM capacitor in series. Settling is counted from the en edge to the last time a signal is outside 1% of its final value.
 
 | figure | value |
 |---|---|
 | I_cp | 16.03 uA |
 | I_buf | 10.01 uA |
+| each trim output | 5.01 uA |
 | vmid | 0.750 V |
 | V_SG of the ring load at vmid | 1.050 V |
 | overdrive of the ring load at vmid | 0.434 V |
-| supply power, enabled | 134.8 uW |
-| supply power, en low | 0.34 nW |
-| start-up (I_cp, I_buf and vmid within 1%) | 490 ns |
-| filter node within 1% of vmid after start-up | 607 ns |
+| supply power, enabled | 170.9 uW |
+| supply power, en low | 0.35 nW |
+| start-up (I_cp, I_buf and vmid within 1%) | 551 ns |
+| filter node within 1% of vmid after start-up | 667 ns |
 | filter node 0.3 V above vmid, settling to 1% | 299 ns |
 | filter node 0.3 V below vmid, settling to 1% | 214 ns |
 | I_cp for a drain voltage of 0.40 to 1.20 V | 15.94 to 16.11 uA |
 
-The testbench runs in about 40 s, of which the model library takes about 12 s.
+The testbench runs in about 40 s, of which the model library takes about 12 s. The four trim outputs added 36 uW and, through their gates on `pb`, 60 ns to the start-up. The corner table below was measured before they were added and was not run again.
 
 ## Corners
 

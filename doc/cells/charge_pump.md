@@ -2,7 +2,7 @@
 
 The charge pump sinks I_cp from vctl while up is high and sources I_cp into vctl while dn is high. It follows the current matching scheme of J.-S. Lee, M.-S. Keel, S.-I. Lim and S. Kim, "Charge pump with perfect current matching characteristics in phase-locked loops". A replica of the output branch, with its switches held on, is kept at vctl by an amplifier that sets the gate of the PMOS source, so the source current equals the sink current wherever vctl sits in the window. Because the ring's gain is negative, up drives the NMOS sink, and a leading reference pulls vctl down.
 
-Both currents are cascoded and always flow. Each one is steered by a pair of switches, either to vctl or to a dummy node vdum that a unity-gain buffer holds at vctl. The switch node therefore sees the same voltage in both states, and a switching event moves little charge.
+Both currents are cascoded and always flow. Each one is steered by a pair of switches, either to vctl or to a dummy node vdum that a unity-gain buffer holds at vctl. The switch node therefore sees the same voltage in both states, and a switching event moves little charge. The switches of a pair overlap while they change over (make before break), so the current never stops and the charge delivered is set by the time between the crossings of the switch gates.
 
 ## Ports
 
@@ -16,52 +16,105 @@ Both currents are cascoded and always flow. Each one is steered by a pair of swi
 | ibias | input | I_cp from the bias cell, into a diode-connected nfet |
 | vdd, vss | supply | 1.8 V and ground |
 
-The subcircuit is `charge_pump` in `spice/charge_pump.spice`, with the ports in the order `up upb dn dnb vctl ibias vdd vss`.
+The subcircuit is `charge_pump` in `spice/charge_pump.spice`, with the ports in the order `up upb dn dnb vctl ibias vdd vss`. Each of up, upb, dn and dnb drives the gates of one inverter inside the pump, of 1 and 0.42 um (nfet, pfet) on dn and dnb and of 0.42 and 2 um on up and upb, all 0.15 um long.
 
 ## Circuit
 
 | Block | Devices | Function |
 |---|---|---|
 | Input mirror | XMN0, XMN0C | Cascoded diode at ibias, 1:1 with the sink |
-| Bias legs | XMNBP to XMPPC | 4 uA tail bias (vpb), cascode gates vnc (about 1.0 V) and vpc (about 0.95 V) |
-| Sink | XMNS, XMNC, XMNWO, XMNWD | 16/1 um nfet, 4/0.5 um cascode, lvt steering pair |
-| Source | XMPS, XMPC, XMPWO, XMPWD | 16/0.5 um lvt pfet, 8/0.5 um cascode, pfet steering pair |
+| Bias legs | XMNBP to XMPPC | 4 uA tail bias (vpb), cascode gates vnc (about 0.86 V) and vpc (about 0.95 V) |
+| Sink | XMNS, XMNC, XMNWO, XMNWD | 16/1 um nfet, 8/0.5 um cascode, lvt steering pair |
+| Source | XMPS, XMPC, XMPWO, XMPWD | 24/2 um lvt pfet, 8/0.5 um cascode, lvt steering pair of 1/0.35 um |
+| Gate drivers | XMGPON to XMGNDP | One skewed inverter for each switch gate |
 | Replica | XMPRS to XMNRS, XCREP | Copy of the sink and source with both switches on, 1.8 pF at vrep |
 | Replica amplifier | XMPTA to XMPO | lvt pair on vctl and vrep, output mirrored into the diode XMPO that sets vbp |
 | Dummy buffer | XMPTB to XMNLD, XCDUM | lvt follower that holds vdum at vctl, 0.5 pF at vdum |
 
-The replica loop has its dominant pole at vrep. XMPO carries about 2 uA and is narrower than an eighth of the source, because the source runs at a lower V_SD and would otherwise need the pair unbalanced by 50 to 100 mV. The lvt input pairs run in weak inversion so that the tails keep their headroom with vctl at 1.3 V. Neither loop has an off state, because every bias comes from ibias without feedback. In a start-up run at tt, a supply and ibias ramp of 200 ns from zero settles with vrep and vdum within 10 mV of vctl.
+The replica loop has its dominant pole at vrep. XMPO carries about 2 uA and is a little narrower than an eighth of the source, because the source runs at a lower V_SD. The source mirror and its replica are 2 um long, because at 0.5 um their mismatch set most of the spread of the static phase error. The lvt input pairs run in weak inversion so that the tails keep their headroom at the top of the window. Neither loop has an off state, because every bias comes from ibias without feedback.
 
-The sink switches are lvt so that they still have overdrive with vctl at 1.3 V. The switches are small, because their charge injection and feedthrough, not the current mismatch, set the reference spur.
+A pfet switch conducts only while its gate is about 0.5 V below psrc, and an nfet switch only while its gate is about 0.5 V above nsnk. With both gates of a pair crossing near mid-supply, both switches of a pair were off at the crossing somewhere in the window, and the current charged the switch node instead of flowing out. Each switch gate is therefore driven by its own inverter inside the pump. The inverters of the pfet switches have a strong nfet and a weak pfet, so their outputs fall fast and rise slowly and cross near ground. Those of the nfet switches cross near vdd. In each pair, the switch that turns on therefore conducts before the other one lets go. Because a pair's two inverters are alike, the time between the start and end crossings equals the width of the input pulse, and the shift of every edge cancels between the two crossings. The source switches are small, because their channel charge grows with vctl and is split unevenly between vctl and psrc.
 
-While only one of up and dn is held high, the steered current of the other side flows into vdum, which the 4 uA buffer cannot absorb, so vdum runs to a rail. This does not affect the current into vctl, and vdum comes back at about 8 mV/ns once the pulses are balanced again.
+The dummy buffer has lvt nfet loads, so that its input device stays saturated with vctl at 0.4 V at the slow corner. An offset of vdum from vctl moves the switch node at every change-over and takes its charge from vctl.
+
+While only one of up and dn is held high, the steered current of the other side flows into vdum, which the 4 uA buffer cannot absorb, so vdum runs to a rail. This does not affect the current into vctl, and vdum comes back once the pulses are balanced again.
 
 ## Results
 
-The figures below come from `benches/blocks/charge_pump_tb.sp` at tt, 1.8 V and 27 C. ibias is fed by 16 uA in parallel with 1 MOhm, so the pump receives 15.35 uA. Each of up, upb, dn and dnb is driven by a kit `inv_1` with 4 fF of wire, which gives 55 ps rise, 23 ps fall and a 152 ps pulse at 0.9 V. The loop filter is an ideal R of 5.5 kOhm in series with 64 pF, and 3 pF across them. The net charge is integrated at vctl over the second cycle, and the static phase error is that charge divided by the sink current at the same vctl. A positive error means that the reference must lead in lock.
+The figures below come from the project's pump bench (`benches/pump.py`), which joins the bias cell, PFD, pump and loop filter as in the top level and drives ref and div through the reference buffer. The static phase error is the offset of div behind ref at which the net charge per cycle is zero, found from two runs at plus and minus 30 ps with a 10 ps step. A positive error means that the reference must lead in lock. The pump gain is the change of charge per cycle with that offset.
 
-| Figure | Value |
-|---|---|
-| Sink (UP) current, vctl 0.4 to 1.3 V | 15.32 to 15.36 uA |
-| Source (DN) current, vctl 0.4 to 1.3 V | 15.30 to 15.35 uA |
-| Worst mismatch, source against sink | -0.36% at 1.3 V |
-| Power from vdd, 50 MHz pulses | 89.5 uW |
-| Power including I_cp into ibias | 118.3 uW |
-
-| vctl | Net charge | Static phase error | Ripple, peak to peak |
+| Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| 0.45 V | 0.091 fC | 5.9 ps | 0.16 mV |
-| 0.60 V | 0.031 fC | 2.0 ps | 0.16 mV |
-| 0.75 V | 0.021 fC | 1.3 ps | 0.15 mV |
-| 0.90 V | 0.025 fC | 1.6 ps | 0.15 mV |
-| 1.05 V | 0.046 fC | 3.0 ps | 0.26 mV |
+| vmid (V) | 0.750 | 0.715 | 0.819 |
+| Static phase error at vmid - 0.3, -0.15, 0, +0.15, +0.3 V (ps) | 1.10, 0.76, -0.26, -1.14, -1.30 | 3.86, 1.46, 0.37, -0.35, -1.14 | -0.36, 0.20, 0.23, -1.34, -1.57 |
+| Pump gain across the window (uA) | 18.76 to 19.24 | 16.27 to 16.85 | 26.74 to 28.61 |
+| Pump gain at the 800 MHz point (uA) | 19.28 | | |
+| vctl ripple fundamental at the 800 MHz point (uV) | 0.52 | | |
+| Reference spur at 800 MHz (dBc) | -102.7 | | |
+| vctl step with the reference 1 ns ahead (mV) | -3.82 | | |
 
-The first cycle agrees with the second within 4%. A DC sweep of one sinking and one sourcing copy, fed with an ideal 16 uA, gives a worst mismatch of -0.87% at 1.3 V at ss, 1.71 V and 125 C, and -0.28% at 1.3 V at ff, 1.89 V and -40 C.
+The typical column comes from one `signoff sim` run of the pump bench. The slow and fast columns come from the same bench's balance measurement on the same deck at vmid taken from the oscillator bench, without its 800 MHz lock point, spur or 1 ns step.
+
+Over ten mismatch samples at typical (seeds 1 to 10, each at its own vmid), the static phase error is as follows.
+
+| Seed | vmid (V) | -0.3 V | -0.15 V | 0 | +0.15 V | +0.3 V |
+|---|---|---|---|---|---|---|
+| 1 | 0.784 | 16.88 | 14.71 | 12.93 | 8.50 | 0.70 |
+| 2 | 0.723 | -7.39 | -8.15 | -8.83 | -8.50 | -8.67 |
+| 3 | 0.781 | -4.74 | -5.54 | -7.13 | -9.62 | -12.54 |
+| 4 | 0.777 | -2.98 | 0.23 | 4.32 | 8.39 | 14.12 |
+| 5 | 0.741 | -14.25 | -13.38 | -13.17 | -12.61 | -15.12 |
+| 6 | 0.793 | 17.17 | 16.28 | 15.19 | 14.63 | 14.27 |
+| 7 | 0.734 | -0.59 | -1.37 | -3.77 | -5.15 | -7.45 |
+| 8 | 0.736 | 18.17 | 16.71 | 15.71 | 16.01 | 19.49 |
+| 9 | 0.731 | -0.35 | -0.67 | 0.96 | 2.99 | 7.46 |
+| 10 | 0.738 | 5.47 | 4.32 | 3.38 | 2.43 | 0.05 |
+
+The errors are in picoseconds, at vmid plus the offset in the column head. They span -15.1 to +19.5 ps, with a standard deviation of 10.5 ps over the 50 values, so the row of plus or minus 40 ps holds with about 20 ps to spare. The pump gain over the samples runs from 17.9 to 22.7 uA, because the bias cell's current varies from sample to sample. Before the source mirror was lengthened and the switches made to overlap, the pump bench gave -41.3 to +16.6 ps over the same ten samples.
+
+## Headroom
+
+A DC sweep of one sinking and one sourcing copy, with both switch states held and an ideal current into ibias (13 uA at the slow corner, about what the bias cell gives there, and 16 uA at the others), gives the following.
+
+| Figure | Slow (ss, 1.71 V, 125 C) | Typical | Fast (ff, 1.89 V, -40 C) |
+|---|---|---|---|
+| Source against sink at vctl 0.4 V | +0.03% | +0.01% | +0.02% |
+| Source against sink at vctl 1.1 V | -0.12% | -0.07% | -0.04% |
+| Source against sink at vctl 1.3 V | -2.5% | -0.62% | -0.15% |
+| vrep minus vctl at 0.4 V and 1.3 V | +10 mV, -38 mV | +7 mV, -30 mV | +8 mV, -20 mV |
+| Sink mirror drain (ns) | 0.17 V | 0.14 V | 0.11 V |
+| Source mirror V_SD at vctl 1.3 V | 0.17 V | 0.19 V | 0.19 V |
+
+At the slow corner with vctl at 1.3 V, the source mirror has 0.17 V across it and the dummy buffer's tail about 0.08 V (operating point with both sides idle), so the source falls 2.5% below the sink. The slow corner's window ends at 1.015 V, where the difference is below 0.2%. At vctl 0.4 V the source and sink still match within 0.03% at every corner.
 
 ## Limits
 
-The sink switch needs its gate about 0.45 V above vctl, so the pump is sensitive to a slow rising edge on up at high vctl. With the drivers loaded to 76 ps rise and 33 ps fall, the error at 1.05 V reaches 0.63 fC (about 41 ps) in a three-point copy of the testbench at tt. Keep the rise time of the PFD outputs at 55 ps or less, or make the rise and fall times equal. With ideal 60 ps edges on both, the error in the same copy stays between -5.1 and -1.6 ps at 0.45, 0.75 and 1.05 V.
+The pump gain near lock is 19.3 uA at typical, about 1.2 times the nominal I_cp and close to the PFD's own width gain near lock. The version with break-before-make switches gave 21.5 uA in the same bench, so the loop's bandwidth and the model's charge curve must be taken again from this version.
+
+With the reference 1 ns ahead, vctl moves by -3.82 mV at typical, against -4.34 mV with the previous version. The cause of this difference has not been found yet.
+
+The spread over mismatch no longer comes mainly from the source mirror. The remaining contributors (the PFD's two paths, the gate drivers, the sink mirror and the amplifier's input pair) have not been separated.
 
 ## Running the testbench
 
-Run the deck with `python3 scripts/run_blocks.py charge_pump`, which gives it the project's `.spiceinit`. The model library takes about 12 s to load, and the whole run takes about 4 minutes on one thread. The bench sweeps two static copies (one sinking, one sourcing) against a swept vctl, then pulses five copies preset to the five control voltages with `.ic` for two reference cycles. It stops without transient figures if the transient ends early.
+The block testbench `benches/blocks/charge_pump_tb.sp` runs the pump alone at tt, 1.8 V and 27 C. Run it with `python3 scripts/run_blocks.py charge_pump`, which gives it the project's `.spiceinit`. It sweeps two static copies (one sinking, one sourcing) against vctl from 0.4 to 1.3 V, then pulses five copies preset to 0.45 to 1.05 V with `.ic` for two reference cycles. ibias is fed by 16 uA in parallel with 1 MOhm, so the pump receives about 15.3 uA, and each input is driven by a kit `inv_1` with 4 fF of wire. The loop filter is an ideal R of 5.5 kOhm in series with 64 pF, and 3 pF across them. The net charge is integrated at vctl over the second cycle, and the static phase error is that charge divided by the sink current at the same vctl, without the PFD's gain. It stops without transient figures if the transient ends early.
+
+The run with this version gave the figures below. Each input edge has 79 ps rise and 33 ps fall, and up is 137 ps wide at 0.9 V.
+
+| Figure | Value |
+|---|---|
+| Sink (UP) current, vctl 0.4 to 1.3 V | 15.30 to 15.37 uA |
+| Source (DN) current, vctl 0.4 to 1.3 V | 15.28 to 15.36 uA |
+| Worst mismatch, source against sink | -0.56% at 1.3 V |
+| Power from vdd, 50 MHz pulses | 91.6 uW |
+| Power including I_cp into ibias | 120.4 uW |
+
+| vctl | Net charge | Static phase error | Ripple, peak to peak |
+|---|---|---|---|
+| 0.45 V | 0.014 fC | 0.9 ps | 0.29 mV |
+| 0.60 V | -0.056 fC | -3.7 ps | 0.26 mV |
+| 0.75 V | -0.084 fC | -5.5 ps | 0.22 mV |
+| 0.90 V | -0.085 fC | -5.5 ps | 0.22 mV |
+| 1.05 V | -0.081 fC | -5.3 ps | 0.28 mV |
+
+The whole run takes about 5 minutes on one thread.

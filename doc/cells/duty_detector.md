@@ -2,55 +2,93 @@
 
 The duty detector tells the trim logic whether phase k of a selected pair is high for more than half the period. It passes phase k and phase k+4 through a 4-to-1 pair multiplexer, averages each in a two-section RC filter, amplifies the difference in a resistively loaded preamp, and resolves it in a StrongARM latch on the rising edge of `clk`. Because phase k+4 is the complement of phase k, the averaged difference is 1.8 V times (2D - 1), which is about 10.8 mV for a duty of 50.3%.
 
+In mode 1 the preamp compares phase k alone with a 50% reference instead of phase k+4. A duty shift that is common to both phases of a pair cannot be seen in mode 0, and mode 1 lets the common trim of the phase buffer remove it. Against the reference, 1% of duty is 18 mV, half the pair's 36 mV.
+
 ## Ports
 
 | port | direction | function |
 |---|---|---|
 | `ph0` to `ph7` | in | final phases, one transmission gate on each |
 | `sel1`, `sel0` | in | pair select, k = 2 `sel1` + `sel0` picks phase k and phase k+4 |
+| `mode` | in | 0 compares phase k with phase k+4, 1 compares phase k with the 50% reference |
 | `en` | in | high enables, low powers down and holds `cmp` low |
 | `clk` | in | 50 MHz reference, decision on the rising edge |
-| `cmp` | out | 1 when phase k has the higher duty, held until the next rising edge |
+| `cmp` | out | 1 when phase k has the higher duty (mode 0) or a duty above 50% (mode 1), held until the next rising edge |
 | `ibias` | in | 10 uA from the bias cell into a diode-connected nfet |
 | `vdd`, `vss` | supply | 1.8 V and ground |
 
-When `cmp` is 1 the trim search must lower the code of pair k.
+The port order is `ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel1 sel0 mode en clk cmp ibias vdd vss`. When `cmp` is 1 the trim search must lower the balance code of pair k (mode 0) or its common code (mode 1).
 
 ## Operation
 
 Every phase sees one minimum transmission gate (nfet 0.42 um, pfet 0.84 um). Only the selected pair is connected to the averagers, so the picked phases also carry the mux node and the first resistor behind the gate. Each averager is 40 kOhm into 80 fF, then 50 kOhm into 9 fF plus the preamp gates (about 70 fF). The preamp output carries a third pole (100 kOhm with 20 fF) that takes most of the 800 MHz ripple off the latch input.
 
+## Reference and mode select
+
+The mux gate passes a high level through its pfet alone and a low level through its nfet alone, so an exact 50% phase averages below vdd/2 by an amount that depends on the two on-resistances. The reference copies that path between the rails. A pfet like the mux gate's (0.84 um) feeds one averager resistor from vdd, an nfet like it (0.42 um) feeds another from vss, and the two meet at the reference node. Both devices are on while `en` is high, at the same gate drive as a picked mux gate. Each resistor is four parallel strings of four 40 kOhm units of the averager's own resistor, because the ratio of two single units would have a mismatch sigma of 0.78%, which is 3.5 mV at the reference. The reference node then passes through copies of C1, R2 and C2, so it is averaged alike.
+
+The b input of the preamp is steered by two transmission gates, from the phase k+4 averager in mode 0 and from the reference in mode 1. Phase k+4 stays connected to its averager in both modes, so no phase changes its load with the mode. The a input passes through an always-on gate and a held-off gate of the same sizes, so both preamp inputs carry the same switch devices. A change of mode is handled like a change of `sel` and is decided by the second rising edge of `clk`.
+
+## Preamp and latch
+
 The preamp pair is 8/1.5 um of `nfet_01v8`, biased by a 1:1 copy of `ibias`. A decision is latched into a NOR latch that is cleared while `en` is low, and `cmp` is driven from it. A change of `sel` or of the duty cycle should be made just after a rising edge of `clk`, as the trim logic does. In the bench every case is settled by the second edge (39.6 ns), which leaves the third edge (59 ns) as margin inside the 70 ns allowed.
 
-In power-down the preamp tail is opened, the latch clock is gated off, every transmission gate is off and `cmp` is held low.
+In power-down the preamp tail is opened, the latch clock is gated off, every mux gate and both reference devices are off, and `cmp` is held low. The reference draws about 20 uA from vdd whenever `en` is high.
 
 ## Offset
 
-The kit gives an A_VT of 3.356 mV um per `nfet_01v8` device. The preamp pair (12 um2 each) therefore has a sigma of 1.37 mV. The StrongARM pair and its cross-coupled devices add about 7 mV at the latch, which the preamp gain (estimated at about 10) reduces to about 0.7 mV, and the load resistors add about 0.2 mV. The expected input sigma is about 1.6 mV, so 3 sigma is just under 5 mV. Mismatch in the gates and resistors of the averagers does not move the trip point, because a linear RC filter has unity gain at DC and both paths see the same waveform shifted by half a period at 50% duty.
+The kit gives an A_VT of 3.356 mV um per `nfet_01v8` device. The preamp pair (12 um2 each) therefore has a sigma of 1.37 mV. The StrongARM pair and its cross-coupled devices add about 7 mV at the latch, which the preamp gain (estimated at about 10) reduces to about 0.7 mV, and the load resistors add about 0.2 mV. In mode 0, mismatch in the gates and resistors of the averagers does not move the trip point, because a linear RC filter has unity gain at DC and both paths see the same waveform shifted by half a period at 50% duty. In mode 1 the ratio of the two reference resistors adds, by estimate, about 0.9 mV, and the reference devices a few tenths of a millivolt.
 
-The 800 MHz ripple on each averager output is about 3 mV peak. The two ripples are in antiphase, and because the reference and the phases come from the same loop the latch always samples at the same point of the ripple. After the preamp pole this leaves an estimated systematic error of about 1 mV at the input.
+The 800 MHz ripple on each averager output is about 3 mV peak. Because the reference and the phases come from the same loop, the latch always samples at the same point of the ripple, so the ripple leaves a small fixed error rather than noise.
 
-## Testbench
+An averaging detector reads the area of a phase, and the lane samplers see its crossing at vdd/2. The two agree only for edges whose shape is symmetric, so the 50% reference error depends on the driver of the phase. It is therefore measured with phase k taken from a phase buffer and its lane loads.
 
-`benches/blocks/duty_detector_tb.sp` drives the eight phases at 800 MHz from shaped sources through kit `inv_2` drivers, each with a 5 fF wire estimate. Each pair threshold is a PWL source, and the `skew` parameter cancels the rise and fall mismatch of the drivers. `clk`, `sel` and `en` also come through kit inverters, `ibias` is a 10 uA source, and `cmp` drives the D pin of a `dfxtp_1` clocked by `clk`. Run it with the project's block runner:
+The first table gives the trip point over the kit's mismatch samples (section tt_mm, seeds 1 to 10) and at the corners from `benches/dev/trim_detector_trip.sp`, and the second the 50% reference error at the three corners from `benches/dev/trim_reference.sp`. In the mismatch runs the kit drivers of the bench also carry mismatch, so the spread is an upper bound for the cell. Their mean in mode 1 carries the drivers' own edge error and is not the cell's reference error.
+
+| figure | mode 0 (pair) | mode 1 (reference) |
+|---|---|---|
+| input-referred offset, mean over 10 seeds | -0.18 mV | +28.65 mV (driver edges) |
+| input-referred offset, sigma over 10 seeds | 3.10 mV | 1.98 mV |
+| largest single seed | -6.15 mV | +31.94 mV |
+| same bench without mismatch, typical | -1.19 mV | +23.87 mV |
+| same bench without mismatch, slow | -0.30 mV | +21.25 mV |
+| same bench without mismatch, fast | -0.77 mV | +32.25 mV |
+
+| corner | trip duty of phase 0 behind a phase buffer | 50% reference error |
+|---|---|---|
+| slow (ss, res and cap high, 1.71 V, 125 C) | 49.53% | -8.06 mV (-0.45% of duty) |
+| typical (tt, 1.8 V, 27 C) | 50.31% | +5.52 mV (+0.31% of duty) |
+| fast (ff, res and cap low, 1.89 V, -40 C) | 50.69% | +13.02 mV (+0.72% of duty) |
+
+A positive error means that an exact 50% phase reads low, so the common trim leaves the phase that much above 50%. The error follows the edge shape of the phase buffer's output over the corners, which the reference cannot copy, and at the fast corner it alone exceeds the 0.5% budget.
+
+## Testbenches
+
+`benches/blocks/duty_detector_tb.sp` drives the eight phases at 800 MHz from shaped sources through kit `inv_2` drivers, each with a 5 fF wire estimate. Each pair threshold is a PWL source, and the `skew` parameter cancels the rise and fall mismatch of the drivers at typical. `clk`, `sel`, `mode` and `en` also come through kit inverters, `ibias` is a 10 uA source, and `cmp` drives the D pin of a `dfxtp_1` clocked by `clk`. Run it with the project's block runner:
 
 ```
 python3 scripts/run_blocks.py duty_detector
 ```
 
-The 640 ns transient takes about 3.5 minutes on one core. Each segment starts 1 ns after a rising edge of `clk` and reverses the expected decision, so a swapped sign fails at once.
+Each segment starts 1 ns after a rising edge of `clk` and reverses the expected decision, so a swapped sign fails at once. Segments 10 and 11 compare phase 0 alone with the reference. They step by 2% because these drivers' edges average about 1.3% of duty low against the reference (see the trip benches below).
 
-| segment | pair | duty of phase k (measured) | expected `cmp` |
-|---|---|---|---|
-| 1 | 0 | 49.72% | 0 |
-| 2 | 0 | 50.29% | 1 |
-| 3 | 0 | 48.10% | 0 |
-| 4 | 0 | 50.29% (from 48%) | 1 |
-| 5 | 1 | 49.69% | 0 |
-| 6 | 2 | 52.14% | 1 |
-| 7 | 3 | 49.71% (from pair 2 at 52%) | 0 |
-| 8 | 3 | 50.29% | 1 |
-| 9 | 1 | 48.11% | 0 |
+| segment | mode | pair | duty of phase k and phase k+4 (measured) | expected `cmp` |
+|---|---|---|---|---|
+| 1 | 0 | 0 | 49.72%, 50.30% | 0 |
+| 2 | 0 | 0 | 50.29%, 49.74% | 1 |
+| 3 | 0 | 0 | 48.10%, 52.15% | 0 |
+| 4 | 0 | 0 | 50.29%, 49.74% (from 48%) | 1 |
+| 5 | 0 | 1 | 49.69%, 50.33% | 0 |
+| 6 | 0 | 2 | 52.14%, 48.09% | 1 |
+| 7 | 0 | 3 | 49.71%, 50.29% (from pair 2 at 52%) | 0 |
+| 8 | 0 | 3 | 50.29%, 49.71% | 1 |
+| 9 | 0 | 1 | 48.11%, 52.12% | 0 |
+| 10 | 1 | 0 | 52.14%, 50.02% | 1 |
+| 11 | 1 | 0 | 47.98%, 50.02% | 0 |
+
+The 760 ns transient takes about 4.5 minutes on one core. The trip bench takes about 3 minutes, and the reference bench about 10 minutes at typical.
+
+`benches/dev/trim_detector_trip.sp` finds the trip point of pair 0 in each mode by halving the duty setting over eight decisions, each read 2 ns after the second `clk` edge that follows a change, and measures the duty of phase 0 and phase 4 at the pin at the last setting. The input-referred offset is 1.8 V times (D0 - D4) in mode 0 and 1.8 V times (D0 - 0.5) in mode 1. It uses the same `inv_2` drivers and gives the random offset over mismatch. `benches/dev/trim_reference.sp` runs the mode 1 search with pair 0 taken from a phase buffer at code 0 with its lane loads, and gives the 50% reference error.
 
 ## Results
 
@@ -58,13 +96,16 @@ Typical corner (tt, 1.8 V, 27 C), from `benches/blocks/duty_detector_tb.sp`:
 
 | figure | value |
 |---|---|
-| wrong decisions | 0 of 9, `cmp` low with `en` low |
-| decision time, 0.3% step after a 2% setting | 39.6 ns |
+| wrong decisions | 0 of 11, `cmp` low with `en` low |
+| decision time, 0.3% step after a 2% setting, and 4% step into mode 1 | 39.4 to 39.6 ns |
 | decision time, other steps | 19.4 to 19.6 ns |
-| averaged input at the third decision, 49.7% and 50.3% | -12.2 to -11.1 mV and 10.6 to 11.3 mV |
-| supply power, enabled | 23.7 uW |
-| supply power, `en` low | 0.70 uW |
+| averaged input at the third decision, 49.7% and 50.3% | -12.1 to -10.7 mV and 10.4 to 11.1 mV |
+| averaged input against the reference at the third decision, 52.1% and 48.0% (mode 1) | +11.2 mV and -64.8 mV |
+| supply power, enabled, mode 0 and mode 1 | 60.7 uW, 60.9 uW |
+| supply power, `en` low | 0.68 uW |
 | input charge per rising edge as capacitance, selected phase | 3.8 fF |
 | the same, unselected phase | 0.70 fF |
 
-The selected pair carries about 3 fF more than the other six phases, and in addition it drives up to 23 uA into the 40 kOhm averager resistor. You can set `en` low after the trim search to return all eight phases to the same load.
+The reference adds about 37 uW to the 23.7 uW that the cell drew before, and it runs in both modes so that a change of mode needs no settling of the reference. The selected pair carries about 3 fF more than the other six phases, and in addition it drives up to 23 uA into the 40 kOhm averager resistor. You can set `en` low after the trim search to return all eight phases to the same load.
+
+The decision times above are for steps made at the phase pins. Behind a phase buffer, a search step also waits for the buffer's leg bias, and an eight-code step of the balance trim was not resolved by the second edge (see the phase buffer's trim sequence).

@@ -21,7 +21,7 @@ Each flip-flop has a precharge node x and an evaluate node y. While the clock is
 
 The reset gate is one OAI of both y nodes and en. It raises reset when both y nodes are low or en is low, and its series pfets set the reset pulse width. The series pfets are split into two halves with swapped order, so both paths see the same load.
 
-Each state node feeds two output chains. The true output (up, dn) passes two inverters, and the complement (upb, dnb) passes an always-on transmission gate and one inverter, which has nearly the same delay. A weak cross-coupled inverter pair between each output and its complement pulls the two crossings together near mid-supply. Every output is sized for one pump switch pair (nfet W=1 plus pfet W=2 gates, about 5 fF).
+Each state node feeds two output chains. The true output (up, dn) passes two inverters, and the complement (upb, dnb) passes an always-on transmission gate and one inverter, which has nearly the same delay. A weak cross-coupled inverter pair between each output and its complement pulls the two crossings together near mid-supply. Every output drives one small inverter inside the pump, which drives that pump switch's gate (nfet W=1, L=0.42 on dn and dnb, pfet W=0.42, L=2 on up and upb). The figures below were taken with the earlier load of one switch pair (nfet W=1 plus pfet W=2 gates, about 5 fF) and were not run again with the inverter load.
 
 Hold en low while the preset holds vctl (RESET, BIAS and BAND states). When en rises, the first rising edge on either input sets its flip-flop.
 

@@ -1,8 +1,15 @@
 # Phase buffer with duty trim
 
-The phase buffer is the second buffer stage for one complementary pair of ring phases. Four instances are placed, one for each pair k = 0 to 3, with in_p on ring phase k and in_n on ring phase k+4. Each instance contains two identical paths. In each path a small first-stage inverter drives an inner node (mid_p or mid_n), and an output inverter drives the lane clocks. A cross-coupled inverter pair between mid_p and mid_n holds the two paths complementary.
+The phase buffer is the second buffer stage for one complementary pair of ring phases. Four instances are placed, one for each pair k = 0 to 3, with in_p on ring phase k and in_n on ring phase k+4. Each instance contains two identical paths. In each path a first-stage inverter drives an inner node (mid_p or mid_n), and an output inverter drives the lane clocks. A cross-coupled inverter pair between mid_p and mid_n holds the two paths complementary.
 
-The duty cycle is trimmed by static current legs on the two mid nodes. A pull-down leg on mid_p speeds its falling edge and slows its rising edge, so out_p rises earlier and falls later. Positive codes pull mid_p down and mid_n up, which raises the duty cycle of out_p and lowers that of out_n. Negative codes do the opposite. Both edges of each output move, in opposite directions, so the delay of the rising edge changes by only about half the change in high time.
+The first stage is large (nfet W 2.46, pfet W 6.4) because its current mismatch sets the spread of the output edges. A smaller first stage on the same mid node load moved the edges by about 7 ps rms over the mismatch samples (see the note on mismatch). The cross-coupled pair is scaled with it, so it holds the same share of the mid node.
+
+The duty cycle is set by static current legs on the two mid nodes, in two independent trims. A pull-down leg on mid_p speeds its falling edge and slows its rising edge, so out_p rises earlier and falls later and its duty cycle rises. A pull-up leg does the opposite.
+
+- The balance trim pulls the two mid nodes in opposite directions. A positive code raises the duty cycle of out_p and lowers that of out_n, so the pair stays complementary.
+- The common trim pulls both mid nodes in the same direction. A positive code raises the duty cycle of both outputs. The cross-coupled pair resists this move, so a common leg carries several times the current of a balance leg for the same step.
+
+The trim logic sets the balance code first against the pair and then the common code against the detector's 50% reference, because a common trim made before the pair is balanced turns the pair's difference into a common error.
 
 ## Ports
 
@@ -10,82 +17,111 @@ The duty cycle is trimmed by static current legs on the two mid nodes. A pull-do
 |---|---|---|
 | in_p | input | Ring phase k from its first-stage buffer, full swing |
 | in_n | input | Ring phase k+4, the complement of in_p |
-| trim4 to trim0 | input | Duty trim code, two's complement, CMOS levels |
+| trim4 to trim0 | input | Balance code, two's complement, CMOS levels |
+| trim_half | input | Half a balance step in the positive direction, CMOS level |
+| common4 to common0 | input | Common code, two's complement, CMOS levels |
+| common_half | input | Half a common step in the positive direction, CMOS level |
 | out_p | output | Final phase k |
 | out_n | output | Final phase k+4 |
+| ibias | input | 5 uA trim bias from `ibias_trimk` of the bias cell, into a diode-connected nfet |
 | vdd, vss | supply | 1.8 V and ground |
 
-The subcircuit is `phase_buffer` in `spice/phase_buffer.spice`, with the ports in the order `in_p in_n trim4 trim3 trim2 trim1 trim0 out_p out_n vdd vss`. It uses only kit transistors, and it contains no wire estimates.
+The subcircuit is `phase_buffer` in `spice/phase_buffer.spice`, with the ports in the order `in_p in_n trim4 trim3 trim2 trim1 trim0 trim_half common4 common3 common2 common1 common0 common_half out_p out_n ibias vdd vss`. Each input drives 8.9 um of gate width (nfet W 2.46 and pfet W 6.4 at L 0.15). The cell uses only kit transistors (117 devices), and it contains no wire estimates.
 
-## Trim code
+## Trim codes
 
-The code c runs from -16 to +15. One unit leg moves the duty cycle by about 0.3% of the 800 MHz period. The sign is decoded inside the cell with NAND and NOR gates into one enable for each magnitude bit and sign.
+Both codes run from -16 to +15 in two's complement. Each code bit switches its own legs through one inverter, and there is no decoder. Bits 0 to 3 switch legs of 1, 2, 4 and 8 units in the positive direction, and bit 4 switches a leg of 16 units in the negative direction. Every leg is off at code 0.
 
-| Code | Legs enabled |
-|---|---|
-| 0 | none |
-| +1 to +15 | trim[3:0] units pulling mid_p down and mid_n up |
-| -1 to -16 | inverted trim[3:0] plus one unit, pulling mid_p up and mid_n down |
+| Bit | Balance legs | Common legs |
+|---|---|---|
+| trim0 to trim3, common0 to common3 | 2^k nfet units pulling mid_p down and 2^k pfet units pulling mid_n up | 2^k nfet units pulling each mid node down |
+| trim4, common4 | 16 nfet units pulling mid_n down and 16 pfet units pulling mid_p up | 16 double pfet units pulling each mid node up |
+| trim_half, common_half | half an nfet unit (two in series) on mid_p and half a pfet unit on mid_n | half an nfet unit on each mid node |
 
-Every leg is off at code 0, so both paths see the same load there. A leg is a mirror device whose gate is connected to the local bias (vbn or vbp) when it is enabled and to its rail when it is not. The bias is one long-channel pfet into an nfet diode, mirrored once more for the pfet legs, and it runs whatever the code. The settling time after a code change was not simulated, because the bench sets each code before its transient starts.
+A leg is a mirror device whose gate is connected to its reference when its bit is high and to its rail when it is low. One unit and one half unit of each type that is held off are added where a mid node lacks them, so both mid nodes carry the same leg drains.
+
+At the sign change (code 0 to -1) the 16-unit leg turns on while 15 units of the other direction turn on as well, so the step there is the difference of two large currents. For the balance trim the difference out_p less out_n moves, to first order, by the sum of an nfet and a pfet unit whatever their ratio, so it stays monotonic. For the common trim the step at the sign change is 16 pfet units less 15 nfet units, and it keeps the right sign only while a pfet unit moves the duty by more than 15/16 of an nfet unit. Each unit of the common sign leg is therefore two pfets, fed from a diode of two units. The two opposing legs also draw a large current through the mid nodes at codes just below zero (see the table below).
+
+The 5 uA from the bias cell enters one nfet diode (W 0.42, L 0.9) that is longer than a leg unit (L 0.5), so a unit leg carries more than the bias current. The balance pfet legs run from a pfet diode fed by three nfet units, and the common legs from their own diodes (vcn and vcp).
 
 ## Results at typical
 
-The figures below come from `benches/blocks/phase_buffer_tb.sp` at tt, 1.8 V and 27 C. Each input is driven at 800 MHz from a 50 ps source through a kit `inv_2` cell with 6 fF of wire. The sources are offset by the inverter's 26 ps difference between rise and fall delay, so in_p and in_n reach the cell complementary (input complement error 0.05%). Each output carries four `dfxtp_2` clock pins, 50 fF of wire and an inverter (pfet W 2, nfet W 1) in place of the divider's input. Times are taken at 0.9 V in the third cycle, and the power is that of the cell's own supply over one period.
+The figures below come from `benches/blocks/phase_buffer_tb.sp` at tt, 1.8 V and 27 C, with 5 uA of trim bias. Each input is driven at 800 MHz from a 50 ps source through a kit `inv_2` cell with 6 fF of wire. The sources are offset by the inverter's 45 ps difference between rise and fall delay into this cell, so in_p and in_n reach the cell complementary. Each output carries four `dfxtp_2` clock pins, 50 fF of wire and a divider input inverter (nfet W 0.5, pfet W 1, L 0.15). Times are taken at 0.9 V in the fourth cycle, and the power is that of the cell's own supply over one period. The bench sweeps all 32 codes of each trim with the other trim at 0, samples the balance trim at 47% and 53% input, and sets each half step alone at code 0.
 
-| Input duty | Code | out_p duty | out_n duty | Complement error | in_p to out_p | Power |
+The input duty cycle at in_p was 50.01% in every 50% case.
+
+| Trim | Code | out_p duty | out_n duty | Complement error | in_p to out_p | Power |
 |---|---|---|---|---|---|---|
-| 50.02% | -16 | 45.14% | 54.69% | -0.18% | 288 ps | 0.66 mW |
-| 50.03% | -8 | 47.60% | 52.24% | -0.15% | 273 ps | 0.63 mW |
-| 50.03% | -1 | 49.72% | 50.30% | 0.02% | 260 ps | 0.61 mW |
-| 50.03% | 0 | 50.03% | 50.03% | 0.06% | 258 ps | 0.61 mW |
-| 50.03% | +1 | 50.30% | 49.73% | 0.03% | 256 ps | 0.61 mW |
-| 50.03% | +8 | 52.26% | 47.74% | 0.00% | 246 ps | 0.63 mW |
-| 50.03% | +15 | 54.25% | 45.60% | -0.15% | 234 ps | 0.66 mW |
-| 47.02% | -16 | 42.08% | 57.75% | -0.17% | 288 ps | 0.66 mW |
-| 47.02% | -8 | 44.57% | 55.27% | -0.16% | 273 ps | 0.63 mW |
-| 47.03% | -1 | 46.71% | 53.31% | 0.02% | 260 ps | 0.61 mW |
-| 47.03% | 0 | 47.03% | 53.03% | 0.06% | 258 ps | 0.61 mW |
-| 47.03% | +1 | 47.29% | 52.73% | 0.03% | 256 ps | 0.61 mW |
-| 47.03% | +8 | 49.23% | 50.76% | 0.00% | 246 ps | 0.63 mW |
-| 47.03% | +15 | 51.20% | 48.64% | -0.16% | 234 ps | 0.66 mW |
-| 53.02% | -16 | 48.19% | 51.63% | -0.18% | 288 ps | 0.67 mW |
-| 53.03% | -8 | 50.63% | 49.22% | -0.15% | 272 ps | 0.63 mW |
-| 53.03% | -1 | 52.73% | 47.30% | 0.02% | 260 ps | 0.61 mW |
-| 53.03% | 0 | 53.03% | 47.03% | 0.06% | 258 ps | 0.61 mW |
-| 53.03% | +1 | 53.30% | 46.72% | 0.02% | 256 ps | 0.61 mW |
-| 53.03% | +8 | 55.29% | 44.72% | 0.01% | 246 ps | 0.63 mW |
-| 53.03% | +15 | 57.30% | 42.55% | -0.15% | 234 ps | 0.65 mW |
+| balance | -16 | 45.96% | 54.14% | +0.10% | 201 ps | 1.37 mW |
+| balance | -1 | 49.41% | 50.52% | -0.07% | 177 ps | 1.64 mW |
+| both | 0 | 49.91% | 49.91% | -0.17% | 181 ps | 1.06 mW |
+| balance | +1 | 50.11% | 49.71% | -0.18% | 180 ps | 1.07 mW |
+| balance | +15 | 53.48% | 46.47% | -0.05% | 160 ps | 1.33 mW |
+| balance half | 0 | 50.03% | 49.80% | -0.17% | 180 ps | 1.06 mW |
+| common | -16 | 46.97% | 46.97% | -6.06% | 208 ps | 1.97 mW |
+| common | -1 | 49.41% | 49.41% | -1.18% | 174 ps | 2.69 mW |
+| common | +1 | 50.12% | 50.12% | +0.23% | 178 ps | 1.10 mW |
+| common | +15 | 53.45% | 53.45% | +6.89% | 137 ps | 1.77 mW |
+| common half | 0 | 50.02% | 50.02% | +0.04% | 180 ps | 1.08 mW |
+| balance, 47% input | 0 | 46.91% | 52.91% | -0.17% | 181 ps | 1.06 mW |
+| balance, 53% input | 0 | 52.91% | 46.91% | -0.17% | 181 ps | 1.06 mW |
 
-The complement error is out_p's high time less out_n's low time, as a share of the period. The bench also sweeps all 32 codes at 50% input, and the out_p duty cycle rises at every step.
-
-| Figure | Value |
-|---|---|
-| Mean trim step, code -16 to +15 | 0.294% |
-| Smallest and largest step | 0.227%, 0.346% |
-| Trim range from code 0 | -4.89% to +4.22% |
-| Complement error at code 0 | 0.06% |
-| Complement error, any code | -0.18% to 0.06% |
-| Delay in_p to out_p at code 0, rising and falling | 258 ps, 258 ps |
-| Highest supply power | 0.665 mW |
-| Failed measurements | 0 |
-
-From the steps above, a 47% input reaches 50% near code +11 and a 53% input near code -10. The largest step is the carry from +7 to +8 and from -9 to -8, where the 8-unit leg takes over from seven single units.
-
-A separate edge check with the same sources and loads at code 0 gave 75 ps and 33 ps at in_p and 122 ps and 94 ps at out_p (rise and fall, 10 to 90%). The leg bias draws 2.5 uA in the nfet reference and 3.8 uA in the pfet branch (operating point of the bias devices alone). The bench runs for about 4 minutes.
+The complement error is the sum of the two duty cycles less 100%. Both trims are monotonic over all 32 codes. The balance step of out_p is 0.243% on average from -16 to +15, between 0.197% and 0.503%, and the common step is 0.209%, between 0.149% and 0.502%. The largest step of each trim is the sign change from 0 to -1. A half step moves out_p by 0.116% (balance, out_n by -0.118%) and both outputs by 0.109% (common), which is 0.58 and 0.52 of the step from 0 to +1. The power rises at small negative codes because the 16-unit leg and the opposing legs draw current through the mid nodes together.
 
 ## Slow and fast corners
 
-Variants of the same deck with the slow (ss, 1.71 V, 125 C) and fast (ff, 1.89 V, -40 C) models were run for codes -16, -1, 0, +1 and +15 at 50% input.
+The short version of the bench (`full` = 0: codes -16, -1, 0, +1 and +15 of each trim, code 0 at 47% and 53%, and the two half steps) was run at the slow corner (ss, res and cap high, 1.71 V, 125 C, 5.28 uA of trim bias) and the fast corner (ff, res and cap low, 1.89 V, -40 C, 4.98 uA). The typical column comes from the full run above. The source skew stays at its typical value, so the input duty at in_p was 50.10% at slow and 49.78% at fast.
 
-| Figure | Slow | Fast |
-|---|---|---|
-| Mean trim step | 0.442% | 0.224% |
-| Trim range from code 0 | -7.40% to +6.31% | -3.70% to +3.24% |
-| Monotonic over the five codes | yes | yes |
-| out_p and out_n duty at code 0 | 48.85% | 50.67% |
-| Complement error at code 0 | -2.29% | +1.35% |
-| Delay in_p to out_p at code 0 | 342 ps | 195 ps |
-| Highest supply power | 0.60 mW | 0.74 mW |
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Balance step, mean from -16 to +15 | 0.243% | 0.402% | 0.144% |
+| Balance step, 0 to +1 and -1 to 0 | 0.197%, 0.503% | 0.38%, 0.37% | 0.13%, 0.23% |
+| Balance range of out_p from code 0 | -3.95% to +3.57% | -6.31% to +6.15% | -2.37% to +2.10% |
+| Common step, mean from -16 to +15 | 0.209% | 0.288% | 0.131% |
+| Common step, 0 to +1 and -1 to 0 | 0.21%, 0.50% | 0.26%, 1.14% | 0.12%, 0.22% |
+| Common range of out_p from code 0 | -2.94% to +3.54% | -4.41% to +4.54% | -1.85% to +2.20% |
+| Balance half step of out_p | 0.116% | 0.204% | 0.075% |
+| Common half step of out_p | 0.109% | 0.136% | 0.063% |
+| out_p and out_n duty at code 0 | 49.91% | 49.86% | 49.62% |
+| Complement error at code 0 | -0.17% | -0.27% | -0.75% |
+| Delay in_p to out_p at code 0 | 181 ps | 234 ps | 142 ps |
+| Supply power at code 0 | 1.06 mW | 0.99 mW | 1.16 mW |
+| Highest supply power (common -1) | 2.69 mW | 2.26 mW | 3.01 mW |
+| Monotonic over the codes run | yes | yes | yes |
 
-At code 0 both outputs are shifted alike, so the complement error is twice that shift. The duty detector compares the two phases of a pair, so it cannot see this common shift, and the trim cannot remove it. The shift comes from the balance of pfet and nfet strength in the two inverter stages and in the kit inverters that drive the bench, which moves with temperature. Its share from each source was not separated. The 0.3% complement limit is met at typical only, and the common shift at the corners is the main open point of the cell.
+Against the earlier cell the code-0 duty moved much less over the corners (48.46% at slow and 51.09% at fast before), and the step spread from slow to fast fell from about 4.3 to 1 to 2.8 to 1 (balance).
+
+## Mismatch
+
+The spread of the output edges at code 0 was measured in a development deck that drives in_p and in_n from ideal 800 MHz edges through transistor copies of the kit `inv_2` held out of mismatch, with the lane loads of the block bench (tt_mm, seeds 1 to 10, 1.8 V, 27 C). Each of the four edges (out_p and out_n, rising and falling) is timed from the input crossing that causes it, and the spread is taken against the same deck without mismatch.
+
+| Cell | Devices | First stage (nfet, pfet W) | Edge spread, rms | Worst edge |
+|---|---|---|---|---|
+| earlier cell, decoded trims | 263 | 0.615, 1.6 | 6.67 ps | 17.94 ps |
+| this cell | 117 | 2.46, 6.4 | 1.49 ps | 3.58 ps |
+
+Taking one device group at a time out of mismatch in the earlier cell showed that its first-stage inverters set the spread. The legs are off at code 0 and add nothing.
+
+With kit `inv_2` drivers, whose own mismatch is then included, the earlier cell gave 10.37 ps rms (worst 30.73 ps) and this cell gives 1.95 ps rms (worst 6.23 ps). The drivers and loads alone give 1.26 ps rms with a mismatch-free cell of the same structure whose first stage is three times the earlier size.
+
+## Trim sequence
+
+`benches/dev/trim_sequence.sp` drives one phase buffer with its lane loads and the duty detector, both codes from kit inverters, and runs the sequence of the trim logic on transistors. Pair 0 starts at about 52.2% and 47.8%. The balance search runs first in mode 0, and the common search then runs in mode 1 on out_p. Each search sets the sign bit and then the four magnitude bits, one decision per code, and reads `cmp` 2 ns after the second `clk` edge that follows a change. A rounding comparison is not included.
+
+| Corner | Balance code | Common code | in_p | out_p | out_n | Within 0.5% |
+|---|---|---|---|---|---|---|
+| typical | -9 | +2 | 52.22% | 50.01% | 51.20% | no |
+| slow | -4 | +2 | 52.34% | 49.86% | 49.29% | no |
+| fast | -13 | -2 | 52.06% | 50.22% | 50.88% | no |
+
+At typical the balance search read `cmp` = 1 at code -8, where the pair was already reversed (out_p 49.63%, out_n 50.19% in a static run of that code), and so ended one code too low. The disturbance of the leg reference after an eight-code step and the averager's lag together outlast the 38 ns to the second edge. The common search then ended with out_p at 50.01%, within one step below the detector's trip point of 50.31% at typical, and out_n carried the balance error. At slow each balance code moves the pair by about 1.3%, so the search can bring it no closer than that, and out_n ended 0.71% low. At fast the balance search again ended about two codes low, and the common search left out_p at 50.22% against a trip point of 50.69% measured at code 0. The sequence therefore does not yet meet the 0.5% limit at any corner.
+
+The table above was made with the earlier cell. With this cell the sequence was run again at typical only (source skew 45 ps). It ended at balance code -13 and common code +6, with in_p at 52.23%, out_p at 50.62% and out_n at 51.52%, so it still misses the 0.5% limit. The balance search again read `cmp` = 1 past the balance point and left out_n about 0.9% above out_p, and the common search then left out_p 0.62% high. The slow and fast corners were not rerun.
+
+## Known limits
+
+The step still follows the square of the stage delay, because a constant-gm leg current cannot follow the drive of the first stage, so it runs from 0.144% at fast to 0.402% at slow (balance). The typical step is 0.24%, below the 0.3% of the plan, and the balance range at fast is about plus or minus 2.2%.
+
+The larger first stage loads the ring's output inverter with 8.9 um of gate width on each input instead of 2.2 um, which slows the input edge and adds to the ring's own spread. The kit `inv_2` driver of the block bench now rises 45 ps slower than it falls into this load.
+
+The mismatch spread of the trim steps was not measured for this cell.

@@ -2,9 +2,35 @@
 
 ## Design
 
-The ring is a four-stage differential ring of symmetric-load delay cells after Maneatis ("Low-Jitter Process-Independent DLL and PLL Based on Self-Biased Techniques"). Each cell has an nfet differential pair (W 4, L 0.3 um), an nfet tail at vbn (W 20, L 0.3 um) and, on each side, two pfet_01v8_lvt loads of W 1.68, L 0.35 um, one diode-connected and one with its gate at vctl. Stage 3 feeds stage 0 with its outputs crossed. The ring node n(k) and its complement n(k+4) drive the first-stage buffer k, so ph(k+1) lags ph(k) by T/8 and ph(k+4) is the complement of ph(k). The nfets use twice the minimum length because flicker noise sets the ring's jitter. The loads stay at 0.35 um, because 0.7 um loads cannot reach 800 MHz at vmid.
+The ring is a four-stage differential ring of symmetric-load delay cells after Maneatis ("Low-Jitter Process-Independent DLL and PLL Based on Self-Biased Techniques"). Each cell has an nfet differential pair, an nfet tail at vbn and, on each side, two pfet_01v8_lvt loads, one diode-connected and one with its gate at vctl. Stage 3 feeds stage 0 with its outputs crossed. Ring node n(k) and its complement n(k+4) drive first-stage buffer k, so ph(k+1) lags ph(k) by T/8 and ph(k+4) is the complement of ph(k).
 
-The replica bias contains a quarter-scale half cell whose load gate is at vctl and whose input device is held on at vdd. A pfet_01v8_lvt pair compares the replica output with vctl and drives vbn through an nfet mirror, so every cell swings from vdd down to vctl. The pair is wide so that it keeps working with vctl at 1.3 V. A 200 fF MOS capacitor on vbn sets the dominant pole, and the replica loop shows no peaking.
+The cell is four times the first cut in width and current, because random mismatch of the loads and the tail sets the spread of the cell delays. The tail is also twice as long as the first cut's, which cuts its share of the spread at no cost in speed. The loads stay at the minimum length of 0.35 um, because longer loads slow the ring more than their area helps. The pair nfets keep twice the minimum length, because flicker noise sets the ring's jitter.
+
+| device | size (W/L, um) | reason |
+|---|---|---|
+| pair nfet | 16 / 0.3 | twice the minimum length for flicker, 4x the first cut |
+| tail nfet | 160 / 0.6 | long for matching, 4x the first cut's current |
+| load pfet_01v8_lvt, diode and vctl gate | 6.72 / 0.35 | 4x the first cut, sets 800 MHz near vmid |
+| band bank unit | MIM 2.8 x 2.8 | 4x the first unit area, keeps the band step |
+| band switch | 1.68, 3.36, 6.72 / 0.15 | scaled with its capacitors |
+
+The replica bias contains a quarter-scale half cell of the ring cell (load W 1.68, pair device W 4 and tail W 40 at L 0.6 um) whose load gate is at vctl and whose input device is held on at vdd. A pfet_01v8_lvt pair compares the replica output with vctl and drives vbn through an nfet mirror, so every cell swings from vdd down to vctl. The mirror is twice the first cut's width for the larger amplifier current, which keeps the replica output within 5 mV of vctl. The amplifier's tail is a gate-grounded pfet of about 80 uA, eight times the first cut's, because it slews vbn with that current and the ring, buffer and replica tails put about 5.6 pF of gate on vbn. The replica must keep the ring tail's length, since a tail of another length carries another current at the same vbn.
+
+## First-stage buffers
+
+One fully differential stage serves each complementary pair of ring nodes and drives both of its phases. The stage for pair k is an nfet pair on n(k) and n(k+4) with its tail at vbn, loaded on each side by a pfet_01v8_lvt diode in parallel with a cross-coupled pfet_01v8_lvt. The cross-coupled devices are 0.6 of the diode, which gives gain near the crossing and pulls the high side to vdd after it. Each output (oa, ob) drives an inverter, and the two inverters (x, y) are tied by a weak cross-coupled inverter pair that holds them complementary. ph(k) is the inverse of y and ph(k+4) the inverse of x. Both edges of every phase are therefore set by the crossing of n(k) and n(k+4), and no edge is made by a single-ended mirror current.
+
+| device | size (W/L, um) | reason |
+|---|---|---|
+| pair nfet | 8 / 0.5 | offset sigma 2.4 mV from the kit's A_VT of 3.36 mV um |
+| tail nfet | 120 / 0.5 | close to a ring tail's current, shared by two phases |
+| load pfet_01v8_lvt diode | 4 / 0.35 | sets the stage's swing, 0.45 to 1.81 V |
+| load pfet_01v8_lvt cross-coupled | 2.4 / 0.35 | 0.6 of the diode for gain |
+| inverter nfet and pfet | 2 / 0.3 | twice the minimum length, less trip spread |
+| tie nfet and pfet | 0.42 and 0.84 / 0.15 | holds x and y complementary |
+| output nfet and pfet | 1 and 2 / 0.15 | equal edges into the phase buffer input |
+
+One stage for both phases of a pair doubles the current of each stage at the same power. The stage's timing spread is set by how fast its outputs slew through the thresholds of its loads and inverters, not by the pair's offset, so the current matters more than the device areas (see the note on first-stage mismatch). At 800 MHz the stage's outputs cross at 0.95 V about 90 ps after the ring nodes cross, but the inverters and their tie switch only 90 to 160 ps later, when the falling output has reached about 0.5 V and slews slowly. Most of the first stage's spread arises there. Converters meant to switch at the crossing of oa and ob were tried in a third attempt (a self-biased complementary amplifier per phase, a second pair into a cross-coupled inverter pair, and inverters with their trip near the crossing), and none of them switched at the crossing. The best of them in a sine-driven deck did worse than this stage in the ring (see the note on first-stage mismatch). The cell has 140 transistors, 56 MIM capacitors and 16 wire capacitors.
 
 ## Ports
 
@@ -15,54 +41,89 @@ The replica bias contains a quarter-scale half cell whose load gate is at vctl a
 
 Frequency falls as vctl rises. band[2:0] is a binary code, 0 fastest and 7 slowest, and must be CMOS 0/vdd.
 
-## Band bank and buffers
+## Band bank
 
-Every ring node carries 1, 2 and 4 unit MIM capacitors (1.4 by 1.4 um) for band0, band1 and band2, each group switched to vss by an nfet scaled with its capacitance. The band bits are buffered by two inverters inside the cell. Note that an off switch leaves its bottom plate floating, so the plate's DC level is set only by junction leakage.
-
-Each first-stage buffer is an nfet pair with an lvt pfet mirror, its tail at vbn so that its current follows the ring's, and two inverters. The estimated wire loads (3 fF on each ring node, 5 fF on each phase) are the `CW` capacitors under `* wire estimate`. Remove them once the ring is drawn.
+Every ring node carries 1, 2 and 4 unit MIM capacitors for band0, band1 and band2, each group switched to vss by an nfet scaled with its capacitance. The band bits are buffered by two inverters inside the cell. Note that an off switch leaves its bottom plate floating, so the plate's DC level is set only by junction leakage. The estimated wire loads (3 fF on each ring node, 5 fF on each phase) are the `CW` capacitors under `* wire estimate`. Remove them once the ring is drawn.
 
 ## Start-up
 
-The amplifier's tail is a gate-grounded pfet of about 10 uA that does not depend on vbn. With vbn at 0 V the replica output sits at vdd, so the pair steers all of its tail current into vbn and vbn rises. No separate start-up circuit is needed. vbn reaches its final value within 100 ns of a supply step.
+The amplifier's tail does not depend on vbn. With vbn at 0 V the replica output sits at vdd, so the pair steers all of its tail current into vbn and vbn rises. No separate start-up circuit is needed.
 
-The ring itself only starts from noise, so the testbench kicks all eight ring nodes with `.ic` as one snapshot of the oscillation. Do not kick one pair alone. That leaves the floating band plates of that pair at another level, and its phases stay skewed by more than 1 ps for longer than the run.
+The ring itself only starts from noise, so every testbench kicks all eight ring nodes with `.ic` as one snapshot of the oscillation. Do not kick one pair alone. That leaves the floating band plates of that pair at another level, and its phases stay skewed by more than 1 ps for longer than the run.
 
-## Testbench
+## Testbenches
 
-Run `benches/blocks/osc_tb.sp` from a folder that holds the project's `.spiceinit` (`python3 scripts/run_blocks.py osc` does this in `build/blocks/`). It takes about 6.5 minutes at tt, 1.8 V, 27 C. vctl and the band bits come through 1 kOhm, and each phase drives an inverter of pfet W 2 and nfet W 1 (L 0.15 um) with 10 fF. The ring and the replica have their own supplies, so their currents are measured apart. The deck ends with `any_run_failed = 0` when every measurement succeeded.
+| testbench | what it measures |
+|---|---|
+| `benches/dev/ring_phases.py phases` | the eight intervals at the ring nodes, the first-stage outputs and the phase buffer outputs, over mismatch seeds, with the chip's phase load |
+| `benches/dev/ring_phases.py range` | f of every band at vmid - 0.3 V, vmid and vmid + 0.3 V at one corner |
+| `benches/dev/ring_offset.py` | the first-stage input-referred offset over mismatch seeds, by DC sweeps, where oa meets ob and where each phase switches |
+| `benches/dev/ring_converter.py` | first-stage converters driven from ideal ring-node sines, over mismatch seeds, with one device group at a time free of mismatch |
+| `benches/blocks/osc_tb.sp` | tuning, K_vco, replica accuracy and loop, phase intervals, power and start-up at typical |
+
+`ring_phases.py phases` loads each pair with the phase buffer (`spice/phase_buffer.spice`, trim code 0) and each final phase with four `sky130_fd_sc_hd__dfxtp_2` clock pins, 50 fF of wire and a divider input (inverter nfet W 0.5, pfet W 1, L 0.15 um, driving an inverter nfet W 1, pfet W 2). vctl comes from a source through 1 kOhm. Intervals are taken between successive rising edges of ph0 to ph7 and back to ph0 (at vdd/2, or at the differential crossing for the ring nodes), less one eighth of the measured period, averaged over the periods from 12 to 24 ns. It uses trap, KLU and a 25 ps maximum step. The range runs replace the phase buffers by their input inverters, which the first-stage buffers isolate from the ring. A run writes its decks and waveforms to `build/ring/TAG/`, for example:
+
+    python3 benches/dev/ring_phases.py phases --tag final --seeds 1-10 --band 2 --vctl 0.79
+    python3 benches/dev/ring_phases.py range --tag slow --corner slow --stop 26e-9 --start 10e-9
+
+`osc_tb.sp` runs from a folder that holds the project's `.spiceinit` (`python3 scripts/run_blocks.py osc` does this in `build/blocks/`). Its phases drive stand-ins for the phase buffer input inverter (pfet W 1.6, nfet W 0.615, L 0.15 um) with 10 fF. The deck ends with `any_run_failed = 0` when every measurement succeeded.
 
 ## Results
 
-Typical corner, `osc_tb.sp`:
+Phase spacing at 800 MHz over mismatch seeds 1 to 10 (`ring_phases.py phases`, tag `t3_final`, tt, 1.8 V, 27 C, band 2, vctl 0.790 V, 25 ps step, 795 to 803 MHz), 80 intervals at each place:
+
+| place | rms interval error | worst interval error |
+|---|---|---|
+| ring nodes (differential crossings) | 1.43 ps | 3.60 ps |
+| first-stage outputs ph0 to ph7 | 3.37 ps | 8.65 ps |
+| phase buffer outputs (trim code 0) | 3.98 ps | 10.6 ps |
+
+The phase buffer outputs were taken with the phase buffer netlist as it stood at the time of the run, at trim code 0, with its bias input fed 5 uA from a bench source. The same deck with the phase buffer of the second attempt's runs (tag `final`) gave 1.41, 3.25 and 15.4 ps rms. Without mismatch (the kit's tt section) the same deck gives at most 0.23 ps at the ring nodes, 0.34 ps at the first-stage outputs and 0.32 ps at the phase buffer outputs. Seed 1 rerun at a 5 ps maximum step moved no interval by more than 0.17 ps and the frequency by 0.2%.
+
+The first stage's input-referred offset, where oa meets ob in a DC sweep of its differential input about 1.25 V with vbn from the replica at vctl 0.79 V, has a sigma of 4.3 mV and a worst value of 11.8 mV over 80 stages (`ring_offset.py`, seeds 1 to 10, each of the four buffer blocks twice a seed). The pair alone accounts for 2.4 mV, and the lvt loads for the rest. A rerun with the present tree gave the same 4.30 mV and 11.8 mV.
+
+Supply current at 800 MHz in the same runs: the ring with its first-stage buffers draws 3.87 to 4.01 mA (3.95 mA on average) and the replica 0.15 mA, which gives 7.38 mW in all. `osc_tb.sp` gives 0.18 mA for the replica without mismatch.
+
+Range within the control window (`ring_phases.py range --stop 26e-9 --start 10e-9`, tags `t3_start_typical`, `t3_start_slow` and `t3_start_fast`, one run per point, phase buffers replaced by their input inverters). Points too slow for the run's measuring window were counted from 3 ns on. K_vco comes from points 20 mV apart around 800 MHz (tags `t3_k_typical`, `t3_k_slow` and `t3_k_fast`):
+
+| corner | vmid | band 0, vmid - 0.3 V | band 0, vmid | band 7, vmid | band 7, vmid + 0.3 V | smallest overlap | band for 800 MHz | vctl for 800 MHz | K_vco at 800 MHz |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 0.750 V | 1610 MHz | 1075 MHz | 542 MHz | 269 MHz | 170% | 2 | 0.789 V | -1.46 GHz/V |
+| ss, 1.71 V, 125 C, high R and C | 0.715 V | 1243 MHz | 838 MHz | 396 MHz | 207 MHz | 149% | 0 | 0.743 V | -1.39 GHz/V |
+| ff, 1.89 V, -40 C, low R and C | 0.819 V | 2072 MHz | 1402 MHz | 758 MHz | 373 MHz | 173% | 6 | 0.831 V | -1.41 GHz/V |
+
+Every corner covers 500 to 800 MHz inside the window. The band for 800 MHz is the faster of the two bands around it at vmid, as the band search chooses, and its vctl lies 0.01 to 0.04 V above vmid. The top of the range at the slow corner (1243 MHz) is where the first cut had it (1235 MHz).
+
+The same 72 runs check the start. Each starts from the operating point at its vctl with the eight ring nodes kicked as one snapshot (the shares of vdd that `eggtap/characterise.py` kicks with), and every band at vmid - 0.3 V, vmid and vmid + 0.3 V oscillated at every corner. The smallest differential swing of n0 against n4 over the last 5 ns was 1.15 V (ss, band 7, vmid + 0.3 V).
+
+Typical corner, `osc_tb.sp` (first-stage outputs into phase buffer input stand-ins, no mismatch):
 
 | figure | value |
 |---|---|
-| f at vctl 0.45, 0.75 and 1.05 V, band 0 | 1620, 1150 and 605 MHz |
-| f at vctl 0.45, 0.75 and 1.05 V, band 7 | 724, 486 and 243 MHz |
-| smallest overlap of adjacent bands | 131% |
-| 800 MHz point | band 2, vctl 0.790 V |
-| K_vco at 800 MHz | -1.39 GHz/V |
-| phase intervals at 800 MHz | 155.87 to 156.66 ps (spread 0.79 ps) |
-| ph0 duty at 800 MHz | 52.3% |
-| ring and buffers supply current at 800 MHz | 0.840 mA |
-| replica_bias supply current at 800 MHz | 0.036 mA |
-| replica output error, vctl 0.4 to 1.3 V | 10.2 mV at most |
-| replica loop, vctl to replica output | -0.09 dB peaking, 187 MHz bandwidth |
-| highest free-running frequency (band 0, vctl 0.4 V) | 1674 MHz |
-| vbn error 100 ns after a supply step | 0.0 mV |
+| f at vctl 0.45, 0.75 and 1.05 V, band 0 | 1619, 1081 and 532 MHz |
+| f at vctl 0.45, 0.75 and 1.05 V, band 7 | 821, 542 and 270 MHz |
+| smallest overlap of adjacent bands | 169% |
+| 800 MHz point nearest vctl 0.75 V | band 3, vctl 0.731 V |
+| K_vco there | -1.31 GHz/V |
+| phase intervals there | 156.15 to 156.47 ps (spread 0.32 ps) |
+| ph0 duty there | 54.3% |
+| ring and buffers supply current there | 4.48 mA |
+| replica_bias supply current | 0.178 mA |
+| replica output error, vctl 0.4 to 1.3 V | 5.0 mV at most |
+| replica loop, vctl to replica output | -0.02 dB peaking, 30 MHz bandwidth |
+| highest free-running frequency (band 0, vctl 0.4 V) | 1700 MHz |
+| vbn error after a start from 0 V | -56 mV at 100 ns, 0.0 mV at 300 ns |
 
-At the slow and fast corners, band 0 and band 7 were run at the ends of the window and at vmid. These come from a corner copy of the testbench that is not yet part of the project, with vmid moved from 0.75 V by the shift of an lvt V_SG at 1 uA per square.
-
-| corner | vmid | band 0, vctl 0.4 V | band 0, vmid - 0.3 V | band 0, vmid | band 7, vmid | band 7, vmid + 0.3 V |
-|---|---|---|---|---|---|---|
-| ss, 1.71 V, 125 C | 0.70 V | 1236 MHz | 1235 MHz | 886 MHz | 396 MHz | 210 MHz |
-| ff, 1.89 V, -40 C | 0.84 V | 2299 MHz | 2110 MHz | 1474 MHz | 598 MHz | 288 MHz |
-
-Both corners cover 500 to 800 MHz inside the window.
+The testbench judges vbn at 300 ns, because the sequencer waits 256 reference cycles before the band search.
 
 ## Known limits
 
-- The first-stage duty depends on band and vctl. At tt it is 49.3% in band 0 and 53.4% in band 7 at vmid, and 52.3% at the 800 MHz point.
-- Band 0 at vctl 0.4 V reaches 2.3 GHz at ff, well above the 1.7 GHz of tt. The divider must either reach this or the logic must keep vctl away from the bottom of its range in band 0.
-- Random mismatch has not been run. The loads are small (1.68 by 0.35 um) and the ring draws only a third of its current budget, so the devices can be scaled up if the spacing run needs it.
-- The extracted ring will run slower. At ss, band 0 gives 886 MHz at vmid, which leaves little margin for 800 MHz after extraction.
+- The phase spacing misses its budgets. The ring nodes give 1.43 ps rms against 1.0 ps, and the first-stage outputs 3.37 ps rms and 8.65 ps worst, where ring and first stage together may take 1.4 ps. The worst first-stage interval alone is already over the 8 ps of the specification's spacing row, and the phase buffer outputs reach 10.6 ps, so that row is not met. The first stage's spread comes from the lvt loads and the inverter thresholds on a node that slews at only a few mV/ps. A third attempt with converters meant to switch at the crossing of oa and ob found none that did, and the best of them in a sine-driven deck did worse in the ring (see the note on first-stage mismatch). Even the crossing alone spreads by about 0.9 ps an interval in a sine-driven deck, mostly from the pair, whose size the range holds. The ring nodes were not brought to 1.0 ps either.
+- The first stage's input-referred offset sigma is 4.3 mV against a target of 3 mV.
+- The phase buffer outputs showed 3.98 ps rms and 10.6 ps worst with the phase buffer netlist as it stood at the time of the run, and 15.4 ps rms with the one before it.
+- Four first-stage stages serve the eight phases, where the plan has eight. The ports are unchanged.
+- The power of about 7.4 mW holds in band 2 at vctl 0.790 V, where the band search puts 800 MHz. In band 3 at vctl 0.732 V (the testbench's own choice) the ring and buffers draw 4.49 mA, because the current rises as vctl falls.
+- The replica loop's bandwidth fell from 187 MHz to 30 MHz because vbn now carries 5.6 pF of tail gates. It adds a pole above the loop's bandwidth that the loop model does not contain.
+- Range and gain at the slow and fast corners come from single runs with the phase buffers replaced by their input inverters, and with vctl forced from a source. No mismatch was run at those corners, and the first-stage duty cycle was measured only at typical (54.3% at 800 MHz in band 3).
+- Band 0 at vctl 0.519 V reaches 2.07 GHz at ff. The divider must either reach this or the logic must keep vctl away from the bottom of its window in band 0.
+- The extracted ring will run at 0.45 to 0.8 of the schematic's speed. At the slow corner, band 0 gives 1243 MHz at the bottom of the window and 838 MHz at vmid.
