@@ -1,0 +1,186 @@
+#!/usr/bin/env python3
+"""Loop model bench"""
+
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from eggtap import characterise, deck, model_bench, ngspice, waveform  # noqa: E402
+from model import TuningCurve, lock_index, lock_vctl, phase_step, relock_cycles, response_at_lock  # noqa: E402
+
+DIVIDES = range(10, 17)
+STEP_DIVIDE = 16
+STEPS_S = {"50ps": 50e-12, "1ns": 1e-9}
+STEP_CYCLES = 200
+FAILURES = (ngspice.SimulationError, waveform.MeasurementError, ValueError)
+
+
+def cpu_seconds():
+    """CPU of this process and every ngspice run it started."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def characterise_corner(corner, folder):
+    """Every value the model takes, each from a block simulation at this corner, and the band frequencies at vmid."""
+
+    # control window and tuning curves
+    middle, _ = characterise.vmid(corner, folder)
+    print(f"vmid_v = {middle:.4f}", flush=True)
+    voltages, curves, cpu = model_bench.tuning_curves(corner, folder, middle,
+                                                      report=lambda line: print(line, flush=True))
+    np.savetxt(folder / "model_tuning.txt", curves / 1e6,
+               header="MHz at vctl " + " ".join(f"{v:.3f}" for v in voltages) + " V, a band a row")
+    for band, curve in enumerate(curves):
+        print(f"model: band {band}: " + ", ".join(f"{f / 1e6:.1f}" for f in curve) + " MHz", flush=True)
+    print(f"model: tuning sweep {cpu:.0f} s", flush=True)
+    at_vmid = curves[:, int(np.argmin(np.abs(voltages - middle)))]
+
+    # lock point at N = 16, where the pump and PFD are measured
+    band = model_bench.choose_band(at_vmid, STEP_DIVIDE * deck.REFERENCE_HZ)
+    vctl = TuningCurve(voltages, curves[band]).vctl_for(
+        STEP_DIVIDE * deck.REFERENCE_HZ, middle - model_bench.WINDOW_V, middle + model_bench.WINDOW_V)
+    if vctl is None:
+        raise waveform.MeasurementError(f"band {band} cannot reach N = {STEP_DIVIDE} within the window")
+    print(f"model: N = {STEP_DIVIDE} locks in band {band} at vctl {vctl:.3f} V", flush=True)
+
+    # filter devices
+    r, c1, c2, _ = model_bench.filter_values(corner, folder)
+    print(f"filter_r_kohm = {r / 1e3:.4f}")
+    print(f"filter_c1_pf = {c1 * 1e12:.3f}")
+    print(f"filter_c2_pf = {c2 * 1e12:.4f}", flush=True)
+
+    # pump charge against offset
+    offsets, charges, cpu = model_bench.measure_charge(corner, folder, vctl, c1 + c2,
+                                                       report=lambda line: print(line, flush=True))
+    np.savetxt(folder / "model_charge.txt", np.column_stack([offsets * 1e12, charges * 1e15]),
+               header="div behind ref (ps), charge drawn from vctl per cycle (fC)")
+    print(f"model: pump runs {cpu:.0f} s", flush=True)
+
+    # PFD and divider timing
+    reset_s, pfd_delay_s, _ = model_bench.pfd_timing(corner, folder, vctl)
+    print(f"reset_ps = {reset_s * 1e12:.1f}")
+    print(f"pfd_delay_ps = {pfd_delay_s * 1e12:.1f}", flush=True)
+    divider_delay_s, _ = model_bench.divider_delay(corner, folder)
+    print(f"divider_delay_ps = {divider_delay_s * 1e12:.1f}", flush=True)
+
+    parameters = model_bench.parameters(middle, voltages, curves, r, c1, c2, offsets, charges,
+                                        reset_s, pfd_delay_s, divider_delay_s)
+    print(f"icp_ua = {parameters.icp * 1e6:.3f}")
+    print(f"charge_gain = {parameters.charge_gain():.3f}", flush=True)
+    return parameters, at_vmid
+
+
+def dynamics(parameters, at_vmid, divide):
+    """Band, lock point and small-signal response at N, the band as the logic's search picks it at vmid."""
+    target = divide * deck.REFERENCE_HZ
+    band = model_bench.choose_band(at_vmid, target)
+    vctl = lock_vctl(parameters, band, divide, deck.REFERENCE_HZ)
+    response = response_at_lock(parameters, band, divide, deck.REFERENCE_HZ)
+    print(f"model: N = {divide}: band {band}, vctl {vctl:.3f} V, K_vco {response.kvco_hz_per_v / 1e9:.3f} GHz/V, "
+          f"unity gain {response.unity_gain_hz / 1e6:.3f} MHz", flush=True)
+    return band, response
+
+
+def step_figures(parameters, band, label, error_s, folder):
+    """Phase errors after a phase step at N = 16, written out, with the cycles to lock and the overshoot."""
+    errors = phase_step(parameters, band, STEP_DIVIDE, deck.REFERENCE_HZ, error_s, STEP_CYCLES)
+    np.savetxt(folder / f"model_step_{label}.txt", errors * 1e12,
+               header=f"feedback less reference edge (ps) at each reference edge, from {error_s * 1e12:.0f} ps")
+    cycles = lock_index(errors)
+    overshoot = max(0.0, float(np.nanmax(-np.sign(error_s) * errors)))
+    return cycles, overshoot
+
+
+def logic_failures(parameters, folder):
+    """Failures of the logic's cocotb bench run against this corner's loop values, its lines passed on."""
+    path = model_bench.write_parameters(parameters, folder / "model_parameters.json")
+    command = [sys.executable, "-m", "tests.logic.bench", "--parameters", str(path)]
+    lines = []
+    with open(folder / "logic_bench.log", "w") as log, \
+            subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as run:
+        for line in run.stdout:
+            log.write(line)
+            lines.append(line.rstrip("\n"))
+            if line.startswith("logic bench:"):
+                print(f"model: {line.rstrip()}", flush=True)
+    return model_bench.failure_count("\n".join(lines), run.returncode)
+
+
+def main():
+    corner = ngspice.Corner()
+    folder = corner.folder
+    print(f"model: corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C, seed '{corner.seed}'", flush=True)
+    try:
+        parameters, at_vmid = characterise_corner(corner, folder)
+    except FAILURES as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+    failed = []
+
+    # bandwidth and phase margin at every N
+    bands = {}
+    for divide in DIVIDES:
+        try:
+            bands[divide], response = dynamics(parameters, at_vmid, divide)
+            print(f"bandwidth_mhz = {response.bandwidth_hz / 1e6:.4f}")
+            print(f"phase_margin_deg = {response.phase_margin_deg:.2f}", flush=True)
+        except FAILURES as error:
+            print(f"model: N = {divide}: {error}", flush=True)
+            failed.append(f"N = {divide}")
+
+    # relock after a change of one band code at N = 16
+    band = bands.get(STEP_DIVIDE)
+    if band is None:
+        print(f"model: error: no lock point at N = {STEP_DIVIDE}", file=sys.stderr)
+        return 1
+    for new_band in (band - 1, band + 1):
+        if not 0 <= new_band < model_bench.BANDS:
+            continue
+        try:
+            lock_vctl(parameters, new_band, STEP_DIVIDE, deck.REFERENCE_HZ)
+        except ValueError:
+            print(f"model: band {new_band} cannot hold N = {STEP_DIVIDE} within the window, so no relock to it")
+            continue
+        cycles, _ = relock_cycles(parameters, band, new_band, STEP_DIVIDE, deck.REFERENCE_HZ)
+        if cycles is None:
+            print(f"model: band {band} to {new_band}: no relock", flush=True)
+            failed.append(f"relock to band {new_band}")
+            continue
+        print(f"model: band {band} to {new_band}: relocked", flush=True)
+        print(f"relock_cycles = {cycles}", flush=True)
+
+    # phase steps at N = 16
+    for label, error_s in STEPS_S.items():
+        cycles, overshoot = step_figures(parameters, band, label, error_s, folder)
+        if cycles is None:
+            print(f"model: {label} step: no lock within {STEP_CYCLES} cycles", flush=True)
+            failed.append(f"{label} step")
+            continue
+        print(f"step_{label}_lock_cycles = {cycles}")
+        print(f"step_{label}_overshoot_ps = {overshoot * 1e12:.2f}", flush=True)
+
+    # logic bench against this corner's loop values
+    print(f"model: logic bench on this corner's values, {cpu_seconds():.0f} s so far", flush=True)
+    try:
+        print(f"logic_failures = {logic_failures(parameters, folder)}", flush=True)
+    except (OSError, waveform.MeasurementError) as error:
+        print(f"model: logic bench: {error}", flush=True)
+        failed.append("logic bench")
+
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    if failed:
+        print("model: error: " + ", ".join(failed), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

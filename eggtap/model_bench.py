@@ -1,0 +1,342 @@
+"""Loop model values measured at the bench's corner"""
+
+import json
+import math
+import re
+
+import numpy as np
+
+from benches import pump
+from eggtap import characterise, deck, ngspice, waveform
+from model import LoopParameters
+
+WINDOW_V = 0.3
+BANDS = 8
+# a sized window holds this many periods, so that it always holds two edges
+WINDOW_PERIODS = 2.2
+# the top may run this far below the line through the bottom and vmid, and the line
+# never falls below TOP_FLOOR of vmid's frequency
+TOP_MARGIN = 0.75
+TOP_FLOOR = 0.25
+# fixed windows at the top, two edges of each band at the slow corner, for a top that sized windows miss
+TOP_WINDOWS_S = (6e-9, 12e-9)
+SLOW_BANDS = range(4, 8)
+# the near-lock slope and the lock run's start, the feedback edge 1 ns late
+CHARGE_OFFSETS_S = [-10e-12, 10e-12, 1e-9]
+PROBE_HZ = 1e6
+PFD_FIRST_EDGE_S = 10e-9
+PFD_CYCLES = 2
+PFD_STEP_S = 10e-12
+PFD_SAVED = ["v(ref)", "v(div_out)", "v(up)", "v(dn)"]
+DIVIDER_HZ = 800e6
+DIVIDER_RATIO = 16
+DIVIDER_EDGE_S = 50e-12
+DIVIDER_STEP_S = 10e-12
+# the first output edge comes about five clock cycles after the reset is released
+DIVIDER_CYCLES = 10
+DIVIDER_SAVED = ["v(clk)", "v(out)", "v(xdiv.prescale)"]
+
+
+# control window
+def tuning_curves(corner, folder, middle, report=print):
+    """vctl points rising through the window and the frequency of every band at each, one row a band.
+
+    vmid runs first on the sweep's own windows. The bottom of the window runs faster,
+    so two of each band's periods at vmid cover it. The top is sized from the straight
+    line through the other two points, and runs again on fixed windows if a band there
+    shows fewer than two edges.
+    """
+    centre, cpu = band_sweep(corner, folder, middle, characterise.windows(range(BANDS)), "model_tuning_mid")
+    low, cpu_low = band_sweep(corner, folder, middle - WINDOW_V, sized_windows(centre), "model_tuning_low")
+    try:
+        high, cpu_high = band_sweep(corner, folder, middle + WINDOW_V, sized_windows(top_estimate(low, centre)),
+                                    "model_tuning_high")
+    except waveform.MeasurementError as error:
+        report(f"model: top of the window: {error}; running it again on the fixed windows")
+        fixed = [TOP_WINDOWS_S[band in SLOW_BANDS] for band in range(BANDS)]
+        high, cpu_high = band_sweep(corner, folder, middle + WINDOW_V, fixed, "model_tuning_top")
+    voltages = np.array([middle - WINDOW_V, middle, middle + WINDOW_V])
+    return voltages, np.column_stack([low, centre, high]), cpu + cpu_low + cpu_high
+
+
+def band_sweep(corner, folder, volts, windows, name):
+    """Frequency of every band at one vctl."""
+    return characterise.sweep(corner, folder, [(band, volts) for band in range(BANDS)], name, measure=windows)
+
+
+def sized_windows(frequencies):
+    """Windows of WINDOW_PERIODS periods at each frequency."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise waveform.MeasurementError("a window needs a positive frequency")
+    return list(WINDOW_PERIODS / frequencies)
+
+
+def top_estimate(low, centre):
+    """Lowest frequency expected at the window's top, TOP_MARGIN of the line through the bottom and vmid."""
+    low, centre = np.asarray(low, dtype=float), np.asarray(centre, dtype=float)
+    return TOP_MARGIN * np.maximum(2 * centre - low, TOP_FLOOR * centre)
+
+
+def choose_band(frequencies, target):
+    """Band code that the logic's search ends on for a target, from every band's frequency at vmid.
+
+    The search is a three-step binary search from code 4 that keeps a bit when the
+    band counts above the target, so it ends on the slowest band that still runs
+    above the target (the faster of the two around it), or on code 0 if none does.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size != BANDS:
+        raise waveform.MeasurementError(f"the band search needs {BANDS} band frequencies, got {frequencies.size}")
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise waveform.MeasurementError("a band frequency is not a positive number")
+    if np.any(np.diff(frequencies) >= 0):
+        raise waveform.MeasurementError("band frequencies must fall as the code rises")
+    if not math.isfinite(target) or target <= 0:
+        raise waveform.MeasurementError(f"target {target!r} is not a positive frequency")
+    code = 0
+    for bit in (4, 2, 1):
+        if frequencies[code | bit] > target:
+            code |= bit
+    return code
+
+
+# pump and detector
+def drawn_charge(charge_into_vctl, capacitance):
+    """Charge drawn from vctl, from the pump bench's charge into vctl on its nominal capacitance."""
+    return -np.asarray(charge_into_vctl, dtype=float) * capacitance / pump.FILTER_F
+
+
+def charge_table(offsets, charges):
+    """Offsets and charges drawn from vctl sorted by offset, checked to rise with it."""
+    try:
+        offsets = np.asarray(offsets, dtype=float).ravel()
+        charges = np.asarray(charges, dtype=float).ravel()
+    except (TypeError, ValueError):
+        raise waveform.MeasurementError("the charge table must hold numbers") from None
+    if offsets.size != charges.size or offsets.size < 3:
+        raise waveform.MeasurementError(f"the charge table needs three matching points or more, "
+                                        f"got {offsets.size} offsets and {charges.size} charges")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise waveform.MeasurementError("the charge table holds a value that is not finite")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise waveform.MeasurementError("the charge table repeats an offset")
+    if offsets[0] >= 0 or offsets[-1] <= 0:
+        raise waveform.MeasurementError("the charge table must hold offsets on both sides of zero")
+    if np.any(np.diff(charges) <= 0):
+        raise waveform.MeasurementError("the charge drawn from vctl must rise with the feedback edge's lag")
+    return offsets, charges
+
+
+def pump_current(offsets, charges):
+    """DC pump current, the charge slope between the table's outermost points."""
+    offsets, charges = charge_table(offsets, charges)
+    return float((charges[-1] - charges[0]) / (offsets[-1] - offsets[0]))
+
+
+def measure_charge(corner, folder, vctl, capacitance, offsets=CHARGE_OFFSETS_S, report=print):
+    """Charge drawn from vctl per reference cycle at each offset, on the PFD and pump deck."""
+    charges, cpu_total = [], 0.0
+    for offset in offsets:
+        name = f"model_charge_{'lag' if offset > 0 else 'lead'}{abs(offset) * 1e12:.0f}ps"
+        charge, _, _, cpu = pump.charge_run(corner, folder, vctl, offset, name)
+        cpu_total += cpu
+        charges.append(float(drawn_charge(charge, capacitance)))
+        report(f"model: div {offset * 1e12:+.0f} ps behind ref: {charges[-1] * 1e15:+.3f} fC drawn, {cpu:.0f} s")
+    offsets, charges = charge_table(offsets, charges)
+    return offsets, charges, cpu_total
+
+
+# filter devices
+def subcircuit_lines(netlist, name):
+    """Device lines of one subcircuit in a netlist, continuation lines joined."""
+    match = re.search(rf"^\.subckt\s+{name}\b.*?$(.*?)^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise ngspice.SimulationError(f"the netlist has no subcircuit {name}")
+    lines = []
+    for line in match.group(1).splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def filter_devices(netlist):
+    """The filter's resistor and capacitor lines, grouped as R, C1 and C2 by the nets they join."""
+    groups = {"r": [], "c1": [], "c2": []}
+    for line in subcircuit_lines(netlist, "loop_filter"):
+        fields = line.split()
+        model = next((field for field in fields[1:] if "res_" in field or "cap_" in field), None)
+        if model is None:
+            continue
+        nets = fields[1:fields.index(model)]
+        if "res_" in model and {"vctl", "rz"} <= set(nets):
+            groups["r"].append(fields)
+        elif "cap_" in model and set(nets) == {"rz", "vss"}:
+            groups["c1"].append(fields)
+        elif "cap_" in model and set(nets) == {"vctl", "vss"}:
+            groups["c2"].append(fields)
+    for group, lines in groups.items():
+        if not lines:
+            raise ngspice.SimulationError(f"the loop filter has no device for {group}")
+    return groups
+
+
+def probe_lines(group, fields_list):
+    """The group's devices between its own probe node and ground, each line as in the filter."""
+    lines = []
+    for index, fields in enumerate(fields_list):
+        model = next(field for field in fields[1:] if "res_" in field or "cap_" in field)
+        nets = fields[1:fields.index(model)]
+        joined = {"vctl": f"probe_{group}", "rz": f"probe_{group}", "vss": "0"}
+        if group == "r":
+            joined["rz"] = "0"
+        mapped = " ".join(joined.get(net, net) for net in nets)
+        lines.append(f"x{group}{index} {mapped} " + " ".join(fields[fields.index(model):]))
+    return lines
+
+
+def filter_values(corner, folder):
+    """R from an operating point, C1 and C2 from an AC run, of the filter's own device lines."""
+    groups = filter_devices(corner.netlist.read_text())
+    text = [f"EGGTAP loop filter devices at {corner.name}", f".include {corner.header}",
+            "vr probe_r 0 dc 1", "vc1 probe_c1 0 dc 0 ac 1", "vc2 probe_c2 0 dc 0 ac 1"]
+    for group, lines in groups.items():
+        text += probe_lines(group, lines)
+    text += [".control", "op", "let filter_r = -1 / i(vr)", "print filter_r", f"ac lin 1 {PROBE_HZ} {PROBE_HZ}",
+             f"let filter_c1 = imag(-i(vc1)) / (2 * pi * {PROBE_HZ})", "print filter_c1",
+             f"let filter_c2 = imag(-i(vc2)) / (2 * pi * {PROBE_HZ})", "print filter_c2", ".endc", ".end"]
+    log, cpu = ngspice.run("\n".join(text) + "\n", folder, "model_filter")
+    r, c1, c2 = (ngspice.figure(log, f"filter_{name}") for name in ("r", "c1", "c2"))
+    for name, value in (("R", r), ("C1", c1), ("C2", c2)):
+        if not math.isfinite(value) or value <= 0:
+            raise waveform.MeasurementError(f"filter {name} measured as {value!r}")
+    return r, c1, c2, cpu
+
+
+# PFD timing
+def pfd_timing(corner, folder, vctl):
+    """Reset pulse and input-to-output delay of the PFD with ref and div aligned, from the last compare."""
+    core = deck.LoopCore(corner, "EGGTAP PFD reset pulse and delay, ref and div aligned")
+    core.clock("reference", "ref", PFD_FIRST_EDGE_S)
+    core.clock("feedback", "div_out", PFD_FIRST_EDGE_S)
+    core.enable_pfd(PFD_FIRST_EDGE_S - 3e-9)
+    for node in characterise.VCTL_NODES:
+        core.initial[node.replace("xchip.", "")] = vctl
+    stop = PFD_FIRST_EDGE_S + (PFD_CYCLES - 0.5) / deck.REFERENCE_HZ
+    log, cpu = ngspice.run(core.text(stop, PFD_STEP_S, PFD_SAVED, "model_pfd.txt"), folder, "model_pfd")
+    table = waveform.read_table(folder / "model_pfd.txt", PFD_SAVED)
+    reset, delay = pulse_timing(table, corner.vdd / 2)
+    return reset, delay, cpu
+
+
+def pulse_timing(table, threshold):
+    """Overlap of the last UP and DN pulses, and the mean delay from each input edge to its output."""
+    edges = {name: waveform.rising_edges(table["time"], table[f"v({name})"], threshold)
+             for name in ("ref", "div_out", "up", "dn")}
+    falls = {name: waveform.falling_edges(table["time"], table[f"v({name})"], threshold) for name in ("up", "dn")}
+    if min(edges[name].size for name in edges) == 0:
+        raise waveform.MeasurementError("the PFD run has an input or output without a rising edge")
+    start = max(edges["ref"][-1], edges["div_out"][-1])
+    rises = [edges[name][edges[name] >= start - 0.5e-9] for name in ("up", "dn")]
+    ends = [falls[name][falls[name] > start] for name in ("up", "dn")]
+    if min(rises[0].size, rises[1].size, ends[0].size, ends[1].size) == 0:
+        raise waveform.MeasurementError("the PFD gave no full UP and DN pulse at the last compare")
+    reset = min(ends[0][0], ends[1][0]) - max(rises[0][0], rises[1][0])
+    delay = 0.5 * ((rises[0][0] - edges["ref"][-1]) + (rises[1][0] - edges["div_out"][-1]))
+    if not 0 < reset < 2e-9 or not 0 <= delay < 2e-9:
+        raise waveform.MeasurementError(f"PFD reset {reset:.3e} s or delay {delay:.3e} s is not a pulse")
+    return float(reset), float(delay)
+
+
+# divider timing
+def divider_deck(corner, output):
+    """The divider at N = 16 clocked at 800 MHz through kit inverters, its output on a PFD input."""
+    vdd = corner.vdd
+    period = 1 / DIVIDER_HZ
+    release = 4 * period
+    stop = release + DIVIDER_CYCLES * period
+    select = DIVIDER_RATIO - 10
+    lines = [f"EGGTAP divider delay at {DIVIDER_HZ / 1e6:.0f} MHz, N = {DIVIDER_RATIO}", corner.includes(), "",
+             f"vdd vdd 0 {vdd}", "vss vss 0 0",
+             f"vclk clk_source 0 pulse(0 {vdd} 0 {DIVIDER_EDGE_S} {DIVIDER_EDGE_S} "
+             f"{period / 2 - DIVIDER_EDGE_S:.6e} {period:.6e})",
+             "xclk1 clk_source vss vss vdd vdd clk_bar sky130_fd_sc_hd__inv_2",
+             "xclk2 clk_bar vss vss vdd vdd clk sky130_fd_sc_hd__inv_4",
+             f"vrstb rstb 0 pwl(0 0 {release:.4e} 0 {release + deck.EDGE_S:.4e} {vdd})"]
+    for bit in range(3):
+        lines.append(f"vnsel{bit} nsel{bit} 0 {vdd if (select >> bit) & 1 else 0}")
+    lines += ["xdiv clk nsel2 nsel1 nsel0 rstb out vdd vss divider",
+              "xpfd_load vss out vss load_up load_upb load_dn load_dnb vdd vss pfd"]
+    lines += [f"cw_out out vss {farads}" for farads in deck.top_wires({"div_out"}).values()]
+    lines += deck.transient({}, DIVIDER_SAVED, stop, DIVIDER_STEP_S, output)
+    return "\n".join(lines) + "\n"
+
+
+def divider_delay(corner, folder):
+    """Delay from the clock edge that launches the divider's output to its rising edge."""
+    log, cpu = ngspice.run(divider_deck(corner, "model_divider.txt"), folder, "model_divider")
+    table = waveform.read_table(folder / "model_divider.txt", DIVIDER_SAVED)
+    return launch_delay(table, corner.vdd / 2), cpu
+
+
+def launch_delay(table, threshold):
+    """Last output edge less the last clock edge at or before the prescaler's fall that launched it."""
+    clock = waveform.rising_edges(table["time"], table["v(clk)"], threshold)
+    output = waveform.rising_edges(table["time"], table["v(out)"], threshold)
+    falls = waveform.falling_edges(table["time"], table["v(xdiv.prescale)"], threshold)
+    if output.size == 0:
+        raise waveform.MeasurementError("the divider gave no output edge")
+    launching = falls[(falls > output[-1] - 1e-9) & (falls <= output[-1] + 1e-9)]
+    if launching.size == 0:
+        raise waveform.MeasurementError("no prescaler fall next to the divider's last output edge")
+    before = clock[clock <= launching[0]]
+    if before.size == 0:
+        raise waveform.MeasurementError("no clock edge before the prescaler's fall")
+    return float(output[-1] - before[-1])
+
+
+# model values
+def parameters(middle, voltages, curves, r, c1, c2, offsets, charges, reset_s, pfd_delay_s, divider_delay_s):
+    """LoopParameters from the measured values, I_cp from the charge table's outer points."""
+    bands = [(voltages, curve) for curve in curves]
+    return LoopParameters(icp=pump_current(offsets, charges), r=r, c1=c1, c2=c2, bands=bands,
+                          charge=(offsets, charges), vmid=middle, window=WINDOW_V, reset_s=reset_s,
+                          pfd_delay_s=pfd_delay_s, divider_delay_s=divider_delay_s)
+
+
+def fitted_band(voltages, frequencies, vctl, points=13):
+    """Tuning points across the measured vctl span from the quadratic fit about vctl that the settling run uses."""
+    coefficients = np.polyfit(np.asarray(voltages, dtype=float) - vctl, np.asarray(frequencies, dtype=float), 2)
+    grid = np.linspace(min(voltages), max(voltages), points)
+    return grid, np.polyval(coefficients, grid - vctl)
+
+
+def parameter_fields(loop_parameters):
+    """LoopParameters fields as plain numbers and lists, each band a pair of vctl and frequency lists."""
+    fields = {name: float(getattr(loop_parameters, name)) for name in
+              ("icp", "r", "c1", "c2", "vmid", "window", "reset_s", "pfd_delay_s", "divider_delay_s")}
+    fields["bands"] = [[np.asarray(volts, dtype=float).tolist(), np.asarray(hz, dtype=float).tolist()]
+                       for volts, hz in loop_parameters.bands]
+    if loop_parameters.charge is not None:
+        fields["charge"] = [np.asarray(row, dtype=float).tolist() for row in loop_parameters.charge]
+    return fields
+
+
+def write_parameters(loop_parameters, path):
+    """Write the loop values as the JSON file that the logic bench reads."""
+    path.write_text(json.dumps(parameter_fields(loop_parameters), indent=1) + "\n")
+    return path
+
+
+def failure_count(output, returncode):
+    """The logic bench's last 'failures = N', refused when it is missing or the bench exited non-zero."""
+    found = re.findall(r"^failures = (\d+)\s*$", output, re.MULTILINE)
+    if returncode != 0 or not found:
+        raise waveform.MeasurementError(f"the logic bench exited {returncode} and printed "
+                                        f"{'no' if not found else 'a'} failure count")
+    return int(found[-1])

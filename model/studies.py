@@ -1,0 +1,70 @@
+"""Lock, phase-step and relock runs"""
+
+import numpy as np
+
+from model.loop import Loop
+from model.parameters import finite, positive
+from model.response import loop_response
+
+LOCK_TOLERANCE_S = 40e-12
+LOCK_RUN = 20
+
+
+def lock_index(errors, tolerance_s=LOCK_TOLERANCE_S, run=LOCK_RUN):
+    """First index from which run errors in a row lie within tolerance_s, else None; NaN counts as outside."""
+    inside = np.abs(np.nan_to_num(np.asarray(errors, dtype=float), nan=np.inf)) < tolerance_s
+    count = 0
+    for index, good in enumerate(inside):
+        count = count + 1 if good else 0
+        if count == run:
+            return index - run + 1
+    return None
+
+
+def lock_vctl(parameters, band, divide, reference_hz):
+    """vctl within the window at which band runs at divide times the reference, or ValueError."""
+    curve = parameters.curves[band]
+    target = divide * reference_hz
+    vctl = curve.vctl_for(target, parameters.low, parameters.high)
+    if vctl is None:
+        raise ValueError(f"band {band} cannot reach {target / 1e6:.1f} MHz within vmid +/- {parameters.window} V")
+    return vctl
+
+
+def response_at_lock(parameters, band, divide, reference_hz):
+    """Small-signal response at the lock point of band, with K_vco there and the pump's near-lock gain."""
+    vctl = lock_vctl(parameters, band, divide, reference_hz)
+    kvco = parameters.curves[band].gain(vctl)
+    return loop_response(parameters.icp, parameters.r, parameters.c1, parameters.c2, kvco, divide,
+                         reference_hz, parameters.charge_gain())
+
+
+def locked_loop(parameters, band, divide, reference_hz, error_s=0.0):
+    """A loop settled at the lock point whose first feedback edge lies error_s after the first reference edge."""
+    vctl = lock_vctl(parameters, band, divide, reference_hz)
+    period = 1 / reference_hz
+    phase = divide - parameters.curves[band](vctl) * (period + error_s - parameters.divider_delay_s)
+    return Loop(parameters, reference_hz, divide, band, vctl, phase_cycles=float(phase))
+
+
+def phase_step(parameters, band, divide, reference_hz, error_s, cycles):
+    """Phase errors at each reference edge after starting in lock with the feedback edge error_s late."""
+    finite("error_s", error_s)
+    cycles = int(positive("cycles", cycles))
+    loop = locked_loop(parameters, band, divide, reference_hz, error_s)
+    loop.advance((cycles + 0.5) / reference_hz)
+    return loop.phase_errors()[:cycles]
+
+
+def relock_cycles(parameters, band, new_band, divide, reference_hz, settle_cycles=100, cycles=300):
+    """Reference cycles after a change from band to new_band until lock, else None, and the errors after it."""
+    settle_cycles = int(positive("settle_cycles", settle_cycles))
+    cycles = int(positive("cycles", cycles))
+    loop = locked_loop(parameters, band, divide, reference_hz)
+    period = 1 / reference_hz
+    loop.advance((settle_cycles + 0.5) * period)
+    settled = loop.phase_errors().size
+    loop.set_band(new_band)
+    loop.advance((settle_cycles + cycles + 0.5) * period)
+    errors = loop.phase_errors()[settled:settled + cycles]
+    return lock_index(errors), errors

@@ -1,0 +1,215 @@
+"""Model bench measurement tests"""
+
+import numpy as np
+import pytest
+
+from benches import pump
+from eggtap import deck, model_bench
+from eggtap.ngspice import SimulationError
+from eggtap.waveform import MeasurementError
+
+# eight bands at vmid, 10% apart, falling with the code
+AT_VMID = 1000e6 * 0.9 ** np.arange(8)
+ICP = 16e-6
+OFFSETS = np.array([-1e-9, -30e-12, -10e-12, 10e-12, 30e-12, 1e-9])
+GAIN = np.array([1.01, 1.3, 1.34, 1.34, 1.3, 1.01])
+
+
+# band choice
+def test_band_is_the_faster_of_the_two_around_the_target():
+    assert model_bench.choose_band(AT_VMID, 850e6) == 1
+    assert model_bench.choose_band(AT_VMID, 500e6) == 6
+
+
+def test_band_at_every_target_matches_the_slowest_band_above_it():
+    for target in np.linspace(400e6, 1100e6, 141):
+        above = np.nonzero(AT_VMID > target)[0]
+        expected = int(above[-1]) if above.size else 0
+        assert model_bench.choose_band(AT_VMID, target) == expected
+
+
+def test_band_beyond_the_table_ends_at_its_edges():
+    assert model_bench.choose_band(AT_VMID, 2e9) == 0
+    assert model_bench.choose_band(AT_VMID, 100e6) == 7
+
+
+def test_band_equal_to_the_target_counts_as_not_above():
+    assert model_bench.choose_band(AT_VMID, AT_VMID[3]) == 2
+
+
+def test_band_choice_rejects_garbage():
+    for frequencies in (AT_VMID[::-1], AT_VMID[:7], np.where(np.arange(8) == 4, np.nan, AT_VMID),
+                        -AT_VMID, [[1e9] * 8]):
+        with pytest.raises(MeasurementError):
+            model_bench.choose_band(frequencies, 800e6)
+    with pytest.raises(MeasurementError):
+        model_bench.choose_band(AT_VMID, float("nan"))
+
+
+def test_sixteen_times_the_reference_picks_band_of_the_bench():
+    assert model_bench.choose_band(AT_VMID, 16 * deck.REFERENCE_HZ) == 2
+
+
+# charge table
+def test_drawn_charge_is_the_negated_bench_charge_on_the_measured_capacitance():
+    drawn = model_bench.drawn_charge(10e-15, 2 * pump.FILTER_F)
+    assert drawn == pytest.approx(-20e-15)
+
+
+def test_charge_table_from_bench_charges_rises_and_gives_the_pump_current():
+    into_vctl = -ICP * GAIN * OFFSETS
+    charges = model_bench.drawn_charge(into_vctl, pump.FILTER_F)
+    offsets, table = model_bench.charge_table(OFFSETS[::-1], charges[::-1])
+    assert offsets == pytest.approx(OFFSETS)
+    assert table == pytest.approx(ICP * GAIN * OFFSETS)
+    assert model_bench.pump_current(offsets, table) == pytest.approx(1.01 * ICP)
+
+
+def test_bench_charges_left_unnegated_are_refused():
+    with pytest.raises(MeasurementError):
+        model_bench.charge_table(OFFSETS, -ICP * OFFSETS)
+
+
+def test_parameters_carry_the_near_lock_gain():
+    voltages = np.array([0.45, 0.75, 1.05])
+    curves = [f * (1 - 1.4 * (voltages - 0.75)) for f in AT_VMID]
+    p = model_bench.parameters(0.75, voltages, curves, 5.5e3, 64e-12, 3e-12, OFFSETS, ICP * GAIN * OFFSETS,
+                               150e-12, 160e-12, 530e-12)
+    assert p.icp == pytest.approx(1.01 * ICP)
+    assert p.charge_gain() == pytest.approx(1.34 / 1.01)
+    assert p.vmid - p.window == pytest.approx(0.45)
+
+
+def test_charge_table_rejects_garbage():
+    cases = [
+        (OFFSETS[2:4], ICP * OFFSETS[2:4]),
+        (OFFSETS, ICP * OFFSETS[:5]),
+        (OFFSETS, np.where(OFFSETS > 0.5e-9, np.nan, ICP * OFFSETS)),
+        (np.abs(OFFSETS) + 1e-12, ICP * (np.abs(OFFSETS) + 1e-12)),
+        (np.array([-1e-9, -1e-9, 1e-11, 1e-9]), np.array([-1.0, -0.5, 0.1, 1.0]) * 1e-14),
+        (OFFSETS, ["a"] * 6),
+    ]
+    for offsets, charges in cases:
+        with pytest.raises(MeasurementError):
+            model_bench.charge_table(offsets, charges)
+
+
+
+# tuning windows and the fitted band
+def test_sized_windows_hold_the_periods():
+    assert model_bench.sized_windows([1e9, 500e6]) == pytest.approx([2.2e-9, 4.4e-9])
+    for frequencies in ([1e9, 0.0], [float("nan")], [-1e9]):
+        with pytest.raises(MeasurementError):
+            model_bench.sized_windows(frequencies)
+
+
+def test_top_estimate_follows_the_line_with_its_margin_and_floor():
+    estimate = model_bench.top_estimate([800e6, 1000e6], [550e6, 300e6])
+    assert estimate == pytest.approx([0.75 * 300e6, 0.75 * 0.25 * 300e6])
+    assert model_bench.top_estimate([800e6], [550e6])[0] < 550e6
+
+
+def test_fitted_band_follows_the_quadratic_through_its_points():
+    voltages = [0.6, 0.75, 0.9]
+    frequencies = [1000e6, 800e6, 560e6]
+    grid, fitted = model_bench.fitted_band(voltages, frequencies, 0.7, points=7)
+    assert grid == pytest.approx(np.linspace(0.6, 0.9, 7))
+    assert fitted[[0, 3, 6]] == pytest.approx(frequencies, rel=1e-9)
+    assert fitted[1] == pytest.approx(1000e6 - 1200e6 * 0.05 - 8000e6 / 9 * 0.05 ** 2, rel=1e-9)
+
+
+# logic bench file and count
+def test_parameter_file_reads_back_as_the_same_loop(tmp_path):
+    from tests.logic.sources import load_parameters
+    voltages = np.array([0.45, 0.75, 1.05])
+    curves = [f * (1 - 1.4 * (voltages - 0.75)) for f in AT_VMID]
+    p = model_bench.parameters(0.75, voltages, curves, 5.5e3, 64e-12, 3e-12, OFFSETS, ICP * GAIN * OFFSETS,
+                               150e-12, 160e-12, 530e-12)
+    back = load_parameters(model_bench.write_parameters(p, tmp_path / "loop.json"))
+    assert (back.icp, back.r, back.c1, back.c2, back.reset_s, back.divider_delay_s) == \
+        pytest.approx((p.icp, p.r, p.c1, p.c2, p.reset_s, p.divider_delay_s))
+    assert back.curves[7](0.9) == pytest.approx(p.curves[7](0.9))
+    assert back.charge_gain() == pytest.approx(p.charge_gain())
+
+
+def test_failure_count_is_read_and_a_crash_is_never_zero():
+    assert model_bench.failure_count("logic bench: 9 of 12 cases pass\nfailures = 3\n", 0) == 3
+    for output, code in (("failures = 0\n", 1), ("Traceback (most recent call last):\n", 1),
+                         ("logic bench: 12 of 12 cases pass\n", 0), ("failures = \n", 0)):
+        with pytest.raises(MeasurementError):
+            model_bench.failure_count(output, code)
+
+# filter devices
+def test_filter_devices_are_grouped_by_their_nets():
+    groups = model_bench.filter_devices((deck.ROOT / "spice" / "loop_filter.spice").read_text())
+    assert [fields[0] for fields in groups["r"]] == ["XR1"]
+    assert [fields[0] for fields in groups["c1"]] == ["XC1a", "XC1b"]
+    assert [fields[0] for fields in groups["c2"]] == ["XC2a", "XC2b"]
+
+
+def test_filter_probe_lines_keep_each_device_and_its_orientation():
+    groups = model_bench.filter_devices((deck.ROOT / "spice" / "loop_filter.spice").read_text())
+    c1 = model_bench.probe_lines("c1", groups["c1"])
+    assert c1[0].startswith("xc10 probe_c1 0 sky130_fd_pr__cap_mim_m3_1 ")
+    assert c1[1].startswith("xc11 0 probe_c1 sky130_fd_pr__cap_mim_m3_2 ")
+    assert "m=20" in c1[0]
+    r = model_bench.probe_lines("r", groups["r"])
+    assert r[0].startswith("xr0 probe_r 0 0 sky130_fd_pr__res_high_po_1p41 ")
+
+
+def test_filter_without_its_devices_is_refused():
+    with pytest.raises(SimulationError, match="no subcircuit"):
+        model_bench.filter_devices(".subckt pump a b\n.ends pump\n")
+    with pytest.raises(SimulationError, match="no device for c2"):
+        model_bench.filter_devices(".subckt loop_filter vctl vss\n"
+                                   "XR1 vctl rz vss sky130_fd_pr__res_high_po_1p41 l=20\n"
+                                   "XC1 rz vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n.ends\n")
+
+
+# timing from waveforms
+def square(time, edges, width, vdd=1.8, rise=20e-12):
+    """Pulses of width starting at each edge, with linear edges."""
+    signal = np.zeros_like(time)
+    for edge in edges:
+        signal += np.clip((time - edge) / rise + 0.5, 0, 1) - np.clip((time - edge - width) / rise + 0.5, 0, 1)
+    return vdd * signal
+
+
+def test_pulse_timing_known_answer():
+    time = np.arange(0, 45e-9, 1e-12)
+    ref = [10e-9, 30e-9]
+    div = [10.05e-9, 30.05e-9]
+    table = {"time": time, "v(ref)": square(time, ref, 10e-9), "v(div_out)": square(time, div, 10e-9),
+             "v(up)": square(time, [t + 0.16e-9 for t in ref], 0.2e-9),
+             "v(dn)": square(time, [t + 0.18e-9 for t in div], 0.15e-9)}
+    reset, delay = model_bench.pulse_timing(table, 0.9)
+    assert reset == pytest.approx(0.36e-9 - 0.23e-9, abs=2e-12)
+    assert delay == pytest.approx(0.17e-9, abs=2e-12)
+
+
+def test_pulse_timing_without_pulses_is_refused():
+    time = np.arange(0, 45e-9, 1e-12)
+    flat = np.zeros_like(time)
+    table = {"time": time, "v(ref)": square(time, [10e-9], 10e-9), "v(div_out)": square(time, [10e-9], 10e-9),
+             "v(up)": flat, "v(dn)": flat}
+    with pytest.raises(MeasurementError):
+        model_bench.pulse_timing(table, 0.9)
+
+
+def test_launch_delay_known_answer():
+    time = np.arange(0, 20e-9, 1e-12)
+    period = 1.25e-9
+    clock = square(time, np.arange(0.5e-9, 20e-9, period), period / 2)
+    launch = 0.5e-9 + 9 * period
+    prescale = 1.8 - square(time, [launch + 0.2e-9], 1e-9)
+    table = {"time": time, "v(clk)": clock, "v(out)": square(time, [launch + 0.53e-9], 5e-9),
+             "v(xdiv.prescale)": prescale}
+    assert model_bench.launch_delay(table, 0.9) == pytest.approx(0.53e-9, abs=2e-12)
+
+
+def test_launch_delay_without_output_is_refused():
+    time = np.arange(0, 20e-9, 1e-12)
+    table = {"time": time, "v(clk)": square(time, [1e-9], 0.6e-9), "v(out)": np.zeros_like(time),
+             "v(xdiv.prescale)": np.zeros_like(time)}
+    with pytest.raises(MeasurementError):
+        model_bench.launch_delay(table, 0.9)

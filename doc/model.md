@@ -1,0 +1,198 @@
+# Loop model
+
+The loop model in `model/` simulates the integer-N charge-pump loop one edge at a time. It steps from event to event (a reference edge, a divided edge, the end of a PFD reset, a window edge) and never integrates the filter with a fixed step. Between two events the pump current is constant, so the filter's two states are known in closed form. The ring's phase is the integral of its tuning curve along that exact vctl trajectory, and the divider's next edge is the root of that phase reaching N cycles. It needs only numpy and scipy.
+
+## How the loop is modelled
+
+The filter is the series R and C1 from vctl to ground with C2 across it, and the pump current flows into vctl. With a constant current the total charge on C1 and C2 rises linearly, and the voltage across R relaxes to the current times R C1 / (C1 + C2) with the time constant R C1 C2 / (C1 + C2). Both are exact, and the tests compare them with the matrix exponential of the two-state system.
+
+Each band has a tuning curve given as points of frequency against vctl, which must fall as vctl rises. The model joins the points with a monotone cubic (PCHIP) and continues past the ends along the end slopes. The ring's phase over an interval is a Gauss-Legendre quadrature of that curve along the closed-form vctl, and a root finder places the divided edge where the phase reaches N cycles. A change of N takes effect at the next divided edge, as in a counter that loads at its terminal count.
+
+The PFD is a tri-state detector. A reference edge sets UP and a divided edge sets DN, and when both are set a reset of `reset_s` follows, during which further edges are lost. While UP alone is set the pump sinks I_cp from vctl, and while DN alone is set it sources I_cp, because the ring's gain is negative and a leading reference must pull vctl down. With a charge table the pump delivers, during the reset, the charge that the table gives beyond I_cp times the offset, so each compare draws exactly the table's charge. Outside the table that excess is held at its end values, which also covers the frequency detection of a loop far from lock.
+
+The pump cannot drive vctl beyond vmid ± `window`. When it pushes vctl to a window edge, vctl is held there and C1 charges towards it through R, until the pump stops pushing. While preset is on, vctl and the C1 node are held at vmid. While the PFD is disabled, it is held in reset and the pump gives no charge.
+
+## Sign conventions
+
+| quantity | positive means |
+|---|---|
+| offset in the charge table, phase error | the divided edge is later than the reference edge (the reference leads) |
+| charge in the charge table | charge drawn out of vctl, so a leading reference gives positive charge and vctl falls |
+| K_vco in `loop_response` | either sign is accepted, and the loop is taken as closed with negative feedback |
+
+The `pump` bench measures charge into vctl (C times the change of vctl), which is the negative of the table's charge. You must negate it when you build the table from that bench.
+
+## Parameters
+
+| parameter | unit | meaning |
+|---|---|---|
+| `icp` | A | pump current |
+| `r`, `c1`, `c2` | Ohm, F | zero resistor, series capacitor and ripple capacitor, each above zero |
+| `bands` | V, Hz | one pair (vctl points, frequency points) per band code, two points or more each |
+| `charge` | s, C | pair (offset points, charge points) rising with the offset, or None for the ideal pump (I_cp times the offset) |
+| `vmid` | V | preset level and middle of the control window |
+| `window` | V | half-width of the control window that the pump can reach |
+| `reset_s` | s | PFD reset pulse (0 gives the excess charge as an impulse) |
+| `pfd_delay_s` | s | delay from a PFD input edge to the pump |
+| `divider_delay_s` | s | delay from the ring's Nth cycle to the divided edge |
+
+A missing or garbled value raises `ValueError` with the name of the value. This includes a band with fewer than two points, a frequency that rises with vctl, a negative or zero capacitance, NaN, a charge table that falls with the offset, and a band code outside the table.
+
+## Running a loop
+
+```python
+from model import LoopParameters, Loop
+
+p = LoopParameters(icp=16e-6, r=5.5e3, c1=64e-12, c2=3e-12, bands=bands, charge=None, vmid=0.75, window=0.3)
+loop = Loop(p, reference_hz=50e6, divide=16, band=3, vctl=0.75, phase_cycles=0.0)
+loop.set_preset(True)
+loop.set_pfd_enable(False)
+edges = loop.advance(5e-6)
+```
+
+An edge that lands exactly on the previous stop time is returned by the next call, because `advance` counts the edges it has returned rather than comparing times. Reference edges are at k / `reference_hz` plus `reference_offset_s`, for every k that puts them after time zero. `phase_cycles` is the ring's phase in cycles since the last divided edge, so the first divided edge comes when it reaches N. A new loop starts with the preset off and the PFD enabled.
+
+| call | result |
+|---|---|
+| `advance(t_stop)` | divided edges up to `t_stop` that no earlier call returned, as a numpy array |
+| `set_band(code)`, `set_divide(n)`, `set_preset(on)`, `set_pfd_enable(on)` | act from the loop's present time |
+| `vctl`, `node`, `time`, `frequency()` | vctl, the C1 node, the present time and the ring frequency |
+| `reference_edges()`, `feedback_edges()` | every edge so far |
+| `phase_errors()` | divided edge less reference edge for each reference edge at least half a period old, NaN where no divided edge lies within half a period |
+| `compares` | time and offset of each PFD compare |
+
+## Small-signal response
+
+`loop_response(icp, r, c1, c2, kvco_hz_per_v, divide, reference_hz, charge_gain=1.0)` gives the open-loop gain and the closed-loop transfer from reference phase to output phase. The open loop includes half a reference period of sampling delay. `bandwidth_hz` is the highest frequency at which |H| is 3 dB below its low-frequency value, and `phase_margin_deg` is read at the open-loop unity-gain frequency. The functions `bandwidth_hz`, `phase_margin_deg` and `unity_gain_hz` take either a response or the same arguments. `response_at_lock(p, band, divide, reference_hz)` takes K_vco from the band's curve at its lock point and the charge gain from the slope of the table between the points on either side of zero offset.
+
+You can try a change from the command line:
+
+```
+python3 -m model --icp 16e-6 --r 5.5e3 --c1 64e-12 --c2 3e-12 --kvco -1.13e9 --divide 16 --reference 50e6 --charge-gain 1.34
+```
+
+It prints `unity_gain_mhz`, `bandwidth_mhz` and `phase_margin_deg`, and exits with status 2 and a message when a value is missing, unreadable or out of range. Near lock the PFD and pump give about 1.34 times the DC current, so pass `--charge-gain 1.34` (the default is 1.0) to match the transistors.
+
+## Lock, phase step and relock
+
+| function | result |
+|---|---|
+| `phase_step(p, band, divide, reference_hz, error_s, cycles)` | phase errors at each reference edge, starting at the lock point with the first divided edge `error_s` late |
+| `relock_cycles(p, band, new_band, divide, reference_hz)` | reference cycles after a change of band code until the error stays within 40 ps for 20 cycles (None if never), and the errors |
+| `lock_index(errors)` | first reference cycle from which 20 errors in a row lie within 40 ps |
+| `lock_vctl(p, band, divide, reference_hz)` | vctl in the window at which the band runs at N times the reference |
+
+The relock run holds the loop at the lock point for 100 reference cycles, changes the band code half a reference period after the last of them, and counts from the next reference edge.
+
+## Model bench
+
+The `model` bench (`benches/model.py`, with its measurements in `eggtap/model_bench.py`) is a signoff command bench. It measures every value that the model takes at the corner and seed that signoff hands it, builds `LoopParameters` from them and runs the model. Every value comes from a short transistor run of its own block:
+
+| value | deck | how it is measured |
+|---|---|---|
+| vmid | bias, PFD, pump and filter, operating point | vctl through the closed preset switch |
+| tuning curves | oscillator deck, one deck for each vctl | frequency of phase 0 in every band at vmid - 0.3 V, vmid and vmid + 0.3 V, with the sweep of `eggtap.characterise`, over a window of two periods of the band at the slow corner (see below) |
+| R | the filter's resistor line alone, operating point | 1 V across it |
+| C1, C2 | the filter's capacitor lines alone, AC at 1 MHz | C = Im(I) / (2 pi f) for each group |
+| charge table | PFD and pump deck (`charge_run` of the `pump` bench) | net charge per reference cycle with div 10 ps ahead of ref and 10 ps and 1 ns behind it, at the N = 16 lock point |
+| I_cp | charge table | charge slope between the -10 ps and 1 ns points |
+| reset pulse, PFD delay | PFD and pump deck, ref and div aligned, 10 ps step | overlap of UP and DN at vdd/2 at the second compare, and the mean delay from each input edge to its output |
+| divider delay | divider alone at N = 16, clocked at 800 MHz through kit inverters, output on a PFD input | first output edge less the clock edge that launched it |
+
+The filter's lines are read from the loop filter subcircuit in the netlist that signoff hands the bench, and each capacitor keeps its own orientation. The pump bench reports the charge into vctl on the nominal 67 pF, so the bench negates it and rescales it to the measured C1 + C2. The charge table is measured once, at the N = 16 lock point, and serves every N. Every step of the sweep must show two edges of phase 0 in its measuring window, and the windows are sized to save CPU. The deck at vmid runs first, on the sweep's own windows (4 ns for bands 0 to 3 and 7 ns for bands 4 to 7). The bottom of the window runs faster than vmid, so its windows hold 2.2 periods of each band at vmid. The top's windows hold 2.2 periods at 0.75 times the straight line through the bottom and vmid (never below a quarter of the frequency at vmid). If a band at the top still shows fewer than two edges, the top runs again on fixed windows of 6 ns (bands 0 to 3) and 12 ns (bands 4 to 7), and the bench says so. Note that a ring that fails to start at the top therefore costs two decks before the bench fails.
+
+The charge table has no point with the feedback edge 1 ns ahead, so the model holds the excess charge at its -10 ps value for every earlier feedback edge. That drops the difference between the sink and source currents far from lock. On the typical values of the run below, with and without a measured -1 ns point, the model's errors after a 1 ns step differed by at most 11 ps (26 ps after a -1 ns step), and the relock counts by two cycles.
+
+For each N from 10 to 16 the band is the one that the logic's band search ends on. The search counts each band at vmid and keeps a code bit when the band runs above N times 50 MHz, so it ends on the slowest band that still runs above the target (code 0 if none does). The loop then locks within one band step above vmid. `choose_band` makes that choice from the measured frequencies at vmid, and `response_at_lock` takes K_vco from that band's curve at its lock point.
+
+The bench prints these figures as `name = value` lines:
+
+| figure | meaning |
+|---|---|
+| `bandwidth_mhz`, `phase_margin_deg` | one line each for N = 10 to 16 |
+| `relock_cycles` | at N = 16, after a change to each neighbouring band that can hold 800 MHz within the window |
+| `step_50ps_lock_cycles`, `step_1ns_lock_cycles` | reference cycles from a phase step at N = 16 (feedback edge late) until 20 errors in a row lie within 40 ps |
+| `step_50ps_overshoot_ps`, `step_1ns_overshoot_ps` | largest error of the opposite sign after the step |
+| `vmid_v`, `filter_r_kohm`, `filter_c1_pf`, `filter_c2_pf`, `icp_ua`, `charge_gain`, `reset_ps`, `pfd_delay_ps`, `divider_delay_ps` | the measured values |
+| `logic_failures` | failed cases of the logic's cocotb bench (`python3 -m tests.logic.bench`) run against this corner's values |
+| `cpu_s` | CPU seconds of the bench and every ngspice run it started |
+
+Before the logic bench runs, the bench writes its values to `model_parameters.json` (the `LoopParameters` fields, each band as a pair of vctl and frequency lists) and keeps the logic bench's output in `logic_bench.log`. A crash of the logic bench or a missing `failures` line fails the bench and prints no `logic_failures`. It also writes `model_tuning.txt`, `model_charge.txt` and the phase errors of each step (`model_step_50ps.txt`, `model_step_1ns.txt`) into its run folder, for the comparison with the `loop` bench. It exits with status 1 when a simulation or a measurement fails, when an N has no lock point in its band, or when the loop does not relock or lock after a step.
+
+To run it at one corner, use a configuration that holds a `model` bench entry (command `python3 benches/model.py`, every cell):
+
+```
+signoff sim signoff/eggtap.toml model --corner typical --samples 0
+```
+
+## Agreement with the transistors
+
+The `loop` bench (`benches/loop.py`) compares the model with its own lock runs. It builds the model from measurements at its corner: the ring is the lock band's quadratic fit that the settling run uses, sampled at 13 points, and the pump's table (10 ps either side of lock and 1 ns behind), R, C1, C2, the reset pulse and the PFD delay come from the functions of `eggtap/model_bench.py`. The divider delay is left at zero, because a fixed delay only adds a fraction of a nanosecond of latency once the model starts from the measured first edge. The model starts at the lock point's band and vctl with N = 16, and its first divided edge is placed at the first measured error.
+
+| figure | compared run | edges |
+|---|---|---|
+| `agreement_settling_pct` | the settling run from 1 ns (transistor PFD, pump and filter around the fitted ring) | first 60 |
+| `agreement_transistors_pct` | the whole transistor deck from 1 ns | all ten |
+| `agreement_pct` | the larger of the two, and the bench names the run that sets it | |
+| `small_step_agreement_pct` | a settling run of 60 reference cycles from a 50 ps lead | first 60 |
+
+Each figure is the largest difference between the model's and the run's phase error at any of those edges, over the run's first error, in percent. With `--full` the bench compares the model with the whole transistor deck's first 60 edges and prints `agreement_pct` alone.
+
+## Results
+
+### Typical corner on transistors
+
+These figures come from one run of the `model` bench at the typical corner without mismatch (`build/model/run11`, the cell schematics in the work tree at 16:59, which other work was still changing). The measured values were vmid 0.750 V, R 5.500 kOhm, C1 63.98 pF, C2 3.001 pF, I_cp 16.37 uA (the slope from -10 ps to 1 ns), a charge slope of 1.20 times I_cp between ±10 ps, a 153.8 ps reset pulse, 168.7 ps of PFD delay and 530 ps of divider delay. Band 2 holds 800 MHz at vctl 0.790 V.
+
+| N | band | lock vctl (V) | K_vco (GHz/V) | unity gain (MHz) | bandwidth (MHz) | phase margin (degrees) |
+|---|---|---|---|---|---|---|
+| 10 | 7 | 0.795 | -0.923 | 1.558 | 2.522 | 59.43 |
+| 11 | 6 | 0.788 | -0.994 | 1.529 | 2.465 | 59.40 |
+| 12 | 5 | 0.788 | -1.077 | 1.520 | 2.448 | 59.39 |
+| 13 | 4 | 0.794 | -1.176 | 1.530 | 2.467 | 59.41 |
+| 14 | 4 | 0.752 | -1.174 | 1.429 | 2.278 | 59.24 |
+| 15 | 3 | 0.769 | -1.287 | 1.459 | 2.334 | 59.30 |
+| 16 | 2 | 0.790 | -1.432 | 1.516 | 2.440 | 59.39 |
+
+At N = 16 the loop relocked in 61 reference cycles after a change from band 2 to band 1, and in 89 after a change to band 3. From a 1 ns step it locked in 46 cycles with 196 ps of overshoot, and from a 50 ps step in 2 cycles with 8.5 ps of overshoot. The logic bench passed all 17 of its cases on these values (`logic_failures = 0`).
+
+The run took 734 s of CPU while another ngspice run shared the machine: 475 s for the three tuning decks (about 160, 130 and 190 s of wall time at vmid, the bottom and the top), 124 s for the three pump runs, about 30 s for the PFD, divider and filter runs and 104 s for the logic bench. An earlier run with four pump runs, fixed windows and the former phase buffer took 976 s without the logic bench. The sweep's 3 ns of settling after each of the 24 band steps is a fixed part of the tuning decks' cost.
+
+### Agreement at the typical corner
+
+The `loop` bench ran at the typical corner (`build/model/loop1`, cells at 16:26) up to the transistor comparison, where the model ran one edge short and the bench stopped. The model's tail of the bench was then run again by hand on that run's measured edges and cells (`build/model/loop1_hand`), with the corrected edge count. The model's values there were I_cp 16.38 uA, a near-lock gain of 1.189, a 154 ps reset pulse and 169 ps of PFD delay, on band 3 from vctl 0.730 V.
+
+| figure | value (%) | largest difference |
+|---|---|---|
+| `agreement_settling_pct` | 1.8 | 18.4 ps at edge 2, from 1010.9 ps |
+| `agreement_transistors_pct` | 13.0 | 130.5 ps at edge 10, from 1005.3 ps |
+| `agreement_pct` | 13.0 | set by the transistor edges |
+| `small_step_agreement_pct` | 11.1 | 7.2 ps at edge 51, from 64.3 ps |
+
+The transistor edges fall faster than both the settling run and the model. After the 50 ps step the settling run creeps to a steady error of about 6.8 ps, while the model's charge table balances at about 0.7 ps, and that offset sets the small-step figure.
+
+### Test loop
+
+The figures below use the test's tuning curves (eight bands 12% apart, band 3 at 800 MHz at vmid, K_vco -1.13 GHz/V there) and the typical filter values (16 uA, 5.5 kOhm, 64 pF, 3 pF, 150 ps reset, no PFD or divider delay). The charge table has 1.34 times I_cp at ±20 ps and 1.01 times at ±1 ns. They come from the small-signal functions and from `phase_step` and `relock_cycles` at N = 16 and 50 MHz.
+
+| figure | ideal pump | charge table |
+|---|---|---|
+| unity-gain frequency (MHz) | 1.027 | 1.326 |
+| closed-loop bandwidth (MHz) | 1.582 | 2.091 |
+| phase margin (degrees) | 56.7 | 58.9 |
+| phase margin with R at a tenth (degrees) | 5.5 | 6.4 |
+| lock from 1 ns (reference cycles) | 53 | 51 |
+| largest error after lock (ps) | 36.3 | 37.9 |
+| relock from band 3 to 2, and to 4 (reference cycles) | 92, 129 | 91, 122 |
+
+A run of 150 reference cycles takes about 0.4 s of CPU, and 2,000 cycles out of band at 150 MHz or 15 MHz take 3 to 5 s.
+
+## What the model leaves out
+
+The model has no noise, so it gives no jitter. The pump's mismatch and static phase error enter only through the charge table. The preset switch is ideal. vctl is held at the window edges instead of following the pump's falling output resistance. The phase buffers' trim curves and the duty detector are not modelled yet.
+
+## Tests
+
+`tests/test_model.py` runs in about 5 s with `python3 -m pytest -q tests/test_model.py`. It checks the small-signal response against the hand formulas of a type-II loop, the sampling delay, the typical loop's figures and the zero-resistor fault. It also checks the filter against the matrix exponential, divided edges at a constant frequency, an edge that lands exactly on a stop time, lock from 1 ns and the sign of the correction, the charge of each compare, the window edges, preset and PFD enable, acquisition from 30% low, relock, garbled inputs and the command line.
+
+`tests/test_model_bench.py` runs in about 2 s and needs no simulation. It checks the band choice at every target against the slowest band above it, at the table's ends and at a target equal to a band's frequency, and the charge table's sign, scaling and I_cp. It also checks the tuning windows, the quadratic fit of the lock band that the `loop` bench gives the model, the parameter file read back by the logic bench's loader, the failure count of the logic bench (a crash is never zero), the grouping of the filter's device lines, the PFD's reset pulse and delay and the divider's launch delay on drawn waveforms with known answers, and that garbled band tables, charge tables, netlists and waveforms are refused.
