@@ -1,0 +1,83 @@
+"""Run the logic bench against the loop model and print its failures"""
+
+import argparse
+import re
+import sys
+import tempfile
+import threading
+import time
+from pathlib import Path
+
+from tests.logic import reset
+from tests.logic.simulation import RTL, Simulation
+
+CASES = Path(__file__).with_name("loop_cocotb.py")
+
+
+def case_names():
+    """The bench's cases in the order of their file."""
+    return re.findall(r"^@cocotb\.test\(\)\nasync def (\w+)", CASES.read_text(), re.MULTILINE)
+
+
+def report_progress(log, done):
+    """Print each case's start, failed checks and result as the simulation log grows."""
+    pattern = re.compile(r"running tests\.logic\.loop_cocotb\.(\w+)|(FAILED: .*)$|loop_cocotb\.(\w+) (passed|failed)")
+    with open(log) as handle:
+        while True:
+            line = handle.readline()
+            if not line:
+                if done.is_set():
+                    return
+                time.sleep(0.5)
+                continue
+            match = pattern.search(line)
+            if not match:
+                continue
+            if match.group(1):
+                print(f"logic bench: case {match.group(1)}", flush=True)
+            elif match.group(2):
+                print(f"logic bench:     {match.group(2).lower()}", flush=True)
+            else:
+                print(f"logic bench:     {match.group(3)} {'pass' if match.group(4) == 'passed' else 'MISS'}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--rtl", default=str(RTL), help="folder of the RTL to run")
+    parser.add_argument("--parameters", help="loop values as JSON (LoopParameters fields); nominal ones if left out")
+    parser.add_argument("--case", action="append", help="run this case alone (may be repeated), without the reset test")
+    parser.add_argument("--keep", help="folder to keep the build and the simulation logs in")
+    arguments = parser.parse_args(argv)
+
+    environment = {}
+    if arguments.parameters:
+        environment["EGGTAP_LOOP_PARAMETERS"] = str(Path(arguments.parameters).resolve())
+    if not arguments.case:
+        print(f"logic bench: reset test in Icarus ({arguments.rtl})", flush=True)
+        reset.run(arguments.rtl)
+
+    cases = arguments.case or case_names()
+    with tempfile.TemporaryDirectory(prefix="eggtap_bench_") as scratch:
+        folder = Path(arguments.keep or scratch)
+        print(f"logic bench: building the RTL in Icarus, logs in {folder}", flush=True)
+        simulation = Simulation("eggtap_logic", folder, arguments.rtl)
+        log = folder / "simulation.log"
+        log.write_text("")
+        done = threading.Event()
+        reporter = threading.Thread(target=report_progress, args=(log, done))
+        reporter.start()
+        try:
+            outcomes = dict(simulation.run("tests.logic.loop_cocotb", testcase=cases, extra_env=environment))
+        finally:
+            done.set()
+            reporter.join()
+
+    misses = [name for name in cases if not outcomes.get(name, False)]
+    print(f"logic bench: {len(cases) - len(misses)} of {len(cases)} cases pass")
+    print(f"logic bench: listed misses: {', '.join(misses) if misses else 'none'}")
+    print(f"failures = {len(misses)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,157 @@
+"""Trim search harness tests"""
+
+import json
+from pathlib import Path
+
+import pytest
+
+from tests.logic import trim_search
+from tests.logic.detector import Averager, InputError, load_case
+from tests.logic.simulation import patched_rtl
+
+FAULTS = Path(__file__).resolve().parents[1] / "faults"
+REALISTIC_STEP = [0.82, 0.999]
+
+# An averager with a 14 ns time constant, as the detector's first cut had
+SLOW_STEP = [0.76, 0.943, 0.986, 0.997]
+
+
+def pair(duty_k, duty_k4, step=0.3, offsets=(0.0, 0.0)):
+    """A pair whose outputs move by step per code in each trim."""
+    return {
+        "balance_curve_pct": [(duty_k - duty_k4) + 2 * step * code for code in range(-16, 16)],
+        "common_curve_pct": {"base_pct": duty_k, "balance_slope_pct": step, "common_slope_pct": step},
+        "trip_offset_pct": list(offsets),
+    }
+
+
+def pair_at(balance_point, common_point, step=0.3, **half):
+    """A pair whose balance and common trims reach the detector's trip point at the given codes."""
+    data = {
+        "balance_curve_pct": [2 * step * (code - balance_point) for code in range(-16, 16)],
+        "common_curve_pct": {"base_pct": 50.0 - step * common_point, "balance_slope_pct": 0.0,
+                             "common_slope_pct": step},
+        "trip_offset_pct": [0.0, 0.0],
+    }
+    data.update(half)
+    return data
+
+
+def write_case(folder, pairs, step_response=REALISTIC_STEP):
+    path = Path(folder) / "case.json"
+    path.write_text(json.dumps({"step_response": step_response, "pairs": pairs}))
+    return path
+
+
+def test_averager_follows_step_response():
+    averager = Averager([0.82, 0.999])
+    assert averager.edge(1.0) == pytest.approx(1.0)
+    assert averager.edge(-1.0) == pytest.approx(1.0 - 2 * 0.82)
+    assert averager.edge(-1.0) == pytest.approx(1.0 - 2 * 0.999)
+    assert averager.edge(-1.0) == pytest.approx(-1.0)
+
+
+def test_search_finds_known_codes(tmp_path):
+    # balance points at -7.17, +3.55, -0.40 and -11.65 codes, none on a code or a half code
+    pairs = [pair(52.15, 47.85), pair(48.93, 51.06), pair(50.12, 49.88, offsets=(0.0, 0.1)), pair(53.32, 46.33)]
+    result = trim_search.search(write_case(tmp_path, pairs), tmp_path / "out.json")
+    balances = [entry["balance"] for entry in result["pairs"]]
+    assert balances == [-7, 4, 0, -12]
+
+    # five SAR trials, then the rounding trial half a code above the SAR result
+    assert result["pairs"][0]["balance_trials"] == [0, -8, -4, -6, -7, -7.5]
+    assert result["pairs"][1]["balance_trials"] == [0, 8, 4, 2, 3, 3.5]
+
+    # common codes bring phase k within half a step of 50% plus the mode-1 offset
+    for entry, data in zip(result["pairs"], pairs):
+        duty = entry["phase_duty_pct"]
+        assert abs(duty - 50.0 - data["trip_offset_pct"][1]) <= 0.15
+    assert not result["trim_fail"]
+    assert result["cycles"] == 4 * 2 * 6 * 3
+    assert json.loads((tmp_path / "out.json").read_text()) == result
+
+
+def test_pair_apart_ends_within_half_step(tmp_path):
+    offsets = (0.04, -0.083)
+    pairs = [pair(52.2, 47.8, offsets=offsets), pair(47.8, 52.2, offsets=offsets),
+             pair(50.1, 49.9), pair(50.1, 49.9)]
+    result = trim_search.search(write_case(tmp_path, pairs), tmp_path / "out.json")
+    for entry in result["pairs"][:2]:
+        difference, duty_k = entry["pair_difference_pct"], entry["phase_duty_pct"]
+        duty_k4 = duty_k - difference
+        print(f"balance {entry['balance']:+d} common {entry['common']:+d}: {duty_k:.3f}% and {duty_k4:.3f}%")
+
+        # each detector input within half its step of the trip point
+        assert abs(difference - offsets[0]) <= 0.3
+        assert abs(duty_k - 50.0 - offsets[1]) <= 0.15
+        assert abs(duty_k - 50.0) <= 0.5 and abs(duty_k4 - 50.0) <= 0.5
+    assert [entry["balance"] for entry in result["pairs"][:2]] == [-7, 7]
+
+
+def test_rounding_picks_nearer_code(tmp_path):
+    # balance and common points 0.3 and 0.7 above a code, in mixed order and both signs
+    pairs = [pair_at(2.3, -4.7), pair_at(-5.3, 3.3), pair_at(3.7, -1.3), pair_at(-8.7, 6.7)]
+    result = trim_search.search(write_case(tmp_path, pairs), tmp_path / "out.json")
+    assert [entry["balance"] for entry in result["pairs"]] == [2, -5, 4, -9]
+    assert [entry["common"] for entry in result["pairs"]] == [-5, 3, -1, 7]
+    assert not result["trim_fail"]
+
+
+def test_rounding_uses_measured_half_step(tmp_path):
+    # A weak half leg makes c + 0.4 round up, a strong one makes c + 0.6 round
+    # down, where half the slope would round the other way.
+    pairs = [pair_at(1.4, 0.2), pair_at(1.4, 0.2, half_balance_pct=0.2),
+             pair_at(-3.4, 0.6), pair_at(-3.4, 0.6, half_balance_pct=0.42, half_common_pct=0.21)]
+    result = trim_search.search(write_case(tmp_path, pairs), tmp_path / "out.json")
+    assert [entry["balance"] for entry in result["pairs"]] == [1, 2, -3, -4]
+    assert [entry["common"] for entry in result["pairs"]] == [0, 0, 1, 0]
+
+
+@pytest.mark.parametrize("points, codes, fail", [
+    ([-20.0, 0.2, 0.2, 0.2], [-16, 0, 0, 0], True),
+    ([0.2, 0.2, 15.8, 0.2], [0, 0, 15, 0], True),
+    ([0.2, -15.3, 0.2, 14.7], [0, -15, 0, 15], False),
+])
+def test_search_flags_range_end(tmp_path, points, codes, fail):
+    pairs = [pair_at(point, 0.2) for point in points]
+    result = trim_search.search(write_case(tmp_path, pairs), tmp_path / "out.json")
+    assert [entry["balance"] for entry in result["pairs"]] == codes
+    assert result["trim_fail"] == fail
+
+
+def test_second_edge_read_is_caught(tmp_path):
+    # With the slow averager, the first-edge decision at +8 and at -8 still
+    # carries 24% of the step from code 0.
+    pairs = [pair_at(-6.25, 0.2), pair_at(0.4, 0.2), pair_at(6.3, -0.2), pair_at(-0.4, 0.2)]
+    case = write_case(tmp_path, pairs, step_response=SLOW_STEP)
+    good = trim_search.search(case, tmp_path / "good.json")
+    assert [entry["balance"] for entry in good["pairs"]] == [-6, 0, 6, 0]
+
+    faulty_rtl = patched_rtl(FAULTS / "trim_cmp_second_edge.patch", tmp_path / "faulty")
+    faulty = trim_search.search(case, tmp_path / "faulty.json", rtl=faulty_rtl)
+    misses = [abs(bad["balance"] - right["balance"]) for bad, right in zip(faulty["pairs"], good["pairs"])]
+    print(f"second-edge read: balance codes {[entry['balance'] for entry in faulty['pairs']]}")
+    assert misses[0] > 1 and misses[2] > 1
+
+
+@pytest.mark.parametrize("damage", ["missing pairs", "short curve", "text in curve", "three pairs", "text half step",
+                                    "no file"])
+def test_garbled_input_fails(tmp_path, damage):
+    data = {"step_response": REALISTIC_STEP, "pairs": [pair(50.2, 49.8) for _ in range(4)]}
+    if damage == "missing pairs":
+        del data["pairs"]
+    elif damage == "short curve":
+        data["pairs"][2]["balance_curve_pct"] = data["pairs"][2]["balance_curve_pct"][:31]
+    elif damage == "text in curve":
+        data["pairs"][1]["balance_curve_pct"][4] = "0.3"
+    elif damage == "three pairs":
+        data["pairs"] = data["pairs"][:3]
+    elif damage == "text half step":
+        data["pairs"][3]["half_common_pct"] = "0.15"
+    path = tmp_path / "case.json"
+    if damage != "no file":
+        path.write_text(json.dumps(data))
+    with pytest.raises(InputError):
+        load_case(path)
+    assert trim_search.main([str(path), str(tmp_path / "out.json")]) == 2
+    assert not (tmp_path / "out.json").exists()

@@ -1,33 +1,145 @@
 # Logic
 
-The logic runs on the 50 MHz reference. It sequences start-up, searches the band, trims the duty cycle of each pair, detects lock and loss of lock, and holds a small register block. It is not built yet. This page fixes the rules that the analog cells and the logic must share, so that the RTL, the cocotb bench and the model are written against them.
+The logic runs on the 50 MHz reference clock `ref_clk`. It sequences start-up, searches the ring's band, trims the duty cycle of each pair, detects lock and loss of lock, and holds a small register block. It is synthesisable SystemVerilog in `rtl/`, one module a file, with `eggtap_logic` as the top.
+
+| module | function |
+|---|---|
+| `eggtap_logic` | top, reset synchroniser (asserted at once, released on `ref_clk` after two flip-flops) |
+| `edge_counter` | 5-bit Gray counter on `div_clk`, brought to `ref_clk` by two flip-flops, giving the divided edges of each reference cycle |
+| `sequencer` | state machine, band search, the shared cycle timer and the saturating 8-bit edge count |
+| `lock_detector` | window check and running difference |
+| `trim_search` | balance and common trim searches with their rounding steps, the 40 trim code registers and the 8 half-step bits |
+| `registers` | register port and sticky flags |
+
+Only `edge_counter`'s Gray counter runs on `div_clk`. A Gray code changes one bit per edge, so a sample taken during a change is off by one edge at most, and the count per reference cycle is the difference of two samples. The synthesised logic holds 149 flip-flops (yosys generic synthesis), 8 of which drive the half-step outputs. Static registers load only on an enable, and the counters are shared between the band search and the lock windows.
 
 ## Sequence
 
-| state | action | leaves when |
-|---|---|---|
-| RESET | codes to register values, `preset` high, `pfd_en` low | `rst_n` released |
-| BIAS | wait 256 cycles | count done |
-| BAND | binary search of the 3 band bits, then a fourth count at the final code; each count waits 32 cycles and counts divided edges over 64 | final count within the window's reach, else `band_fail` and FAIL |
-| LOCK | `preset` low and `pfd_en` high together | lock detector agrees for 4 windows, or after 32 windows `lock_fail` and FAIL |
-| TRIM | signed search of each pair's trim from `cmp` | 4 pairs done |
-| READY | lock monitored | loss of lock: flag, and restart at BAND if `auto_recal` |
-| FAIL | `preset` high, `pfd_en` low, status held | `start` written, or one retry at BAND if `auto_recal` |
+| state | code | action | leaves when |
+|---|---|---|---|
+| RESET | 0 | codes to their reset values, `preset` high, `pfd_en` low, `en` and `rstb` low | `rst_n` released |
+| BIAS | 1 | `en` high, wait 256 cycles, divider held in reset | count done |
+| BAND | 2 | binary search of 3 bits, then a fourth count at the final code | fourth count from 63 to 96, else `band_fail` and FAIL |
+| LOCK | 3 | `preset` low and `pfd_en` high together | lock for 4 windows, or `lock_fail` and FAIL after 32 windows |
+| TRIM | 4 | balance then common trim of each pair, each ended by a rounding comparison | 4 pairs done |
+| READY | 5 | lock monitored | loss of lock with `auto_recal`, or `start` written |
+| FAIL | 6 | `preset` high, `pfd_en` low, status held | `start` written, or one retry if `auto_recal` |
 
-A higher band code adds capacitance to the ring and lowers its frequency, so the search must step the code up when the count is above the target.
+Every count in BAND waits 32 cycles after the band code changes and then counts divided edges over 64 reference cycles, so the search takes 384 cycles. The target is 64 edges. A higher code adds capacitance and lowers the frequency, so the trial bit is kept while the count is above 64. The search therefore ends on the slowest band that still runs faster than the target at vmid, and the loop locks with vctl a little above vmid. The fourth count at that code must lie from 63 to 96, which is the part of the control window the loop can reach from vmid. A target faster than band 0 or slower than band 7 ends outside these limits and sets `band_fail`. The edge count saturates at 255, so a far-off band never reads as near.
+
+A write that is accepted and changes N, the band override or its enable restarts the sequence at BAND from any state after BIAS. Entering BAND clears `lock`, `cal_done`, `band_fail`, `lock_fail` and `trim_fail`. A loss of lock in TRIM or READY sets the sticky flag, and with `auto_recal` it restarts the sequence at BAND. From FAIL, `auto_recal` allows one retry. The retry count clears when READY is reached or `start` is written.
+
+With the band override enabled, BAND skips the three search counts and makes only the fourth count at the override code. With the trim override set, LOCK goes straight to READY and the trim registers keep the values written to them.
 
 ## Lock detector
 
-A window of 64 reference cycles is in lock when it holds 64 ± 1 divided edges, because in lock the divided edge sits within picoseconds of the reference edge that closes the window. That rule alone accepts a loop that slips cycles slowly: at 792 MHz with N = 16 each window holds 63.4 divided edges and every window passes. The detector must therefore also keep a running difference between divided edges and reference cycles from the first window in lock, never cleared between windows, and declare loss of lock when it leaves ±1. LOCK uses the same running difference, so TRIM and READY are never reached without phase lock.
+The reference cycles after LOCK is entered are cut into windows of 64 cycles, which run on through TRIM and READY. A window is good when it holds 64 ± 1 divided edges, because in lock the divided edge sits within picoseconds of the reference edge that closes the window and may fall on either side of it. The detector also keeps a running difference of divided edges and reference cycles, summed window by window from the first good window. `lock` rises after four windows in a row that are good and keep the difference within ±1.
 
-## Trim code and detector polarity
+A window that is not good, or that takes the difference outside ±1, drops `lock`, restarts the difference at zero and sets the sticky loss flag if `lock` was high. A loop at 792 MHz with N = 16 reads 63 or 64 in every window, but its difference leaves ±1 within three windows, so it never reads as locked. A loop that lost two reference edges reads one bad window and is locked again after four good ones.
+
+## Trim search
 
 | signal | meaning |
 |---|---|
-| `trim[4:0]` of each phase buffer | two's complement, −16 to +15; 0 is no correction; a positive code raises the duty cycle of phase k (`out_p`) and lowers that of phase k+4 |
-| one trim LSB | about 0.3% of duty at 800 MHz |
-| `sel[1:0]` of the duty detector | pair k: phase k against phase k+4 |
-| `cmp` | 1 when phase k's duty cycle is above phase k+4's, so the code must go down |
-| decision time | read `cmp` at the second rising reference edge after a change of `sel` or trim |
+| `trim<k>[4:0]` | balance trim of pair k, two's complement from −16 to +15, 0 is no correction, a positive code raises phase k's duty and lowers phase k+4's |
+| `common<k>[4:0]` | common trim of pair k, two's complement, a positive code raises the duty of both outputs |
+| `trim_half[k]` | adds half a balance step to pair k, high only in its rounding step |
+| `common_half[k]` | adds half a common step to pair k, high only in its rounding step |
+| `sel[1:0]` | pair under test |
+| `mode` | 0 compares phase k with phase k+4, 1 compares phase k with the 50% reference |
+| `cmp` | 1 when phase k is above its comparison, so the code must go down |
 
-The `duty` bench must drive the phase buffers with the code sequence of the RTL's search, and the model must take each pair's measured trim curve and the detector's polarity from the block benches.
+For each pair in turn, the balance trim is searched in mode 0 and then the common trim in mode 1, at the final balance code. The balance trim runs first because a common trim made on one output of an unbalanced pair turns the pair's difference into an error common to both. Each search is a successive approximation on the offset-binary form of the code. It starts at code 0, keeps the sign bit equal to `cmp` and each lower trial bit equal to the inverse of `cmp`, and ends on the highest code c at which `cmp` is 0, so the balance point lies between c and c + 1.
+
+A rounding comparison then picks the nearer of the two codes. The logic sets the pair's half bit (`trim_half` in mode 0, `common_half` in mode 1) at code c and reads `cmp` once more. If `cmp` is 1, the duty at c + 1/2 is already above the target and the result is c. If `cmp` is 0, the result is c + 1, held at +15. The half bit is cleared as the result is stored, in the same cycle that the search moves on. The result is therefore within half a step of the balance point, as far as the half leg gives exactly half a step. A half leg that gives 0.4 of a step moves the rounding point to c + 0.4, so a result can then be 0.6 of a step off.
+
+The codes, the half bits, `sel` and `mode` change just after a rising reference edge. The detector decides on the second rising edge after a change and `cmp` moves a few hundred picoseconds later, so the logic samples `cmp` on the third edge. Each decision takes 3 cycles, a search of five trials and the rounding comparison 18 cycles, and the whole trim 144 cycles. `trim_fail` is set when a search ends at −16, or when its rounding would go above +15, because the balance point may then lie outside the range.
+
+At 0.3% a step for each output, the balance trim leaves the pair's difference within ±0.3% of the detector's trip point, and the common trim leaves phase k within ±0.15% of 50% plus the detector's offset in mode 1.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| `ref_clk` | in | 50 MHz reference |
+| `rst_n` | in | reset, active low, asynchronous assertion |
+| `div_clk` | in | divided ring clock |
+| `cmp` | in | duty detector decision |
+| `addr[3:0]`, `wdata[7:0]`, `we` | in | register write, captured on the rising edge of `ref_clk` |
+| `rdata[7:0]` | out | register at `addr`, one cycle after the address |
+| `en` | out | bias enable |
+| `preset` | out | vctl preset to vmid |
+| `pfd_en` | out | PFD released |
+| `rstb` | out | divider reset, active low |
+| `band[2:0]` | out | band code |
+| `nsel[2:0]` | out | N − 10 |
+| `trim0` to `trim3`, `common0` to `common3` | out | trim codes |
+| `trim_half[3:0]`, `common_half[3:0]` | out | half-step bits of the rounding comparison, one for each pair |
+| `sel[1:0]`, `mode`, `det_en` | out | detector pair, mode and enable |
+
+Every output comes from a flip-flop on `ref_clk`. For the flow, `cmp` needs an input delay of a few hundred picoseconds after the rising edge, `div_clk` is a clock of its own with a false path to the `ref_clk` domain except through the Gray code, and the reset release into the `div_clk` domain is asynchronous.
+
+## Registers
+
+| address | name | access | bits |
+|---|---|---|---|
+| 0 | CONTROL | read and write | 0 `start` (reads 0), 1 `auto_recal`, 2 band override enable, 3 trim override |
+| 1 | DIVIDE | read and write | N, 10 to 16, reset value 16 |
+| 2 | BAND | read and write | 2:0 band override code, reset value 3 |
+| 3 | STATUS | read, write 1 to clear bits 5 and 6 | 0 `lock`, 1 `cal_done`, 2 `band_fail`, 3 `lock_fail`, 4 `trim_fail`, 5 sticky loss of lock, 6 `bad_write` |
+| 4 | STATE | read | 2:0 state code, 6:4 current band |
+| 5 to 8 | BALANCE0 to BALANCE3 | read and write | balance trim, sign-extended to 8 bits |
+| 9 to 12 | COMMON0 to COMMON3 | read and write | common trim, sign-extended to 8 bits |
+
+A write is refused when N lies outside 10 to 16, a band code is above 7, a trim lies outside −16 to +15 (as a signed byte), or the address is 4 or 13 to 15. A refused write changes nothing but `bad_write`. `start` restarts the sequence at BAND from READY or FAIL and is ignored elsewhere. A trim write is taken only while no search runs.
+
+## Verification
+
+You run every check with `python3 -m tests.logic.bench` from the project's root, with the Python packages of `build/venv` on the path. It runs the reset test and then each case of the cocotb bench in Icarus against the loop model of `model/`, prints its progress and the failed checks, and ends with `unknown_outputs = N` and `failures = N`. A case that fails is listed as a miss and stays in the bench. You can run one case with `--case NAME`, another RTL folder with `--rtl DIR` and another corner's loop values with `--parameters FILE.json`, a file of `LoopParameters` fields with each band as a pair of vctl and frequency lists. Without that file the bench uses nominal values: eight bands at 1300 MHz × 0.82^code at vmid (0.75 V), each falling in proportion to an overdrive of 0.45 V there, and the first-cut pump and filter (16 µA, 5.5 kΩ, 64 pF, 3 pF).
+
+The reset test (`tests/logic/reset_tb.sv`, run by `python3 -m tests.logic.reset`) leaves every input unknown until reset, then drives a divided clock 0.2% slower than the reference, a random `cmp` and random register writes with fixed seeds, resets again after the writes, and counts unknown output bits at both edges of every reference cycle.
+
+| case | what must hold |
+|---|---|
+| normal_sequence | N = 16 at 50 MHz reaches READY, the search takes 384 cycles and picks the slowest band faster than 800 MHz, lock holds for 10 windows, status reads `lock` and `cal_done` alone |
+| trim_on_curves | four pairs (52.2% and 47.8%, both at 48.85%, both at 50.67%, 51.13% and 48.46%) end on the codes that the rounding rule gives, the first pair ends within ±0.5%, and the half bits are high for eight rounding steps of 3 cycles, each for its own pair and mode alone |
+| out_of_bands_high, out_of_bands_low | reference at 150 MHz with N = 16 and at 15 MHz with N = 10 end in FAIL at band 0 and band 7 with `band_fail` alone, FAIL holds, and `start` runs the search again |
+| lock_never_comes_once, lock_never_comes_retry | a pump that gives no charge times out after 32 windows with `lock_fail`, and with `auto_recal` retries exactly once |
+| divide_written_in_ready | N = 10 written in READY restarts at BAND, clears `lock` and `cal_done`, and relocks on the band for 500 MHz |
+| refused_divide_write | N = 17 and N = 9 written in READY set `bad_write` alone, and lock holds |
+| divided_edge_on_reference, divided_edge_late, divided_edge_early | a divided edge 0, +5 and −5 ps from the reference edge keeps lock for 20 windows with no loss |
+| slipping_from_start | a divided clock at 792 MHz / 16 never reads as locked and ends in `lock_fail` |
+| slipping_in_ready_held, slipping_in_ready_recal | the same slip starting in READY drops lock for good, without `auto_recal` in READY and with it in FAIL after one retry |
+| lost_edges_held, lost_edges_recal | two reference edges missing at the logic set the sticky flag, and lock returns within eight windows in READY, or after a recalibration with `auto_recal` |
+| reset_mid_sequence | a reset in BAND and in TRIM returns the outputs to their reset values at once, and the sequence then completes |
+
+The lost reference edges are removed from the logic's clock alone, so the loop model stays locked while the logic counts two reference cycles fewer.
+
+| run | result |
+|---|---|
+| `python3 -m tests.logic.bench`, nominal loop values, Icarus 13.0, cocotb 2.1.0 | `unknown_outputs = 0`, 17 of 17 cases pass, `failures = 0`, 95 s on one core |
+| the same on a copy patched with `tests/faults/band_search_wrong_way.patch` | 10 cases missed, `failures = 10`, 72 s |
+| `pytest tests/logic` (trim search in Icarus) | 15 passed, 10 s |
+
+The bench has not been run against a corner's characterised loop values yet, and the logic has not been through the flow, so its slack and power are not known.
+
+## Trim search on measured curves
+
+The duty bench runs the RTL's own trim search in Icarus with `python3 -m tests.logic.trim_search INPUT.json OUTPUT.json`. It forms `cmp` at each rising reference edge from a linear averager driven by the detector's input as it was held before that edge, and moves `cmp` a latch delay after the edge. Each change of the input adds the step response's fraction of its size at the first, second and later edges, and is complete after the last listed edge. The input file holds:
+
+| key | content |
+|---|---|
+| `pairs` | four objects, pair 0 first |
+| `pairs[k].balance_curve_pct` | phase k's duty less phase k+4's, in %, at balance codes −16 to +15 (32 values) |
+| `pairs[k].common_curve_pct` | phase k's duty in % at common codes −16 to +15 at the final balance code (32 values), or an object `{base_pct, balance_slope_pct, common_slope_pct}` that gives it as base + slope × code for both codes |
+| `pairs[k].trip_offset_pct` | `[mode 0, mode 1]`, the input in % of duty at which `cmp` trips |
+| `pairs[k].half_balance_pct` | change of the mode-0 input when `trim_half` is set at code 0, optional |
+| `pairs[k].half_common_pct` | change of phase k's duty when `common_half` is set at code 0, optional |
+| `step_response` | fraction of a step reached at the 1st, 2nd, ... rising edge after a change |
+| `cmp_delay_ps` | delay of `cmp` after the deciding edge, 300 ps if left out |
+
+A half step that is left out is taken as half the change of the curve from c to c + 1 (from 14 to 15 at code 15). The measured half step is added at whatever code the rounding comparison is made. `trim_half` moves phase k and phase k+4 apart by equal amounts, so in mode 1 it would add half of `half_balance_pct` to phase k's duty, although the logic never sets it there.
+
+The output file gives for each pair the final `balance` and `common` codes, the difference and duty that the curves give there, and the codes tried in order (`balance_trials`, `common_trials`, with the rounding trial listed as c + 0.5), followed by `trim_fail` and the number of cycles. A missing or garbled input stops the run with exit code 2 and writes no output.
+
+`tests/faults/trim_cmp_second_edge.patch` makes the search sample `cmp` on the second edge, so that it acts on the detector's first-edge decision. With a step response of 82% at the first edge and 99.9% at the second, the rounding comparison hides most of this fault. The wrong decision comes at the trial of ±8, whose first-edge reading still carries 1.44 codes of the step from code 0, and the rounding then recovers one code. On linear curves the patched search therefore ends at most one code from the RTL's result, in a scan of balance points across the range made with a Python copy of the search, and in Icarus a pair at 52.05% and 47.95% ends at −7 with the RTL and at −8 with the patch. The test therefore uses an averager with a 14 ns time constant, as the detector's first cut had (76%, 94.3%, 98.6% and 99.7% at the first four edges). With it, pairs whose balance points lie at −6.25 and +6.3 end at −6 and +6 with the RTL and at −8 and +8 with the patch, and `tests/logic/test_trim_search.py` requires the patched search to miss by more than one code.
