@@ -10,7 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from eggtap import characterise, deck, ngspice, waveform  # noqa: E402
+from eggtap import characterise, deck, model_bench, ngspice, waveform  # noqa: E402
+from model import phase_step  # noqa: E402
 
 DIVIDE = 16
 TARGET_HZ = 800e6
@@ -20,22 +21,27 @@ SHORT_CYCLES = 10
 LOCK_TOLERANCE_S = 40e-12
 LOCK_RUN = 20
 RESET_RELEASE_S = 4e-9
-PRE_RUN_S = 50e-9
+PRE_RUN_S = 34e-9
+# the first divider edge after this anchors the run, the ring having settled from its kick
+ANCHOR_AFTER_S = 10e-9
 ENABLE_AHEAD_S = 3e-9
 LOOP_STEP_S = 25e-12
 PERIOD_S = 1 / deck.REFERENCE_HZ
 SETTLING_EDGE_S = 5e-9
+AGREEMENT_EDGES = 60
+SMALL_LEAD_S = 50e-12
+SMALL_CYCLES = 60
 CHIP_SAVED = ["v(xchip.ref)", "v(div_out)", "v(vctl)", "v(phase0)", "i(vdd)"]
 CORE_SAVED = ["v(ref)", "v(div_out)", "v(vctl)"]
 
 
-def chip_deck(corner, point, reference_edge, pfd_enable, stop, output):
+def chip_deck(corner, point, reference_edge, pfd_enable, stop, output, samplers="clock"):
     """The whole transistor deck started at the lock point's band and vctl, divider released early."""
-    bench = deck.Testbench(corner, f"EGGTAP loop on transistors, N = {DIVIDE}, band {point['band']}")
+    bench = deck.Testbench(corner, f"EGGTAP loop on transistors, N = {DIVIDE}, band {point['band']}", samplers)
     characterise.prepare(bench)
     bench.lines.clear()
     bench.reference(reference_edge, stop)
-    bench.control("det_en", 1)
+    bench.control("det_en", 0)
     bench.code("band", point["band"], 3)
     bench.code("nsel", DIVIDE - 10, 3)
     bench.step("rstb", [(0.0, 0), (RESET_RELEASE_S, 1)])
@@ -45,13 +51,12 @@ def chip_deck(corner, point, reference_edge, pfd_enable, stop, output):
         bench.step("pfd_en", [(0.0, 0), (pfd_enable, 1)])
     for node in characterise.VCTL_NODES:
         bench.start_at(node, point["vctl"])
-    for node, level in characterise.RING_KICK.items():
-        bench.start_at(node, level * corner.vdd)
+    bench.kick(characterise.RING_KICK)
     bench.save(*CHIP_SAVED)
     return bench.text(stop, LOOP_STEP_S, output)
 
 
-def settling_deck(corner, point, stop, output):
+def settling_deck(corner, point, stop, output, lead=LEAD_S):
     """Transistor bias, PFD, pump and filter around a ring and divider fitted to this corner's tuning curve."""
     core = deck.LoopCore(corner, f"EGGTAP settling run, N = {DIVIDE}, behavioural ring and divider")
     core.clock("reference", "ref", SETTLING_EDGE_S)
@@ -60,7 +65,7 @@ def settling_deck(corner, point, stop, output):
     second, first, constant = coefficients
     vdd = corner.vdd
     offset = point["vctl"]
-    start_phase = DIVIDE - TARGET_HZ * (SETTLING_EDGE_S + LEAD_S)
+    start_phase = DIVIDE - TARGET_HZ * (SETTLING_EDGE_S + lead)
     core.lines += [
         "* ring fitted to this corner's tuning curve, phase in cycles",
         f"bfrequency frequency 0 v = max({constant:.6e} + {first:.6e}*(v(vctl)-{offset:.5f})"
@@ -74,6 +79,51 @@ def settling_deck(corner, point, stop, output):
     ]
     core.initial.update({"vctl": point["vctl"], "xfilter.rz": point["vctl"], "phase": start_phase})
     return core.text(stop, LOOP_STEP_S, CORE_SAVED, output)
+
+
+def settling_run(corner, folder, point, cycles, name, lead=LEAD_S):
+    """Run the settling deck for cycles from a lead of the reference and return its phase errors and CPU."""
+    stop = SETTLING_EDGE_S + cycles * PERIOD_S + 1e-9
+    log, cpu = ngspice.run(settling_deck(corner, point, stop, f"{name}.txt", lead), folder, name)
+    print(f"loop: {name} run took {cpu:.0f} s", flush=True)
+    _, _, _, errors = read_errors(folder, name, "v(ref)", corner.vdd, SETTLING_EDGE_S - PERIOD_S / 2, CORE_SAVED)
+    return errors, cpu
+
+
+def model_parameters(corner, folder, point):
+    """Loop model values from this corner's blocks, the ring as the settling run's fit of the lock band.
+
+    The divider delay is left out, because the model starts from the first measured
+    edge and a fixed delay then only adds a latency of a fraction of a nanosecond.
+    """
+    voltages, tuning = model_bench.fitted_band(point["voltages"], point["tuning"], point["vctl"])
+    r, c1, c2, cpu_total = model_bench.filter_values(corner, folder)
+    offsets, charges, cpu = model_bench.measure_charge(corner, folder, point["vctl"], c1 + c2,
+                                                       report=lambda line: print(f"loop: {line}", flush=True))
+    cpu_total += cpu
+    reset_s, pfd_delay_s, cpu = model_bench.pfd_timing(corner, folder, point["vctl"])
+    cpu_total += cpu
+    parameters = model_bench.parameters(point["vmid"], voltages, [tuning], r, c1, c2, offsets, charges,
+                                        reset_s, pfd_delay_s, 0.0)
+    print(f"loop: model: R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, "
+          f"I_cp {parameters.icp * 1e6:.2f} uA, near-lock gain {parameters.charge_gain():.3f}, "
+          f"reset {reset_s * 1e12:.0f} ps, PFD delay {pfd_delay_s * 1e12:.0f} ps, {cpu_total:.0f} s", flush=True)
+    return parameters, cpu_total
+
+
+def agreement(parameters, measured, label):
+    """Largest difference of the model from the measured errors over the first edges, over the first error, in %."""
+    measured = np.asarray(measured, dtype=float)[:AGREEMENT_EDGES]
+
+    # run one cycle more, because the last edge is counted only half a period after it
+    modelled = phase_step(parameters, 0, DIVIDE, deck.REFERENCE_HZ, measured[0], measured.size + 1)[:measured.size]
+    if modelled.size < measured.size or not np.all(np.isfinite(modelled)):
+        raise waveform.MeasurementError(f"{label}: the model slipped a cycle or stopped early")
+    difference = np.abs(modelled - measured)
+    worst = int(np.argmax(difference))
+    print(f"loop: model against {label}: {measured.size} edges from {measured[0] * 1e12:.1f} ps, largest "
+          f"difference {difference[worst] * 1e12:.1f} ps at edge {worst}", flush=True)
+    return 100 * float(difference[worst]) / abs(measured[0])
 
 
 def read_errors(folder, name, reference_vector, vdd, after, saved):
@@ -103,14 +153,22 @@ def correction(table, reference):
 
 
 def transistor_run(corner, folder, point, cycles, name):
-    """Place the reference 1 ns ahead of a divider edge, then run the whole deck for cycles."""
+    """Place the reference 1 ns ahead of a divider edge, then run the whole deck for cycles.
+
+    The pre-run that finds the divider's edges carries the full sampler flip-flops
+    and gives the supply power over its last reference period, at the lock point's
+    band and vctl with the PFD held in reset.
+    """
     trial_edge = RESET_RELEASE_S + 2e-9
-    log, cpu_pre = ngspice.run(chip_deck(corner, point, trial_edge, None, PRE_RUN_S, f"{name}_pre.txt"),
-                               folder, f"{name}_pre")
+    log, cpu_pre = ngspice.run(chip_deck(corner, point, trial_edge, None, PRE_RUN_S, f"{name}_pre.txt",
+                                         samplers="full"), folder, f"{name}_pre")
     table = waveform.read_table(folder / f"{name}_pre.txt", CHIP_SAVED)
+    time = table["time"]
+    watts = waveform.average_power(time, np.full_like(time, corner.vdd), -table["i(vdd)"], PRE_RUN_S - PERIOD_S,
+                                   PRE_RUN_S)
     reference = waveform.rising_edges(table["time"], table["v(xchip.ref)"], corner.vdd / 2)
     feedback = waveform.rising_edges(table["time"], table["v(div_out)"], corner.vdd / 2)
-    later = feedback[feedback > PRE_RUN_S / 2]
+    later = feedback[feedback > ANCHOR_AFTER_S]
     if later.size == 0 or reference.size == 0:
         raise waveform.MeasurementError("no divider or reference edge in the pre-run")
     start = later[0] - LEAD_S
@@ -121,18 +179,13 @@ def transistor_run(corner, folder, point, cycles, name):
                            folder, name)
     table, reference, feedback, errors = read_errors(folder, name, "v(xchip.ref)", corner.vdd,
                                                      start - PERIOD_S / 2, CHIP_SAVED)
-    return table, reference, feedback, errors, cpu_pre + cpu
+    return table, reference, feedback, errors, cpu_pre + cpu, watts
 
 
 def divide_counts(table, feedback, vdd):
     """Phase 0 rising edges in each divider period."""
     clock = waveform.rising_edges(table["time"], table["v(phase0)"], vdd / 2)
     return waveform.counts_between(clock, feedback)
-
-
-def power(table, vdd, stop, cycles):
-    time = table["time"]
-    return waveform.average_power(time, np.full_like(time, vdd), -table["i(vdd)"], stop - cycles * PERIOD_S, stop)
 
 
 def main():
@@ -157,10 +210,13 @@ def main():
 
     if arguments.full:
         # whole transistor deck for the full lock run
-        table, reference, feedback, errors, cpu = transistor_run(corner, folder, point, CYCLES, "loop_main")
+        table, reference, feedback, errors, cpu, watts = transistor_run(corner, folder, point, CYCLES, "loop_main")
         cpu_total += cpu
         np.savetxt(folder / "loop_errors.txt", errors, header="feedback less reference edge (s), a reference cycle each")
         print(f"loop_cpu_s = {cpu:.0f}")
+        parameters, cpu = model_parameters(corner, folder, point)
+        cpu_total += cpu
+        print(f"agreement_pct = {agreement(parameters, errors, 'whole transistor deck'):.1f}", flush=True)
         index = report_lock(errors, "whole transistor deck")
         step = correction(table, reference)
         print(f"vctl_step_mv = {step:.3f}")
@@ -171,22 +227,19 @@ def main():
             return 1
         print(f"lock_cycles = {index}")
         print(f"held_error_ps = {np.max(np.abs(errors[index:])) * 1e12:.1f}")
-        print(f"power_mw = {power(table, corner.vdd, reference[-1], 20) * 1e3:.3f}")
+        print(f"power_mw = {watts * 1e3:.3f}")
         print(f"cpu_s = {cpu_total:.0f}")
         return 0
 
     # settling run with the ring and divider fitted at this corner
-    stop = SETTLING_EDGE_S + CYCLES * PERIOD_S + 1e-9
-    log, cpu = ngspice.run(settling_deck(corner, point, stop, "settling.txt"), folder, "settling")
+    settling, cpu = settling_run(corner, folder, point, CYCLES, "settling")
     cpu_total += cpu
-    print(f"loop: settling run took {cpu:.0f} s", flush=True)
-    table, reference, feedback, settling = read_errors(folder, "settling", "v(ref)", corner.vdd,
-                                                       SETTLING_EDGE_S - PERIOD_S / 2, CORE_SAVED)
     np.savetxt(folder / "loop_errors.txt", settling, header="settling run: feedback less reference edge (s)")
     index = report_lock(settling, "settling run")
 
     # ten cycles on transistors alone
-    table, reference, feedback, errors, cpu = transistor_run(corner, folder, point, SHORT_CYCLES, "transistors")
+    table, reference, feedback, errors, cpu, watts = transistor_run(corner, folder, point, SHORT_CYCLES,
+                                                                    "transistors")
     cpu_total += cpu
     print(f"loop_cpu_s = {cpu:.0f}")
     np.savetxt(folder / "transistor_errors.txt", errors, header="transistors: feedback less reference edge (s)")
@@ -202,7 +255,21 @@ def main():
     compared = min(errors.size, settling.size, SHORT_CYCLES)
     difference = np.max(np.abs(errors[:compared] - settling[:compared])) / abs(errors[0])
     print(f"two_run_difference_pct = {100 * difference:.1f}")
-    print(f"power_mw = {power(table, corner.vdd, reference[-1], 5) * 1e3:.3f}")
+    print(f"power_mw = {watts * 1e3:.3f}")
+
+    # model against the settling run, the transistor edges and a 50 ps step
+    parameters, cpu = model_parameters(corner, folder, point)
+    cpu_total += cpu
+    agreements = {"settling": agreement(parameters, settling, "settling run"),
+                  "transistors": agreement(parameters, errors, "transistors")}
+    for label, figure in agreements.items():
+        print(f"agreement_{label}_pct = {figure:.1f}")
+    print(f"loop: model agreement is set by the {max(agreements, key=agreements.get)} comparison")
+    print(f"agreement_pct = {max(agreements.values()):.1f}", flush=True)
+    small, cpu = settling_run(corner, folder, point, SMALL_CYCLES, "small_step", SMALL_LEAD_S)
+    cpu_total += cpu
+    np.savetxt(folder / "small_step_errors.txt", small, header="settling run from 50 ps: feedback less reference edge (s)")
+    print(f"small_step_agreement_pct = {agreement(parameters, small, 'settling run from 50 ps'):.1f}")
     print(f"cpu_s = {cpu_total:.0f}")
     if np.count_nonzero(counts != DIVIDE) or step >= 0 or shrink <= 0:
         print("loop: the transistor run does not confirm the settling run, so no lock figure is given")

@@ -19,7 +19,7 @@ First review
      - The planned filter with half a reference period of delay gives a closed-loop bandwidth of 1.55 to 1.9 times the crossover, so a 3.2 MHz crossover reaches 6.1 MHz and about 50 degrees.
      - high
      - Crossover 1.5 MHz nominal with I_cp of 16 uA, bandwidth read from the closed-loop response.
-     - Bench ``model`` (bandwidth and phase margin at every N and corner) and its known-answer test. Not built yet.
+     - Bench ``model`` prints bandwidth and phase margin at every N and corner; ``tests/test_model.py`` checks the -3 dB point of a loop with a known answer.
    * - DR-2
      - A constant-gm pump current makes I_cp·R scale as 1/(µR), so the bandwidth reaches 5.4 to 5.9 MHz at the slow corner.
      - high
@@ -44,22 +44,22 @@ First review
      - Three binary steps never count code 0, so a target beyond the fastest band sets no ``band_fail``, and LOCK has no time-out.
      - high
      - A fourth count at the final code, and a time-out of 32 windows into FAIL.
-     - cocotb cases running out of bands both ways and a lock that never comes. Not built yet.
+     - cocotb cases ``out_of_bands_high``, ``out_of_bands_low``, ``lock_never_comes_once`` and ``lock_never_comes_retry`` in bench ``logic``, and the same bench against each corner's model in bench ``model``.
    * - DR-7
      - Changing N from 16 to 10 while locked keeps the old band, and the bandwidth reaches 7.2 MHz with 44 degrees at slow.
      - medium
      - A write of N or of the band override outside RESET restarts at BAND.
-     - cocotb case writing N in READY. Not built yet.
+     - cocotb case ``divide_written_in_ready``.
    * - DR-8
      - In lock the divided edge sits within 40 ps of the reference edge that closes each window, so counts of 63 or 65 raise false loss of lock.
      - medium
      - A window is in lock at 64 ± 1.
-     - cocotb cases with the divided edge 0 and ±5 ps from the reference. Not built yet.
+     - cocotb cases ``divided_edge_on_reference``, ``divided_edge_late`` and ``divided_edge_early``.
    * - DR-9
      - A single-pole duty averager needs 110 to 225 ns, so a trim search takes about an hour of transient per sample.
      - medium
      - The detector decides within 70 ns, and each pair's search runs as its own transient.
-     - Duty detector testbench prints the decision time. Bench ``duty`` is not built yet.
+     - Duty detector testbench prints the decision time; bench ``duty`` measures the detector's step response at each reference edge.
    * - DR-10
      - The CI budget was undercounted at 300 core-minutes.
      - medium
@@ -69,7 +69,7 @@ First review
      - A pair's duty is the sum of its four intervals, so ±1% duty after trim allows 12.5 ps of spacing error.
      - medium
      - Duty after trim budgeted at ±0.5%, with a differential detector.
-     - Bench ``duty`` with spacing after trim. Not built yet.
+     - Bench ``duty`` prints ``trimmed_spacing_error_ps`` beside the trimmed duty.
    * - DR-12
      - Benches without replica_bias or bias feed the ring's vbn or a bias current from an ideal source.
      - medium
@@ -114,9 +114,104 @@ A second reading of the plan and the specification found three more cases, with 
      - A lock window of 64 ± 1 accepts a loop that slips a cycle every 2 µs (792 MHz at N = 16), so lock stays high without phase lock.
      - high
      - The lock detector keeps a running difference of divided edges and reference cycles from the first good window and declares loss of lock outside ±1 (the logic guide, lock detector).
-     - cocotb case with a slow frequency error. Not built yet, on the pending list.
+     - cocotb cases ``slipping_from_start``, ``slipping_in_ready_held`` and ``slipping_in_ready_recal``.
    * - R2-3
      - Trim encoding and detector polarity were undefined, so a sign-and-magnitude corrector under a two's-complement search ends near 45.8% while both block benches pass.
      - high
      - Two's complement, positive raises phase k's duty, ``cmp`` = 1 means phase k is above 50% and the code must go down (phase buffer and duty detector guides, logic guide).
-     - ``benches/dev/trim_polarity.sp`` runs the signed search on both cells: final codes -5 and +4 from 51.5% and 48.5% inputs. The ``duty`` bench with the RTL's code sequence and the model's trim data are not built yet.
+     - ``benches/dev/trim_polarity.sp`` runs the signed search on both cells (first cut: final codes -5 and +4 from 51.5% and 48.5% inputs). Bench ``duty`` runs the RTL's own search on the measured trim curves.
+
+Third review
+------------
+
+After the first loop locked at three corners, the cells, the benches and the plans for the logic and the model were read again, with two runs at typical (six mismatch seeds of the ring and first-stage buffers, and a probed pump), and the revised plan was read once more by a pass that had no part in it (R3-12 to R3-16). The status column of each row says what the named test or run shows today. The figures of the benches are in the README's results table with their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3-1
+     - Each first-stage buffer made its rising edge with a mirror current slewing a single-ended node, so six seeds gave 37 ps rms and 92 ps worst interval error against ±8 ps.
+     - blocker
+     - Both edges of every phase from a differential stage, four stages each driving a complementary pair.
+     - Bench ``phases`` prints ``first_stage_spacing_error_ps`` over ten samples. Not met yet: the phase spacing row is pending with its attempts.
+   * - R3-2
+     - The ring's lvt loads (W 1.68, L 0.35) gave 2.5 ps rms at the ring nodes alone, over the whole chain's 1.7 ps budget.
+     - high
+     - The delay cell scaled four times in width and current within the ring's power share.
+     - Bench ``phases`` prints ``ring_spacing_error_ps`` over ten samples.
+   * - R3-3
+     - A duty shift common to both outputs of a pair is invisible to a differential detector, and the trim step drifted from 0.22% to 0.44% over the corners.
+     - high
+     - A common trim on each pair, a single-ended detector mode against a 50% reference, trim legs biased from the bias cell, and a rounding comparison at the end of each search.
+     - Bench ``duty`` over ten samples and the project's row ``duty_cycle_corners`` at three corners.
+   * - R3-4
+     - Both pfet source switches were off at the 0.9 V crossing, so the source gave about 16 ps less charge than the sink at every vctl.
+     - high
+     - A skewed inverter in front of each switch gate inside the pump, so each pair of switches overlaps at the crossing, and lvt source switches.
+     - Bench ``pump`` across the window at three corners (``static_phase_error``).
+   * - R3-5
+     - The source mirror (lvt 16/0.5) gave about 7% current error and a spread of about 9.5 ps under mismatch.
+     - high
+     - Source mirror and its replica at L = 2 µm, the dummy buffer's loads moved out of triode.
+     - ``static_phase_error_mismatch`` over ten samples in bench ``pump``.
+   * - R3-6
+     - A model fed DC currents puts the loop gain about 25% low, because the PFD and pump give more charge than the offset near lock.
+     - high
+     - The model takes the pump's charge against the offset from the pump's own runs.
+     - Bench ``model`` prints ``charge_gain``; bench ``loop`` compares the model with the transistors.
+   * - R3-7
+     - ``cmp`` read on the edge that makes it catches either decision, and a pair at 52.4% ends at code -9.
+     - medium
+     - ``cmp`` is read at the third reference edge after a change.
+     - ``tests/logic/test_trim_search.py`` with the second-edge patch; bench ``duty`` forms ``cmp`` from the measured step response.
+   * - R3-8
+     - A refused write of N restarted the sequence and dropped lock.
+     - medium
+     - Only an accepted write that changes N or the band override restarts.
+     - cocotb case ``refused_divide_write`` in bench ``logic``.
+   * - R3-9
+     - No allowed N runs out of bands at 50 MHz, and a wrapping band counter reads a far band as near.
+     - medium
+     - The model takes the reference frequency, and the band counter saturates.
+     - cocotb cases ``out_of_bands_high`` (150 MHz, N = 16) and ``out_of_bands_low`` (15 MHz, N = 10).
+   * - R3-10
+     - Without ``auto_recal`` nothing recovers after a loss of lock.
+     - medium
+     - The running difference restarts after a loss and lock rises after four good windows.
+     - cocotb cases ``lost_edges_held`` and ``lost_edges_recal``.
+   * - R3-11
+     - The benches of the specification needed about 67,000 CPU seconds, more than CI's 120 minutes on 8 cores.
+     - high
+     - Sampler loads cut to their clock-input devices, oscillator decks with only the blocks that their rows rest on, the duty search on measured curves.
+     - ``make sampler-load`` compares the cut load with the full flip-flops; the README records each bench's CPU and CI's wall time.
+   * - R3-12
+     - A common trim made before the balance trim turns a pair's difference into a common error (52.2% and 47.8% end at 47.8%).
+     - high
+     - The balance trim runs first, then the common trim of one output.
+     - cocotb case ``trim_on_curves`` and the trim tool's tests; bench ``duty``.
+   * - R3-13
+     - A plain vdd/2 divider sits 11 to 23 mV from where an exact 50% phase averages, because the mux gate passes each level through one device.
+     - medium
+     - A reference that copies the mux gate's pfet and nfet from the rails into the averager.
+     - ``benches/dev/trim_reference.sp`` at three corners; bench ``duty`` measures the trip of each mode.
+   * - R3-14
+     - Confirming each decision of the trim search on transistors passes 20 minutes a run.
+     - high
+     - Each sample measures the curves, the detector and the trimmed phases in short runs; the decisions are confirmed once outside CI.
+     - The README's CPU record of bench ``duty``.
+   * - R3-15
+     - Re-arming the running difference makes a loop slipping at 792 MHz read as locked three windows in seven.
+     - high
+     - After a loss the difference restarts at zero and lock rises only after four windows within ±1.
+     - cocotb cases ``slipping_from_start``, ``slipping_in_ready_held`` and ``slipping_in_ready_recal``.
+   * - R3-16
+     - A duty bench built on settled decisions cannot see when ``cmp`` is read.
+     - medium
+     - ``cmp`` is formed in Icarus from the detector's measured step response at the edge where the RTL reads it.
+     - ``tests/logic/test_trim_search.py`` applies the second-edge patch to a copy of the RTL and needs the search to end more than one code away.
