@@ -37,8 +37,8 @@ All figures come from the schematic (the cells with estimated wire loads) or fro
 | logic bench against the corner's model (failed cases) | 0 | 0 | 1 | 0 | model, logic in Icarus |
 | phase spacing error, ten samples, worst (ps) | 9.33 | | | -8 to 8, missed | phases, schematic |
 | ring-node and first-stage spacing error, ten samples, worst (ps) | 4.26, 9.28 | | | | phases, schematic |
-| lock, reference cycles to stay within 40 ps for 20 cycles | 47 | 53 | not finished | at most 100 | loop, settling run |
-| largest error after lock (ps) | 37.2 | 37.1 | | | loop, settling run |
+| lock, reference cycles to stay within 40 ps for 20 cycles | 47 | 53 | 39 in the settling run, its transistor run not finished | at most 100 | loop, settling run |
+| largest error after lock (ps) | 37.2 | 37.1 | 34.5 | | loop, settling run |
 | phase-0 edges in each of ten divider periods | 16 | 16 | | 16 | loop, transistors |
 | vctl step across the first edge, reference 1 ns ahead, and error reduction over ten cycles | falls, 101% | falls, 80% | | falls | loop, transistors |
 | model against the transistors, 1 ns start (% of the start) | 12.5 (ten transistor edges), 1.8 (settling run) | 21.4, 9.4 | | at most 20, missed at slow | loop, model and schematic |
