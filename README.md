@@ -15,7 +15,7 @@ logic (ref_clk): sequencer, band search, duty trim, lock detect, registers â—„â”
 
 ## Results
 
-All figures come from the schematic (the cells with estimated wire loads) or from the model fed by schematic runs at the same corner. No block is drawn yet. Unless a row says otherwise, every figure comes from the CI run of commit 3c9c6b1 (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run signoff/eggtap.toml` at the typical corner (tt, 1.8 V, 27 C), the slow corner (ss, 1.71 V, 125 C, high R and C) and the fast corner (ff, 1.89 V, -40 C, low R and C), with ten mismatch samples at typical). That run was still running at the fast corner's lock run and the planted faults when this table was written, so the fast corner's model comparison, the faults and the verdict are not recorded yet; it had taken 72 minutes by then.
+All figures come from the schematic (the cells with estimated wire loads) or from the model fed by schematic runs at the same corner. No block is drawn yet. Unless a row says otherwise, every figure comes from the CI run of commit 3c9c6b1 (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run signoff/eggtap.toml` at the typical corner (tt, 1.8 V, 27 C), the slow corner (ss, 1.71 V, 125 C, high R and C) and the fast corner (ff, 1.89 V, -40 C, low R and C), with ten mismatch samples at typical). That run was still running at the fast corner's lock run and the planted faults when this table was written, so the planted faults and the verdict are not recorded yet; it had taken 72 minutes by then.
 
 | figure | typical | slow | fast | limit | bench, source |
 |---|---|---|---|---|---|
@@ -41,8 +41,8 @@ All figures come from the schematic (the cells with estimated wire loads) or fro
 | largest error after lock (ps) | 37.2 | 37.1 | 34.5 | | loop, settling run |
 | phase-0 edges in each of ten divider periods | 16 | 16 | 16 | 16 | loop, transistors |
 | vctl step across the first edge, reference 1 ns ahead, and error reduction over ten cycles | falls, 101% | falls, 80% | falls, 102% | falls | loop, transistors |
-| model against the transistors, 1 ns start (% of the start) | 12.5 (ten transistor edges), 1.8 (settling run) | 21.4, 9.4 | | at most 20, missed at slow | loop, model and schematic |
-| model against the settling run from 50 ps (% of the start) | 11.1 | 8.1 | | at most 20 (project row) | loop, model and schematic |
+| model against the transistors, 1 ns start (% of the start) | 12.5 (ten transistor edges), 1.8 (settling run) | 21.4, 9.4 | 2.8, 2.6 | at most 20, missed at slow | loop, model and schematic |
+| model against the settling run from 50 ps (% of the start) | 11.1 | 8.1 | 10.4 | at most 20 (project row) | loop, model and schematic |
 | supply power at the lock point, full sampler flip-flops (mW) | 13.20 | 10.02 | 15.56 | at most 13.5 at typical | loop, schematic |
 | duty after trim, ten samples (%) | 45.8 to 52.0 in six samples, no figure in four | | | 48 to 52, missed | duty, schematic and logic in Icarus |
 | duty after trim at the corners (%) | 49.3 to 50.1 | no figure | no figure | 48 to 52 (project row), missed | duty, schematic and logic in Icarus |
@@ -61,7 +61,7 @@ CPU seconds of each bench run in that CI run (ngspice's own CPU, as each bench p
 | model | 706 | 645 | 824 | |
 | phases | | | | 286 to 338 |
 | duty | 914 | stopped at the detector run | stopped at the detector run | 820 to 933 (six that finished) |
-| loop | 1578 | 1454 | not finished (its transistor run took 1131) | |
+| loop | 1578 | 1454 | 2036 | |
 
 The `loop` bench's ten transistor cycles and its model comparison make it pass 20 minutes at every corner, and `duty` comes close. The lock plot below is drawn from that run's typical settling run by `scripts/plot_lock.py`.
 
