@@ -15,7 +15,7 @@ logic (ref_clk): sequencer, band search, duty trim, lock detect, registers â—„â”
 
 ## Results
 
-All figures come from the schematic (the cells with estimated wire loads) or from the model fed by schematic runs at the same corner. No block is drawn yet. Unless a row says otherwise, every figure comes from the CI run of commit 3c9c6b1 (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run signoff/eggtap.toml` at the typical corner (tt, 1.8 V, 27 C), the slow corner (ss, 1.71 V, 125 C, high R and C) and the fast corner (ff, 1.89 V, -40 C, low R and C), with ten mismatch samples at typical). That run was still running at the fast corner's lock run and the planted faults when this table was written, so the planted faults and the verdict are not recorded yet; it had taken 72 minutes by then.
+All figures come from the schematic (the cells with estimated wire loads) or from the model fed by schematic runs at the same corner. No block is drawn yet. Unless a row says otherwise, every figure comes from the CI run of commit 3c9c6b1 (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run signoff/eggtap.toml` at the typical corner (tt, 1.8 V, 27 C), the slow corner (ss, 1.71 V, 125 C, high R and C) and the fast corner (ff, 1.89 V, -40 C, low R and C), with ten mismatch samples at typical). In that run the spec group took 4849 s and passed 14 of 25 items. Every failed item but model_agreement was on the pending list; model_agreement (21.4% at slow) was added to the list after the run. The planted faults were still running when this was written, so the faults' outcome, the last signoff line and the whole run's wall time (over 81 minutes) are not recorded yet.
 
 | figure | typical | slow | fast | limit | bench, source |
 |---|---|---|---|---|---|
