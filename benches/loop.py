@@ -4,6 +4,7 @@
 import argparse
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -22,11 +23,13 @@ LOCK_TOLERANCE_S = 40e-12
 LOCK_RUN = 20
 RESET_RELEASE_S = 4e-9
 PRE_RUN_S = 34e-9
-# the first divider edge after this anchors the run, the ring having settled from its kick
-ANCHOR_AFTER_S = 10e-9
+# the first divider edge after this anchors the run, the ring having settled from its kick;
+# it comes 9.7 to 10.6 ns after the start at the three corners, so the pre-run ends one period later
+ANCHOR_AFTER_S = 8e-9
 ENABLE_AHEAD_S = 3e-9
 LOOP_STEP_S = 25e-12
 PERIOD_S = 1 / deck.REFERENCE_HZ
+EDGE_RUN_S = ANCHOR_AFTER_S + PERIOD_S + 1e-9
 SETTLING_EDGE_S = 5e-9
 AGREEMENT_EDGES = 60
 SMALL_LEAD_S = 50e-12
@@ -152,20 +155,27 @@ def correction(table, reference):
     return waveform.change_across(table["time"], table["v(vctl)"], reference[0], 0.2e-9, 2e-9) * 1e3
 
 
-def transistor_run(corner, folder, point, cycles, name):
-    """Place the reference 1 ns ahead of a divider edge, then run the whole deck for cycles.
-
-    The pre-run that finds the divider's edges carries the full sampler flip-flops
-    and gives the supply power over its last reference period, at the lock point's
-    band and vctl with the PFD held in reset.
-    """
-    trial_edge = RESET_RELEASE_S + 2e-9
-    log, cpu_pre = ngspice.run(chip_deck(corner, point, trial_edge, None, PRE_RUN_S, f"{name}_pre.txt",
-                                         samplers="full"), folder, f"{name}_pre")
-    table = waveform.read_table(folder / f"{name}_pre.txt", CHIP_SAVED)
+def power_run(corner, folder, point, name):
+    """Supply power with the full sampler flip-flops over the last reference period, PFD held in reset."""
+    log, cpu = ngspice.run(chip_deck(corner, point, RESET_RELEASE_S + 2e-9, None, PRE_RUN_S, f"{name}.txt",
+                                     samplers="full"), folder, name)
+    table = waveform.read_table(folder / f"{name}.txt", CHIP_SAVED)
     time = table["time"]
     watts = waveform.average_power(time, np.full_like(time, corner.vdd), -table["i(vdd)"], PRE_RUN_S - PERIOD_S,
                                    PRE_RUN_S)
+    return watts, cpu
+
+
+def transistor_run(corner, folder, point, edges, name):
+    """Place the reference 1 ns ahead of a divider edge, then run the whole deck for that many reference edges.
+
+    The pre-run finds the divider's edges at the lock point's band and vctl with
+    the PFD held in reset; the main run repeats it with the reference moved.
+    """
+    trial_edge = RESET_RELEASE_S + 2e-9
+    log, cpu_pre = ngspice.run(chip_deck(corner, point, trial_edge, None, EDGE_RUN_S, f"{name}_pre.txt"),
+                               folder, f"{name}_pre")
+    table = waveform.read_table(folder / f"{name}_pre.txt", CHIP_SAVED)
     reference = waveform.rising_edges(table["time"], table["v(xchip.ref)"], corner.vdd / 2)
     feedback = waveform.rising_edges(table["time"], table["v(div_out)"], corner.vdd / 2)
     later = feedback[feedback > ANCHOR_AFTER_S]
@@ -173,13 +183,13 @@ def transistor_run(corner, folder, point, cycles, name):
         raise waveform.MeasurementError("no divider or reference edge in the pre-run")
     start = later[0] - LEAD_S
     first_edge = trial_edge + np.mod(start - reference[0], PERIOD_S)
-    stop = start + cycles * PERIOD_S + 1e-9
+    stop = start + (edges - 1) * PERIOD_S + LEAD_S + 0.5e-9
     print(f"loop: {name}: reference edge at {start * 1e9:.3f} ns, run to {stop * 1e9:.1f} ns", flush=True)
     log, cpu = ngspice.run(chip_deck(corner, point, first_edge, start - ENABLE_AHEAD_S, stop, f"{name}.txt"),
                            folder, name)
     table, reference, feedback, errors = read_errors(folder, name, "v(xchip.ref)", corner.vdd,
                                                      start - PERIOD_S / 2, CHIP_SAVED)
-    return table, reference, feedback, errors, cpu_pre + cpu, watts
+    return table, reference, feedback, errors, cpu_pre + cpu
 
 
 def divide_counts(table, feedback, vdd):
@@ -194,6 +204,7 @@ def main():
                         help="run the whole transistor deck for 130 reference cycles instead of the two-run form "
                              "(also set by EGGTAP_LOOP=full)")
     arguments = parser.parse_args()
+    began = time.monotonic()
     corner = ngspice.Corner()
     folder = corner.folder
     print(f"loop: corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C", flush=True)
@@ -202,7 +213,8 @@ def main():
     point = characterise.lock_point(corner, folder, TARGET_HZ)
     cpu_total = point["cpu"]
     for code, frequency in enumerate(point["bands"]):
-        print(f"loop: band {code} at vmid {frequency / 1e6:.1f} MHz")
+        if np.isfinite(frequency):
+            print(f"loop: band {code} at vmid {frequency / 1e6:.1f} MHz")
     print(f"vmid_v = {point['vmid']:.4f}")
     print(f"band = {point['band']}")
     print(f"vctl_start_v = {point['vctl']:.4f}")
@@ -210,7 +222,9 @@ def main():
 
     if arguments.full:
         # whole transistor deck for the full lock run
-        table, reference, feedback, errors, cpu, watts = transistor_run(corner, folder, point, CYCLES, "loop_main")
+        watts, cpu = power_run(corner, folder, point, "power")
+        cpu_total += cpu
+        table, reference, feedback, errors, cpu = transistor_run(corner, folder, point, CYCLES, "loop_main")
         cpu_total += cpu
         np.savetxt(folder / "loop_errors.txt", errors, header="feedback less reference edge (s), a reference cycle each")
         print(f"loop_cpu_s = {cpu:.0f}")
@@ -231,16 +245,26 @@ def main():
         print(f"cpu_s = {cpu_total:.0f}")
         return 0
 
-    # settling run with the ring and divider fitted at this corner
-    settling, cpu = settling_run(corner, folder, point, CYCLES, "settling")
-    cpu_total += cpu
+    # the transistor edges on one core; power, the settling runs and the model's values on another
+    def transistors():
+        return transistor_run(corner, folder, point, SHORT_CYCLES, "transistors")
+
+    def behavioural():
+        watts, cpu_power = power_run(corner, folder, point, "power")
+        settling, cpu_settling = settling_run(corner, folder, point, CYCLES, "settling")
+        small, cpu_small = settling_run(corner, folder, point, SMALL_CYCLES, "small_step", SMALL_LEAD_S)
+        parameters, cpu_model = model_parameters(corner, folder, point)
+        return watts, settling, small, parameters, cpu_power + cpu_settling + cpu_small + cpu_model
+
+    (table, reference, feedback, errors, cpu), (watts, settling, small, parameters, cpu_side) = \
+        ngspice.side_by_side(transistors, behavioural)
+    cpu_total += cpu + cpu_side
+
+    # settling run
     np.savetxt(folder / "loop_errors.txt", settling, header="settling run: feedback less reference edge (s)")
     index = report_lock(settling, "settling run")
 
-    # ten cycles on transistors alone
-    table, reference, feedback, errors, cpu, watts = transistor_run(corner, folder, point, SHORT_CYCLES,
-                                                                    "transistors")
-    cpu_total += cpu
+    # ten edges on transistors
     print(f"loop_cpu_s = {cpu:.0f}")
     np.savetxt(folder / "transistor_errors.txt", errors, header="transistors: feedback less reference edge (s)")
     print("loop: transistors: errors " + " ".join(f"{error * 1e12:.1f}" for error in errors) + " ps")
@@ -258,19 +282,16 @@ def main():
     print(f"power_mw = {watts * 1e3:.3f}")
 
     # model against the settling run, the transistor edges and a 50 ps step
-    parameters, cpu = model_parameters(corner, folder, point)
-    cpu_total += cpu
     agreements = {"settling": agreement(parameters, settling, "settling run"),
                   "transistors": agreement(parameters, errors, "transistors")}
     for label, figure in agreements.items():
         print(f"agreement_{label}_pct = {figure:.1f}")
     print(f"loop: model agreement is set by the {max(agreements, key=agreements.get)} comparison")
     print(f"agreement_pct = {max(agreements.values()):.1f}", flush=True)
-    small, cpu = settling_run(corner, folder, point, SMALL_CYCLES, "small_step", SMALL_LEAD_S)
-    cpu_total += cpu
     np.savetxt(folder / "small_step_errors.txt", small, header="settling run from 50 ps: feedback less reference edge (s)")
     print(f"small_step_agreement_pct = {agreement(parameters, small, 'settling run from 50 ps'):.1f}")
     print(f"cpu_s = {cpu_total:.0f}")
+    print(f"wall_s = {time.monotonic() - began:.0f}")
     if np.count_nonzero(counts != DIVIDE) or step >= 0 or shrink <= 0:
         print("loop: the transistor run does not confirm the settling run, so no lock figure is given")
         return 1

@@ -18,6 +18,8 @@ DIVIDES = range(10, 17)
 STEP_DIVIDE = 16
 STEPS_S = {"50ps": 50e-12, "1ns": 1e-9}
 STEP_CYCLES = 200
+# modelled cycles after a band change; a loop that has not relocked by then is printed one past it
+RELOCK_CYCLES = 300
 FAILURES = (ngspice.SimulationError, waveform.MeasurementError, ValueError)
 
 
@@ -149,10 +151,14 @@ def main():
         except ValueError:
             print(f"model: band {new_band} cannot hold N = {STEP_DIVIDE} within the window, so no relock to it")
             continue
-        cycles, _ = relock_cycles(parameters, band, new_band, STEP_DIVIDE, deck.REFERENCE_HZ)
+        cycles, _ = relock_cycles(parameters, band, new_band, STEP_DIVIDE, deck.REFERENCE_HZ,
+                                  cycles=RELOCK_CYCLES)
         if cycles is None:
-            print(f"model: band {band} to {new_band}: no relock", flush=True)
-            failed.append(f"relock to band {new_band}")
+            # a loop that does not relock is an outcome of the loop, not of the bench: the
+            # row gets a bound that no limit admits, so it fails with the other figures kept
+            print(f"model: band {band} to {new_band}: no relock within {RELOCK_CYCLES} modelled cycles, "
+                  f"printed as {RELOCK_CYCLES + 1}", flush=True)
+            print(f"relock_cycles = {RELOCK_CYCLES + 1}", flush=True)
             continue
         print(f"model: band {band} to {new_band}: relocked", flush=True)
         print(f"relock_cycles = {cycles}", flush=True)
@@ -161,8 +167,8 @@ def main():
     for label, error_s in STEPS_S.items():
         cycles, overshoot = step_figures(parameters, band, label, error_s, folder)
         if cycles is None:
+            # an outcome of the loop; no row holds these figures, so none is printed
             print(f"model: {label} step: no lock within {STEP_CYCLES} cycles", flush=True)
-            failed.append(f"{label} step")
             continue
         print(f"step_{label}_lock_cycles = {cycles}")
         print(f"step_{label}_overshoot_ps = {overshoot * 1e12:.2f}", flush=True)

@@ -12,6 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from eggtap import characterise, deck, ngspice, waveform  # noqa: E402
 
 OFFSETS_V = [-0.3, -0.15, 0.0, 0.15, 0.3]
+# a mismatch sample runs the window's ends and middle: over the ten samples of the CI run
+# of commit 3c9c6b1 the worst error of the five points lay at an end or within 0.2 ps of it
+SAMPLE_OFFSETS_V = [-0.3, 0.0, 0.3]
 PROBE_S = 30e-12
 SETTLE_CYCLES = 3
 MEASURE_CYCLES = 4
@@ -79,7 +82,8 @@ def main():
     if corner.seed:
         vmid, cpu_total = characterise.vmid(corner, folder)
         point = None
-        print("pump: mismatch sample, so only the window points are run; the spur is judged at the corners")
+        print("pump: mismatch sample, so only the window's ends and middle are run; the spur and the "
+              "correction's sign are judged at the corners")
     else:
         point = characterise.lock_point(corner, folder, 800e6)
         cpu_total = point["cpu"]
@@ -89,7 +93,7 @@ def main():
     print(f"vmid_v = {vmid:.4f}", flush=True)
 
     # static phase error across the window
-    for offset in OFFSETS_V:
+    for offset in SAMPLE_OFFSETS_V if corner.seed else OFFSETS_V:
         volts = vmid + offset
         zero, slope, cpu = balance(corner, folder, volts, f"{volts:.3f}")
         cpu_total += cpu
@@ -113,7 +117,10 @@ def main():
         print(f"pump_gain_ua = {abs(slope) * 1e6:.3f}")
         print(f"icp_r_v = {abs(slope) * resistance:.4f}")
 
-    # sign of the correction with the reference 1 ns ahead
+    # sign of the correction with the reference 1 ns ahead, at corners only
+    if corner.seed:
+        print(f"cpu_s = {cpu_total:.0f}")
+        return 0
     _, _, table, cpu = charge_run(corner, folder, vmid, LEAD_S, "pump_lead")
     cpu_total += cpu
     reference = waveform.rising_edges(table["time"], table["v(ref)"], corner.vdd / 2)

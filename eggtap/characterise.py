@@ -9,12 +9,16 @@ VCTL_NODES = ["vctl", "xchip.xfilter.rz"]
 # leaves the band plates under it at another level and skews that pair's phases
 RING_KICK = [0.889, 0.839, 0.722, 0.606, 0.556, 0.606, 0.722, 0.839]
 SETTLE_S = 3e-9
-# two edges of each band at vmid at the slow corner, the slow bands needing longer
+# two edges of each band at vmid at the slow corner, the slow bands needing longer; the
+# sides of the band nearest 800 MHz run above 600 MHz at every corner, so they take the short window
 MEASURE_S = 4e-9
 SLOW_MEASURE_S = 7e-9
 SLOW_BANDS = range(4, 8)
 START_S = 2e-9
 FREQUENCY_STEP_S = 25e-12
+# where the search for the band nearest 800 MHz at vmid starts at each corner: the bands
+# found in the CI run of commit 3c9c6b1, which only order the search and never decide it
+BAND_HINTS = {"typical": 3, "slow": 0, "fast": 6}
 
 
 def prepare(bench):
@@ -108,15 +112,35 @@ def windows(bands, fast=MEASURE_S, slow=SLOW_MEASURE_S):
     return [slow if band in SLOW_BANDS else fast for band in bands]
 
 
-def band_sweep(corner, folder, middle):
-    """Frequency of every band at vmid, as the band search counts it."""
-    return sweep(corner, folder, [(band, middle) for band in range(8)], "band_sweep", windows(range(8)))
+def band_sweep(corner, folder, middle, bands=range(8), name="band_sweep"):
+    """Frequency of each of bands at vmid, as the band search counts it."""
+    bands = list(bands)
+    return sweep(corner, folder, [(band, middle) for band in bands], name, windows(bands))
 
 
-def tuning_curve(corner, folder, band, voltages):
-    """Frequency of one band at each forced vctl."""
-    return sweep(corner, folder, [(band, volts) for volts in voltages], f"tuning_band{band}",
-                 windows([band] * len(voltages)))
+def band_search(corner, folder, middle, target, hint):
+    """The band nearest the target at vmid, found from the bands around hint outwards.
+
+    The frequency falls with the band code, so the band nearest the target among a
+    run of neighbouring codes is the nearest of all once it has a measured neighbour
+    on each side, or is the first or last code. hint only orders the work. Returns
+    the band, the frequency of every code (nan where not run) and the CPU.
+    """
+    frequencies = np.full(8, np.nan)
+    low, high = max(0, hint - 1), min(7, hint + 1)
+    bands, cpu_total = list(range(low, high + 1)), 0.0
+    while bands:
+        found, cpu = band_sweep(corner, folder, middle, bands, f"band_sweep_{bands[0]}_{bands[-1]}")
+        frequencies[bands] = found
+        cpu_total += cpu
+        band = nearest_band(frequencies[low:high + 1], target) + low
+        if band == low and low > 0:
+            bands, low = list(range(max(0, low - 2), low)), max(0, low - 2)
+        elif band == high and high < 7:
+            bands, high = list(range(high + 1, min(7, high + 2) + 1)), min(7, high + 2)
+        else:
+            bands = []
+    return band, frequencies, cpu_total
 
 
 def nearest_band(frequencies, target):
@@ -154,15 +178,27 @@ def voltage_for(voltages, frequencies, target):
 
 
 def lock_point(corner, folder, target):
-    """vmid, the band nearest the target at vmid, the vctl that gives the target, the gain there and the tuning fit."""
+    """vmid, the band nearest the target at vmid, the vctl that gives the target, the gain there and the tuning fit.
+
+    The sides of the hinted band run beside the band search, each deck on its own
+    core, and are run again for another band only when the search ends elsewhere.
+    """
     middle, cpu_total = vmid(corner, folder)
-    frequencies, cpu = band_sweep(corner, folder, middle)
-    cpu_total += cpu
-    band = nearest_band(frequencies, target)
-    sides, cpu = tuning_curve(corner, folder, band, [middle - 0.15, middle + 0.15])
-    cpu_total += cpu
+    hint = BAND_HINTS.get(corner.name, 3)
     voltages = [middle - 0.15, middle, middle + 0.15]
-    tuning = np.array([sides[0], frequencies[band], sides[1]])
+
+    def sides(band):
+        return lambda index: fixed_vctl(corner, folder, voltages[2 * index], [band], [MEASURE_S],
+                                        f"tuning_band{band}_{index}")
+
+    hinted = sides(hint)
+    (band, frequencies, cpu), *runs = ngspice.side_by_side(
+        lambda: band_search(corner, folder, middle, target, hint), lambda: hinted(0), lambda: hinted(1))
+    cpu_total += cpu + sum(cpu for _, cpu in runs)
+    if band != hint:
+        runs = ngspice.side_by_side(*[lambda index=index: sides(band)(index) for index in (0, 1)])
+        cpu_total += sum(cpu for _, cpu in runs)
+    tuning = np.array([runs[0][0][0], frequencies[band], runs[1][0][0]])
     volts, gain = voltage_for(voltages, tuning, target)
     return {"vmid": middle, "bands": frequencies, "band": band, "voltages": voltages,
             "tuning": tuning, "vctl": volts, "gain": gain, "cpu": cpu_total}

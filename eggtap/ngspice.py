@@ -1,9 +1,10 @@
 """ngspice runs for the benches"""
 
+import concurrent.futures
 import os
 import re
-import resource
 import subprocess
+import threading
 from pathlib import Path
 
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
@@ -79,25 +80,48 @@ def run(deck, folder, name):
 
 
 def run_file(deck, folder):
-    """Run a deck file from folder in batch mode; fail on any error."""
+    """Run a deck file from folder in batch mode; fail on any error.
+
+    The CPU is read from this ngspice process alone, so runs made side by side
+    from threads of one bench are each counted once.
+    """
     deck = Path(deck).resolve()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(folder)
     log_path = folder / f"{deck.stem}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT, check=False)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     text = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"{deck.stem}: ngspice exited {result.returncode}; see {log_path}")
+    if process.returncode != 0:
+        raise SimulationError(f"{deck.stem}: ngspice exited {process.returncode}; see {log_path}")
     fatal = FATAL.search(text)
     if fatal:
         raise SimulationError(f"{deck.stem}: '{fatal.group(0).strip()}' in {log_path}")
     return text, cpu
+
+
+def write_spiceinit(folder):
+    """The one-thread .spiceinit beside the decks, replaced whole so that a run starting beside it never reads it half written."""
+    path = folder / ".spiceinit"
+    if path.exists() and path.read_text() == SPICEINIT:
+        return
+    scratch = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    scratch.write_text(SPICEINIT)
+    os.replace(scratch, path)
+
+
+def side_by_side(*jobs):
+    """Call each job in its own thread and return their results in order; the first failure is raised.
+
+    Each job runs its ngspice decks one after another, so a bench uses one core a job.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
 
 
 def figure(text, name):

@@ -38,9 +38,11 @@ module sequencer (
     localparam logic [2:0] FAIL  = 3'd6;
 
     // band counts: target, and the reach of the control window at the final code
+    // The window takes a band from 0.66 to 1.92 times its vmid frequency at the worst
+    // corner, so a band up to 1.75 times the target still locks (N = 10 at fast needs 1.52).
     localparam logic [7:0] TARGET     = 8'd64;
     localparam logic [7:0] REACH_LOW  = 8'd63;
-    localparam logic [7:0] REACH_HIGH = 8'd96;
+    localparam logic [7:0] REACH_HIGH = 8'd112;
 
     logic [7:0] cycles;
     logic [7:0] edges;

@@ -96,3 +96,36 @@ def test_window_frequencies_known_steps():
     assert found == pytest.approx([800e6, 500e6], rel=1e-3)
     with pytest.raises(MeasurementError):
         characterise.window_frequencies(table, [40e-9], [1e-9], 0.9)
+
+
+BAND_FREQUENCIES = np.array([1500e6, 1250e6, 1030e6, 850e6, 700e6, 580e6, 480e6, 400e6])
+
+
+def search_with(monkeypatch, hint, target):
+    """band_search on a made-up band table; returns its result and the bands each sweep ran."""
+    runs = []
+
+    def fake_sweep(corner, folder, middle, bands, name):
+        runs.append(list(bands))
+        return BAND_FREQUENCIES[list(bands)], 10.0
+
+    monkeypatch.setattr(characterise, "band_sweep", fake_sweep)
+    return characterise.band_search(None, None, 0.7, target, hint), runs
+
+
+@pytest.mark.parametrize("hint", range(8))
+def test_band_search_finds_the_nearest_band_from_any_hint(monkeypatch, hint):
+    for target, nearest in ((800e6, 3), (1600e6, 0), (300e6, 7), (760e6, 4), (1100e6, 2)):
+        (band, frequencies, cpu), runs = search_with(monkeypatch, hint, target)
+        assert band == nearest
+        assert cpu == pytest.approx(10.0 * len(runs))
+        ran = sorted(code for bands in runs for code in bands)
+        assert len(ran) == len(set(ran))
+        assert np.isfinite(frequencies[ran]).all() and np.isnan(np.delete(frequencies, ran)).all()
+
+
+def test_band_search_runs_three_bands_at_a_right_hint(monkeypatch):
+    (band, _, _), runs = search_with(monkeypatch, 3, 800e6)
+    assert band == 3 and runs == [[2, 3, 4]]
+    (band, _, _), runs = search_with(monkeypatch, 0, 1600e6)
+    assert band == 0 and runs == [[0, 1]]

@@ -19,13 +19,13 @@ Only `edge_counter`'s Gray counter runs on `div_clk`. A Gray code changes one bi
 |---|---|---|---|
 | RESET | 0 | codes to their reset values, `preset` high, `pfd_en` low, `en` and `rstb` low | `rst_n` released |
 | BIAS | 1 | `en` high, wait 256 cycles, divider held in reset | count done |
-| BAND | 2 | binary search of 3 bits, then a fourth count at the final code | fourth count from 63 to 96, else `band_fail` and FAIL |
+| BAND | 2 | binary search of 3 bits, then a fourth count at the final code | fourth count from 63 to 112, else `band_fail` and FAIL |
 | LOCK | 3 | `preset` low and `pfd_en` high together | lock for 4 windows, or `lock_fail` and FAIL after 32 windows |
 | TRIM | 4 | balance then common trim of each pair, each ended by a rounding comparison | 4 pairs done |
 | READY | 5 | lock monitored | loss of lock with `auto_recal`, or `start` written |
 | FAIL | 6 | `preset` high, `pfd_en` low, status held | `start` written, or one retry if `auto_recal` |
 
-Every count in BAND waits 32 cycles after the band code changes and then counts divided edges over 64 reference cycles, so the search takes 384 cycles. The target is 64 edges. A higher code adds capacitance and lowers the frequency, so the trial bit is kept while the count is above 64. The search therefore ends on the slowest band that still runs faster than the target at vmid, and the loop locks with vctl a little above vmid. The fourth count at that code must lie from 63 to 96, which is the part of the control window the loop can reach from vmid. A target faster than band 0 or slower than band 7 ends outside these limits and sets `band_fail`. The edge count saturates at 255, so a far-off band never reads as near.
+Every count in BAND waits 32 cycles after the band code changes and then counts divided edges over 64 reference cycles, so the search takes 384 cycles. The target is 64 edges. A higher code adds capacitance and lowers the frequency, so the trial bit is kept while the count is above 64. The search therefore ends on the slowest band that still runs faster than the target at vmid, and the loop locks with vctl a little above vmid. The fourth count at that code must lie from 63 to 112, which is the part of the control window the loop can reach from vmid with margin. The window takes a band from 0.66 to 1.92 times its frequency at vmid at the worst corner (model bench tuning curves of the CI run of commit 3c9c6b1), and N = 10 at the fast corner needs band 7 at 1.52 times, so the upper limit is 1.75 times the target. A target faster than band 0 or slower than band 7 ends outside these limits and sets `band_fail`. The edge count saturates at 255, so a far-off band never reads as near.
 
 A write that is accepted and changes N, the band override or its enable restarts the sequence at BAND from any state after BIAS. Entering BAND clears `lock`, `cal_done`, `band_fail`, `lock_fail` and `trim_fail`. A loss of lock in TRIM or READY sets the sticky flag, and with `auto_recal` it restarts the sequence at BAND. From FAIL, `auto_recal` allows one retry. The retry count clears when READY is reached or `start` is written.
 
