@@ -23,6 +23,7 @@ LOCK_TOLERANCE_S = 40e-12
 LOCK_RUN = 20
 RESET_RELEASE_S = 4e-9
 PRE_RUN_S = 34e-9
+POWER_CORNER = "typical"
 # the first divider edge after this anchors the run, the ring having settled from its kick;
 # it comes 9.7 to 10.6 ns after the start at the three corners, so the pre-run ends one period later
 ANCHOR_AFTER_S = 8e-9
@@ -250,7 +251,7 @@ def main():
         return transistor_run(corner, folder, point, SHORT_CYCLES, "transistors")
 
     def behavioural():
-        watts, cpu_power = power_run(corner, folder, point, "power")
+        watts, cpu_power = power_run(corner, folder, point, "power") if corner.name == POWER_CORNER else (None, 0.0)
         settling, cpu_settling = settling_run(corner, folder, point, CYCLES, "settling")
         small, cpu_small = settling_run(corner, folder, point, SMALL_CYCLES, "small_step", SMALL_LEAD_S)
         parameters, cpu_model = model_parameters(corner, folder, point)
@@ -279,7 +280,10 @@ def main():
     compared = min(errors.size, settling.size, SHORT_CYCLES)
     difference = np.max(np.abs(errors[:compared] - settling[:compared])) / abs(errors[0])
     print(f"two_run_difference_pct = {100 * difference:.1f}")
-    print(f"power_mw = {watts * 1e3:.3f}")
+    if watts is None:
+        print(f"loop: power is run at the {POWER_CORNER} corner only, where it is specified")
+    else:
+        print(f"power_mw = {watts * 1e3:.3f}")
 
     # model against the settling run, the transistor edges and a 50 ps step
     agreements = {"settling": agreement(parameters, settling, "settling run"),
