@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from eggtap import characterise, deck, ngspice, waveform  # noqa: E402
 
 TARGET_HZ = 800e6
-SETTLE_S = 24e-9
+# the intervals after 8 ns agreed with those after 24 ns within 0.2 ps in three samples of the CI run of commit 3c9c6b1
+SETTLE_S = 10e-9
 MEASURE_CYCLES = 12
 # a 5 ps step moved no interval by more than 0.17 ps in the ring's seed runs
 SPACING_STEP_S = 25e-12
