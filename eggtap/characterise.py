@@ -135,9 +135,11 @@ def band_search(corner, folder, middle, target, hint):
         cpu_total += cpu
         band = nearest_band(frequencies[low:high + 1], target) + low
         if band == low and low > 0:
-            bands, low = list(range(max(0, low - 2), low)), max(0, low - 2)
+            low -= 1
+            bands = [low]
         elif band == high and high < 7:
-            bands, high = list(range(high + 1, min(7, high + 2) + 1)), min(7, high + 2)
+            high += 1
+            bands = [high]
         else:
             bands = []
     return band, frequencies, cpu_total

@@ -129,3 +129,5 @@ def test_band_search_runs_three_bands_at_a_right_hint(monkeypatch):
     assert band == 3 and runs == [[2, 3, 4]]
     (band, _, _), runs = search_with(monkeypatch, 0, 1600e6)
     assert band == 0 and runs == [[0, 1]]
+    (band, _, _), runs = search_with(monkeypatch, 3, 1100e6)
+    assert band == 2 and runs == [[2, 3, 4], [1]]
