@@ -15,25 +15,32 @@ from eggtap import characterise, deck, ngspice, waveform  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 TARGET_HZ = 800e6
 CODES = np.arange(-16, 16)
-# (balance, common, balance half step, common half step) held in turn on every pair, each for one step of the
-# curve run; the half steps are run where the phase buffer has them
-CURVE_CODES = [(0, 0, 0, 0), (-16, 0, 0, 0), (15, 0, 0, 0), (0, -16, 0, 0), (0, 15, 0, 0)]
-HALF_CODES = [(0, 0, 1, 0), (0, 0, 0, 1)]
-CURVE_START_S = 12e-9
+# (balance, common, balance half step, common half step) on every pair, one run each.
+# A balance step moves the pair apart and a common step moves it together, so the two
+# trims share each run: the difference gives the balance curve and the mean the common one.
+CURVE_CODES = [(0, 0, 0, 0), (-16, 15, 0, 0), (15, -16, 0, 0)]
+HALF_CODES = [(0, 0, 1, 1)]
+# Every curve run holds its codes from its own operating point, so no leg settles inside the run.
 CURVE_SETTLE_S = 3e-9
-CURVE_PERIODS = 4
-FINAL_SETTLE_S = 16e-9
-FINAL_PERIODS = 12
+CURVE_PERIODS = 3
+FINAL_SETTLE_S = 3e-9
+FINAL_PERIODS = 6
 STEP_S = 25e-12
 PERIOD_S = 1 / deck.REFERENCE_HZ
-# detector run: ramps of the input up and down in each mode, then a step in mode 0
-PAIR_RAMP_PCT = 2.0
-PAIR_RAMP_CYCLES = 6
-PHASE_RAMP_PCT = 3.0
-PHASE_RAMP_CYCLES = 8
-STEP_PCT = 1.0
-STEP_CYCLES = 5
+# detector run in reference cycles: settle and a step in mode 0, a ramp down in mode 0, a ramp up in mode 1
+SETTLE_CYCLES = 1
+STEP_CYCLES = 4
+PAIR_RAMP_CYCLES = 3
+PHASE_RAMP_CYCLES = 5
+PAIR_SHARE = 0.015
+PHASE_SHARE = 0.025
+CHANGE_DELAY_S = 0.5e-9
 DETECTOR_STEP_S = 25e-12
+# the averaged input moves by about vdd/100 for each % of duty; a fit far from that is a broken run
+GAIN_RANGE = (0.3, 3.0)
+SEARCH_PASSES = 3
+AVERAGER_NODES = ["mux_a", "mux_b", "filter_a1", "filter_a", "filter_b1", "filter_b", "ref_r1", "filter_r",
+                  "pre_in_a", "pre_in_b"]
 PHASES = [f"v(phase{node})" for node in range(8)]
 
 
@@ -43,162 +50,291 @@ def signed_bits(code):
 
 
 def curve_codes():
-    """The steps of the curve run for this phase buffer."""
+    """The curve runs for this phase buffer."""
     return CURVE_CODES + (HALF_CODES if "trim_half" in deck.ports("phase_buffer") else [])
 
 
-def curve_run(corner, folder, point):
-    """Duty of every phase at each step of curve_codes(), all four pairs at the same codes."""
-    codes = curve_codes()
-    bench = deck.Oscillator(corner, f"EGGTAP trim curves, band {point['band']}, vctl {point['vctl']:.4f} V")
-    characterise.hold_codes(bench, band=point["band"])
-    step_s = CURVE_SETTLE_S + CURVE_PERIODS / TARGET_HZ
-    starts = [CURVE_START_S + index * step_s for index in range(len(codes))]
-    changes = [start - CURVE_SETTLE_S for start in starts]
-    for pair in range(4):
-        bench.code_steps(f"trim{pair}_", 5, [(time, signed_bits(code[0])) for time, code in zip(changes, codes)])
-        bench.code_steps(f"common{pair}_", 5, [(time, signed_bits(code[1])) for time, code in zip(changes, codes)])
-        bench.step(f"trim{pair}_half", [(time, code[2]) for time, code in zip(changes, codes)])
-        bench.step(f"common{pair}_half", [(time, code[3]) for time, code in zip(changes, codes)])
+def padded(codes):
+    """Each pair's (balance, common, balance half, common half), the half steps off unless given."""
+    return [tuple(code) + (0,) * (4 - len(code)) for code in codes]
+
+
+def code_levels(corner, codes):
+    """Level of every trim pin for one set of codes, keyed by pin."""
+    levels = {}
+    for pair, (balance, common, balance_half, common_half) in enumerate(padded(codes)):
+        for bit in range(5):
+            levels[f"trim{pair}_{bit}"] = (signed_bits(balance) >> bit) & 1
+            levels[f"common{pair}_{bit}"] = (signed_bits(common) >> bit) & 1
+        levels[f"trim{pair}_half"] = balance_half
+        levels[f"common{pair}_half"] = common_half
+    return {pin: deck.level(bit, corner.vdd) for pin, bit in levels.items()}
+
+
+def oscillator_duty(corner, folder, point, code_sets, name, settle, periods):
+    """Duty of every phase and its rising edges for each set of codes, every pair held at its codes from the start.
+
+    The sets run as transients of one deck, each from its own operating point, so
+    the models are read once. Returns a list of (duty, edges) and the CPU.
+    """
+    first = padded(code_sets[0])
+    bench = deck.Oscillator(corner, f"EGGTAP phases at {len(code_sets)} sets of codes, band {point['band']}")
+    characterise.hold_codes(bench, band=point["band"], trims=[code[0] for code in first],
+                            commons=[code[1] for code in first])
+    for pair, code in enumerate(first):
+        bench.control(f"trim{pair}_half", code[2])
+        bench.control(f"common{pair}_half", code[3])
     bench.drive_vctl([(0.0, point["vctl"])])
     bench.kick(characterise.RING_KICK)
-    bench.save(*PHASES)
-    stop = starts[-1] + step_s
-    log, cpu = ngspice.run(bench.text(stop, STEP_S, "curves.txt"), folder, "curves")
-    table = waveform.read_table(folder / "curves.txt", PHASES)
-    duty = np.array([[100 * waveform.duty_cycle(table["time"], table[vector], corner.vdd / 2, start,
-                                                start + CURVE_PERIODS / TARGET_HZ + 0.1e-9)
-                      for vector in PHASES] for start in starts])
-    return duty, cpu
+    stop = settle + (periods + 1) / TARGET_HZ
+    lines = deck.transient(bench.initial, PHASES, stop, STEP_S, f"{name}0.txt")
+    control = lines.index(".control")
+    runs = [f"{name}0.txt"]
+    extra = []
+    for index, codes in enumerate(code_sets[1:], start=1):
+        extra += [f"alter v{pin} dc = {volts}" for pin, volts in code_levels(corner, codes).items()]
+        extra += [f"tran {STEP_S / 5:.3e} {stop:.6e} 0 {STEP_S:.3e}",
+                  f"wrdata {name}{index}.txt " + " ".join(PHASES)]
+        runs.append(f"{name}{index}.txt")
+    end = lines.index(".endc")
+    lines = lines[:end] + extra + lines[end:]
+    if lines[control + 1] != "run":
+        raise ngspice.SimulationError("unexpected control section from deck.transient")
+    text = "\n".join(bench.netlist() + lines) + "\n"
+    log, cpu = ngspice.run(text, folder, name)
+    results = []
+    for run in runs:
+        table = waveform.read_table(folder / run, PHASES)
+        duty = [100 * waveform.duty_cycle(table["time"], table[vector], corner.vdd / 2, settle, stop)
+                for vector in PHASES]
+        edges = []
+        for vector in PHASES:
+            found = waveform.rising_edges(table["time"], table[vector], corner.vdd / 2)
+            edges.append(found[found > settle])
+        results.append((np.array(duty), edges))
+    return results, cpu
+
+
+def curve_run(corner, folder, point):
+    """Duty of every phase at each of curve_codes(); rows follow curve_codes()."""
+    sets = [[code] * 4 for code in curve_codes()]
+    results, cpu = oscillator_duty(corner, folder, point, sets, "curves", CURVE_SETTLE_S, CURVE_PERIODS)
+    for code, (duty, _) in zip(curve_codes(), results):
+        print(f"duty: curve codes {code}: " + " ".join(f"{value:.2f}" for value in duty), flush=True)
+    print(f"duty: curve deck, {len(sets)} runs ({cpu:.0f} s)", flush=True)
+    return np.array([duty for duty, _ in results]), cpu
 
 
 def pair_curves(duty, pair, codes):
-    """Balance curve (phase k less phase k+4, %) at every code, the common form of phase k's duty, half steps.
+    """Balance curve (phase k less phase k+4, %), common curve of the pair's mean and half steps.
 
-    duty holds the eight phases' duty at each of codes, the steps of the curve run.
+    duty holds the eight phases' duty at each of codes. Each curve is piecewise linear
+    through the codes measured, so each side of code 0 keeps its own slope.
     """
-    steps = {code: duty[index] for index, code in enumerate(codes)}
-    balance_codes = sorted(code[0] for code in CURVE_CODES if code[1] == 0)
-    common_codes = sorted(code[1] for code in CURVE_CODES if code[0] == 0)
-    difference = [steps[(code, 0, 0, 0)][pair] - steps[(code, 0, 0, 0)][pair + 4] for code in balance_codes]
-    phase = [steps[(0, code, 0, 0)][pair] for code in common_codes]
-    balance_slope = np.polyfit(balance_codes, [steps[(code, 0, 0, 0)][pair] for code in balance_codes], 1)[0]
-    common_slope = np.polyfit(common_codes, phase, 1)[0]
-    curves = {"balance_curve_pct": list(np.interp(CODES, balance_codes, difference)),
-              "common_curve_pct": {"base_pct": float(steps[(0, 0, 0, 0)][pair]),
-                                   "balance_slope_pct": float(balance_slope),
-                                   "common_slope_pct": float(common_slope)}}
-    if (0, 0, 1, 0) in steps:
-        base = steps[(0, 0, 0, 0)]
-        curves["half_balance_pct"] = float((steps[(0, 0, 1, 0)][pair] - steps[(0, 0, 1, 0)][pair + 4])
-                                           - (base[pair] - base[pair + 4]))
-        curves["half_common_pct"] = float(steps[(0, 0, 0, 1)][pair] - base[pair])
+    steps = {tuple(code): duty[index] for index, code in enumerate(codes)}
+    if (0, 0, 0, 0) not in steps:
+        raise waveform.MeasurementError("the curve runs hold no step at codes 0")
+    difference = {code[0]: row[pair] - row[pair + 4] for code, row in steps.items() if code[2:] == (0, 0)}
+    mean = {code[1]: (row[pair] + row[pair + 4]) / 2 for code, row in steps.items() if code[2:] == (0, 0)}
+    for name, points in (("balance", difference), ("common", mean)):
+        if min(points) != CODES[0] or max(points) != CODES[-1]:
+            raise waveform.MeasurementError(f"the {name} curve of pair {pair} does not reach both end codes")
+    balance_codes = sorted(difference)
+    common_codes = sorted(mean)
+    base = steps[(0, 0, 0, 0)]
+    curves = {"base_pct": float(base[pair]),
+              "balance_curve_pct": [float(value) for value in
+                                    np.interp(CODES, balance_codes, [difference[code] for code in balance_codes])],
+              "mean_curve_pct": [float(value) for value in
+                                 np.interp(CODES, common_codes, [mean[code] for code in common_codes])]}
+    if (0, 0, 1, 1) in steps:
+        half = steps[(0, 0, 1, 1)]
+        curves["half_balance_pct"] = float((half[pair] - half[pair + 4]) - (base[pair] - base[pair + 4]))
+        curves["half_common_pct"] = float((half[pair] + half[pair + 4] - base[pair] - base[pair + 4]) / 2)
     return curves
 
 
-def ramp(start, cycles, low, high):
-    """Up and down ramp of a value over whole reference cycles, as (time, value) points."""
-    middle = start + cycles * PERIOD_S
-    return [(start, low), (middle, high), (middle + cycles * PERIOD_S, low)]
+def phase_curve(curves, balance):
+    """Phase k's duty at every common code with the balance code held.
+
+    The balance trim moves phase k by half its change of the difference, and the
+    common trim moves it with the pair's mean.
+    """
+    offset = CODES[0]
+    shift = (curves["balance_curve_pct"][balance - offset] - curves["balance_curve_pct"][-offset]) / 2
+    mean = np.asarray(curves["mean_curve_pct"])
+    return [float(value) for value in curves["base_pct"] + shift + mean - mean[-offset]]
+
+
+def search_case(curves, trips, response, balances):
+    """Input of the RTL's trim search, each pair's common curve taken at its given balance code."""
+    pairs = []
+    for curve, balance in zip(curves, balances):
+        pair = {"balance_curve_pct": curve["balance_curve_pct"], "common_curve_pct": phase_curve(curve, balance),
+                "trip_offset_pct": list(trips)}
+        for key in ("half_balance_pct", "half_common_pct"):
+            if key in curve:
+                pair[key] = curve[key]
+        pairs.append(pair)
+    return {"pairs": pairs, "step_response": list(response)}
+
+
+def detector_program(first_edge):
+    """Edge times, the duty program of in_p and the mode steps of the detector run."""
+    edge = [first_edge + index * PERIOD_S for index in range(SETTLE_CYCLES + STEP_CYCLES + PAIR_RAMP_CYCLES
+                                                             + PHASE_RAMP_CYCLES + 1)]
+    step = edge[SETTLE_CYCLES] + CHANGE_DELAY_S
+    pair_ramp = edge[SETTLE_CYCLES + STEP_CYCLES] + CHANGE_DELAY_S
+    phase_ramp = edge[SETTLE_CYCLES + STEP_CYCLES + PAIR_RAMP_CYCLES] + CHANGE_DELAY_S
+    low, high = 0.5 - PAIR_SHARE, 0.5 + PAIR_SHARE
+    program = [(0.0, low), (step, low), (step + 0.05e-9, high), (pair_ramp, high),
+               (pair_ramp + PAIR_RAMP_CYCLES * PERIOD_S - CHANGE_DELAY_S, low),
+               (phase_ramp, 0.5 - PHASE_SHARE),
+               (phase_ramp + PHASE_RAMP_CYCLES * PERIOD_S - CHANGE_DELAY_S, 0.5 + PHASE_SHARE)]
+    return edge, program, step, phase_ramp
 
 
 def detector_run(corner, folder):
     """Trip point of the detector in each mode and its step response, with pair 0 selected.
 
-    The duty of pair 0 is ramped up and then down in each mode, so the averager's
-    lag cancels in the mean of the two trips. Each trip is read against the duty
-    measured at the detector's inputs.
+    In mode 0 the duty of pair 0 is stepped up, which gives the step response, and
+    then ramped down. In mode 1 it is ramped up.
     """
     bench = deck.Detector(corner, "EGGTAP duty detector trip and step", TARGET_HZ)
     first_edge = 5e-9
+    edge, program, step, phase_ramp = detector_program(first_edge)
     bench.reference(first_edge)
     bench.control("en", 1)
     bench.control("det_en", 1)
     bench.code("sel", 0, 2)
-    begin = first_edge + 2 * PERIOD_S
-    mode_one = begin + 2 * (PAIR_RAMP_CYCLES + 1) * PERIOD_S
-    step = mode_one + 2 * (PHASE_RAMP_CYCLES + 1) * PERIOD_S + 0.5e-9
-    stop = step + STEP_CYCLES * PERIOD_S + 1e-9
-    bench.step("mode", [(0.0, 0), (mode_one - PERIOD_S, 1), (step - 2 * PERIOD_S, 0)])
-    up = ramp(begin, PAIR_RAMP_CYCLES, 0.5 - PAIR_RAMP_PCT / 400, 0.5 + PAIR_RAMP_PCT / 400)
-    single = ramp(mode_one, PHASE_RAMP_CYCLES, 0.5 - PHASE_RAMP_PCT / 200, 0.5 + PHASE_RAMP_PCT / 200)
-    low, high = 0.5 - STEP_PCT / 400, 0.5 + STEP_PCT / 400
-    bench.duty([(0.0, up[0][1])] + up + single + [(step - 2 * PERIOD_S, low), (step, low), (step + 0.05e-9, high)])
+    bench.step("mode", [(0.0, 0), (phase_ramp - CHANGE_DELAY_S / 2, 1)])
+    bench.duty(program)
+    for node in AVERAGER_NODES:
+        bench.start_at(f"xdetector.{node}", corner.vdd / 2)
     saved = ["v(ref)", "v(cmp)", "v(phase0)", "v(phase4)", "v(xdetector.pre_in_a)", "v(xdetector.pre_in_b)"]
     bench.save(*saved)
+    stop = edge[-1] + 2.5e-9
     log, cpu = ngspice.run(bench.text(stop, DETECTOR_STEP_S, "detector.txt"), folder, "detector")
     table = waveform.read_table(folder / "detector.txt", saved)
-    time = table["time"]
-    edges = waveform.rising_edges(time, table["v(ref)"], corner.vdd / 2)
-    edges = edges[(edges > PERIOD_S) & (edges < time[-1] - 2e-9)]
-    decisions = waveform.samples_at(time, table["v(cmp)"], edges + 2e-9) > corner.vdd / 2
-
-    # trip of each mode from the ramps, against the duty measured at the detector's inputs
-    held = {vector: np.array([100 * waveform.duty_cycle(time, table[vector], corner.vdd / 2, edge - PERIOD_S, edge)
-                              for edge in edges]) for vector in ("v(phase0)", "v(phase4)")}
-    inputs = (held["v(phase0)"] - held["v(phase4)"], held["v(phase0)"] - 50)
+    record = detector_record(table, corner.vdd, step, phase_ramp)
+    response = step_response(record["edges"], record["pre"], record["inputs"][0], step, STEP_CYCLES)
     trips = []
-    for points, values in zip((up, single), inputs):
-        start, middle, end = (time for time, _ in points)
-        inside = (edges > start) & (edges <= end)
-        rising = edges <= middle
-        trips.append(trip_from_ramp(values[inside & rising], decisions[inside & rising],
-                                    values[inside & ~rising], decisions[inside & ~rising]))
-
-    # step response at the edges after the step
-    difference = table["v(xdetector.pre_in_a)"] - table["v(xdetector.pre_in_b)"]
-    after = edges[edges > step][:STEP_CYCLES]
-    levels = waveform.samples_at(time, difference, np.concatenate([[step], after]))
-    settled = levels[-1]
-    if abs(settled - levels[0]) < 1e-4:
-        raise waveform.MeasurementError("the averager did not move with the duty step")
-    response = list((levels[1:] - levels[0]) / (settled - levels[0]))
+    for mode in (0, 1):
+        trips.append(trip_point(record["inputs"][mode], record["pre"], record["decisions"],
+                                record["window"][mode], response, corner.vdd))
     return trips, response, cpu
 
 
-def trip_from_ramp(up_values, up_decisions, down_values, down_decisions):
-    """Mean of the input at the first decision of 1 on the way up and the first of 0 on the way down."""
-    rising = np.nonzero(up_decisions)[0]
-    falling = np.nonzero(~down_decisions)[0]
-    if rising.size == 0 or falling.size == 0 or rising[0] == 0 or falling[0] == 0:
-        raise waveform.MeasurementError("the detector does not trip inside its ramp")
-    return float((up_values[rising[0]] + up_values[rising[0] - 1] + down_values[falling[0]]
-                  + down_values[falling[0] - 1]) / 4)
+def detector_record(table, vdd, step, phase_ramp):
+    """Per reference edge: the duty quantity of each mode, the preamp input and the decision."""
+    time = table["time"]
+    edges = waveform.rising_edges(time, table["v(ref)"], vdd / 2)
+    edges = edges[(edges > PERIOD_S) & (edges < time[-1] - 2.1e-9)]
+    if edges.size < SETTLE_CYCLES + STEP_CYCLES + PAIR_RAMP_CYCLES + PHASE_RAMP_CYCLES:
+        raise waveform.MeasurementError(f"the detector run holds {edges.size} reference edges")
+    decisions = waveform.samples_at(time, table["v(cmp)"], edges + 2e-9) > vdd / 2
+    pre = waveform.samples_at(time, table["v(xdetector.pre_in_a)"] - table["v(xdetector.pre_in_b)"], edges)
+    held = {vector: np.array([100 * waveform.duty_cycle(time, table[vector], vdd / 2, edge - PERIOD_S, edge)
+                              for edge in edges]) for vector in ("v(phase0)", "v(phase4)")}
+    inputs = (held["v(phase0)"] - held["v(phase4)"], held["v(phase0)"] - 50)
+    # Leave out the edges that settle from the initial conditions
+    settled = edges > edges[0] + (SETTLE_CYCLES - 0.5) * PERIOD_S
+    window = (settled & (edges < phase_ramp), edges > phase_ramp + PERIOD_S / 2)
+    return {"edges": edges, "decisions": decisions, "pre": pre, "inputs": inputs, "window": window}
+
+
+def step_response(edges, levels_at_edges, values, step, count):
+    """Fraction of a duty step that the averaged input reaches at each of count edges after it, the last taken as 1.
+
+    values holds the duty over the cycle before each edge. The phases do not hold a
+    clean step at the detector's inputs, so the response is solved edge by edge from
+    the duty changes of every cycle since the step.
+    """
+    after = np.nonzero(edges > step)[0][:count]
+    before = np.nonzero(edges < step)[0]
+    if after.size < count or before.size == 0:
+        raise waveform.MeasurementError("the run holds too few edges around the step")
+    first = before[-1]
+    levels = np.asarray(levels_at_edges)[after] - levels_at_edges[first]
+    changes = np.diff(np.asarray(values)[first:after[-1] + 1])
+    if abs(changes[0]) < 0.5:
+        raise waveform.MeasurementError(f"the duty moved only {changes[0]:+.3f}% in the cycle of the step")
+
+    # weight of a change of age k at an edge, the last also for every older change
+    weights = []
+    for index in range(count):
+        known = sum(changes[age] * weights[index - age] for age in range(1, index + 1))
+        weights.append((levels[index] - known) / changes[0])
+    if abs(weights[-1]) < 1e-4:
+        raise waveform.MeasurementError("the averager did not move with the duty step")
+    response = np.array(weights) / weights[-1]
+    if np.any(response < 0) or np.any(response > 1.5):
+        raise waveform.MeasurementError("the step response leaves 0 to 1.5 of the step: "
+                                        + " ".join(f"{value:.3f}" for value in response))
+    return [float(value) for value in response]
+
+
+def lagged(values, response):
+    """What a linear averager with this step response holds at each edge, for values held over the cycle before it."""
+    values = np.asarray(values, dtype=float)
+    result = np.full(values.size, values[0])
+    for index in range(1, values.size):
+        change = values[index] - values[index - 1]
+        for age in range(values.size - index):
+            result[index + age] += change * (response[age] if age < len(response) else 1.0)
+    return result
+
+
+def trip_point(values, pre, decisions, window, response, vdd):
+    """Duty quantity at which the detector turns over, from one mode's edges.
+
+    The averaged input is fitted against the lagged duty. The latch's threshold lies
+    between the highest input it called 0 and the lowest it called 1, and the point of
+    that bracket nearest 0 V is taken, because the comparator's own offset is a few
+    millivolts while one ramp step moves the input by 10 to 30 mV.
+    """
+    values = lagged(values, response)[window]
+    pre = np.asarray(pre)[window]
+    decisions = np.asarray(decisions)[window]
+    if values.size < 3:
+        raise waveform.MeasurementError(f"{values.size} decisions are too few for a trip point")
+    if decisions.all() or not decisions.any():
+        raise waveform.MeasurementError(f"the detector decided {int(decisions[0])} at every edge, so its trip "
+                                        f"lies outside {values.min():+.2f}% to {values.max():+.2f}%")
+    gain, offset = np.polyfit(values, pre, 1)
+    nominal = vdd / 100
+    if not GAIN_RANGE[0] * nominal < gain < GAIN_RANGE[1] * nominal:
+        raise waveform.MeasurementError(f"the averaged input moves {gain * 1e3:.2f} mV a % of duty, "
+                                        f"against about {nominal * 1e3:.1f} mV")
+    low, high = pre[~decisions].max(), pre[decisions].min()
+    threshold = min(max(0.0, low), high) if low < high else (low + high) / 2
+    return float((threshold - offset) / gain)
 
 
 def trim_search(folder, curves, trips, response):
-    """Run the RTL's own trim search in Icarus on the measured curves; returns the final codes."""
-    case = {"pairs": [{**curves[pair], "trip_offset_pct": trips} for pair in range(4)],
-            "step_response": response}
-    (folder / "trim_input.json").write_text(json.dumps(case, indent=1) + "\n")
-    result = subprocess.run([sys.executable, "-m", "tests.logic.trim_search", str(folder / "trim_input.json"),
-                             str(folder / "trim_output.json")], cwd=ROOT, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True, check=False)
-    print(result.stdout, end="", flush=True)
-    if result.returncode != 0:
-        raise RuntimeError(f"the trim search failed with exit code {result.returncode}")
-    found = json.loads((folder / "trim_output.json").read_text())
-    return [(pair["balance"], pair["common"]) for pair in found["pairs"]]
+    """Run the RTL's own trim search in Icarus on the measured curves; returns the final codes.
 
-
-def final_run(corner, folder, point, codes):
-    """Duty of every phase and the spacing at the final codes."""
-    bench = deck.Oscillator(corner, f"EGGTAP trimmed phases, codes {codes}")
-    characterise.hold_codes(bench, band=point["band"], trims=[balance for balance, _ in codes],
-                            commons=[common for _, common in codes])
-    bench.drive_vctl([(0.0, point["vctl"])])
-    bench.kick(characterise.RING_KICK)
-    bench.save(*PHASES)
-    stop = FINAL_SETTLE_S + (FINAL_PERIODS + 1) / TARGET_HZ
-    log, cpu = ngspice.run(bench.text(stop, STEP_S, "trimmed.txt"), folder, "trimmed")
-    table = waveform.read_table(folder / "trimmed.txt", PHASES)
-    duty = [100 * waveform.duty_cycle(table["time"], table[vector], corner.vdd / 2, FINAL_SETTLE_S, stop)
-            for vector in PHASES]
-    edges = []
-    for vector in PHASES:
-        found = waveform.rising_edges(table["time"], table[vector], corner.vdd / 2)
-        edges.append(found[found > FINAL_SETTLE_S])
-    return duty, waveform.spacing_errors(edges), cpu
+    The common curve handed to the search is phase k's duty at the balance code the
+    search settles on, which is not known beforehand. The search is therefore rerun with
+    the last run's balance codes until they repeat.
+    """
+    balances = [0, 0, 0, 0]
+    for attempt in range(SEARCH_PASSES):
+        case = search_case(curves, trips, response, balances)
+        (folder / "trim_input.json").write_text(json.dumps(case, indent=1) + "\n")
+        result = subprocess.run([sys.executable, "-m", "tests.logic.trim_search", str(folder / "trim_input.json"),
+                                 str(folder / "trim_output.json")], cwd=ROOT, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True, check=False)
+        print(result.stdout, end="", flush=True)
+        if result.returncode != 0:
+            raise RuntimeError(f"the trim search failed with exit code {result.returncode}")
+        found = json.loads((folder / "trim_output.json").read_text())
+        codes = [(pair["balance"], pair["common"]) for pair in found["pairs"]]
+        if [balance for balance, _ in codes] == balances:
+            return codes
+        balances = [balance for balance, _ in codes]
+        print(f"duty: search pass {attempt + 1} moved the balance codes to {balances}; running again", flush=True)
+    raise RuntimeError(f"the balance codes did not repeat in {SEARCH_PASSES} passes of the trim search")
 
 
 def main():
@@ -209,35 +345,39 @@ def main():
     # band and vctl for 800 MHz
     point = characterise.lock_point(corner, folder, TARGET_HZ)
     cpu_total = point["cpu"]
-    print(f"duty: band {point['band']}, vctl {point['vctl']:.4f} V for 800 MHz", flush=True)
+    print(f"duty: band {point['band']}, vctl {point['vctl']:.4f} V for 800 MHz ({point['cpu']:.0f} s)", flush=True)
 
     # trim curves of every pair
     duty, cpu = curve_run(corner, folder, point)
     cpu_total += cpu
     curves = [pair_curves(duty, pair, curve_codes()) for pair in range(4)]
     for pair, curve in enumerate(curves):
-        common = curve["common_curve_pct"]
-        print(f"duty: pair {pair}: at codes 0 {duty[0][pair]:.2f}% and {duty[0][pair + 4]:.2f}%, "
-              f"balance {common['balance_slope_pct']:.3f}% and common {common['common_slope_pct']:.3f}% a code",
-              flush=True)
+        balance = np.diff(curve["balance_curve_pct"]) / 2
+        common = np.diff(curve["mean_curve_pct"])
+        print(f"duty: pair {pair}: at codes 0 {duty[0][pair]:.2f}% and {duty[0][pair + 4]:.2f}%, phase k moves "
+              f"{balance.mean():.3f}% (balance) and {common.mean():.3f}% (common) a code on average, "
+              f"{balance[15]:.3f}% and {common[15]:.3f}% from -1 to 0", flush=True)
         print(f"untrimmed_duty_pct = {duty[0][pair]:.3f}")
         print(f"untrimmed_duty_pct = {duty[0][pair + 4]:.3f}")
-        print(f"balance_lsb_pct = {common['balance_slope_pct']:.4f}")
-        print(f"common_lsb_pct = {common['common_slope_pct']:.4f}")
+        print(f"balance_lsb_pct = {balance.mean():.4f}")
+        print(f"common_lsb_pct = {common.mean():.4f}")
 
     # detector trip points and step response
     trips, response, cpu = detector_run(corner, folder)
     cpu_total += cpu
     print(f"duty: detector trips at {trips[0]:+.3f}% (pair) and {trips[1]:+.3f}% (phase against reference); "
-          "step response " + " ".join(f"{fraction:.3f}" for fraction in response), flush=True)
+          "step response " + " ".join(f"{fraction:.3f}" for fraction in response) + f" ({cpu:.0f} s)", flush=True)
     print(f"detector_pair_trip_pct = {trips[0]:.4f}")
     print(f"detector_phase_trip_pct = {trips[1]:.4f}")
     print(f"detector_second_edge_fraction = {response[1]:.4f}")
 
     # the RTL's search, then the phases at its codes
     codes = trim_search(folder, curves, trips, response)
-    duty, spacing, cpu = final_run(corner, folder, point, codes)
+    results, cpu = oscillator_duty(corner, folder, point, [codes], "trimmed", FINAL_SETTLE_S, FINAL_PERIODS)
+    duty, edges = results[0]
     cpu_total += cpu
+    spacing = waveform.spacing_errors(edges)
+    print(f"duty: trimmed phases ({cpu:.0f} s)", flush=True)
     for pair, (balance, common) in enumerate(codes):
         print(f"duty: pair {pair}: balance {balance:+d}, common {common:+d}: "
               f"{duty[pair]:.3f}% and {duty[pair + 4]:.3f}%")

@@ -15,56 +15,217 @@ from eggtap.waveform import MeasurementError  # noqa: E402
 CODES = duty.CURVE_CODES + duty.HALF_CODES
 
 
-def fake_duty(balance_step, common_step, offset=0.0):
-    """Duty of eight phases at every curve step, pairs with their own balance step."""
+def trim_effect(code, below, above, jump):
+    """A trim's move at a code: one step below zero, another above, and an extra jump at -1."""
+    return above * code if code >= 0 else below * code - jump
+
+
+def fake_duty(balance_steps, common_step, offset=0.0, jump=0.0):
+    """Duty of eight phases at every curve deck, pairs with their own balance step."""
     rows = []
     for balance, common, balance_half, common_half in CODES:
-        balance += balance_half / 2
-        common += common_half / 2
-        row = [50 + offset + balance_step[pair % 4] * balance * (1 if pair < 4 else -1) + common_step * common
-               for pair in range(8)]
+        row = []
+        for phase in range(8):
+            pair, sign = phase % 4, (1 if phase < 4 else -1)
+            step = balance_steps[pair]
+            moved = trim_effect(balance, step, step, jump) + balance_half * step / 2
+            row.append(50 + offset + sign * moved + trim_effect(common, common_step, common_step, jump)
+                       + common_half * common_step / 2)
         rows.append(row)
     return np.array(rows)
 
 
 def test_pair_curves_known_answer():
+    print("duty test: curves of pair 1 from a known table")
     curves = duty.pair_curves(fake_duty([0.3, 0.2, 0.1, 0.4], 0.25, offset=1.0), 1, CODES)
+    assert curves["base_pct"] == pytest.approx(51.0)
     assert curves["balance_curve_pct"][0] == pytest.approx(2 * 0.2 * -16)
     assert curves["balance_curve_pct"][16] == pytest.approx(0.0)
     assert curves["balance_curve_pct"][31] == pytest.approx(2 * 0.2 * 15)
-    common = curves["common_curve_pct"]
-    assert common["base_pct"] == pytest.approx(51.0)
-    assert common["balance_slope_pct"] == pytest.approx(0.2)
-    assert common["common_slope_pct"] == pytest.approx(0.25)
+    assert curves["balance_curve_pct"][20] == pytest.approx(2 * 0.2 * 4)
+    assert curves["mean_curve_pct"][0] == pytest.approx(51.0 - 0.25 * 16)
+    assert curves["mean_curve_pct"][31] == pytest.approx(51.0 + 0.25 * 15)
     assert curves["half_balance_pct"] == pytest.approx(0.2)
     assert curves["half_common_pct"] == pytest.approx(0.125)
 
 
+def test_pair_curves_bend_at_code_0():
+    print("duty test: each side of code 0 keeps its own slope")
+    table = fake_duty([0.2] * 4, 0.2)
+    table[1, :4] -= 0.8
+    table[1, 4:] -= 0.8
+    curves = duty.pair_curves(table, 0, CODES)
+    mean = np.array(curves["mean_curve_pct"])
+    assert mean[16] - mean[15] == pytest.approx(0.2)
+    assert mean[0] == pytest.approx(50 + 0.2 * -16)
+    assert mean[31] == pytest.approx(50 + 0.2 * 15 - 0.8)
+    assert mean[31] - mean[30] == pytest.approx((0.2 * 15 - 0.8) / 15)
+    assert curves["balance_curve_pct"][31] == pytest.approx(2 * 0.2 * 15)
+
+
 def test_pair_curves_keep_each_pair_apart():
+    print("duty test: each pair's curve from its own phases")
     table = fake_duty([0.3, 0.1, 0.1, 0.1], 0.25)
-    assert duty.pair_curves(table, 0, CODES)["common_curve_pct"]["balance_slope_pct"] == pytest.approx(0.3)
-    assert duty.pair_curves(table, 3, CODES)["common_curve_pct"]["balance_slope_pct"] == pytest.approx(0.1)
+    assert duty.pair_curves(table, 0, CODES)["balance_curve_pct"][31] == pytest.approx(2 * 0.3 * 15)
+    assert duty.pair_curves(table, 3, CODES)["balance_curve_pct"][31] == pytest.approx(2 * 0.1 * 15)
     assert "half_balance_pct" not in duty.pair_curves(table[:len(duty.CURVE_CODES)], 0, duty.CURVE_CODES)
 
 
-def test_trip_from_ramp_known_answer():
-    values = np.linspace(-1, 1, 11)
-    up = values > 0.25
-    down_values = values[::-1]
-    down = down_values > 0.05
-    trip = duty.trip_from_ramp(values, up, down_values, down)
-    assert trip == pytest.approx((0.4 + 0.2 + 0.0 + 0.2) / 4)
-
-
-def test_trip_from_ramp_rejects_no_trip():
-    values = np.linspace(-1, 1, 11)
+def test_pair_curves_reject_missing_steps():
+    print("duty test: curves without an end code or codes 0 fail")
+    table = fake_duty([0.2] * 4, 0.2)
     with pytest.raises(MeasurementError):
-        duty.trip_from_ramp(values, np.zeros(11, bool), values[::-1], np.ones(11, bool))
+        duty.pair_curves(table[[0, 1, 3]], 0, [CODES[0], CODES[1], CODES[3]])
     with pytest.raises(MeasurementError):
-        duty.trip_from_ramp(values, np.ones(11, bool), values[::-1], np.zeros(11, bool))
+        duty.pair_curves(table[1:], 0, CODES[1:])
 
 
-def test_ramp_points():
-    points = duty.ramp(1e-9, 4, 0.4, 0.6)
-    assert [time for time, _ in points] == pytest.approx([1e-9, 1e-9 + 80e-9, 1e-9 + 160e-9])
-    assert [value for _, value in points] == [0.4, 0.6, 0.4]
+def test_phase_curve_takes_half_the_balance_move():
+    print("duty test: phase k at a balance code and every common code")
+    curves = duty.pair_curves(fake_duty([0.2] * 4, 0.25, offset=1.0), 2, CODES)
+    phase = duty.phase_curve(curves, -8)
+    assert len(phase) == 32
+    assert phase[16] == pytest.approx(51.0 - 0.2 * 8)
+    assert phase[20] - phase[16] == pytest.approx(0.25 * 4)
+    assert duty.phase_curve(curves, 5)[16] == pytest.approx(51.0 + 0.2 * 5)
+
+
+def test_search_case_fields():
+    print("duty test: the search input carries every pair's curves, trips and halves")
+    curves = [duty.pair_curves(fake_duty([0.2] * 4, 0.25), pair, CODES) for pair in range(4)]
+    case = duty.search_case(curves, [0.1, 0.6], [0.6, 0.9, 1.0], [0, -3, 2, 0])
+    assert len(case["pairs"]) == 4
+    assert case["pairs"][1]["trip_offset_pct"] == [0.1, 0.6]
+    assert case["pairs"][1]["common_curve_pct"][16] == pytest.approx(50 - 0.2 * 3)
+    assert case["pairs"][3]["half_common_pct"] == pytest.approx(0.125)
+    assert case["step_response"] == [0.6, 0.9, 1.0]
+
+
+def test_step_response_known_answer():
+    print("duty test: step response of a known averager behind a clean step")
+    edges = np.arange(6) * 20e-9
+    values = np.array([-3.0, -3.0, 3.0, 3.0, 3.0, 3.0])
+    levels = 0.018 * duty.lagged(values, [0.6, 0.9, 0.98, 1.0]) + 0.004
+    response = duty.step_response(edges, levels, values, 25e-9, 4)
+    assert response == pytest.approx([0.6, 0.9, 0.98, 1.0])
+    falling = duty.step_response(edges, -levels, -values, 25e-9, 4)
+    assert falling == pytest.approx([0.6, 0.9, 0.98, 1.0])
+
+
+def test_step_response_removes_an_uneven_step():
+    print("duty test: a duty that overshoots after the step leaves the averager's own response")
+    edges = np.arange(7) * 20e-9
+    values = np.array([-5.0, -5.0, 3.8, 1.3, 1.3, 1.3, 1.3])
+    levels = 0.018 * duty.lagged(values, [0.7, 0.95, 0.99, 1.0])
+    response = duty.step_response(edges, levels, values, 25e-9, 4)
+    assert response == pytest.approx([0.7, 0.95, 0.99, 1.0])
+    apparent = (levels[2:6] - levels[1]) / (levels[5] - levels[1])
+    assert apparent[0] > 0.75
+
+
+def test_step_response_rejects_bad_runs():
+    print("duty test: a flat, short or wild step fails")
+    edges = np.arange(6) * 20e-9
+    values = np.array([-3.0, -3.0, 3.0, 3.0, 3.0, 3.0])
+    with pytest.raises(MeasurementError):
+        duty.step_response(edges, np.full(6, 0.1), values, 25e-9, 4)
+    with pytest.raises(MeasurementError):
+        duty.step_response(edges, np.linspace(0.1, 0.2, 6), values, 85e-9, 4)
+    with pytest.raises(MeasurementError):
+        duty.step_response(edges, np.array([0.1, 0.1, 0.5, 0.1, 0.2, 0.2]), values, 25e-9, 4)
+    with pytest.raises(MeasurementError):
+        duty.step_response(edges, np.linspace(0.1, 0.2, 6), np.zeros(6), 25e-9, 4)
+
+
+def test_lagged_follows_the_step_response():
+    print("duty test: lagged values of a single step and of two steps")
+    lagged = duty.lagged([1, 1, 2, 2, 2, 2], [0.5, 0.75, 1.0])
+    assert lagged == pytest.approx([1, 1, 1.5, 1.75, 2, 2])
+    lagged = duty.lagged([0, 1, 1, 3, 3], [0.5, 1.0])
+    assert lagged == pytest.approx([0, 0.5, 1, 2, 3])
+
+
+def detector_edges(trip, threshold, gain=0.018, offset=0.0):
+    """A ramp up and down of a settled averager, the latch calling 1 above its threshold."""
+    values = np.concatenate([np.linspace(-2, 2, 9), np.linspace(2, -2, 9)]) + offset
+    pre = gain * (values - trip) + threshold
+    return values, pre, pre > threshold
+
+
+def test_trip_point_known_answer():
+    print("duty test: trip point of a known detector, both ways of the ramp")
+    values, pre, decisions = detector_edges(0.3, 0.002)
+    window = np.ones(values.size, bool)
+    trip = duty.trip_point(values, pre, decisions, window, [1.0], 1.8)
+    assert trip == pytest.approx(0.3, abs=0.25)
+    assert trip != pytest.approx(-0.3, abs=0.25)
+    reverse = duty.trip_point(values[::-1], pre[::-1], decisions[::-1], window, [1.0], 1.8)
+    assert reverse == pytest.approx(trip)
+    later = duty.trip_point(values, pre, decisions, np.arange(values.size) >= 4, [1.0], 1.8)
+    assert later == pytest.approx(0.3, abs=0.25)
+
+
+def test_trip_point_follows_the_latch_threshold():
+    print("duty test: the trip moves with the latch threshold over the gain")
+    values = np.linspace(-2, 2, 41)
+    pre = 0.018 * values
+    trip = duty.trip_point(values, pre, pre > 0.009, np.ones(41, bool), [1.0], 1.8)
+    assert trip == pytest.approx(0.5, abs=0.11)
+    trip = duty.trip_point(values, pre, pre > -0.009, np.ones(41, bool), [1.0], 1.8)
+    assert trip == pytest.approx(-0.5, abs=0.11)
+
+
+def test_trip_point_takes_the_bracket_point_nearest_zero():
+    print("duty test: a wide bracket gives its end nearest 0 V, on either side")
+    values = np.array([-2.0, -1.0, 0.5, 2.0])
+    pre = 0.018 * values
+    assert duty.trip_point(values, pre, pre > 0.012, np.ones(4, bool), [1.0], 1.8) == pytest.approx(0.5)
+    assert duty.trip_point(values, pre, pre > -0.030, np.ones(4, bool), [1.0], 1.8) == pytest.approx(-1.0)
+    assert duty.trip_point(values, pre, pre > -0.010, np.ones(4, bool), [1.0], 1.8) == pytest.approx(0.0)
+
+
+def test_trip_point_rejects_an_unbracketed_trip():
+    print("duty test: a detector that never turns over fails")
+    values, pre, _ = detector_edges(0.3, 0.0)
+    window = np.ones(values.size, bool)
+    with pytest.raises(MeasurementError):
+        duty.trip_point(values, pre, np.ones(values.size, bool), window, [1.0], 1.8)
+    with pytest.raises(MeasurementError):
+        duty.trip_point(values, pre, np.zeros(values.size, bool), window, [1.0], 1.8)
+    with pytest.raises(MeasurementError):
+        duty.trip_point(values, pre, pre > 0, np.arange(values.size) < 2, [1.0], 1.8)
+
+
+def test_trip_point_rejects_a_dead_averager():
+    print("duty test: an averaged input that does not follow the duty fails")
+    values, pre, decisions = detector_edges(0.3, 0.0, gain=0.0005)
+    with pytest.raises(MeasurementError):
+        duty.trip_point(values, pre, decisions, np.ones(values.size, bool), [1.0], 1.8)
+    with pytest.raises(MeasurementError):
+        duty.trip_point(values, -pre, decisions, np.ones(values.size, bool), [1.0], 1.8)
+
+
+def test_detector_program_order():
+    print("duty test: the detector run's program rises in time and spans both trips")
+    edges, program, step, phase_ramp = duty.detector_program(5e-9)
+    times = [time for time, _ in program]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert edges[duty.SETTLE_CYCLES] < step < edges[duty.SETTLE_CYCLES + 1]
+    assert step < phase_ramp < edges[-1]
+    shares = [share for _, share in program]
+    assert min(shares) == pytest.approx(0.5 - duty.PHASE_SHARE)
+    assert max(shares) == pytest.approx(0.5 + duty.PHASE_SHARE)
+
+
+def test_code_levels_two_complement_bits():
+    print("duty test: trim pin levels of a negative and a positive code")
+
+    class Corner:
+        vdd = 1.8
+
+    levels = duty.code_levels(Corner, [(0, 0), (0, 0), (-3, 5, 1, 0), (0, 0)])
+    assert [levels[f"trim2_{bit}"] for bit in range(5)] == [1.8, 0.0, 1.8, 1.8, 1.8]
+    assert [levels[f"common2_{bit}"] for bit in range(5)] == [1.8, 0.0, 1.8, 0.0, 0.0]
+    assert levels["trim2_half"] == 1.8
+    assert levels["common2_half"] == 0.0
+    assert levels["trim0_4"] == 0.0

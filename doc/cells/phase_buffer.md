@@ -26,21 +26,22 @@ The trim logic sets the balance code first against the pair and then the common 
 | ibias | input | 5 uA trim bias from `ibias_trimk` of the bias cell, into a diode-connected nfet |
 | vdd, vss | supply | 1.8 V and ground |
 
-The subcircuit is `phase_buffer` in `spice/phase_buffer.spice`, with the ports in the order `in_p in_n trim4 trim3 trim2 trim1 trim0 trim_half common4 common3 common2 common1 common0 common_half out_p out_n ibias vdd vss`. Each input drives 8.9 um of gate width (nfet W 2.46 and pfet W 6.4 at L 0.15). The cell uses only kit transistors (117 devices), and it contains no wire estimates.
+The subcircuit is `phase_buffer` in `spice/phase_buffer.spice`, with the ports in the order `in_p in_n trim4 trim3 trim2 trim1 trim0 trim_half common4 common3 common2 common1 common0 common_half out_p out_n ibias vdd vss`. Each input drives 8.9 um of gate width (nfet W 2.46 and pfet W 6.4 at L 0.15). The cell uses only kit transistors (163 devices), and it contains no wire estimates.
 
 ## Trim codes
 
-Both codes run from -16 to +15 in two's complement. Each code bit switches its own legs through one inverter, and there is no decoder. Bits 0 to 3 switch legs of 1, 2, 4 and 8 units in the positive direction, and bit 4 switches a leg of 16 units in the negative direction. Every leg is off at code 0.
+Both codes run from -16 to +15 in two's complement. Each trim drives the legs of one direction at a time, so no two legs oppose each other at any code. A positive code turns on the positive legs of its set bits 0 to 3. A negative code turns on a one-unit sign leg and the negative legs of its clear bits 0 to 3, so code -1 is one unit and code -16 is sixteen. Every leg is off at code 0.
 
-| Bit | Balance legs | Common legs |
+| Bits | Balance legs | Common legs |
 |---|---|---|
-| trim0 to trim3, common0 to common3 | 2^k nfet units pulling mid_p down and 2^k pfet units pulling mid_n up | 2^k nfet units pulling each mid node down |
-| trim4, common4 | 16 nfet units pulling mid_n down and 16 pfet units pulling mid_p up | 16 double pfet units pulling each mid node up |
+| trim0 to trim3, common0 to common3, code positive | 2^k nfet units pulling mid_p down and 2^k pfet units pulling mid_n up | 2^k nfet units pulling each mid node down |
+| trim0 to trim3, common0 to common3 clear, code negative | 2^k nfet units pulling mid_n down and 2^k pfet units pulling mid_p up | 2^k double pfet units pulling each mid node up |
+| trim4, common4 set | one nfet unit on mid_n and one pfet unit on mid_p | one double pfet unit on each mid node |
 | trim_half, common_half | half an nfet unit (two in series) on mid_p and half a pfet unit on mid_n | half an nfet unit on each mid node |
 
-A leg is a mirror device whose gate is connected to its reference when its bit is high and to its rail when it is low. One unit and one half unit of each type that is held off are added where a mid node lacks them, so both mid nodes carry the same leg drains.
+A leg is a mirror device whose gate is switched to a local reference line when its bit selects it and to its rail otherwise. The sign bit connects each direction's reference to its line or parks the line at the rail (tnq and tpq for positive balance codes, tn4 and tp4 for negative ones, cnq and cp4 for the common trim), so each bit needs only its own inverter and no decoder. Every switch is an nfet where its reference sits low (ibias, vbp and vcp) and a pfet where it sits high (vcn), because the earlier pfet switches on vbp and vcp stayed nearly off at that source level and charged the leg gates in subthreshold. One unit and one half unit of each type that is held off are added where a mid node lacks them, so both mid nodes carry the same leg drains.
 
-At the sign change (code 0 to -1) the 16-unit leg turns on while 15 units of the other direction turn on as well, so the step there is the difference of two large currents. For the balance trim the difference out_p less out_n moves, to first order, by the sum of an nfet and a pfet unit whatever their ratio, so it stays monotonic. For the common trim the step at the sign change is 16 pfet units less 15 nfet units, and it keeps the right sign only while a pfet unit moves the duty by more than 15/16 of an nfet unit. Each unit of the common sign leg is therefore two pfets, fed from a diode of two units. The two opposing legs also draw a large current through the mid nodes at codes just below zero (see the table below).
+The balance trim moves out_p less out_n by the sum of an nfet and a pfet unit in both directions. The common trim uses nfet units above code 0 and pfet units below it. A pfet leg moves the duty less per microampere than an nfet leg, so each negative common unit is two pfets fed from a diode of two units, and the step still differs on the two sides of code 0 (see the results below). The duty bench therefore measures each curve at -16, 0 and +15 and interpolates each side on its own.
 
 The 5 uA from the bias cell enters one nfet diode (W 0.42, L 0.9) that is longer than a leg unit (L 0.5), so a unit leg carries more than the bias current. The balance pfet legs run from a pfet diode fed by three nfet units, and the common legs from their own diodes (vcn and vcp).
 
@@ -52,21 +53,22 @@ The input duty cycle at in_p was 50.01% in every 50% case.
 
 | Trim | Code | out_p duty | out_n duty | Complement error | in_p to out_p | Power |
 |---|---|---|---|---|---|---|
-| balance | -16 | 45.96% | 54.14% | +0.10% | 201 ps | 1.37 mW |
-| balance | -1 | 49.41% | 50.52% | -0.07% | 177 ps | 1.64 mW |
+| balance | -16 | 45.46% | 54.37% | -0.17% | 208 ps | 1.39 mW |
+| balance | -1 | 49.69% | 50.13% | -0.19% | 182 ps | 1.07 mW |
 | both | 0 | 49.91% | 49.91% | -0.17% | 181 ps | 1.06 mW |
-| balance | +1 | 50.11% | 49.71% | -0.18% | 180 ps | 1.07 mW |
-| balance | +15 | 53.48% | 46.47% | -0.05% | 160 ps | 1.33 mW |
-| balance half | 0 | 50.03% | 49.80% | -0.17% | 180 ps | 1.06 mW |
-| common | -16 | 46.97% | 46.97% | -6.06% | 208 ps | 1.97 mW |
-| common | -1 | 49.41% | 49.41% | -1.18% | 174 ps | 2.69 mW |
-| common | +1 | 50.12% | 50.12% | +0.23% | 178 ps | 1.10 mW |
-| common | +15 | 53.45% | 53.45% | +6.89% | 137 ps | 1.77 mW |
-| common half | 0 | 50.02% | 50.02% | +0.04% | 180 ps | 1.08 mW |
+| balance | +1 | 50.14% | 49.68% | -0.18% | 180 ps | 1.07 mW |
+| balance | +15 | 54.03% | 45.77% | -0.20% | 156 ps | 1.36 mW |
+| common | -16 | 45.93% | 45.91% | -8.17% | 210 ps | 2.29 mW |
+| common | -1 | 49.65% | 49.65% | -0.71% | 184 ps | 1.14 mW |
+| common | +1 | 50.09% | 50.09% | +0.18% | 178 ps | 1.09 mW |
+| common | +15 | 52.95% | 52.97% | +5.93% | 142 ps | 1.67 mW |
 | balance, 47% input | 0 | 46.91% | 52.91% | -0.17% | 181 ps | 1.06 mW |
+| balance, 47% input | +15 | 50.97% | 48.82% | -0.21% | 157 ps | 1.38 mW |
 | balance, 53% input | 0 | 52.91% | 46.91% | -0.17% | 181 ps | 1.06 mW |
 
-The complement error is the sum of the two duty cycles less 100%. Both trims are monotonic over all 32 codes. The balance step of out_p is 0.243% on average from -16 to +15, between 0.197% and 0.503%, and the common step is 0.209%, between 0.149% and 0.502%. The largest step of each trim is the sign change from 0 to -1. A half step moves out_p by 0.116% (balance, out_n by -0.118%) and both outputs by 0.109% (common), which is 0.58 and 0.52 of the step from 0 to +1. The power rises at small negative codes because the 16-unit leg and the opposing legs draw current through the mid nodes together.
+The complement error is the sum of the two duty cycles less 100%. Both trims are monotonic over all 32 codes. The balance step of out_p is 0.277% on average from -16 to +15, between 0.223% (0 to +1) and 0.413% (+7 to +8, where the 8-unit leg replaces seven units), and the common step is 0.227%, between 0.176% (0 to +1) and 0.282% (-2 to -1). The step from 0 to -1 is 0.227% (balance) and 0.267% (common), so neither trim jumps at the sign change. A half step moves out_p by 0.137% (balance, out_n by -0.145%) and both outputs by 0.095% (common). The power is highest at common -16 (2.29 mW), where sixteen double pfet units pull both mid nodes up.
+
+Before the legs were split by direction, the step from 0 to -1 was 0.503% (balance) and 0.50% (common) in the same bench, and common -1 drew 2.69 mW. At code 0 the two versions give the same duty, delay and power, because every leg is off.
 
 ## Slow and fast corners
 
@@ -74,22 +76,22 @@ The short version of the bench (`full` = 0: codes -16, -1, 0, +1 and +15 of each
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Balance step, mean from -16 to +15 | 0.243% | 0.402% | 0.144% |
-| Balance step, 0 to +1 and -1 to 0 | 0.197%, 0.503% | 0.38%, 0.37% | 0.13%, 0.23% |
-| Balance range of out_p from code 0 | -3.95% to +3.57% | -6.31% to +6.15% | -2.37% to +2.10% |
-| Common step, mean from -16 to +15 | 0.209% | 0.288% | 0.131% |
-| Common step, 0 to +1 and -1 to 0 | 0.21%, 0.50% | 0.26%, 1.14% | 0.12%, 0.22% |
-| Common range of out_p from code 0 | -2.94% to +3.54% | -4.41% to +4.54% | -1.85% to +2.20% |
-| Balance half step of out_p | 0.116% | 0.204% | 0.075% |
-| Common half step of out_p | 0.109% | 0.136% | 0.063% |
+| Balance step, mean from -16 to +15 | 0.277% | 0.434% | 0.178% |
+| Balance step, 0 to +1 and -1 to 0 | 0.223%, 0.227% | 0.389%, 0.377% | 0.143%, 0.148% |
+| Balance range of out_p from code 0 | -4.46% to +4.12% | -6.96% to +6.50% | -2.91% to +2.60% |
+| Common step, mean from -16 to +15 | 0.227% | 0.345% | 0.149% |
+| Common step, 0 to +1 and -1 to 0 | 0.176%, 0.267% | 0.260%, 0.402% | 0.107%, 0.167% |
+| Common range of out_p from code 0 | -3.98% to +3.04% | -6.12% to +4.59% | -2.71% to +1.91% |
+| Balance half step of out_p | 0.137% | 0.228% | 0.091% |
+| Common half step of out_p | 0.095% | 0.136% | 0.058% |
 | out_p and out_n duty at code 0 | 49.91% | 49.86% | 49.62% |
 | Complement error at code 0 | -0.17% | -0.27% | -0.75% |
 | Delay in_p to out_p at code 0 | 181 ps | 234 ps | 142 ps |
 | Supply power at code 0 | 1.06 mW | 0.99 mW | 1.16 mW |
-| Highest supply power (common -1) | 2.69 mW | 2.26 mW | 3.01 mW |
+| Highest supply power (common -16) | 2.29 mW | 2.01 mW | 2.62 mW |
 | Monotonic over the codes run | yes | yes | yes |
 
-Against the earlier cell the code-0 duty moved much less over the corners (48.46% at slow and 51.09% at fast before), and the step spread from slow to fast fell from about 4.3 to 1 to 2.8 to 1 (balance).
+The common step is larger below code 0 than above it at every corner, because the double pfet units of the negative side outweigh the nfet units of the positive side. The duty bench measures each side on its own, so the trim search sees this.
 
 ## Mismatch
 
@@ -104,6 +106,8 @@ Taking one device group at a time out of mismatch in the earlier cell showed tha
 
 With kit `inv_2` drivers, whose own mismatch is then included, the earlier cell gave 10.37 ps rms (worst 30.73 ps) and this cell gives 1.95 ps rms (worst 6.23 ps). The drivers and loads alone give 1.26 ps rms with a mismatch-free cell of the same structure whose first stage is three times the earlier size.
 
+The table was made before the legs were split by direction. Every leg is still off at code 0 and each mid node carries the same leg drains, so the spread at code 0 was not measured again.
+
 ## Trim sequence
 
 `benches/dev/trim_sequence.sp` drives one phase buffer with its lane loads and the duty detector, both codes from kit inverters, and runs the sequence of the trim logic on transistors. Pair 0 starts at about 52.2% and 47.8%. The balance search runs first in mode 0, and the common search then runs in mode 1 on out_p. Each search sets the sign bit and then the four magnitude bits, one decision per code, and reads `cmp` 2 ns after the second `clk` edge that follows a change. A rounding comparison is not included.
@@ -116,12 +120,14 @@ With kit `inv_2` drivers, whose own mismatch is then included, the earlier cell 
 
 At typical the balance search read `cmp` = 1 at code -8, where the pair was already reversed (out_p 49.63%, out_n 50.19% in a static run of that code), and so ended one code too low. The disturbance of the leg reference after an eight-code step and the averager's lag together outlast the 38 ns to the second edge. The common search then ended with out_p at 50.01%, within one step below the detector's trip point of 50.31% at typical, and out_n carried the balance error. At slow each balance code moves the pair by about 1.3%, so the search can bring it no closer than that, and out_n ended 0.71% low. At fast the balance search again ended about two codes low, and the common search left out_p at 50.22% against a trip point of 50.69% measured at code 0. The sequence therefore does not yet meet the 0.5% limit at any corner.
 
-The table above was made with the earlier cell. With this cell the sequence was run again at typical only (source skew 45 ps). It ended at balance code -13 and common code +6, with in_p at 52.23%, out_p at 50.62% and out_n at 51.52%, so it still misses the 0.5% limit. The balance search again read `cmp` = 1 past the balance point and left out_n about 0.9% above out_p, and the common search then left out_p 0.62% high. The slow and fast corners were not rerun.
+The table above was made with an earlier cell. With the four-times first stage and the two's-complement legs the sequence was run again at typical only (source skew 45 ps). It ended at balance code -13 and common code +6, with in_p at 52.23%, out_p at 50.62% and out_n at 51.52%. The balance search read `cmp` = 1 past the balance point and left out_n about 0.9% above out_p.
+
+With the legs split by direction the same run at typical ends at balance code -9 and common code +4, with in_p at 52.22%, out_p at 50.42% and out_n at 50.69%. The pair now ends 0.26% apart, within one balance step, and out_p ends 0.42% above 50%, below the detector's mode 1 trip of +0.65% in the duty bench. The bench still flags out_n as more than 0.5% from 50%. The slow and fast corners were not rerun.
 
 ## Known limits
 
-The step still follows the square of the stage delay, because a constant-gm leg current cannot follow the drive of the first stage, so it runs from 0.144% at fast to 0.402% at slow (balance). The typical step is 0.24%, below the 0.3% of the plan, and the balance range at fast is about plus or minus 2.2%.
+The step still follows the square of the stage delay, because a constant-gm leg current cannot follow the drive of the first stage, so it runs from 0.178% at fast to 0.434% at slow (balance). The typical step is 0.28%, close to the 0.3% of the plan, and the balance range at fast is about plus or minus 2.7%.
 
 The larger first stage loads the ring's output inverter with 8.9 um of gate width on each input instead of 2.2 um, which slows the input edge and adds to the ring's own spread. The kit `inv_2` driver of the block bench now rises 45 ps slower than it falls into this load.
 
-The mismatch spread of the trim steps was not measured for this cell.
+Over samples 1 to 10 of the duty bench at typical (tt_mm, oscillator deck) the mean step of phase k over the four pairs ran from 0.175% to 0.240% a code (balance) and from 0.225% to 0.302% (common). The step of each code was not measured under mismatch.
