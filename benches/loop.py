@@ -107,8 +107,11 @@ def model_parameters(corner, folder, point):
     cpu_total += cpu
     reset_s, pfd_delay_s, cpu = model_bench.pfd_timing(corner, folder, point["vctl"])
     cpu_total += cpu
+    lag, cpu = model_bench.replica_lag(corner, folder, point["band"], point["vctl"])
+    cpu_total += cpu
+    print(f"loop: model: {model_bench.lag_summary(lag)}, {cpu:.0f} s", flush=True)
     parameters = model_bench.parameters(point["vmid"], voltages, [tuning], r, c1, c2, offsets, charges,
-                                        reset_s, pfd_delay_s, 0.0)
+                                        reset_s, pfd_delay_s, 0.0, lag)
     print(f"loop: model: R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, "
           f"I_cp {parameters.icp * 1e6:.2f} uA, near-lock gain {parameters.charge_gain():.3f}, "
           f"reset {reset_s * 1e12:.0f} ps, PFD delay {pfd_delay_s * 1e12:.0f} ps, {cpu_total:.0f} s", flush=True)

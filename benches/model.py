@@ -53,6 +53,12 @@ def characterise_corner(corner, folder):
         raise waveform.MeasurementError(f"band {band} cannot reach N = {STEP_DIVIDE} within the window")
     print(f"model: N = {STEP_DIVIDE} locks in band {band} at vctl {vctl:.3f} V", flush=True)
 
+    # ring lag behind vctl at that lock point
+    lag, cpu = model_bench.replica_lag(corner, folder, band, vctl)
+    print(f"model: {model_bench.lag_summary(lag)}, {cpu:.0f} s", flush=True)
+    print(f"lag_ns = {lag['lag_s'] * 1e9:.3f}")
+    print(f"direct_share = {lag['direct_share']:.3f}", flush=True)
+
     # filter devices
     r, c1, c2, _ = model_bench.filter_values(corner, folder)
     print(f"filter_r_kohm = {r / 1e3:.4f}")
@@ -74,7 +80,7 @@ def characterise_corner(corner, folder):
     print(f"divider_delay_ps = {divider_delay_s * 1e12:.1f}", flush=True)
 
     parameters = model_bench.parameters(middle, voltages, curves, r, c1, c2, offsets, charges,
-                                        reset_s, pfd_delay_s, divider_delay_s)
+                                        reset_s, pfd_delay_s, divider_delay_s, lag)
     print(f"icp_ua = {parameters.icp * 1e6:.3f}")
     print(f"charge_gain = {parameters.charge_gain():.3f}", flush=True)
     return parameters, at_vmid

@@ -5,6 +5,7 @@ import math
 import re
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from benches import pump
 from eggtap import characterise, deck, ngspice, waveform
@@ -35,6 +36,12 @@ DIVIDER_STEP_S = 10e-12
 # the first output edge comes about five clock cycles after the reset is released
 DIVIDER_CYCLES = 10
 DIVIDER_SAVED = ["v(clk)", "v(out)", "v(xdiv.prescale)"]
+# the lag runs' vctl step and the window after it; the first nanosecond after the kick is left out
+LAG_STEP_V = -0.01
+LAG_SETTLE_S = 1e-9
+LAG_STEP_AT_S = 3e-9
+LAG_WINDOW_S = 27e-9
+LAG_SAVED = ["v(phase0)", "v(vctl)", "v(vbn)"]
 
 
 # control window
@@ -300,13 +307,103 @@ def launch_delay(table, threshold):
     return float(output[-1] - before[-1])
 
 
+# replica bias lag
+def lag_summary(fit):
+    """One line on the lag fit, with the single pole beside it."""
+    return (f"ring lag {fit['lag_s'] * 1e9:.2f} ns with {fit['direct_share']:.2f} of the step at once "
+            f"(RMS {100 * fit['rms']:.1f}% of the step), single pole {fit['single_lag_s'] * 1e9:.2f} ns "
+            f"(RMS {100 * fit['single_rms']:.1f}%), {fit['change_hz'] / 1e6:+.2f} MHz over {fit['periods']} periods")
+
+
+def lag_deck(corner, band, vctl, step_v, output):
+    """The oscillator deck held at band and vctl, vctl stepped by step_v once the ring has started."""
+    bench = deck.Oscillator(corner, f"EGGTAP ring frequency after a {step_v * 1e3:.0f} mV vctl step, "
+                                    f"band {band} at {vctl:.4f} V")
+    characterise.hold_codes(bench, band)
+    bench.drive_vctl([(0.0, vctl), (LAG_STEP_AT_S, vctl), (LAG_STEP_AT_S + deck.EDGE_S, vctl + step_v)])
+    bench.kick(characterise.RING_KICK)
+    bench.save(*LAG_SAVED)
+    return bench.text(LAG_STEP_AT_S + LAG_WINDOW_S, characterise.FREQUENCY_STEP_S, output)
+
+
+def replica_lag(corner, folder, band, vctl, name="model_lag"):
+    """Fit of the ring's frequency after a small vctl step, against a run without the step, and the CPU.
+
+    The ring's frequency still drifts for tens of nanoseconds after the kick, so the
+    step's response is read as the difference from the same deck left unstepped.
+    """
+    edges, cpu_total = [], 0.0
+    for label, step_v in (("still", 0.0), ("step", LAG_STEP_V)):
+        _, cpu = ngspice.run(lag_deck(corner, band, vctl, step_v, f"{name}_{label}.txt"), folder, f"{name}_{label}")
+        cpu_total += cpu
+        table = waveform.read_table(folder / f"{name}_{label}.txt", LAG_SAVED)
+        edges.append(waveform.rising_edges(table["time"], table["v(phase0)"], corner.vdd / 2))
+    return fit_lag(edges[0], edges[1], LAG_STEP_AT_S + deck.EDGE_S / 2), cpu_total
+
+
+def lagged_mean(starts, ends, step, change, tau, direct=0.0):
+    """Mean frequency change over each period when a share direct follows the step at once and the rest with tau."""
+    starts, ends = np.asarray(starts, dtype=float), np.asarray(ends, dtype=float)
+    early = np.clip(starts - step, 0.0, None)
+    late = np.clip(ends - step, 0.0, None)
+    settled = late - early - tau * (np.exp(-early / tau) - np.exp(-late / tau))
+    return change * (direct * (late - early) + (1 - direct) * settled) / (ends - starts)
+
+
+def step_response(still, stepped, settle_s=LAG_SETTLE_S):
+    """Period starts and ends of the stepped run and the frequency change over each against the still run."""
+    still, stepped = np.asarray(still, dtype=float), np.asarray(stepped, dtype=float)
+    stepped = stepped[(stepped >= settle_s) & (stepped <= still[-1])]
+    if stepped.size < 3 or still.size < 3:
+        raise waveform.MeasurementError("the lag runs hold too few edges")
+    starts, ends = stepped[:-1], stepped[1:]
+    cycles = np.interp(stepped, still, np.arange(still.size))
+    return starts, ends, (1 - np.diff(cycles)) / (ends - starts)
+
+
+def fit_lag(still, stepped, step, settle_s=LAG_SETTLE_S):
+    """First-order lag of the ring's frequency behind a vctl step, as one pole and as one pole with a direct share.
+
+    Returns the settled change, the single pole's time constant, the time constant and
+    direct share of the fit with both, and each fit's RMS residual over the change.
+    """
+    starts, ends, change = step_response(still, stepped, settle_s)
+
+    # drop the period that holds the step, because the phase buffer delays the edges that bound it
+    keep = (ends <= step) | (starts >= step)
+    starts, ends, change = starts[keep], ends[keep], change[keep]
+    if np.count_nonzero(starts >= step) < 8:
+        raise waveform.MeasurementError(f"the lag run has {np.count_nonzero(starts >= step)} periods after the step")
+    settled = float(np.mean(change[starts >= step + 0.75 * (ends[-1] - step)]))
+    if abs(settled) < 1e5:
+        raise waveform.MeasurementError(f"the vctl step moved the ring by {settled:.3g} Hz")
+
+    def misfit(values, direct):
+        return (lagged_mean(starts, ends, step, values[0] * settled, values[1] * 1e-9,
+                            values[2] if direct else 0.0) - change) / abs(settled)
+
+    single = least_squares(lambda values: misfit(values, False), [1.0, 5.0],
+                           bounds=([0.5, 1e-3], [2.0, 1e3]))
+    double = least_squares(lambda values: misfit(values, True), [single.x[0], single.x[1], 0.0],
+                           bounds=([0.5, 1e-3, -1.0], [2.0, 1e3, 1.0]))
+    if not (single.success and double.success):
+        raise waveform.MeasurementError("the lag fit did not converge")
+    return {"change_hz": float(double.x[0] * settled), "single_lag_s": float(single.x[1] * 1e-9),
+            "single_rms": float(np.sqrt(np.mean(single.fun ** 2))), "lag_s": float(double.x[1] * 1e-9),
+            "direct_share": float(double.x[2]), "rms": float(np.sqrt(np.mean(double.fun ** 2))),
+            "periods": int(np.count_nonzero(starts >= step))}
+
+
 # model values
-def parameters(middle, voltages, curves, r, c1, c2, offsets, charges, reset_s, pfd_delay_s, divider_delay_s):
-    """LoopParameters from the measured values, I_cp from the charge table's outer points."""
+def parameters(middle, voltages, curves, r, c1, c2, offsets, charges, reset_s, pfd_delay_s, divider_delay_s,
+               lag=None):
+    """LoopParameters from the measured values, I_cp from the charge table's outer points, no lag without a fit."""
     bands = [(voltages, curve) for curve in curves]
+    lag = lag or {"lag_s": 0.0, "direct_share": 0.0}
     return LoopParameters(icp=pump_current(offsets, charges), r=r, c1=c1, c2=c2, bands=bands,
                           charge=(offsets, charges), vmid=middle, window=WINDOW_V, reset_s=reset_s,
-                          pfd_delay_s=pfd_delay_s, divider_delay_s=divider_delay_s)
+                          pfd_delay_s=pfd_delay_s, divider_delay_s=divider_delay_s, lag_s=lag["lag_s"],
+                          direct_share=lag["direct_share"])
 
 
 def fitted_band(voltages, frequencies, vctl, points=13):
@@ -319,7 +416,8 @@ def fitted_band(voltages, frequencies, vctl, points=13):
 def parameter_fields(loop_parameters):
     """LoopParameters fields as plain numbers and lists, each band a pair of vctl and frequency lists."""
     fields = {name: float(getattr(loop_parameters, name)) for name in
-              ("icp", "r", "c1", "c2", "vmid", "window", "reset_s", "pfd_delay_s", "divider_delay_s")}
+              ("icp", "r", "c1", "c2", "vmid", "window", "reset_s", "pfd_delay_s", "divider_delay_s", "lag_s",
+               "direct_share")}
     fields["bands"] = [[np.asarray(volts, dtype=float).tolist(), np.asarray(hz, dtype=float).tolist()]
                        for volts, hz in loop_parameters.bands]
     if loop_parameters.charge is not None:

@@ -20,6 +20,12 @@ def arguments(argv):
     parser.add_argument("--reference", type=float, required=True, help="reference frequency (Hz)")
     parser.add_argument("--charge-gain", type=float, default=1.0,
                         help="PFD and pump charge slope near lock over I_cp (default 1.0; 1.34 at typical)")
+    parser.add_argument("--lag", type=float, default=0.0,
+                        help="time constant of the ring's frequency behind vctl (s), from the replica bias "
+                             "(default 0, no lag)")
+    parser.add_argument("--direct-share", type=float, default=0.0,
+                        help="share of the ring's response to vctl that comes at once, the rest following "
+                             "with the lag (default 0)")
     return parser, parser.parse_args(joined(sys.argv[1:] if argv is None else argv))
 
 
@@ -49,13 +55,15 @@ def main(argv=None):
     print("model: checking the loop's values", flush=True)
     try:
         response = loop_response(values.icp, values.r, values.c1, values.c2, values.kvco, values.divide,
-                                 values.reference, values.charge_gain)
+                                 values.reference, values.charge_gain, values.lag,
+                                 values.direct_share)
     except ValueError as error:
         parser.error(str(error))
     print(f"model: I_cp {values.icp * 1e6:g} uA times {values.charge_gain:g}, R {values.r / 1e3:g} kOhm, "
           f"C1 {values.c1 * 1e12:g} pF, C2 {values.c2 * 1e12:g} pF", flush=True)
     print(f"model: K_vco {values.kvco / 1e9:g} GHz/V, N = {values.divide:g}, "
-          f"reference {values.reference / 1e6:g} MHz", flush=True)
+          f"reference {values.reference / 1e6:g} MHz, lag {values.lag * 1e9:g} ns "
+          f"with {values.direct_share:g} of the response at once", flush=True)
 
     # find the crossings
     print("model: finding the open-loop unity-gain frequency and the closed-loop -3 dB point", flush=True)

@@ -11,6 +11,8 @@ from model.parameters import LoopParameters, finite, positive
 
 # A pump pushing vctl within this of a window edge is taken to be at it
 AT_LIMIT_V = 1e-9
+# The lagged copy of vctl is taken to have settled within this of vctl
+SETTLED_V = 1e-12
 
 
 class Loop:
@@ -24,6 +26,7 @@ class Loop:
         self.reference_offset_s = finite("reference_offset_s", reference_offset_s)
         self.vctl = finite("vctl", vctl)
         self.node = self.vctl
+        self.lagged = self.vctl
         self.phase = finite("phase_cycles", phase_cycles)
         self.time = 0.0
         self.set_divide(divide)
@@ -71,8 +74,8 @@ class Loop:
 
     # state
     def frequency(self):
-        """Ring frequency in Hz now."""
-        return float(self.curve(self.vctl))
+        """Ring frequency in Hz now, set by vctl and its lagged copy."""
+        return float(self.curve(self.p.seen(self.vctl, self.lagged)))
 
     def reference_edge(self, index):
         """Time of reference edge index."""
@@ -133,13 +136,13 @@ class Loop:
     def segment(self):
         """The filter's trajectory from now while the pump current holds."""
         if self.preset:
-            return Segment(self.p.vmid, self.p.vmid, 0.0, self.p, "fixed")
+            return Segment(self.p.vmid, self.p.vmid, 0.0, self.p, "fixed", self.lagged)
         current = self.pump_current()
         if current > 0 and self.vctl >= self.p.high - AT_LIMIT_V:
-            return Segment(max(self.vctl, self.p.high), self.node, current, self.p, "held")
+            return Segment(max(self.vctl, self.p.high), self.node, current, self.p, "held", self.lagged)
         if current < 0 and self.vctl <= self.p.low + AT_LIMIT_V:
-            return Segment(min(self.vctl, self.p.low), self.node, current, self.p, "held")
-        return Segment(self.vctl, self.node, current, self.p, "pumped")
+            return Segment(min(self.vctl, self.p.low), self.node, current, self.p, "held", self.lagged)
+        return Segment(self.vctl, self.node, current, self.p, "pumped", self.lagged)
 
     def limit(self, current):
         """The window edge that current pushes vctl towards."""
@@ -212,6 +215,11 @@ class Loop:
         self.vctl, self.node = (float(value) for value in segment.state(duration))
         if reached_limit and to_edge is None:
             self.vctl = self.limit(segment.current)
+        self.lagged = float(segment.lagged(duration))
+
+        # snap the lagged copy onto a settled vctl, so that later held segments skip the quadrature
+        if self.p.lag_s == 0 or abs(self.lagged - self.vctl) < SETTLED_V:
+            self.lagged = self.vctl
         self.time = end if duration == end - self.time else self.time + duration
         if to_edge is not None:
             self.divider_edge()
@@ -233,7 +241,7 @@ class Loop:
         if stop < self.time:
             raise ValueError(f"stop {stop!r} lies before the loop's time {self.time!r}")
         start = self.time
-        top = float(self.curve(min(self.vctl, self.node, self.p.low) - 1.0))
+        top = float(self.curve(min(self.vctl, self.node, self.lagged, self.p.low) - 1.0))
         budget = int(64 * (stop - start) * (self.reference_hz + top / self.divide)) + 1000
         for _ in range(budget):
             if self.phase >= self.divide:

@@ -125,7 +125,7 @@ class ChargeCurve:
 
 @dataclass
 class LoopParameters:
-    """Filter, pump, PFD, divider and tuning values of one corner."""
+    """Filter, pump, PFD, divider and tuning values of one corner, and the lag of the ring behind vctl."""
 
     icp: float
     r: float
@@ -138,6 +138,8 @@ class LoopParameters:
     reset_s: float = 150e-12
     pfd_delay_s: float = 0.0
     divider_delay_s: float = 0.0
+    lag_s: float = 0.0
+    direct_share: float = 0.0
     curves: list = field(init=False, repr=False)
     pump: ChargeCurve = field(init=False, repr=False)
 
@@ -151,6 +153,10 @@ class LoopParameters:
         self.reset_s = not_negative("reset_s", self.reset_s)
         self.pfd_delay_s = not_negative("pfd_delay_s", self.pfd_delay_s)
         self.divider_delay_s = not_negative("divider_delay_s", self.divider_delay_s)
+        self.lag_s = not_negative("lag_s", self.lag_s)
+        self.direct_share = finite("direct_share", self.direct_share)
+        if not -1 <= self.direct_share <= 1:
+            raise ValueError(f"direct_share must lie from -1 to 1, got {self.direct_share!r}")
         if self.bands is None or len(self.bands) == 0:
             raise ValueError("bands must hold one tuning curve or more")
         self.curves = []
@@ -178,6 +184,12 @@ class LoopParameters:
     def high(self):
         """Highest vctl the pump can reach."""
         return self.vmid + self.window
+
+    def seen(self, vctl, lagged):
+        """The control voltage that sets the ring's frequency: a direct share of vctl, the rest through the lag."""
+        if self.lag_s == 0:
+            return vctl
+        return self.direct_share * vctl + (1 - self.direct_share) * lagged
 
     def charge_gain(self):
         """Near-lock charge slope over I_cp (1 for the ideal pump)."""

@@ -21,6 +21,8 @@ class LoopResponse:
     divide: float
     reference_hz: float
     charge_gain: float = 1.0
+    lag_s: float = 0.0
+    direct_share: float = 0.0
 
     def impedance(self, s):
         """Filter impedance seen by the pump current."""
@@ -28,12 +30,16 @@ class LoopResponse:
         return branch / (1 + s * self.c2 * branch)
 
     def open_loop(self, hz):
-        """Open-loop gain at hz, with half a reference period of sampling delay."""
+        """Open-loop gain at hz, with half a reference period of sampling delay and the ring's lag behind vctl."""
         s = 2j * np.pi * np.asarray(hz, dtype=float)
         detector = self.charge_gain * self.icp / (2 * np.pi)
-        oscillator = 2 * np.pi * abs(self.kvco_hz_per_v) / s
+        oscillator = 2 * np.pi * abs(self.kvco_hz_per_v) / s * self.control(s)
         delay = np.exp(-s / (2 * self.reference_hz))
         return detector * self.impedance(s) * oscillator / self.divide * delay
+
+    def control(self, s):
+        """Ring frequency over vctl relative to K_vco: a direct share at once, the rest through one pole."""
+        return (1 + s * self.direct_share * self.lag_s) / (1 + s * self.lag_s)
 
     def closed_loop(self, hz):
         """Output phase over reference phase at hz."""
@@ -76,15 +82,25 @@ def log_root(function, reference_hz):
     return brentq(lambda hz: float(function(hz)), grid[index], grid[index + 1], xtol=1e-9, rtol=1e-12)
 
 
-def loop_response(icp, r, c1, c2, kvco_hz_per_v, divide, reference_hz, charge_gain=1.0):
-    """Loop response from its values; C2 may be zero, the gain's sign is taken as negative feedback."""
+def loop_response(icp, r, c1, c2, kvco_hz_per_v, divide, reference_hz, charge_gain=1.0, lag_s=0.0,
+                  direct_share=0.0):
+    """Loop response from its values; C2 and the lag may be zero, the gain's sign is taken as negative feedback."""
     kvco = finite("kvco_hz_per_v", kvco_hz_per_v)
     if kvco == 0:
         raise ValueError("kvco_hz_per_v must not be zero")
     return LoopResponse(icp=positive("icp", icp), r=positive("r", r), c1=positive("c1", c1),
                         c2=not_negative("c2", c2), kvco_hz_per_v=kvco, divide=positive("divide", divide),
                         reference_hz=positive("reference_hz", reference_hz),
-                        charge_gain=positive("charge_gain", charge_gain))
+                        charge_gain=positive("charge_gain", charge_gain), lag_s=not_negative("lag_s", lag_s),
+                        direct_share=share("direct_share", direct_share))
+
+
+def share(name, value):
+    """A finite number from -1 to 1, or ValueError."""
+    number = finite(name, value)
+    if not -1 <= number <= 1:
+        raise ValueError(f"{name} must lie from -1 to 1, got {number!r}")
+    return number
 
 
 def response_of(arguments, keywords):

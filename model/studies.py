@@ -32,11 +32,11 @@ def lock_vctl(parameters, band, divide, reference_hz):
 
 
 def response_at_lock(parameters, band, divide, reference_hz):
-    """Small-signal response at the lock point of band, with K_vco there and the pump's near-lock gain."""
+    """Small-signal response at band's lock point, with K_vco there, the pump's near-lock gain and the ring's lag."""
     vctl = lock_vctl(parameters, band, divide, reference_hz)
     kvco = parameters.curves[band].gain(vctl)
     return loop_response(parameters.icp, parameters.r, parameters.c1, parameters.c2, kvco, divide,
-                         reference_hz, parameters.charge_gain())
+                         reference_hz, parameters.charge_gain(), parameters.lag_s, parameters.direct_share)
 
 
 def locked_loop(parameters, band, divide, reference_hz, error_s=0.0):

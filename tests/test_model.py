@@ -9,7 +9,7 @@ from scipy.linalg import expm
 import model
 from model import LoopParameters, Loop, loop_response
 from model.__main__ import main as command
-from model.filter import held, pumped
+from model.filter import held, lagged, pumped, pumped_terms
 
 ICP = 16e-6
 R = 5.5e3
@@ -100,6 +100,46 @@ def test_response_at_the_lock_point_uses_the_curve_and_the_table():
     assert response.phase_margin_deg == pytest.approx(expected.phase_margin_deg, abs=0.5)
 
 
+def test_small_lag_costs_the_crossover_times_the_lag():
+    base = loop_response(ICP, R, C1, C2, KVCO, DIVIDE, REFERENCE, 1.34)
+    for lag in (0.5e-9, 2e-9):
+        slowed = loop_response(ICP, R, C1, C2, KVCO, DIVIDE, REFERENCE, 1.34, lag_s=lag)
+        expected = 360 * base.unity_gain_hz * lag
+        assert base.phase_margin_deg - slowed.phase_margin_deg == pytest.approx(expected, rel=0.03)
+        assert slowed.unity_gain_hz == pytest.approx(base.unity_gain_hz, rel=0.01)
+
+
+def test_lag_adds_one_pole_to_the_open_loop():
+    lag = 20e-9
+    base = loop_response(ICP, R, C1, C2, KVCO, DIVIDE, REFERENCE)
+    slowed = loop_response(ICP, R, C1, C2, KVCO, DIVIDE, REFERENCE, lag_s=lag)
+    for hz in (1e5, 1.3e6, 8e6):
+        ratio = slowed.open_loop(hz) / base.open_loop(hz)
+        assert ratio == pytest.approx(1 / (1 + 2j * math.pi * hz * lag), rel=1e-12)
+    crossing = slowed.unity_gain_hz
+    angle = math.degrees(np.angle(base.open_loop(crossing))) - math.degrees(math.atan(2 * math.pi * crossing * lag))
+    assert slowed.phase_margin_deg == pytest.approx(180 + angle, abs=1e-9)
+
+
+def test_direct_share_adds_a_zero_at_the_lag_over_the_share():
+    lag, direct = 20e-9, 0.5
+    base = loop_response(ICP, R, C1, C2, KVCO, DIVIDE, REFERENCE)
+    slowed = loop_response(ICP, R, C1, C2, KVCO, DIVIDE, REFERENCE, lag_s=lag, direct_share=direct)
+    for hz in (1e5, 1.3e6, 8e6):
+        s = 2j * math.pi * hz
+        ratio = slowed.open_loop(hz) / base.open_loop(hz)
+        assert ratio == pytest.approx((1 + s * direct * lag) / (1 + s * lag), rel=1e-12)
+    pole = loop_response(ICP, R, C1, C2, KVCO, DIVIDE, REFERENCE, lag_s=lag)
+    assert base.phase_margin_deg > slowed.phase_margin_deg > pole.phase_margin_deg
+
+
+def test_response_at_the_lock_point_takes_the_lag():
+    slowed = model.response_at_lock(parameters(lag_s=5e-9, direct_share=0.4), 3, DIVIDE, REFERENCE)
+    assert slowed.lag_s == 5e-9
+    assert slowed.direct_share == 0.4
+    assert model.response_at_lock(parameters(), 3, DIVIDE, REFERENCE).lag_s == 0.0
+
+
 # loop filter
 def test_filter_step_against_matrix_exponential():
     total = C1 + C2
@@ -121,6 +161,62 @@ def test_filter_step_against_matrix_exponential():
     assert node == pytest.approx(0.45 + 0.15 * math.exp(-352e-9 / (R * C1)), abs=1e-12)
     late = pumped(VMID, VMID, ICP, 1e-6, R, C1, C2)
     assert late[0] - late[1] == pytest.approx(ICP * R * C1 / total, rel=1e-9)
+
+
+@pytest.mark.parametrize("lag", [5e-9, 40e-9, R * C1 * C2 / (C1 + C2), R * C1 * C2 / (C1 + C2) * (1 + 1e-6)])
+def test_lagged_vctl_against_matrix_exponential(lag):
+    system = np.array([
+        [-1 / (R * C2), 1 / (R * C2), 0.0, 1 / C2],
+        [1 / (R * C1), -1 / (R * C1), 0.0, 0.0],
+        [1 / lag, 0.0, -1 / lag, 0.0],
+        [0.0, 0.0, 0.0, 0.0],
+    ])
+    for current, vctl, node, seen in [(ICP, 0.75, 0.75, 0.70), (-ICP, 0.80, 0.70, 0.80), (0.0, 0.6, 0.9, 0.75)]:
+        terms = pumped_terms(vctl, node, current, R, C1, C2)
+        for elapsed in [10e-12, 1e-9, 16e-9, 200e-9]:
+            expected = expm(system * elapsed) @ np.array([vctl, node, seen, current])
+            assert float(lagged(seen, terms, lag, elapsed)) == pytest.approx(expected[2], abs=1e-12)
+
+
+@pytest.mark.parametrize("direct", [0.0, 0.5])
+def test_step_of_vctl_with_the_pump_off_gives_the_lagged_frequency(direct):
+    lag = 20e-9
+    line = [([0.35, 1.15], [TARGET - KVCO * 0.4, TARGET + KVCO * 0.4])]
+    loop = Loop(parameters(bands=line, lag_s=lag, direct_share=direct), REFERENCE, 1, 0, VMID, phase_cycles=0.0)
+    loop.set_pfd_enable(False)
+
+    # step vctl and the C1 node together, so that only the lag moves the ring
+    loop.vctl = loop.node = VMID - 0.01
+    assert loop.frequency() == pytest.approx(TARGET - KVCO * 0.01 * direct, rel=1e-12)
+    edges = loop.advance(100e-9)
+    for elapsed in (30e-9, 60e-9):
+        loop.advance(100e-9 + elapsed)
+        seen = VMID - 0.01 + (1 - direct) * 0.01 * math.exp(-(100e-9 + elapsed) / lag)
+        assert loop.frequency() == pytest.approx(TARGET + KVCO * (seen - VMID), rel=1e-12)
+
+    # edge k comes where the integral of the lagged frequency reaches k cycles
+    def cycles(time):
+        return (TARGET - KVCO * 0.01) * time + (1 - direct) * KVCO * 0.01 * lag * (1 - math.exp(-time / lag))
+
+    assert edges.size == int(cycles(100e-9))
+    assert [cycles(edge) for edge in edges] == pytest.approx(np.arange(1, edges.size + 1), abs=1e-9)
+
+
+def test_no_lag_keeps_the_former_edges():
+    errors = model.phase_step(parameters(), 3, DIVIDE, REFERENCE, 1e-9, 40)
+    unlagged = model.phase_step(parameters(lag_s=0.0), 3, DIVIDE, REFERENCE, 1e-9, 40)
+    slowed = model.phase_step(parameters(lag_s=10e-9), 3, DIVIDE, REFERENCE, 1e-9, 40)
+    assert np.array_equal(errors, unlagged)
+    assert not np.allclose(errors, slowed, atol=1e-12, rtol=0)
+
+
+def test_lag_overshoots_more_after_a_step():
+    overshoots = []
+    for lag in (0.0, 20e-9):
+        errors = model.phase_step(parameters(lag_s=lag), 3, DIVIDE, REFERENCE, 1e-9, 150)
+        overshoots.append(-np.nanmin(errors))
+        assert abs(errors[-1]) < 40e-12
+    assert overshoots[1] > overshoots[0]
 
 
 # divider
@@ -261,6 +357,10 @@ def test_relock_after_a_band_step():
     dict(r="5k5"),
     dict(window=0.0),
     dict(reset_s=-1e-12),
+    dict(lag_s=-1e-9),
+    dict(lag_s=float("inf")),
+    dict(direct_share=1.5),
+    dict(direct_share=float("nan")),
     dict(charge=([-1e-9, 1e-9], [1e-14, -1e-14])),
     dict(charge=([0.0], [0.0])),
 ])
@@ -298,6 +398,19 @@ def test_command_line_prints_the_figures(capsys):
     assert 1.7 < float(printed["bandwidth_mhz"]) < 3.5
 
 
+def test_command_line_takes_a_lag(capsys):
+    values = ["--icp", "16e-6", "--r", "5.5e3", "--c1", "64e-12", "--c2", "3e-12", "--kvco", "-1.13e9",
+              "--divide", "16", "--reference", "50e6", "--charge-gain", "1.34"]
+    margins = []
+    for extra in ([], ["--lag", "20e-9"]):
+        assert command(values + extra) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+        margins.append(float(printed["phase_margin_deg"]))
+    expected = loop_response(ICP, R, C1, C2, KVCO, DIVIDE, REFERENCE, 1.34, lag_s=20e-9).phase_margin_deg
+    assert margins[1] == pytest.approx(expected, abs=0.01)
+    assert margins[0] - margins[1] > 5
+
+
 @pytest.mark.parametrize("argv, message", [
     (["--icp", "16e-6", "--r", "5.5e3", "--c1", "64e-12", "--c2", "3e-12", "--divide", "16", "--reference", "50e6"],
      "--kvco"),
@@ -305,6 +418,8 @@ def test_command_line_prints_the_figures(capsys):
       "--reference", "50e6"], "c1 must be above zero"),
     (["--icp", "16u", "--r", "5.5e3", "--c1", "64e-12", "--c2", "3e-12", "--kvco", "1e9", "--divide", "16",
       "--reference", "50e6"], "--icp"),
+    (["--icp", "16e-6", "--r", "5.5e3", "--c1", "64e-12", "--c2", "3e-12", "--kvco", "1e9", "--divide", "16",
+      "--reference", "50e6", "--lag", "-1e-9"], "lag_s must not be negative"),
 ])
 def test_command_line_refuses_bad_values(capsys, argv, message):
     with pytest.raises(SystemExit) as stop:

@@ -118,6 +118,48 @@ def test_fitted_band_follows_the_quadratic_through_its_points():
     assert fitted[1] == pytest.approx(1000e6 - 1200e6 * 0.05 - 8000e6 / 9 * 0.05 ** 2, rel=1e-9)
 
 
+# ring lag behind vctl
+def drawn_edges(before, change, lag, direct, step, drift=0.0, stop=66e-9):
+    """Rising edges of a ring whose frequency drifts and steps by change at step, a share direct at once."""
+    time = np.linspace(0.0, stop, 400001)
+    after = np.clip(time - step, 0.0, None)
+    response = np.where(time > step, direct + (1 - direct) * (1 - np.exp(-after / lag)), 0.0)
+    frequency = before + drift * time + change * response
+    cycles = np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))])
+    return np.interp(np.arange(1, int(cycles[-1]) + 1), cycles, time)
+
+
+@pytest.mark.parametrize("lag, direct", [(4e-9, 0.5), (9e-9, 0.6), (6e-9, 0.0)])
+def test_lag_fit_recovers_a_drawn_step_beside_a_drifting_run(lag, direct):
+    step = model_bench.LAG_STEP_AT_S + deck.EDGE_S / 2
+    still = drawn_edges(801e6, 0.0, 1e-9, 0.0, step, drift=2e13)
+    stepped = drawn_edges(801e6, 11e6, lag, direct, step, drift=2e13)
+    fit = model_bench.fit_lag(still, stepped, step)
+    assert fit["change_hz"] == pytest.approx(11e6, rel=0.01)
+    assert fit["lag_s"] == pytest.approx(lag, rel=0.03)
+    assert fit["direct_share"] == pytest.approx(direct, abs=0.02)
+    assert fit["rms"] < 0.01
+    if direct > 0:
+        assert fit["single_rms"] > 3 * fit["rms"]
+    else:
+        assert fit["single_lag_s"] == pytest.approx(lag, rel=0.03)
+
+
+def test_lag_fit_without_a_step_is_refused():
+    step = model_bench.LAG_STEP_AT_S + deck.EDGE_S / 2
+    still = drawn_edges(801e6, 0.0, 1e-9, 0.0, step)
+    with pytest.raises(MeasurementError):
+        model_bench.fit_lag(still, still, step)
+    with pytest.raises(MeasurementError):
+        model_bench.fit_lag(still, still[still < step + 5e-9], step)
+
+
+def test_lagged_mean_of_a_period_across_the_step():
+    mean = model_bench.lagged_mean([0.0, 2e-9], [2e-9, 4e-9], 1e-9, 10e6, 1e-9, 0.5)
+    assert mean[0] == pytest.approx(10e6 * (0.5 * 1e-9 + 0.5 * (1e-9 - 1e-9 * (1 - np.exp(-1)))) / 2e-9)
+    assert mean[1] == pytest.approx(10e6 * (1 - 0.5 * (np.exp(-1) - np.exp(-3)) / 2))
+
+
 # logic bench file and count
 def test_parameter_file_reads_back_as_the_same_loop(tmp_path):
     from tests.logic.sources import load_parameters
@@ -130,6 +172,11 @@ def test_parameter_file_reads_back_as_the_same_loop(tmp_path):
         pytest.approx((p.icp, p.r, p.c1, p.c2, p.reset_s, p.divider_delay_s))
     assert back.curves[7](0.9) == pytest.approx(p.curves[7](0.9))
     assert back.charge_gain() == pytest.approx(p.charge_gain())
+    assert (back.lag_s, back.direct_share) == (0.0, 0.0)
+    lagged = model_bench.parameters(0.75, voltages, curves, 5.5e3, 64e-12, 3e-12, OFFSETS, ICP * GAIN * OFFSETS,
+                                    150e-12, 160e-12, 530e-12, {"lag_s": 8e-9, "direct_share": 0.5})
+    back = load_parameters(model_bench.write_parameters(lagged, tmp_path / "lagged.json"))
+    assert (back.lag_s, back.direct_share) == (8e-9, 0.5)
 
 
 def test_failure_count_is_read_and_a_crash_is_never_zero():

@@ -10,6 +10,8 @@ Each band has a tuning curve given as points of frequency against vctl, which mu
 
 The PFD is a tri-state detector. A reference edge sets UP and a divided edge sets DN, and when both are set a reset of `reset_s` follows, during which further edges are lost. While UP alone is set the pump sinks I_cp from vctl, and while DN alone is set it sources I_cp, because the ring's gain is negative and a leading reference must pull vctl down. With a charge table the pump delivers, during the reset, the charge that the table gives beyond I_cp times the offset, so each compare draws exactly the table's charge. Outside the table that excess is held at its end values, which also covers the frequency detection of a loop far from lock.
 
+The ring's frequency does not follow vctl at once, because its tail current comes from the replica bias, whose vbn settles a few nanoseconds after vctl moves. The model keeps a lagged copy of vctl that relaxes towards vctl with the time constant `lag_s`, and the ring runs at the tuning curve's frequency at `direct_share` times vctl plus (1 - `direct_share`) times the lagged copy. Because vctl is a constant, a ramp and one exponential between two events, the lagged copy is also known in closed form, and the quadrature runs along it. With `lag_s` at zero the ring follows vctl itself, as before.
+
 The pump cannot drive vctl beyond vmid ± `window`. When it pushes vctl to a window edge, vctl is held there and C1 charges towards it through R, until the pump stops pushing. While preset is on, vctl and the C1 node are held at vmid. While the PFD is disabled, it is held in reset and the pump gives no charge.
 
 ## Sign conventions
@@ -35,6 +37,8 @@ The `pump` bench measures charge into vctl (C times the change of vctl), which i
 | `reset_s` | s | PFD reset pulse (0 gives the excess charge as an impulse) |
 | `pfd_delay_s` | s | delay from a PFD input edge to the pump |
 | `divider_delay_s` | s | delay from the ring's Nth cycle to the divided edge |
+| `lag_s` | s | time constant of the ring's frequency behind vctl (0, the default, for none) |
+| `direct_share` | | share of a vctl step that reaches the frequency at once, from -1 to 1 (default 0, a single pole) |
 
 A missing or garbled value raises `ValueError` with the name of the value. This includes a band with fewer than two points, a frequency that rises with vctl, a negative or zero capacitance, NaN, a charge table that falls with the offset, and a band code outside the table.
 
@@ -56,14 +60,14 @@ An edge that lands exactly on the previous stop time is returned by the next cal
 |---|---|
 | `advance(t_stop)` | divided edges up to `t_stop` that no earlier call returned, as a numpy array |
 | `set_band(code)`, `set_divide(n)`, `set_preset(on)`, `set_pfd_enable(on)` | act from the loop's present time |
-| `vctl`, `node`, `time`, `frequency()` | vctl, the C1 node, the present time and the ring frequency |
+| `vctl`, `node`, `lagged`, `time`, `frequency()` | vctl, the C1 node, the lagged copy of vctl, the present time and the ring frequency |
 | `reference_edges()`, `feedback_edges()` | every edge so far |
 | `phase_errors()` | divided edge less reference edge for each reference edge at least half a period old, NaN where no divided edge lies within half a period |
 | `compares` | time and offset of each PFD compare |
 
 ## Small-signal response
 
-`loop_response(icp, r, c1, c2, kvco_hz_per_v, divide, reference_hz, charge_gain=1.0)` gives the open-loop gain and the closed-loop transfer from reference phase to output phase. The open loop includes half a reference period of sampling delay. `bandwidth_hz` is the highest frequency at which |H| is 3 dB below its low-frequency value, and `phase_margin_deg` is read at the open-loop unity-gain frequency. The functions `bandwidth_hz`, `phase_margin_deg` and `unity_gain_hz` take either a response or the same arguments. `response_at_lock(p, band, divide, reference_hz)` takes K_vco from the band's curve at its lock point and the charge gain from the slope of the table between the points on either side of zero offset.
+`loop_response(icp, r, c1, c2, kvco_hz_per_v, divide, reference_hz, charge_gain=1.0, lag_s=0.0, direct_share=0.0)` gives the open-loop gain and the closed-loop transfer from reference phase to output phase. The open loop includes half a reference period of sampling delay, and K_vco is multiplied by (1 + s d tau) / (1 + s tau) for the ring's lag tau with the share d at once. `bandwidth_hz` is the highest frequency at which |H| is 3 dB below its low-frequency value, and `phase_margin_deg` is read at the open-loop unity-gain frequency. The functions `bandwidth_hz`, `phase_margin_deg` and `unity_gain_hz` take either a response or the same arguments. `response_at_lock(p, band, divide, reference_hz)` takes K_vco from the band's curve at its lock point, the charge gain from the slope of the table between the points on either side of zero offset, and the lag from `p`.
 
 You can try a change from the command line:
 
@@ -71,7 +75,7 @@ You can try a change from the command line:
 python3 -m model --icp 16e-6 --r 5.5e3 --c1 64e-12 --c2 3e-12 --kvco -1.13e9 --divide 16 --reference 50e6 --charge-gain 1.34
 ```
 
-It prints `unity_gain_mhz`, `bandwidth_mhz` and `phase_margin_deg`, and exits with status 2 and a message when a value is missing, unreadable or out of range. Near lock the PFD and pump give about 1.34 times the DC current, so pass `--charge-gain 1.34` (the default is 1.0) to match the transistors.
+It prints `unity_gain_mhz`, `bandwidth_mhz` and `phase_margin_deg`, and exits with status 2 and a message when a value is missing, unreadable or out of range. Near lock the PFD and pump give about 1.34 times the DC current, so pass `--charge-gain 1.34` (the default is 1.0) to match the transistors. Add `--lag 5.5e-9 --direct-share 0.6` for the ring's lag at typical; without them the ring follows vctl at once.
 
 ## Lock, phase step and relock
 
@@ -98,8 +102,11 @@ The `model` bench (`benches/model.py`, with its measurements in `eggtap/model_be
 | I_cp | charge table | charge slope between the -10 ps and 1 ns points |
 | reset pulse, PFD delay | PFD and pump deck, ref and div aligned, 10 ps step | overlap of UP and DN at vdd/2 at the second compare, and the mean delay from each input edge to its output |
 | divider delay | divider alone at N = 16, clocked at 800 MHz through kit inverters, output on a PFD input | first output edge less the clock edge that launched it |
+| ring lag, share at once | oscillator deck at the N = 16 lock point, run twice for 30 ns | frequency of each phase 0 period after a 10 mV fall of vctl at 3 ns, less the run without the fall, fitted with one pole and a share at once |
 
 The filter's lines are read from the loop filter subcircuit in the netlist that signoff hands the bench, and each capacitor keeps its own orientation. The pump bench reports the charge into vctl on the nominal 67 pF, so the bench negates it and rescales it to the measured C1 + C2. The charge table is measured once, at the N = 16 lock point, and serves every N. Every step of the sweep must show two edges of phase 0 in its measuring window, and the windows are sized to save CPU. The deck at vmid runs first, on the sweep's own windows (4 ns for bands 0 to 3 and 7 ns for bands 4 to 7). The bottom of the window runs faster than vmid, so its windows hold 2.2 periods of each band at vmid. The top's windows hold 2.2 periods at 0.75 times the straight line through the bottom and vmid (never below a quarter of the frequency at vmid). If a band at the top still shows fewer than two edges, the top runs again on fixed windows of 6 ns (bands 0 to 3) and 12 ns (bands 4 to 7), and the bench says so. Note that a ring that fails to start at the top therefore costs two decks before the bench fails.
+
+The ring's lag is also measured once, at the N = 16 lock point. The ring's frequency still drifts by 2 to 4 MHz for about 20 ns after the kick, so the lag deck runs a second time without the step, and the step's response is the difference in phase between the two runs. The fit leaves out the first nanosecond after the kick and the period that holds the step, because the phase buffer delays the edges around it. A single pole does not describe the ring. More than half of a step reaches the frequency within the period that holds it, and a single pole leaves two to four times the residual of the fit with a share at once.
 
 The charge table has no point with the feedback edge 1 ns ahead, so the model holds the excess charge at its -10 ps value for every earlier feedback edge. That drops the difference between the sink and source currents far from lock. On the typical values of the run below, with and without a measured -1 ns point, the model's errors after a 1 ns step differed by at most 11 ps (26 ps after a -1 ns step), and the relock counts by two cycles.
 
@@ -113,7 +120,7 @@ The bench prints these figures as `name = value` lines:
 | `relock_cycles` | at N = 16, after a change to each neighbouring band that can hold 800 MHz within the window |
 | `step_50ps_lock_cycles`, `step_1ns_lock_cycles` | reference cycles from a phase step at N = 16 (feedback edge late) until 20 errors in a row lie within 40 ps |
 | `step_50ps_overshoot_ps`, `step_1ns_overshoot_ps` | largest error of the opposite sign after the step |
-| `vmid_v`, `filter_r_kohm`, `filter_c1_pf`, `filter_c2_pf`, `icp_ua`, `charge_gain`, `reset_ps`, `pfd_delay_ps`, `divider_delay_ps` | the measured values |
+| `vmid_v`, `filter_r_kohm`, `filter_c1_pf`, `filter_c2_pf`, `icp_ua`, `charge_gain`, `reset_ps`, `pfd_delay_ps`, `divider_delay_ps`, `lag_ns`, `direct_share` | the measured values |
 | `logic_failures` | failed cases of the logic's cocotb bench (`python3 -m tests.logic.bench`) run against this corner's values |
 | `cpu_s` | CPU seconds of the bench and every ngspice run it started |
 
@@ -127,7 +134,7 @@ signoff sim signoff/eggtap.toml model --corner typical --samples 0
 
 ## Agreement with the transistors
 
-The `loop` bench (`benches/loop.py`) compares the model with its own lock runs. It builds the model from measurements at its corner: the ring is the lock band's quadratic fit that the settling run uses, sampled at 13 points, and the pump's table (10 ps either side of lock and 1 ns behind), R, C1, C2, the reset pulse and the PFD delay come from the functions of `eggtap/model_bench.py`. The divider delay is left at zero, because a fixed delay only adds a fraction of a nanosecond of latency once the model starts from the measured first edge. The model starts at the lock point's band and vctl with N = 16, and its first divided edge is placed at the first measured error.
+The `loop` bench (`benches/loop.py`) compares the model with its own lock runs. It builds the model from measurements at its corner: the ring is the lock band's quadratic fit that the settling run uses, sampled at 13 points, and the pump's table (10 ps either side of lock and 1 ns behind), R, C1, C2, the reset pulse, the PFD delay and the ring's lag come from the functions of `eggtap/model_bench.py`. Note that the settling run's behavioural ring follows vctl at once, while the model compared with it carries the transistor ring's lag. The divider delay is left at zero, because a fixed delay only adds a fraction of a nanosecond of latency once the model starts from the measured first edge. The model starts at the lock point's band and vctl with N = 16, and its first divided edge is placed at the first measured error.
 
 | figure | compared run | edges |
 |---|---|---|
@@ -171,6 +178,18 @@ The `loop` bench ran at the typical corner (`build/model/loop1`, cells at 16:26)
 
 The transistor edges fall faster than both the settling run and the model. After the 50 ps step the settling run creeps to a steady error of about 6.8 ps, while the model's charge table balances at about 0.7 ps, and that offset sets the small-step figure.
 
+### With the ring's lag
+
+The runs below carry the ring's lag, which each bench measured at its own lock point (commit 052f5d0 with this model, `build/model4/model_slow`, `model_typical`, `model_fast` and `loop_slow` in a clean clone). The figures without the lag come from the same runs' values with the lag set to zero, and they equal those of the CI runs of commit 3c9c6b1. The lag costs 0.9 to 2.0 degrees of phase margin and raises the bandwidth by 1.5% to 4%. The logic bench passed all 17 cases at every corner.
+
+| corner | lag (ns) | share at once | bandwidth (MHz) | phase margin (degrees) | without the lag (degrees) | relock (cycles) | lag runs (s of CPU) |
+|---|---|---|---|---|---|---|---|
+| slow | 7.82 | 0.58 | 2.572 to 2.956 | 58.01 to 58.86 | 59.99 to 60.63 | 95 | 94 |
+| typical | 6.21 | 0.61 | 2.333 to 2.589 | 58.00 to 58.09 | 59.24 to 59.43 | 61, 88 | 119 |
+| fast | 3.86 | 0.56 | 2.365 to 3.676 | 55.03 to 56.23 | 55.94 to 57.45 | 67, 71 | 180 |
+
+The `loop` bench at slow measured 8.16 ns with 0.58 at once and still misses its row. The model differs from the transistor edges by 22.8% of the 1 ns start (23.6% without the lag on the same edges) and from the settling run by 9.3% (9.4%), and the small step agrees within 8.1%. The lag runs added 119 s to the bench's 1185 s of CPU. On the edges of the CI `loop` runs, the model with the lag measured by hand at their lock points moves from 12.5% to 12.3% at typical and from 2.7% to 2.3% at fast. Most of what remains at slow comes from the ring's starting frequency, which settles about 1.7 MHz below the tuning fit at the starting vctl (see `doc/notes/model-replica-bias-lag.md`).
+
 ### Test loop
 
 The figures below use the test's tuning curves (eight bands 12% apart, band 3 at 800 MHz at vmid, K_vco -1.13 GHz/V there) and the typical filter values (16 uA, 5.5 kOhm, 64 pF, 3 pF, 150 ps reset, no PFD or divider delay). The charge table has 1.34 times I_cp at ±20 ps and 1.01 times at ±1 ns. They come from the small-signal functions and from `phase_step` and `relock_cycles` at N = 16 and 50 MHz.
@@ -189,10 +208,12 @@ A run of 150 reference cycles takes about 0.4 s of CPU, and 2,000 cycles out of 
 
 ## What the model leaves out
 
-The model has no noise, so it gives no jitter. The pump's mismatch and static phase error enter only through the charge table. The preset switch is ideal. vctl is held at the window edges instead of following the pump's falling output resistance. The phase buffers' trim curves and the duty detector are not modelled yet.
+The model has no noise, so it gives no jitter. The pump's mismatch and static phase error enter only through the charge table. The preset switch is ideal. vctl is held at the window edges instead of following the pump's falling output resistance. The phase buffers' trim curves and the duty detector are not modelled yet. The ring's lag is one pole with a share at once, and at the slow corner a tail of a few percent of a vctl step still settles after the 27 ns that the fit sees.
 
 ## Tests
 
-`tests/test_model.py` runs in about 5 s with `python3 -m pytest -q tests/test_model.py`. It checks the small-signal response against the hand formulas of a type-II loop, the sampling delay, the typical loop's figures and the zero-resistor fault. It also checks the filter against the matrix exponential, divided edges at a constant frequency, an edge that lands exactly on a stop time, lock from 1 ns and the sign of the correction, the charge of each compare, the window edges, preset and PFD enable, acquisition from 30% low, relock, garbled inputs and the command line.
+`tests/test_model.py` runs in about 8 s with `python3 -m pytest -q tests/test_model.py`. It checks the small-signal response against the hand formulas of a type-II loop, the sampling delay, the typical loop's figures and the zero-resistor fault. It also checks the filter against the matrix exponential, divided edges at a constant frequency, an edge that lands exactly on a stop time, lock from 1 ns and the sign of the correction, the charge of each compare, the window edges, preset and PFD enable, acquisition from 30% low, relock, garbled inputs and the command line.
 
-`tests/test_model_bench.py` runs in about 2 s and needs no simulation. It checks the band choice at every target against the slowest band above it, at the table's ends and at a target equal to a band's frequency, and the charge table's sign, scaling and I_cp. It also checks the tuning windows, the quadratic fit of the lock band that the `loop` bench gives the model, the parameter file read back by the logic bench's loader, the failure count of the logic bench (a crash is never zero), the grouping of the filter's device lines, the PFD's reset pulse and delay and the divider's launch delay on drawn waveforms with known answers, and that garbled band tables, charge tables, netlists and waveforms are refused.
+The lag tests compare the lagged copy of vctl with the matrix exponential of the three-state system (also at a lag equal to the filter's time constant), step vctl with the pump off and check the frequency and every divided edge against the closed form, check that a small lag costs 360 times the unity-gain frequency times the lag in degrees of phase margin, and check that the default of no lag leaves every edge as it was.
+
+`tests/test_model_bench.py` runs in about 2 s and needs no simulation. It checks the band choice at every target against the slowest band above it, at the table's ends and at a target equal to a band's frequency, and the charge table's sign, scaling and I_cp. It also checks the tuning windows, the quadratic fit of the lock band that the `loop` bench gives the model, the parameter file read back by the logic bench's loader, the failure count of the logic bench (a crash is never zero), the grouping of the filter's device lines, the PFD's reset pulse and delay, the divider's launch delay and the lag fit on drawn waveforms with known answers, and that garbled band tables, charge tables, netlists and waveforms are refused.
