@@ -214,7 +214,7 @@ def main():
     print(f"loop: corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C", flush=True)
 
     # find the band and vctl for 800 MHz at N = 16
-    point = characterise.lock_point(corner, folder, TARGET_HZ)
+    point = characterise.lock_point(corner, folder, TARGET_HZ, settled=True)
     cpu_total = point["cpu"]
     for code, frequency in enumerate(point["bands"]):
         if np.isfinite(frequency):

@@ -15,6 +15,8 @@ MEASURE_S = 4e-9
 SLOW_MEASURE_S = 7e-9
 SLOW_BANDS = range(4, 8)
 START_S = 2e-9
+# the ring's frequency drifts by 2 to 4 MHz for about 20 ns after the kick, while vbn settles
+SETTLED_START_S = 24e-9
 FREQUENCY_STEP_S = 25e-12
 # where the search for the band nearest 800 MHz at vmid starts at each corner: the bands
 # found in the CI run of commit 3c9c6b1, which only order the search and never decide it
@@ -77,11 +79,11 @@ def sweep(corner, folder, steps, name, measure=MEASURE_S):
     return np.array(frequencies), cpu_total
 
 
-def fixed_vctl(corner, folder, volts, bands, windows, name):
+def fixed_vctl(corner, folder, volts, bands, windows, name, start=START_S):
     """Frequency of phase 0 in each band in turn, with vctl held from the operating point on."""
     bench = deck.Oscillator(corner, f"EGGTAP oscillator at vctl {volts:.4f} V, bands {bands}")
     hold_codes(bench)
-    starts, time = [], START_S
+    starts, time = [], start
     for window in windows:
         starts.append(time)
         time += SETTLE_S + window
@@ -179,28 +181,32 @@ def voltage_for(voltages, frequencies, target):
     return volts, float(fit.deriv()(volts))
 
 
-def lock_point(corner, folder, target):
+def lock_point(corner, folder, target, settled=False):
     """vmid, the band nearest the target at vmid, the vctl that gives the target, the gain there and the tuning fit.
 
     The sides of the hinted band run beside the band search, each deck on its own
     core, and are run again for another band only when the search ends elsewhere.
+    settled reads all three tuning points after the ring's start-up drift, for a run
+    that must start at the target itself.
     """
     middle, cpu_total = vmid(corner, folder)
     hint = BAND_HINTS.get(corner.name, 3)
     voltages = [middle - 0.15, middle, middle + 0.15]
+    points = (0, 1, 2) if settled else (0, 2)
+    start = SETTLED_START_S if settled else START_S
 
-    def sides(band):
-        return lambda index: fixed_vctl(corner, folder, voltages[2 * index], [band], [MEASURE_S],
-                                        f"tuning_band{band}_{index}")
+    def tuning(band):
+        return [lambda index=index: fixed_vctl(corner, folder, voltages[index], [band], [MEASURE_S],
+                                               f"tuning_band{band}_{index}", start) for index in points]
 
-    hinted = sides(hint)
     (band, frequencies, cpu), *runs = ngspice.side_by_side(
-        lambda: band_search(corner, folder, middle, target, hint), lambda: hinted(0), lambda: hinted(1))
+        lambda: band_search(corner, folder, middle, target, hint), *tuning(hint))
     cpu_total += cpu + sum(cpu for _, cpu in runs)
     if band != hint:
-        runs = ngspice.side_by_side(*[lambda index=index: sides(band)(index) for index in (0, 1)])
+        runs = ngspice.side_by_side(*tuning(band))
         cpu_total += sum(cpu for _, cpu in runs)
-    tuning = np.array([runs[0][0][0], frequencies[band], runs[1][0][0]])
-    volts, gain = voltage_for(voltages, tuning, target)
+    found = dict(zip(points, (frequency[0] for frequency, _ in runs)))
+    tuning_hz = np.array([found[0], found.get(1, frequencies[band]), found[2]])
+    volts, gain = voltage_for(voltages, tuning_hz, target)
     return {"vmid": middle, "bands": frequencies, "band": band, "voltages": voltages,
-            "tuning": tuning, "vctl": volts, "gain": gain, "cpu": cpu_total}
+            "tuning": tuning_hz, "vctl": volts, "gain": gain, "cpu": cpu_total}
