@@ -215,3 +215,48 @@ After the first loop locked at three corners, the cells, the benches and the pla
      - medium
      - ``cmp`` is formed in Icarus from the detector's measured step response at the edge where the RTL reads it.
      - ``tests/logic/test_trim_search.py`` applies the second-edge patch to a copy of the RTL and needs the search to end more than one code away.
+
+Findings of the first CI run of the third review's design
+---------------------------------------------------------
+
+The CI run of commit 3c9c6b1 ran every bench of the third review at three corners and over the mismatch samples. It failed on one planted fault and took 107 minutes. The cases below come from its logs, and each was run again after its fix as the last column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or finding
+     - Test or run
+   * - R4-1
+     - With the zero resistor at a tenth, the model bench found no relock and exited with an error, so signoff read no phase margin and the fault was not caught.
+     - high
+     - A loop that does not relock is printed as one cycle past the modelled 300, and the bench keeps its other figures.
+     - Fault ``zero_resistor_tenth``: the model bench at typical on the patched copy gives 6.55 to 6.87 degrees against 50.
+   * - R4-2
+     - The band search's upper reach of 96 counts (1.5 times the target) refused band 7 for N = 10 at fast, which needs 1.52 times, so ``divide_written_in_ready`` ended in FAIL.
+     - medium
+     - The upper reach is 112 counts, within the 1.92 times that the control window gives at the worst corner (the note on the band search's reach).
+     - Bench ``model`` runs the logic's bench against each corner's model (``calibration``).
+   * - R4-3
+     - The ring follows vctl with a lag of 4 to 8 ns through the replica bias, which the model left out.
+     - medium
+     - The model takes the lag and the share that arrives at once, measured at each corner's lock point by the model and loop benches (the note on the ring's lag).
+     - Bench ``model`` (phase margin at least 55.0 degrees with the lag) and bench ``loop`` (``model_agreement``).
+   * - R4-4
+     - The lock point's tuning points were read 5 to 9 ns after the kick, while the ring still drifts by 2 to 4 MHz, so the loop bench's transistor run started 1.5 MHz from where the settling run and the model started at slow.
+     - medium
+     - The loop bench reads its three tuning points after 24 ns.
+     - Bench ``loop`` at slow (``model_agreement``).
+   * - R4-5
+     - The trim curves were read 3 ns after a code step inside one transient and showed a third of the settled slope, and below code 0 the sign leg fought up to fifteen units, so a sample ended at 47.3% after its search.
+     - high
+     - Trim legs that never oppose, and curve decks that hold their codes from their own operating points (the phase buffer's and the detector's notes).
+     - Bench ``duty`` over ten samples and the project's row ``duty_cycle_corners``.
+   * - R4-6
+     - The CI run took 107 minutes against 60, and the loop bench ran 24 to 34 minutes.
+     - high
+     - The band search starts at the band found before and widens one code at a time, the tuning points run beside it, the loop's transistor edges run beside its settling runs, power is run at typical only, the pump's samples run the window's ends and middle, and the duty bench's decks are shorter.
+     - The README records each bench's CPU and CI's wall time.
