@@ -118,9 +118,9 @@ def model_parameters(corner, folder, point):
     return parameters, cpu_total
 
 
-def agreement(parameters, measured, label):
+def agreement(parameters, measured, label, edges=AGREEMENT_EDGES):
     """Largest difference of the model from the measured errors over the first edges, over the first error, in %."""
-    measured = np.asarray(measured, dtype=float)[:AGREEMENT_EDGES]
+    measured = np.asarray(measured, dtype=float)[:edges]
 
     # run one cycle more, because the last edge is counted only half a period after it
     modelled = phase_step(parameters, 0, DIVIDE, deck.REFERENCE_HZ, measured[0], measured.size + 1)[:measured.size]
@@ -235,6 +235,8 @@ def main():
         parameters, cpu = model_parameters(corner, folder, point)
         cpu_total += cpu
         print(f"agreement_pct = {agreement(parameters, errors, 'whole transistor deck'):.1f}", flush=True)
+        every = agreement(parameters, errors, "whole transistor deck, every edge", errors.size)
+        print(f"agreement_all_edges_pct = {every:.1f}", flush=True)
         index = report_lock(errors, "whole transistor deck")
         step = correction(table, reference)
         print(f"vctl_step_mv = {step:.3f}")

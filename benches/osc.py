@@ -30,7 +30,7 @@ def main():
     windows = characterise.windows(range(8), characterise.MEASURE_S, characterise.MEASURE_S)
     windows += characterise.windows(range(8))
     windows += characterise.windows(range(8), TOP_FAST_S, TOP_SLOW_S)
-    frequencies, cpu = characterise.sweep(corner, folder, steps, "tuning", windows)
+    frequencies, cpu = characterise.sweep(corner, folder, steps, "tuning", windows, side_by_side=True)
     cpu_total += cpu
     curves = frequencies.reshape(len(voltages), 8).T
     np.savetxt(folder / "tuning.txt", curves / 1e6,

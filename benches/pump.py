@@ -65,8 +65,9 @@ def filter_resistance(corner, folder):
 
 def balance(corner, folder, vctl, label):
     """Offset of div behind ref at which the net charge is zero, and the gain of PFD and pump together."""
-    early, _, _, cpu_early = charge_run(corner, folder, vctl, -PROBE_S, f"pump_{label}_early")
-    late, _, _, cpu_late = charge_run(corner, folder, vctl, PROBE_S, f"pump_{label}_late")
+    (early, _, _, cpu_early), (late, _, _, cpu_late) = ngspice.side_by_side(
+        lambda: charge_run(corner, folder, vctl, -PROBE_S, f"pump_{label}_early"),
+        lambda: charge_run(corner, folder, vctl, PROBE_S, f"pump_{label}_late"))
     slope = (late - early) / (2 * PROBE_S)
     if slope == 0:
         raise waveform.MeasurementError(f"{label}: no change of charge with phase")

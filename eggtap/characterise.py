@@ -55,28 +55,31 @@ def vmid(corner, folder):
     return ngspice.figure(log, "v(vctl)"), cpu
 
 
-def sweep(corner, folder, steps, name, measure=MEASURE_S):
+def sweep(corner, folder, steps, name, measure=MEASURE_S, side_by_side=False):
     """Frequency of phase 0 at each (band, vctl) step, vctl forced from a bench source.
 
     Each run of steps at one vctl is its own deck, which starts from the operating
     point at that vctl, because vbn takes tens of nanoseconds to follow a vctl step
     through the replica bias. A change of band alone settles within SETTLE_S.
-    measure is one window for every step or a list with one for each step.
+    measure is one window for every step or a list with one for each step. With
+    side_by_side the decks run at once, each on its own core.
     """
     windows = list(measure) if np.iterable(measure) else [measure] * len(steps)
-    frequencies, cpu_total, first = [], 0.0, 0
+    groups, first = [], 0
     while first < len(steps):
-        volts = steps[first][1]
         last = first
-        while last + 1 < len(steps) and steps[last + 1][1] == volts:
+        while last + 1 < len(steps) and steps[last + 1][1] == steps[first][1]:
             last += 1
-        label = name if first == 0 and last == len(steps) - 1 else f"{name}_{len(frequencies)}"
-        found, cpu = fixed_vctl(corner, folder, volts, [band for band, _ in steps[first:last + 1]],
-                                windows[first:last + 1], label)
-        frequencies += list(found)
-        cpu_total += cpu
+        groups.append((first, last))
         first = last + 1
-    return np.array(frequencies), cpu_total
+    jobs = []
+    for first, last in groups:
+        label = name if len(groups) == 1 else f"{name}_{first}"
+        jobs.append(lambda first=first, last=last, label=label: fixed_vctl(
+            corner, folder, steps[first][1], [band for band, _ in steps[first:last + 1]],
+            windows[first:last + 1], label))
+    runs = ngspice.side_by_side(*jobs) if side_by_side else [job() for job in jobs]
+    return np.concatenate([found for found, _ in runs]), sum(cpu for _, cpu in runs)
 
 
 def fixed_vctl(corner, folder, volts, bands, windows, name, start=START_S):

@@ -48,13 +48,15 @@ LAG_SAVED = ["v(phase0)", "v(vctl)", "v(vbn)"]
 def tuning_curves(corner, folder, middle, report=print):
     """vctl points rising through the window and the frequency of every band at each, one row a band.
 
-    vmid runs first on the sweep's own windows. The bottom of the window runs faster,
-    so two of each band's periods at vmid cover it. The top is sized from the straight
-    line through the other two points, and runs again on fixed windows if a band there
-    shows fewer than two edges.
+    vmid and the bottom of the window run side by side on the sweep's own windows,
+    the bottom running faster. The top is sized from the straight line through the
+    other two points, and runs again on fixed windows if a band there shows fewer
+    than two edges.
     """
-    centre, cpu = band_sweep(corner, folder, middle, characterise.windows(range(BANDS)), "model_tuning_mid")
-    low, cpu_low = band_sweep(corner, folder, middle - WINDOW_V, sized_windows(centre), "model_tuning_low")
+    (centre, cpu), (low, cpu_low) = ngspice.side_by_side(
+        lambda: band_sweep(corner, folder, middle, characterise.windows(range(BANDS)), "model_tuning_mid"),
+        lambda: band_sweep(corner, folder, middle - WINDOW_V, characterise.windows(range(BANDS)),
+                           "model_tuning_low"))
     try:
         high, cpu_high = band_sweep(corner, folder, middle + WINDOW_V, sized_windows(top_estimate(low, centre)),
                                     "model_tuning_high")
@@ -145,13 +147,16 @@ def pump_current(offsets, charges):
 
 def measure_charge(corner, folder, vctl, capacitance, offsets=CHARGE_OFFSETS_S, report=print):
     """Charge drawn from vctl per reference cycle at each offset, on the PFD and pump deck."""
-    charges, cpu_total = [], 0.0
-    for offset in offsets:
+    def run(offset):
         name = f"model_charge_{'lag' if offset > 0 else 'lead'}{abs(offset) * 1e12:.0f}ps"
         charge, _, _, cpu = pump.charge_run(corner, folder, vctl, offset, name)
-        cpu_total += cpu
-        charges.append(float(drawn_charge(charge, capacitance)))
-        report(f"model: div {offset * 1e12:+.0f} ps behind ref: {charges[-1] * 1e15:+.3f} fC drawn, {cpu:.0f} s")
+        return float(drawn_charge(charge, capacitance)), cpu
+
+    # every offset at once, each on its own core
+    runs = ngspice.side_by_side(*[lambda offset=offset: run(offset) for offset in offsets])
+    charges, cpu_total = [charge for charge, _ in runs], sum(cpu for _, cpu in runs)
+    for offset, (charge, cpu) in zip(offsets, runs):
+        report(f"model: div {offset * 1e12:+.0f} ps behind ref: {charge * 1e15:+.3f} fC drawn, {cpu:.0f} s")
     offsets, charges = charge_table(offsets, charges)
     return offsets, charges, cpu_total
 
@@ -332,13 +337,15 @@ def replica_lag(corner, folder, band, vctl, name="model_lag"):
     The ring's frequency still drifts for tens of nanoseconds after the kick, so the
     step's response is read as the difference from the same deck left unstepped.
     """
-    edges, cpu_total = [], 0.0
-    for label, step_v in (("still", 0.0), ("step", LAG_STEP_V)):
+    def run(label, step_v):
         _, cpu = ngspice.run(lag_deck(corner, band, vctl, step_v, f"{name}_{label}.txt"), folder, f"{name}_{label}")
-        cpu_total += cpu
         table = waveform.read_table(folder / f"{name}_{label}.txt", LAG_SAVED)
-        edges.append(waveform.rising_edges(table["time"], table["v(phase0)"], corner.vdd / 2))
-    return fit_lag(edges[0], edges[1], LAG_STEP_AT_S + deck.EDGE_S / 2), cpu_total
+        return waveform.rising_edges(table["time"], table["v(phase0)"], corner.vdd / 2), cpu
+
+    # both runs at once, each on its own core
+    (still, cpu_still), (stepped, cpu_step) = ngspice.side_by_side(lambda: run("still", 0.0),
+                                                                  lambda: run("step", LAG_STEP_V))
+    return fit_lag(still, stepped, LAG_STEP_AT_S + deck.EDGE_S / 2), cpu_still + cpu_step
 
 
 def lagged_mean(starts, ends, step, change, tau, direct=0.0):
