@@ -15,71 +15,77 @@ logic (ref_clk): sequencer, band search, duty trim, lock detect, registers ◄�
 
 ## Results
 
-All figures come from the schematic (the cells with estimated wire loads) or from the model fed by schematic runs at the same corner. No block is drawn yet. Unless a row says otherwise, every figure comes from the CI run of commit 3c9c6b1 (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run signoff/eggtap.toml` at the typical corner (tt, 1.8 V, 27 C), the slow corner (ss, 1.71 V, 125 C, high R and C) and the fast corner (ff, 1.89 V, -40 C, low R and C), with ten mismatch samples at typical). In that run the spec group took 4849 s and passed 14 of 25 items. Every failed item but model_agreement was on the pending list; model_agreement (21.4% at slow) was added to the list after the run. The planted faults were still running when this was written, so the faults' outcome, the last signoff line and the whole run's wall time (over 81 minutes) are not recorded yet.
+All figures come from the schematic (the cells with estimated wire loads) or from the model fed by schematic runs at the same corner. No block is drawn yet. Unless a row says otherwise, every figure comes from the CI run of commit d204aa6 (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run signoff/eggtap.toml` at the typical corner (tt, 1.8 V, 27 C), the slow corner (ss, 1.71 V, 125 C, high R and C) and the fast corner (ff, 1.89 V, -40 C, low R and C), with ten mismatch samples at typical). In that run the spec group took 3994 s and passed 15 of 25 items. The model bench at the fast corner ran past its 20-minute time-out while the machine was shared, so its figures come from `signoff sim signoff/eggtap.toml model --corner fast` on commit 02ae5b7, which runs the bench's independent decks side by side (the bench's time-out is now 30 minutes). Every other failed item of that run was on the pending list. That run's planted faults were stopped before they finished, to free the machine for the CI run of the final commit, so the faults' outcome and the whole run's wall time are not recorded here.
 
 | figure | typical | slow | fast | limit | bench, source |
 |---|---|---|---|---|---|
 | lowest frequency in the window (MHz) | 266 | 204 | 370 | at most 500 | osc, schematic |
 | highest frequency in the window (MHz) | 1612 | 1239 | 2093 | at least 800 | osc, schematic |
 | smallest overlap of adjacent bands (%) | 168 | 148 | 174 | at least 5 | osc, schematic |
-| band for 800 MHz, vctl there (V) | 3, 0.730 | 0, 0.744 | 6, 0.830 | | osc, schematic |
-| K_vco at 800 MHz (GHz/V) | -1.28 | -1.34 | -1.37 | | osc, schematic |
-| vmid (V) | 0.750 | 0.715 | 0.819 | | osc, schematic |
+| band for 800 MHz, vctl there (V) | 3, 0.730 | 0, 0.744 | 6, 0.830 | | pump, schematic |
+| K_vco at 800 MHz (GHz/V) | -1.29 | -1.36 | -1.39 | | pump, schematic |
 | static phase error across the window (ps) | -1.3 to +1.1 | -1.1 to +3.9 | -1.6 to +0.2 | -40 to 40 | pump, schematic |
 | static phase error, ten mismatch samples (ps) | -15.1 to +19.5 | | | -40 to 40 | pump, schematic |
-| reference spur at 800 MHz (dBc) | -91.9 | -125.7 | -96.2 | at most -35 | pump, schematic |
+| reference spur at 800 MHz (dBc) | -92.5 | -125.7 | -95.2 | at most -35 | pump, schematic |
 | PFD and pump gain times the filter's R (V) | 0.106 | 0.108 | 0.132 | | pump, schematic |
-| vctl step with the reference 1 ns ahead (mV) | -3.82 | -2.90 | -4.99 | falls | pump, schematic |
-| closed-loop bandwidth over N = 10 to 16 (MHz) | 2.28 to 2.52 | 2.48 to 2.85 | 2.33 to 3.58 | 1.2 to 5 | model |
-| phase margin over N = 10 to 16 (deg) | 59.2 to 59.4 | 60.0 to 60.6 | 55.9 to 57.5 | at least 50 | model |
-| charge gain near lock over I_cp | 1.20 | 1.21 | 1.11 | | model bench, schematic |
-| relock after one band step (reference cycles) | 61, 89 | 94 | 67, 72 | at most 150, stretch | model |
-| logic bench against the corner's model (failed cases) | 0 | 0 | 1 | 0 | model, logic in Icarus |
-| phase spacing error, ten samples, worst (ps) | 9.33 | | | -8 to 8, missed | phases, schematic |
-| ring-node and first-stage spacing error, ten samples, worst (ps) | 4.26, 9.28 | | | | phases, schematic |
-| lock, reference cycles to stay within 40 ps for 20 cycles | 47 | 53 | 39 | at most 100 | loop, settling run |
-| largest error after lock (ps) | 37.2 | 37.1 | 34.5 | | loop, settling run |
-| phase-0 edges in each of ten divider periods | 16 | 16 | 16 | 16 | loop, transistors |
-| vctl step across the first edge, reference 1 ns ahead, and error reduction over ten cycles | falls, 101% | falls, 80% | falls, 102% | falls | loop, transistors |
-| model against the transistors, 1 ns start (% of the start) | 12.5 (ten transistor edges), 1.8 (settling run) | 21.4, 9.4 | 2.8, 2.6 | at most 20, missed at slow | loop, model and schematic |
-| model against the settling run from 50 ps (% of the start) | 11.1 | 8.1 | 10.4 | at most 20 (project row) | loop, model and schematic |
-| supply power at the lock point, full sampler flip-flops (mW) | 13.20 | 10.02 | 15.56 | at most 13.5 at typical | loop, schematic |
-| duty after trim, ten samples (%) | 45.8 to 52.0 in six samples, no figure in four | | | 48 to 52, missed | duty, schematic and logic in Icarus |
-| duty after trim at the corners (%) | 49.3 to 50.1 | no figure | no figure | 48 to 52 (project row), missed | duty, schematic and logic in Icarus |
+| ring's lag behind vctl (ns), share that arrives at once | 6.1, 0.62 | 7.8, 0.58 | 4.0, 0.57 | | model bench, schematic (fast: commit 02ae5b7) |
+| closed-loop bandwidth over N = 10 to 16 (MHz) | 2.33 to 2.59 | 2.57 to 2.96 | 2.37 to 3.67 | 1.2 to 5 | model (fast: commit 02ae5b7) |
+| phase margin over N = 10 to 16 (deg) | 58.0 to 58.1 | 58.0 to 58.9 | 55.0 to 56.2 | at least 50 | model (fast: commit 02ae5b7) |
+| relock after one band step (reference cycles) | 61, 88 | 95 | 67, 71 | at most 150, stretch | model (fast: commit 02ae5b7) |
+| logic bench against the corner's model (failed cases) | 0 | 0 | 0 | 0 | model, logic in Icarus (fast: commit 02ae5b7) |
+| phase spacing error, ten samples, worst (ps) | 11.40 | | | -8 to 8, missed | phases, schematic |
+| ring-node and first-stage spacing error, ten samples, worst (ps) | 4.26, 9.26 | | | | phases, schematic |
+| duty after trim, ten samples (%) | 49.86 to 51.02 | | | 48 to 52 | duty, schematic and logic in Icarus |
+| duty after trim at the corners (%) | 50.16 to 50.57 | 50.46 to 50.64 | 50.57 to 50.75 | 48 to 52 (project row) | duty, schematic and logic in Icarus |
+| detector trip, pair and single-ended modes (% of duty) | +0.32, +0.65 | +0.20, +0.46 | +0.01, +0.68 | | duty, schematic |
+| lock, reference cycles to stay within 40 ps for 20 cycles | 47 | 52 | 39 | at most 100 | loop, settling run |
+| largest error after lock (ps) | 35.2 | 39.0 | 31.6 | | loop, settling run |
+| phase-0 edges in each divider period of the ten transistor edges | 16 | 16 | 16 | 16 | loop, transistors |
+| error reduction over the ten transistor edges, vctl falling at the first | 96% | 100% | 104% | falls | loop, transistors |
+| model against the ten transistor edges and the settling run, 1 ns start (% of the start) | 5.4, 0.7 | 8.5, 8.8 | 3.4, 1.7 | at most 20 | loop, model and schematic |
+| model against the settling run from 50 ps (% of the start) | 14.1 | 12.1 | 11.6 | at most 20 (project row) | loop, model and schematic |
+| supply power at the lock point, full sampler flip-flops (mW) | 13.19 | | | at most 13.5 | loop, schematic |
 | logic bench and reset test (failures, unknown outputs) | 0, 0 | | | 0, 0 | logic, Icarus |
 
-The phase spacing of each sample at the outputs is, worst first, 9.33, 8.77, 8.54, 7.51, 6.59, 6.21, 6.02, 5.72, 3.29 and 2.08 ps, so three of ten samples miss the ±8 ps row. The phase buffer's own spread is now 1.49 ps rms (its note), and the first stages spread most of what is left.
+The phase spacing of each sample at the outputs is 7.80, 9.32, 6.11, 5.09, 4.38, 11.40, 5.94, 9.67, 8.28 and 5.15 ps (samples 1 to 10), so four of ten samples miss the ±8 ps row. With the earlier trim legs, which opposed each other below code 0, the worst was 9.33 ps (CI run of commit 3c9c6b1). The legs were changed for the duty rows, and the phase buffer's own spread with the present legs has not been measured yet.
 
-The sampler load of every bench is the kit's `dfxtp_2` cut to its clock-input devices, read from the kit's netlist (`eggtap/loads.py`). `make sampler-load` drives a phase buffer at 800 MHz at typical with the full flip-flops and with the cut load side by side: the delay differs by 0.001 ps (rise) and 0.000 ps (fall), and the 20-80% edge by -0.017% and -0.005%, against 0.5 ps and 2% (run of the committed cells, outside CI). The power row keeps the full flip-flops.
+The sampler load of every bench is the kit's `dfxtp_2` cut to its clock-input devices, read from the kit's netlist (`eggtap/loads.py`). `make sampler-load` drives a phase buffer at 800 MHz at typical with the full flip-flops and with the cut load side by side: the delay differs by 0.001 ps (rise) and 0.000 ps (fall), and the 20-80% edge by -0.017% and -0.005%, against 0.5 ps and 2% (run of the cells of commit 3c9c6b1, outside CI; the phase buffer's main path has not changed since). The power row keeps the full flip-flops.
 
-CPU seconds of each bench run in that CI run (ngspice's own CPU, as each bench prints it):
+### The whole-deck lock run
+
+`make lock-full` ran once at typical on commit 2574e38, outside CI: the whole transistor deck for 130 reference cycles from a 1 ns phase error at N = 16. It locked after 53 reference cycles, with a largest error of 38.2 ps after lock, 16 phase-0 edges in every divider period, vctl falling at the first edge (-3.88 mV) and 13.20 mW of supply power. The main run took 7430 s of CPU (7819 s for the bench) and about 2 hours 16 minutes of wall time on a shared machine. The model of that commit, which had no ring lag yet, differed from the transistor edges by at most 148.5 ps (at edge 17), 14.8% of the start, over the first 60 edges and over all 131 (the second figure computed from that run's own outputs with the bench's `agreement` over every edge, which the bench now prints as `agreement_all_edges_pct`). The trim legs of the phase buffer changed after that commit, and its main signal path and the ring did not.
+
+![Lock transient at typical on the whole transistor deck](doc/plots/lock_full_typical.png)
+
+`make lock`, run as a new user would (a fresh clone of commit 052f5d0, an empty HOME), took 12 minutes 26 seconds, met the lock at 47 cycles and wrote `doc/plots/lock_typical.png`, which is the plot below.
+
+![Lock transient at typical, settling run](doc/plots/lock_typical.png)
+
+### Cost of the benches
+
+CPU seconds of each bench run in the CI run of commit d204aa6 (ngspice's own CPU of every deck, as each bench prints it), with eight runs and their side-by-side decks sharing eight cores:
 
 | bench | typical | slow | fast | mismatch samples |
 |---|---|---|---|---|
-| osc | 467 | 401 | 685 | |
-| pump | 826 | 853 | 982 | 480 to 534 |
-| model | 706 | 645 | 824 | |
-| phases | | | | 286 to 338 |
-| duty | 914 | stopped at the detector run | stopped at the detector run | 820 to 933 (six that finished) |
-| loop | 1578 | 1454 | 2036 | |
+| osc | 503 | 402 | 769 | |
+| pump | 704 | 650 | 925 | 264 to 315 |
+| model | 943 | 864 | 1376 (commit 02ae5b7) | |
+| phases | | | | 213 to 326 |
+| duty | 536 | 462 | 752 | 490 to 613 |
+| loop | 2200 | 1787 | 2607 | |
 
-The `loop` bench's ten transistor cycles and its model comparison make it pass 20 minutes at every corner, and `duty` comes close. The lock plot below is drawn from that run's typical settling run by `scripts/plot_lock.py`.
-
-![Lock transient at typical](doc/plots/lock_typical.png)
+The loop bench runs its ten transistor edges on one core and its power, settling and model decks on another, and it took 1548 s, 1317 s and 1701 s of wall time at typical, slow and fast, so it passes 20 minutes in CI. The same bench alone on the machine took 706 s at typical (the `make lock` run above) and 801 s at slow. The spec group took 3994 s, against about 4849 s before, and the whole CI run is longer than the 60 minutes set for it. The loop's rows come after the duty samples in the specification's order, so the loop runs start about 40 minutes into the spec group and set its end.
 
 ## What the runs do not cover
 
 - No block is drawn yet, so every figure comes from the schematic with estimated wire loads, or from the model fed by schematic runs.
-- The phase spacing row misses at the final phases. The first stages and the phase buffers have had three and two recorded attempts, and both are above their shares of the budget under mismatch (the ring's and the phase buffer's notes give each attempt).
-- The duty rows are run but missed. In four samples and at the slow and fast corners the detector's single-ended trip lies outside the duty bench's 3% ramp, so those runs give no figure. The trim sequence on transistors ends outside 50 ± 0.5%, the trim step follows the square of the stage delay over the corners, and the detector's 50% reference is off by up to 0.72% at fast.
-- The detector's trip points in the duty bench are taken with pair 0 selected. The other pairs' mux gates are taken to trip alike, which is not run.
-- The trim search's decisions have not been confirmed on transistors at the final codes and one code each side. The duty bench takes `cmp` from the measured trip points and step response.
-- The model differs from the ten transistor edges by 21.4% of the start at slow, over the 20% row, while it follows the settling run within 9.4%.
-- The logic's bench against the fast corner's model misses the case of N written in READY. The logic has not been through the OpenROAD flow, so slack, routing and the logic's power are not known (149 flip-flops in a generic synthesis).
+- The phase spacing row misses at the final phases: four of ten samples are outside ±8 ps, and the first stages (9.26 ps worst) and the phase buffers are both above their shares of the budget under mismatch (the ring's and the phase buffer's notes give each attempt).
+- The detector's trip points in the duty bench are taken with pair 0 selected on a stand-in phase buffer, which draws its own mismatch. The other pairs' mux gates are taken to trip alike, which is not run.
+- The trim search's decisions have not been confirmed on transistors at the final codes and one code each side. The duty bench takes `cmp` from the measured trip points and step response, and runs the search on settled curves.
+- The logic has not been through the OpenROAD flow, so slack, routing and the logic's power are not known (149 flip-flops in a generic synthesis).
 - The jitter budget, the divider bench, the crossings of the corners and the datasheet are not built yet.
-- The CI run takes longer than the 60 minutes that were set for it, and the `loop` bench runs longer than 20 minutes at every corner, and `duty` at the slow and fast corners (CPU table below). The whole-chip deck costs about 3.4 s of CPU a simulated nanosecond, and the ten transistor cycles of the lock run cannot be shortened.
-- `make lock-full` (the 130-cycle whole-deck lock run) has not been run with these cells.
-- The test of the trim search's read edge uses the slow averager of the detector's first cut. With the present detector's step response (63% and 94% at the first two edges), the patched search ends one code away, which the rounding comparison partly recovers.
+- CI takes longer than its 60 minutes, and the loop bench passes 20 minutes of wall time in CI at every corner (table above).
+- The test of the trim search's read edge uses the slow averager of the detector's first cut. With the present detector's step response, the patched search ends one code away, which the rounding comparison partly recovers.
 
 ## Commands
 
@@ -91,7 +97,7 @@ You need the tools that the machine provides: ngspice, Icarus Verilog, the SKY13
 | `make test` | the project's tests, then `signoff run` on each configuration in `signoff/`, then the pending list |
 | `make osc`, `make pump`, `make phases`, `make duty`, `make model`, `make loop` | one bench at one corner without mismatch samples (`CORNER=typical`, `slow` or `fast`) |
 | `make logic` | the logic's reset test and its cocotb bench against the loop model |
-| `make lock-full` | the lock run on the whole transistor deck for 130 reference cycles (about two hours on one core) |
+| `make lock-full` | the lock run on the whole transistor deck for 130 reference cycles (about two and a quarter hours on one core) |
 | `make sampler-load` | the phase buffer's delay and edge rate on the sampler clock-input load against the full flip-flops |
 | `make blocks` | every block and development testbench in `benches/blocks/` and `benches/dev/` at typical |
 | `make ci` | what CI runs (`.ci/run`) |
