@@ -1,0 +1,5 @@
+# Model bench voided its figures when the loop did not relock
+
+With the planted fault "zero resistor at a tenth", the model bench found no relock after a band step and exited with an error (CI run of commit 3c9c6b1). signoff then read no figure of that run, so `phase_margin` gave an error instead of a failure and the fault was not caught.
+
+A loop that does not relock is an outcome of the loop, not of the bench. The bench now prints `relock_cycles` as one cycle past the 300 it models, which no limit admits, keeps its other figures and exits cleanly. On a patched copy at typical the phase margin reads 6.55 to 6.87 degrees and the row fails, and the CI run of commit 20ef125 catches the fault.
