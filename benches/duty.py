@@ -342,13 +342,17 @@ def main():
     folder = corner.folder
     print(f"duty: corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C, seed '{corner.seed}'", flush=True)
 
-    # band and vctl for 800 MHz
-    point = characterise.lock_point(corner, folder, TARGET_HZ)
-    cpu_total = point["cpu"]
-    print(f"duty: band {point['band']}, vctl {point['vctl']:.4f} V for 800 MHz ({point['cpu']:.0f} s)", flush=True)
+    # band and vctl for 800 MHz, then the trim curves of every pair; the detector's run,
+    # which needs no lock point, beside them on its own core
+    def curves_at_lock_point():
+        point = characterise.lock_point(corner, folder, TARGET_HZ)
+        print(f"duty: band {point['band']}, vctl {point['vctl']:.4f} V for 800 MHz ({point['cpu']:.0f} s)",
+              flush=True)
+        duty, cpu = curve_run(corner, folder, point)
+        return point, duty, point["cpu"] + cpu
 
-    # trim curves of every pair
-    duty, cpu = curve_run(corner, folder, point)
+    (point, duty, cpu_total), (trips, response, cpu) = ngspice.side_by_side(
+        curves_at_lock_point, lambda: detector_run(corner, folder))
     cpu_total += cpu
     curves = [pair_curves(duty, pair, curve_codes()) for pair in range(4)]
     for pair, curve in enumerate(curves):
@@ -363,8 +367,6 @@ def main():
         print(f"common_lsb_pct = {common.mean():.4f}")
 
     # detector trip points and step response
-    trips, response, cpu = detector_run(corner, folder)
-    cpu_total += cpu
     print(f"duty: detector trips at {trips[0]:+.3f}% (pair) and {trips[1]:+.3f}% (phase against reference); "
           "step response " + " ".join(f"{fraction:.3f}" for fraction in response) + f" ({cpu:.0f} s)", flush=True)
     print(f"detector_pair_trip_pct = {trips[0]:.4f}")

@@ -97,19 +97,27 @@ def settling_run(corner, folder, point, cycles, name, lead=LEAD_S):
 def model_parameters(corner, folder, point):
     """Loop model values from this corner's blocks, the ring as the settling run's fit of the lock band.
 
-    The divider delay is left out, because the model starts from the first measured
+    The filter, the pump's charge, the PFD and the ring's lag run side by side. The
+    divider delay is left out, because the model starts from the first measured
     edge and a fixed delay then only adds a latency of a fraction of a nanosecond.
     """
     voltages, tuning = model_bench.fitted_band(point["voltages"], point["tuning"], point["vctl"])
-    r, c1, c2, cpu_total = model_bench.filter_values(corner, folder)
-    offsets, charges, cpu = model_bench.measure_charge(corner, folder, point["vctl"], c1 + c2,
-                                                       report=lambda line: print(f"loop: {line}", flush=True))
-    cpu_total += cpu
-    reset_s, pfd_delay_s, cpu = model_bench.pfd_timing(corner, folder, point["vctl"])
-    cpu_total += cpu
-    lag, cpu = model_bench.replica_lag(corner, folder, point["band"], point["vctl"])
-    cpu_total += cpu
-    print(f"loop: model: {model_bench.lag_summary(lag)}, {cpu:.0f} s", flush=True)
+    lines = []
+
+    def filter_and_charge():
+        r, c1, c2, cpu_filter = model_bench.filter_values(corner, folder)
+        offsets, charges, cpu_charge = model_bench.measure_charge(corner, folder, point["vctl"], c1 + c2,
+                                                                  report=lines.append)
+        return r, c1, c2, offsets, charges, cpu_filter + cpu_charge
+
+    (r, c1, c2, offsets, charges, cpu_charge), (reset_s, pfd_delay_s, cpu_pfd), (lag, cpu_lag) = \
+        ngspice.side_by_side(filter_and_charge,
+                             lambda: model_bench.pfd_timing(corner, folder, point["vctl"]),
+                             lambda: model_bench.replica_lag(corner, folder, point["band"], point["vctl"]))
+    cpu_total = cpu_charge + cpu_pfd + cpu_lag
+    for line in lines:
+        print(f"loop: {line}", flush=True)
+    print(f"loop: model: {model_bench.lag_summary(lag)}, {cpu_lag:.0f} s", flush=True)
     parameters = model_bench.parameters(point["vmid"], voltages, [tuning], r, c1, c2, offsets, charges,
                                         reset_s, pfd_delay_s, 0.0, lag)
     print(f"loop: model: R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, "
@@ -251,20 +259,20 @@ def main():
         print(f"cpu_s = {cpu_total:.0f}")
         return 0
 
-    # the transistor edges on one core; power, the settling runs and the model's values on another
+    # the transistor edges, power, the settling runs and the model's values, each on its own core
     def transistors():
         return transistor_run(corner, folder, point, SHORT_CYCLES, "transistors")
 
-    def behavioural():
-        watts, cpu_power = power_run(corner, folder, point, "power") if corner.name == POWER_CORNER else (None, 0.0)
-        settling, cpu_settling = settling_run(corner, folder, point, CYCLES, "settling")
-        small, cpu_small = settling_run(corner, folder, point, SMALL_CYCLES, "small_step", SMALL_LEAD_S)
-        parameters, cpu_model = model_parameters(corner, folder, point)
-        return watts, settling, small, parameters, cpu_power + cpu_settling + cpu_small + cpu_model
+    def power():
+        return power_run(corner, folder, point, "power") if corner.name == POWER_CORNER else (None, 0.0)
 
-    (table, reference, feedback, errors, cpu), (watts, settling, small, parameters, cpu_side) = \
-        ngspice.side_by_side(transistors, behavioural)
-    cpu_total += cpu + cpu_side
+    (table, reference, feedback, errors, cpu), (watts, cpu_power), (settling, cpu_settling), \
+        (small, cpu_small), (parameters, cpu_model) = ngspice.side_by_side(
+            transistors, power,
+            lambda: settling_run(corner, folder, point, CYCLES, "settling"),
+            lambda: settling_run(corner, folder, point, SMALL_CYCLES, "small_step", SMALL_LEAD_S),
+            lambda: model_parameters(corner, folder, point))
+    cpu_total += cpu + cpu_power + cpu_settling + cpu_small + cpu_model
 
     # settling run
     np.savetxt(folder / "loop_errors.txt", settling, header="settling run: feedback less reference edge (s)")

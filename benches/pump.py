@@ -16,14 +16,20 @@ OFFSETS_V = [-0.3, -0.15, 0.0, 0.15, 0.3]
 # of commit 3c9c6b1 the worst error of the five points lay at an end or within 0.2 ps of it
 SAMPLE_OFFSETS_V = [-0.3, 0.0, 0.3]
 PROBE_S = 30e-12
-SETTLE_CYCLES = 3
-MEASURE_CYCLES = 4
+# The charge is counted on both capacitors, C2 at vctl and C1 at the zero node, so it holds
+# from the first cycle: vctl alone is still redistributing through R at the seventh (note on
+# the pump's charge count). Two cycles settle the PFD and pump, two are measured.
+SETTLE_CYCLES = 2
+MEASURE_CYCLES = 2
 LEAD_S = 1e-9
 FIRST_EDGE_S = 10e-9
 PERIOD_S = 1 / deck.REFERENCE_HZ
-FILTER_F = 64e-12 + 3e-12
+# nominal C1 and C2 of the loop filter
+FILTER_C1_F = 64e-12
+FILTER_C2_F = 3e-12
+FILTER_F = FILTER_C1_F + FILTER_C2_F
 STEP_S = 10e-12
-SAVED = ["v(vctl)", "v(ref)", "v(div_out)"]
+SAVED = ["v(vctl)", "v(ref)", "v(div_out)", "v(xfilter.rz)"]
 
 
 def pump_deck(corner, vctl, offset, output):
@@ -39,17 +45,23 @@ def pump_deck(corner, vctl, offset, output):
 
 
 def charge_run(corner, folder, vctl, offset, name):
-    """Net charge per reference cycle into vctl, the ripple fundamental, and the table."""
+    """Net charge per reference cycle into the filter, the ripple fundamental at vctl, and the table."""
     log, cpu = ngspice.run(pump_deck(corner, vctl, offset, f"{name}.txt"), folder, name)
     table = waveform.read_table(folder / f"{name}.txt", SAVED)
     reference = waveform.rising_edges(table["time"], table["v(ref)"], corner.vdd / 2)
     if reference.size < SETTLE_CYCLES + MEASURE_CYCLES + 1:
         raise waveform.MeasurementError(f"{name}: {reference.size} reference edges")
     instants = reference[SETTLE_CYCLES:SETTLE_CYCLES + MEASURE_CYCLES + 1] - 0.5e-9
-    levels = waveform.samples_at(table["time"], table["v(vctl)"], instants)
-    charge = FILTER_F * (levels[-1] - levels[0]) / MEASURE_CYCLES
+    charge = filter_charge(table, instants) / MEASURE_CYCLES
     ripple = waveform.fundamental(table["time"], table["v(vctl)"], deck.REFERENCE_HZ, instants[-2])
     return charge, ripple, table, cpu
+
+
+def filter_charge(table, instants):
+    """Charge that entered the filter between the first and last instant, on both capacitors."""
+    vctl = waveform.samples_at(table["time"], table["v(vctl)"], instants[[0, -1]])
+    zero = waveform.samples_at(table["time"], table["v(xfilter.rz)"], instants[[0, -1]])
+    return FILTER_C2_F * (vctl[1] - vctl[0]) + FILTER_C1_F * (zero[1] - zero[0])
 
 
 def filter_resistance(corner, folder):
@@ -74,58 +86,67 @@ def balance(corner, folder, vctl, label):
     return PROBE_S - late / slope, slope, cpu_early + cpu_late
 
 
+def lock_chain(corner, folder, vmid):
+    """Lock point at 800 MHz, the balance there, the charge left at it and the filter's resistor."""
+    point = characterise.lock_point(corner, folder, 800e6, middle=vmid)
+    zero, slope, cpu = balance(corner, folder, point["vctl"], "lock")
+    left, ripple, _, cpu_zero = charge_run(corner, folder, point["vctl"], zero, "pump_lock_zero")
+    resistance, cpu_filter = filter_resistance(corner, folder)
+    return point, zero, slope, left, ripple, resistance, point["cpu"] + cpu + cpu_zero + cpu_filter
+
+
+def lead_run(corner, folder, vmid):
+    """vctl change in mV across the first reference edge with the reference 1 ns ahead."""
+    _, _, table, cpu = charge_run(corner, folder, vmid, LEAD_S, "pump_lead")
+    reference = waveform.rising_edges(table["time"], table["v(ref)"], corner.vdd / 2)
+    step_mv = waveform.change_across(table["time"], table["v(vctl)"], reference[0], 0.2e-9, 3e-9) * 1e3
+    return step_mv, cpu
+
+
 def main():
     corner = ngspice.Corner()
     folder = corner.folder
     print(f"pump: corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C, seed '{corner.seed}'", flush=True)
-
-    # oscillator's gain at 800 MHz, at corners only
-    if corner.seed:
-        vmid, cpu_total = characterise.vmid(corner, folder)
-        point = None
-        print("pump: mismatch sample, so only the window's ends and middle are run; the spur and the "
-              "correction's sign are judged at the corners")
-    else:
-        point = characterise.lock_point(corner, folder, 800e6)
-        cpu_total = point["cpu"]
-        vmid = point["vmid"]
-        print(f"vctl_800_v = {point['vctl']:.4f}")
-        print(f"kvco_ghz_per_v = {point['gain'] / 1e9:.3f}")
+    vmid, cpu_total = characterise.vmid(corner, folder)
     print(f"vmid_v = {vmid:.4f}", flush=True)
 
-    # static phase error across the window
-    for offset in SAMPLE_OFFSETS_V if corner.seed else OFFSETS_V:
-        volts = vmid + offset
-        zero, slope, cpu = balance(corner, folder, volts, f"{volts:.3f}")
+    # static phase error across the window, each point's decks on their own cores; at corners
+    # the 800 MHz point and the lead run go beside them
+    if corner.seed:
+        print("pump: mismatch sample, so only the window's ends and middle are run; the spur and the "
+              "correction's sign are judged at the corners", flush=True)
+    offsets = SAMPLE_OFFSETS_V if corner.seed else OFFSETS_V
+    jobs = [lambda volts=vmid + offset: balance(corner, folder, volts, f"{volts:.3f}") for offset in offsets]
+    if not corner.seed:
+        jobs += [lambda: lock_chain(corner, folder, vmid), lambda: lead_run(corner, folder, vmid)]
+    results = ngspice.side_by_side(*jobs)
+    for offset, (zero, slope, cpu) in zip(offsets, results):
         cpu_total += cpu
-        print(f"pump: vctl {volts:.3f} V: error {zero * 1e12:.2f} ps, pump {abs(slope) * 1e6:.2f} uA", flush=True)
+        print(f"pump: vctl {vmid + offset:.3f} V: error {zero * 1e12:.2f} ps, pump {abs(slope) * 1e6:.2f} uA",
+              flush=True)
         print(f"static_phase_error_ps = {zero * 1e12:.2f}")
         print(f"pump_current_ua = {abs(slope) * 1e6:.3f}")
-
-    # spur at the 800 MHz point
-    if point is not None:
-        zero, slope, cpu = balance(corner, folder, point["vctl"], "lock")
-        left, ripple, _, cpu_zero = charge_run(corner, folder, point["vctl"], zero, "pump_lock_zero")
-        cpu_total += cpu + cpu_zero
-        print(f"pump: 800 MHz point: {left * 1e15:.3f} fC left a cycle at the balance")
-        spur = 20 * math.log10(abs(point["gain"]) * ripple / (2 * deck.REFERENCE_HZ))
-        print(f"static_phase_error_ps = {zero * 1e12:.2f}")
-        print(f"ripple_uv = {ripple * 1e6:.2f}")
-        print(f"spur_dbc = {spur:.2f}")
-        resistance, cpu = filter_resistance(corner, folder)
-        cpu_total += cpu
-        print(f"filter_r_kohm = {resistance / 1e3:.4f}")
-        print(f"pump_gain_ua = {abs(slope) * 1e6:.3f}")
-        print(f"icp_r_v = {abs(slope) * resistance:.4f}")
-
-    # sign of the correction with the reference 1 ns ahead, at corners only
     if corner.seed:
         print(f"cpu_s = {cpu_total:.0f}")
         return 0
-    _, _, table, cpu = charge_run(corner, folder, vmid, LEAD_S, "pump_lead")
+
+    # spur at the 800 MHz point
+    point, zero, slope, left, ripple, resistance, cpu = results[len(offsets)]
     cpu_total += cpu
-    reference = waveform.rising_edges(table["time"], table["v(ref)"], corner.vdd / 2)
-    step_mv = waveform.change_across(table["time"], table["v(vctl)"], reference[0], 0.2e-9, 3e-9) * 1e3
+    print(f"vctl_800_v = {point['vctl']:.4f}")
+    print(f"kvco_ghz_per_v = {point['gain'] / 1e9:.3f}")
+    print(f"pump: 800 MHz point: {left * 1e15:.3f} fC left a cycle at the balance")
+    spur = 20 * math.log10(abs(point["gain"]) * ripple / (2 * deck.REFERENCE_HZ))
+    print(f"static_phase_error_ps = {zero * 1e12:.2f}")
+    print(f"ripple_uv = {ripple * 1e6:.2f}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"filter_r_kohm = {resistance / 1e3:.4f}")
+    print(f"pump_gain_ua = {abs(slope) * 1e6:.3f}")
+    print(f"icp_r_v = {abs(slope) * resistance:.4f}")
+
+    # sign of the correction with the reference 1 ns ahead
+    step_mv, cpu = results[len(offsets) + 1]
+    cpu_total += cpu
     print(f"vctl_step_mv = {step_mv:.3f}")
     print(f"correction_sign = {int(np.sign(step_mv))}")
     print(f"cpu_s = {cpu_total:.0f}")

@@ -18,6 +18,8 @@ START_S = 2e-9
 # the ring's frequency drifts by 2 to 4 MHz for about 20 ns after the kick, while vbn settles
 SETTLED_START_S = 24e-9
 FREQUENCY_STEP_S = 25e-12
+# the tuning points of a lock point, each side of vmid
+TUNING_STEP_V = 0.15
 # where the search for the band nearest 800 MHz at vmid starts at each corner: the bands
 # found in the CI run of commit 3c9c6b1, which only order the search and never decide it
 BAND_HINTS = {"typical": 3, "slow": 0, "fast": 6}
@@ -55,20 +57,22 @@ def vmid(corner, folder):
     return ngspice.figure(log, "v(vctl)"), cpu
 
 
-def sweep(corner, folder, steps, name, measure=MEASURE_S, side_by_side=False):
+def sweep(corner, folder, steps, name, measure=MEASURE_S, side_by_side=False, chunk=None):
     """Frequency of phase 0 at each (band, vctl) step, vctl forced from a bench source.
 
     Each run of steps at one vctl is its own deck, which starts from the operating
     point at that vctl, because vbn takes tens of nanoseconds to follow a vctl step
     through the replica bias. A change of band alone settles within SETTLE_S.
-    measure is one window for every step or a list with one for each step. With
-    side_by_side the decks run at once, each on its own core.
+    measure is one window for every step or a list with one for each step. chunk
+    splits a run into decks of at most that many steps. With side_by_side the decks
+    run at once, each on its own core.
     """
     windows = list(measure) if np.iterable(measure) else [measure] * len(steps)
     groups, first = [], 0
     while first < len(steps):
         last = first
-        while last + 1 < len(steps) and steps[last + 1][1] == steps[first][1]:
+        while (last + 1 < len(steps) and steps[last + 1][1] == steps[first][1]
+               and (chunk is None or last + 1 - first < chunk)):
             last += 1
         groups.append((first, last))
         first = last + 1
@@ -127,9 +131,10 @@ def band_search(corner, folder, middle, target, hint):
     """The band nearest the target at vmid, found from the bands around hint outwards.
 
     The frequency falls with the band code, so the band nearest the target among a
-    run of neighbouring codes is the nearest of all once it has a measured neighbour
-    on each side, or is the first or last code. hint only orders the work. Returns
-    the band, the frequency of every code (nan where not run) and the CPU.
+    run of neighbouring codes is the nearest of all unless it is an end of the run
+    and the target lies beyond it, where the next code out may be nearer. hint only
+    orders the work. Returns the band, the frequency of every code (nan where not
+    run) and the CPU.
     """
     frequencies = np.full(8, np.nan)
     low, high = max(0, hint - 1), min(7, hint + 1)
@@ -139,10 +144,10 @@ def band_search(corner, folder, middle, target, hint):
         frequencies[bands] = found
         cpu_total += cpu
         band = nearest_band(frequencies[low:high + 1], target) + low
-        if band == low and low > 0:
+        if band == low and low > 0 and target > frequencies[low]:
             low -= 1
             bands = [low]
-        elif band == high and high < 7:
+        elif band == high and high < 7 and target < frequencies[high]:
             high += 1
             bands = [high]
         else:
@@ -184,32 +189,66 @@ def voltage_for(voltages, frequencies, target):
     return volts, float(fit.deriv()(volts))
 
 
-def lock_point(corner, folder, target, settled=False):
-    """vmid, the band nearest the target at vmid, the vctl that gives the target, the gain there and the tuning fit.
+def voltage_on_line(voltages, frequencies, target):
+    """Control voltage at which the line through two measured tuning points reaches the target, and its slope."""
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if voltages.shape != (2,) or frequencies.shape != (2,) or voltages[0] == voltages[1]:
+        raise waveform.MeasurementError("a tuning line needs two points at different voltages")
+    if not frequencies.min() <= target <= frequencies.max() or frequencies[0] == frequencies[1]:
+        raise waveform.MeasurementError(
+            f"{target:.4g} Hz lies outside {frequencies.min():.4g} to {frequencies.max():.4g} Hz")
+    gain = (frequencies[1] - frequencies[0]) / (voltages[1] - voltages[0])
+    return float(voltages[0] + (target - frequencies[0]) / gain), float(gain)
 
-    The sides of the hinted band run beside the band search, each deck on its own
-    core, and are run again for another band only when the search ends elsewhere.
-    settled reads all three tuning points after the ring's start-up drift, for a run
-    that must start at the target itself.
+
+def lock_point(corner, folder, target, settled=False, middle=None):
+    """vmid, the band nearest the target at vmid, the vctl that gives the target, the gain there and the tuning points.
+
+    settled reads three tuning points after the ring's start-up drift and fits a
+    quadratic, for a run that must start at the target itself; the hinted band's
+    points run beside the band search, each deck on its own core, and run again for
+    another band only when the search ends elsewhere. Otherwise one point runs on the
+    side of vmid where the target lies (the ring slows as vctl rises), and the line
+    through it and the band search's point at vmid gives vctl and the gain, within
+    about 1% of the target; the other side runs only when that point misses the target.
+    middle is vmid where the caller has measured it already.
     """
-    middle, cpu_total = vmid(corner, folder)
+    middle, cpu_total = vmid(corner, folder) if middle is None else (middle, 0.0)
     hint = BAND_HINTS.get(corner.name, 3)
-    voltages = [middle - 0.15, middle, middle + 0.15]
-    points = (0, 1, 2) if settled else (0, 2)
-    start = SETTLED_START_S if settled else START_S
+    voltages = [middle - TUNING_STEP_V, middle, middle + TUNING_STEP_V]
 
-    def tuning(band):
+    def tuning(band, points, start):
         return [lambda index=index: fixed_vctl(corner, folder, voltages[index], [band], [MEASURE_S],
                                                f"tuning_band{band}_{index}", start) for index in points]
 
-    (band, frequencies, cpu), *runs = ngspice.side_by_side(
-        lambda: band_search(corner, folder, middle, target, hint), *tuning(hint))
-    cpu_total += cpu + sum(cpu for _, cpu in runs)
-    if band != hint:
-        runs = ngspice.side_by_side(*tuning(band))
-        cpu_total += sum(cpu for _, cpu in runs)
-    found = dict(zip(points, (frequency[0] for frequency, _ in runs)))
-    tuning_hz = np.array([found[0], found.get(1, frequencies[band]), found[2]])
-    volts, gain = voltage_for(voltages, tuning_hz, target)
+    if settled:
+        (band, frequencies, cpu), *runs = ngspice.side_by_side(
+            lambda: band_search(corner, folder, middle, target, hint), *tuning(hint, (0, 1, 2), SETTLED_START_S))
+        cpu_total += cpu + sum(cpu for _, cpu in runs)
+        if band != hint:
+            runs = ngspice.side_by_side(*tuning(band, (0, 1, 2), SETTLED_START_S))
+            cpu_total += sum(cpu for _, cpu in runs)
+        tuning_hz = np.array([frequency[0] for frequency, _ in runs])
+        volts, gain = voltage_for(voltages, tuning_hz, target)
+    else:
+        band, frequencies, cpu = band_search(corner, folder, middle, target, hint)
+        cpu_total += cpu
+        found = {1: frequencies[band]}
+        side = 2 if found[1] > target else 0
+        frequency, cpu = tuning(band, (side,), START_S)[0]()
+        cpu_total += cpu
+        found[side] = frequency[0]
+        if min(found.values()) <= target <= max(found.values()):
+            points = sorted(found)
+            volts, gain = voltage_on_line([voltages[index] for index in points], [found[index] for index in points],
+                                          target)
+        else:
+            other = 2 - side
+            frequency, cpu = tuning(band, (other,), START_S)[0]()
+            cpu_total += cpu
+            found[other] = frequency[0]
+            volts, gain = voltage_for(voltages, [found[index] for index in range(3)], target)
+        tuning_hz = np.array([found.get(index, np.nan) for index in range(3)])
     return {"vmid": middle, "bands": frequencies, "band": band, "voltages": voltages,
             "tuning": tuning_hz, "vctl": volts, "gain": gain, "cpu": cpu_total}

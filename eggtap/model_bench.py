@@ -69,8 +69,9 @@ def tuning_curves(corner, folder, middle, report=print):
 
 
 def band_sweep(corner, folder, volts, windows, name):
-    """Frequency of every band at one vctl."""
-    return characterise.sweep(corner, folder, [(band, volts) for band in range(BANDS)], name, measure=windows)
+    """Frequency of every band at one vctl, the fast and the slow half of the bands each in a deck of its own, side by side."""
+    return characterise.sweep(corner, folder, [(band, volts) for band in range(BANDS)], name, measure=windows,
+                              side_by_side=True, chunk=BANDS // 2)
 
 
 def sized_windows(frequencies):

@@ -260,3 +260,18 @@ def test_launch_delay_without_output_is_refused():
              "v(xdiv.prescale)": np.zeros_like(time)}
     with pytest.raises(MeasurementError):
         model_bench.launch_delay(table, 0.9)
+
+
+def test_filter_charge_counts_both_capacitors():
+    # vctl rises 1 mV and the zero node 0.5 mV: 3 pF x 1 mV + 64 pF x 0.5 mV = 35 fC
+    time = np.linspace(0, 40e-9, 401)
+    table = {"time": time, "v(vctl)": 0.7 + 1e-3 * time / 40e-9, "v(xfilter.rz)": 0.7 + 0.5e-3 * time / 40e-9}
+    charge = pump.filter_charge(table, np.array([0.0, 20e-9, 40e-9]))
+    assert charge == pytest.approx(35e-15, rel=1e-6)
+    # falling levels give a charge of the other sign
+    table = {"time": time, "v(vctl)": 0.7 - 1e-3 * time / 40e-9, "v(xfilter.rz)": 0.7 - 0.5e-3 * time / 40e-9}
+    assert pump.filter_charge(table, np.array([0.0, 40e-9])) == pytest.approx(-35e-15, rel=1e-6)
+    with pytest.raises(KeyError):
+        pump.filter_charge({"time": time, "v(vctl)": table["v(vctl)"]}, np.array([0.0, 40e-9]))
+    with pytest.raises(MeasurementError):
+        pump.filter_charge(table, np.array([0.0, 50e-9]))

@@ -131,3 +131,37 @@ def test_band_search_runs_three_bands_at_a_right_hint(monkeypatch):
     assert band == 0 and runs == [[0, 1]]
     (band, _, _), runs = search_with(monkeypatch, 3, 1100e6)
     assert band == 2 and runs == [[2, 3, 4], [1]]
+
+
+def test_band_search_stops_where_the_target_lies_inside_the_run(monkeypatch):
+    # band 2 is nearest of 2 to 4 and the target lies below it, so band 1 cannot be nearer
+    (band, _, _), runs = search_with(monkeypatch, 3, 1000e6)
+    assert band == 2 and runs == [[2, 3, 4]]
+    # band 4 is nearest and the target lies above it, so band 5 cannot be nearer
+    (band, _, _), runs = search_with(monkeypatch, 3, 720e6)
+    assert band == 4 and runs == [[2, 3, 4]]
+    # beyond the run's slow end the next code out is run
+    (band, _, _), runs = search_with(monkeypatch, 3, 620e6)
+    assert band == 5 and runs == [[2, 3, 4], [5]]
+
+
+def test_voltage_on_line_known_answer_in_both_orders():
+    volts, gain = characterise.voltage_on_line([0.75, 0.9], [850e6, 700e6], 800e6)
+    assert volts == pytest.approx(0.8)
+    assert gain == pytest.approx(-1e9)
+    volts, gain = characterise.voltage_on_line([0.9, 0.75], [700e6, 850e6], 800e6)
+    assert volts == pytest.approx(0.8)
+    assert gain == pytest.approx(-1e9)
+    volts, _ = characterise.voltage_on_line([0.6, 0.75], [900e6, 850e6], 890e6)
+    assert volts == pytest.approx(0.63)
+
+
+def test_voltage_on_line_refuses_a_target_outside_or_a_garbled_line():
+    with pytest.raises(MeasurementError):
+        characterise.voltage_on_line([0.75, 0.9], [850e6, 700e6], 900e6)
+    with pytest.raises(MeasurementError):
+        characterise.voltage_on_line([0.75, 0.75], [850e6, 700e6], 800e6)
+    with pytest.raises(MeasurementError):
+        characterise.voltage_on_line([0.6, 0.75, 0.9], [900e6, 850e6, 700e6], 800e6)
+    with pytest.raises(MeasurementError):
+        characterise.voltage_on_line([0.75, 0.9], [800e6, 800e6], 800e6)
