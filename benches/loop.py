@@ -25,11 +25,14 @@ RESET_RELEASE_S = 4e-9
 PRE_RUN_S = 34e-9
 POWER_CORNER = "typical"
 # the first divider edge after this anchors the run, the ring having settled from its kick;
-# it comes 9.7 to 10.6 ns after the start at the three corners, so the pre-run ends one period later
+# it comes 9.7 to 10.6 ns after the start at the three corners
 ANCHOR_AFTER_S = 8e-9
 ENABLE_AHEAD_S = 3e-9
 LOOP_STEP_S = 25e-12
 PERIOD_S = 1 / deck.REFERENCE_HZ
+# the pre-run stops 4 ns after the anchor's window opens, and runs on for a whole divider
+# period only where no edge came by then
+SHORT_EDGE_RUN_S = ANCHOR_AFTER_S + 4e-9
 EDGE_RUN_S = ANCHOR_AFTER_S + PERIOD_S + 1e-9
 SETTLING_EDGE_S = 5e-9
 AGREEMENT_EDGES = 60
@@ -185,13 +188,19 @@ def transistor_run(corner, folder, point, edges, name):
     the PFD held in reset; the main run repeats it with the reference moved.
     """
     trial_edge = RESET_RELEASE_S + 2e-9
-    log, cpu_pre = ngspice.run(chip_deck(corner, point, trial_edge, None, EDGE_RUN_S, f"{name}_pre.txt"),
-                               folder, f"{name}_pre")
-    table = waveform.read_table(folder / f"{name}_pre.txt", CHIP_SAVED)
-    reference = waveform.rising_edges(table["time"], table["v(xchip.ref)"], corner.vdd / 2)
-    feedback = waveform.rising_edges(table["time"], table["v(div_out)"], corner.vdd / 2)
-    later = feedback[feedback > ANCHOR_AFTER_S]
-    if later.size == 0 or reference.size == 0:
+    cpu_pre = 0.0
+    for label, length in ((f"{name}_pre", SHORT_EDGE_RUN_S), (f"{name}_pre_long", EDGE_RUN_S)):
+        log, cpu = ngspice.run(chip_deck(corner, point, trial_edge, None, length, f"{label}.txt"), folder, label)
+        cpu_pre += cpu
+        table = waveform.read_table(folder / f"{label}.txt", CHIP_SAVED)
+        reference = waveform.rising_edges(table["time"], table["v(xchip.ref)"], corner.vdd / 2)
+        feedback = waveform.rising_edges(table["time"], table["v(div_out)"], corner.vdd / 2)
+        later = feedback[feedback > ANCHOR_AFTER_S]
+        if later.size and reference.size:
+            break
+        print(f"loop: {label}: no divider edge after {ANCHOR_AFTER_S * 1e9:.0f} ns by {length * 1e9:.0f} ns",
+              flush=True)
+    else:
         raise waveform.MeasurementError("no divider or reference edge in the pre-run")
     start = later[0] - LEAD_S
     first_edge = trial_edge + np.mod(start - reference[0], PERIOD_S)

@@ -1,6 +1,7 @@
 """Run the logic bench against the loop model and print its failures"""
 
 import argparse
+import concurrent.futures
 import re
 import sys
 import tempfile
@@ -12,6 +13,8 @@ from tests.logic import reset
 from tests.logic.simulation import RTL, Simulation
 
 CASES = Path(__file__).with_name("loop_cocotb.py")
+# the cases run in this many Icarus simulations at once, each on its own core
+SHARDS = 4
 
 
 def case_names():
@@ -41,6 +44,22 @@ def report_progress(log, done):
                 print(f"logic bench:     {match.group(3)} {'pass' if match.group(4) == 'passed' else 'MISS'}", flush=True)
 
 
+def run_shard(rtl, folder, cases, environment):
+    """Build the RTL in folder and run some of the cases there, reporting as the log grows."""
+    folder.mkdir(parents=True, exist_ok=True)
+    simulation = Simulation("eggtap_logic", folder, rtl)
+    log = folder / "simulation.log"
+    log.write_text("")
+    done = threading.Event()
+    reporter = threading.Thread(target=report_progress, args=(log, done))
+    reporter.start()
+    try:
+        return dict(simulation.run("tests.logic.loop_cocotb", testcase=cases, extra_env=environment))
+    finally:
+        done.set()
+        reporter.join()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rtl", default=str(RTL), help="folder of the RTL to run")
@@ -60,17 +79,13 @@ def main(argv=None):
     with tempfile.TemporaryDirectory(prefix="eggtap_bench_") as scratch:
         folder = Path(arguments.keep or scratch)
         print(f"logic bench: building the RTL in Icarus, logs in {folder}", flush=True)
-        simulation = Simulation("eggtap_logic", folder, arguments.rtl)
-        log = folder / "simulation.log"
-        log.write_text("")
-        done = threading.Event()
-        reporter = threading.Thread(target=report_progress, args=(log, done))
-        reporter.start()
-        try:
-            outcomes = dict(simulation.run("tests.logic.loop_cocotb", testcase=cases, extra_env=environment))
-        finally:
-            done.set()
-            reporter.join()
+        shards = [cases[index::SHARDS] for index in range(min(SHARDS, len(cases)))]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(shards)) as pool:
+            futures = [pool.submit(run_shard, arguments.rtl, folder / f"shard{index}", shard, environment)
+                       for index, shard in enumerate(shards)]
+            outcomes = {}
+            for future in futures:
+                outcomes.update(future.result())
 
     misses = [name for name in cases if not outcomes.get(name, False)]
     print(f"logic bench: {len(cases) - len(misses)} of {len(cases)} cases pass")
