@@ -22,9 +22,9 @@ TOP_FLOOR = 0.25
 # fixed windows at the top, two edges of each band at the slow corner, for a top that sized windows miss
 TOP_WINDOWS_S = (6e-9, 12e-9)
 SLOW_BANDS = range(4, 8)
-# bands a tuning deck: each deck's start-up costs about 18 s of CPU, and four decks at each
-# vctl keep the slow bands at the window's top, the longest of them, within a few minutes
-SWEEP_CHUNK = 2
+# bands a tuning deck: each deck's start-up costs about 18 s of CPU, and two decks at each vctl
+# halve the longest chain of the bench while the machine has cores free
+SWEEP_CHUNK = 4
 # the near-lock slope and the lock run's start, the feedback edge 1 ns late
 CHARGE_OFFSETS_S = [-10e-12, 10e-12, 1e-9]
 PROBE_HZ = 1e6

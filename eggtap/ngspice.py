@@ -1,10 +1,13 @@
 """ngspice runs for the benches"""
 
 import concurrent.futures
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
 import threading
+import time
 from pathlib import Path
 
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
@@ -15,6 +18,16 @@ FATAL = re.compile(
     r"|.*could not find|.*unknown subckt|.*no such vector|.*measure.*failed)",
     re.IGNORECASE | re.MULTILINE,
 )
+
+
+# One ngspice run at a time for each core of the machine, over every bench run on it. signoff
+# runs eight benches at once and each runs decks side by side, so without a bound the decks
+# outnumber the cores several times over; shared cores cost 15 to 25% more CPU for the same
+# deck, and a ring deck holds about 0.9 GB and the whole chip 1.2 GB of the machine's 24 GB.
+# The slots are lock files, which the kernel frees when a process ends.
+SLOTS = os.cpu_count() or 1
+SLOT_FOLDER = Path("/tmp/eggtap-ngspice-slots")
+SLOT_POLL_S = 0.2
 
 
 class SimulationError(RuntimeError):
@@ -90,7 +103,7 @@ def run_file(deck, folder):
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     log_path = folder / f"{deck.stem}.log"
-    with open(log_path, "w") as log:
+    with machine_slot(), open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
@@ -102,6 +115,29 @@ def run_file(deck, folder):
     if fatal:
         raise SimulationError(f"{deck.stem}: '{fatal.group(0).strip()}' in {log_path}")
     return text, cpu
+
+
+@contextlib.contextmanager
+def machine_slot(slots=None, folder=None):
+    """Hold one of the machine's ngspice slots while the block runs, waiting for a free one."""
+    slots = SLOTS if slots is None else slots
+    folder = Path(SLOT_FOLDER if folder is None else folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(slots):
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL_S)
 
 
 def write_spiceinit(folder):
@@ -117,7 +153,8 @@ def write_spiceinit(folder):
 def side_by_side(*jobs):
     """Call each job in its own thread and return their results in order; the first failure is raised.
 
-    Each job runs its ngspice decks one after another, so a bench uses one core a job.
+    Each job runs its ngspice decks one after another, each deck in one of the machine's
+    slots, so a bench uses at most one core a job and fewer while the machine is busy.
     """
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         futures = [pool.submit(job) for job in jobs]

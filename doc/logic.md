@@ -95,7 +95,7 @@ A write is refused when N lies outside 10 to 16, a band code is above 7, a trim 
 
 ## Verification
 
-You run every check with `python3 -m tests.logic.bench` from the project's root, with the Python packages of `build/venv` on the path. It runs the reset test and then each case of the cocotb bench in Icarus against the loop model of `model/`, prints its progress and the failed checks, and ends with `unknown_outputs = N` and `failures = N`. A case that fails is listed as a miss and stays in the bench. You can run one case with `--case NAME`, another RTL folder with `--rtl DIR` and another corner's loop values with `--parameters FILE.json`, a file of `LoopParameters` fields with each band as a pair of vctl and frequency lists. Without that file the bench uses nominal values: eight bands at 1300 MHz × 0.82^code at vmid (0.75 V), each falling in proportion to an overdrive of 0.45 V there, and the first-cut pump and filter (16 µA, 5.5 kΩ, 64 pF, 3 pF).
+You run every check with `python3 -m tests.logic.bench` from the project's root, with the Python packages of `build/venv` on the path. It runs the reset test and then the cases of the cocotb bench in Icarus against the loop model of `model/`, in four Icarus runs at once that each take every fourth case, prints its progress and the failed checks, and ends with `unknown_outputs = N` and `failures = N`. A case that fails is listed as a miss and stays in the bench. You can run one case with `--case NAME`, another RTL folder with `--rtl DIR` and another corner's loop values with `--parameters FILE.json`, a file of `LoopParameters` fields with each band as a pair of vctl and frequency lists. Without that file the bench uses nominal values: eight bands at 1300 MHz × 0.82^code at vmid (0.75 V), each falling in proportion to an overdrive of 0.45 V there, and the first-cut pump and filter (16 µA, 5.5 kΩ, 64 pF, 3 pF).
 
 The reset test (`tests/logic/reset_tb.sv`, run by `python3 -m tests.logic.reset`) leaves every input unknown until reset, then drives a divided clock 0.2% slower than the reference, a random `cmp` and random register writes with fixed seeds, resets again after the writes, and counts unknown output bits at both edges of every reference cycle.
 
