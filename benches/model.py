@@ -33,57 +33,68 @@ def cpu_seconds():
 def characterise_corner(corner, folder):
     """Every value the model takes, each from a block simulation at this corner, and the band frequencies at vmid.
 
-    The runs go in three rounds, each run of a round on its own core: the tuning
-    sweep with the filter's and divider's own runs, which need no lock point; then
-    the ring's lag, the pump's charge and the PFD at the lock point for N = 16.
+    The runs go in two rounds, each run of a round on its own core. The first holds
+    the tuning points at vmid and at the bottom of the window, the filter's devices,
+    the divider, and the pump's charge and the PFD at vmid. The second holds the
+    top of the window and the ring's lag at vmid in the band that N = 16 locks in,
+    which the first round's points at vmid give. The lock point for N = 16 lies
+    within one band step above vmid, 30 to 60 mV away.
     """
-
-    # control window and tuning curves, the filter and divider beside them
     middle, _ = characterise.vmid(corner, folder)
     print(f"vmid_v = {middle:.4f}", flush=True)
-    (voltages, curves, cpu), (r, c1, c2, _), (divider_delay_s, _) = ngspice.side_by_side(
-        lambda: model_bench.tuning_curves(corner, folder, middle, report=lambda line: print(line, flush=True)),
-        lambda: model_bench.filter_values(corner, folder),
-        lambda: model_bench.divider_delay(corner, folder))
-    np.savetxt(folder / "model_tuning.txt", curves / 1e6,
-               header="MHz at vctl " + " ".join(f"{v:.3f}" for v in voltages) + " V, a band a row")
-    for band, curve in enumerate(curves):
-        print(f"model: band {band}: " + ", ".join(f"{f / 1e6:.1f}" for f in curve) + " MHz", flush=True)
-    print(f"model: tuning sweep {cpu:.0f} s", flush=True)
-    at_vmid = curves[:, int(np.argmin(np.abs(voltages - middle)))]
+    lines = []
+
+    def filter_and_charge():
+        r, c1, c2, _ = model_bench.filter_values(corner, folder)
+        offsets, charges, cpu = model_bench.measure_charge(corner, folder, middle, c1 + c2, report=lines.append)
+        return r, c1, c2, offsets, charges, cpu
+
+    (centre, low, cpu_tuning), (r, c1, c2, offsets, charges, cpu_charge), (reset_s, pfd_delay_s, _), \
+        (divider_delay_s, _) = ngspice.side_by_side(
+            lambda: model_bench.lower_curves(corner, folder, middle),
+            filter_and_charge,
+            lambda: model_bench.pfd_timing(corner, folder, middle),
+            lambda: model_bench.divider_delay(corner, folder))
     print(f"filter_r_kohm = {r / 1e3:.4f}")
     print(f"filter_c1_pf = {c1 * 1e12:.3f}")
     print(f"filter_c2_pf = {c2 * 1e12:.4f}", flush=True)
+    for line in lines:
+        print(line, flush=True)
+    np.savetxt(folder / "model_charge.txt", np.column_stack([offsets * 1e12, charges * 1e15]),
+               header="div behind ref (ps), charge drawn from vctl per cycle (fC), at vmid")
+    print(f"model: pump runs {cpu_charge:.0f} s", flush=True)
+    print(f"reset_ps = {reset_s * 1e12:.1f}")
+    print(f"pfd_delay_ps = {pfd_delay_s * 1e12:.1f}", flush=True)
     print(f"divider_delay_ps = {divider_delay_s * 1e12:.1f}", flush=True)
 
-    # lock point at N = 16, where the ring's lag, the pump and the PFD are measured
-    band = model_bench.choose_band(at_vmid, STEP_DIVIDE * deck.REFERENCE_HZ)
+    # the top of the window, and the ring's lag in the band for N = 16
+    band = model_bench.choose_band(centre, STEP_DIVIDE * deck.REFERENCE_HZ)
+    (high, cpu_high), (lag, cpu_lag) = ngspice.side_by_side(
+        lambda: model_bench.top_curve(corner, folder, middle, low, centre,
+                                      report=lambda line: print(line, flush=True)),
+        lambda: model_bench.replica_lag(corner, folder, band, middle))
+    voltages = np.array([middle - model_bench.WINDOW_V, middle, middle + model_bench.WINDOW_V])
+    curves = np.column_stack([low, centre, high])
+    np.savetxt(folder / "model_tuning.txt", curves / 1e6,
+               header="MHz at vctl " + " ".join(f"{v:.3f}" for v in voltages) + " V, a band a row")
+    for code, curve in enumerate(curves):
+        print(f"model: band {code}: " + ", ".join(f"{f / 1e6:.1f}" for f in curve) + " MHz", flush=True)
+    print(f"model: tuning sweep {cpu_tuning + cpu_high:.0f} s", flush=True)
+    print(f"model: {model_bench.lag_summary(lag)}, band {band} at vmid, {cpu_lag:.0f} s", flush=True)
+    print(f"lag_ns = {lag['lag_s'] * 1e9:.3f}")
+    print(f"direct_share = {lag['direct_share']:.3f}", flush=True)
     vctl = TuningCurve(voltages, curves[band]).vctl_for(
         STEP_DIVIDE * deck.REFERENCE_HZ, middle - model_bench.WINDOW_V, middle + model_bench.WINDOW_V)
     if vctl is None:
         raise waveform.MeasurementError(f"band {band} cannot reach N = {STEP_DIVIDE} within the window")
-    print(f"model: N = {STEP_DIVIDE} locks in band {band} at vctl {vctl:.3f} V", flush=True)
-    lines = []
-    (lag, cpu_lag), (offsets, charges, cpu_charge), (reset_s, pfd_delay_s, _) = ngspice.side_by_side(
-        lambda: model_bench.replica_lag(corner, folder, band, vctl),
-        lambda: model_bench.measure_charge(corner, folder, vctl, c1 + c2, report=lines.append),
-        lambda: model_bench.pfd_timing(corner, folder, vctl))
-    print(f"model: {model_bench.lag_summary(lag)}, {cpu_lag:.0f} s", flush=True)
-    print(f"lag_ns = {lag['lag_s'] * 1e9:.3f}")
-    print(f"direct_share = {lag['direct_share']:.3f}", flush=True)
-    for line in lines:
-        print(line, flush=True)
-    np.savetxt(folder / "model_charge.txt", np.column_stack([offsets * 1e12, charges * 1e15]),
-               header="div behind ref (ps), charge drawn from vctl per cycle (fC)")
-    print(f"model: pump runs {cpu_charge:.0f} s", flush=True)
-    print(f"reset_ps = {reset_s * 1e12:.1f}")
-    print(f"pfd_delay_ps = {pfd_delay_s * 1e12:.1f}", flush=True)
+    print(f"model: N = {STEP_DIVIDE} locks in band {band} at vctl {vctl:.3f} V, "
+          f"{(vctl - middle) * 1e3:+.0f} mV from where the pump, PFD and lag were run", flush=True)
 
     parameters = model_bench.parameters(middle, voltages, curves, r, c1, c2, offsets, charges,
                                         reset_s, pfd_delay_s, divider_delay_s, lag)
     print(f"icp_ua = {parameters.icp * 1e6:.3f}")
     print(f"charge_gain = {parameters.charge_gain():.3f}", flush=True)
-    return parameters, at_vmid
+    return parameters, centre
 
 
 def dynamics(parameters, at_vmid, divide):
@@ -127,7 +138,10 @@ def main():
     folder = corner.folder
     print(f"model: corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C, seed '{corner.seed}'", flush=True)
     try:
-        parameters, at_vmid = characterise_corner(corner, folder)
+        # the bench is one chain of rounds, which a planted fault runs at every corner on
+        # two of signoff's slots, so its decks take the machine's free slots first
+        with ngspice.priority():
+            parameters, at_vmid = characterise_corner(corner, folder)
     except FAILURES as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1

@@ -18,9 +18,11 @@ SAMPLE_OFFSETS_V = [-0.3, 0.0, 0.3]
 PROBE_S = 30e-12
 # The charge is counted on both capacitors, C2 at vctl and C1 at the zero node, so it holds
 # from the first cycle: vctl alone is still redistributing through R at the seventh (note on
-# the pump's charge count). Two cycles settle the PFD and pump, two are measured.
+# the pump's charge count). Two cycles settle the PFD and pump and one is measured: on the
+# 66 balances of the CI run of commit 068342e, the third cycle alone gave every zero within
+# 0.004 ps and every pump current within 0.8% of the mean of the third and fourth.
 SETTLE_CYCLES = 2
-MEASURE_CYCLES = 2
+MEASURE_CYCLES = 1
 LEAD_S = 1e-9
 FIRST_EDGE_S = 10e-9
 PERIOD_S = 1 / deck.REFERENCE_HZ

@@ -20,9 +20,10 @@ SETTLED_START_S = 24e-9
 FREQUENCY_STEP_S = 25e-12
 # the tuning points of a lock point, each side of vmid
 TUNING_STEP_V = 0.15
-# where the search for the band nearest 800 MHz at vmid starts at each corner: the bands
-# found in the CI run of commit 3c9c6b1, which only order the search and never decide it
-BAND_HINTS = {"typical": 3, "slow": 0, "fast": 6}
+# where the search for the band nearest 800 MHz at vmid starts at each corner: the band found
+# in the CI run of commit 068342e, then its neighbour on the far side of 800 MHz, which only
+# order the search and never decide it
+BAND_HINTS = {"typical": (3, 2), "slow": (0, 1), "fast": (6, 7)}
 
 
 def prepare(bench):
@@ -128,16 +129,20 @@ def band_sweep(corner, folder, middle, bands=range(8), name="band_sweep"):
 
 
 def band_search(corner, folder, middle, target, hint):
-    """The band nearest the target at vmid, found from the bands around hint outwards.
+    """The band nearest the target at vmid, found from the hinted bands outwards.
 
     The frequency falls with the band code, so the band nearest the target among a
     run of neighbouring codes is the nearest of all unless it is an end of the run
-    and the target lies beyond it, where the next code out may be nearer. hint only
-    orders the work. Returns the band, the frequency of every code (nan where not
-    run) and the CPU.
+    and the target lies beyond it, where the next code out may be nearer. hint is a
+    pair of neighbouring codes to run first, or one code to run with both its
+    neighbours, and only orders the work. Returns the band, the frequency of every
+    code (nan where not run) and the CPU.
     """
     frequencies = np.full(8, np.nan)
-    low, high = max(0, hint - 1), min(7, hint + 1)
+    if np.iterable(hint):
+        low, high = max(0, min(hint)), min(7, max(hint))
+    else:
+        low, high = max(0, hint - 1), min(7, hint + 1)
     bands, cpu_total = list(range(low, high + 1)), 0.0
     while bands:
         found, cpu = band_sweep(corner, folder, middle, bands, f"band_sweep_{bands[0]}_{bands[-1]}")
@@ -206,7 +211,7 @@ def lock_point(corner, folder, target, settled=False, middle=None):
     """vmid, the band nearest the target at vmid, the vctl that gives the target, the gain there and the tuning points.
 
     settled reads three tuning points after the ring's start-up drift and fits a
-    quadratic, for a run that must start at the target itself; the hinted band's
+    quadratic, for a run that must start at the target itself; the likely band's
     points run beside the band search, each deck on its own core, and run again for
     another band only when the search ends elsewhere. Otherwise one point runs on the
     side of vmid where the target lies (the ring slows as vctl rises), and the line
@@ -216,6 +221,7 @@ def lock_point(corner, folder, target, settled=False, middle=None):
     """
     middle, cpu_total = vmid(corner, folder) if middle is None else (middle, 0.0)
     hint = BAND_HINTS.get(corner.name, 3)
+    likely = hint[0] if np.iterable(hint) else hint
     voltages = [middle - TUNING_STEP_V, middle, middle + TUNING_STEP_V]
 
     def tuning(band, points, start):
@@ -224,9 +230,9 @@ def lock_point(corner, folder, target, settled=False, middle=None):
 
     if settled:
         (band, frequencies, cpu), *runs = ngspice.side_by_side(
-            lambda: band_search(corner, folder, middle, target, hint), *tuning(hint, (0, 1, 2), SETTLED_START_S))
+            lambda: band_search(corner, folder, middle, target, hint), *tuning(likely, (0, 1, 2), SETTLED_START_S))
         cpu_total += cpu + sum(cpu for _, cpu in runs)
-        if band != hint:
+        if band != likely:
             runs = ngspice.side_by_side(*tuning(band, (0, 1, 2), SETTLED_START_S))
             cpu_total += sum(cpu for _, cpu in runs)
         tuning_hz = np.array([frequency[0] for frequency, _ in runs])

@@ -48,27 +48,36 @@ LAG_SAVED = ["v(phase0)", "v(vctl)", "v(vbn)"]
 
 
 # control window
-def tuning_curves(corner, folder, middle, report=print):
-    """vctl points rising through the window and the frequency of every band at each, one row a band.
-
-    vmid and the bottom of the window run side by side on the sweep's own windows,
-    the bottom running faster. The top is sized from the straight line through the
-    other two points, and runs again on fixed windows if a band there shows fewer
-    than two edges.
-    """
+def lower_curves(corner, folder, middle):
+    """Frequency of every band at vmid and at the bottom of the window, side by side on the sweep's own windows."""
     (centre, cpu), (low, cpu_low) = ngspice.side_by_side(
         lambda: band_sweep(corner, folder, middle, characterise.windows(range(BANDS)), "model_tuning_mid"),
         lambda: band_sweep(corner, folder, middle - WINDOW_V, characterise.windows(range(BANDS)),
                            "model_tuning_low"))
+    return centre, low, cpu + cpu_low
+
+
+def top_curve(corner, folder, middle, low, centre, report=print):
+    """Frequency of every band at the top of the window.
+
+    The windows are sized from the straight line through the other two points, and
+    the top runs again on fixed windows if a band there shows fewer than two edges.
+    """
     try:
-        high, cpu_high = band_sweep(corner, folder, middle + WINDOW_V, sized_windows(top_estimate(low, centre)),
-                                    "model_tuning_high")
+        return band_sweep(corner, folder, middle + WINDOW_V, sized_windows(top_estimate(low, centre)),
+                          "model_tuning_high")
     except waveform.MeasurementError as error:
         report(f"model: top of the window: {error}; running it again on the fixed windows")
         fixed = [TOP_WINDOWS_S[band in SLOW_BANDS] for band in range(BANDS)]
-        high, cpu_high = band_sweep(corner, folder, middle + WINDOW_V, fixed, "model_tuning_top")
+        return band_sweep(corner, folder, middle + WINDOW_V, fixed, "model_tuning_top")
+
+
+def tuning_curves(corner, folder, middle, report=print):
+    """vctl points rising through the window and the frequency of every band at each, one row a band."""
+    centre, low, cpu = lower_curves(corner, folder, middle)
+    high, cpu_high = top_curve(corner, folder, middle, low, centre, report)
     voltages = np.array([middle - WINDOW_V, middle, middle + WINDOW_V])
-    return voltages, np.column_stack([low, centre, high]), cpu + cpu_low + cpu_high
+    return voltages, np.column_stack([low, centre, high]), cpu + cpu_high
 
 
 def band_sweep(corner, folder, volts, windows, name):

@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import contextlib
+import contextvars
 import fcntl
 import os
 import re
@@ -28,6 +29,10 @@ FATAL = re.compile(
 SLOTS = os.cpu_count() or 1
 SLOT_FOLDER = Path("/tmp/eggtap-ngspice-slots")
 SLOT_POLL_S = 0.2
+# A run on a bench's longest chain (the loop's transistor edges, the model's rounds) looks for a
+# free slot twenty times as often, so that it nearly always takes the next one that frees.
+PRIORITY_POLL_S = 0.01
+PRIORITY = contextvars.ContextVar("eggtap_ngspice_priority", default=False)
 
 
 class SimulationError(RuntimeError):
@@ -118,8 +123,19 @@ def run_file(deck, folder):
 
 
 @contextlib.contextmanager
+def priority():
+    """Runs started inside this block, and in the side-by-side jobs that it starts, take free slots first."""
+    token = PRIORITY.set(True)
+    try:
+        yield
+    finally:
+        PRIORITY.reset(token)
+
+
+@contextlib.contextmanager
 def machine_slot(slots=None, folder=None):
     """Hold one of the machine's ngspice slots while the block runs, waiting for a free one."""
+    poll = PRIORITY_POLL_S if PRIORITY.get() else SLOT_POLL_S
     slots = SLOTS if slots is None else slots
     folder = Path(SLOT_FOLDER if folder is None else folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -137,7 +153,7 @@ def machine_slot(slots=None, folder=None):
                 fcntl.flock(handle, fcntl.LOCK_UN)
                 handle.close()
             return
-        time.sleep(SLOT_POLL_S)
+        time.sleep(poll)
 
 
 def write_spiceinit(folder):
@@ -157,7 +173,7 @@ def side_by_side(*jobs):
     slots, so a bench uses at most one core a job and fewer while the machine is busy.
     """
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = [pool.submit(job) for job in jobs]
+        futures = [pool.submit(contextvars.copy_context().run, job) for job in jobs]
         return [future.result() for future in futures]
 
 

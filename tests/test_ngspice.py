@@ -86,3 +86,10 @@ def test_machine_slot_is_freed_after_a_failure(tmp_path):
             raise RuntimeError("deck failed")
     with ngspice.machine_slot(slots=1, folder=tmp_path) as index:
         assert index == 0
+
+
+def test_priority_reaches_side_by_side_jobs():
+    assert ngspice.side_by_side(ngspice.PRIORITY.get) == [False]
+    with ngspice.priority():
+        assert ngspice.side_by_side(ngspice.PRIORITY.get, ngspice.PRIORITY.get) == [True, True]
+    assert ngspice.PRIORITY.get() is False

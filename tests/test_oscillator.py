@@ -165,3 +165,16 @@ def test_voltage_on_line_refuses_a_target_outside_or_a_garbled_line():
         characterise.voltage_on_line([0.6, 0.75, 0.9], [900e6, 850e6, 700e6], 800e6)
     with pytest.raises(MeasurementError):
         characterise.voltage_on_line([0.75, 0.9], [800e6, 800e6], 800e6)
+
+
+def test_band_search_runs_the_hinted_pair_first(monkeypatch):
+    # 800 MHz lies between bands 3 and 4, so the pair decides in either order
+    for hint in ((3, 4), (4, 3)):
+        (band, _, _), runs = search_with(monkeypatch, hint, 800e6)
+        assert band == 3 and runs == [[3, 4]]
+    # above the pair's fast end the next code out is run, and is not nearer here
+    (band, _, _), runs = search_with(monkeypatch, (3, 4), 900e6)
+    assert band == 3 and runs == [[3, 4], [2]]
+    # below the pair's slow end the search goes on until the target lies inside
+    (band, _, _), runs = search_with(monkeypatch, (3, 4), 450e6)
+    assert band == 6 and runs == [[3, 4], [5], [6], [7]]
