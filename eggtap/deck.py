@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from eggtap import loads
+from eggtap import loads, ngspice
 from eggtap.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -277,7 +277,7 @@ def bench_loads(corner):
     for index in range(8):
         text.append(loads.pin_dummy(detector, "duty_detector", f"ph{index}", f"detector_input{index}"))
     path = corner.folder / "bench_loads.spice"
-    path.write_text("\n".join(text))
+    ngspice.write_whole(path, "\n".join(text))
     return path
 
 

@@ -76,8 +76,8 @@ class Corner:
         if missing:
             raise SimulationError("kit cells not found: " + ", ".join(sorted(missing)))
         path = self.folder / "kit_cells.spice"
-        path.write_text("* kit cells copied from " + str(self.standard_cells) + "\n"
-                        + "\n".join(found[name] for name in sorted(found)) + "\n")
+        write_whole(path, "* kit cells copied from " + str(self.standard_cells) + "\n"
+                    + "\n".join(found[name] for name in sorted(found)) + "\n")
         return path
 
     def includes(self, top=None):
@@ -157,12 +157,17 @@ def machine_slot(slots=None, folder=None):
 
 
 def write_spiceinit(folder):
-    """The one-thread .spiceinit beside the decks, replaced whole so that a run starting beside it never reads it half written."""
-    path = folder / ".spiceinit"
-    if path.exists() and path.read_text() == SPICEINIT:
+    """The one-thread .spiceinit beside the decks."""
+    write_whole(Path(folder) / ".spiceinit", SPICEINIT)
+
+
+def write_whole(path, text):
+    """Write a file that decks running side by side include, replaced whole so that none reads it half written."""
+    path = Path(path)
+    if path.exists() and path.read_text() == text:
         return
-    scratch = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
-    scratch.write_text(SPICEINIT)
+    scratch = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+    scratch.write_text(text)
     os.replace(scratch, path)
 
 

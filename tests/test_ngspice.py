@@ -93,3 +93,12 @@ def test_priority_reaches_side_by_side_jobs():
     with ngspice.priority():
         assert ngspice.side_by_side(ngspice.PRIORITY.get, ngspice.PRIORITY.get) == [True, True]
     assert ngspice.PRIORITY.get() is False
+
+
+def test_write_whole_replaces_a_file_and_leaves_no_scratch(tmp_path):
+    path = tmp_path / "kit_cells.spice"
+    ngspice.write_whole(path, "first\n")
+    ngspice.write_whole(path, "second\n")
+    ngspice.write_whole(path, "second\n")
+    assert path.read_text() == "second\n"
+    assert [item.name for item in tmp_path.iterdir()] == ["kit_cells.spice"]
