@@ -38,7 +38,7 @@ def characterise_corner(corner, folder):
     the divider, and the pump's charge and the PFD at vmid. The second holds the
     top of the window and the ring's lag at vmid in the band that N = 16 locks in,
     which the first round's points at vmid give. The lock point for N = 16 lies
-    within one band step above vmid, 30 to 60 mV away.
+    at most one band step (about 60 mV) above vmid.
     """
     middle, _ = characterise.vmid(corner, folder)
     print(f"vmid_v = {middle:.4f}", flush=True)

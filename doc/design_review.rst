@@ -260,3 +260,38 @@ The CI run of commit 3c9c6b1 ran every bench of the third review at three corner
      - high
      - The band search starts at the band found before and widens one code at a time, the tuning points run beside it, the loop's transistor edges run beside its settling runs, power is run at typical only, the pump's samples run the window's ends and middle, and the duty bench's decks are shorter.
      - The README records each bench's CPU and CI's wall time.
+
+Findings of the CI runs of the fourth review's design
+-----------------------------------------------------
+
+The CI runs of commits d204aa6 and 20ef125 met every row of the fourth review's design but phase spacing, and took 81 minutes against 60. The cases below come from their tables and logs, and each was run again after its fix as the last column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or finding
+     - Test or run
+   * - R5-1
+     - The pump's charge was counted as the change of vctl times C1 + C2, while the charge on C2 reaches C1 only through R. Each cycle's count fell by about 0.55 a cycle at slow, so the mean of cycles 4 to 7 read the pump current 21% high, and the model's bandwidth at slow with it; the zero of the static phase error moved by at most 0.2 ps (the note on the pump's charge count).
+     - medium
+     - The charge is counted on both capacitors, C2 times the change of vctl plus C1 times the change of the zero node, which holds from the first cycle; the runs measure one cycle after two, which gave every zero within 0.004 ps and every pump current within 0.8% of two cycles after two over the 66 balances of the CI run of commit 068342e.
+     - ``tests/test_model_bench.py`` (a known charge on both capacitors, both signs, a missing zero node); benches ``pump`` and ``model`` at three corners in CI.
+   * - R5-2
+     - Every bench ran its independent decks side by side, so about twenty ngspice runs shared eight cores, the loop bench ran 23 minutes at fast, and the planted faults took 20 minutes (the note on bench decks outnumbering the cores).
+     - high
+     - Eight machine-wide slots, one a core, with the loop's lock point and transistor edges and the model's rounds taking free slots first; the pump's window points, the loop's settling, power and model runs and the duty detector's run beside the decks that need the lock point; a band search from a pair of bands with a single tuning point for the benches that need no settled start; the logic's cases in four Icarus runs at once.
+     - The README records each bench's CPU and wall time and CI's wall time from one CI run.
+   * - R5-3
+     - The kit cells and the bench loads were rewritten by each deck as it was built, and a deck started beside another read them half written and failed with an unknown subcircuit (``signoff sim`` of the model bench at fast on commit 7296153).
+     - medium
+     - Each such file is written whole to a scratch name and renamed, and left alone when it already holds the same text.
+     - ``tests/test_ngspice.py``; the model bench at fast on commit 7a1d374.
+   * - R5-4
+     - The model measured the pump, the PFD and the ring's lag at the N = 16 lock point, which needs the top of the window, so the bench ran three rounds one after another.
+     - low
+     - They are measured at vmid, at most one band step (about 60 mV) below the N = 16 lock point, in the band that N = 16 locks in; the bench runs two rounds. At slow the phase margin moved by at most 0.04 degrees and the bandwidth by at most 0.1% (commits 5cebf42 and 7296153), and at fast by at most 0.02 degrees and 0.4% (commits 287ff52 and 7a1d374).
+     - Bench ``model`` at three corners in CI (``bandwidth``, ``phase_margin``, ``calibration``).

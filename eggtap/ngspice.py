@@ -28,10 +28,11 @@ FATAL = re.compile(
 # The slots are lock files, which the kernel frees when a process ends.
 SLOTS = os.cpu_count() or 1
 SLOT_FOLDER = Path("/tmp/eggtap-ngspice-slots")
-SLOT_POLL_S = 0.2
+SLOT_POLL_S = 0.5
 # A run on a bench's longest chain (the loop's transistor edges, the model's rounds) looks for a
-# free slot twenty times as often, so that it nearly always takes the next one that frees.
-PRIORITY_POLL_S = 0.01
+# free slot ten times as often, so that it nearly always takes the next one that frees. Looking
+# every 10 ms took half a core for each bench with a few runs waiting.
+PRIORITY_POLL_S = 0.05
 PRIORITY = contextvars.ContextVar("eggtap_ngspice_priority", default=False)
 
 
@@ -139,21 +140,26 @@ def machine_slot(slots=None, folder=None):
     slots = SLOTS if slots is None else slots
     folder = Path(SLOT_FOLDER if folder is None else folder)
     folder.mkdir(parents=True, exist_ok=True)
-    while True:
-        for index in range(slots):
-            handle = open(folder / f"slot{index}", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(poll)
+    handles = [open(folder / f"slot{index}", "a") for index in range(slots)]
+    try:
+        held = None
+        while held is None:
+            for index, handle in enumerate(handles):
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    continue
+                held = index
+                break
+            else:
+                time.sleep(poll)
+        try:
+            yield held
+        finally:
+            fcntl.flock(handles[held], fcntl.LOCK_UN)
+    finally:
+        for handle in handles:
+            handle.close()
 
 
 def write_spiceinit(folder):
