@@ -230,10 +230,8 @@ def main():
     folder = corner.folder
     print(f"loop: corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C", flush=True)
 
-    # find the band and vctl for 800 MHz at N = 16; this and the transistor edges are the
-    # bench's longest chain, so their decks take the machine's free slots first
-    with ngspice.priority():
-        point = characterise.lock_point(corner, folder, TARGET_HZ, settled=True)
+    # find the band and vctl for 800 MHz at N = 16
+    point = characterise.lock_point(corner, folder, TARGET_HZ, settled=True)
     cpu_total = point["cpu"]
     for code, frequency in enumerate(point["bands"]):
         if np.isfinite(frequency):
@@ -272,8 +270,7 @@ def main():
 
     # the transistor edges, power, the settling runs and the model's values, each on its own core
     def transistors():
-        with ngspice.priority():
-            return transistor_run(corner, folder, point, SHORT_CYCLES, "transistors")
+        return transistor_run(corner, folder, point, SHORT_CYCLES, "transistors")
 
     def power():
         return power_run(corner, folder, point, "power") if corner.name == POWER_CORNER else (None, 0.0)

@@ -138,10 +138,7 @@ def main():
     folder = corner.folder
     print(f"model: corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C, seed '{corner.seed}'", flush=True)
     try:
-        # the bench is one chain of rounds, which a planted fault runs at every corner on
-        # two of signoff's slots, so its decks take the machine's free slots first
-        with ngspice.priority():
-            parameters, at_vmid = characterise_corner(corner, folder)
+        parameters, at_vmid = characterise_corner(corner, folder)
     except FAILURES as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1

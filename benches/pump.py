@@ -112,17 +112,20 @@ def main():
     vmid, cpu_total = characterise.vmid(corner, folder)
     print(f"vmid_v = {vmid:.4f}", flush=True)
 
-    # static phase error across the window, each point's decks on their own cores; at corners
-    # the 800 MHz point and the lead run go beside them
+    # static phase error across the window, one point after another with its early and late
+    # decks side by side; at corners the 800 MHz point and the lead run go beside them
     if corner.seed:
         print("pump: mismatch sample, so only the window's ends and middle are run; the spur and the "
               "correction's sign are judged at the corners", flush=True)
     offsets = SAMPLE_OFFSETS_V if corner.seed else OFFSETS_V
-    jobs = [lambda volts=vmid + offset: balance(corner, folder, volts, f"{volts:.3f}") for offset in offsets]
+    def window():
+        return [balance(corner, folder, vmid + offset, f"{vmid + offset:.3f}") for offset in offsets]
+
+    jobs = [window]
     if not corner.seed:
         jobs += [lambda: lock_chain(corner, folder, vmid), lambda: lead_run(corner, folder, vmid)]
     results = ngspice.side_by_side(*jobs)
-    for offset, (zero, slope, cpu) in zip(offsets, results):
+    for offset, (zero, slope, cpu) in zip(offsets, results[0]):
         cpu_total += cpu
         print(f"pump: vctl {vmid + offset:.3f} V: error {zero * 1e12:.2f} ps, pump {abs(slope) * 1e6:.2f} uA",
               flush=True)
@@ -133,7 +136,7 @@ def main():
         return 0
 
     # spur at the 800 MHz point
-    point, zero, slope, left, ripple, resistance, cpu = results[len(offsets)]
+    point, zero, slope, left, ripple, resistance, cpu = results[1]
     cpu_total += cpu
     print(f"vctl_800_v = {point['vctl']:.4f}")
     print(f"kvco_ghz_per_v = {point['gain'] / 1e9:.3f}")
@@ -147,7 +150,7 @@ def main():
     print(f"icp_r_v = {abs(slope) * resistance:.4f}")
 
     # sign of the correction with the reference 1 ns ahead
-    step_mv, cpu = results[len(offsets) + 1]
+    step_mv, cpu = results[2]
     cpu_total += cpu
     print(f"vctl_step_mv = {step_mv:.3f}")
     print(f"correction_sign = {int(np.sign(step_mv))}")

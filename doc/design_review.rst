@@ -283,7 +283,7 @@ The CI runs of commits d204aa6 and 20ef125 met every row of the fourth review's 
    * - R5-2
      - Every bench ran its independent decks side by side, so about twenty ngspice runs shared eight cores, the loop bench ran 23 minutes at fast, and the planted faults took 20 minutes (the note on bench decks outnumbering the cores).
      - high
-     - Eight machine-wide slots, one a core, with the loop's lock point and transistor edges and the model's rounds taking free slots first; the pump's window points, the loop's settling, power and model runs and the duty detector's run beside the decks that need the lock point; a band search from a pair of bands with a single tuning point for the benches that need no settled start; the logic's cases in four Icarus runs at once.
+     - The model bench in two rounds (R5-4); the pump's window points, the loop's settling, power and model runs and the duty detector's run beside the decks that need the lock point; a band search from a pair of bands with a single tuning point for the benches that need no settled start; pump runs of one cycle after two (R5-1); the logic's cases in four Icarus runs at once. Machine-wide slots for the decks were tried and taken out, because they starved the chains of single decks (the note).
      - The README records each bench's CPU and wall time and CI's wall time from one CI run.
    * - R5-3
      - The kit cells and the bench loads were rewritten by each deck as it was built, and a deck started beside another read them half written and failed with an unknown subcircuit (``signoff sim`` of the model bench at fast on commit 7296153).

@@ -58,22 +58,20 @@ def vmid(corner, folder):
     return ngspice.figure(log, "v(vctl)"), cpu
 
 
-def sweep(corner, folder, steps, name, measure=MEASURE_S, side_by_side=False, chunk=None):
+def sweep(corner, folder, steps, name, measure=MEASURE_S, side_by_side=False):
     """Frequency of phase 0 at each (band, vctl) step, vctl forced from a bench source.
 
     Each run of steps at one vctl is its own deck, which starts from the operating
     point at that vctl, because vbn takes tens of nanoseconds to follow a vctl step
     through the replica bias. A change of band alone settles within SETTLE_S.
-    measure is one window for every step or a list with one for each step. chunk
-    splits a run into decks of at most that many steps. With side_by_side the decks
-    run at once, each on its own core.
+    measure is one window for every step or a list with one for each step. With
+    side_by_side the decks run at once, each on its own core.
     """
     windows = list(measure) if np.iterable(measure) else [measure] * len(steps)
     groups, first = [], 0
     while first < len(steps):
         last = first
-        while (last + 1 < len(steps) and steps[last + 1][1] == steps[first][1]
-               and (chunk is None or last + 1 - first < chunk)):
+        while last + 1 < len(steps) and steps[last + 1][1] == steps[first][1]:
             last += 1
         groups.append((first, last))
         first = last + 1

@@ -22,9 +22,6 @@ TOP_FLOOR = 0.25
 # fixed windows at the top, two edges of each band at the slow corner, for a top that sized windows miss
 TOP_WINDOWS_S = (6e-9, 12e-9)
 SLOW_BANDS = range(4, 8)
-# bands a tuning deck: each deck's start-up costs about 18 s of CPU, and two decks at each vctl
-# halve the longest chain of the bench while the machine has cores free
-SWEEP_CHUNK = 4
 # the near-lock slope and the lock run's start, the feedback edge 1 ns late
 CHARGE_OFFSETS_S = [-10e-12, 10e-12, 1e-9]
 PROBE_HZ = 1e6
@@ -81,9 +78,8 @@ def tuning_curves(corner, folder, middle, report=print):
 
 
 def band_sweep(corner, folder, volts, windows, name):
-    """Frequency of every band at one vctl, in decks of SWEEP_CHUNK neighbouring bands side by side."""
-    return characterise.sweep(corner, folder, [(band, volts) for band in range(BANDS)], name, measure=windows,
-                              side_by_side=True, chunk=SWEEP_CHUNK)
+    """Frequency of every band at one vctl."""
+    return characterise.sweep(corner, folder, [(band, volts) for band in range(BANDS)], name, measure=windows)
 
 
 def sized_windows(frequencies):

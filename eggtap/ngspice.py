@@ -1,14 +1,10 @@
 """ngspice runs for the benches"""
 
 import concurrent.futures
-import contextlib
-import contextvars
-import fcntl
 import os
 import re
 import subprocess
 import threading
-import time
 from pathlib import Path
 
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
@@ -19,21 +15,6 @@ FATAL = re.compile(
     r"|.*could not find|.*unknown subckt|.*no such vector|.*measure.*failed)",
     re.IGNORECASE | re.MULTILINE,
 )
-
-
-# One ngspice run at a time for each core of the machine, over every bench run on it. signoff
-# runs eight benches at once and each runs decks side by side, so without a bound the decks
-# outnumber the cores several times over; shared cores cost 15 to 25% more CPU for the same
-# deck, and a ring deck holds about 0.9 GB and the whole chip 1.2 GB of the machine's 24 GB.
-# The slots are lock files, which the kernel frees when a process ends.
-SLOTS = os.cpu_count() or 1
-SLOT_FOLDER = Path("/tmp/eggtap-ngspice-slots")
-SLOT_POLL_S = 0.5
-# A run on a bench's longest chain (the loop's transistor edges, the model's rounds) looks for a
-# free slot ten times as often, so that it nearly always takes the next one that frees. Looking
-# every 10 ms took half a core for each bench with a few runs waiting.
-PRIORITY_POLL_S = 0.05
-PRIORITY = contextvars.ContextVar("eggtap_ngspice_priority", default=False)
 
 
 class SimulationError(RuntimeError):
@@ -109,7 +90,7 @@ def run_file(deck, folder):
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     log_path = folder / f"{deck.stem}.log"
-    with machine_slot(), open(log_path, "w") as log:
+    with open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
@@ -121,45 +102,6 @@ def run_file(deck, folder):
     if fatal:
         raise SimulationError(f"{deck.stem}: '{fatal.group(0).strip()}' in {log_path}")
     return text, cpu
-
-
-@contextlib.contextmanager
-def priority():
-    """Runs started inside this block, and in the side-by-side jobs that it starts, take free slots first."""
-    token = PRIORITY.set(True)
-    try:
-        yield
-    finally:
-        PRIORITY.reset(token)
-
-
-@contextlib.contextmanager
-def machine_slot(slots=None, folder=None):
-    """Hold one of the machine's ngspice slots while the block runs, waiting for a free one."""
-    poll = PRIORITY_POLL_S if PRIORITY.get() else SLOT_POLL_S
-    slots = SLOTS if slots is None else slots
-    folder = Path(SLOT_FOLDER if folder is None else folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    handles = [open(folder / f"slot{index}", "a") for index in range(slots)]
-    try:
-        held = None
-        while held is None:
-            for index, handle in enumerate(handles):
-                try:
-                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    continue
-                held = index
-                break
-            else:
-                time.sleep(poll)
-        try:
-            yield held
-        finally:
-            fcntl.flock(handles[held], fcntl.LOCK_UN)
-    finally:
-        for handle in handles:
-            handle.close()
 
 
 def write_spiceinit(folder):
@@ -180,11 +122,10 @@ def write_whole(path, text):
 def side_by_side(*jobs):
     """Call each job in its own thread and return their results in order; the first failure is raised.
 
-    Each job runs its ngspice decks one after another, each deck in one of the machine's
-    slots, so a bench uses at most one core a job and fewer while the machine is busy.
+    Each job runs its ngspice decks one after another, so a bench uses one core a job.
     """
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = [pool.submit(contextvars.copy_context().run, job) for job in jobs]
+        futures = [pool.submit(job) for job in jobs]
         return [future.result() for future in futures]
 
 

@@ -56,45 +56,6 @@ def test_run_good_and_failing_decks(tmp_path):
         ngspice.run("broken\nv1 a 0 1\nx1 a b nosuchcell\n.control\nop\n.endc\n.end\n", tmp_path, "broken")
 
 
-def test_machine_slot_bounds_the_runs_at_once(tmp_path):
-    import threading
-    import time
-
-    inside, most, lock = [0], [0], threading.Lock()
-
-    def job():
-        with ngspice.machine_slot(slots=2, folder=tmp_path):
-            with lock:
-                inside[0] += 1
-                most[0] = max(most[0], inside[0])
-            time.sleep(0.3)
-            with lock:
-                inside[0] -= 1
-
-    threads = [threading.Thread(target=job) for _ in range(5)]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    assert most[0] == 2
-    assert inside[0] == 0
-
-
-def test_machine_slot_is_freed_after_a_failure(tmp_path):
-    with pytest.raises(RuntimeError):
-        with ngspice.machine_slot(slots=1, folder=tmp_path):
-            raise RuntimeError("deck failed")
-    with ngspice.machine_slot(slots=1, folder=tmp_path) as index:
-        assert index == 0
-
-
-def test_priority_reaches_side_by_side_jobs():
-    assert ngspice.side_by_side(ngspice.PRIORITY.get) == [False]
-    with ngspice.priority():
-        assert ngspice.side_by_side(ngspice.PRIORITY.get, ngspice.PRIORITY.get) == [True, True]
-    assert ngspice.PRIORITY.get() is False
-
-
 def test_write_whole_replaces_a_file_and_leaves_no_scratch(tmp_path):
     path = tmp_path / "kit_cells.spice"
     ngspice.write_whole(path, "first\n")

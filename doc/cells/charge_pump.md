@@ -55,7 +55,7 @@ The figures below come from the project's pump bench (`benches/pump.py`), which 
 
 The typical column comes from one `signoff sim` run of the pump bench. The slow and fast columns come from the same bench's balance measurement on the same deck at vmid taken from the oscillator bench, without its 800 MHz lock point, spur or 1 ns step.
 
-The table above counted each cycle's charge as the change of vctl times 67 pF, which reads vctl before the charge on C2 has reached C1 through R, so its pump gains stand high, by about a fifth at slow (the note on the pump's charge count). The bench now counts C2 times the change of vctl plus C1 times the change of the zero node, over two cycles after two. At typical (`signoff sim` of the pump bench on commit 5cebf42) that count gives a static phase error of 1.12, 0.78, -0.23, -1.12 and -1.27 ps across the window, a pump gain of 18.30 to 18.80 uA (18.81 uA at the 800 MHz point, I_cp R 0.1035 V) and a reference spur of -92.99 dBc; the zero moved by at most 0.2 ps.
+The table above counted each cycle's charge as the change of vctl times 67 pF, which reads vctl before the charge on C2 has reached C1 through R, so its pump gains stand high, by about a fifth at slow (the note on the pump's charge count). The bench now counts C2 times the change of vctl plus C1 times the change of the zero node, over the cycle after two. At typical (`signoff sim` of the pump bench on commit 5cebf42, which counted over two cycles after two) that count gives a static phase error of 1.12, 0.78, -0.23, -1.12 and -1.27 ps across the window, a pump gain of 18.30 to 18.80 uA (18.81 uA at the 800 MHz point, I_cp R 0.1035 V) and a reference spur of -92.99 dBc; the zero moved by at most 0.2 ps.
 
 Over ten mismatch samples at typical (seeds 1 to 10, each at its own vmid), the static phase error is as follows.
 
