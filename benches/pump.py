@@ -118,6 +118,7 @@ def main():
         print("pump: mismatch sample, so only the window's ends and middle are run; the spur and the "
               "correction's sign are judged at the corners", flush=True)
     offsets = SAMPLE_OFFSETS_V if corner.seed else OFFSETS_V
+
     def window():
         return [balance(corner, folder, vmid + offset, f"{vmid + offset:.3f}") for offset in offsets]
 

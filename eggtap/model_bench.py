@@ -69,14 +69,6 @@ def top_curve(corner, folder, middle, low, centre, report=print):
         return band_sweep(corner, folder, middle + WINDOW_V, fixed, "model_tuning_top")
 
 
-def tuning_curves(corner, folder, middle, report=print):
-    """vctl points rising through the window and the frequency of every band at each, one row a band."""
-    centre, low, cpu = lower_curves(corner, folder, middle)
-    high, cpu_high = top_curve(corner, folder, middle, low, centre, report)
-    voltages = np.array([middle - WINDOW_V, middle, middle + WINDOW_V])
-    return voltages, np.column_stack([low, centre, high]), cpu + cpu_high
-
-
 def band_sweep(corner, folder, volts, windows, name):
     """Frequency of every band at one vctl."""
     return characterise.sweep(corner, folder, [(band, volts) for band in range(BANDS)], name, measure=windows)
