@@ -42,9 +42,19 @@ CHIP_SAVED = ["v(xchip.ref)", "v(div_out)", "v(vctl)", "v(phase0)", "i(vdd)"]
 CORE_SAVED = ["v(ref)", "v(div_out)", "v(vctl)"]
 
 
-def chip_deck(corner, point, reference_edge, pfd_enable, stop, output, samplers="clock"):
-    """The whole transistor deck started at the lock point's band and vctl, divider released early."""
-    bench = deck.Testbench(corner, f"EGGTAP loop on transistors, N = {DIVIDE}, band {point['band']}", samplers)
+def chip_deck(corner, point, reference_edge, pfd_enable, stop, output, loads="whole", guesses=None):
+    """The transistor deck started at the lock point's band and vctl, divider released early.
+
+    loads is "whole" for the whole chip with the lanes' clock-input devices, "power" for
+    the whole chip with the full flip-flops, or "loop" for the loop deck: the duty
+    detector, held off in every loop run, cut to its devices on the phase pins, and the
+    clock-input devices lumped one instance a phase (the note on the loop deck).
+    guesses are node voltages for the operating point, such as the pre-run's initial
+    solution.
+    """
+    samplers = {"whole": "clock", "power": "full", "loop": "lumped"}[loads]
+    bench = deck.Testbench(corner, f"EGGTAP loop on transistors, N = {DIVIDE}, band {point['band']}", samplers,
+                           detector=loads != "loop")
     characterise.prepare(bench)
     bench.lines.clear()
     bench.reference(reference_edge, stop)
@@ -59,6 +69,7 @@ def chip_deck(corner, point, reference_edge, pfd_enable, stop, output, samplers=
     for node in characterise.VCTL_NODES:
         bench.start_at(node, point["vctl"])
     bench.kick(characterise.RING_KICK)
+    bench.guesses.update(guesses or {})
     bench.save(*CHIP_SAVED)
     return bench.text(stop, LOOP_STEP_S, output)
 
@@ -100,9 +111,10 @@ def settling_run(corner, folder, point, cycles, name, lead=LEAD_S):
 def model_parameters(corner, folder, point):
     """Loop model values from this corner's blocks, the ring as the settling run's fit of the lock band.
 
-    The filter, the pump's charge, the PFD and the ring's lag run side by side. The
-    divider delay is left out, because the model starts from the first measured
-    edge and a fixed delay then only adds a latency of a fraction of a nanosecond.
+    The filter, the pump's charge, the PFD and the ring's lag run one after another on
+    one core, beside the transistor run, which sets the bench's time. The divider
+    delay is left out, because the model starts from the first measured edge and a
+    fixed delay then only adds a latency of a fraction of a nanosecond.
     """
     voltages, tuning = model_bench.fitted_band(point["voltages"], point["tuning"], point["vctl"])
     lines = []
@@ -110,13 +122,13 @@ def model_parameters(corner, folder, point):
     def filter_and_charge():
         r, c1, c2, cpu_filter = model_bench.filter_values(corner, folder)
         offsets, charges, cpu_charge = model_bench.measure_charge(corner, folder, point["vctl"], c1 + c2,
-                                                                  report=lines.append)
+                                                                  report=lines.append, at_once=False)
         return r, c1, c2, offsets, charges, cpu_filter + cpu_charge
 
     (r, c1, c2, offsets, charges, cpu_charge), (reset_s, pfd_delay_s, cpu_pfd), (lag, cpu_lag) = \
-        ngspice.side_by_side(filter_and_charge,
-                             lambda: model_bench.pfd_timing(corner, folder, point["vctl"]),
-                             lambda: model_bench.replica_lag(corner, folder, point["band"], point["vctl"]))
+        ngspice.side_by_side(
+            filter_and_charge, lambda: model_bench.pfd_timing(corner, folder, point["vctl"]),
+            lambda: model_bench.replica_lag(corner, folder, point["band"], point["vctl"], at_once=False), at_once=False)
     cpu_total = cpu_charge + cpu_pfd + cpu_lag
     for line in lines:
         print(f"loop: {line}", flush=True)
@@ -173,7 +185,7 @@ def correction(table, reference):
 def power_run(corner, folder, point, name):
     """Supply power with the full sampler flip-flops over the last reference period, PFD held in reset."""
     log, cpu = ngspice.run(chip_deck(corner, point, RESET_RELEASE_S + 2e-9, None, PRE_RUN_S, f"{name}.txt",
-                                     samplers="full"), folder, name)
+                                     loads="power"), folder, name)
     table = waveform.read_table(folder / f"{name}.txt", CHIP_SAVED)
     time = table["time"]
     watts = waveform.average_power(time, np.full_like(time, corner.vdd), -table["i(vdd)"], PRE_RUN_S - PERIOD_S,
@@ -181,36 +193,66 @@ def power_run(corner, folder, point, name):
     return watts, cpu
 
 
-def transistor_run(corner, folder, point, edges, name):
-    """Place the reference 1 ns ahead of a divider edge, then run the whole deck for that many reference edges.
+def pre_run(corner, folder, point, name, loads):
+    """Reference and divider edges of a transistor deck at a lock point's band and vctl, the PFD held in reset.
 
-    The pre-run finds the divider's edges at the lock point's band and vctl with
-    the PFD held in reset; the main run repeats it with the reference moved.
+    The short run stops soon after the anchor's window opens and the long one, run only
+    where the short one shows no divider edge in it, a whole divider period later.
+    Returns the trial reference edge, the reference's first edge, the first divider edge
+    after the anchor, the CPU and the run's initial solution, which starts the main run's
+    operating point near its own: from ngspice's own stepping, that point takes about
+    70 s of CPU at fast, half of it with the guesses, and ends on the same solution.
     """
     trial_edge = RESET_RELEASE_S + 2e-9
     cpu_pre = 0.0
     for label, length in ((f"{name}_pre", SHORT_EDGE_RUN_S), (f"{name}_pre_long", EDGE_RUN_S)):
-        log, cpu = ngspice.run(chip_deck(corner, point, trial_edge, None, length, f"{label}.txt"), folder, label)
+        log, cpu = ngspice.run(chip_deck(corner, point, trial_edge, None, length, f"{label}.txt", loads), folder,
+                               label)
         cpu_pre += cpu
         table = waveform.read_table(folder / f"{label}.txt", CHIP_SAVED)
         reference = waveform.rising_edges(table["time"], table["v(xchip.ref)"], corner.vdd / 2)
         feedback = waveform.rising_edges(table["time"], table["v(div_out)"], corner.vdd / 2)
         later = feedback[feedback > ANCHOR_AFTER_S]
         if later.size and reference.size:
-            break
+            return {"trial": trial_edge, "reference": reference[0], "anchor": later[0], "cpu": cpu_pre,
+                    "solution": ngspice.initial_solution(log)}
         print(f"loop: {label}: no divider edge after {ANCHOR_AFTER_S * 1e9:.0f} ns by {length * 1e9:.0f} ns",
               flush=True)
-    else:
-        raise waveform.MeasurementError("no divider or reference edge in the pre-run")
-    start = later[0] - LEAD_S
-    first_edge = trial_edge + np.mod(start - reference[0], PERIOD_S)
+    raise waveform.MeasurementError("no divider or reference edge in the pre-run")
+
+
+def transistor_run(corner, folder, point, edges, name, pre, loads):
+    """Place the reference 1 ns ahead of the pre-run's divider edge, then run the deck for that many edges.
+
+    The pre-run may have run at a nearby vctl: at the lock point of the ring deck, within
+    about 0.05% in frequency of the oscillator deck's, the divider edge that anchors the
+    run moves by a few picoseconds, and the errors are measured from the run itself.
+    """
+    start = pre["anchor"] - LEAD_S
+    first_edge = pre["trial"] + np.mod(start - pre["reference"], PERIOD_S)
     stop = start + (edges - 1) * PERIOD_S + LEAD_S + 0.5e-9
     print(f"loop: {name}: reference edge at {start * 1e9:.3f} ns, run to {stop * 1e9:.1f} ns", flush=True)
-    log, cpu = ngspice.run(chip_deck(corner, point, first_edge, start - ENABLE_AHEAD_S, stop, f"{name}.txt"),
-                           folder, name)
+    log, cpu = ngspice.run(chip_deck(corner, point, first_edge, start - ENABLE_AHEAD_S, stop, f"{name}.txt", loads,
+                                     pre["solution"]), folder, name)
     table, reference, feedback, errors = read_errors(folder, name, "v(xchip.ref)", corner.vdd,
                                                      start - PERIOD_S / 2, CHIP_SAVED)
-    return table, reference, feedback, errors, cpu_pre + cpu
+    return table, reference, feedback, errors, cpu
+
+
+def lock_points(corner, folder, name, loads):
+    """The ring deck's settled lock point, then the oscillator deck's beside the transistor deck's pre-run at the first.
+
+    The transistor deck starts at the oscillator deck's point, whose phase buffers and
+    loads set the time steps as the chip's do; the pre-run, which only finds the
+    divider's edges, need not wait for it.
+    """
+    quick = characterise.lock_point(corner, folder, TARGET_HZ, settled=True)
+    point, pre = ngspice.side_by_side(
+        lambda: characterise.settled_point(corner, folder, TARGET_HZ, quick, deck.Oscillator),
+        lambda: pre_run(corner, folder, quick, name, loads))
+    print(f"loop: lock point at vctl {quick['vctl']:.4f} V on the ring deck (pre-run), {point['vctl']:.4f} V on "
+          "the oscillator deck", flush=True)
+    return point, pre, quick["cpu"] + point["cpu"]
 
 
 def divide_counts(table, feedback, vdd):
@@ -230,9 +272,9 @@ def main():
     folder = corner.folder
     print(f"loop: corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C", flush=True)
 
-    # find the band and vctl for 800 MHz at N = 16
-    point = characterise.lock_point(corner, folder, TARGET_HZ, settled=True)
-    cpu_total = point["cpu"]
+    # find the band and vctl for 800 MHz at N = 16, and the divider's edges on the transistor deck
+    name, loads = ("loop_main", "whole") if arguments.full else ("transistors", "loop")
+    point, pre, cpu_total = lock_points(corner, folder, name, loads)
     for code, frequency in enumerate(point["bands"]):
         if np.isfinite(frequency):
             print(f"loop: band {code} at vmid {frequency / 1e6:.1f} MHz")
@@ -245,10 +287,10 @@ def main():
         # whole transistor deck for the full lock run
         watts, cpu = power_run(corner, folder, point, "power")
         cpu_total += cpu
-        table, reference, feedback, errors, cpu = transistor_run(corner, folder, point, CYCLES, "loop_main")
-        cpu_total += cpu
+        table, reference, feedback, errors, cpu = transistor_run(corner, folder, point, CYCLES, name, pre, loads)
+        cpu_total += cpu + pre["cpu"]
         np.savetxt(folder / "loop_errors.txt", errors, header="feedback less reference edge (s), a reference cycle each")
-        print(f"loop_cpu_s = {cpu:.0f}")
+        print(f"loop_cpu_s = {cpu + pre['cpu']:.0f}")
         parameters, cpu = model_parameters(corner, folder, point)
         cpu_total += cpu
         print(f"agreement_pct = {agreement(parameters, errors, 'whole transistor deck'):.1f}", flush=True)
@@ -268,20 +310,23 @@ def main():
         print(f"cpu_s = {cpu_total:.0f}")
         return 0
 
-    # the transistor edges, power, the settling runs and the model's values, each on its own core
+    # the transistor edges, the power run, the settling run, and the small step with the
+    # model's values, each of the four on its own core
     def transistors():
-        return transistor_run(corner, folder, point, SHORT_CYCLES, "transistors")
+        return transistor_run(corner, folder, point, SHORT_CYCLES, name, pre, loads)
 
     def power():
         return power_run(corner, folder, point, "power") if corner.name == POWER_CORNER else (None, 0.0)
 
+    def small_step_and_model():
+        return (settling_run(corner, folder, point, SMALL_CYCLES, "small_step", SMALL_LEAD_S),
+                model_parameters(corner, folder, point))
+
     (table, reference, feedback, errors, cpu), (watts, cpu_power), (settling, cpu_settling), \
-        (small, cpu_small), (parameters, cpu_model) = ngspice.side_by_side(
-            transistors, power,
-            lambda: settling_run(corner, folder, point, CYCLES, "settling"),
-            lambda: settling_run(corner, folder, point, SMALL_CYCLES, "small_step", SMALL_LEAD_S),
-            lambda: model_parameters(corner, folder, point))
-    cpu_total += cpu + cpu_power + cpu_settling + cpu_small + cpu_model
+        ((small, cpu_small), (parameters, cpu_model)) = ngspice.side_by_side(
+            transistors, power, lambda: settling_run(corner, folder, point, CYCLES, "settling"), small_step_and_model)
+    cpu_total += pre["cpu"] + cpu + cpu_power + cpu_settling + cpu_small + cpu_model
+    cpu += pre["cpu"]
 
     # settling run
     np.savetxt(folder / "loop_errors.txt", settling, header="settling run: feedback less reference edge (s)")

@@ -8,13 +8,27 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from eggtap import characterise, ngspice, oscillator  # noqa: E402
+from eggtap import characterise, deck, ngspice, oscillator  # noqa: E402
 
 WINDOW_V = 0.3
 # two edges of the slowest band at the window's top at the slow corner
 TOP_FAST_S = 7e-9
 TOP_SLOW_S = 12e-9
 OFFSETS_V = [-0.3, 0.0, 0.3]
+# the ring deck against the oscillator deck at vmid, at both ends of the band plan, on
+# windows of three periods or more of band 7 at the slow corner
+COMPARED_BANDS = [0, 7]
+COMPARE_WINDOW_S = 10e-9
+
+
+def deck_difference(corner, folder, middle):
+    """Frequencies of the compared bands at vmid on the ring deck and on the oscillator deck, and the CPU."""
+    windows = [COMPARE_WINDOW_S] * len(COMPARED_BANDS)
+    (ring, cpu_ring), (whole, cpu_whole) = ngspice.side_by_side(
+        lambda: characterise.fixed_vctl(corner, folder, middle, COMPARED_BANDS, windows, "compare_ring"),
+        lambda: characterise.fixed_vctl(corner, folder, middle, COMPARED_BANDS, windows, "compare_oscillator",
+                                        kind=deck.Oscillator))
+    return ring, whole, cpu_ring + cpu_whole
 
 
 def main():
@@ -30,14 +44,23 @@ def main():
     windows = characterise.windows(range(8), characterise.MEASURE_S, characterise.MEASURE_S)
     windows += characterise.windows(range(8))
     windows += characterise.windows(range(8), TOP_FAST_S, TOP_SLOW_S)
-    frequencies, cpu = characterise.sweep(corner, folder, steps, "tuning", windows, side_by_side=True)
-    cpu_total += cpu
+    (frequencies, cpu), (ring, whole, cpu_compare) = ngspice.side_by_side(
+        lambda: characterise.sweep(corner, folder, steps, "tuning", windows, side_by_side=True),
+        lambda: deck_difference(corner, folder, middle))
+    cpu_total += cpu + cpu_compare
     curves = frequencies.reshape(len(voltages), 8).T
     np.savetxt(folder / "tuning.txt", curves / 1e6,
                header="MHz at vctl " + " ".join(f"{v:.3f}" for v in voltages) + " V, a band a row")
     for band, curve in enumerate(curves):
         print(f"osc: band {band}: " + ", ".join(f"{f / 1e6:.1f}" for f in curve) + " MHz", flush=True)
         print(f"f_vmid_band{band}_mhz = {curve[OFFSETS_V.index(0.0)] / 1e6:.2f}")
+
+    # the ring deck, on which every tuning curve is run, against the oscillator deck
+    differences = 100 * (ring / whole - 1)
+    for band, on_ring, on_whole, difference in zip(COMPARED_BANDS, ring, whole, differences):
+        print(f"osc: band {band} at vmid: {on_ring / 1e6:.2f} MHz on the ring deck, {on_whole / 1e6:.2f} MHz on the "
+              f"oscillator deck ({difference:+.3f}%)")
+    print(f"ring_deck_difference_pct = {np.max(np.abs(differences)):.3f}", flush=True)
 
     # range, overlap and gain
     window = [curve[[0, -1]] for curve in curves]

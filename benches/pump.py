@@ -24,6 +24,8 @@ PROBE_S = 30e-12
 SETTLE_CYCLES = 2
 MEASURE_CYCLES = 1
 LEAD_S = 1e-9
+# the run stops this long after the reference edge that closes the measured cycle
+LAST_EDGE_AFTER_S = 1e-9
 FIRST_EDGE_S = 10e-9
 PERIOD_S = 1 / deck.REFERENCE_HZ
 # nominal C1 and C2 of the loop filter
@@ -42,7 +44,7 @@ def pump_deck(corner, vctl, offset, output):
     core.enable_pfd(FIRST_EDGE_S - 3e-9)
     for node in characterise.VCTL_NODES:
         core.initial[node.replace("xchip.", "")] = vctl
-    stop = FIRST_EDGE_S + (SETTLE_CYCLES + MEASURE_CYCLES + 1) * PERIOD_S
+    stop = FIRST_EDGE_S + (SETTLE_CYCLES + MEASURE_CYCLES) * PERIOD_S + LAST_EDGE_AFTER_S
     return core.text(stop, STEP_S, SAVED, output)
 
 

@@ -295,3 +295,43 @@ The CI runs of commits d204aa6 and 20ef125 met every row of the fourth review's 
      - low
      - They are measured at vmid, at most one band step (about 60 mV) below the N = 16 lock point, in the band that N = 16 locks in; the bench runs two rounds. At slow the phase margin moved by at most 0.04 degrees and the bandwidth by at most 0.1% (commits 5cebf42 and 7296153), and at fast by at most 0.02 degrees and 0.4% (commits 287ff52 and 7a1d374).
      - Bench ``model`` at three corners in CI (``bandwidth``, ``phase_margin``, ``calibration``).
+
+Findings of the CI run of commit e95ff0a
+----------------------------------------
+
+The CI run of commit e95ff0a took 84 minutes against 60, and the loop and model benches passed 20 minutes of wall time. The cases below come from its tables and run folders and from runs of single decks taken from them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or finding
+     - Test or run
+   * - R6-1
+     - Every tuning curve, band search and ring-lag run used the oscillator deck, whose phase buffers and phase loads took about nine tenths of its CPU while the ring's frequency rests on the ring, its replica bias and the phase buffers' input stage (176 s against 23 s for a band sweep at typical; the note on the ring deck).
+     - high
+     - The ring deck: bias, replica bias, ring and each phase buffer's input stage, read from its netlist. The loop's settled tuning points stay on the oscillator deck.
+     - ``tests/test_loads.py``; row ``ring_deck`` (bands 0 and 7 at vmid on both decks, at most 0.2%) at three corners in CI.
+   * - R6-2
+     - At about 1.6 GHz the 25 ps step of the sweeps reads the ring 0.6 to 0.9% below a 5 ps step, by an amount that depends on how many nodes set the steps: 0.31% between the ring deck and the oscillator deck there, against 0.04% at vmid.
+     - low
+     - Recorded; the rows that the curves feed (range, overlap, K_vco, the model's bandwidth) have margins far larger. The whole-chip run starts from the oscillator deck's settled points.
+     - Single decks of band 0 at vmid - 0.3 V at typical, 25 ps and 5 ps steps (the note on the ring deck).
+   * - R6-3
+     - A mismatch sample draws each device's deviation in the order that the devices are built, so a deck with other blocks ahead of the ring holds another sample of the ring: the first ring deck, without the bias cell, put sample 1 of the phases bench at 793.2 MHz instead of 798.3 MHz.
+     - medium
+     - The ring deck builds the bias cell, the replica bias and the ring in the oscillator deck's order, and every stand-in after them.
+     - ``tests/test_oscillator.py`` (order of the blocks up to the ring); the phases bench, samples 1 and 2, at 798.85 and 800.31 MHz.
+   * - R6-4
+     - The pump's runs went on for a whole reference period after the edge that closes the measured cycle.
+     - low
+     - They stop 1 ns after it. The window's static phase errors at typical came out the same to 0.01 ps.
+     - The pump bench at typical (``signoff sim``), then at three corners and ten samples in CI.
+   * - R6-5
+     - The loop bench ran its whole-deck pre-run only after the settled tuning points, and up to nine decks beside its whole-deck run, which sets the bench's time; each whole-deck run also found its operating point through gmin stepping (about 70 s of CPU at fast).
+     - medium
+     - The pre-run starts at the ring deck's settled lock point, beside the oscillator deck's points; the side runs go four at a time, the model's values one after another; the main run takes the pre-run's initial solution as guesses for its operating point, which halves that point's CPU and ends on the same solution.
+     - ``tests/test_ngspice.py`` (reading the initial solution); the loop bench at fast, then at three corners in CI.

@@ -1,4 +1,4 @@
-"""Oscillator characterisation on the oscillator deck"""
+"""Oscillator characterisation on the ring deck"""
 
 import numpy as np
 
@@ -85,9 +85,13 @@ def sweep(corner, folder, steps, name, measure=MEASURE_S, side_by_side=False):
     return np.concatenate([found for found, _ in runs]), sum(cpu for _, cpu in runs)
 
 
-def fixed_vctl(corner, folder, volts, bands, windows, name, start=START_S):
-    """Frequency of phase 0 in each band in turn, with vctl held from the operating point on."""
-    bench = deck.Oscillator(corner, f"EGGTAP oscillator at vctl {volts:.4f} V, bands {bands}")
+def fixed_vctl(corner, folder, volts, bands, windows, name, start=START_S, kind=deck.Ring):
+    """Frequency of the ring in each band in turn, with vctl held from the operating point on.
+
+    kind is the deck: the ring deck, or the oscillator deck for the osc bench's comparison
+    and the loop's settled points.
+    """
+    bench = kind(corner, f"EGGTAP {kind.__name__.lower()} deck at vctl {volts:.4f} V, bands {bands}")
     hold_codes(bench)
     starts, time = [], start
     for window in windows:
@@ -96,21 +100,27 @@ def fixed_vctl(corner, folder, volts, bands, windows, name, start=START_S):
     bench.code_steps("band", 3, list(zip(starts, bands)))
     bench.drive_vctl([(0.0, volts)])
     bench.kick(RING_KICK)
-    bench.save("v(phase0)")
+    saved = [f"v({node})" for node in kind.PAIR]
+    bench.save(*saved)
     log, cpu = ngspice.run(bench.text(time, FREQUENCY_STEP_S, f"{name}.txt"), folder, name)
-    table = waveform.read_table(folder / f"{name}.txt", ["v(phase0)"])
+    table = waveform.read_table(folder / f"{name}.txt", saved)
     stops = [start + SETTLE_S + window for start, window in zip(starts, windows)]
-    return window_frequencies(table, stops, windows, corner.vdd / 2), cpu
+    return window_frequencies(table["time"], pair_difference(table, kind.PAIR), stops, windows), cpu
 
 
-def window_frequencies(table, stops, windows, threshold):
-    """Mean frequency of phase 0 over each window that ends at its stop."""
-    edges = waveform.rising_edges(table["time"], table["v(phase0)"], threshold)
+def pair_difference(table, pair):
+    """One node of a pair less the other, which crosses zero upwards once a period at every corner and vctl."""
+    return table[f"v({pair[0]})"] - table[f"v({pair[1]})"]
+
+
+def window_frequencies(time, signal, stops, windows, threshold=0.0):
+    """Mean frequency of a signal's rising crossings over each window that ends at its stop."""
+    edges = waveform.rising_edges(time, signal, threshold)
     frequencies = []
     for stop, window in zip(stops, windows):
         inside = edges[(edges > stop - window) & (edges <= stop)]
         if inside.size < 2:
-            raise waveform.MeasurementError(f"phase 0 has {inside.size} edges in the window ending at {stop:.3e} s")
+            raise waveform.MeasurementError(f"the ring has {inside.size} edges in the window ending at {stop:.3e} s")
         frequencies.append(1 / waveform.mean_period(inside))
     return np.array(frequencies)
 
@@ -208,10 +218,11 @@ def voltage_on_line(voltages, frequencies, target):
 def lock_point(corner, folder, target, settled=False, middle=None):
     """vmid, the band nearest the target at vmid, the vctl that gives the target, the gain there and the tuning points.
 
-    settled reads three tuning points after the ring's start-up drift and fits a
-    quadratic, for a run that must start at the target itself; the likely band's
-    points run beside the band search, each deck on its own core, and run again for
-    another band only when the search ends elsewhere. Otherwise one point runs on the
+    Every run is on the ring deck. settled reads three tuning points after the ring's
+    start-up drift and fits a quadratic, for a run that must start at the target itself
+    (settled_point runs them again on another deck); the likely band's points run beside
+    the band search, each deck on its own core, and run again for another band only
+    when the search ends elsewhere. Otherwise one point runs on the
     side of vmid where the target lies (the ring slows as vctl rises), and the line
     through it and the band search's point at vmid gives vctl and the gain, within
     about 1% of the target; the other side runs only when that point misses the target.
@@ -256,3 +267,14 @@ def lock_point(corner, folder, target, settled=False, middle=None):
         tuning_hz = np.array([found.get(index, np.nan) for index in range(3)])
     return {"vmid": middle, "bands": frequencies, "band": band, "voltages": voltages,
             "tuning": tuning_hz, "vctl": volts, "gain": gain, "cpu": cpu_total}
+
+
+def settled_point(corner, folder, target, found, kind):
+    """A settled lock point's three tuning points run again on another deck, side by side; the lock point on it."""
+    band, voltages = found["band"], found["voltages"]
+    runs = ngspice.side_by_side(*[lambda index=index: fixed_vctl(
+        corner, folder, voltages[index], [band], [MEASURE_S], f"tuning_{kind.__name__.lower()}_band{band}_{index}",
+        SETTLED_START_S, kind) for index in range(len(voltages))])
+    tuning_hz = np.array([frequency[0] for frequency, _ in runs])
+    volts, gain = voltage_for(voltages, tuning_hz, target)
+    return {**found, "tuning": tuning_hz, "vctl": volts, "gain": gain, "cpu": sum(cpu for _, cpu in runs)}

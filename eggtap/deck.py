@@ -13,6 +13,7 @@ PHASE_WIRE_F = 50e-15
 SAMPLERS_PER_PHASE = 4
 EDGE_S = 100e-12
 SOURCE_OHM = 200
+INPUT_STAGE = "phase_buffer_input"
 
 
 def top_wires(nets):
@@ -25,11 +26,14 @@ def top_wires(nets):
     return wires
 
 
-def transient(initial, saved, stop, max_step, output):
-    """Initial conditions, a trap transient and the saved vectors written to output."""
+def transient(initial, saved, stop, max_step, output, guesses=None):
+    """Initial conditions, guesses for the operating point, a trap transient and the saved vectors written to output."""
     lines = []
     if initial:
         lines.append(".ic " + " ".join(f"v({node})={volts:.4f}" for node, volts in initial.items()))
+    guessed = [(node, volts) for node, volts in (guesses or {}).items() if node not in initial]
+    for first in range(0, len(guessed), 8):
+        lines.append(".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in guessed[first:first + 8]))
     lines.append(".options method=trap klu")
     if saved:
         lines.append(".save " + " ".join(saved))
@@ -77,6 +81,8 @@ class Deck:
         self.lines = []
         self.controls = {}
         self.initial = {}
+        # operating-point guesses, such as another run's initial solution of the same deck
+        self.guesses = {}
         self.saved = []
 
     def control(self, pin, value):
@@ -135,7 +141,7 @@ class Deck:
 
     def text(self, stop, max_step, output):
         """The whole deck with a transient."""
-        deck = self.netlist() + transient(self.initial, self.saved, stop, max_step, output)
+        deck = self.netlist() + transient(self.initial, self.saved, stop, max_step, output, self.guesses)
         return "\n".join(deck) + "\n"
 
     def preamble(self, pins, top=None):
@@ -150,11 +156,16 @@ class Deck:
 
 
 class Testbench(Deck):
-    """The whole chip with its phase loads, driven as the logic would drive it."""
+    """The whole chip with its phase loads, driven as the logic would drive it.
 
-    def __init__(self, corner, title, samplers="full"):
+    Without detector the chip's duty detector is cut to its devices on the phase pins,
+    held off as every loop run holds it, with a stand-in for its bias input.
+    """
+
+    def __init__(self, corner, title, samplers="full", detector=True):
         super().__init__(corner, title)
         self.samplers = samplers
+        self.detector = detector
 
     def reference(self, first_edge, stop):
         """50 MHz reference from a source with real edges and some impedance."""
@@ -172,7 +183,7 @@ class Testbench(Deck):
     def netlist(self):
         """The chip, its controls and its phase loads, without an analysis."""
         pins = ports("eggtap")
-        deck = self.preamble(pins, TOP)
+        deck = self.preamble(pins, TOP if self.detector else top_without_detector(self.corner))
         deck.append("xchip " + " ".join(pins) + " eggtap")
         deck.append("")
         deck += sampler_loads(self.samplers)
@@ -193,6 +204,7 @@ class Oscillator(Deck):
 
     RING = "xring"
     NETS = {"vctl", "vbn", "ibias_cp", "ibias_buf"}
+    PAIR = ("phase0", "phase4")
 
     def __init__(self, corner, title, samplers="clock"):
         super().__init__(corner, title)
@@ -219,6 +231,40 @@ class Oscillator(Deck):
         return deck
 
 
+class Ring(Deck):
+    """Bias, replica bias and ring, each ring pair loaded by a phase buffer's input stage, vctl from a bench source.
+
+    The phase buffers isolate the ring from all that follows their input stage, and the
+    bias cell reaches the ring only through vctl, which the bench forces; so the ring's
+    frequency rests on the ring, its replica bias and that stage alone. The bias cell
+    stays, ahead of the ring as in the oscillator deck, because a mismatch sample draws
+    each device's deviation in the order that the devices are built: with the same
+    blocks ahead of it the ring is the same sample as in the oscillator deck. The deck
+    costs about a seventh of the oscillator deck's CPU, and the osc bench measures the
+    difference between the two at every corner.
+    """
+
+    RING = "xring"
+    NETS = {"vctl", "vbn", "ibias_cp", "ibias_buf"}
+    # the pair whose difference gives the frequency
+    PAIR = ("ring0", "ring4")
+
+    def netlist(self):
+        deck = self.preamble(["en", "band2", "band1", "band0"])
+        deck.append("* blocks as joined in the top level, in the oscillator deck's order")
+        deck += oscillator_blocks()[:3]
+        deck.append("* each phase buffer's input stage on its pair of ring nodes")
+        deck += [f"xinput{pair} ring{pair} ring{pair + 4} vdd vss {INPUT_STAGE}" for pair in range(4)]
+        deck.append("* stand-ins for the bias outputs' loads")
+        deck += [f"xstand_in_{net} {net} {net} vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 "
+                 "ad=2.32 as=2.32 pd=16.58 ps=16.58" for net in ("ibias_cp", "ibias_buf")]
+        deck += [f"xstand_in_ibias_trim{pair} ibias_trim{pair} ibias_trim{pair} vss vss sky130_fd_pr__nfet_01v8 "
+                 "w=0.42 l=0.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42" for pair in range(4)]
+        deck += [f"cw_{net} {net} vss {farads}" for net, farads in top_wires(self.NETS).items()]
+        deck.append("")
+        return deck
+
+
 def oscillator_blocks():
     """Instance lines of bias, replica bias, ring and the four phase buffers."""
     nets = {"vdd": "vdd", "vss": "vss", "en": "en", "vmid": "vmid", "ibias_cp": "ibias_cp",
@@ -239,14 +285,21 @@ def oscillator_blocks():
 
 
 def sampler_loads(samplers):
-    """Four lanes' sampler clocks and wire on every phase, as full flip-flops or their clock-input devices."""
-    if samplers not in ("full", "clock"):
+    """Four lanes' sampler clocks and wire on every phase.
+
+    samplers is "full" for the full flip-flops, "clock" for their clock-input devices,
+    an instance a lane, or "lumped" for one instance of those devices with m = 4, which
+    moves the phase buffer's delay by about 2 ps (the note on the loop deck).
+    """
+    if samplers not in ("full", "clock", "lumped"):
         raise SimulationError(f"no sampler load called {samplers}")
     lines = ["* four lanes' sampler clocks and wire on every phase"]
     for index in range(8):
         if samplers == "full":
             lines += [f"xsampler{index}_{lane} phase{index} vss vss vss vdd_lanes vdd_lanes "
                       f"sampled{index}_{lane} {loads.SAMPLER}" for lane in range(SAMPLERS_PER_PHASE)]
+        elif samplers == "lumped":
+            lines.append(f"xsampler{index} phase{index} vss vdd_lanes {loads.SAMPLER_LOAD} m={SAMPLERS_PER_PHASE}")
         else:
             lines.append(sampler_load(f"xsampler{index}", f"phase{index}"))
         lines.append(f"cwire{index} phase{index} 0 {PHASE_WIRE_F}")
@@ -262,10 +315,33 @@ def sampler_load(name, net):
     return "\n".join(f"{name}_{lane} {net} vss vdd_lanes {loads.SAMPLER_LOAD}" for lane in range(SAMPLERS_PER_PHASE))
 
 
+def top_without_detector(corner):
+    """The top level with the duty detector cut to its devices on the phase pins, written beside the decks."""
+    lines, cut, skipping = [], False, False
+    for line in TOP.read_text().splitlines():
+        if skipping and line.startswith("+"):
+            continue
+        skipping = False
+        if line.split()[:1] == ["xdetector"]:
+            cut = skipping = True
+            lines.append("* duty detector cut to its devices on the phase pins, held off, by eggtap/deck.py")
+            lines += [f"xdetector_input{index} phase{index} vdd vss detector_input{index}" for index in range(8)]
+            lines += ["xdetector_bias ibias_buf ibias_buf vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 "
+                      "ad=2.32 as=2.32 pd=16.58 ps=16.58", "rdetector_cmp cmp vss 1e6"]
+            continue
+        lines.append(line)
+    if not cut:
+        raise SimulationError("the top level has no duty detector instance xdetector")
+    path = corner.folder / "top_without_detector.spice"
+    ngspice.write_whole(path, "\n".join(lines) + "\n")
+    return path
+
+
 def bench_loads(corner):
     """Write the bench's load subcircuits, read from the kit's and the project's netlists."""
     text = ["* bench loads, generated by eggtap/deck.py from the kit's sampler flip-flop,",
-            "* the top level's divider-input dummy and the duty detector's phase pins", ""]
+            "* the top level's divider-input dummy, the duty detector's phase pins and the",
+            "* phase buffer's input stage", ""]
     text.append(loads.sampler_clock_load(corner.standard_cells.read_text(), loads.SAMPLER_LEVELS))
     dummy = [line for line in TOP.read_text().splitlines() if re.match(r"(xm|cw_)dummy1_", line, re.IGNORECASE)]
     if not dummy:
@@ -273,9 +349,10 @@ def bench_loads(corner):
     text.append(".subckt divider_input phase1 vdd vss")
     text += dummy
     text.append(".ends divider_input\n")
-    detector = corner.netlist.read_text()
+    cells = corner.netlist.read_text()
     for index in range(8):
-        text.append(loads.pin_dummy(detector, "duty_detector", f"ph{index}", f"detector_input{index}"))
+        text.append(loads.pin_dummy(cells, "duty_detector", f"ph{index}", f"detector_input{index}"))
+    text.append(loads.input_stage(cells, "phase_buffer", ("in_p", "in_n"), INPUT_STAGE))
     path = corner.folder / "bench_loads.spice"
     ngspice.write_whole(path, "\n".join(text))
     return path

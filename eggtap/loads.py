@@ -96,6 +96,34 @@ def sampler_clock_load(cell_text, levels):
     return "\n".join(body) + "\n"
 
 
+def input_stage(cell_text, cell, pins, name):
+    """Bench subcircuit of a cell's input stage, read from the cell's netlist.
+
+    Every device gated by one of the pins is kept, with the nets that it drives as inner
+    nodes, and so is every device whose terminals all lie on those nets, the pins or the
+    rails (vdd and vss); devices gated or driven from anywhere else are left out.
+    """
+    ports, lines = subckt(cell_text, cell)
+    missing = [pin for pin in pins if pin not in ports]
+    if missing:
+        raise SimulationError(f"{cell} has no pin " + ", ".join(missing))
+    found = devices(lines)
+    kept = [device for device in found if device[2] in pins]
+    if not kept:
+        raise SimulationError(f"{cell}: no device gated by " + ", ".join(pins))
+    rails = {"vdd", "vss"}
+    driven = {net for device in kept for net in (device[1], device[3])} - rails - set(pins)
+    kept += [device for device in found if device not in kept and set(device[1:4]) <= driven | rails | set(pins)]
+    body = [f".subckt {name} {' '.join(pins)} vdd vss", f"* input stage of {cell}, devices gated by its inputs "
+            "and those among the nets they drive"]
+    for device, drain, gate, source, bulk, model, sizes in kept:
+        if bulk not in rails:
+            raise SimulationError(f"{cell}: {device} has its body on {bulk}, not a rail")
+        body.append(" ".join([device, drain, gate, source, bulk, model]) + sizes)
+    body.append(f".ends {name}")
+    return "\n".join(body) + "\n"
+
+
 def pin_dummy(cell_text, cell, pin, name):
     """Bench subcircuit of the devices whose source or drain is one pin of a cell, held off.
 

@@ -41,7 +41,7 @@ LAG_STEP_V = -0.01
 LAG_SETTLE_S = 1e-9
 LAG_STEP_AT_S = 3e-9
 LAG_WINDOW_S = 27e-9
-LAG_SAVED = ["v(phase0)", "v(vctl)", "v(vbn)"]
+LAG_SAVED = [f"v({node})" for node in deck.Ring.PAIR] + ["v(vctl)", "v(vbn)"]
 
 
 # control window
@@ -146,15 +146,17 @@ def pump_current(offsets, charges):
     return float((charges[-1] - charges[0]) / (offsets[-1] - offsets[0]))
 
 
-def measure_charge(corner, folder, vctl, capacitance, offsets=CHARGE_OFFSETS_S, report=print):
-    """Charge drawn from vctl per reference cycle at each offset, on the PFD and pump deck."""
+def measure_charge(corner, folder, vctl, capacitance, offsets=CHARGE_OFFSETS_S, report=print, at_once=True):
+    """Charge drawn from vctl per reference cycle at each offset, on the PFD and pump deck.
+
+    The offsets run at once, each on its own core, or one after another without at_once.
+    """
     def run(offset):
         name = f"model_charge_{'lag' if offset > 0 else 'lead'}{abs(offset) * 1e12:.0f}ps"
         charge, _, _, cpu = pump.charge_run(corner, folder, vctl, offset, name)
         return float(drawn_charge(charge, capacitance)), cpu
 
-    # every offset at once, each on its own core
-    runs = ngspice.side_by_side(*[lambda offset=offset: run(offset) for offset in offsets])
+    runs = ngspice.side_by_side(*[lambda offset=offset: run(offset) for offset in offsets], at_once=at_once)
     charges, cpu_total = [charge for charge, _ in runs], sum(cpu for _, cpu in runs)
     for offset, (charge, cpu) in zip(offsets, runs):
         report(f"model: div {offset * 1e12:+.0f} ps behind ref: {charge * 1e15:+.3f} fC drawn, {cpu:.0f} s")
@@ -322,8 +324,8 @@ def lag_summary(fit):
 
 
 def lag_deck(corner, band, vctl, step_v, output):
-    """The oscillator deck held at band and vctl, vctl stepped by step_v once the ring has started."""
-    bench = deck.Oscillator(corner, f"EGGTAP ring frequency after a {step_v * 1e3:.0f} mV vctl step, "
+    """The ring deck held at band and vctl, vctl stepped by step_v once the ring has started."""
+    bench = deck.Ring(corner, f"EGGTAP ring frequency after a {step_v * 1e3:.0f} mV vctl step, "
                                     f"band {band} at {vctl:.4f} V")
     characterise.hold_codes(bench, band)
     bench.drive_vctl([(0.0, vctl), (LAG_STEP_AT_S, vctl), (LAG_STEP_AT_S + deck.EDGE_S, vctl + step_v)])
@@ -332,20 +334,20 @@ def lag_deck(corner, band, vctl, step_v, output):
     return bench.text(LAG_STEP_AT_S + LAG_WINDOW_S, characterise.FREQUENCY_STEP_S, output)
 
 
-def replica_lag(corner, folder, band, vctl, name="model_lag"):
+def replica_lag(corner, folder, band, vctl, name="model_lag", at_once=True):
     """Fit of the ring's frequency after a small vctl step, against a run without the step, and the CPU.
 
     The ring's frequency still drifts for tens of nanoseconds after the kick, so the
-    step's response is read as the difference from the same deck left unstepped.
+    step's response is read as the difference from the same deck left unstepped. The
+    two runs go at once, each on its own core, or one after the other without at_once.
     """
     def run(label, step_v):
         _, cpu = ngspice.run(lag_deck(corner, band, vctl, step_v, f"{name}_{label}.txt"), folder, f"{name}_{label}")
         table = waveform.read_table(folder / f"{name}_{label}.txt", LAG_SAVED)
-        return waveform.rising_edges(table["time"], table["v(phase0)"], corner.vdd / 2), cpu
+        return waveform.rising_edges(table["time"], characterise.pair_difference(table, deck.Ring.PAIR), 0.0), cpu
 
-    # both runs at once, each on its own core
     (still, cpu_still), (stepped, cpu_step) = ngspice.side_by_side(lambda: run("still", 0.0),
-                                                                  lambda: run("step", LAG_STEP_V))
+                                                                  lambda: run("step", LAG_STEP_V), at_once=at_once)
     return fit_lag(still, stepped, LAG_STEP_AT_S + deck.EDGE_S / 2), cpu_still + cpu_step
 
 

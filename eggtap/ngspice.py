@@ -119,14 +119,43 @@ def write_whole(path, text):
     os.replace(scratch, path)
 
 
-def side_by_side(*jobs):
+def side_by_side(*jobs, at_once=True):
     """Call each job in its own thread and return their results in order; the first failure is raised.
 
     Each job runs its ngspice decks one after another, so a bench uses one core a job.
+    Without at_once the jobs run one after another in the caller's thread.
     """
+    if not at_once:
+        return [job() for job in jobs]
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         futures = [pool.submit(job) for job in jobs]
         return [future.result() for future in futures]
+
+
+def initial_solution(text):
+    """Node voltages of the initial transient solution that ngspice prints in batch mode, without branch currents."""
+    _, found, rest = text.partition("Initial Transient Solution")
+    if not found:
+        raise SimulationError("the log holds no initial transient solution")
+    volts, started = {}, False
+    for line in rest.splitlines():
+        fields = line.split()
+        if not started:
+            started = fields == ["Node", "Voltage"]
+            continue
+        if fields and set(fields[0]) == {"-"}:
+            continue
+        if len(fields) != 2:
+            break
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise SimulationError(f"unreadable line of the initial transient solution: {line}") from None
+        if "#" not in fields[0]:
+            volts[fields[0]] = value
+    if not volts:
+        raise SimulationError("the initial transient solution holds no node voltage")
+    return volts
 
 
 def figure(text, name):

@@ -75,8 +75,11 @@ def main():
     folder = ROOT / "build" / "sampler_load"
     folder.mkdir(parents=True, exist_ok=True)
     vdd = 1.8
-    corner = SimpleNamespace(folder=folder, standard_cells=pdk / ngspice.STANDARD_CELLS,
-                             netlist=ROOT / "spice" / "duty_detector.spice")
+    # the cells that the bench loads are read from
+    cells = folder / "cells.spice"
+    cells.write_text("".join((ROOT / "spice" / f"{cell}.spice").read_text()
+                             for cell in ("duty_detector", "phase_buffer")))
+    corner = SimpleNamespace(folder=folder, standard_cells=pdk / ngspice.STANDARD_CELLS, netlist=cells)
     print("check_sampler_load: phase buffer at 800 MHz, tt, 1.8 V, 27 C", flush=True)
 
     # write the deck with both loads side by side

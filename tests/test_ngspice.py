@@ -63,3 +63,32 @@ def test_write_whole_replaces_a_file_and_leaves_no_scratch(tmp_path):
     ngspice.write_whole(path, "second\n")
     assert path.read_text() == "second\n"
     assert [item.name for item in tmp_path.iterdir()] == ["kit_cells.spice"]
+
+
+SOLUTION_LOG = """\
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                       1.89
+xchip.xring.n0                          1.6802
+xchip.xpump.a_1#                         0.25
+vref#branch                        -2.5e-05
+
+ No. of Data Rows : 60
+"""
+
+
+def test_initial_solution_reads_node_voltages_only():
+    volts = ngspice.initial_solution("Circuit: x\n" + SOLUTION_LOG)
+    assert volts == {"vdd": 1.89, "xchip.xring.n0": 1.6802}
+
+
+def test_initial_solution_fails_without_its_table_or_on_a_garbled_line():
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.initial_solution("Circuit: x\nNo. of Data Rows : 60\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.initial_solution(SOLUTION_LOG.replace("1.6802", "1.68o2"))
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.initial_solution("Initial Transient Solution\n\nNode Voltage\n---- -------\n\n")

@@ -1,9 +1,11 @@
 """Tuning-curve figure tests"""
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from eggtap import characterise, oscillator
+from eggtap import characterise, deck, oscillator
 from eggtap.waveform import MeasurementError
 
 VOLTS = [0.45, 0.65, 0.85, 1.05]
@@ -91,11 +93,18 @@ def test_window_frequencies_known_steps():
     time = np.arange(0, 40e-9, 2e-12)
     frequency = np.where(time < 20e-9, 800e6, 500e6)
     phase = np.cumsum(frequency) * 2e-12
-    table = {"time": time, "v(phase0)": 0.9 * (1 + np.sin(2 * np.pi * phase))}
-    found = characterise.window_frequencies(table, [20e-9, 40e-9], [8e-9, 12e-9], 0.9)
+    table = {"time": time, "v(ring0)": 0.9 * (1 + np.sin(2 * np.pi * phase)),
+             "v(ring4)": 0.9 * (1 - np.sin(2 * np.pi * phase))}
+    signal = characterise.pair_difference(table, ("ring0", "ring4"))
+    found = characterise.window_frequencies(time, signal, [20e-9, 40e-9], [8e-9, 12e-9])
     assert found == pytest.approx([800e6, 500e6], rel=1e-3)
+    # the windows in the other order
+    found = characterise.window_frequencies(time, signal, [40e-9, 20e-9], [12e-9, 8e-9])
+    assert found == pytest.approx([500e6, 800e6], rel=1e-3)
     with pytest.raises(MeasurementError):
-        characterise.window_frequencies(table, [40e-9], [1e-9], 0.9)
+        characterise.window_frequencies(time, signal, [40e-9], [1e-9])
+    with pytest.raises(MeasurementError):
+        characterise.window_frequencies(time, np.zeros_like(time), [20e-9], [8e-9])
 
 
 BAND_FREQUENCIES = np.array([1500e6, 1250e6, 1030e6, 850e6, 700e6, 580e6, 480e6, 400e6])
@@ -178,3 +187,22 @@ def test_band_search_runs_the_hinted_pair_first(monkeypatch):
     # below the pair's slow end the search goes on until the target lies inside
     (band, _, _), runs = search_with(monkeypatch, (3, 4), 450e6)
     assert band == 6 and runs == [[3, 4], [5], [6], [7]]
+
+
+def instance_lines(bench, monkeypatch, tmp_path):
+    """The device and block instance lines of a deck's netlist, in order."""
+    monkeypatch.setattr(deck, "bench_loads", lambda corner: tmp_path / "bench_loads.spice")
+    return [line.split()[0] for line in bench.netlist() if line[:1] in ("x", "X")]
+
+
+def test_ring_deck_builds_the_ring_as_the_oscillator_deck_does(monkeypatch, tmp_path):
+    # a mismatch sample draws each device in the order of building, so the blocks up to
+    # the ring must come in the oscillator deck's order
+    corner = SimpleNamespace(vdd=1.8, includes=lambda top=None: "* includes")
+    ring = instance_lines(deck.Ring(corner, "ring"), monkeypatch, tmp_path)
+    whole = instance_lines(deck.Oscillator(corner, "oscillator"), monkeypatch, tmp_path)
+    end = whole.index("xring") + 1
+    assert whole[:end] == ["xbias", "xreplica", "xring"]
+    assert ring[:end] == whole[:end]
+    assert ring[end:end + 4] == [f"xinput{pair}" for pair in range(4)]
+    assert "xpair0" in whole and "xpair0" not in ring

@@ -95,16 +95,16 @@ The `model` bench (`benches/model.py`, with its measurements in `eggtap/model_be
 | value | deck | how it is measured |
 |---|---|---|
 | vmid | bias, PFD, pump and filter, operating point | vctl through the closed preset switch |
-| tuning curves | oscillator deck, one deck for each vctl | frequency of phase 0 in every band at vmid - 0.3 V, vmid and vmid + 0.3 V, with the sweep of `eggtap.characterise`, over a window of two periods of the band at the slow corner (see below) |
+| tuning curves | ring deck (bias, replica bias, ring and the phase buffers' input stages), one deck for each vctl | frequency of ring node 0 less node 4 in every band at vmid - 0.3 V, vmid and vmid + 0.3 V, with the sweep of `eggtap.characterise`, over a window of two periods of the band at the slow corner (see below) |
 | R | the filter's resistor line alone, operating point | 1 V across it |
 | C1, C2 | the filter's capacitor lines alone, AC at 1 MHz | C = Im(I) / (2 pi f) for each group |
 | charge table | PFD and pump deck (`charge_run` of the `pump` bench) | net charge per reference cycle with div 10 ps ahead of ref and 10 ps and 1 ns behind it, with vctl at vmid |
 | I_cp | charge table | charge slope between the -10 ps and 1 ns points |
 | reset pulse, PFD delay | PFD and pump deck, ref and div aligned, 10 ps step | overlap of UP and DN at vdd/2 at the second compare, and the mean delay from each input edge to its output |
 | divider delay | divider alone at N = 16, clocked at 800 MHz through kit inverters, output on a PFD input | first output edge less the clock edge that launched it |
-| ring lag, share at once | oscillator deck at vmid in the band that N = 16 locks in, run twice for 30 ns | frequency of each phase 0 period after a 10 mV fall of vctl at 3 ns, less the run without the fall, fitted with one pole and a share at once |
+| ring lag, share at once | ring deck at vmid in the band that N = 16 locks in, run twice for 30 ns | frequency of each ring period after a 10 mV fall of vctl at 3 ns, less the run without the fall, fitted with one pole and a share at once |
 
-The filter's lines are read from the loop filter subcircuit in the netlist that signoff hands the bench, and each capacitor keeps its own orientation. The pump bench counts the charge into the filter on the nominal capacitors, C2 (3 pF) times the change of vctl plus C1 (64 pF) times the change of the zero node, over the cycle after two, so the bench negates it and rescales it to the measured C1 + C2. Counted at vctl alone, as before, it read about a fifth high at slow (the note on the pump's charge count). The charge table is measured once, with vctl at vmid, and serves every N; each N locks at most one band step (about 60 mV) above vmid. Every step of the sweep must show two edges of phase 0 in its measuring window, and the windows are sized to save CPU. The bench runs in two rounds, each run of a round on its own core. The decks at vmid and at the bottom of the window run first, side by side with the filter's, the divider's, the pump's and the PFD's runs, on the sweep's own windows (4 ns for bands 0 to 3 and 7 ns for bands 4 to 7); each vctl's sweep runs as one deck. The top runs in the second round, beside the ring's lag. Its windows hold 2.2 periods at 0.75 times the straight line through the bottom and vmid (never below a quarter of the frequency at vmid). If a band at the top still shows fewer than two edges, the top runs again on fixed windows of 6 ns (bands 0 to 3) and 12 ns (bands 4 to 7), and the bench says so. Note that a ring that fails to start at the top therefore costs two decks before the bench fails.
+The filter's lines are read from the loop filter subcircuit in the netlist that signoff hands the bench, and each capacitor keeps its own orientation. The pump bench counts the charge into the filter on the nominal capacitors, C2 (3 pF) times the change of vctl plus C1 (64 pF) times the change of the zero node, over the cycle after two, so the bench negates it and rescales it to the measured C1 + C2. Counted at vctl alone, as before, it read about a fifth high at slow (the note on the pump's charge count). The charge table is measured once, with vctl at vmid, and serves every N; each N locks at most one band step (about 60 mV) above vmid. Every step of the sweep must show two edges of the ring in its measuring window, and the windows are sized to save CPU. The bench runs in two rounds, each run of a round on its own core. The decks at vmid and at the bottom of the window run first, side by side with the filter's, the divider's, the pump's and the PFD's runs, on the sweep's own windows (4 ns for bands 0 to 3 and 7 ns for bands 4 to 7); each vctl's sweep runs as one deck. The top runs in the second round, beside the ring's lag. Its windows hold 2.2 periods at 0.75 times the straight line through the bottom and vmid (never below a quarter of the frequency at vmid). If a band at the top still shows fewer than two edges, the top runs again on fixed windows of 6 ns (bands 0 to 3) and 12 ns (bands 4 to 7), and the bench says so. Note that a ring that fails to start at the top therefore costs two decks before the bench fails.
 
 The ring's lag is also measured once, at vmid in the band that N = 16 locks in, which the points at vmid give, side by side with the top of the window. The ring's frequency still drifts by 2 to 4 MHz for about 20 ns after the kick, so the lag deck runs a second time without the step, and the step's response is the difference in phase between the two runs. The fit leaves out the first nanosecond after the kick and the period that holds the step, because the phase buffer delays the edges around it. A single pole does not describe the ring. More than half of a step reaches the frequency within the period that holds it, and a single pole leaves two to four times the residual of the fit with a share at once.
 

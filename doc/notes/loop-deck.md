@@ -1,0 +1,18 @@
+# The loop deck for the ten transistor edges
+
+The loop bench's ten transistor edges ran on the whole chip with the lanes' sampler clock-input devices, 190 ns at fast. In the CI run of commit e95ff0a that run and its pre-run took 1053 s of CPU at fast, and the loop bench 29 minutes of wall time (the others 21 and 24), against 20. The run is one deck on one core, so sharing the machine stretches it directly, and it waited first for the settled tuning points and then for its 12 ns pre-run.
+
+A pre-run deck of that run at fast (12 ns, cells of this change) took 130.6 s of CPU: about 69 s for the operating point, which ngspice reached only through gmin stepping (2844 iterations), and 61.5 s for the transient.
+
+Fixes:
+
+- The loop deck. The ten-edge run and its pre-run hold the chip with the duty detector cut to its devices on the phase pins, held off as every loop run holds the detector, with a stand-in diode for its bias input, and with the four lanes' clock-input devices lumped into one instance of m = 4 on each phase. The detector is never enabled in a loop run, and the phase buffers isolate the ring from the lanes' loads, so the rows of the loop bench do not rest on either. On the 12 ns deck the transient took 39.7 s against 59.6 s, phase 0's edge at 11.2 ns moved by -1.7 ps and the divider's edge by +0.7 ps (one m = 4 instance instead of four moves the phase buffer's delay by about 2 ps, a constant inside the loop). `make lock-full` keeps the whole chip, and the power run keeps the full flip-flops.
+- The pre-run starts at the ring deck's settled lock point, beside the oscillator deck's tuning points, and not after them. At fast the two lock points lay 0.6 mV apart (0.8308 and 0.8302 V), which moved the reference's first edge by 10 ps; the errors are measured from the run itself.
+- The main run takes the pre-run's initial solution as guesses for its operating point (`.nodeset`). On the 12 ns deck the operating point then took about 34 s instead of 69 s and ended on the same solution: every edge and vctl at 11.9 ns agreed to the last printed digit.
+- Beside the transistor run the bench runs four jobs and not nine decks: the power run (typical only), the settling run, and the 50 ps settling run followed by the model's values, whose decks run one after another.
+
+Tried and left, each on the 12 ns deck at fast:
+
+- `.options bypass=1` cut the CPU by 38% but moved vctl by 9 mV at 11.9 ns and the edges by hundreds of picoseconds, after its gmin stepping failed.
+- `method=gear` took more CPU (65.5 s of transient) and moved the edges by +15 ps.
+- `trtol=14` cut the transient to 37.0 s and moved phase 0's edge at 11.2 ns by -2.3 ps. It loosens the simulator's own control of the step error, so it was left.
