@@ -242,16 +242,17 @@ def transistor_run(corner, folder, point, edges, name, pre, loads):
 def lock_points(corner, folder, name, loads):
     """The ring deck's settled lock point, then the oscillator deck's beside the transistor deck's pre-run at the first.
 
-    The transistor deck starts at the oscillator deck's point, whose phase buffers and
-    loads set the time steps as the chip's do; the pre-run, which only finds the
+    The transistor deck starts at the oscillator deck's point, whose phase buffers set
+    the time steps as the chip's do: one settled run of the oscillator deck at the ring
+    deck's point scales the ring deck's tuning points. The pre-run, which only finds the
     divider's edges, need not wait for it.
     """
     quick = characterise.lock_point(corner, folder, TARGET_HZ, settled=True)
     point, pre = ngspice.side_by_side(
         lambda: characterise.settled_point(corner, folder, TARGET_HZ, quick, deck.Oscillator),
         lambda: pre_run(corner, folder, quick, name, loads))
-    print(f"loop: lock point at vctl {quick['vctl']:.4f} V on the ring deck (pre-run), {point['vctl']:.4f} V on "
-          "the oscillator deck", flush=True)
+    print(f"loop: lock point at vctl {quick['vctl']:.4f} V on the ring deck (pre-run); the oscillator deck runs "
+          f"{100 * (point['ratio'] - 1):+.3f}% from it there, so {point['vctl']:.4f} V on the oscillator deck", flush=True)
     return point, pre, quick["cpu"] + point["cpu"]
 
 

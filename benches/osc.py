@@ -16,18 +16,23 @@ TOP_FAST_S = 7e-9
 TOP_SLOW_S = 12e-9
 OFFSETS_V = [-0.3, 0.0, 0.3]
 # the ring deck against the oscillator deck at vmid, at both ends of the band plan, on
-# windows of three periods or more of band 7 at the slow corner
+# windows of three periods or more of band 7 at the slow corner, with a step at which the
+# step error of either deck is below 0.01% at 1.6 GHz, so that the difference is the
+# load's; with the sweeps' 25 ps step the decks differ by up to 0.3% there, by the step
+# control alone (the note on the ring deck)
 COMPARED_BANDS = [0, 7]
 COMPARE_WINDOW_S = 10e-9
+COMPARE_STEP_S = 5e-12
 
 
 def deck_difference(corner, folder, middle):
     """Frequencies of the compared bands at vmid on the ring deck and on the oscillator deck, and the CPU."""
     windows = [COMPARE_WINDOW_S] * len(COMPARED_BANDS)
     (ring, cpu_ring), (whole, cpu_whole) = ngspice.side_by_side(
-        lambda: characterise.fixed_vctl(corner, folder, middle, COMPARED_BANDS, windows, "compare_ring"),
+        lambda: characterise.fixed_vctl(corner, folder, middle, COMPARED_BANDS, windows, "compare_ring",
+                                        step=COMPARE_STEP_S),
         lambda: characterise.fixed_vctl(corner, folder, middle, COMPARED_BANDS, windows, "compare_oscillator",
-                                        kind=deck.Oscillator))
+                                        kind=deck.Oscillator, step=COMPARE_STEP_S))
     return ring, whole, cpu_ring + cpu_whole
 
 

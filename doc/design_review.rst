@@ -313,13 +313,13 @@ The CI run of commit e95ff0a took 84 minutes against 60, and the loop and model 
    * - R6-1
      - Every tuning curve, band search and ring-lag run used the oscillator deck, whose phase buffers and phase loads took about nine tenths of its CPU while the ring's frequency rests on the ring, its replica bias and the phase buffers' input stage (176 s against 23 s for a band sweep at typical; the note on the ring deck).
      - high
-     - The ring deck: bias, replica bias, ring and each phase buffer's input stage, read from its netlist. The loop's settled tuning points stay on the oscillator deck.
-     - ``tests/test_loads.py``; row ``ring_deck`` (bands 0 and 7 at vmid on both decks, at most 0.2%) at three corners in CI.
+     - The ring deck: bias, replica bias, ring and each phase buffer's input stage, read from its netlist, for every tuning curve and band search. The loop's settled lock point is moved to the oscillator deck by one settled run there, and the ring's lag stays on the oscillator deck, read at phase 0, which the divider sees: on the ring's nodes it came out 4.40 against 3.87 ns at fast.
+     - ``tests/test_loads.py``, ``tests/test_oscillator.py``; row ``ring_deck`` (bands 0 and 7 at vmid on both decks at a 5 ps step, at most 0.2%) at three corners in CI.
    * - R6-2
      - At about 1.6 GHz the 25 ps step of the sweeps reads the ring 0.6 to 0.9% below a 5 ps step, by an amount that depends on how many nodes set the steps: 0.31% between the ring deck and the oscillator deck there, against 0.04% at vmid.
      - low
-     - Recorded; the rows that the curves feed (range, overlap, K_vco, the model's bandwidth) have margins far larger. The whole-chip run starts from the oscillator deck's settled points.
-     - Single decks of band 0 at vmid - 0.3 V at typical, 25 ps and 5 ps steps (the note on the ring deck).
+     - Recorded; the rows that the curves feed (range, overlap, K_vco, the model's bandwidth) have margins far larger. The loop's transistor run starts from the oscillator deck's settled point. The comparison of the two decks runs at a 5 ps step: at 25 ps it read 0.258% at fast in the CI run of commit 27817bb and failed its row.
+     - Single decks of band 0 at vmid - 0.3 V at typical, 25 ps and 5 ps steps (the note on the ring deck); row ``ring_deck``.
    * - R6-3
      - A mismatch sample draws each device's deviation in the order that the devices are built, so a deck with other blocks ahead of the ring holds another sample of the ring: the first ring deck, without the bias cell, put sample 1 of the phases bench at 793.2 MHz instead of 798.3 MHz.
      - medium
@@ -333,5 +333,10 @@ The CI run of commit e95ff0a took 84 minutes against 60, and the loop and model 
    * - R6-5
      - The loop bench ran its whole-deck pre-run only after the settled tuning points, and up to nine decks beside its whole-deck run, which sets the bench's time; each whole-deck run also found its operating point through gmin stepping (about 70 s of CPU at fast).
      - medium
-     - The pre-run starts at the ring deck's settled lock point, beside the oscillator deck's points; the side runs go four at a time, the model's values one after another; the main run takes the pre-run's initial solution as guesses for its operating point, which halves that point's CPU and ends on the same solution.
+     - The pre-run starts at the ring deck's settled lock point, beside the oscillator deck's one settled run, which scales the ring deck's tuning points; the side runs go four at a time, the model's values one after another; the main run takes the pre-run's initial solution as guesses for its operating point, which halves that point's CPU and ends on the same solution.
      - ``tests/test_ngspice.py`` (reading the initial solution); the loop bench at fast, then at three corners in CI.
+   * - R6-6
+     - The ten transistor edges ran on the whole chip, 190 ns on one core (1053 s of CPU at fast with the pre-run in the CI run of commit e95ff0a), while the detector, held off in every loop run, and the lanes' loads behind the phase buffers take part in none of the loop bench's rows.
+     - medium
+     - The loop deck: the chip with the detector cut to its devices on the phase pins and a stand-in for its bias input, and the lanes' clock-input devices lumped into one instance of m = 4 on each phase. ``make lock-full`` keeps the whole chip and the power run the full flip-flops. At fast the ten-edge run and its pre-run took 848 s of CPU against 1070 s on the whole chip in the same conditions, with the model's agreement at 5.0% against 4.4% (the note on the loop deck).
+     - The loop bench at fast on both decks (``signoff sim``), then at three corners in CI.

@@ -85,11 +85,11 @@ def sweep(corner, folder, steps, name, measure=MEASURE_S, side_by_side=False):
     return np.concatenate([found for found, _ in runs]), sum(cpu for _, cpu in runs)
 
 
-def fixed_vctl(corner, folder, volts, bands, windows, name, start=START_S, kind=deck.Ring):
+def fixed_vctl(corner, folder, volts, bands, windows, name, start=START_S, kind=deck.Ring, step=FREQUENCY_STEP_S):
     """Frequency of the ring in each band in turn, with vctl held from the operating point on.
 
     kind is the deck: the ring deck, or the oscillator deck for the osc bench's comparison
-    and the loop's settled points.
+    and the loop's settled point. step is the largest time step.
     """
     bench = kind(corner, f"EGGTAP {kind.__name__.lower()} deck at vctl {volts:.4f} V, bands {bands}")
     hold_codes(bench)
@@ -102,7 +102,7 @@ def fixed_vctl(corner, folder, volts, bands, windows, name, start=START_S, kind=
     bench.kick(RING_KICK)
     saved = [f"v({node})" for node in kind.PAIR]
     bench.save(*saved)
-    log, cpu = ngspice.run(bench.text(time, FREQUENCY_STEP_S, f"{name}.txt"), folder, name)
+    log, cpu = ngspice.run(bench.text(time, step, f"{name}.txt"), folder, name)
     table = waveform.read_table(folder / f"{name}.txt", saved)
     stops = [start + SETTLE_S + window for start, window in zip(starts, windows)]
     return window_frequencies(table["time"], pair_difference(table, kind.PAIR), stops, windows), cpu
@@ -270,11 +270,20 @@ def lock_point(corner, folder, target, settled=False, middle=None):
 
 
 def settled_point(corner, folder, target, found, kind):
-    """A settled lock point's three tuning points run again on another deck, side by side; the lock point on it."""
-    band, voltages = found["band"], found["voltages"]
-    runs = ngspice.side_by_side(*[lambda index=index: fixed_vctl(
-        corner, folder, voltages[index], [band], [MEASURE_S], f"tuning_{kind.__name__.lower()}_band{band}_{index}",
-        SETTLED_START_S, kind) for index in range(len(voltages))])
-    tuning_hz = np.array([frequency[0] for frequency, _ in runs])
-    volts, gain = voltage_for(voltages, tuning_hz, target)
-    return {**found, "tuning": tuning_hz, "vctl": volts, "gain": gain, "cpu": sum(cpu for _, cpu in runs)}
+    """A settled lock point moved to another deck by one point there; the lock point on that deck.
+
+    The point runs on the other deck at found's vctl, after the ring's start-up drift.
+    found's tuning points are scaled by the ratio of its frequency to the target, which
+    found's fit gives there, and the vctl and the gain are read from the scaled points:
+    the decks differ by a fraction of a percent, which scales with the ring's frequency.
+    """
+    band = found["band"]
+    frequency, cpu = fixed_vctl(corner, folder, found["vctl"], [band], [MEASURE_S],
+                                f"tuning_{kind.__name__.lower()}_band{band}", SETTLED_START_S, kind)
+    ratio = frequency[0] / target
+    if not 0.9 < ratio < 1.1:
+        raise waveform.MeasurementError(f"the {kind.__name__.lower()} deck runs at {frequency[0]:.4g} Hz where the "
+                                        f"lock point gives {target:.4g} Hz")
+    tuning_hz = np.asarray(found["tuning"], dtype=float) * ratio
+    volts, gain = voltage_for(found["voltages"], tuning_hz, target)
+    return {**found, "tuning": tuning_hz, "vctl": volts, "gain": gain, "ratio": ratio, "cpu": cpu}

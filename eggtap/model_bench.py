@@ -41,7 +41,7 @@ LAG_STEP_V = -0.01
 LAG_SETTLE_S = 1e-9
 LAG_STEP_AT_S = 3e-9
 LAG_WINDOW_S = 27e-9
-LAG_SAVED = [f"v({node})" for node in deck.Ring.PAIR] + ["v(vctl)", "v(vbn)"]
+LAG_SAVED = ["v(phase0)", "v(vctl)", "v(vbn)"]
 
 
 # control window
@@ -324,9 +324,15 @@ def lag_summary(fit):
 
 
 def lag_deck(corner, band, vctl, step_v, output):
-    """The ring deck held at band and vctl, vctl stepped by step_v once the ring has started."""
-    bench = deck.Ring(corner, f"EGGTAP ring frequency after a {step_v * 1e3:.0f} mV vctl step, "
-                                    f"band {band} at {vctl:.4f} V")
+    """The oscillator deck held at band and vctl, vctl stepped by step_v once the ring has started.
+
+    The lag is read at phase 0, which the divider sees, after the phase buffer: read at
+    the ring's nodes on the ring deck it came out 14% longer at the loop's lock point at
+    fast (4.40 against 3.87 ns), and the model's agreement with the settling run from
+    50 ps moved from 15.0% to 18.3% at typical (the note on the ring deck).
+    """
+    bench = deck.Oscillator(corner, f"EGGTAP ring frequency after a {step_v * 1e3:.0f} mV vctl step, "
+                                          f"band {band} at {vctl:.4f} V")
     characterise.hold_codes(bench, band)
     bench.drive_vctl([(0.0, vctl), (LAG_STEP_AT_S, vctl), (LAG_STEP_AT_S + deck.EDGE_S, vctl + step_v)])
     bench.kick(characterise.RING_KICK)
@@ -344,7 +350,7 @@ def replica_lag(corner, folder, band, vctl, name="model_lag", at_once=True):
     def run(label, step_v):
         _, cpu = ngspice.run(lag_deck(corner, band, vctl, step_v, f"{name}_{label}.txt"), folder, f"{name}_{label}")
         table = waveform.read_table(folder / f"{name}_{label}.txt", LAG_SAVED)
-        return waveform.rising_edges(table["time"], characterise.pair_difference(table, deck.Ring.PAIR), 0.0), cpu
+        return waveform.rising_edges(table["time"], table["v(phase0)"], corner.vdd / 2), cpu
 
     (still, cpu_still), (stepped, cpu_step) = ngspice.side_by_side(lambda: run("still", 0.0),
                                                                   lambda: run("step", LAG_STEP_V), at_once=at_once)

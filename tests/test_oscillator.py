@@ -206,3 +206,27 @@ def test_ring_deck_builds_the_ring_as_the_oscillator_deck_does(monkeypatch, tmp_
     assert ring[:end] == whole[:end]
     assert ring[end:end + 4] == [f"xinput{pair}" for pair in range(4)]
     assert "xpair0" in whole and "xpair0" not in ring
+
+
+def test_settled_point_scales_the_curve_to_the_other_deck(monkeypatch):
+    voltages, tuning = [0.6, 0.75, 0.9], np.array([900e6, 800e6, 700e6])
+    volts, _ = characterise.voltage_for(voltages, tuning, 800e6)
+    found = {"band": 3, "voltages": voltages, "tuning": tuning, "vctl": volts, "gain": -666e6, "cpu": 1.0}
+    ran = []
+
+    def fake_run(corner, folder, at, bands, windows, name, start, kind):
+        ran.append((at, bands, start, kind))
+        return np.array([804e6]), 5.0
+
+    monkeypatch.setattr(characterise, "fixed_vctl", fake_run)
+    point = characterise.settled_point(None, None, 800e6, found, deck.Oscillator)
+    assert ran == [(volts, [3], characterise.SETTLED_START_S, deck.Oscillator)]
+    assert point["ratio"] == pytest.approx(1.005)
+    assert point["tuning"] == pytest.approx(tuning * 1.005)
+    # 0.5% faster on a falling curve of about -667 MHz/V: about 6 mV higher
+    assert point["vctl"] - volts == pytest.approx(4.02e6 / 667e6, rel=0.05)
+    assert point["cpu"] == 5.0 and point["band"] == 3
+
+    monkeypatch.setattr(characterise, "fixed_vctl", lambda *args: (np.array([400e6]), 5.0))
+    with pytest.raises(MeasurementError):
+        characterise.settled_point(None, None, 800e6, found, deck.Oscillator)

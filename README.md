@@ -49,6 +49,8 @@ All figures come from the schematic (the cells with estimated wire loads) or fro
 
 The phase spacing of each sample at the outputs is 7.80, 9.32, 6.21, 5.22, 4.38, 11.39, 5.94, 9.59, 8.28, 5.15 ps (samples 1 to 10), so 4 of ten samples miss the ±8 ps row. With the earlier trim legs, which opposed each other below code 0, the worst was 9.33 ps (CI run of commit 3c9c6b1). The legs were changed for the duty rows, and the phase buffer's own spread with the present legs has not been measured yet.
 
+Every tuning curve, band search and ring-lag run uses the ring deck: the bias cell, the replica bias, the ring and each phase buffer's input stage, read from the phase buffer's netlist (`eggtap/loads.py`), at about a seventh of the oscillator deck's CPU. The osc bench runs bands 0 and 7 at vmid on both decks at every corner and prints the difference, which the project's row `ring_deck` holds to 0.2% (table above). The loop's ten transistor edges run on the loop deck: the chip with the duty detector, held off in every loop run, cut to its devices on the phase pins, and the four lanes' clock-input devices lumped into one instance on each phase; `make lock-full` keeps the whole chip and the power run the full flip-flops. The notes on the ring deck and on the loop deck give the comparisons and what was tried.
+
 The sampler load of every bench is the kit's `dfxtp_2` cut to its clock-input devices, read from the kit's netlist (`eggtap/loads.py`). `make sampler-load` drives a phase buffer at 800 MHz at typical with the full flip-flops and with the cut load side by side: the delay differs by 0.001 ps (rise) and 0.000 ps (fall), and the 20-80% edge by -0.017% and -0.005%, against 0.5 ps and 2% (run of the cells of commit 3c9c6b1, outside CI; the phase buffer's main path has not changed since). The power row keeps the full flip-flops.
 
 ### The whole-deck lock run

@@ -102,7 +102,7 @@ The `model` bench (`benches/model.py`, with its measurements in `eggtap/model_be
 | I_cp | charge table | charge slope between the -10 ps and 1 ns points |
 | reset pulse, PFD delay | PFD and pump deck, ref and div aligned, 10 ps step | overlap of UP and DN at vdd/2 at the second compare, and the mean delay from each input edge to its output |
 | divider delay | divider alone at N = 16, clocked at 800 MHz through kit inverters, output on a PFD input | first output edge less the clock edge that launched it |
-| ring lag, share at once | ring deck at vmid in the band that N = 16 locks in, run twice for 30 ns | frequency of each ring period after a 10 mV fall of vctl at 3 ns, less the run without the fall, fitted with one pole and a share at once |
+| ring lag, share at once | oscillator deck at vmid in the band that N = 16 locks in, run twice for 30 ns | frequency of each phase 0 period after a 10 mV fall of vctl at 3 ns, less the run without the fall, fitted with one pole and a share at once |
 
 The filter's lines are read from the loop filter subcircuit in the netlist that signoff hands the bench, and each capacitor keeps its own orientation. The pump bench counts the charge into the filter on the nominal capacitors, C2 (3 pF) times the change of vctl plus C1 (64 pF) times the change of the zero node, over the cycle after two, so the bench negates it and rescales it to the measured C1 + C2. Counted at vctl alone, as before, it read about a fifth high at slow (the note on the pump's charge count). The charge table is measured once, with vctl at vmid, and serves every N; each N locks at most one band step (about 60 mV) above vmid. Every step of the sweep must show two edges of the ring in its measuring window, and the windows are sized to save CPU. The bench runs in two rounds, each run of a round on its own core. The decks at vmid and at the bottom of the window run first, side by side with the filter's, the divider's, the pump's and the PFD's runs, on the sweep's own windows (4 ns for bands 0 to 3 and 7 ns for bands 4 to 7); each vctl's sweep runs as one deck. The top runs in the second round, beside the ring's lag. Its windows hold 2.2 periods at 0.75 times the straight line through the bottom and vmid (never below a quarter of the frequency at vmid). If a band at the top still shows fewer than two edges, the top runs again on fixed windows of 6 ns (bands 0 to 3) and 12 ns (bands 4 to 7), and the bench says so. Note that a ring that fails to start at the top therefore costs two decks before the bench fails.
 
