@@ -15,41 +15,42 @@ logic (ref_clk): sequencer, band search, duty trim, lock detect, registers ◄�
 
 ## Results
 
-All figures come from the schematic (the cells with estimated wire loads) or from the model fed by schematic runs at the same corner. No block is drawn yet. Unless a row says otherwise, every figure comes from the CI run of commit e95ff0a (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run signoff/eggtap.toml` at the typical corner (tt, 1.8 V, 27 C), the slow corner (ss, 1.71 V, 125 C, high R and C) and the fast corner (ff, 1.89 V, -40 C, low R and C), with ten mismatch samples at typical). In that run the spec group took 3842 s and passed 18 of 25 items, every failed item being on the pending list; the planted faults passed, 3 of 3 caught in 1129 s (the replica amplifier swapped by `static_phase_error`, -1034 ps at worst; the band search the wrong way by `logic_bench`, 10 failed cases; the zero resistor at a tenth by `phase_margin`, 5.9 to 6.1 degrees at typical and slow); the last line read SIGNOFF OPEN and `.ci/run` exited 0; the whole run took 84 minutes (5019 s). The pump's charge is now counted on both filter capacitors (the note on the pump's charge count), which lowered the pump gain and the model's bandwidth at slow, and the model measures the pump, the PFD and the ring's lag at vmid (the design review's R5-4).
+All figures come from the schematic (the cells with estimated wire loads) or from the model fed by schematic runs at the same corner. No block is drawn yet. Unless a row says otherwise, every figure comes from the CI run of commit 0315a29 (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run signoff/eggtap.toml` at the typical corner (tt, 1.8 V, 27 C), the slow corner (ss, 1.71 V, 125 C, high R and C) and the fast corner (ff, 1.89 V, -40 C, low R and C), with ten mismatch samples at typical). In that run the spec group took 2019 s and passed 19 of 26 items, every failed item being on the pending list; the planted faults passed, 3 of 3 caught in 466 s (the replica amplifier swapped by `static_phase_error`, -1034 ps at worst; the band search the wrong way by `logic_bench`, 10 failed cases; the zero resistor at a tenth by `phase_margin`, 4.3 to 7.5 degrees over the three corners); the last line read SIGNOFF OPEN and `.ci/run` exited 0; the whole run took 42 minutes (2520 s). Every tuning curve and band search now runs on the ring deck, and the loop's ten transistor edges on the loop deck (below, and the notes on the ring deck and the loop deck).
 
 | figure | typical | slow | fast | limit | bench, source |
 |---|---|---|---|---|---|
 | lowest frequency in the window (MHz) | 266 | 204 | 370 | at most 500 | osc, schematic |
-| highest frequency in the window (MHz) | 1612 | 1239 | 2093 | at least 800 | osc, schematic |
-| smallest overlap of adjacent bands (%) | 168 | 148 | 174 | at least 5 | osc, schematic |
+| highest frequency in the window (MHz) | 1606 | 1239 | 2077 | at least 800 | osc, schematic |
+| smallest overlap of adjacent bands (%) | 169 | 148 | 172 | at least 5 | osc, schematic |
+| ring deck against the oscillator deck, bands 0 and 7 at vmid (%) | 0.001 | 0.000 | 0.010 | at most 0.2 (project row) | osc, schematic |
 | band for 800 MHz, vctl there (V) | 3, 0.730 | 0, 0.744 | 6, 0.831 |  | osc and pump, schematic |
-| K_vco at 800 MHz (GHz/V) | -1.29 | -1.36 | -1.39 |  | pump, schematic (line through two tuning points) |
+| K_vco at 800 MHz (GHz/V) | -1.29 | -1.36 | -1.40 |  | pump, schematic (line through two tuning points) |
 | static phase error across the window (ps) | -1.3 to +1.1 | -1.2 to +3.9 | -1.6 to +0.2 | -40 to 40 | pump, schematic |
 | static phase error, ten mismatch samples (ps) | -15.1 to +19.5 |  |  | -40 to 40 | pump, schematic |
-| reference spur at 800 MHz (dBc) | -95.3 | -130.6 | -96.8 | at most -35 | pump, schematic |
+| reference spur at 800 MHz (dBc) | -106.1 | -130.6 | -95.1 | at most -35 | pump, schematic |
 | PFD and pump gain times the filter's R (V) | 0.104 | 0.090 | 0.124 |  | pump, schematic (charge on both capacitors) |
 | ring's lag behind vctl (ns), share that arrives at once | 6.0, 0.61 | 8.0, 0.58 | 4.4, 0.59 |  | model bench, schematic (at vmid) |
 | closed-loop bandwidth over N = 10 to 16 (MHz) | 2.27 to 2.52 | 2.10 to 2.41 | 2.22 to 3.42 | 1.2 to 5 | model |
 | phase margin over N = 10 to 16 (deg) | 58.0 to 58.1 | 59.1 to 59.4 | 54.5 to 56.1 | at least 50 | model |
 | relock after one band step (reference cycles) | 60, 89 | 109 | 69, 73 | at most 150, stretch | model |
 | logic bench against the corner's model (failed cases) | 0 | 0 | 0 | 0 | model, logic in Icarus |
-| phase spacing error, ten samples, worst (ps) | 11.39 |  |  | -8 to 8, missed | phases, schematic |
-| ring-node and first-stage spacing error, ten samples, worst (ps) | 4.26, 9.26 |  |  |  | phases, schematic |
-| duty after trim, ten samples (%) | 49.86 to 51.10 |  |  | 48 to 52 | duty, schematic and logic in Icarus |
-| duty after trim at the corners (%) | 50.16 to 50.58 | 50.46 to 50.64 | 50.54 to 50.63 | 48 to 52 (project row) | duty, schematic and logic in Icarus |
+| phase spacing error, ten samples, worst (ps) | 11.41 |  |  | -8 to 8, missed | phases, schematic |
+| ring-node and first-stage spacing error, ten samples, worst (ps) | 4.26, 9.21 |  |  |  | phases, schematic |
+| duty after trim, ten samples (%) | 49.86 to 51.02 |  |  | 48 to 52 | duty, schematic and logic in Icarus |
+| duty after trim at the corners (%) | 50.17 to 50.57 | 50.46 to 50.64 | 50.58 to 50.74 | 48 to 52 (project row) | duty, schematic and logic in Icarus |
 | detector trip, pair and single-ended modes (% of duty) | +0.32, +0.65 | +0.20, +0.46 | +0.01, +0.68 |  | duty, schematic |
 | lock, reference cycles to stay within 40 ps for 20 cycles | 47 | 52 | 39 | at most 100 | loop, settling run |
-| largest error after lock (ps) | 35.2 | 39.0 | 31.6 |  | loop, settling run |
-| phase-0 edges in each divider period of the ten transistor edges | 16 | 16 | 16 | 16 | loop, transistors |
-| error reduction over the ten transistor edges, vctl falling at the first | 96% | 100% | 104% | falls | loop, transistors |
-| model against the ten transistor edges and the settling run, 1 ns start (% of the start) | 6.1, 1.1 | 12.3, 0.9 | 5.5, 1.7 | at most 20 | loop, model and schematic |
-| model against the settling run from 50 ps (% of the start) | 15.0 | 12.9 | 14.0 | at most 20 (project row) | loop, model and schematic |
+| largest error after lock (ps) | 34.9 | 37.4 | 34.6 |  | loop, settling run |
+| phase-0 edges in each divider period of the ten transistor edges | 16 | 16 | 16 | 16 | loop, loop deck |
+| error reduction over the ten transistor edges, vctl falling at the first | 94% | 102% | 100% | falls | loop, loop deck |
+| model against the ten transistor edges and the settling run, 1 ns start (% of the start) | 3.9, 0.9 | 14.2, 1.1 | 2.4, 1.6 | at most 20 | loop, model, loop deck and settling run |
+| model against the settling run from 50 ps (% of the start) | 11.3 | 10.4 | 14.2 | at most 20 (project row) | loop, model and schematic |
 | supply power at the lock point, full sampler flip-flops (mW) | 13.19 |  |  | at most 13.5 | loop, schematic |
 | logic bench and reset test (failures, unknown outputs) | 0, 0 |  |  | 0, 0 | logic, Icarus |
 
-The phase spacing of each sample at the outputs is 7.80, 9.32, 6.21, 5.22, 4.38, 11.39, 5.94, 9.59, 8.28, 5.15 ps (samples 1 to 10), so 4 of ten samples miss the ±8 ps row. With the earlier trim legs, which opposed each other below code 0, the worst was 9.33 ps (CI run of commit 3c9c6b1). The legs were changed for the duty rows, and the phase buffer's own spread with the present legs has not been measured yet.
+The phase spacing of each sample at the outputs is 7.80, 9.39, 6.21, 5.22, 4.32, 11.41, 5.93, 9.63, 8.26, 5.19 ps (samples 1 to 10), so 4 of ten samples miss the ±8 ps row. With the earlier trim legs, which opposed each other below code 0, the worst was 9.33 ps (CI run of commit 3c9c6b1). The legs were changed for the duty rows, and the phase buffer's own spread with the present legs has not been measured yet.
 
-Every tuning curve, band search and ring-lag run uses the ring deck: the bias cell, the replica bias, the ring and each phase buffer's input stage, read from the phase buffer's netlist (`eggtap/loads.py`), at about a seventh of the oscillator deck's CPU. The osc bench runs bands 0 and 7 at vmid on both decks at every corner and prints the difference, which the project's row `ring_deck` holds to 0.2% (table above). The loop's ten transistor edges run on the loop deck: the chip with the duty detector, held off in every loop run, cut to its devices on the phase pins, and the four lanes' clock-input devices lumped into one instance on each phase; `make lock-full` keeps the whole chip and the power run the full flip-flops. The notes on the ring deck and on the loop deck give the comparisons and what was tried.
+Every tuning curve and band search runs on the ring deck: the bias cell, the replica bias, the ring and each phase buffer's input stage, read from the phase buffer's netlist (`eggtap/loads.py`), at about a seventh of the oscillator deck's CPU. The osc bench runs bands 0 and 7 at vmid on both decks at a 5 ps step at every corner and prints the difference, which the project's row `ring_deck` holds to 0.2% (table above). The ring's lag stays on the oscillator deck, read at phase 0 as the divider sees it, and the loop's settled lock point is moved onto the oscillator deck by one run there. The loop's ten transistor edges run on the loop deck: the chip with the duty detector, held off in every loop run, cut to its devices on the phase pins, and the four lanes' clock-input devices lumped into one instance on each phase; `make lock-full` keeps the whole chip and the power run the full flip-flops. The notes on the ring deck and on the loop deck give the comparisons and what was tried.
 
 The sampler load of every bench is the kit's `dfxtp_2` cut to its clock-input devices, read from the kit's netlist (`eggtap/loads.py`). `make sampler-load` drives a phase buffer at 800 MHz at typical with the full flip-flops and with the cut load side by side: the delay differs by 0.001 ps (rise) and 0.000 ps (fall), and the 20-80% edge by -0.017% and -0.005%, against 0.5 ps and 2% (run of the cells of commit 3c9c6b1, outside CI; the phase buffer's main path has not changed since). The power row keeps the full flip-flops.
 
@@ -65,18 +66,18 @@ The sampler load of every bench is the kit's `dfxtp_2` cut to its clock-input de
 
 ### Cost of the benches
 
-CPU seconds of each bench run in the CI run of commit e95ff0a (ngspice's own CPU of every deck, as each bench prints it), with its wall time in seconds in brackets (from the first to the last file of its run folder), while eight runs and their side-by-side decks shared the eight cores:
+CPU seconds of each bench run in the CI run of commit 0315a29 (ngspice's own CPU of every deck, as each bench prints it), with its wall time in seconds in brackets (from the first to the last file of its run folder), while eight runs and their side-by-side decks shared the eight cores:
 
 | bench | typical | slow | fast | mismatch samples |
 |---|---|---|---|---|
-| osc | 648 (762) | 520 (669) | 954 (972) | |
-| pump | 684 (661) | 667 (645) | 759 (608) | 179 to 242 (150 to 293) |
-| model | 1151 (1301) | 1054 (1204) | 1483 (1479) | |
-| phases | | | | 156 to 230 (213 to 296) |
-| duty | 504 (671) | 465 (622) | 733 (857) | 409 to 517 (398 to 808) |
-| loop | 2222 (1420) | 1846 (1291) | 2588 (1740) | |
+| osc | 262 (412) | 252 (380) | 296 (431) | |
+| pump | 247 (232) | 258 (249) | 302 (190) | 101 to 124 (87 to 134) |
+| model | 398 (320) | 377 (293) | 454 (384) | |
+| phases | | | | 68 to 81 (71 to 139) |
+| duty | 328 (401) | 291 (368) | 440 (428) | 264 to 341 (297 to 415) |
+| loop | 1362 (785) | 1060 (691) | 1632 (1120) | |
 
-The whole CI run took 84 minutes (5019 s) against the 60 minutes that the issue sets, so that bound is not met. The spec group's CPU (25075 s over all its runs) is about that of the CI run of commit d204aa6 (25386 s): the cheaper lock points and pump runs were taken up by the sharing, since with about twenty decks on the eight cores at the start each deck costs 15 to 35% more CPU than alone (the pump bench at typical took 507 s in a `signoff sim` run beside two of its samples on commit e95ff0a, and 684 s here). The loop runs, whose rows come after the duty samples in the specification's order, start about 35 minutes into the spec group and take 21 to 29 minutes of wall time while the machine is shared, and the model bench takes 20 to 25 minutes, so both pass the 20 minutes set for a bench run. The planted faults run each fault's three corners on two of signoff's slots, so the model bench's fault takes two rounds of that bench. Machine-wide slots for the decks cut the CPU back but starved chains of single decks, and were taken out (the note on bench decks outnumbering the cores).
+The whole CI run took 42 minutes (2520 s) against the 60 minutes that the issue sets: the spec group 2019 s, the planted faults 466 s, and the installs and the project's tests the rest. The spec group's CPU over all its runs fell from 25075 s in the CI run of commit e95ff0a to 12921 s: every tuning curve and band search runs on the ring deck, the loop's ten transistor edges on the loop deck, and the pump's runs stop 1 ns after the measured cycle (the notes on the ring deck and the loop deck, and the design review's R6-1 to R6-6). The loop runs, whose rows come after the duty samples in the specification's order, started 15 minutes into the spec group, against 35 before. The loop bench at fast is the longest single run and the one with the least margin: 1120 s of wall time against the 20 minutes set for a bench run, of which 14 minutes are its 190 ns transistor run on one core and 4.5 minutes its lock points and pre-run while the duty runs and the other loops shared the machine.
 
 ## What the runs do not cover
 
@@ -86,7 +87,6 @@ The whole CI run took 84 minutes (5019 s) against the 60 minutes that the issue 
 - The trim search's decisions have not been confirmed on transistors at the final codes and one code each side. The duty bench takes `cmp` from the measured trip points and step response, and runs the search on settled curves.
 - The logic has not been through the OpenROAD flow, so slack, routing and the logic's power are not known (149 flip-flops in a generic synthesis).
 - The jitter budget, the divider bench, the crossings of the corners and the datasheet are not built yet.
-- CI takes 84 minutes (5019 s) against its 60 minutes, and the loop and model benches pass 20 minutes of wall time in CI (table above).
 - The test of the trim search's read edge uses the slow averager of the detector's first cut. With the present detector's step response, the patched search ends one code away, which the rounding comparison partly recovers.
 
 ## Commands

@@ -7,7 +7,7 @@ A pre-run deck of that run at fast (12 ns, cells of this change) took 130.6 s of
 Fixes:
 
 - The loop deck. The ten-edge run and its pre-run hold the chip with the duty detector cut to its devices on the phase pins, held off as every loop run holds the detector, with a stand-in diode for its bias input, and with the four lanes' clock-input devices lumped into one instance of m = 4 on each phase. The detector is never enabled in a loop run, and the phase buffers isolate the ring from the lanes' loads, so the rows of the loop bench do not rest on either. On the 12 ns deck the transient took 39.7 s against 59.6 s, phase 0's edge at 11.2 ns moved by -1.7 ps and the divider's edge by +0.7 ps (one m = 4 instance instead of four moves the phase buffer's delay by about 2 ps, a constant inside the loop). `make lock-full` keeps the whole chip, and the power run keeps the full flip-flops.
-- The pre-run starts at the ring deck's settled lock point, beside the oscillator deck's tuning points, and not after them. At fast the two lock points lay 0.6 mV apart (0.8308 and 0.8302 V), which moved the reference's first edge by 10 ps; the errors are measured from the run itself. In the CI run of commit 27817bb, at fast, the pre-run ended 5.2 minutes and the oscillator deck's three tuning points 6.2 minutes after the ring deck's point, beside the other loops' decks and the duty runs, and the loop bench took 1221 s of wall time, past its 20 minutes. The oscillator deck now runs once, at the ring deck's lock point, and the ratio of its frequency to the target scales the ring deck's three tuning points (`eggtap.characterise.settled_point`).
+- The pre-run starts at the ring deck's settled lock point, beside the oscillator deck's tuning points, and not after them. At fast the two lock points lay 0.6 mV apart (0.8308 and 0.8302 V), which moved the reference's first edge by 10 ps; the errors are measured from the run itself. In the CI run of commit 27817bb, at fast, the pre-run ended 5.2 minutes and the oscillator deck's three tuning points 6.2 minutes after the ring deck's point, beside the other loops' decks and the duty runs, and the loop bench took 1221 s of wall time, past its 20 minutes. The oscillator deck now runs once, at the ring deck's lock point, and the ratio of its frequency to the target scales the ring deck's three tuning points (`eggtap.characterise.settled_point`). In the loop bench at fast on the change of commit 0315a29 (`signoff sim`, beside the osc bench at fast and the model bench at typical) the oscillator deck ran 0.067% below the ring deck there, the transistor run started at 0.8304 V, 2.5 minutes after the bench, and the bench took 812 s of wall time; the model agreed with the transistor edges within 2.4%, and the transistor errors ran from 992.0 to -4.4 ps. Started at 0.8302 V from the three points, they had ended at -32.1 ps: 0.2 mV of vctl, about 0.03% in frequency, moves the tenth edge by about 28 ps.
 - The main run takes the pre-run's initial solution as guesses for its operating point (`.nodeset`). On the 12 ns deck the operating point then took about 34 s instead of 69 s and ended on the same solution: every edge and vctl at 11.9 ns agreed to the last printed digit.
 - Beside the transistor run the bench runs four jobs and not nine decks: the power run (typical only), the settling run, and the 50 ps settling run followed by the model's values, whose decks run one after another.
 
