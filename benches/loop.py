@@ -224,9 +224,9 @@ def pre_run(corner, folder, point, name, loads):
 def transistor_run(corner, folder, point, edges, name, pre, loads):
     """Place the reference 1 ns ahead of the pre-run's divider edge, then run the deck for that many edges.
 
-    The pre-run may have run at a nearby vctl: at the lock point of the ring deck, within
-    about 0.05% in frequency of the oscillator deck's, the divider edge that anchors the
-    run moves by a few picoseconds, and the errors are measured from the run itself.
+    The pre-run may have run at a nearby vctl: at the lock point of the ring deck, 0.07%
+    in frequency from the oscillator deck's at fast, the divider edge that anchors the
+    run moved by 10 ps, and the errors are measured from the run itself.
     """
     start = pre["anchor"] - LEAD_S
     first_edge = pre["trial"] + np.mod(start - pre["reference"], PERIOD_S)

@@ -230,3 +230,20 @@ def test_settled_point_scales_the_curve_to_the_other_deck(monkeypatch):
     monkeypatch.setattr(characterise, "fixed_vctl", lambda *args: (np.array([400e6]), 5.0))
     with pytest.raises(MeasurementError):
         characterise.settled_point(None, None, 800e6, found, deck.Oscillator)
+
+
+def test_top_without_detector_cuts_the_instance_and_its_continuation(monkeypatch, tmp_path):
+    top = tmp_path / "eggtap.spice"
+    top.write_text(".subckt eggtap a b\nxring a b ring\nxdetector phase0 phase1 ref cmp ibias_buf\n+ vdd vss duty_detector\n"
+                   "cw_vctl vctl vss 20f\n.ends eggtap\n")
+    monkeypatch.setattr(deck, "TOP", top)
+    corner = SimpleNamespace(folder=tmp_path)
+    lines = deck.top_without_detector(corner).read_text().splitlines()
+    assert "xring a b ring" in lines and "cw_vctl vctl vss 20f" in lines
+    assert not any(line.startswith("xdetector ") or "duty_detector" in line.split() for line in lines)
+    assert not any(line.startswith("+") for line in lines)
+    assert [line.split()[0] for line in lines if line.startswith("xdetector_input")] == \
+        [f"xdetector_input{index}" for index in range(8)]
+    top.write_text(".subckt eggtap a b\nxring a b ring\n.ends eggtap\n")
+    with pytest.raises(deck.SimulationError):
+        deck.top_without_detector(corner)
