@@ -84,6 +84,7 @@ The whole CI run took 42 minutes (2520 s) against the 60 minutes that the issue 
 - No block is drawn yet, so every figure comes from the schematic with estimated wire loads, or from the model fed by schematic runs.
 - The phase spacing row misses at the final phases: four of ten samples are outside ±8 ps, and the first stages (9.26 ps worst) and the phase buffers are both above their shares of the budget under mismatch (the ring's and the phase buffer's notes give each attempt).
 - The detector's trip points in the duty bench are taken with pair 0 selected on a stand-in phase buffer, which draws its own mismatch. The other pairs' mux gates are taken to trip alike, which is not run.
+- The loop bench at fast keeps the 20 minutes of a bench run only while the machine runs at the speed of the CI run of commit 0315a29 (1120 s). In the CI run of commit 60630bf, whose bench code differs from that of 0315a29 only in comments and in which the same decks took 1.2 to 1.9 times the CPU, it took 1259 s, past 20 minutes, with the spec group at 2635 s. Its 190 ns transistor run on one core sets it.
 - The trim search's decisions have not been confirmed on transistors at the final codes and one code each side. The duty bench takes `cmp` from the measured trip points and step response, and runs the search on settled curves.
 - The logic has not been through the OpenROAD flow, so slack, routing and the logic's power are not known (149 flip-flops in a generic synthesis).
 - The jitter budget, the divider bench, the crossings of the corners and the datasheet are not built yet.
