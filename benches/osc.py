@@ -68,8 +68,7 @@ def main():
     print(f"ring_deck_difference_pct = {np.max(np.abs(differences)):.3f}", flush=True)
 
     # range, overlap and gain
-    window = [curve[[0, -1]] for curve in curves]
-    cover = oscillator.coverage(window)
+    cover = oscillator.coverage(curves, voltages)
     print(f"cover_low_mhz = {cover.low / 1e6:.2f}")
     print(f"cover_high_mhz = {cover.high / 1e6:.2f}")
     for band, overlap in enumerate(cover.overlaps):

@@ -20,6 +20,9 @@ SETTLED_START_S = 24e-9
 FREQUENCY_STEP_S = 25e-12
 # the tuning points of a lock point, each side of vmid
 TUNING_STEP_V = 0.15
+# a dead band bit leaves two codes at one frequency, which the windows' step error of up to
+# 0.3% can show either way round, so a band must run this much below the code before it
+BAND_FALL = 0.01
 # where the search for the band nearest 800 MHz at vmid starts at each corner: the band found
 # in the CI run of commit 068342e, then its neighbour on the far side of 800 MHz, which only
 # order the search and never decide it
@@ -156,6 +159,7 @@ def band_search(corner, folder, middle, target, hint):
         found, cpu = band_sweep(corner, folder, middle, bands, f"band_sweep_{bands[0]}_{bands[-1]}")
         frequencies[bands] = found
         cpu_total += cpu
+        require_band_order(frequencies, "at vmid")
         band = nearest_band(frequencies[low:high + 1], target) + low
         if band == low and low > 0 and target > frequencies[low]:
             low -= 1
@@ -166,6 +170,28 @@ def band_search(corner, folder, middle, target, hint):
         else:
             bands = []
     return band, frequencies, cpu_total
+
+
+def bands_out_of_order(frequencies):
+    """Adjacent codes, one frequency a code in code order, where the higher code is not BAND_FALL slower.
+
+    Codes not run (nan) are passed over.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    return [(code, code + 1) for code in range(frequencies.size - 1)
+            if np.isfinite(frequencies[code]) and np.isfinite(frequencies[code + 1])
+            and not frequencies[code + 1] < (1 - BAND_FALL) * frequencies[code]]
+
+
+def require_band_order(frequencies, where):
+    """Refuse band frequencies that do not fall with the code, naming the codes out of order."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    pairs = bands_out_of_order(frequencies)
+    if pairs:
+        raise waveform.MeasurementError(
+            f"the bands {where} do not fall with the code, which the band search needs: " + ", ".join(
+                f"band {slow} runs at {frequencies[slow] / 1e6:.1f} MHz against {frequencies[fast] / 1e6:.1f} MHz "
+                f"in band {fast}" for fast, slow in pairs))
 
 
 def nearest_band(frequencies, target):

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from eggtap.characterise import voltage_for
+from eggtap.characterise import require_band_order, voltage_for
 from eggtap.waveform import MeasurementError
 
 
@@ -15,18 +15,28 @@ class Coverage:
     overlaps: list
 
 
-def coverage(curves):
-    """Range and adjacent-band overlap of tuning curves, one row a band from fastest to slowest.
+def coverage(curves, voltages=None):
+    """Range and adjacent-band overlap of tuning curves, one row a band in code order.
 
-    Each row holds f at rising vctl, so its first point is the band's upper edge and
-    its last the lower edge. Overlap of bands k and k+1 is the upper edge of k+1 less
-    the lower edge of k, over the lower edge of k, in percent.
+    Each row holds f at the same vctl points (voltages, for the messages), and the bands
+    must fall with the code at every point. Overlap of bands k and k+1 is the upper edge
+    of k+1 less the lower edge of k, over the lower edge of k, in percent.
     """
-    curves = np.asarray(curves, dtype=float)
+    try:
+        curves = np.asarray(curves, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"tuning curves are not a table of frequencies: {error}") from None
     if curves.ndim != 2 or curves.shape[0] < 2 or curves.shape[1] < 2:
         raise MeasurementError("need two bands or more of two points or more")
     if not np.all(np.isfinite(curves)) or np.any(curves <= 0):
         raise MeasurementError("tuning curves hold a value that is not a positive frequency")
+    if voltages is None:
+        voltages = [None] * curves.shape[1]
+    elif len(voltages) != curves.shape[1]:
+        raise MeasurementError(f"{len(voltages)} voltages for tuning curves of {curves.shape[1]} points")
+    for point, volts in enumerate(voltages):
+        where = f"at vctl {volts:.3f} V" if volts is not None else f"at tuning point {point}"
+        require_band_order(curves[:, point], where)
     upper = curves.max(axis=1)
     lower = curves.min(axis=1)
     overlaps = [100 * (upper[band + 1] - lower[band]) / lower[band] for band in range(curves.shape[0] - 1)]

@@ -11,24 +11,59 @@ from eggtap.waveform import MeasurementError
 VOLTS = [0.45, 0.65, 0.85, 1.05]
 
 
+THREE_BANDS = np.array([
+    [1000e6, 900e6, 800e6, 700e6],
+    [800e6, 720e6, 640e6, 560e6],
+    [650e6, 585e6, 520e6, 455e6],
+])
+
+
 def test_coverage_known_bands():
-    curves = np.array([
-        [1000e6, 900e6, 800e6, 700e6],
-        [800e6, 720e6, 640e6, 560e6],
-        [650e6, 585e6, 520e6, 455e6],
-    ])
-    cover = oscillator.coverage(curves)
+    cover = oscillator.coverage(THREE_BANDS, VOLTS)
     assert cover.low == pytest.approx(455e6)
     assert cover.high == pytest.approx(1000e6)
-    assert cover.overlaps == pytest.approx([100 * (800 - 700) / 700, 100 * (650 - 560) / 560])
+    assert cover.overlaps == pytest.approx([14.2857, 16.0714], abs=1e-3)
 
 
-def test_coverage_in_both_orders():
-    curves = np.array([[900e6, 600e6], [1000e6, 500e6]])
-    for rows in (curves, curves[::-1]):
-        cover = oscillator.coverage(rows)
-        assert cover.low == pytest.approx(500e6)
-        assert cover.high == pytest.approx(1000e6)
+def test_coverage_refuses_the_bands_slowest_first():
+    # read in code order these would give 75.8% and 78.6%
+    with pytest.raises(MeasurementError) as failure:
+        oscillator.coverage(THREE_BANDS[::-1], VOLTS)
+    message = str(failure.value)
+    assert "at vctl 0.450 V" in message
+    assert "band 1 runs at 800.0 MHz against 650.0 MHz in band 0" in message
+    assert "band 2 runs at 1000.0 MHz against 800.0 MHz in band 1" in message
+
+
+def test_coverage_refuses_one_band_out_of_order():
+    # codes 0, 2, 1: read in code order these would give -7.1% and 75.8%
+    with pytest.raises(MeasurementError) as failure:
+        oscillator.coverage(THREE_BANDS[[0, 2, 1]])
+    message = str(failure.value)
+    assert "band 2 runs at 800.0 MHz against 650.0 MHz in band 1" in message
+    assert "in band 0" not in message
+
+
+def test_coverage_refuses_a_dead_band_bit():
+    # eight bands 12% apart; a dead bit 2 repeats codes 0 to 3 in 4 to 7, a dead bit 0
+    # leaves each odd code at the even code below it, within the window's step error
+    plan = 1500e6 * 0.88 ** np.arange(8)
+    curves = np.outer(plan, [1.3, 1.0, 0.7])
+    assert min(oscillator.coverage(curves).overlaps) == pytest.approx(100 * (1.3 * 0.88 / 0.7 - 1))
+    with pytest.raises(MeasurementError, match="band 4 runs at .* in band 3$"):
+        oscillator.coverage(curves[[0, 1, 2, 3, 0, 1, 2, 3]])
+    dead_low = curves[[0, 0, 2, 2, 4, 4, 6, 6]] * np.array([1, 1.002, 1, 0.998, 1, 1.001, 1, 1])[:, None]
+    with pytest.raises(MeasurementError) as failure:
+        oscillator.coverage(dead_low)
+    assert [f"band {code} runs" in str(failure.value) for code in (1, 3, 5, 7)] == [True] * 4
+
+
+def test_band_order_needs_a_fall_of_one_percent():
+    assert characterise.bands_out_of_order([1000e6, 995e6, 900e6]) == [(0, 1)]
+    assert characterise.bands_out_of_order([1000e6, 985e6, 900e6]) == []
+    assert characterise.bands_out_of_order([1000e6, 1010e6, 900e6]) == [(0, 1)]
+    assert characterise.bands_out_of_order([np.nan, 1000e6, 1200e6, np.nan]) == [(1, 2)]
+    assert characterise.bands_out_of_order([np.nan, 1000e6, np.nan, 1200e6]) == []
 
 
 def test_coverage_gap_is_negative():
@@ -37,12 +72,13 @@ def test_coverage_gap_is_negative():
 
 
 def test_coverage_rejects_garbage():
+    for garbled in ([[900e6, 800e6]], [[900e6, np.nan], [700e6, 600e6]], [[900e6, 0.0], [700e6, 600e6]],
+                    [[900e6, 800e6], [700e6]], [["900 MHz", 800e6], [700e6, 600e6]], [], None,
+                    [900e6, 700e6]):
+        with pytest.raises(MeasurementError):
+            oscillator.coverage(garbled)
     with pytest.raises(MeasurementError):
-        oscillator.coverage([[900e6, 800e6]])
-    with pytest.raises(MeasurementError):
-        oscillator.coverage([[900e6, np.nan], [700e6, 600e6]])
-    with pytest.raises(MeasurementError):
-        oscillator.coverage([[900e6, 0.0], [700e6, 600e6]])
+        oscillator.coverage(THREE_BANDS, VOLTS[:3])
 
 
 def test_gain_at_picks_band_nearest_middle_and_sign():
@@ -110,13 +146,13 @@ def test_window_frequencies_known_steps():
 BAND_FREQUENCIES = np.array([1500e6, 1250e6, 1030e6, 850e6, 700e6, 580e6, 480e6, 400e6])
 
 
-def search_with(monkeypatch, hint, target):
+def search_with(monkeypatch, hint, target, table=BAND_FREQUENCIES):
     """band_search on a made-up band table; returns its result and the bands each sweep ran."""
     runs = []
 
     def fake_sweep(corner, folder, middle, bands, name):
         runs.append(list(bands))
-        return BAND_FREQUENCIES[list(bands)], 10.0
+        return table[list(bands)], 10.0
 
     monkeypatch.setattr(characterise, "band_sweep", fake_sweep)
     return characterise.band_search(None, None, 0.7, target, hint), runs
@@ -152,6 +188,20 @@ def test_band_search_stops_where_the_target_lies_inside_the_run(monkeypatch):
     # beyond the run's slow end the next code out is run
     (band, _, _), runs = search_with(monkeypatch, 3, 620e6)
     assert band == 5 and runs == [[2, 3, 4], [5]]
+
+
+def test_band_search_refuses_bands_that_do_not_fall(monkeypatch):
+    # a dead bit 2 repeats codes 0 to 3 in 4 to 7, seen as soon as codes 3 and 4 both run
+    dead_high = BAND_FREQUENCIES[[0, 1, 2, 3, 0, 1, 2, 3]]
+    with pytest.raises(MeasurementError, match="band 4 runs at 1500.0 MHz against 850.0 MHz in band 3"):
+        search_with(monkeypatch, 3, 800e6, dead_high)
+    # the slowest first, seen in the first run
+    with pytest.raises(MeasurementError, match="band 3 runs at 700.0 MHz against 580.0 MHz in band 2"):
+        search_with(monkeypatch, 3, 800e6, BAND_FREQUENCIES[::-1])
+    # a dead bit 0, seen once the search walks onto a pair, here 0 and 1
+    dead_low = BAND_FREQUENCIES[[0, 0, 2, 2, 4, 4, 6, 6]]
+    with pytest.raises(MeasurementError, match="band 1 runs at 1500.0 MHz against 1500.0 MHz in band 0"):
+        search_with(monkeypatch, (1, 2), 1600e6, dead_low)
 
 
 def test_voltage_on_line_known_answer_in_both_orders():
