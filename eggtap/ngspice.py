@@ -10,9 +10,14 @@ from pathlib import Path
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BENCH_CELLS = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__dfxtp_2"]
+# ngspice carries on past a line it drops, such as an instance line it cannot read or
+# an initial condition or nodeset on a node that a netlist has renamed, so every line
+# it ignores, every IC or nodeset warning and every control command it lacks fails the run
 FATAL = re.compile(
     r"^(error|.*\berror:|.*timestep too small|.*simulation\(s\) aborted|.*singular matrix"
-    r"|.*could not find|.*unknown subckt|.*no such vector|.*measure.*failed)",
+    r"|.*could not find|.*unknown subckt|.*no such vector|.*measure.*failed"
+    r"|.*\bignored\b|.*\bnon-exist[ae]nt node|.*\bwarning\b.*\b(ic|nodeset)\b"
+    r"|.*no such command|.*is not available or has zero length).*$",
     re.IGNORECASE | re.MULTILINE,
 )
 
@@ -98,10 +103,16 @@ def run_file(deck, folder):
     text = log_path.read_text(errors="replace")
     if process.returncode != 0:
         raise SimulationError(f"{deck.stem}: ngspice exited {process.returncode}; see {log_path}")
-    fatal = FATAL.search(text)
+    fatal = screen(text)
     if fatal:
-        raise SimulationError(f"{deck.stem}: '{fatal.group(0).strip()}' in {log_path}")
+        raise SimulationError(f"{deck.stem}: " + "; ".join(f"'{line}'" for line in fatal[:3])
+                              + (f" and {len(fatal) - 3} more" if len(fatal) > 3 else "") + f" in {log_path}")
     return text, cpu
+
+
+def screen(text):
+    """Every line of an ngspice log that fails the run."""
+    return [found.group(0).strip() for found in FATAL.finditer(text)]
 
 
 def write_spiceinit(folder):

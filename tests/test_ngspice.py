@@ -1,8 +1,13 @@
 """ngspice runner tests"""
 
+import re
+from pathlib import Path
+
 import pytest
 
 from eggtap import ngspice
+
+CASES = Path(__file__).parent / "cases" / "ngspice"
 
 
 def corner_environment(tmp_path):
@@ -92,3 +97,41 @@ def test_initial_solution_fails_without_its_table_or_on_a_garbled_line():
         ngspice.initial_solution(SOLUTION_LOG.replace("1.6802", "1.68o2"))
     with pytest.raises(ngspice.SimulationError):
         ngspice.initial_solution("Initial Transient Solution\n\nNode Voltage\n---- -------\n\n")
+
+
+def test_clean_deck_keeps_its_initial_condition(tmp_path):
+    log, _ = ngspice.run_file(CASES / "clean.sp", tmp_path)
+    assert ngspice.screen(log) == []
+    assert ngspice.figure(log, "v(x1.mid)[0]") == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("case, line", [
+    ("resistor_line", "'r1 a' is not a valid resistor instance line, ignored"),
+    ("capacitor_line", "'c1 a' is not a valid capacitor instance line, ignored"),
+    ("ic_missing_node", "IC on non-existent node - kick, ignored"),
+    ("ic_port_name", "IC on non-existent node - x1.out, ignored"),
+    ("nodeset_missing_node", "Nodeset on non-existent node - x1.mid, ignored"),
+    ("model_parameter", "unrecognized parameter (nosuch) - ignored"),
+    ("control_command", "nodeset: no such command available"),
+])
+def test_deck_that_ngspice_runs_past_a_dropped_line_fails(tmp_path, case, line):
+    # ngspice exits 0 on each of these and prints the figure
+    with pytest.raises(ngspice.SimulationError) as failure:
+        ngspice.run_file(CASES / f"{case}.sp", tmp_path)
+    assert line in str(failure.value) and "exited" not in str(failure.value)
+    log = (tmp_path / f"{case}.log").read_text()
+    assert re.search(r"^v\(\w+\)(\[0\])? = [-+0-9.e]+$", log, re.MULTILINE)
+
+
+def test_screen_reads_other_spellings_and_lists_every_line():
+    # the spelling of older ngspice releases, without the word ignored
+    log = ("Warning : Nodeset on non-existant node - n3\n"
+           "Warning : IC on non-existant node - n4\n"
+           "Error: unknown parameter on .tran - ignored\n"
+           "Warning from checkvalid: vector n0 is not available or has zero length.\n"
+           "v(n0) = 1.0\nNote: Simulation executed from .control section\n")
+    assert ngspice.screen(log) == log.splitlines()[:4]
+    clean = ("Note: Compatibility modes selected: hs a\nCircuit: ring\n"
+             "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+             "Using SPARSE 1.3 as Direct Linear Solver\nv(n0) = 1.0\n")
+    assert ngspice.screen(clean) == []
