@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop model bench"""
 
+import math
 import resource
 import subprocess
 import sys
@@ -13,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from eggtap import characterise, deck, model_bench, ngspice, waveform  # noqa: E402
 from model import TuningCurve, lock_index, lock_vctl, phase_step, relock_cycles, response_at_lock  # noqa: E402
+from tests.logic.simulation import reach_limits  # noqa: E402
 
 DIVIDES = range(10, 17)
 STEP_DIVIDE = 16
@@ -118,6 +120,39 @@ def step_figures(parameters, band, label, error_s, folder):
     return cycles, overshoot
 
 
+def fourth_counts(parameters, at_vmid, limits):
+    """Each N's band, fourth count and lock point, the band chosen from the frequencies at vmid.
+
+    The band search counts divided edges over 64 reference cycles, so it reads the
+    count below or above the exact figure. Returns rows of N, band, count, vctl (None
+    where the band cannot reach its target within the window) and whether the
+    logic takes the count and the loop can lock on it.
+    """
+    low, high = limits
+    rows = []
+    for divide in DIVIDES:
+        target = divide * deck.REFERENCE_HZ
+        band = model_bench.choose_band(at_vmid, target)
+        count = 64 * float(at_vmid[band]) / target
+        vctl = parameters.curves[band].vctl_for(target, parameters.low, parameters.high)
+        good = low <= math.floor(count) and math.ceil(count) <= high and vctl is not None
+        rows.append((divide, band, count, vctl, good))
+    return rows
+
+
+def check_fourth_counts(parameters, at_vmid):
+    """Print each N's fourth count against the sequencer's limits; returns the N that fail."""
+    limits = reach_limits()
+    failed = []
+    for divide, band, count, vctl, good in fourth_counts(parameters, at_vmid, limits):
+        reach = "out of reach within the window" if vctl is None else f"locks at vctl {vctl:.3f} V"
+        print(f"model: N = {divide}: fourth count {count:.1f} in band {band} (limits {limits[0]} to {limits[1]}), "
+              f"{reach}{'' if good else ', FAILED'}", flush=True)
+        if not good:
+            failed.append(f"N = {divide} fourth count")
+    return failed
+
+
 def logic_failures(parameters, folder):
     """Failures of the logic's cocotb bench run against this corner's loop values, its lines passed on."""
     path = model_bench.write_parameters(parameters, folder / "model_parameters.json")
@@ -154,6 +189,13 @@ def main():
         except FAILURES as error:
             print(f"model: N = {divide}: {error}", flush=True)
             failed.append(f"N = {divide}")
+
+    # fourth count of the band search at every N
+    try:
+        failed += check_fourth_counts(parameters, at_vmid)
+    except (OSError, ValueError, waveform.MeasurementError) as error:
+        print(f"model: fourth counts: {error}", flush=True)
+        failed.append("fourth counts")
 
     # relock after a change of one band code at N = 16
     band = bands.get(STEP_DIVIDE)

@@ -34,6 +34,7 @@ module registers (
     localparam logic [3:0] BAND    = 4'd2;
     localparam logic [3:0] STATUS  = 4'd3;
     localparam logic [3:0] STATE   = 4'd4;
+    localparam logic [2:0] TRIM    = 3'd4;
 
     logic loss_of_lock;
     logic bad_write;
@@ -44,12 +45,12 @@ module registers (
 
     assign is_trim = (addr >= 4'd5) && (addr <= 4'd12);
 
-    // refuse N outside 10 to 16, band codes above 7, trims outside -16 to 15
-    // and writes to read-only addresses
+    // refuse N outside 10 to 16, band codes above 7, trims outside -16 to 15,
+    // trims while the search runs and writes to read-only addresses
     assign accepted = (addr == CONTROL || addr == STATUS)
                    || (addr == DIVIDE && wdata >= 8'd10 && wdata <= 8'd16)
                    || (addr == BAND && wdata <= 8'd7)
-                   || (is_trim && (wdata[7:4] == 4'h0 || wdata[7:4] == 4'hf));
+                   || (is_trim && state != TRIM && (wdata[7:4] == 4'h0 || wdata[7:4] == 4'hf));
 
     // band override changed by this write
     assign new_override = (addr == CONTROL) ? (wdata[2] != band_override_enable)

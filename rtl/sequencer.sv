@@ -37,12 +37,12 @@ module sequencer (
     localparam logic [2:0] READY = 3'd5;
     localparam logic [2:0] FAIL  = 3'd6;
 
-    // band counts: target, and the reach of the control window at the final code
-    // The window takes a band from 0.66 to 1.92 times its vmid frequency at the worst
-    // corner, so a band up to 1.75 times the target still locks (N = 10 at fast needs 1.52).
+    // band counts: target, and the fourth count's limits at the final code
+    // The upper limit lies above N = 10 at fast (97), which counts highest. The lower
+    // limit keeps band 0 within its upward reach of 1.48 times its vmid frequency.
     localparam logic [7:0] TARGET     = 8'd64;
-    localparam logic [7:0] REACH_LOW  = 8'd63;
-    localparam logic [7:0] REACH_HIGH = 8'd112;
+    localparam logic [7:0] REACH_LOW  = 8'd48;
+    localparam logic [7:0] REACH_HIGH = 8'd104;
 
     logic [7:0] cycles;
     logic [7:0] edges;
@@ -53,6 +53,7 @@ module sequencer (
     logic       band_done;
     logic       counting;
     logic       go_band;
+    logic       enter_band;
     logic       new_phase;
     logic [2:0] next_state;
 
@@ -66,8 +67,8 @@ module sequencer (
     assign window_done = (state == LOCK || state == TRIM || state == READY) && (cycles == 8'd63);
 
     // Lock windows run on from LOCK through TRIM and READY
-    assign new_phase = (next_state != state) && !(
-        (state == LOCK || state == TRIM || state == READY) && (next_state == TRIM || next_state == READY));
+    assign new_phase = enter_band || ((next_state != state) && !(
+        (state == LOCK || state == TRIM || state == READY) && (next_state == TRIM || next_state == READY)));
 
     // restart at BAND
     always_comb begin
@@ -79,6 +80,9 @@ module sequencer (
             default:     go_band = 1'b0;
         endcase
     end
+
+    // A restart in BAND enters it afresh, because N or the override has already changed
+    assign enter_band = go_band || (state == BIAS && next_state == BAND);
 
     // next state
     always_comb begin
@@ -139,7 +143,7 @@ module sequencer (
                     edges <= window_count;
             end
 
-            if (next_state == BAND && state != BAND) begin
+            if (enter_band) begin
                 // enter BAND: clear status, start the search or take the override
                 band      <= band_override_enable ? band_override : 3'b100;
                 step      <= band_override_enable ? 2'd3 : 2'd0;

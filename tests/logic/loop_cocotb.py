@@ -9,7 +9,9 @@ from cocotb.utils import get_sim_time
 
 from model import Loop
 from tests.logic.detector import Detector, Pair, signed
-from tests.logic.sources import IdealDivider, load_parameters, nominal_parameters
+from tests.logic.simulation import RTL, reach_limits
+from tests.logic.sources import IdealDivider, counted_divider, load_parameters, nominal_parameters, \
+    short_reach_parameters
 
 STATES = ["RESET", "BIAS", "BAND", "LOCK", "TRIM", "READY", "FAIL"]
 CONTROL, DIVIDE, BAND, STATUS, STATE = range(5)
@@ -21,6 +23,10 @@ CMP_DELAY_S = 300e-12
 GUARD_S = 1e-12
 WINDOW = 64
 SEQUENCE_LIMIT = 4000
+SEARCH_CYCLES = 384
+COUNT_CYCLES = 96
+REACH_LOW, REACH_HIGH = reach_limits(os.environ.get("EGGTAP_RTL", RTL))
+TRIM_CYCLES = 144
 
 OUTPUTS = ["en", "preset", "pfd_en", "rstb", "band", "nsel", "trim0", "trim1", "trim2", "trim3",
            "common0", "common1", "common2", "common3", "trim_half", "common_half", "sel", "mode", "det_en", "rdata"]
@@ -242,6 +248,24 @@ async def calibrated(dut, checks, source, reference_hz=50e6, control=0):
         await bench.write(CONTROL, control)
     checks.check(await bench.run_until(["READY"]), f"READY reached (state {bench.state()})")
     return bench
+
+
+def neighbour_band(loop_parameters, band, target_hz):
+    """The band below the searched one, or the one above where that cannot hold the target in the window."""
+    for code in (band - 1, band + 1):
+        if 0 <= code < len(loop_parameters.curves) and loop_parameters.curves[code].vctl_for(
+                target_hz, loop_parameters.low, loop_parameters.high) is not None:
+            return code
+    raise ValueError(f"no band next to {band} holds {target_hz / 1e6:.1f} MHz within the window")
+
+
+def stretch(states, name, start=0):
+    """Index where the first run of state name from start begins and its length in cycles."""
+    begin = states.index(STATES.index(name), start)
+    end = begin
+    while end < len(states) and states[end] == states[begin]:
+        end += 1
+    return begin, end - begin
 
 
 def rounded_code(below, above_half):
@@ -557,4 +581,292 @@ async def reset_mid_sequence(dut):
         await bench.run(3)
         dut.rst_n.value = 1
     checks.check(await bench.run_until(["READY", "FAIL"]) and bench.state() == "READY", "READY after reset")
+    checks.close(bench)
+
+
+async def divide_written_in_band(dut, case, first, second):
+    checks = Checks(dut, case)
+    loop_parameters = parameters()
+    bench = Bench(dut, model_loop(loop_parameters, 50e6, first), 50e6)
+    await bench.reset()
+    if first != 16:
+        await bench.write(DIVIDE, first)
+    checks.check(await bench.run_until(["BAND"]), "BAND reached")
+
+    # write during the second band count
+    await bench.run(COUNT_CYCLES + 40)
+    written = len(bench.states)
+    await bench.write(DIVIDE, second)
+    checks.check(await bench.run_until(["READY", "FAIL"]) and bench.state() == "READY", f"READY reached ({bench.state()})")
+    lock_at = bench.states.index(STATES.index("LOCK"), written)
+    checks.check(lock_at - written == SEARCH_CYCLES + 2,
+                 f"the search starts again after the write ({lock_at - written} cycles from the write to LOCK)")
+    want = expected_band(loop_parameters, second * 50e6)
+    checks.check(int(dut.band.value) == want, f"band {int(dut.band.value)} is the band for N = {second} ({want})")
+    status = await bench.read(STATUS)
+    checks.check(status == LOCK | CAL_DONE, f"lock and cal_done ({status:#04x})")
+    checks.close(bench)
+
+
+@cocotb.test()
+async def divide_ten_written_in_band(dut):
+    """N = 10 written during the second count of a search at N = 16: the search starts again for 500 MHz."""
+    await divide_written_in_band(dut, "divide_ten_written_in_band", 16, 10)
+
+
+@cocotb.test()
+async def divide_sixteen_written_in_band(dut):
+    """N = 16 written during the second count of a search at N = 10: the search starts again for 800 MHz."""
+    await divide_written_in_band(dut, "divide_sixteen_written_in_band", 10, 16)
+
+
+@cocotb.test()
+async def band_override_enabled_in_band(dut):
+    """The override of the band next to the searched one, enabled during the search, is taken at once."""
+    checks = Checks(dut, "band_override_enabled_in_band")
+    loop_parameters = parameters()
+    code = neighbour_band(loop_parameters, expected_band(loop_parameters, 800e6), 800e6)
+    bench = Bench(dut, model_loop(loop_parameters, 50e6), 50e6)
+    await bench.reset()
+    await bench.write(BAND, code)
+    checks.check(await bench.run_until(["BAND"]), "BAND reached")
+
+    # enable the override during the second band count
+    await bench.run(COUNT_CYCLES + 40)
+    written = len(bench.states)
+    await bench.write(CONTROL, BAND_OVERRIDE)
+    checks.check(await bench.run_until(["READY", "FAIL"]) and bench.state() == "READY", f"READY reached ({bench.state()})")
+    lock_at = bench.states.index(STATES.index("LOCK"), written)
+    checks.check(lock_at - written == COUNT_CYCLES + 2,
+                 f"the fourth count alone follows the write ({lock_at - written} cycles from the write to LOCK)")
+    checks.check(int(dut.band.value) == code, f"band {int(dut.band.value)} is the override {code}")
+    status = await bench.read(STATUS)
+    checks.check(status == LOCK | CAL_DONE, f"lock and cal_done ({status:#04x})")
+    checks.close(bench)
+
+
+async def fourth_count(dut, case, count, enters_lock):
+    checks = Checks(dut, case)
+    bench = Bench(dut, counted_divider(count), 50e6)
+    await bench.reset()
+    checks.check(await bench.run_until(["LOCK", "FAIL"]), "search ends")
+    _, length = stretch(bench.states, "BAND")
+    checks.check(length == SEARCH_CYCLES, f"search of {SEARCH_CYCLES} cycles ({length})")
+    code = 7 if count > 64 else 0
+    checks.check(int(dut.band.value) == code, f"search ran to band {code} ({int(dut.band.value)})")
+    status = await bench.read(STATUS)
+    if enters_lock:
+        checks.check(bench.state() == "LOCK", f"a fourth count of {count} enters LOCK ({bench.state()})")
+        checks.check(not status & (BAND_FAIL | LOCK_FAIL), f"no band_fail ({status:#04x})")
+    else:
+        checks.check(bench.state() == "FAIL", f"a fourth count of {count} ends in FAIL ({bench.state()})")
+        checks.check(status & (BAND_FAIL | LOCK_FAIL) == BAND_FAIL, f"band_fail alone ({status:#04x})")
+        checks.check("LOCK" not in [STATES[state] for state in bench.states], "LOCK never entered")
+    checks.close(bench)
+
+
+@cocotb.test()
+async def fourth_count_lowest(dut):
+    """A fourth count at the lower limit enters LOCK."""
+    await fourth_count(dut, "fourth_count_lowest", REACH_LOW, True)
+
+
+@cocotb.test()
+async def fourth_count_below_lowest(dut):
+    """A fourth count one below the lower limit ends in FAIL with band_fail."""
+    await fourth_count(dut, "fourth_count_below_lowest", REACH_LOW - 1, False)
+
+
+@cocotb.test()
+async def fourth_count_highest(dut):
+    """A fourth count at the upper limit enters LOCK."""
+    await fourth_count(dut, "fourth_count_highest", REACH_HIGH, True)
+
+
+@cocotb.test()
+async def fourth_count_above_highest(dut):
+    """A fourth count one above the upper limit ends in FAIL with band_fail."""
+    await fourth_count(dut, "fourth_count_above_highest", REACH_HIGH + 1, False)
+
+
+@cocotb.test()
+async def fourth_count_beyond_reach(dut):
+    """Band 0 by the override, counting 100 where the window slows it only to 0.66: band_fail is wanted."""
+    checks = Checks(dut, "fourth_count_beyond_reach")
+    loop_parameters = short_reach_parameters()
+    reference_hz = float(loop_parameters.curves[0](loop_parameters.vmid)) * 64 / 100 / 16
+    bench = Bench(dut, model_loop(loop_parameters, reference_hz), reference_hz)
+    await bench.reset()
+    await bench.write(BAND, 0)
+    await bench.write(CONTROL, BAND_OVERRIDE)
+    checks.check(await bench.run_until(["LOCK", "FAIL"]), "fourth count ends")
+    checks.check(int(dut.band.value) == 0, f"band 0 ({int(dut.band.value)})")
+    checks.check(bench.state() == "FAIL", f"FAIL after the fourth count ({bench.state()})")
+    if bench.state() == "LOCK":
+        entered = len(bench.states)
+        await bench.run_until(["FAIL", "READY"])
+        dut._log.info("fourth_count_beyond_reach: LOCK for %d cycles, then %s",
+                      len(bench.states) - entered, bench.state())
+    status = await bench.read(STATUS)
+    checks.check(status & (BAND_FAIL | LOCK_FAIL) == BAND_FAIL, f"band_fail alone ({status:#04x})")
+    checks.close(bench)
+
+
+@cocotb.test()
+async def band_override_restart(dut):
+    """In READY: enabling the override, a new override code and disabling it each restart at BAND."""
+    checks = Checks(dut, "band_override_restart")
+    loop_parameters = parameters()
+    searched = expected_band(loop_parameters, 800e6)
+    code = neighbour_band(loop_parameters, searched, 800e6)
+    bench = await calibrated(dut, checks, model_loop(loop_parameters, 50e6))
+
+    # a code written with the override off changes nothing
+    start = len(bench.states)
+    await bench.write(BAND, code)
+    await bench.run(WINDOW)
+    checks.check(all(STATES[state] == "READY" for state in bench.states[start:]), "override code alone: READY held")
+
+    # enable at the neighbouring code, then write the searched code, then disable
+    for control, data, cycles, want, text in (
+            (CONTROL, BAND_OVERRIDE, COUNT_CYCLES, code, "override enabled"),
+            (BAND, searched, COUNT_CYCLES, searched, "new override code"),
+            (CONTROL, 0, SEARCH_CYCLES, searched, "override disabled")):
+        written = len(bench.states)
+        await bench.write(control, data)
+        checks.check(await bench.run_until(["READY", "FAIL"]) and bench.state() == "READY", f"{text}: READY again")
+        _, length = stretch(bench.states, "BAND", written)
+        checks.check(length == cycles, f"{text}: BAND for {cycles} cycles ({length})")
+        checks.check(int(dut.band.value) == want, f"{text}: band {int(dut.band.value)} ({want})")
+
+        # the same override code again restarts nothing
+        if control == CONTROL and data == BAND_OVERRIDE:
+            start = len(bench.states)
+            await bench.write(BAND, code)
+            await bench.run(WINDOW)
+            checks.check(all(STATES[state] == "READY" for state in bench.states[start:]), "same code: READY held")
+    status = await bench.read(STATUS)
+    checks.check(status == LOCK | CAL_DONE, f"lock and cal_done ({status:#04x})")
+    checks.close(bench)
+
+
+@cocotb.test()
+async def trim_override(dut):
+    """With the trim override, LOCK goes straight to READY and the written trims stay."""
+    checks = Checks(dut, "trim_override")
+    bench = Bench(dut, IdealDivider(50e6, 1 / 50e6), 50e6)
+    await bench.reset()
+    codes = [5, -3, 15, -16, 0, 7, -1, 9]
+    for offset, code in enumerate(codes):
+        await bench.write(5 + offset, code)
+    await bench.write(CONTROL, TRIM_OVERRIDE)
+    checks.check(await bench.run_until(["READY", "FAIL"]) and bench.state() == "READY", f"READY reached ({bench.state()})")
+    names = [STATES[state] for state in bench.states]
+    checks.check("TRIM" not in names, "TRIM never entered")
+    checks.check(names[names.index("READY") - 1] == "LOCK", "LOCK straight to READY")
+    checks.check(bench.half_cycles == 0, f"no half bit raised ({bench.half_cycles} cycles)")
+    outputs = [signed(int(getattr(dut, name).value)) for name in
+               ("trim0", "trim1", "trim2", "trim3", "common0", "common1", "common2", "common3")]
+    checks.check(outputs == codes, f"trim outputs keep the written codes ({outputs})")
+    read_back = [signed(await bench.read(5 + offset)) for offset in range(8)]
+    checks.check(read_back == codes, f"trim registers read back ({read_back})")
+    status = await bench.read(STATUS)
+    checks.check(status == LOCK | CAL_DONE, f"lock and cal_done alone ({status:#04x})")
+    checks.check(await bench.read(CONTROL) == TRIM_OVERRIDE, "CONTROL reads the trim override")
+    checks.close(bench)
+
+
+@cocotb.test()
+async def start_in_ready(dut):
+    """start is ignored in TRIM, and in READY it runs the whole sequence again from BAND."""
+    checks = Checks(dut, "start_in_ready")
+    loop_parameters = parameters()
+    bench = Bench(dut, model_loop(loop_parameters, 50e6), 50e6)
+    await bench.reset()
+    checks.check(await bench.run_until(["TRIM"]), "TRIM reached")
+    written = len(bench.states)
+    await bench.write(CONTROL, START)
+    checks.check(await bench.run_until(["READY", "FAIL"]) and bench.state() == "READY", "READY reached")
+    checks.check("BAND" not in [STATES[state] for state in bench.states[written:]], "start in TRIM ignored")
+    band = int(dut.band.value)
+    codes = [int(getattr(dut, f"trim{index}").value) for index in range(4)]
+
+    written = len(bench.states)
+    await bench.write(CONTROL, START)
+    await bench.run(2)
+    checks.check(bench.state() == "BAND", f"start in READY restarts at BAND ({bench.state()})")
+    status = await bench.read(STATUS)
+    checks.check(status & (LOCK | CAL_DONE) == 0, f"lock and cal_done cleared ({status:#04x})")
+    checks.check(await bench.run_until(["READY", "FAIL"]) and bench.state() == "READY", "READY again")
+    _, length = stretch(bench.states, "BAND", written)
+    checks.check(length == SEARCH_CYCLES, f"a whole search of {SEARCH_CYCLES} cycles ({length})")
+    checks.check("TRIM" in [STATES[state] for state in bench.states[written:]], "the trim runs again")
+    checks.check(int(dut.band.value) == band, f"same band {band} ({int(dut.band.value)})")
+    again = [int(getattr(dut, f"trim{index}").value) for index in range(4)]
+    checks.check(again == codes, f"same balance codes ({again})")
+    status = await bench.read(STATUS)
+    checks.check(status == LOCK | CAL_DONE, f"lock and cal_done ({status:#04x})")
+    checks.check(await bench.read(CONTROL) == 0, "start reads 0")
+    checks.close(bench)
+
+
+@cocotb.test()
+async def loss_in_trim_recal(dut):
+    """Two reference edges lost during TRIM with auto_recal: the search is abandoned and the sequence restarts."""
+    checks = Checks(dut, "loss_in_trim_recal")
+    bench = Bench(dut, model_loop(parameters(), 50e6), 50e6)
+    await bench.reset()
+    await bench.write(CONTROL, AUTO_RECAL)
+    checks.check(await bench.run_until(["TRIM"]), "TRIM reached")
+    entered = len(bench.states) - 1
+    bench.drop = {bench.index + 10, bench.index + 11}
+    checks.check(await bench.run_until(["BAND"], TRIM_CYCLES), "restart at BAND before the trim ends")
+    checks.check(set(bench.states[entered:-1]) == {STATES.index("TRIM")}, "straight from TRIM to BAND")
+    await bench.run(1)
+    values = bench.outputs()
+    checks.check(values["det_en"] == 0 and values["trim_half"] == 0 and values["common_half"] == 0,
+                 f"search stopped in BAND (det_en {values['det_en']}, half bits {values['trim_half']}, "
+                 f"{values['common_half']})")
+    checks.check(await bench.run_until(["READY", "FAIL"]) and bench.state() == "READY", "READY again")
+    for index, duties in enumerate(PAIR_DUTIES):
+        pair = bench.detector.pairs[index]
+        codes = (signed(int(getattr(dut, f"trim{index}").value)), signed(int(getattr(dut, f"common{index}").value)))
+        checks.check(codes == ideal_trim(pair), f"pair {index} trimmed to {codes} ({ideal_trim(pair)})")
+    checks.check(bench.stray_half == 0, f"no half bit outside its pair and mode ({bench.stray_half} cycles)")
+    status = await bench.read(STATUS)
+    checks.check(status == LOCK | CAL_DONE | LOSS_OF_LOCK, f"lock with the sticky loss flag ({status:#04x})")
+    checks.close(bench)
+
+
+@cocotb.test()
+async def trim_write_in_trim(dut):
+    """Trim writes during TRIM are refused with bad_write, and taken again in READY."""
+    checks = Checks(dut, "trim_write_in_trim")
+    bench = Bench(dut, IdealDivider(50e6, 1 / 50e6), 50e6)
+    await bench.reset()
+    checks.check(await bench.run_until(["TRIM"]), "TRIM reached")
+
+    # pair 0 as its search starts, then pair 3 during pair 0's search
+    await bench.write(5, 7)
+    status = await bench.read(STATUS)
+    checks.check(bool(status & BAD_WRITE), f"write as the search starts refused ({status:#04x})")
+    await bench.write(STATUS, BAD_WRITE)
+    await bench.write(8, -8)
+    status = await bench.read(STATUS)
+    checks.check(bool(status & BAD_WRITE), f"write during the search refused ({status:#04x})")
+    checks.check(bench.state() == "TRIM", f"still in TRIM ({bench.state()})")
+    checks.check(await bench.run_until(["READY", "FAIL"]) and bench.state() == "READY", "READY reached")
+    for index, duties in enumerate(PAIR_DUTIES):
+        pair = bench.detector.pairs[index]
+        codes = (signed(int(getattr(dut, f"trim{index}").value)), signed(int(getattr(dut, f"common{index}").value)))
+        checks.check(codes == ideal_trim(pair), f"pair {index} ends at the search's {codes} ({ideal_trim(pair)})")
+    status = await bench.read(STATUS)
+    checks.check(status == LOCK | CAL_DONE | BAD_WRITE, f"bad_write with lock and cal_done ({status:#04x})")
+
+    # taken in READY
+    await bench.write(STATUS, BAD_WRITE)
+    await bench.write(8, -8)
+    checks.check(signed(int(dut.trim3.value)) == -8 and signed(await bench.read(8)) == -8, "write in READY taken")
+    status = await bench.read(STATUS)
+    checks.check(status == LOCK | CAL_DONE, f"lock and cal_done alone ({status:#04x})")
     checks.close(bench)

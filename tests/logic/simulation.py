@@ -1,6 +1,7 @@
 """Icarus runs of the logic through cocotb"""
 
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -17,6 +18,24 @@ def rtl_sources(rtl):
     if not sources:
         raise FileNotFoundError(f"no SystemVerilog in {rtl}")
     return sources
+
+
+def reach_limits(rtl=RTL):
+    """REACH_LOW and REACH_HIGH, the band search's limits on its fourth count, from the sequencer's source."""
+    path = Path(rtl) / "sequencer.sv"
+    text = path.read_text()
+    limits = []
+    for name in ("REACH_LOW", "REACH_HIGH"):
+        found = re.findall(rf"^\s*localparam\s+logic\s*\[7:0\]\s*{name}\s*=\s*(\S+?)\s*;", text, re.MULTILINE)
+        if len(found) != 1:
+            raise ValueError(f"{path}: {len(found)} definitions of {name}, expected one")
+        value = re.fullmatch(r"8'd(\d+)", found[0])
+        if not value or int(value.group(1)) > 255:
+            raise ValueError(f"{path}: {name} = {found[0]} is not an 8-bit decimal")
+        limits.append(int(value.group(1)))
+    if not limits[0] < 64 < limits[1]:
+        raise ValueError(f"{path}: limits {limits[0]} and {limits[1]} do not lie either side of the target 64")
+    return tuple(limits)
 
 
 def patched_rtl(patch, folder):

@@ -31,6 +31,28 @@ def nominal_parameters():
     return LoopParameters(icp=16e-6, r=5.5e3, c1=64e-12, c2=3e-12, bands=bands, vmid=VMID, window=0.3)
 
 
+def short_reach_parameters():
+    """Loop values whose every band reaches only 0.66 times its vmid frequency at the top of the window.
+
+    That is the least downward reach of any band at any corner, so a band that must
+    slow further than this cannot lock.
+    """
+    vctl = np.linspace(0.35, 1.15, 9)
+    slope = (1 - 0.66) / 0.3
+    bands = [(vctl, 1300e6 * 0.82 ** code * (1 - slope * (vctl - VMID))) for code in range(BANDS)]
+    return LoopParameters(icp=16e-6, r=5.5e3, c1=64e-12, c2=3e-12, bands=bands, vmid=VMID, window=0.3)
+
+
+def counted_divider(count, reference_hz=50e6):
+    """A fixed divided clock that gives count edges in every 64 reference cycles.
+
+    Its edges keep at least half of 1/count of a reference period from every
+    reference edge, so each count is exact.
+    """
+    frequency = count / 64 * reference_hz
+    return IdealDivider(frequency, (1 + 0.5 / count) / reference_hz)
+
+
 class IdealDivider:
     """A divided clock of a fixed frequency that ignores the logic's controls.
 
