@@ -18,10 +18,7 @@ SHARDS = 4
 
 # Known misses: printed, and left out of the failure count while they fail. One
 # that passes counts as a failure until it is taken off this list.
-LISTED_MISSES = {
-    "fourth_count_beyond_reach": "a fourth count above the least downward reach of a band (97) and within "
-                                 "the upper limit enters LOCK and ends in lock_fail, not band_fail",
-}
+LISTED_MISSES = {}
 
 
 def case_names():

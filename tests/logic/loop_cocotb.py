@@ -11,7 +11,7 @@ from model import Loop
 from tests.logic.detector import Detector, Pair, signed
 from tests.logic.simulation import RTL, reach_limits
 from tests.logic.sources import IdealDivider, counted_divider, load_parameters, nominal_parameters, \
-    short_reach_parameters
+    least_reach_parameters
 
 STATES = ["RESET", "BIAS", "BAND", "LOCK", "TRIM", "READY", "FAIL"]
 CONTROL, DIVIDE, BAND, STATUS, STATE = range(5)
@@ -689,27 +689,28 @@ async def fourth_count_above_highest(dut):
     await fourth_count(dut, "fourth_count_above_highest", REACH_HIGH + 1, False)
 
 
-@cocotb.test()
-async def fourth_count_beyond_reach(dut):
-    """Band 0 by the override, counting 100 where the window slows it only to 0.66: band_fail is wanted."""
-    checks = Checks(dut, "fourth_count_beyond_reach")
-    loop_parameters = short_reach_parameters()
-    reference_hz = float(loop_parameters.curves[0](loop_parameters.vmid)) * 64 / 100 / 16
-    bench = Bench(dut, model_loop(loop_parameters, reference_hz), reference_hz)
+async def fourth_count_locks(dut, case, code, count):
+    checks = Checks(dut, case)
+    loop_parameters = least_reach_parameters(code, count / 64 * 800e6)
+    bench = Bench(dut, model_loop(loop_parameters, 50e6), 50e6)
     await bench.reset()
-    await bench.write(BAND, 0)
-    await bench.write(CONTROL, BAND_OVERRIDE)
-    checks.check(await bench.run_until(["LOCK", "FAIL"]), "fourth count ends")
-    checks.check(int(dut.band.value) == 0, f"band 0 ({int(dut.band.value)})")
-    checks.check(bench.state() == "FAIL", f"FAIL after the fourth count ({bench.state()})")
-    if bench.state() == "LOCK":
-        entered = len(bench.states)
-        await bench.run_until(["FAIL", "READY"])
-        dut._log.info("fourth_count_beyond_reach: LOCK for %d cycles, then %s",
-                      len(bench.states) - entered, bench.state())
+    checks.check(await bench.run_until(["READY", "FAIL"]) and bench.state() == "READY", f"READY reached ({bench.state()})")
+    checks.check(int(dut.band.value) == code, f"band {code} ({int(dut.band.value)})")
     status = await bench.read(STATUS)
-    checks.check(status & (BAND_FAIL | LOCK_FAIL) == BAND_FAIL, f"band_fail alone ({status:#04x})")
+    checks.check(status == LOCK | CAL_DONE, f"lock and cal_done alone ({status:#04x})")
     checks.close(bench)
+
+
+@cocotb.test()
+async def fourth_count_lowest_locks(dut):
+    """Band 0 counting 48.5, sped up by the window to 1.48 times at most: the loop locks."""
+    await fourth_count_locks(dut, "fourth_count_lowest_locks", 0, REACH_LOW + 0.5)
+
+
+@cocotb.test()
+async def fourth_count_highest_locks(dut):
+    """Band 7 counting 103.5, slowed by the window to 0.52 times at most: the loop locks."""
+    await fourth_count_locks(dut, "fourth_count_highest_locks", 7, REACH_HIGH - 0.5)
 
 
 @cocotb.test()

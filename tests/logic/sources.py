@@ -31,15 +31,16 @@ def nominal_parameters():
     return LoopParameters(icp=16e-6, r=5.5e3, c1=64e-12, c2=3e-12, bands=bands, vmid=VMID, window=0.3)
 
 
-def short_reach_parameters():
-    """Loop values whose every band reaches only 0.66 times its vmid frequency at the top of the window.
+def least_reach_parameters(code, vmid_hz):
+    """Loop values with band code at vmid_hz at vmid and the least reach of the window at any corner.
 
-    That is the least downward reach of any band at any corner, so a band that must
-    slow further than this cannot lock.
+    Every band falls linearly from 1.48 times its vmid frequency at the bottom of the
+    window to 0.52 times at the top (band 0 at fast and band 7 at slow rise and fall
+    least), and the bands lie 0.82 apart.
     """
     vctl = np.linspace(0.35, 1.15, 9)
-    slope = (1 - 0.66) / 0.3
-    bands = [(vctl, 1300e6 * 0.82 ** code * (1 - slope * (vctl - VMID))) for code in range(BANDS)]
+    slope = (1.48 - 0.52) / 0.6
+    bands = [(vctl, vmid_hz * 0.82 ** (band - code) * (1 - slope * (vctl - VMID))) for band in range(BANDS)]
     return LoopParameters(icp=16e-6, r=5.5e3, c1=64e-12, c2=3e-12, bands=bands, vmid=VMID, window=0.3)
 
 
