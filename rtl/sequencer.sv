@@ -38,8 +38,8 @@ module sequencer (
     localparam logic [2:0] FAIL  = 3'd6;
 
     // band counts: target, and the fourth count's limits at the final code
-    // The upper limit lies above N = 10 at fast (97), which counts highest. The lower
-    // limit keeps band 0 within its upward reach of 1.48 times its vmid frequency.
+    // The window reaches counts from 43 to 122 at every corner. Both limits sit inside
+    // that reach, and the upper one above N = 10 at fast (97), which counts highest.
     localparam logic [7:0] TARGET     = 8'd64;
     localparam logic [7:0] REACH_LOW  = 8'd48;
     localparam logic [7:0] REACH_HIGH = 8'd104;

@@ -19,15 +19,25 @@ Only `edge_counter`'s Gray counter runs on `div_clk`. A Gray code changes one bi
 |---|---|---|---|
 | RESET | 0 | codes to their reset values, `preset` high, `pfd_en` low, `en` and `rstb` low | `rst_n` released |
 | BIAS | 1 | `en` high, wait 256 cycles, divider held in reset | count done |
-| BAND | 2 | binary search of 3 bits, then a fourth count at the final code | fourth count from 63 to 112, else `band_fail` and FAIL |
+| BAND | 2 | binary search of 3 bits, then a fourth count at the final code | fourth count from 48 to 104, else `band_fail` and FAIL |
 | LOCK | 3 | `preset` low and `pfd_en` high together | lock for 4 windows, or `lock_fail` and FAIL after 32 windows |
 | TRIM | 4 | balance then common trim of each pair, each ended by a rounding comparison | 4 pairs done |
 | READY | 5 | lock monitored | loss of lock with `auto_recal`, or `start` written |
 | FAIL | 6 | `preset` high, `pfd_en` low, status held | `start` written, or one retry if `auto_recal` |
 
-Every count in BAND waits 32 cycles after the band code changes and then counts divided edges over 64 reference cycles, so the search takes 384 cycles. The target is 64 edges. A higher code adds capacitance and lowers the frequency, so the trial bit is kept while the count is above 64. The search therefore ends on the slowest band that still runs faster than the target at vmid, and the loop locks with vctl a little above vmid. The fourth count at that code must lie from 63 to 112, which is the part of the control window the loop can reach from vmid with margin. The window takes a band from 0.66 to 1.92 times its frequency at vmid at the worst corner (model bench tuning curves of the CI run of commit 3c9c6b1), and N = 10 at the fast corner needs band 7 at 1.52 times, so the upper limit is 1.75 times the target. A target faster than band 0 or slower than band 7 ends outside these limits and sets `band_fail`. The edge count saturates at 255, so a far-off band never reads as near.
+Every count in BAND waits 32 cycles after the band code changes and then counts divided edges over 64 reference cycles, so the search takes 384 cycles. The target is 64 edges. A higher code adds capacitance and lowers the frequency, so the trial bit is kept while the count is above 64. The search therefore ends on the slowest band that still runs faster than the target at vmid, and the loop locks with vctl a little above vmid. The fourth count at that code must lie from 48 to 104 (`REACH_LOW` and `REACH_HIGH` in `rtl/sequencer.sv`).
 
-A write that is accepted and changes N, the band override or its enable restarts the sequence at BAND from any state after BIAS. Entering BAND clears `lock`, `cal_done`, `band_fail`, `lock_fail` and `trim_fail`. A loss of lock in TRIM or READY sets the sticky flag, and with `auto_recal` it restarts the sequence at BAND. From FAIL, `auto_recal` allows one retry. The retry count clears when READY is reached or `start` is written.
+A count above 64 means that the loop must slow the band, and a count below 64 that it must speed the band up. The window takes every band from about 1.48 times its vmid frequency at the bottom to about 0.5 times at the top, because the bands differ only in capacitance. The least reach is 1.48 times upward (band 0 at fast, a count of 43) and 0.52 times downward (band 7 at slow, a count of 122).
+
+| corner | bottom of the window | top of the window | bands | source |
+|---|---|---|---|---|
+| typical | 1.50 | 0.50 | 0 and 7 | ring guide, range table |
+| slow | 1.48 | 0.52 | 0 and 7 | ring guide, range table |
+| fast | 1.48 to 1.51 | 0.49 | every band | model bench run at fast (Verification) |
+
+A search ends on a count of at most about 71 in bands 0 to 6, because adjacent bands lie 8 to 11% apart at fast. It ends in band 7 for every target below band 7's vmid frequency, and there N = 10 at the fast corner counts highest, 97 (band 7 at 758 MHz for 500 MHz, reached at vctl 1.019 V). A count below 64 comes only from band 0, when every band runs slower than the target. The upper limit of 104 therefore lies 7% above the highest count and 15% inside the least downward reach, and the lower limit of 48 lies 10% inside the least upward reach. Every count that the limits admit can be reached within the window at every corner, and a target beyond that sets `band_fail`. The window's ends come from the model's ±0.3 V about vmid, not from the pump's measured compliance. The edge count saturates at 255, so a far-off band never reads as near.
+
+A write that is accepted and changes N, the band override or its enable restarts the sequence at BAND from any state after BIAS. In BAND the search starts again from its first count, because `nsel` and the override change at once. A write during BIAS is taken when BAND is entered. Entering BAND clears `lock`, `cal_done`, `band_fail`, `lock_fail` and `trim_fail`. A loss of lock in TRIM or READY sets the sticky flag, and with `auto_recal` it restarts the sequence at BAND. From FAIL, `auto_recal` allows one retry. The retry count clears when READY is reached or `start` is written.
 
 With the band override enabled, BAND skips the three search counts and makes only the fourth count at the override code. With the trim override set, LOCK goes straight to READY and the trim registers keep the values written to them.
 
@@ -91,11 +101,11 @@ Every output comes from a flip-flop on `ref_clk`. For the flow, `cmp` needs an i
 | 5 to 8 | BALANCE0 to BALANCE3 | read and write | balance trim, sign-extended to 8 bits |
 | 9 to 12 | COMMON0 to COMMON3 | read and write | common trim, sign-extended to 8 bits |
 
-A write is refused when N lies outside 10 to 16, a band code is above 7, a trim lies outside −16 to +15 (as a signed byte), or the address is 4 or 13 to 15. A refused write changes nothing but `bad_write`. `start` restarts the sequence at BAND from READY or FAIL and is ignored elsewhere. A trim write is taken only while no search runs.
+A write is refused when N lies outside 10 to 16, a band code is above 7, a trim lies outside −16 to +15 (as a signed byte) or is written in TRIM, where the search would overwrite it, or the address is 4 or 13 to 15. A refused write changes nothing but `bad_write`. `start` restarts the sequence at BAND from READY or FAIL and is ignored elsewhere.
 
 ## Verification
 
-You run every check with `python3 -m tests.logic.bench` from the project's root, with the Python packages of `build/venv` on the path. It runs the reset test and then the cases of the cocotb bench in Icarus against the loop model of `model/`, in four Icarus runs at once that each take every fourth case, prints its progress and the failed checks, and ends with `unknown_outputs = N` and `failures = N`. A case that fails is listed as a miss and stays in the bench. You can run one case with `--case NAME`, another RTL folder with `--rtl DIR` and another corner's loop values with `--parameters FILE.json`, a file of `LoopParameters` fields with each band as a pair of vctl and frequency lists. Without that file the bench uses nominal values: eight bands at 1300 MHz × 0.82^code at vmid (0.75 V), each falling in proportion to an overdrive of 0.45 V there, and the first-cut pump and filter (16 µA, 5.5 kΩ, 64 pF, 3 pF).
+You run every check with `python3 -m tests.logic.bench` from the project's root, with the Python packages of `build/venv` on the path. It runs the reset test and then the cases of the cocotb bench in Icarus against the loop model of `model/`, in four Icarus runs at once that each take every fourth case, prints its progress and the failed checks, and ends with `unknown_outputs = N` and `failures = N`. You can run one case with `--case NAME`, another RTL folder with `--rtl DIR` and another corner's loop values with `--parameters FILE.json`, a file of `LoopParameters` fields with each band as a pair of vctl and frequency lists. Without that file the bench uses nominal values: eight bands at 1300 MHz × 0.82^code at vmid (0.75 V), each falling in proportion to an overdrive of 0.45 V there, and the first-cut pump and filter (16 µA, 5.5 kΩ, 64 pF, 3 pF).
 
 The reset test (`tests/logic/reset_tb.sv`, run by `python3 -m tests.logic.reset`) leaves every input unknown until reset, then drives a divided clock 0.2% slower than the reference, a random `cmp` and random register writes with fixed seeds, resets again after the writes, and counts unknown output bits at both edges of every reference cycle.
 
@@ -112,16 +122,29 @@ The reset test (`tests/logic/reset_tb.sv`, run by `python3 -m tests.logic.reset`
 | slipping_in_ready_held, slipping_in_ready_recal | the same slip starting in READY drops lock for good, without `auto_recal` in READY and with it in FAIL after one retry |
 | lost_edges_held, lost_edges_recal | two reference edges missing at the logic set the sticky flag, and lock returns within eight windows in READY, or after a recalibration with `auto_recal` |
 | reset_mid_sequence | a reset in BAND and in TRIM returns the outputs to their reset values at once, and the sequence then completes |
+| divide_ten_written_in_band, divide_sixteen_written_in_band | N = 10 written during the second count of a search at N = 16, and N = 16 during one at N = 10, start the search again, so that LOCK comes 386 cycles after the write, and the loop locks in the band for the new N |
+| band_override_enabled_in_band | the override of the band next to the searched one (code 1 on the nominal values), enabled during the second count, gives the fourth count alone, so that LOCK comes 98 cycles after the write, and locks in that band |
+| fourth_count_lowest, fourth_count_below_lowest | a divided clock that gives 48 and 47 edges in every 64 cycles enters LOCK at band 0, and ends in FAIL at band 0 with `band_fail` alone |
+| fourth_count_highest, fourth_count_above_highest | 104 and 105 edges enter LOCK at band 7, and end in FAIL at band 7 with `band_fail` alone |
+| fourth_count_lowest_locks, fourth_count_highest_locks | band 0 counting 48.5 and band 7 counting 103.5, in loop values whose bands span exactly the least reach (1.48 to 0.52 times their vmid frequency), reach READY in that band with `lock` and `cal_done` alone |
+| band_override_restart | in READY, an override code written while the override is off changes nothing, enabling it restarts with the fourth count alone (96 cycles) in the band next to the searched one, a new code does the same, the same code restarts nothing, and disabling it runs the whole search |
+| trim_override | trims written in BIAS and the trim override give READY straight from LOCK with no half bit raised, and the outputs and registers keep the written codes |
+| start_in_ready | `start` written in TRIM is ignored, and in READY it clears `lock` and `cal_done` and runs the whole search and trim again to the same band and codes |
+| loss_in_trim_recal | two reference edges lost during TRIM with `auto_recal` restart at BAND before the trim ends, with `det_en` and the half bits low, and the sequence ends in READY with the search's codes and the sticky flag |
+| trim_write_in_trim | trim writes as the search starts and during it set `bad_write` and leave the search's codes, and a trim write in READY is taken |
 
-The lost reference edges are removed from the logic's clock alone, so the loop model stays locked while the logic counts two reference cycles fewer.
+The lost reference edges are removed from the logic's clock alone, so the loop model stays locked while the logic counts two reference cycles fewer. The fourth-count cases read the limits from `rtl/sequencer.sv` of the RTL under test, and drive a divided clock whose edges keep clear of the reference edges, so that every count is exact.
+
+A case that fails on the design as it stands is kept in the bench's list of misses (`LISTED_MISSES` in `tests/logic/bench.py`) with the reason. The bench prints it as missed and leaves it out of `failures`. A listed case that passes counts as a failure until it is taken off the list. The list is empty at present.
 
 | run | result |
 |---|---|
-| `python3 -m tests.logic.bench`, nominal loop values, Icarus 13.0, cocotb 2.1.0 | `unknown_outputs = 0`, 17 of 17 cases pass, `failures = 0`, 95 s on one core |
-| the same on a copy patched with `tests/faults/band_search_wrong_way.patch` | 10 cases missed, `failures = 10`, 72 s |
-| `pytest tests/logic` (trim search in Icarus) | 15 passed, 10 s |
+| `make logic` (`python3 -m tests.logic.bench`), commit a9d87f6, nominal loop values, Icarus 13.0, cocotb 2.1.0 | `unknown_outputs = 0`, 31 of 31 cases pass, no listed miss, `failures = 0`, 93 s wall and 196 s of CPU in four Icarus runs on a shared machine |
+| the same on a copy of commit a9d87f6 patched with `tests/faults/band_search_wrong_way.patch` | 21 of 31 cases missed, `failures = 21`, 66 s wall, 179 s of CPU |
+| `signoff sim signoff/eggtap.toml model --corner fast --samples 0`, commit a9d87f6 | fourth counts 97.0, 88.2, 80.8, 74.6, 69.3, 64.7 in band 7 for N = 10 to 15 and 65.4 in band 6 for N = 16, every one within 48 to 104 and reached at vctl 0.825 to 1.019 V; the logic bench on the fast corner's values 31 of 31, `logic_failures = 0`; 805 s of CPU, 359 s wall |
+| `pytest tests/logic` (trim search in Icarus, fourth-count limits) | 28 passed, 25 s |
 
-The bench has not been run against a corner's characterised loop values yet, and the logic has not been through the flow, so its slack and power are not known.
+In the fast run the bands' frequencies at vmid − 0.3 V, vmid (0.819 V) and vmid + 0.3 V were 2077.5, 1405.7 and 688.1 MHz for band 0 and 1141.3, 757.8 and 370.2 MHz for band 7. The model bench runs this bench against each corner's loop values (row `calibration`), and the logic has not been through the flow, so its slack and power are not known.
 
 ## Trim search on measured curves
 
