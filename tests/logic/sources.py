@@ -31,6 +31,29 @@ def nominal_parameters():
     return LoopParameters(icp=16e-6, r=5.5e3, c1=64e-12, c2=3e-12, bands=bands, vmid=VMID, window=0.3)
 
 
+def least_reach_parameters(code, vmid_hz):
+    """Loop values with band code at vmid_hz at vmid and the least reach of the window at any corner.
+
+    Every band falls linearly from 1.48 times its vmid frequency at the bottom of the
+    window to 0.52 times at the top (band 0 at fast and band 7 at slow rise and fall
+    least), and the bands lie 0.82 apart.
+    """
+    vctl = np.linspace(0.35, 1.15, 9)
+    slope = (1.48 - 0.52) / 0.6
+    bands = [(vctl, vmid_hz * 0.82 ** (band - code) * (1 - slope * (vctl - VMID))) for band in range(BANDS)]
+    return LoopParameters(icp=16e-6, r=5.5e3, c1=64e-12, c2=3e-12, bands=bands, vmid=VMID, window=0.3)
+
+
+def counted_divider(count, reference_hz=50e6):
+    """A fixed divided clock that gives count edges in every 64 reference cycles.
+
+    Its edges keep at least half of 1/count of a reference period from every
+    reference edge, so each count is exact.
+    """
+    frequency = count / 64 * reference_hz
+    return IdealDivider(frequency, (1 + 0.5 / count) / reference_hz)
+
+
 class IdealDivider:
     """A divided clock of a fixed frequency that ignores the logic's controls.
 
