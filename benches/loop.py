@@ -121,7 +121,7 @@ def model_parameters(corner, folder, point):
 
     def filter_and_charge():
         r, c1, c2, cpu_filter = model_bench.filter_values(corner, folder)
-        offsets, charges, cpu_charge = model_bench.measure_charge(corner, folder, point["vctl"], c1 + c2,
+        offsets, charges, cpu_charge = model_bench.measure_charge(corner, folder, point["vctl"], c1, c2,
                                                                   report=lines.append, at_once=False)
         return r, c1, c2, offsets, charges, cpu_filter + cpu_charge
 

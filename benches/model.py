@@ -46,7 +46,7 @@ def characterise_corner(corner, folder):
 
     def filter_and_charge():
         r, c1, c2, _ = model_bench.filter_values(corner, folder)
-        offsets, charges, cpu = model_bench.measure_charge(corner, folder, middle, c1 + c2, report=lines.append)
+        offsets, charges, cpu = model_bench.measure_charge(corner, folder, middle, c1, c2, report=lines.append)
         return r, c1, c2, offsets, charges, cpu
 
     (centre, low, cpu_tuning), (r, c1, c2, offsets, charges, cpu_charge), (reset_s, pfd_delay_s, _), \

@@ -7,8 +7,7 @@ import re
 import numpy as np
 from scipy.optimize import least_squares
 
-from benches import pump
-from eggtap import characterise, deck, ngspice, waveform
+from eggtap import characterise, deck, ngspice, pump, waveform
 from model import LoopParameters
 
 WINDOW_V = 0.3
@@ -112,9 +111,9 @@ def choose_band(frequencies, target):
 
 
 # pump and detector
-def drawn_charge(charge_into_vctl, capacitance):
-    """Charge drawn from vctl, from the pump bench's charge into vctl on its nominal capacitance."""
-    return -np.asarray(charge_into_vctl, dtype=float) * capacitance / pump.FILTER_F
+def drawn_charge(charge_into_vctl):
+    """Charge drawn from vctl, the negated charge into the filter that the charge run counts."""
+    return -np.asarray(charge_into_vctl, dtype=float)
 
 
 def charge_table(offsets, charges):
@@ -146,15 +145,15 @@ def pump_current(offsets, charges):
     return float((charges[-1] - charges[0]) / (offsets[-1] - offsets[0]))
 
 
-def measure_charge(corner, folder, vctl, capacitance, offsets=CHARGE_OFFSETS_S, report=print, at_once=True):
-    """Charge drawn from vctl per reference cycle at each offset, on the PFD and pump deck.
+def measure_charge(corner, folder, vctl, c1, c2, offsets=CHARGE_OFFSETS_S, report=print, at_once=True):
+    """Charge drawn from vctl per reference cycle at each offset, on the PFD and pump deck, counted on C1 and C2.
 
     The offsets run at once, each on its own core, or one after another without at_once.
     """
     def run(offset):
         name = f"model_charge_{'lag' if offset > 0 else 'lead'}{abs(offset) * 1e12:.0f}ps"
-        charge, _, _, cpu = pump.charge_run(corner, folder, vctl, offset, name)
-        return float(drawn_charge(charge, capacitance)), cpu
+        charge, _, _, cpu = pump.charge_run(corner, folder, vctl, offset, name, c1, c2)
+        return float(drawn_charge(charge)), cpu
 
     runs = ngspice.side_by_side(*[lambda offset=offset: run(offset) for offset in offsets], at_once=at_once)
     charges, cpu_total = [charge for charge, _ in runs], sum(cpu for _, cpu in runs)
@@ -215,7 +214,7 @@ def probe_lines(group, fields_list):
     return lines
 
 
-def filter_values(corner, folder):
+def filter_values(corner, folder, name="model_filter"):
     """R from an operating point, C1 and C2 from an AC run, of the filter's own device lines."""
     groups = filter_devices(corner.netlist.read_text())
     text = [f"EGGTAP loop filter devices at {corner.name}", f".include {corner.header}",
@@ -225,11 +224,11 @@ def filter_values(corner, folder):
     text += [".control", "op", "let filter_r = -1 / i(vr)", "print filter_r", f"ac lin 1 {PROBE_HZ} {PROBE_HZ}",
              f"let filter_c1 = imag(-i(vc1)) / (2 * pi * {PROBE_HZ})", "print filter_c1",
              f"let filter_c2 = imag(-i(vc2)) / (2 * pi * {PROBE_HZ})", "print filter_c2", ".endc", ".end"]
-    log, cpu = ngspice.run("\n".join(text) + "\n", folder, "model_filter")
-    r, c1, c2 = (ngspice.figure(log, f"filter_{name}") for name in ("r", "c1", "c2"))
-    for name, value in (("R", r), ("C1", c1), ("C2", c2)):
+    log, cpu = ngspice.run("\n".join(text) + "\n", folder, name)
+    r, c1, c2 = (ngspice.figure(log, f"filter_{group}") for group in ("r", "c1", "c2"))
+    for group, value in (("R", r), ("C1", c1), ("C2", c2)):
         if not math.isfinite(value) or value <= 0:
-            raise waveform.MeasurementError(f"filter {name} measured as {value!r}")
+            raise waveform.MeasurementError(f"filter {group} measured as {value!r}")
     return r, c1, c2, cpu
 
 

@@ -1,10 +1,11 @@
 """Model bench measurement tests"""
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from benches import pump
-from eggtap import deck, model_bench
+from eggtap import deck, model_bench, ngspice, pump
 from eggtap.ngspice import SimulationError
 from eggtap.waveform import MeasurementError
 
@@ -51,17 +52,17 @@ def test_sixteen_times_the_reference_picks_band_of_the_bench():
 
 
 # charge table
-def test_drawn_charge_is_the_negated_bench_charge_on_the_measured_capacitance():
-    drawn = model_bench.drawn_charge(10e-15, 2 * pump.FILTER_F)
-    assert drawn == pytest.approx(-20e-15)
+def test_drawn_charge_is_the_negated_charge_into_vctl():
+    assert model_bench.drawn_charge(10e-15) == pytest.approx(-10e-15, rel=1e-12, abs=0)
+    assert model_bench.drawn_charge([-3e-15, 2e-15]) == pytest.approx([3e-15, -2e-15], rel=1e-12, abs=0)
 
 
 def test_charge_table_from_bench_charges_rises_and_gives_the_pump_current():
     into_vctl = -ICP * GAIN * OFFSETS
-    charges = model_bench.drawn_charge(into_vctl, pump.FILTER_F)
+    charges = model_bench.drawn_charge(into_vctl)
     offsets, table = model_bench.charge_table(OFFSETS[::-1], charges[::-1])
-    assert offsets == pytest.approx(OFFSETS)
-    assert table == pytest.approx(ICP * GAIN * OFFSETS)
+    assert offsets == pytest.approx(OFFSETS, rel=1e-9, abs=0)
+    assert table == pytest.approx(ICP * GAIN * OFFSETS, rel=1e-9, abs=0)
     assert model_bench.pump_current(offsets, table) == pytest.approx(1.01 * ICP)
 
 
@@ -97,7 +98,7 @@ def test_charge_table_rejects_garbage():
 
 # tuning windows and the fitted band
 def test_sized_windows_hold_the_periods():
-    assert model_bench.sized_windows([1e9, 500e6]) == pytest.approx([2.2e-9, 4.4e-9])
+    assert model_bench.sized_windows([1e9, 500e6]) == pytest.approx([2.2e-9, 4.4e-9], rel=1e-9, abs=0)
     for frequencies in ([1e9, 0.0], [float("nan")], [-1e9]):
         with pytest.raises(MeasurementError):
             model_bench.sized_windows(frequencies)
@@ -169,7 +170,7 @@ def test_parameter_file_reads_back_as_the_same_loop(tmp_path):
                                150e-12, 160e-12, 530e-12)
     back = load_parameters(model_bench.write_parameters(p, tmp_path / "loop.json"))
     assert (back.icp, back.r, back.c1, back.c2, back.reset_s, back.divider_delay_s) == \
-        pytest.approx((p.icp, p.r, p.c1, p.c2, p.reset_s, p.divider_delay_s))
+        pytest.approx((p.icp, p.r, p.c1, p.c2, p.reset_s, p.divider_delay_s), rel=1e-9, abs=0)
     assert back.curves[7](0.9) == pytest.approx(p.curves[7](0.9))
     assert back.charge_gain() == pytest.approx(p.charge_gain())
     assert (back.lag_s, back.direct_share) == (0.0, 0.0)
@@ -262,16 +263,30 @@ def test_launch_delay_without_output_is_refused():
         model_bench.launch_delay(table, 0.9)
 
 
-def test_filter_charge_counts_both_capacitors():
-    # vctl rises 1 mV and the zero node 0.5 mV: 3 pF x 1 mV + 64 pF x 0.5 mV = 35 fC
-    time = np.linspace(0, 40e-9, 401)
-    table = {"time": time, "v(vctl)": 0.7 + 1e-3 * time / 40e-9, "v(xfilter.rz)": 0.7 + 0.5e-3 * time / 40e-9}
-    charge = pump.filter_charge(table, np.array([0.0, 20e-9, 40e-9]))
-    assert charge == pytest.approx(35e-15, rel=1e-6)
-    # falling levels give a charge of the other sign
-    table = {"time": time, "v(vctl)": 0.7 - 1e-3 * time / 40e-9, "v(xfilter.rz)": 0.7 - 0.5e-3 * time / 40e-9}
-    assert pump.filter_charge(table, np.array([0.0, 40e-9])) == pytest.approx(-35e-15, rel=1e-6)
-    with pytest.raises(KeyError):
-        pump.filter_charge({"time": time, "v(vctl)": table["v(vctl)"]}, np.array([0.0, 40e-9]))
-    with pytest.raises(MeasurementError):
-        pump.filter_charge(table, np.array([0.0, 50e-9]))
+# charge counted on the corner's filter
+def ramp_table(offset, c1, c2, stop=71e-9, vdd=1.8):
+    """A charge run's table in which each cycle draws ICP times the offset, split over C2 and C1 by their values."""
+    time = np.linspace(0.0, stop, 71001)
+    phase = 2 * np.pi * deck.REFERENCE_HZ * (time - pump.FIRST_EDGE_S)
+    volts = -ICP * offset * deck.REFERENCE_HZ * time / (c1 + c2)
+    return np.column_stack([time, 0.7 + volts, vdd / 2 * (1 + np.tanh(50 * np.sin(phase))),
+                            vdd / 2 * (1 + np.tanh(50 * np.sin(phase))), 0.7 + volts])
+
+
+@pytest.mark.parametrize("c1, c2", [(71.82e-12, 3.37e-12), (56.56e-12, 2.65e-12), (64e-12, 3e-12)])
+def test_measured_charge_takes_the_filter_values_once(monkeypatch, tmp_path, c1, c2):
+    # the decks' tables are drawn, so a second scaling by (C1 + C2) / 67 pF moves every charge by 12%
+    print(f"charge count on C1 {c1 * 1e12:.2f} pF and C2 {c2 * 1e12:.2f} pF")
+
+    def drawn_run(text, folder, name):
+        table = ramp_table(float(text), c1, c2)
+        np.savetxt(folder / f"{name}.txt", table, header=" ".join(["time"] + pump.SAVED), comments="")
+        return "", 1.0
+
+    monkeypatch.setattr(pump, "pump_deck", lambda corner, vctl, offset, output: repr(offset))
+    monkeypatch.setattr(ngspice, "run", drawn_run)
+    offsets, charges, cpu = model_bench.measure_charge(SimpleNamespace(vdd=1.8), tmp_path, 0.7, c1, c2,
+                                                       report=lambda line: None)
+    assert offsets == pytest.approx(model_bench.CHARGE_OFFSETS_S, rel=1e-9, abs=0)
+    assert charges == pytest.approx(ICP * np.array(model_bench.CHARGE_OFFSETS_S), rel=1e-6, abs=0)
+    assert cpu == 3.0
