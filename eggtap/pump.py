@@ -114,12 +114,8 @@ def spur_dbc(gain_hz_per_v, ripple_v, reference_hz=deck.REFERENCE_HZ):
 
 
 def lead_step(table, vdd, before=0.2e-9, after=3e-9):
-    """Change of vctl in volts across the first reference edge, which must fall with the reference ahead."""
+    """Change of vctl in volts across the first reference edge, negative for a pump that corrects the right way."""
     reference = waveform.rising_edges(table["time"], table["v(ref)"], vdd / 2)
     if reference.size == 0:
         raise waveform.MeasurementError("the lead run has no reference edge")
-    step = waveform.change_across(table["time"], table["v(vctl)"], reference[0], before, after)
-    if not step < 0:
-        raise waveform.MeasurementError(f"vctl moved by {step * 1e3:+.3f} mV with the reference ahead, "
-                                        "so the pump corrects the wrong way")
-    return step
+    return waveform.change_across(table["time"], table["v(vctl)"], reference[0], before, after)

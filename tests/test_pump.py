@@ -145,10 +145,12 @@ def test_cycle_charge_without_enough_reference_edges_fails():
 
 
 # correction with the reference ahead
-def test_lead_step_falls_and_a_rise_fails():
-    assert pump.lead_step(ramp_table(-1e-3 / 20e-9, 0.0), 1.8) == pytest.approx(-1e-3 / 20e-9 * 3.2e-9, rel=1e-6)
-    with pytest.raises(MeasurementError, match="wrong way"):
-        pump.lead_step(ramp_table(1e-3 / 20e-9, 0.0), 1.8)
+def test_lead_step_keeps_its_sign_and_size():
+    assert pump.lead_step(ramp_table(-1e-3 / 20e-9, 0.0), 1.8) == pytest.approx(-0.16e-3, rel=1e-6, abs=0)
+    assert pump.lead_step(ramp_table(2e-3 / 20e-9, 0.0), 1.8) == pytest.approx(0.32e-3, rel=1e-6, abs=0)
+
+
+def test_lead_step_without_a_reference_edge_fails():
     flat = ramp_table(0.0, 0.0)
     flat["v(ref)"] = 0 * flat["time"]
     with pytest.raises(MeasurementError):

@@ -22,7 +22,7 @@ The pump cannot drive vctl beyond vmid ± `window`. When it pushes vctl to a win
 | charge in the charge table | charge drawn out of vctl, so a leading reference gives positive charge and vctl falls |
 | K_vco in `loop_response` | either sign is accepted, and the loop is taken as closed with negative feedback |
 
-The `pump` bench measures charge into vctl (C times the change of vctl), which is the negative of the table's charge. You must negate it when you build the table from that bench.
+The charge run in `eggtap/pump.py` counts the charge into the filter (C2 times the change of vctl plus C1 times the change of the zero node), which is the negative of the table's charge. You must negate it when you build the table from that run.
 
 ## Parameters
 
@@ -98,13 +98,13 @@ The `model` bench (`benches/model.py`, with its measurements in `eggtap/model_be
 | tuning curves | ring deck (bias, replica bias, ring and the phase buffers' input stages), one deck for each vctl | frequency of ring node 0 less node 4 in every band at vmid - 0.3 V, vmid and vmid + 0.3 V, with the sweep of `eggtap.characterise`, over a window of two periods of the band at the slow corner (see below) |
 | R | the filter's resistor line alone, operating point | 1 V across it |
 | C1, C2 | the filter's capacitor lines alone, AC at 1 MHz | C = Im(I) / (2 pi f) for each group |
-| charge table | PFD and pump deck (`charge_run` of the `pump` bench) | net charge per reference cycle with div 10 ps ahead of ref and 10 ps and 1 ns behind it, with vctl at vmid |
+| charge table | PFD and pump deck (`charge_run` in `eggtap/pump.py`) | net charge per reference cycle with div 10 ps ahead of ref and 10 ps and 1 ns behind it, with vctl at vmid |
 | I_cp | charge table | charge slope between the -10 ps and 1 ns points |
 | reset pulse, PFD delay | PFD and pump deck, ref and div aligned, 10 ps step | overlap of UP and DN at vdd/2 at the second compare, and the mean delay from each input edge to its output |
 | divider delay | divider alone at N = 16, clocked at 800 MHz through kit inverters, output on a PFD input | first output edge less the clock edge that launched it |
 | ring lag, share at once | oscillator deck at vmid in the band that N = 16 locks in, run twice for 30 ns | frequency of each phase 0 period after a 10 mV fall of vctl at 3 ns, less the run without the fall, fitted with one pole and a share at once |
 
-The filter's lines are read from the loop filter subcircuit in the netlist that signoff hands the bench, and each capacitor keeps its own orientation. The pump bench counts the charge into the filter on the nominal capacitors, C2 (3 pF) times the change of vctl plus C1 (64 pF) times the change of the zero node, over the cycle after two, so the bench negates it and rescales it to the measured C1 + C2. Counted at vctl alone, as before, it read about a fifth high at slow (the note on the pump's charge count). The charge table is measured once, with vctl at vmid, and serves every N; each N locks at most one band step (about 60 mV) above vmid. Every step of the sweep must show two edges of the ring in its measuring window, and the windows are sized to save CPU. The bench runs in two rounds, each run of a round on its own core. The decks at vmid and at the bottom of the window run first, side by side with the filter's, the divider's, the pump's and the PFD's runs, on the sweep's own windows (4 ns for bands 0 to 3 and 7 ns for bands 4 to 7); each vctl's sweep runs as one deck. The top runs in the second round, beside the ring's lag. Its windows hold 2.2 periods at 0.75 times the straight line through the bottom and vmid (never below a quarter of the frequency at vmid). If a band at the top still shows fewer than two edges, the top runs again on fixed windows of 6 ns (bands 0 to 3) and 12 ns (bands 4 to 7), and the bench says so. Note that a ring that fails to start at the top therefore costs two decks before the bench fails.
+The filter's lines are read from the loop filter subcircuit in the netlist that signoff hands the bench, and each capacitor keeps its own orientation. The charge run counts the charge into the filter on the measured C1 and C2, C2 times the change of vctl plus C1 times the change of the zero node, over the cycle after two, and the bench negates it. The count is not rescaled afterwards, because it already holds the corner's capacitors (the note on the pump's typed capacitors). Counted at vctl alone, as before, it read about a fifth high at slow (the note on the pump's charge count). The charge table is measured once, with vctl at vmid, and serves every N; each N locks at most one band step (about 60 mV) above vmid. Every step of the sweep must show two edges of the ring in its measuring window, and the windows are sized to save CPU. The bench runs in two rounds, each run of a round on its own core. The decks at vmid and at the bottom of the window run first, side by side with the filter's, the divider's, the pump's and the PFD's runs, on the sweep's own windows (4 ns for bands 0 to 3 and 7 ns for bands 4 to 7); each vctl's sweep runs as one deck. The top runs in the second round, beside the ring's lag. Its windows hold 2.2 periods at 0.75 times the straight line through the bottom and vmid (never below a quarter of the frequency at vmid). If a band at the top still shows fewer than two edges, the top runs again on fixed windows of 6 ns (bands 0 to 3) and 12 ns (bands 4 to 7), and the bench says so. Note that a ring that fails to start at the top therefore costs two decks before the bench fails.
 
 The ring's lag is also measured once, at vmid in the band that N = 16 locks in, which the points at vmid give, side by side with the top of the window. The ring's frequency still drifts by 2 to 4 MHz for about 20 ns after the kick, so the lag deck runs a second time without the step, and the step's response is the difference in phase between the two runs. The fit leaves out the first nanosecond after the kick and the period that holds the step, because the phase buffer delays the edges around it. A single pole does not describe the ring. More than half of a step reaches the frequency within the period that holds it, and a single pole leaves two to four times the residual of the fit with a share at once.
 
@@ -216,4 +216,4 @@ The model has no noise, so it gives no jitter. The pump's mismatch and static ph
 
 The lag tests compare the lagged copy of vctl with the matrix exponential of the three-state system (also at a lag equal to the filter's time constant), step vctl with the pump off and check the frequency and every divided edge against the closed form, check that a small lag costs 360 times the unity-gain frequency times the lag in degrees of phase margin, and check that the default of no lag leaves every edge as it was.
 
-`tests/test_model_bench.py` runs in about 2 s and needs no simulation. It checks the band choice at every target against the slowest band above it, at the table's ends and at a target equal to a band's frequency, and the charge table's sign, scaling and I_cp. It also checks the tuning windows, the quadratic fit of the lock band that the `loop` bench gives the model, the parameter file read back by the logic bench's loader, the failure count of the logic bench (a crash is never zero), the grouping of the filter's device lines, the PFD's reset pulse and delay, the divider's launch delay and the lag fit on drawn waveforms with known answers, and that garbled band tables, charge tables, netlists and waveforms are refused.
+`tests/test_model_bench.py` runs in about 2 s and needs no simulation. It checks the band choice at every target against the slowest band above it, at the table's ends and at a target equal to a band's frequency, and the charge table's sign and I_cp. A charge count through `measure_charge` on drawn tables with C1 and C2 of the slow and fast corners must give the drawn charge, so a second scaling by the capacitors shows as 12%. It also checks the tuning windows, the quadratic fit of the lock band that the `loop` bench gives the model, the parameter file read back by the logic bench's loader, the failure count of the logic bench (a crash is never zero), the grouping of the filter's device lines, the PFD's reset pulse and delay, the divider's launch delay and the lag fit on drawn waveforms with known answers, and that garbled band tables, charge tables, netlists and waveforms are refused.

@@ -41,7 +41,7 @@ While only one of up and dn is held high, the steered current of the other side 
 
 ## Results
 
-The figures below come from the project's pump bench (`benches/pump.py`), which joins the bias cell, PFD, pump and loop filter as in the top level and drives ref and div through the reference buffer. The static phase error is the offset of div behind ref at which the net charge per cycle is zero, found from two runs at plus and minus 30 ps with a 10 ps step. A positive error means that the reference must lead in lock. The pump gain is the change of charge per cycle with that offset.
+The figures below come from the project's pump bench (`benches/pump.py`), which joins the bias cell, PFD, pump and loop filter as in the top level and drives ref and div through the reference buffer. The static phase error is the offset of div behind ref at which the net charge per cycle is zero, found from two runs at plus and minus 30 ps with a 10 ps step. A positive error means that the reference must lead in lock. The pump gain is the fall of charge per cycle with that offset. The charge into vctl must fall as the feedback edge lags, and the bench stops with an error at any point where it does not, mismatch samples included, because a pump that corrects the wrong way has the same zero (the note on the balance sign).
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
@@ -56,6 +56,18 @@ The figures below come from the project's pump bench (`benches/pump.py`), which 
 The typical column comes from one `signoff sim` run of the pump bench. The slow and fast columns come from the same bench's balance measurement on the same deck at vmid taken from the oscillator bench, without its 800 MHz lock point, spur or 1 ns step.
 
 The table above counted each cycle's charge as the change of vctl times 67 pF, which reads vctl before the charge on C2 has reached C1 through R, so its pump gains stand high, by about a fifth at slow (the note on the pump's charge count). The bench now counts C2 times the change of vctl plus C1 times the change of the zero node, over the cycle after two. At typical (`signoff sim` of the pump bench on commit 5cebf42, which counted over two cycles after two) that count gives a static phase error of 1.12, 0.78, -0.23, -1.12 and -1.27 ps across the window, a pump gain of 18.30 to 18.80 uA (18.81 uA at the 800 MHz point, I_cp R 0.1035 V) and a reference spur of -92.99 dBc; the zero moved by at most 0.2 ps.
+
+The bench then counted on 64 pF and 3 pF at every corner, while the corner's netlist gives C1 71.82 pF at slow and 56.56 pF at fast (the note on the pump's typed capacitors). It now takes R, C1 and C2 from the filter's own devices in the corner's netlist. At slow and fast (`signoff sim signoff/eggtap.toml pump --corner slow --samples 0`, and the same with `--corner fast`, on commit 508b3ea) it gives the figures below. The static phase errors and the spur equal those of the CI run of commit 0315a29 at its rounding (slow -1.2 to +3.9 ps and -130.6 dBc, fast -1.6 to +0.2 ps and -95.1 dBc), and I_cp R moves from 0.090 to 0.101 V at slow and from 0.124 to 0.110 V at fast, by the capacitors' ratio to 64 pF.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| R, C1, C2 from the netlist | 6.577 kOhm, 71.82 pF, 3.369 pF | 4.600 kOhm, 56.56 pF, 2.652 pF |
+| Static phase error at vmid - 0.3, -0.15, 0, +0.15, +0.3 V (ps) | 3.90, 1.49, 0.39, -0.36, -1.18 | -0.35, 0.21, 0.24, -1.33, -1.56 |
+| Pump gain across the window (uA) | 15.21 to 15.53 | 22.49 to 23.87 |
+| Pump gain at the 800 MHz point (uA) | 15.42 | 23.89 |
+| I_cp R at the 800 MHz point (V) | 0.1014 | 0.1099 |
+| vctl ripple fundamental, reference spur | 0.02 uV, -130.59 dBc | 1.26 uV, -95.07 dBc |
+| vctl step with the reference 1 ns ahead (mV) | -2.90 | -4.99 |
 
 Over ten mismatch samples at typical (seeds 1 to 10, each at its own vmid), the static phase error is as follows.
 
