@@ -25,7 +25,7 @@ lock: venv ## lock run at CORNER in the two-run form, with its plot
 	python3 scripts/lock.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
 
 lock-full: venv ## whole transistor deck for 130 reference cycles, about two hours a corner
-	EGGTAP_LOOP=full python3 scripts/lock.py --corner $(CORNER) --plot doc/plots/lock_full_$(CORNER).png
+	python3 scripts/lock.py --full --corner $(CORNER) --plot doc/plots/lock_full_$(CORNER).png
 
 osc pump phases duty model loop: venv ## one bench at CORNER without mismatch samples
 	signoff sim signoff/eggtap.toml $@ --corner $(CORNER) --samples 0

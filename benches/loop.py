@@ -2,7 +2,6 @@
 """Whole-loop lock run"""
 
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
@@ -12,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from eggtap import characterise, deck, model_bench, ngspice, waveform  # noqa: E402
-from model import phase_step  # noqa: E402
+from model import lock_index, phase_step  # noqa: E402
 
 DIVIDE = 16
 TARGET_HZ = 800e6
@@ -35,9 +34,11 @@ PERIOD_S = 1 / deck.REFERENCE_HZ
 SHORT_EDGE_RUN_S = ANCHOR_AFTER_S + 4e-9
 EDGE_RUN_S = ANCHOR_AFTER_S + PERIOD_S + 1e-9
 SETTLING_EDGE_S = 5e-9
-AGREEMENT_EDGES = 60
 SMALL_LEAD_S = 50e-12
 SMALL_CYCLES = 60
+# edges each comparison with the model is made over; it refuses a run that gives fewer
+COMPARED_EDGES = {"settling run": 60, "settling run from 50 ps": 60, "transistors": SHORT_CYCLES,
+                  "whole transistor deck": 60, "whole transistor deck, every edge": CYCLES}
 CHIP_SAVED = ["v(xchip.ref)", "v(div_out)", "v(vctl)", "v(phase0)", "i(vdd)"]
 CORE_SAVED = ["v(ref)", "v(div_out)", "v(vctl)"]
 
@@ -105,7 +106,7 @@ def settling_run(corner, folder, point, cycles, name, lead=LEAD_S):
     log, cpu = ngspice.run(settling_deck(corner, point, stop, f"{name}.txt", lead), folder, name)
     print(f"loop: {name} run took {cpu:.0f} s", flush=True)
     _, _, _, errors = read_errors(folder, name, "v(ref)", corner.vdd, SETTLING_EDGE_S - PERIOD_S / 2, CORE_SAVED)
-    return errors, cpu
+    return waveform.whole_run(errors, cycles + 1, f"{name} run"), cpu
 
 
 def model_parameters(corner, folder, point):
@@ -141,19 +142,25 @@ def model_parameters(corner, folder, point):
     return parameters, cpu_total
 
 
-def agreement(parameters, measured, label, edges=AGREEMENT_EDGES):
-    """Largest difference of the model from the measured errors over the first edges, over the first error, in %."""
-    measured = np.asarray(measured, dtype=float)[:edges]
+def agreement(parameters, measured, label):
+    """Largest difference of the model from the measured errors over the label's edges, over the first error, in %.
+
+    A comparison with fewer measured edges than it is made over is refused.
+    """
+    edges = COMPARED_EDGES[label]
+    measured = waveform.finite_list(measured, label)
+    if measured.size < edges:
+        raise waveform.MeasurementError(f"{label}: {measured.size} measured edges for a comparison over {edges}")
+    measured = measured[:edges]
 
     # run one cycle more, because the last edge is counted only half a period after it
-    modelled = phase_step(parameters, 0, DIVIDE, deck.REFERENCE_HZ, measured[0], measured.size + 1)[:measured.size]
-    if modelled.size < measured.size or not np.all(np.isfinite(modelled)):
+    modelled = phase_step(parameters, 0, DIVIDE, deck.REFERENCE_HZ, measured[0], edges + 1)[:edges]
+    if modelled.size < edges or not np.all(np.isfinite(modelled)):
         raise waveform.MeasurementError(f"{label}: the model slipped a cycle or stopped early")
-    difference = np.abs(modelled - measured)
-    worst = int(np.argmax(difference))
-    print(f"loop: model against {label}: {measured.size} edges from {measured[0] * 1e12:.1f} ps, largest "
-          f"difference {difference[worst] * 1e12:.1f} ps at edge {worst}", flush=True)
-    return 100 * float(difference[worst]) / abs(measured[0])
+    share, worst = waveform.agreement(modelled, measured)
+    print(f"loop: model against {label}: {edges} edges from {measured[0] * 1e12:.1f} ps, largest "
+          f"difference {abs(modelled[worst] - measured[worst]) * 1e12:.1f} ps at edge {worst}", flush=True)
+    return 100 * share
 
 
 def read_errors(folder, name, reference_vector, vdd, after, saved):
@@ -166,11 +173,12 @@ def read_errors(folder, name, reference_vector, vdd, after, saved):
 
 
 def report_lock(errors, label):
-    """Print the lock figures of a run; None where it never locks."""
-    index = waveform.lock_index(errors, LOCK_TOLERANCE_S, LOCK_RUN)
+    """Print the lock figures of a run; None where it does not stay within the tolerance to its end."""
+    index = lock_index(errors, LOCK_TOLERANCE_S, LOCK_RUN)
     print(f"loop: {label}: {errors.size} reference cycles measured, first error {errors[0] * 1e12:.1f} ps")
     if index is None:
-        print(f"loop: {label}: no lock; last errors {np.round(errors[-5:] * 1e12, 1)} ps", flush=True)
+        print(f"loop: {label}: no lock held to the end of the run; last errors {np.round(errors[-5:] * 1e12, 1)} ps",
+              flush=True)
         return None
     print(f"loop: {label}: lock after {index} reference cycles, "
           f"largest error after it {np.max(np.abs(errors[index:])) * 1e12:.1f} ps", flush=True)
@@ -236,7 +244,7 @@ def transistor_run(corner, folder, point, edges, name, pre, loads):
                                      pre["solution"]), folder, name)
     table, reference, feedback, errors = read_errors(folder, name, "v(xchip.ref)", corner.vdd,
                                                      start - PERIOD_S / 2, CHIP_SAVED)
-    return table, reference, feedback, errors, cpu
+    return table, reference, feedback, waveform.whole_run(errors, edges, f"{name} run"), cpu
 
 
 def lock_points(corner, folder, name, loads):
@@ -264,17 +272,25 @@ def divide_counts(table, feedback, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--full", action="store_true", default=os.environ.get("EGGTAP_LOOP") == "full",
-                        help="run the whole transistor deck for 130 reference cycles instead of the two-run form "
-                             "(also set by EGGTAP_LOOP=full)")
+    parser.add_argument("--full", action="store_true",
+                        help="run the whole transistor deck for 130 reference cycles instead of the two-run form")
     arguments = parser.parse_args()
+    try:
+        return lock_run(arguments.full)
+    except (waveform.MeasurementError, ngspice.SimulationError, ValueError) as error:
+        print(f"loop: error: {error}", file=sys.stderr, flush=True)
+        return 1
+
+
+def lock_run(full):
+    """The lock run in the two-run form, or on the whole transistor deck; the exit status."""
     began = time.monotonic()
     corner = ngspice.Corner()
     folder = corner.folder
     print(f"loop: corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C", flush=True)
 
     # find the band and vctl for 800 MHz at N = 16, and the divider's edges on the transistor deck
-    name, loads = ("loop_main", "whole") if arguments.full else ("transistors", "loop")
+    name, loads = ("loop_main", "whole") if full else ("transistors", "loop")
     point, pre, cpu_total = lock_points(corner, folder, name, loads)
     for code, frequency in enumerate(point["bands"]):
         if np.isfinite(frequency):
@@ -284,7 +300,7 @@ def main():
     print(f"vctl_start_v = {point['vctl']:.4f}")
     print(f"kvco_ghz_per_v = {point['gain'] / 1e9:.3f}", flush=True)
 
-    if arguments.full:
+    if full:
         # whole transistor deck for the full lock run
         watts, cpu = power_run(corner, folder, point, "power")
         cpu_total += cpu
@@ -294,8 +310,9 @@ def main():
         print(f"loop_cpu_s = {cpu + pre['cpu']:.0f}")
         parameters, cpu = model_parameters(corner, folder, point)
         cpu_total += cpu
-        print(f"agreement_pct = {agreement(parameters, errors, 'whole transistor deck'):.1f}", flush=True)
-        every = agreement(parameters, errors, "whole transistor deck, every edge", errors.size)
+        print(f"agreement_pct = {agreement(parameters, errors, 'whole transistor deck'):.1f}",
+              flush=True)
+        every = agreement(parameters, errors, "whole transistor deck, every edge")
         print(f"agreement_all_edges_pct = {every:.1f}", flush=True)
         index = report_lock(errors, "whole transistor deck")
         step = correction(table, reference)
@@ -343,10 +360,9 @@ def main():
     step = correction(table, reference)
     print(f"vctl_step_mv = {step:.3f}")
     print(f"correction_sign = {int(np.sign(step))}")
-    shrink = (errors[0] - errors[min(errors.size, SHORT_CYCLES) - 1]) / errors[0]
+    shrink = (errors[0] - errors[-1]) / errors[0]
     print(f"error_reduction_pct = {100 * shrink:.1f}")
-    compared = min(errors.size, settling.size, SHORT_CYCLES)
-    difference = np.max(np.abs(errors[:compared] - settling[:compared])) / abs(errors[0])
+    difference = np.max(np.abs(errors - settling[:SHORT_CYCLES])) / abs(errors[0])
     print(f"two_run_difference_pct = {100 * difference:.1f}")
     if watts is None:
         print(f"loop: power is run at the {POWER_CORNER} corner only, where it is specified")
@@ -358,8 +374,9 @@ def main():
                   "transistors": agreement(parameters, errors, "transistors")}
     for label, figure in agreements.items():
         print(f"agreement_{label}_pct = {figure:.1f}")
-    print(f"loop: model agreement is set by the {max(agreements, key=agreements.get)} comparison")
-    print(f"agreement_pct = {max(agreements.values()):.1f}", flush=True)
+    worst, figure = waveform.largest(agreements)
+    print(f"loop: model agreement is set by the {worst} comparison")
+    print(f"agreement_pct = {figure:.1f}", flush=True)
     np.savetxt(folder / "small_step_errors.txt", small, header="settling run from 50 ps: feedback less reference edge (s)")
     print(f"small_step_agreement_pct = {agreement(parameters, small, 'settling run from 50 ps'):.1f}")
     print(f"cpu_s = {cpu_total:.0f}")

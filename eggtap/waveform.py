@@ -85,16 +85,57 @@ def phase_errors(reference, feedback, period):
     return np.array(errors)
 
 
-def lock_index(errors, tolerance, run):
-    """First index from which run errors in a row lie within tolerance, else None."""
-    errors = np.asarray(errors, dtype=float)
-    inside = np.abs(errors) < tolerance
-    count = 0
-    for index, good in enumerate(inside):
-        count = count + 1 if good else 0
-        if count == run:
-            return index - run + 1
-    return None
+def whole_run(errors, edges, label):
+    """The phase errors of a run made for a number of edges, which must give exactly that many.
+
+    A run gives fewer where the loop slipped a cycle, since the errors stop there, or
+    where the run stopped early.
+    """
+    errors = finite_list(errors, label)
+    if errors.size != edges:
+        raise MeasurementError(f"{label}: {errors.size} phase errors from a run made for {edges}; "
+                               "the loop slipped a cycle or the run stopped early")
+    return errors
+
+
+def agreement(modelled, measured):
+    """Largest difference of modelled from measured phase errors, edge by edge, over the first measured error.
+
+    Returns the share and the edge at which it lies.
+    """
+    measured = finite_list(measured, "measured phase errors")
+    modelled = finite_list(modelled, "modelled phase errors")
+    if modelled.size != measured.size:
+        raise MeasurementError(f"{modelled.size} modelled phase errors against {measured.size} measured")
+    if measured[0] == 0:
+        raise MeasurementError("the first measured phase error is zero, so no share can be taken of it")
+    difference = np.abs(modelled - measured)
+    worst = int(np.argmax(difference))
+    return float(difference[worst] / abs(measured[0])), worst
+
+
+def largest(figures):
+    """Name and value of the largest of named figures; the first named wins a tie."""
+    if not figures:
+        raise MeasurementError("no figures to compare")
+    values = {name: float(value) for name, value in figures.items()}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise MeasurementError(f"a figure is not finite: {values}")
+    name = max(values, key=values.get)
+    return name, values[name]
+
+
+def finite_list(values, label):
+    """A one-dimensional list of one finite number or more."""
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{label}: not numbers") from None
+    if values.ndim != 1 or values.size == 0:
+        raise MeasurementError(f"{label}: one list of one value or more needed, got shape {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{label}: values that are not finite")
+    return values
 
 
 def average_power(time, voltage, current, start, stop):

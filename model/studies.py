@@ -11,14 +11,29 @@ LOCK_RUN = 20
 
 
 def lock_index(errors, tolerance_s=LOCK_TOLERANCE_S, run=LOCK_RUN):
-    """First index from which run errors in a row lie within tolerance_s, else None; NaN counts as outside."""
-    inside = np.abs(np.nan_to_num(np.asarray(errors, dtype=float), nan=np.inf)) < tolerance_s
-    count = 0
-    for index, good in enumerate(inside):
-        count = count + 1 if good else 0
-        if count == run:
-            return index - run + 1
-    return None
+    """First index from which every later error lies within tolerance_s, with run errors or more from it, else None.
+
+    NaN counts as outside, since the model gives NaN at an edge with no partner within
+    half a period. An empty, non-numeric or multi-dimensional list raises ValueError.
+    """
+    tolerance_s = positive("tolerance_s", tolerance_s)
+    run = positive("run", run)
+    if run != int(run):
+        raise ValueError(f"run must be a whole number of cycles, got {run!r}")
+    try:
+        errors = np.asarray(errors, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("phase errors must be numbers") from None
+    if errors.ndim != 1 or errors.size == 0:
+        raise ValueError(f"phase errors must be one list of one value or more, got shape {errors.shape}")
+
+    # search back from the last error for the first of those that stay inside
+    inside = np.abs(np.nan_to_num(errors, nan=np.inf)) < tolerance_s
+    outside = np.nonzero(~inside)[0]
+    first = int(outside[-1]) + 1 if outside.size else 0
+    if errors.size - first < run:
+        return None
+    return first
 
 
 def lock_vctl(parameters, band, divide, reference_hz):

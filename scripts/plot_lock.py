@@ -22,8 +22,11 @@ def main(folder, output):
     print(f"plot_lock: reading {folder}")
     whole = (folder / "loop_main.txt").exists()
     table = waveform.read_table(folder / ("loop_main.txt" if whole else "settling.txt"), ["v(vctl)"])
-    errors = np.loadtxt(folder / "loop_errors.txt", ndmin=1)
-    log = (folder / "command.log").read_text() if (folder / "command.log").exists() else ""
+    try:
+        errors = waveform.finite_list(np.loadtxt(folder / "loop_errors.txt", ndmin=1), "loop_errors.txt")
+        log = (folder / "command.log").read_text()
+    except (OSError, ValueError) as error:
+        raise waveform.MeasurementError(f"cannot read the run's errors or log: {error}") from error
     start = table["time"][0]
 
     # draw vctl and phase error against reference cycles
@@ -38,17 +41,20 @@ def main(folder, output):
     lower.set_xlabel("reference cycles")
     lower.set_yscale("symlog", linthresh=50)
     corner = folder.name
-    run = "whole transistor deck" if whole else "settling run of the two-run form"
-    upper.set_title(f"Lock at N = 16, {corner} corner, {run} (bench loop)", fontsize=9)
+    run, bench = ("whole transistor deck", "loop_full") if whole else ("settling run of the two-run form", "loop")
+    upper.set_title(f"Lock at N = 16, {corner} corner, {run} (bench {bench})", fontsize=9)
     for line in log.splitlines():
         if line.startswith("lock_cycles"):
             lower.text(0.98, 0.9, line, transform=lower.transAxes, ha="right")
     figure.tight_layout()
-    figure.savefig(output, metadata={"Software": "scripts/plot_lock.py from a run folder of bench loop"})
+    figure.savefig(output, metadata={"Software": f"scripts/plot_lock.py from a run folder of bench {bench}"})
     print(f"plot_lock: wrote {output}")
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: plot_lock.py RUN_FOLDER OUTPUT.png")
-    main(sys.argv[1], sys.argv[2])
+    try:
+        main(sys.argv[1], sys.argv[2])
+    except waveform.MeasurementError as error:
+        sys.exit(f"plot_lock: {error}")

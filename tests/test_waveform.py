@@ -62,11 +62,57 @@ def test_phase_error_rejects_missing_input():
         waveform.phase_errors([0.0], [1e-9], 0.0)
 
 
-def test_lock_index_counts_run_in_a_row():
-    errors = np.array([900, 400, 50, 30, -30, 45, 10, 5, -5, 2, 1, 0]) * 1e-12
-    assert waveform.lock_index(errors, 40e-12, 3) == 6
-    assert waveform.lock_index(errors, 40e-12, 7) is None
-    assert waveform.lock_index(errors[::-1], 40e-12, 3) == 0
+def test_whole_run_takes_exactly_its_edges():
+    errors = np.linspace(1e-9, 0, 10)
+    assert waveform.whole_run(errors, 10, "run") == pytest.approx(errors)
+    for count in (9, 11):
+        with pytest.raises(waveform.MeasurementError, match="made for"):
+            waveform.whole_run(errors, count, "run")
+
+
+@pytest.mark.parametrize("errors", [[], [[1e-9, 2e-9]], [1e-9, np.nan], ["1 ns"], None])
+def test_whole_run_refuses_garbled_errors(errors):
+    with pytest.raises(waveform.MeasurementError):
+        waveform.whole_run(errors, 1, "run")
+
+
+def test_agreement_known_share_and_edge():
+    measured = np.array([1000, 600, 300, 100, 0]) * 1e-12
+    modelled = measured + np.array([0, 30, -80, 20, 0]) * 1e-12
+    assert waveform.agreement(modelled, measured) == (pytest.approx(0.08), 2)
+    assert waveform.agreement(modelled, -measured) == (pytest.approx(2.0), 0)
+
+
+def test_agreement_takes_the_largest_difference_in_either_order():
+    measured = np.array([-500, -200, -100, 0]) * 1e-12
+    offsets = np.array([0, 60, -25, 0]) * 1e-12
+    assert waveform.agreement(measured + offsets, measured) == (pytest.approx(0.12), 1)
+    swapped = np.array([0, -25, 60, 0]) * 1e-12
+    assert waveform.agreement(measured + swapped, measured) == (pytest.approx(0.12), 2)
+
+
+@pytest.mark.parametrize("modelled, measured", [
+    ([1e-9, 0.5e-9], [1e-9]),
+    ([1e-9], []),
+    ([1e-9, np.nan], [1e-9, 0.5e-9]),
+    ([0.0, 1e-12], [0.0, 0.0]),
+    ("garbled", [1e-9]),
+])
+def test_agreement_refuses_garbled_input(modelled, measured):
+    with pytest.raises(waveform.MeasurementError):
+        waveform.agreement(modelled, measured)
+
+
+def test_largest_picks_the_worst_whichever_comes_first():
+    assert waveform.largest({"settling": 3.9, "transistors": 14.2}) == ("transistors", 14.2)
+    assert waveform.largest({"transistors": 14.2, "settling": 3.9}) == ("transistors", 14.2)
+    assert waveform.largest({"settling": 16.0, "transistors": 2.4}) == ("settling", 16.0)
+
+
+@pytest.mark.parametrize("figures", [{}, {"settling": float("nan"), "transistors": 1.0}])
+def test_largest_refuses_missing_figures(figures):
+    with pytest.raises(waveform.MeasurementError):
+        waveform.largest(figures)
 
 
 def test_average_power_of_known_current():
