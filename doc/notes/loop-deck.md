@@ -18,3 +18,23 @@ Tried and left, each on the 12 ns deck at fast:
 - `.options bypass=1` cut the CPU by 38% but moved vctl by 9 mV at 11.9 ns and the edges by hundreds of picoseconds, after its gmin stepping failed.
 - `method=gear` took more CPU (65.5 s of transient) and moved the edges by +15 ps.
 - `trtol=14` cut the transient to 37.0 s and moved phase 0's edge at 11.2 ns by -2.3 ps. It loosens the simulator's own control of the step error, so it was left.
+
+## Where the time goes at fast
+
+`signoff sim signoff/eggtap.toml loop --corner fast --samples 0` on commit d4a2132 took 1571 s of wall time and 2464 s of CPU, while other work held the load average at 9 to 14 on the eight cores and up to three of the decks below ran beside it. The ring deck's lock point was found 41 s after the start. The oscillator deck's point took 72 s and the pre-run 227 s after that, side by side, so the ten-edge run started 276 s after the start and took the remaining 21 minutes. The pre-run and the ten-edge run took 1092 s of CPU together. The settling run (494 s of CPU), the run from 50 ps (239 s) and the model's values (400 s) ran beside the ten-edge run and ended well before it. The figures were those of the README at fast: lock after 39 cycles, the model within 2.4% and 14.2%.
+
+The operating points take most of the pre-run and part of the ten-edge run. The decks of that run, cut to 0.1 ns of transient and run with `ngspice -b` beside it, gave:
+
+| deck and operating point | CPU (s) | what ngspice did |
+|---|---|---|
+| pre-run as the bench runs it | 97 | dynamic gmin stepping failed, true gmin stepping converged |
+| pre-run, `noopiter` | 99 | the same |
+| pre-run, `gminsteps=0` | 51 | source stepping converged, one node 0.1 mV from the first |
+| pre-run, `gminsteps=10` | 58 | spice3 gmin stepping failed, source stepping converged |
+| ten-edge deck with the pre-run's solution as guesses on all 599 nodes | 38 to 60 | 71 iterations, no stepping |
+| ten-edge deck, guesses on the 174 nodes between the rails only | 93 | dynamic gmin stepping, 2797 iterations in all |
+| ten-edge deck, guesses without the 130 nodes of the bench's sources | 51, against 59 for all nodes beside it | the same solution, the same 71 iterations |
+
+Every deck spends about 13 s expanding the netlist before it starts. An iteration of the operating point with guesses costs about 0.6 s against 0.03 s for an iteration of the transient, and a profile put 74% of that deck's CPU in one loop of ngspice, so the guesses cost more the more nodes they hold.
+
+The pre-run decks at typical and slow (band 3 at 0.730 V and band 0 at 0.744 V, built with the bench's deck builder on the kit's corner files) converged with ngspice's own stepping in 34 s and 23 s, and with `gminsteps=0` in 56 s and 33 s (at typical source stepping failed and ngspice fell back on its transient operating point). Source stepping would therefore help at fast only, and it was left, as was the narrower set of guesses, which saves about 8 s of CPU once. The transient of the ten-edge deck spends its time in the device models (a profile of its first 5 ns showed no other large item), at about 4.4 s of CPU a nanosecond at fast for 191 ns, and its step is set by the edges (14.5 ps on average over the first 5 ns against the largest step of 25 ps). No cut that keeps every deck and every figure as it is was found, so the ten-edge run on one core still sets the bench.
