@@ -23,6 +23,8 @@ Tried and left, each on the 12 ns deck at fast:
 
 `signoff sim signoff/eggtap.toml loop --corner fast --samples 0` on commit d4a2132 took 1571 s of wall time and 2464 s of CPU, while other work held the load average at 9 to 14 on the eight cores and up to three of the decks below ran beside it. The ring deck's lock point was found 41 s after the start. The oscillator deck's point took 72 s and the pre-run 227 s after that, side by side, so the ten-edge run started 276 s after the start and took the remaining 21 minutes. The pre-run and the ten-edge run took 1092 s of CPU together. The settling run (494 s of CPU), the run from 50 ps (239 s) and the model's values (400 s) ran beside the ten-edge run and ended well before it. The figures were those of the README at fast: lock after 39 cycles, the model within 2.4% and 14.2%.
 
+The same command on commit ca52971, whose loop bench differs only in its lock, edge-count and agreement checks, ran with the load average at 2.5 to 7. It took 848 s of wall time and 1814 s of CPU and printed the same figures. The ring deck's lock point took 13 s, the oscillator deck's point 114 s and the pre-run 106 s beside it, and the ten-edge run started after 127 s and took 720 s. The pre-run and the ten-edge run took 819 s of CPU together.
+
 The operating points take most of the pre-run and part of the ten-edge run. The decks of that run, cut to 0.1 ns of transient and run with `ngspice -b` beside it, gave:
 
 | deck and operating point | CPU (s) | what ngspice did |
