@@ -6,7 +6,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: all help venv lock lock-full osc pump phases duty model loop logic sampler-load blocks test signoff pending ci clean
+.PHONY: all help venv lock lock-full duty-decisions osc pump phases duty model loop logic sampler-load blocks test signoff pending ci clean
 
 all: test
 
@@ -26,6 +26,9 @@ lock: venv ## lock run at CORNER in the two-run form, with its plot
 
 lock-full: venv ## whole transistor deck for 130 reference cycles, about two hours a corner
 	EGGTAP_LOOP=full python3 scripts/lock.py --corner $(CORNER) --plot doc/plots/lock_full_$(CORNER).png
+
+duty-decisions: venv ## detector decisions on transistors at the trim search's final codes, two duty runs at typical
+	python3 scripts/duty_decisions.py
 
 osc pump phases duty model loop: venv ## one bench at CORNER without mismatch samples
 	signoff sim signoff/eggtap.toml $@ --corner $(CORNER) --samples 0

@@ -2,6 +2,7 @@
 """Duty cycle bench: trim curves, detector, the RTL's trim search and the trimmed phases"""
 
 import json
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from eggtap import characterise, deck, ngspice, waveform  # noqa: E402
+from tests.logic.detector import Averager, load_case  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TARGET_HZ = 800e6
@@ -42,6 +44,29 @@ SEARCH_PASSES = 3
 AVERAGER_NODES = ["mux_a", "mux_b", "filter_a1", "filter_a", "filter_b1", "filter_b", "ref_r1", "filter_r",
                   "pre_in_a", "pre_in_b"]
 PHASES = [f"v(phase{node})" for node in range(8)]
+# decision runs (EGGTAP_DUTY=decisions): the codes change a logic delay after a reference
+# edge, and the RTL reads cmp on the third edge after that, which holds the second edge's decision
+READ_EDGE = 3
+CODE_CHANGE_S = 0.3e-9
+# cmp is resolved this long after the deciding edge and must hold from then to the read
+DECISION_SETTLE_S = 2e-9
+# one search a bench run, so that each keeps the 20 minutes of a bench run
+DECISION_RUNS = {"balance-decisions": 0, "common-decisions": 1}
+# det_en rises where phase k and phase k+4, starting into the averager, add no step of
+# their own: near the middle of a high half of phase k, which lags phase 0 by k eighths
+# of a period. Set at typical for pair 0 from four 16 ns runs with det_en rising 60 and
+# 30 ps each side of 4.112 ns, the middle of phase 0's high half after the kick, whose
+# averaged difference 3 to 5.5 ns later was +0.8, -2.2, -9.1 and -12.7 mV.
+RELEASE_S = 4.062e-9
+# one search a bench run, so that each keeps the 20 minutes of a bench run
+DECISION_RUNS = {"balance-decisions": 0, "common-decisions": 1}
+# Ring phase of the kick for pair 0, in degrees, after which phase 0 and phase 4 add no
+# start-up step to the averager; each later pair starts 45 degrees further on. From three
+# 80 ns runs of pair 0 at typical with kicks at 0, 108 and -72 degrees, whose averaged
+# difference 5 to 10 ns after the start was +38, -60 and +60 mV and still 4 to 6 mV at the
+# deciding edge.
+DECISION_KICK_DEG = 37
+DECISION_VECTORS = ["v(ref_clk)", "v(cmp)", "v(xdetector.pre_in_a)", "v(xdetector.pre_in_b)"] + PHASES
 
 
 def signed_bits(code):
@@ -312,7 +337,7 @@ def trip_point(values, pre, decisions, window, response, vdd):
 
 
 def trim_search(folder, curves, trips, response):
-    """Run the RTL's own trim search in Icarus on the measured curves; returns the final codes.
+    """Run the RTL's own trim search in Icarus on the measured curves; returns the final codes and its output.
 
     The common curve handed to the search is phase k's duty at the balance code the
     search settles on, which is not known beforehand. The search is therefore rerun with
@@ -331,13 +356,174 @@ def trim_search(folder, curves, trips, response):
         found = json.loads((folder / "trim_output.json").read_text())
         codes = [(pair["balance"], pair["common"]) for pair in found["pairs"]]
         if [balance for balance, _ in codes] == balances:
-            return codes
+            return codes, found
         balances = [balance for balance, _ in codes]
         print(f"duty: search pass {attempt + 1} moved the balance codes to {balances}; running again", flush=True)
     raise RuntimeError(f"the balance codes did not repeat in {SEARCH_PASSES} passes of the trim search")
 
 
+def decision_trials(codes, found, mode, half=False):
+    """Codes of the decision runs of one search: each pair's final code and one each side, and with half the rounding step.
+
+    The pairs searched before hold their final codes and those after it code 0, as in
+    the search. The balance search (mode 0) runs at common code 0, and the common search
+    (mode 1) at the final balance code. The half step is set at the code where the
+    search set it.
+    """
+    trials = []
+    for pair, (balance, common) in enumerate(codes):
+        final = common if mode else balance
+        tried = [(code, 0) for code in (final - 1, final, final + 1) if CODES[0] <= code <= CODES[-1]]
+        if half:
+            listed = found["pairs"][pair]["common_trials" if mode else "balance_trials"]
+            if not listed or listed[-1] % 1 != 0.5:
+                raise waveform.MeasurementError(f"the search lists no rounding trial for pair {pair} in mode {mode}")
+            tried.append((int(listed[-1] - 0.5), 1))
+        for code, step in tried:
+            pairs = [codes[index] + (0, 0) if index < pair else (0, 0, 0, 0) for index in range(4)]
+            pairs[pair] = (balance, code, 0, step) if mode else (code, 0, step, 0)
+            trials.append({"pair": pair, "mode": mode, "code": code, "half": step, "final": final, "codes": pairs})
+    return trials
+
+
+def decision_levels(corner, trial):
+    """Level of every pin that a decision run sets."""
+    levels = code_levels(corner, trial["codes"])
+    for pin, bit in (("sel1", trial["pair"] >> 1), ("sel0", trial["pair"] & 1), ("mode", trial["mode"])):
+        levels[pin] = deck.level(bit, corner.vdd)
+    return levels
+
+
+def decision_stop(pair, release=RELEASE_S):
+    """det_en's rise, the first reference edge and the end of a decision run of a pair."""
+    start = release + pair / (8 * TARGET_HZ)
+    first = start + PERIOD_S - CODE_CHANGE_S
+    return start, first, first + (READ_EDGE - 1) * PERIOD_S + 0.5e-9
+
+
+def read_decision(time, ref_clk, cmp, vdd, read_edge=READ_EDGE):
+    """cmp as the logic samples it on the read edge of ref_clk, and cmp after each earlier edge.
+
+    The deciding edge's level must hold at a logic level from DECISION_SETTLE_S after
+    that edge to the read, or the read is refused.
+    """
+    time = np.asarray(time, dtype=float)
+    cmp = np.asarray(cmp, dtype=float)
+    edges = waveform.rising_edges(time, ref_clk, vdd / 2)
+    if edges.size < read_edge:
+        raise waveform.MeasurementError(f"the run holds {edges.size} reference edges, not {read_edge}")
+    edges = edges[:read_edge]
+    held = [int(level > vdd / 2) for level in waveform.samples_at(time, cmp, edges[:-1] + DECISION_SETTLE_S)]
+
+    # the deciding edge's level up to the read
+    start, stop = edges[-2] + DECISION_SETTLE_S, edges[-1]
+    inside = (time > start) & (time < stop)
+    levels = np.concatenate([cmp[inside], waveform.samples_at(time, cmp, [start, stop])])
+    if not ((levels > 0.8 * vdd).all() or (levels < 0.2 * vdd).all()):
+        raise waveform.MeasurementError(f"cmp does not hold a logic level from {start * 1e9:.2f} to "
+                                        f"{stop * 1e9:.2f} ns, between the deciding edge and the read")
+    return {"decision": int(levels[-1] > vdd / 2), "held": held, "edges": edges}
+
+
+def model_decision(pair, response, trial):
+    """cmp of the search's model for a decision run's input, the averager started at the trip point.
+
+    Returns the decision read on READ_EDGE and the input less the trip, in % of duty.
+    """
+    balance, common, trim_half, common_half = trial["codes"][trial["pair"]]
+    value = pair.detector_input(trial["mode"], balance, common, trim_half, common_half)
+    averager = Averager(list(response))
+    averager.edge(0.0)
+    for _ in range(READ_EDGE - 1):
+        state = averager.edge(value)
+    return int(state > 0.0), value
+
+
+def decision_run(corner, folder, point, trials, name, release=RELEASE_S):
+    """cmp on transistors for each trial of one pair, each run from its own operating point in one deck.
+
+    The detector is held off while the ring starts, and det_en rises as the codes would
+    change. Returns the readings and the CPU.
+    """
+    bench = deck.DetectorOscillator(corner, f"EGGTAP detector decisions, {len(trials)} runs, band {point['band']}")
+    characterise.hold_codes(bench, band=point["band"])
+    for pin, volts in decision_levels(corner, trials[0]).items():
+        bench.controls[pin] = f"dc {volts}"
+    bench.drive_vctl([(0.0, point["vctl"])])
+    bench.kick(characterise.RING_KICK)
+    for node in AVERAGER_NODES:
+        bench.start_at(f"xdetector.{node}", corner.vdd / 2)
+    start, first, stop = decision_stop(trials[0]["pair"], release)
+    bench.step("det_en", [(0.0, 0), (start - deck.EDGE_S / 2, 1)])
+    bench.reference(first)
+    lines = deck.transient(bench.initial, DECISION_VECTORS, stop, STEP_S, f"{name}0.txt")
+    extra = []
+    for index, trial in enumerate(trials[1:], start=1):
+        extra += [f"alter v{pin} dc = {volts}" for pin, volts in decision_levels(corner, trial).items()]
+        extra += [f"tran {STEP_S / 5:.3e} {stop:.6e} 0 {STEP_S:.3e}",
+                  f"wrdata {name}{index}.txt " + " ".join(DECISION_VECTORS)]
+    end = lines.index(".endc")
+    lines = lines[:end] + extra + lines[end:]
+    log, cpu = ngspice.run("\n".join(bench.netlist() + lines) + "\n", folder, name)
+    readings = [decision_reading(folder / f"{name}{index}.txt", trial, corner.vdd, start)
+                for index, trial in enumerate(trials)]
+    return readings, cpu
+
+
+def decision_reading(path, trial, vdd, start=0.0):
+    """cmp of one decision run, the averaged input at the deciding edge (mV) and the duty input of the run's mode (%)."""
+    table = waveform.read_table(path, DECISION_VECTORS)
+    time = table["time"]
+    reading = read_decision(time, table["v(ref_clk)"], table["v(cmp)"], vdd)
+    deciding = reading["edges"][READ_EDGE - 2]
+    reading["averaged_mv"] = 1e3 * float(waveform.samples_at(
+        time, table["v(xdetector.pre_in_a)"] - table["v(xdetector.pre_in_b)"], [deciding])[0])
+    pair = trial["pair"]
+    duty = [100 * waveform.duty_cycle(time, table[f"v(phase{phase})"], vdd / 2, start, deciding)
+            for phase in (pair, pair + 4)]
+    reading["input_pct"] = duty[0] - 50 if trial["mode"] else duty[0] - duty[1]
+    return reading
+
+
+def decisions(corner, folder, point, codes, found, response, mode):
+    """The detector's decisions on transistors in one search beside the search's model.
+
+    Each pair's runs share one deck, because the ring's kick depends on the pair.
+    Returns the disagreements and the CPU.
+    """
+    pairs, _, _ = load_case(folder / "trim_input.json")
+    trials = decision_trials(codes, found, mode)
+    groups = [[trial for trial in trials if trial["pair"] == pair] for pair in range(4)]
+    runs = ngspice.side_by_side(*[lambda group=group, pair=pair: decision_run(
+        corner, folder, point, group, f"decisions{pair}_") for pair, group in enumerate(groups)])
+    cpu = sum(cpu for _, cpu in runs)
+    disagreements = 0
+    search = "common" if mode else "balance"
+    for group, (readings, _) in zip(groups, runs):
+        for trial, reading in zip(group, readings):
+            model, value = model_decision(pairs[trial["pair"]], response, trial)
+            agree = model == reading["decision"]
+            disagreements += not agree
+            code = f"{trial['code']:+d}" + (" and half" if trial["half"] else "")
+            print(f"duty: pair {trial['pair']} {search} {code} (final {trial['final']:+d}): "
+                  f"cmp {reading['decision']} on transistors, {model} in the model, "
+                  f"{'agreeing' if agree else 'DISAGREEING'}; model input {value:+.3f}% from the trip, "
+                  f"{reading['input_pct']:+.3f}% and {reading['averaged_mv']:+.2f} mV averaged on transistors, "
+                  f"cmp {reading['held'][0]} after the first edge", flush=True)
+            print(f"decision_transistor_cmp = {reading['decision']}")
+            print(f"decision_model_cmp = {model}")
+            print(f"decision_input_pct = {reading['input_pct']:.4f}")
+    print(f"duty: {disagreements} of {len(trials)} decisions of the {search} search differ from the search's model "
+          f"({cpu:.0f} s in {len(groups)} decks)", flush=True)
+    print(f"decision_disagreements = {disagreements}")
+    print(f"decision_cpu_s = {cpu:.0f}")
+    return disagreements, cpu
+
+
 def main():
+    run = os.environ.get("EGGTAP_DUTY", "")
+    if run not in ("", *DECISION_RUNS):
+        raise SystemExit(f"EGGTAP_DUTY={run} is not a run of the duty bench")
     corner = ngspice.Corner()
     folder = corner.folder
     print(f"duty: corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C, seed '{corner.seed}'", flush=True)
@@ -374,7 +560,11 @@ def main():
     print(f"detector_second_edge_fraction = {response[1]:.4f}")
 
     # the RTL's search, then the phases at its codes
-    codes = trim_search(folder, curves, trips, response)
+    codes, found = trim_search(folder, curves, trips, response)
+    if run:
+        _, cpu = decisions(corner, folder, point, codes, found, response, DECISION_RUNS[run])
+        print(f"cpu_s = {cpu_total + cpu:.0f}")
+        return 0
     results, cpu = oscillator_duty(corner, folder, point, [codes], "trimmed", FINAL_SETTLE_S, FINAL_PERIODS)
     duty, edges = results[0]
     cpu_total += cpu

@@ -495,3 +495,52 @@ class Detector(Deck):
                      f"xdivider_input{phase} phase{phase} vdd vss divider_input"]
         deck.append("")
         return deck
+
+
+class DetectorOscillator(Oscillator):
+    """The oscillator deck with the duty detector itself on the eight phases and its 50 MHz reference.
+
+    The blocks, the divider inputs and the lanes' loads come as in the oscillator deck,
+    and the detector replaces its devices on the phase pins and the stand-in on its bias
+    input. The reference reaches the detector's clock through the top level's buffer,
+    and cmp drives the logic's input.
+    """
+
+    NETS = Oscillator.NETS | {"ref"}
+
+    def reference(self, first_edge):
+        """50 MHz reference on ref_clk through a source impedance, buffered onto ref as in the top level."""
+        vdd = self.corner.vdd
+        period = 1 / REFERENCE_HZ
+        self.lines += [
+            f"vref ref_source 0 pulse(0 {vdd} {first_edge - EDGE_S / 2:.6e} {EDGE_S} {EDGE_S} "
+            f"{period / 2 - EDGE_S:.6e} {period:.6e})",
+            f"rref ref_source ref_clk {SOURCE_OHM}",
+            "xrefbuf1 ref_clk vss vss vdd vdd ref_bar sky130_fd_sc_hd__inv_2",
+            "xrefbuf2 ref_bar vss vss vdd vdd ref sky130_fd_sc_hd__inv_4",
+        ]
+
+    def netlist(self):
+        pins = ["en", "band2", "band1", "band0"]
+        pins += [f"{trim}{pair}_{bit}" for trim in ("trim", "common") for pair in range(4) for bit in range(5)]
+        pins += [f"{trim}{pair}_half" for trim in ("trim", "common") for pair in range(4)]
+        pins += ["det_en", "sel1", "sel0", "mode"]
+        deck = self.preamble(pins)
+        deck.append("* blocks as joined in the top level")
+        deck += oscillator_blocks()
+        deck.append("* stand-in for the pump's bias input")
+        deck.append("xstand_in_ibias_cp ibias_cp ibias_cp vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 "
+                    "ad=2.32 as=2.32 pd=16.58 ps=16.58")
+        deck += [f"cw_{net} {net} vss {farads}" for net, farads in top_wires(self.NETS).items()]
+        deck.append("")
+        deck.append("* divider input on every phase, the duty detector on all eight")
+        deck += [f"xdivider_input{index} phase{index} vdd vss divider_input" for index in range(8)]
+        nets = {f"ph{index}": f"phase{index}" for index in range(8)}
+        nets.update({port: port for port in ("sel1", "sel0", "mode", "cmp", "vdd", "vss")})
+        nets.update({"en": "det_en", "clk": "ref", "ibias": "ibias_buf"})
+        deck.append(instance("duty_detector", "xdetector", nets))
+        deck.append("* the logic's input on cmp")
+        deck.append("xcmp_load cmp vss vss vdd vdd cmp_bar sky130_fd_sc_hd__inv_2")
+        deck.append("")
+        deck += sampler_loads(self.samplers)
+        return deck

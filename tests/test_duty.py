@@ -229,3 +229,185 @@ def test_code_levels_two_complement_bits():
     assert levels["trim2_half"] == 1.8
     assert levels["common2_half"] == 0.0
     assert levels["trim0_4"] == 0.0
+
+
+def square(time, period, first_rise, share, vdd=1.8, edge=50e-12):
+    """A clock of the given period and duty with linear edges, crossing half way up at first_rise."""
+    phase = np.mod(time - first_rise + edge / 2, period)
+    high = share * period
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - high) / edge, 0, 1)
+    return vdd * (rising - falling)
+
+
+def cmp_wave(time, edges, decisions, delay=300e-12, start=0, vdd=1.8, edge=50e-12):
+    """cmp that moves to each decision a latch delay after its edge."""
+    level = np.full(time.size, float(start))
+    for instant, decision in zip(edges, decisions):
+        level = np.where(time >= instant + delay, float(decision), level)
+    # real edges, not steps, so the sampling interpolates
+    smooth = np.convolve(level, np.ones(10) / 10, mode="same")
+    smooth[:10] = level[:10]
+    return vdd * smooth
+
+
+def decision_table(decisions, vdd=1.8, shares=(0.52, 0.48), stop=None):
+    """A decision run's vectors: the reference, cmp moving after each edge and a pair of known duty."""
+    _, first, end = duty.decision_stop(0)
+    time = np.arange(0, end if stop is None else stop, 5e-12)
+    edges = first + np.arange(3) * duty.PERIOD_S
+    # the reference source starts with its first edge
+    ref_clk = square(time, duty.PERIOD_S, first, 0.5, vdd, edge=100e-12)
+    ref_clk[time < first - duty.PERIOD_S / 4] = 0.0
+    table = {"time": time, "v(ref_clk)": ref_clk, "v(cmp)": cmp_wave(time, edges, decisions, vdd=vdd),
+             "v(xdetector.pre_in_a)": np.full(time.size, 0.9031), "v(xdetector.pre_in_b)": np.full(time.size, 0.9)}
+    for phase in range(8):
+        share = shares[0] if phase < 4 else shares[1]
+        table[f"v(phase{phase})"] = square(time, 1.25e-9, 0.3e-9 + phase * 156.25e-12, share, vdd)
+    return table, edges
+
+
+def write_table(path, table):
+    names = list(table)
+    path.write_text(" ".join(names) + "\n" + "\n".join(
+        " ".join(f"{table[name][row]:.9e}" for name in names) for row in range(table["time"].size)) + "\n")
+
+
+def test_read_decision_takes_the_second_edges_decision():
+    print("duty test: cmp read on the third edge holds the second edge's decision, in both orders")
+    for decisions, expected in (([0, 1, 0], 1), ([1, 0, 1], 0)):
+        table, edges = decision_table(decisions)
+        reading = duty.read_decision(table["time"], table["v(ref_clk)"], table["v(cmp)"], 1.8)
+        assert reading["decision"] == expected
+        assert reading["held"] == decisions[:2]
+        assert reading["edges"] == pytest.approx(edges, abs=1e-12)
+        # read one edge early, the first edge's decision shows instead
+        early = duty.read_decision(table["time"], table["v(ref_clk)"], table["v(cmp)"], 1.8, read_edge=2)
+        assert early["decision"] == decisions[0] != expected
+
+
+def test_read_decision_refuses_a_move_before_the_read():
+    print("duty test: cmp that moves between the deciding edge and the read, or sits between levels, fails")
+    table, edges = decision_table([0, 1, 1])
+    time = table["time"]
+    # a latch that decides on the falling edge after the second rising edge
+    late = cmp_wave(time, [edges[0], edges[1] + duty.PERIOD_S / 2], [0, 1])
+    with pytest.raises(MeasurementError):
+        duty.read_decision(time, table["v(ref_clk)"], late, 1.8)
+    halfway = np.where(time > edges[1] + 1e-9, 0.9, table["v(cmp)"])
+    with pytest.raises(MeasurementError):
+        duty.read_decision(time, table["v(ref_clk)"], halfway, 1.8)
+
+
+def test_read_decision_needs_the_read_edge():
+    print("duty test: a run that stops before the third edge fails")
+    _, first, _ = duty.decision_stop(0)
+    table, _ = decision_table([0, 1, 0], stop=first + 2 * duty.PERIOD_S - 1e-9)
+    with pytest.raises(MeasurementError):
+        duty.read_decision(table["time"], table["v(ref_clk)"], table["v(cmp)"], 1.8)
+
+
+def test_decision_reading_known_answer(tmp_path):
+    print("duty test: a decision run's file gives cmp, the averaged input and the duty input of each mode")
+    table, _ = decision_table([1, 0, 1], shares=(0.52, 0.48))
+    path = tmp_path / "run.txt"
+    write_table(path, table)
+    trial = {"pair": 1, "mode": 0}
+    reading = duty.decision_reading(path, trial, 1.8)
+    assert reading["decision"] == 0
+    assert reading["averaged_mv"] == pytest.approx(3.1)
+    assert reading["input_pct"] == pytest.approx(4.0, abs=0.05)
+    assert duty.decision_reading(path, {"pair": 1, "mode": 1}, 1.8)["input_pct"] == pytest.approx(2.0, abs=0.05)
+    swapped, _ = decision_table([1, 0, 1], shares=(0.48, 0.52))
+    write_table(path, swapped)
+    assert duty.decision_reading(path, trial, 1.8)["input_pct"] == pytest.approx(-4.0, abs=0.05)
+
+
+def test_decision_reading_missing_vector_fails(tmp_path):
+    print("duty test: a decision run without cmp, or with a garbled line, fails")
+    table, _ = decision_table([0, 1, 0])
+    del table["v(cmp)"]
+    path = tmp_path / "run.txt"
+    write_table(path, table)
+    with pytest.raises(MeasurementError):
+        duty.decision_reading(path, {"pair": 0, "mode": 0}, 1.8)
+    table, _ = decision_table([0, 1, 0])
+    write_table(path, table)
+    path.write_text(path.read_text().replace("e-", "x-", 1))
+    with pytest.raises(MeasurementError):
+        duty.decision_reading(path, {"pair": 0, "mode": 0}, 1.8)
+
+
+def search_output(balance_trials, common_trials):
+    return {"pairs": [{"balance_trials": balance, "common_trials": common}
+                      for balance, common in zip(balance_trials, common_trials)]}
+
+
+def test_decision_trials_hold_the_search_codes():
+    print("duty test: decision runs at each final code and one each side, other pairs as the search holds them")
+    codes = [(1, -1), (-16, 3), (15, 0), (2, 2)]
+    found = search_output([[0, 8, 4, 2, 1, 0.5], [0, -8, -12, -14, -15, -15.5], [0, 8, 12, 14, 15, 14.5],
+                           [0, 8, 4, 2, 1, 1.5]], [[0, -1.5]] * 4)
+    balance = duty.decision_trials(codes, found, 0)
+    assert [(trial["pair"], trial["code"]) for trial in balance] == [
+        (0, 0), (0, 1), (0, 2), (1, -16), (1, -15), (2, 14), (2, 15), (3, 1), (3, 2), (3, 3)]
+    # pair 2 in its balance search: pairs 0 and 1 at their final codes, pair 3 at 0, its own common at 0
+    assert balance[5]["codes"] == [(1, -1, 0, 0), (-16, 3, 0, 0), (14, 0, 0, 0), (0, 0, 0, 0)]
+    common = duty.decision_trials(codes, found, 1)
+    assert [trial["code"] for trial in common if trial["pair"] == 1] == [2, 3, 4]
+    assert common[4]["codes"] == [(1, -1, 0, 0), (-16, 3, 0, 0), (0, 0, 0, 0), (0, 0, 0, 0)]
+    assert all(trial["mode"] == 1 and trial["final"] == codes[trial["pair"]][1] for trial in common)
+
+    # the rounding step at the code the search set its half bit
+    halves = [trial for trial in duty.decision_trials(codes, found, 0, half=True) if trial["half"]]
+    assert [(trial["pair"], trial["code"]) for trial in halves] == [(0, 0), (1, -16), (2, 14), (3, 1)]
+    assert halves[3]["codes"][3] == (1, 0, 1, 0)
+    assert duty.decision_trials(codes, found, 1, half=True)[3]["codes"][0] == (1, -2, 0, 1)
+    with pytest.raises(MeasurementError):
+        duty.decision_trials(codes, search_output([[0, 8]] * 4, [[0]] * 4), 0, half=True)
+
+
+def test_decision_levels_select_the_pair_and_mode():
+    print("duty test: sel and mode of a decision run")
+
+    class Corner:
+        vdd = 1.8
+
+    trial = {"pair": 2, "mode": 1, "codes": [(1, -1, 0, 0), (1, -1, 0, 0), (1, -3, 0, 1), (0, 0, 0, 0)]}
+    levels = duty.decision_levels(Corner, trial)
+    assert (levels["sel1"], levels["sel0"], levels["mode"]) == (1.8, 0.0, 1.8)
+    assert "det_en" not in levels
+    assert levels["common2_half"] == 1.8 and levels["trim2_half"] == 0.0
+    assert duty.decision_levels(Corner, {**trial, "pair": 1, "mode": 0})["sel0"] == 1.8
+
+
+def test_decision_stop_follows_the_pair_and_the_read_edge():
+    print("duty test: det_en of pair k rises k eighths of a ring period later, and the run ends past the third edge")
+    start, first, stop = duty.decision_stop(0)
+    assert start == pytest.approx(duty.RELEASE_S)
+    later, later_first, _ = duty.decision_stop(3)
+    assert later - start == pytest.approx(3 * 156.25e-12)
+    assert later_first - later == pytest.approx(first - start)
+    # the codes change a logic delay after an edge, so the first edge comes a period less that delay later
+    assert first - start == pytest.approx(duty.PERIOD_S - duty.CODE_CHANGE_S)
+    assert first + 2 * duty.PERIOD_S < stop < first + 2 * duty.PERIOD_S + 1e-9
+
+
+def test_model_decision_follows_the_input_sign():
+    print("duty test: the search's model decides on the sign of the input less the trip, in both modes")
+    from tests.logic.detector import Pair
+    data = {"balance_curve_pct": [0.4 * code + 0.1 for code in range(-16, 16)],
+            "common_curve_pct": [50.5 + 0.25 * code for code in range(-16, 16)],
+            "trip_offset_pct": [0.3, 0.6], "half_balance_pct": 0.2, "half_common_pct": 0.12}
+    pair = Pair(data, "pair")
+    response = [0.787, 0.959, 0.993, 1.0]
+
+    def trial(mode, balance, common, trim_half=0, common_half=0):
+        return {"pair": 0, "mode": mode, "codes": [(balance, common, trim_half, common_half)] + [(0, 0, 0, 0)] * 3}
+
+    assert duty.model_decision(pair, response, trial(0, 0, 0)) == (0, pytest.approx(-0.2))
+    assert duty.model_decision(pair, response, trial(0, 1, 0)) == (1, pytest.approx(0.2))
+    assert duty.model_decision(pair, response, trial(0, 0, 0, trim_half=1))[1] == pytest.approx(0.0)
+    assert duty.model_decision(pair, response, trial(1, 1, 0)) == (0, pytest.approx(-0.1))
+    assert duty.model_decision(pair, response, trial(1, 1, 1)) == (1, pytest.approx(0.15))
+    assert duty.model_decision(pair, response, trial(1, 1, 0, common_half=1)) == (1, pytest.approx(0.02))

@@ -15,6 +15,9 @@ REALISTIC_STEP = [0.82, 0.999]
 # An averager with a 14 ns time constant, as the detector's first cut had
 SLOW_STEP = [0.76, 0.943, 0.986, 0.997]
 
+# The present detector's response at typical, from `make duty` on commit d4a2132
+PRESENT_STEP = [0.787, 0.959, 0.993, 1.0]
+
 
 def pair(duty_k, duty_k4, step=0.3, offsets=(0.0, 0.0)):
     """A pair whose outputs move by step per code in each trim."""
@@ -119,18 +122,23 @@ def test_search_flags_range_end(tmp_path, points, codes, fail):
     assert result["trim_fail"] == fail
 
 
-def test_second_edge_read_is_caught(tmp_path):
-    # With the slow averager, the first-edge decision at +8 and at -8 still
-    # carries 24% of the step from code 0.
+@pytest.mark.parametrize("step_response", [
+    pytest.param(PRESENT_STEP, id="present", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: with the present averager the patched search ends on the RTL's codes")),
+    pytest.param(SLOW_STEP, id="first_cut"),
+])
+def test_second_edge_read_is_caught(tmp_path, step_response):
+    # The first-edge decision at +8 and at -8 still carries a share of the step from code 0.
     pairs = [pair_at(-6.25, 0.2), pair_at(0.4, 0.2), pair_at(6.3, -0.2), pair_at(-0.4, 0.2)]
-    case = write_case(tmp_path, pairs, step_response=SLOW_STEP)
+    case = write_case(tmp_path, pairs, step_response=step_response)
     good = trim_search.search(case, tmp_path / "good.json")
     assert [entry["balance"] for entry in good["pairs"]] == [-6, 0, 6, 0]
 
     faulty_rtl = patched_rtl(FAULTS / "trim_cmp_second_edge.patch", tmp_path / "faulty")
     faulty = trim_search.search(case, tmp_path / "faulty.json", rtl=faulty_rtl)
     misses = [abs(bad["balance"] - right["balance"]) for bad, right in zip(faulty["pairs"], good["pairs"])]
-    print(f"second-edge read: balance codes {[entry['balance'] for entry in faulty['pairs']]}")
+    print(f"second-edge read: balance codes {[entry['balance'] for entry in faulty['pairs']]}, "
+          f"common codes {[entry['common'] for entry in faulty['pairs']]}")
     assert misses[0] > 1 and misses[2] > 1
 
 

@@ -142,4 +142,11 @@ A half step that is left out is taken as half the change of the curve from c to 
 
 The output file gives for each pair the final `balance` and `common` codes, the difference and duty that the curves give there, and the codes tried in order (`balance_trials`, `common_trials`, with the rounding trial listed as c + 0.5), followed by `trim_fail` and the number of cycles. A missing or garbled input stops the run with exit code 2 and writes no output.
 
-`tests/faults/trim_cmp_second_edge.patch` makes the search sample `cmp` on the second edge, so that it acts on the detector's first-edge decision. With a step response of 82% at the first edge and 99.9% at the second, the rounding comparison hides most of this fault. The wrong decision comes at the trial of ±8, whose first-edge reading still carries 1.44 codes of the step from code 0, and the rounding then recovers one code. On linear curves the patched search therefore ends at most one code from the RTL's result, in a scan of balance points across the range made with a Python copy of the search, and in Icarus a pair at 52.05% and 47.95% ends at −7 with the RTL and at −8 with the patch. The test therefore uses an averager with a 14 ns time constant, as the detector's first cut had (76%, 94.3%, 98.6% and 99.7% at the first four edges). With it, pairs whose balance points lie at −6.25 and +6.3 end at −6 and +6 with the RTL and at −8 and +8 with the patch, and `tests/logic/test_trim_search.py` requires the patched search to miss by more than one code.
+`tests/faults/trim_cmp_second_edge.patch` makes the search sample `cmp` on the second edge, so that it acts on the detector's first-edge decision. The wrong decision comes at the trial of ±8, whose first-edge reading still carries a share of the step from code 0, and the rounding comparison then recovers most of it. `tests/logic/test_trim_search.py` runs four pairs whose balance points lie at −6.25, +0.4, +6.3 and −0.4 codes, and requires the patched search to miss the first and the third by more than one code. It runs the case with two step responses:
+
+| step response at edges 1 to 4 | RTL | patched search |
+|---|---|---|
+| 0.787, 0.959, 0.993, 1 (present detector, duty bench at typical, `make duty` on commit d4a2132) | −6, 0, +6, 0 | −6, 0, +6, 0 |
+| 0.76, 0.943, 0.986, 0.997 (first cut's averager, 14 ns time constant) | −6, 0, +6, 0 | −8, 0, +8, 0 |
+
+With the present detector the patched search ends on the RTL's own codes, so this test does not catch the fault. That case is a listed miss, run as an expected failure that must keep failing. The first-cut case shows that the test does see the fault when the averager is slower.
