@@ -44,8 +44,8 @@ SEARCH_PASSES = 3
 AVERAGER_NODES = ["mux_a", "mux_b", "filter_a1", "filter_a", "filter_b1", "filter_b", "ref_r1", "filter_r",
                   "pre_in_a", "pre_in_b"]
 PHASES = [f"v(phase{node})" for node in range(8)]
-# decision runs (EGGTAP_DUTY=decisions): the codes change a logic delay after a reference
-# edge, and the RTL reads cmp on the third edge after that, which holds the second edge's decision
+# decision runs (EGGTAP_DUTY): the codes change a logic delay after a reference edge, and
+# the RTL reads cmp on the third edge after that, which holds the second edge's decision
 READ_EDGE = 3
 CODE_CHANGE_S = 0.3e-9
 # cmp is resolved this long after the deciding edge and must hold from then to the read
@@ -58,14 +58,6 @@ DECISION_RUNS = {"balance-decisions": 0, "common-decisions": 1}
 # 30 ps each side of 4.112 ns, the middle of phase 0's high half after the kick, whose
 # averaged difference 3 to 5.5 ns later was +0.8, -2.2, -9.1 and -12.7 mV.
 RELEASE_S = 4.062e-9
-# one search a bench run, so that each keeps the 20 minutes of a bench run
-DECISION_RUNS = {"balance-decisions": 0, "common-decisions": 1}
-# Ring phase of the kick for pair 0, in degrees, after which phase 0 and phase 4 add no
-# start-up step to the averager; each later pair starts 45 degrees further on. From three
-# 80 ns runs of pair 0 at typical with kicks at 0, 108 and -72 degrees, whose averaged
-# difference 5 to 10 ns after the start was +38, -60 and +60 mV and still 4 to 6 mV at the
-# deciding edge.
-DECISION_KICK_DEG = 37
 DECISION_VECTORS = ["v(ref_clk)", "v(cmp)", "v(xdetector.pre_in_a)", "v(xdetector.pre_in_b)"] + PHASES
 
 
@@ -363,7 +355,7 @@ def trim_search(folder, curves, trips, response):
 
 
 def decision_trials(codes, found, mode, half=False):
-    """Codes of the decision runs of one search: each pair's final code and one each side, and with half the rounding step.
+    """Codes of the decision runs of one search: each final code and one each side, with half the rounding step.
 
     The pairs searched before hold their final codes and those after it code 0, as in
     the search. The balance search (mode 0) runs at common code 0, and the common search
@@ -471,13 +463,19 @@ def decision_run(corner, folder, point, trials, name, release=RELEASE_S):
 
 
 def decision_reading(path, trial, vdd, start=0.0):
-    """cmp of one decision run, the averaged input at the deciding edge (mV) and the duty input of the run's mode (%)."""
+    """cmp of one decision run, the averaged input (mV) and the duty input of the run's mode (%).
+
+    The averaged input is the preamp inputs' difference at the deciding edge, and its
+    mean over the ring period before that edge, without the 800 MHz ripple.
+    """
     table = waveform.read_table(path, DECISION_VECTORS)
     time = table["time"]
     reading = read_decision(time, table["v(ref_clk)"], table["v(cmp)"], vdd)
     deciding = reading["edges"][READ_EDGE - 2]
-    reading["averaged_mv"] = 1e3 * float(waveform.samples_at(
-        time, table["v(xdetector.pre_in_a)"] - table["v(xdetector.pre_in_b)"], [deciding])[0])
+    difference = table["v(xdetector.pre_in_a)"] - table["v(xdetector.pre_in_b)"]
+    reading["averaged_mv"] = 1e3 * float(waveform.samples_at(time, difference, [deciding])[0])
+    grid = np.linspace(deciding - 1 / TARGET_HZ, deciding, 401)
+    reading["averaged_mean_mv"] = 1e3 * float(np.mean(waveform.samples_at(time, difference, grid)[:-1]))
     pair = trial["pair"]
     duty = [100 * waveform.duty_cycle(time, table[f"v(phase{phase})"], vdd / 2, start, deciding)
             for phase in (pair, pair + 4)]
@@ -485,14 +483,14 @@ def decision_reading(path, trial, vdd, start=0.0):
     return reading
 
 
-def decisions(corner, folder, point, codes, found, response, mode):
+def decisions(corner, folder, point, codes, found, response, mode, half=False):
     """The detector's decisions on transistors in one search beside the search's model.
 
     Each pair's runs share one deck, because the ring's kick depends on the pair.
     Returns the disagreements and the CPU.
     """
     pairs, _, _ = load_case(folder / "trim_input.json")
-    trials = decision_trials(codes, found, mode)
+    trials = decision_trials(codes, found, mode, half)
     groups = [[trial for trial in trials if trial["pair"] == pair] for pair in range(4)]
     runs = ngspice.side_by_side(*[lambda group=group, pair=pair: decision_run(
         corner, folder, point, group, f"decisions{pair}_") for pair, group in enumerate(groups)])
@@ -508,7 +506,8 @@ def decisions(corner, folder, point, codes, found, response, mode):
             print(f"duty: pair {trial['pair']} {search} {code} (final {trial['final']:+d}): "
                   f"cmp {reading['decision']} on transistors, {model} in the model, "
                   f"{'agreeing' if agree else 'DISAGREEING'}; model input {value:+.3f}% from the trip, "
-                  f"{reading['input_pct']:+.3f}% and {reading['averaged_mv']:+.2f} mV averaged on transistors, "
+                  f"{reading['input_pct']:+.3f}% on transistors, averaged {reading['averaged_mv']:+.2f} mV at the edge "
+                  f"and {reading['averaged_mean_mv']:+.2f} mV over the period before, "
                   f"cmp {reading['held'][0]} after the first edge", flush=True)
             print(f"decision_transistor_cmp = {reading['decision']}")
             print(f"decision_model_cmp = {model}")
@@ -562,7 +561,9 @@ def main():
     # the RTL's search, then the phases at its codes
     codes, found = trim_search(folder, curves, trips, response)
     if run:
-        _, cpu = decisions(corner, folder, point, codes, found, response, DECISION_RUNS[run])
+        # the rounding step's runs add one run to each deck, about 200 s of wall time
+        half = os.environ.get("EGGTAP_DUTY_HALF", "0") == "1"
+        _, cpu = decisions(corner, folder, point, codes, found, response, DECISION_RUNS[run], half)
         print(f"cpu_s = {cpu_total + cpu:.0f}")
         return 0
     results, cpu = oscillator_duty(corner, folder, point, [codes], "trimmed", FINAL_SETTLE_S, FINAL_PERIODS)

@@ -25,6 +25,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     # the ring's kick of the decision runs is set at typical
     parser.add_argument("--corner", default="typical", choices=["typical"])
+    parser.add_argument("--half", action="store_true", help="also run each rounding step with its half bit")
     parser.add_argument("--logs", default=str(ROOT / "build" / "duty_decisions"), help="folder for each run's output")
     arguments = parser.parse_args()
     logs = Path(arguments.logs)
@@ -35,9 +36,11 @@ def main():
     for search in SEARCHES:
         command = ["signoff", "sim", CONFIG, "duty", "--corner", arguments.corner, "--samples", "0"]
         print(f"duty decisions: EGGTAP_DUTY={search}-decisions " + " ".join(command), flush=True)
+        environment = {**os.environ, "EGGTAP_DUTY": f"{search}-decisions",
+                       "EGGTAP_DUTY_HALF": "1" if arguments.half else "0"}
         begun = time.time()
-        result = subprocess.run(command, cwd=ROOT, env={**os.environ, "EGGTAP_DUTY": f"{search}-decisions"},
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, check=False)
+        result = subprocess.run(command, cwd=ROOT, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                text=True, check=False)
         wall = time.time() - begun
         print(result.stdout, end="", flush=True)
 

@@ -322,6 +322,14 @@ def test_decision_reading_known_answer(tmp_path):
     write_table(path, swapped)
     assert duty.decision_reading(path, trial, 1.8)["input_pct"] == pytest.approx(-4.0, abs=0.05)
 
+    # an 800 MHz ripple moves the reading at the edge but not its mean over the period
+    time = swapped["time"]
+    swapped["v(xdetector.pre_in_a)"] = 0.9031 + 0.004 * np.sin(2 * np.pi * 800e6 * time + 1.0)
+    write_table(path, swapped)
+    rippled = duty.decision_reading(path, trial, 1.8)
+    assert rippled["averaged_mean_mv"] == pytest.approx(3.1, abs=0.05)
+    assert abs(rippled["averaged_mv"] - 3.1) > 1.0
+
 
 def test_decision_reading_missing_vector_fails(tmp_path):
     print("duty test: a decision run without cmp, or with a garbled line, fails")
@@ -411,3 +419,43 @@ def test_model_decision_follows_the_input_sign():
     assert duty.model_decision(pair, response, trial(1, 1, 0)) == (0, pytest.approx(-0.1))
     assert duty.model_decision(pair, response, trial(1, 1, 1)) == (1, pytest.approx(0.15))
     assert duty.model_decision(pair, response, trial(1, 1, 0, common_half=1)) == (1, pytest.approx(0.02))
+
+
+def test_detector_oscillator_deck_holds_the_detector_on_every_phase(monkeypatch, tmp_path):
+    print("duty test: the decision deck builds the oscillator's blocks, then the detector itself on the eight phases")
+    from types import SimpleNamespace
+    from eggtap import deck
+    monkeypatch.setattr(deck, "bench_loads", lambda corner: tmp_path / "bench_loads.spice")
+    corner = SimpleNamespace(vdd=1.8, includes=lambda top=None: "* includes")
+    bench = deck.DetectorOscillator(corner, "decisions")
+    bench.reference(23.762e-9)
+    lines = "\n".join(bench.netlist()).splitlines()
+    names = [line.split()[0] for line in lines if line[:1] in ("x", "X")]
+    oscillator = [line.split()[0] for line in deck.Oscillator(corner, "oscillator").netlist() if line[:1] in ("x", "X")]
+    blocks = ["xbias", "xreplica", "xring", "xpair0", "xpair1", "xpair2", "xpair3"]
+    assert [name for name in names if name in blocks] == blocks
+    assert oscillator.index("xpair3") - oscillator.index("xbias") == names.index("xpair3") - names.index("xbias")
+    assert not any(name.startswith("xdetector_input") or name == "xstand_in_ibias_buf" for name in names)
+    detector = next(line for line in lines if line.startswith("xdetector "))
+    fields = detector.split()
+    assert fields[1:9] == [f"phase{index}" for index in range(8)]
+    assert fields[-1] == "duty_detector" and "det_en" in fields and "ref" in fields and "ibias_buf" in fields
+    assert any(line.startswith("vref ref_source 0 pulse(0 1.8 2.3712") for line in lines)
+    assert "cw_ref ref vss 5f" in lines
+    assert sum(name.startswith("xsampler") for name in names) == 32
+
+
+def test_decisions_script_reads_each_figure():
+    print("duty test: the decisions script reads every printed value of a figure and nothing else")
+    import importlib.util
+    path = Path(__file__).resolve().parents[1] / "scripts" / "duty_decisions.py"
+    spec = importlib.util.spec_from_file_location("duty_decisions", path)
+    script = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(script)
+    text = ("duty: 2 of 12 decisions differ\ndecision_disagreements = 2\ndecision_transistor_cmp = 1\n"
+            "decision_transistor_cmp = 0\nold_decision_disagreements = 5\ncpu_s = 2343\n")
+    assert script.figures(text, "decision_disagreements") == [2.0]
+    assert script.figures(text, "decision_transistor_cmp") == [1.0, 0.0]
+    assert script.figures(text, "cpu_s") == [2343.0]
+    assert script.figures(text.replace("decision_disagreements = 2", "decision_disagreements = two"),
+                          "decision_disagreements") == []
