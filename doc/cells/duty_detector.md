@@ -125,3 +125,55 @@ At each edge the bench records the duty of phase 0 and phase 4 over the cycle be
 The figures come from the duty bench at each corner without mismatch. Over samples 1 to 10 at typical the mode 0 trip ran from +0.20% to +0.66% and the mode 1 trip from +0.54% to +0.97%.
 
 The decisions are compared with the preamp input at the clock edge, but the latch sees the preamp output, which lags it through the third pole (about 3.5 ns). On a steep part of a ramp the bracket therefore shifts by up to about 8 mV. At fast the mode 0 ramp fell by 48 mV in the cycle before an edge that still decided 1 at -10.6 mV, so the mode 0 trip there is probably about 0.4% too low. `benches/dev/trim_reference.sp` gave a mode 1 trip of +0.31% at typical and -0.45% at slow. That bench drives phase 0 through other buffers and loads, and the difference at slow is not explained yet.
+
+The trip is measured with pair 0 selected, and the search takes it for all four pairs. Measuring each pair's own trip in the same way takes three more detector runs of 268 ns, each with the stand-in buffer on phases k and k+4 and `sel` at k. The detector run took 174 s of CPU at typical in the run of commit 0c4c1e4 (`make duty-decisions`), where the whole flow up to the search took 313 s, so the bench would need about 520 s more CPU a run, or about 6800 s over the thirteen duty runs of CI, Beside the bench's two decks they would make five decks at once, and after them they would add at least 175 s of wall time, against the bench's 300 s to 430 s in CI. This is not done. The decision runs below show each pair's own trip on the real phases instead.
+
+## Decisions on transistors
+
+`make duty-decisions` checks the trim search's decisions on transistors at typical. It runs the duty bench twice through `signoff sim` (`scripts/duty_decisions.py`), with `EGGTAP_DUTY=balance-decisions` and then `EGGTAP_DUTY=common-decisions`, so that each run keeps the 20 minutes of a bench run. Each run goes through the bench's own flow (lock point, curves, detector run and the RTL's search) and then, for each pair, runs the detector on transistors at the pair's final code and one code each side. The balance search is run in mode 0 at common code 0, and the common search in mode 1 at the final balance code. The pairs searched before the pair under test hold their final codes and the later pairs code 0, as in the search. The bench prints the decision on transistors beside that of the search's model (`tests/logic/detector.py`) for the same codes, and the number of disagreements. The script exits with 1 when any decision disagrees.
+
+The deck (`DetectorOscillator` in `eggtap/deck.py`) is the oscillator deck with the duty detector itself on the eight phases in place of its phase-pin devices, its reference through the top level's two-inverter buffer, and the logic's inverter on `cmp`. vctl is forced to the lock point, and every code, `sel` and `mode` are held from the run's own operating point, so no trim leg settles inside the run. The averager's nodes start at vdd/2, as in the detector run. det_en is held low while the ring starts and rises at 4.062 ns plus k eighths of a period for pair k, near the middle of a high half of phase k, because a square wave that starts into the averager elsewhere in its cycle adds a step of its own (the note on the decision runs' start). The rise of det_en stands for the change of codes, so the first reference edge comes 19.7 ns later, and `cmp` is read on the third rising edge of `ref_clk`, where the logic samples it. The read is refused unless `cmp` holds one logic level from 2 ns after the second edge to the read. The model is started at the trip point and read after two edges, as the averager starts at a zero difference.
+
+The ring is not locked to the reference in this deck, so the latch samples the 800 MHz ripple at another point of its cycle than on the chip. By estimate, the third pole (2 ns) passes about a tenth of the preamp inputs' ripple to the latch.
+
+At typical the search ended at balance +1 and common -1 for every pair. The balance runs gave these decisions (run of commit 0c4c1e4, `make duty-decisions`). The transistor input is phase k less phase k+4 from the rise of det_en to the deciding edge, and the averaged difference is that of the preamp inputs at the deciding edge, ripple included.
+
+| pair | code | cmp, transistors | cmp, model | model input less trip | transistor input | averaged difference |
+|---|---|---|---|---|---|---|
+| 0 | 0 | 1 | 0 | -0.279% | +0.021% | +2.57 mV |
+| 0 | +1 | 1 | 1 | +0.196% | +0.393% | +8.82 mV |
+| 0 | +2 | 1 | 1 | +0.670% | +0.837% | +16.42 mV |
+| 1 | 0 | 1 | 0 | -0.301% | +0.005% | +2.34 mV |
+| 1 | +1 | 1 | 1 | +0.157% | +0.371% | +8.44 mV |
+| 1 | +2 | 1 | 1 | +0.615% | +0.812% | +15.82 mV |
+| 2 | 0 | 0 | 0 | -0.320% | -0.043% | +1.43 mV |
+| 2 | +1 | 1 | 1 | +0.149% | +0.363% | +8.34 mV |
+| 2 | +2 | 1 | 1 | +0.619% | +0.789% | +15.58 mV |
+| 3 | 0 | 0 | 0 | -0.355% | -0.042% | +1.49 mV |
+| 3 | +1 | 1 | 1 | +0.074% | +0.352% | +8.10 mV |
+| 3 | +2 | 1 | 1 | +0.503% | +0.775% | +15.47 mV |
+
+Pairs 0 and 1 disagree at code 0. They decided 1 at +0.021% and +0.005%, and pairs 2 and 3 decided 0 at -0.043% and -0.042%, so the mode 0 trip on these phases lies below +0.021% and +0.005% for pairs 0 and 1 and between -0.043% and +0.36% for pairs 2 and 3. Taken alike, as the four pairs are at typical without mismatch, it lies between -0.04% and +0.01%, against the +0.32% that the duty bench measures on its stand-in phase buffer with pair 0 selected. With a trip there the search would end at code 0 on every pair, which leaves each pair within 0.05% instead of 0.35% to 0.39% apart.
+
+The common runs gave these decisions in the same run. The transistor input is phase k less 50%.
+
+| pair | code | cmp, transistors | cmp, model | model input less trip | transistor input | averaged difference |
+|---|---|---|---|---|---|---|
+| 0 | -2 | 0 | 0 | -0.289% | +0.201% | -6.72 mV |
+| 0 | -1 | 0 | 1 | +0.002% | +0.532% | -0.67 mV |
+| 0 | 0 | 1 | 1 | +0.293% | +0.840% | +5.28 mV |
+| 1 | -2 | 0 | 0 | -0.306% | +0.188% | -7.03 mV |
+| 1 | -1 | 0 | 0 | -0.015% | +0.515% | -0.87 mV |
+| 1 | 0 | 1 | 1 | +0.276% | +0.834% | +5.10 mV |
+| 2 | -2 | 0 | 0 | -0.297% | +0.177% | -7.30 mV |
+| 2 | -1 | 0 | 0 | -0.014% | +0.499% | -1.17 mV |
+| 2 | 0 | 1 | 1 | +0.270% | +0.827% | +5.03 mV |
+| 3 | -2 | 0 | 0 | -0.327% | +0.173% | -7.49 mV |
+| 3 | -1 | 0 | 0 | -0.050% | +0.501% | -1.19 mV |
+| 3 | 0 | 1 | 1 | +0.228% | +0.825% | +5.00 mV |
+
+Pair 0 disagrees at its final code, where the model's input lies 0.002% above its trip. The mode 1 trip lies between +0.53% and +0.83% for every pair, which holds the duty bench's +0.654%. On transistors the selected phase runs 0.10% to 0.14% below the model's common curve at code -1 (+0.532% against +0.656% for pair 0), and the pair's difference 0.01% to 0.13% below the balance curve at codes 0 and 1. The cause was not run on its own. The detector's mux node and averager resistor load only the selected pair, while the curve runs carry the unselected phase-pin devices on every phase, and the curve runs measure 3.75 ns after 3 ns where these runs measure the 36 ns before the deciding edge.
+
+The run took 2343 s of CPU and 702 s of wall time for the balance search and 2084 s and 615 s for the common search, of which the twelve decision runs took 2030 s and 1832 s on four cores, so `make duty-decisions` took 4427 s of CPU and 22 minutes of wall time on a shared machine.
+
+Part of the difference comes from the way the duty bench reads its trip. It brackets the decisions on the preamp input at the clock edge, where the 800 MHz ripple of the two averagers adds up, while the latch sees the preamp output behind the third pole. In the detector run of the balance search's run, the preamp input at each of its thirteen edges lay 1.2 mV to 5.1 mV below its mean over the ring period before the edge, which moves the trip up by about 0.2%. The rest, about 0.1%, has not been traced. The stand-in buffer's inputs come from kit inverters at a programmed duty, while the ring drives the real buffers.
