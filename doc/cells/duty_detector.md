@@ -185,6 +185,6 @@ The run took 2343 s of CPU and 702 s of wall time for the balance search and 208
 | 2 | 1, 0 | +0.222% | 0, 1 | +0.625% |
 | 3 | 1, 0 | +0.209% | 0, 1 | +0.614% |
 
-All eight rounding decisions disagree, so on transistors every rounding step would go the other way, toward balance 0 and common 0. Over the ring period before the deciding edge, the balance runs' averaged difference crosses 0 mV between codes 0 and 1 at +0.001% to +0.011% for the four pairs, and the latch turned over between -0.81 mV and +0.06 mV. That run took 2428 s of CPU and 676 s of wall time for the balance search and 2577 s and 716 s for the common search, 5005 s and 23 minutes in all.
+All eight rounding decisions disagree, so on transistors every rounding step would go the other way, toward balance 0 and common 0. Over the ring period before the deciding edge, the balance runs' averaged difference crosses 0 mV between codes 0 and 1 at +0.001% to +0.008% for the four pairs, and the latch turned over between -0.81 mV and +0.06 mV. That run took 2428 s of CPU and 676 s of wall time for the balance search and 2577 s and 716 s for the common search, 5005 s and 23 minutes in all.
 
 Part of the difference comes from the way the duty bench reads its trip. It brackets the decisions on the preamp input at the clock edge, where the 800 MHz ripple of the two averagers adds up, while the latch sees the preamp output behind the third pole. In the detector run of the balance search's run, the preamp input at each of its thirteen edges lay 1.2 mV to 5.1 mV below its mean over the ring period before the edge, which moves the trip up by about 0.2%. The rest, about 0.1%, has not been traced. The stand-in buffer's inputs come from kit inverters at a programmed duty, while the ring drives the real buffers.
