@@ -340,3 +340,103 @@ The CI run of commit e95ff0a took 84 minutes against 60, and the loop and model 
      - medium
      - The loop deck: the chip with the detector cut to its devices on the phase pins and a stand-in for its bias input, and the lanes' clock-input devices lumped into one instance of m = 4 on each phase. ``make lock-full`` keeps the whole chip and the power run the full flip-flops. At fast the ten-edge run and its pre-run took 848 s of CPU against 1070 s on the whole chip in the same conditions, with the model's agreement at 5.0% against 4.4% (the note on the loop deck).
      - The loop bench at fast on both decks (``signoff sim``), then at three corners in CI.
+
+Review of the phases, the model and the logic as built
+-------------------------------------------------------
+
+The cells, benches, model and logic of the phase path were read again with a few single-threaded runs: a nominal oscillator deck at 800 MHz, the logic's bench with added cases, the measurement code fed synthetic inputs, small decks through the project's ngspice wrapper, and two layout prototypes through Magic and the kit's KLayout deck. Rows whose fix belongs to later work name that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R7-1
+     - An accepted write of N or of the band override in BAND was ignored, because the band was set up only on entry from another state while ``nsel`` changed at once. N = 10 written during the second count of a search from N = 16 ended on band 3 instead of 4, N = 16 written during a search from N = 10 ended in FAIL, and the override of code 1 enabled in BAND ended on the searched band 2.
+     - high
+     - An ``enter_band`` term (a restart in BAND, or BIAS to BAND) restarts the timer and sets up the band.
+     - Cases ``divide_ten_written_in_band``, ``divide_sixteen_written_in_band`` and ``band_override_enabled_in_band`` of bench ``logic``, which fail on the former RTL.
+   * - R7-2
+     - The loop bench never checked that lock was held. A settling run within 40 ps from cycle 47 to 79 that then drifted away printed ``lock_cycles = 47``, and the agreement then averaged fewer than 60 edges without saying so.
+     - high
+     - Lock is the first cycle from which every later error stays within 40 ps, with 20 cycles or more after it, in one ``lock_index`` that the model and the bench share. Every run must give its full count of edges (131 for the settling run, 61 for the 50 ps run, 10 for the transistor edges, 130 for the whole deck), and each comparison refuses fewer edges than it is made over (60, or all ten transistor edges).
+     - ``tests/test_loop.py`` (a run that locks, holds and drifts gets no lock figure; each run and each comparison one edge short is refused; unequal differences in both orders), ``tests/test_waveform.py``; the loop bench at fast on commit ca52971 (``signoff sim``: lock 39 cycles, agreement 2.4%, small step 14.2%), then at three corners in CI.
+   * - R7-3
+     - A pump that corrected the wrong way printed the same static phase error and current: a charge curve with a +3 ps zero gave 3.00 ps and 16 µA for both signs of its slope, and the mismatch samples never ran the sign check.
+     - high
+     - The balance requires the charge into vctl to fall from each probe to the next later one, at every window point, at the 800 MHz point and in every sample, and the bench stops naming the point otherwise. The charge runs, the balance and the spur moved from the bench to ``eggtap/pump.py``. The planted replica-amplifier fault keeps a falling charge and still misses its row.
+     - ``tests/test_pump.py`` (unequal probes in both orders, a flipped, flat or kinked slope, a slope off by 2, the spur from a known ripple and gain, garbled inputs); the agreement with unequal differences in both orders in ``tests/test_loop.py``; the pump bench at slow and fast and two samples at typical (``signoff sim``, commit 508b3ea), then in CI.
+   * - R7-4
+     - The model's bandwidth away from N = 16 rests on values taken at vmid in N = 16's band. N = 10 at fast locks at 1.02 V in band 7 and gives the row's highest bandwidth (3.42 MHz). K_vco there was checked on the ring deck (−1.26 to −1.30 GHz/V in 20 mV steps about 1.019 V, against the model's −1.295), but the pump's charge and the lag there are not measured, and the model picks the band by a rule other than the logic's.
+     - medium
+     - Tuning points 20 mV either side of each N's lock point, the charge curve and the lag at the lock points of N = 10 and N = 16, the window's ends from the pump's measured compliance, and the band chosen by the logic's rule.
+     - Not built yet; part of the work on the model at every ratio's lock point.
+   * - R7-5
+     - The band overlap assumed that the bands come fastest first. Three bands slowest first gave 75.8% and 78.6%, and in code order 0, 2, 1 one overlap was −7.1% but the other 75.8%, so a dead band bit, the drawn ring's planned fault, would raise the figure instead of showing a gap.
+     - medium
+     - The overlap figure and the band search refuse tuning curves in which a band does not run at least 1% below the code before it at every point, and name the codes out of order. A dead low bit leaves two codes about equal, and the window's frequency reads can be 0.3% apart, so a plain comparison would catch it only by chance. The smallest step at typical is 7.8%.
+     - ``tests/test_oscillator.py`` (bands in order, slowest first, one band out of order, a dead high or low bit, the 1% floor, a known answer); the osc bench at typical (``signoff sim``, smallest overlap 168.5%), then at three corners in CI.
+   * - R7-6
+     - The model starts on the fitted curve's lock point with the filter and the lag settled, while the transistor run's first edge comes 9 to 10 ns after the ring's kick, still drifting by 2 to 4 MHz (1.5 to 1.7 MHz below the fit at slow). The loop bench locks in band 3 at 0.730 V at typical, where the chip's search picks band 2 at about 0.79 V.
+     - medium
+     - Start the model at the frequency measured after the drift, in a run beside the transistor run, print the starting difference, and choose the loop bench's band by the logic's rule.
+     - Not built yet; part of the work on the model at every ratio's lock point.
+   * - R7-7
+     - The trim search decides on the third edge after every change, while the bench models the averager as settled at its first edge after ``det_en``, treats ``sel`` and ``mode`` changes as small steps and normalises the measured response to its fourth edge, so a detector still moving at slow reads as settled.
+     - medium
+     - A wait parameter in the RTL, longer for each search's first trial if the response at slow asks for it.
+     - Not built yet; part of the work on the detector at slow.
+   * - R7-8
+     - The ngspice error screen passed dropped instance lines ("is not a valid resistor instance line, ignored"), unknown model parameters, IC and nodeset lines on a missing node or a subcircuit's port, and control commands that ngspice lacks, each with exit 0 and a figure, so a kicked or preset node that the extracted ring renames would vanish without a word.
+     - medium
+     - The ngspice wrapper fails on every ignored line, IC or nodeset warning and missing command, and names the lines. An unknown ``.options`` name and ``.ic v(b)`` with no value still pass silently.
+     - ``tests/test_ngspice.py`` with the one-line decks in ``tests/cases/ngspice/``; the osc bench at typical and a 50 ps run of every deck of the pump, duty, loop and model benches at typical, none of which printed such a line; then every bench in CI.
+   * - R7-9
+     - The pump bench counted charge on a typed 64 pF and 3 pF at every corner and read R from the source netlist, while C1 is 71.82 pF at slow and 56.56 pF at fast, so ``icp_r_v`` read 0.090 and 0.124 V there.
+     - medium
+     - R, C1 and C2 come from the corner's netlist, as in the model bench, and the model's rescaling by (C1 + C2)/67 pF is gone. ``icp_r_v`` is 0.1014 V at slow and 0.1099 V at fast, and the model's figures at slow did not move (2.104 to 2.409 MHz, 59.10 to 59.43 degrees).
+     - ``tests/test_model_bench.py`` (the charge count on slow and fast C1 and C2 catches a second scaling); the pump bench at slow and fast and the model bench at slow (``signoff sim``, commit 508b3ea), then in CI.
+   * - R7-10
+     - The fourth count's limits of 63 and 112 were set from the wrong end: a count above 64 means the band must slow, and ``REACH_LOW = 63`` threw away the upward reach.
+     - medium
+     - Limits of 48 and 104. The window takes every band from 1.48 to 1.51 times its vmid frequency at its bottom to 0.49 to 0.52 times at its top at the three corners, so counts of 43 to 122 can lock. N = 10 at fast counts 97.0, the highest of any N at that corner. The finding's 0.66 was N = 10 at fast's own need (500 over 758 MHz), not the window's reach, so no count within the limits lies beyond reach and no case ends in ``lock_fail``. The window's ends are the model's ±0.3 V, not yet the pump's measured compliance.
+     - Cases ``fourth_count_lowest``, ``fourth_count_below_lowest``, ``fourth_count_highest``, ``fourth_count_above_highest``, ``fourth_count_lowest_locks`` and ``fourth_count_highest_locks`` of bench ``logic``; bench ``model`` prints each N's fourth count against the limits read from the RTL and fails outside them or when the band cannot reach its target (64.7 to 97.0 at fast, commit a9d87f6); ``tests/logic/test_fourth_count.py``.
+   * - R7-11
+     - An off capacitor's bottom plate keeps the level that its node had when the switch opened. In a nominal run the plate of n0 swings to −0.49 V, so its off switch turns partly on near the bottom of every cycle, and the plates of complementary nodes sit 0.34 V apart after the start.
+     - medium
+     - A DC level on every off plate through an impedance well above the 12 kΩ that a unit presents at 800 MHz, alike on all 24 plates, with its time constant under about 60 ns.
+     - Not built yet; part of the work on the band bank's off plates.
+   * - R7-12
+     - The phase path's spread, group by group: 1.56 ps rms at the ring nodes, 3.91 after the first stage and 4.08 at the outputs over the CI run's 80 intervals, with no group dominant. Removing the tie, the output inverters and the buffer's first-stage spread altogether would still leave about 3.3 ps rms, 7.6 to 9.2 ps worst over ten samples.
+     - high
+     - Average the phases (a resistor ring or string between adjacent first-stage outputs, after Chou, Hsieh and Wu, "Phase averaging and interpolation using resistor strings or resistor rings for multi-phase clock generation") with its power found inside the phase path, or show that the row is out of reach under the power row.
+     - Not built yet; the next attempt at phase spacing, after the drawn ring. The row stays pending with its three recorded attempts.
+   * - R7-13
+     - The model switches the band with the loop closed, but the logic changes the band only in BAND with the preset on and the PFD in reset, and then locks from vmid.
+     - low
+     - Relock measured in the logic's bench against each corner's model, from the band write to the lock row's own criterion, with the logic's ``lock`` flag printed beside it.
+     - Not built yet; part of the work on the model at every ratio's lock point.
+   * - R7-14
+     - A trim write during TRIM was accepted and then overwritten by the search, and the band override with its restart, ``trim_override``, ``start`` in READY and a loss of lock during TRIM with ``auto_recal`` had no case.
+     - low
+     - Trim writes are refused with ``bad_write`` in TRIM.
+     - Cases ``trim_write_in_trim``, ``band_override_restart``, ``trim_override``, ``start_in_ready`` and ``loss_in_trim_recal`` of bench ``logic``.
+   * - R7-15
+     - The ring's vctl-gated loads and the replica put about 136 fF on vctl at typical, 4.5% of C2, while the pump's deck carries 9 fF.
+     - low
+     - A stand-in of the vctl-gated devices, read from the cells as the sampler load is.
+     - Not built yet; part of the work on the model at every ratio's lock point.
+   * - R7-16
+     - The loop bench's time-out of 240 minutes, set for the whole-deck run, could hold a hung CI run for four hours.
+     - low
+     - The whole-deck run is its own bench, ``loop_full``, with 240 minutes, which no row names, so ``signoff run`` leaves it out and ``make lock-full`` runs it through ``signoff sim``. The CI loop bench has 25 minutes.
+     - ``tests/test_loop.py`` (the configuration); the CI run's note that ``loop_full`` was not run.
+   * - R7-17
+     - Drawing the ring: the kit's KLayout PCells import a package that the machine's klayout Python lacks, so the devices are drawn from layers. The schematic's ideal wire capacitors fail LVS. Exposed nodes besides the ring nodes (oa, ob, x, y and the eight phase routes) turn a femtofarad into about 2 ps where they slew slowly, and one millivolt of vss between two ring tails moves a cell's current by about 1.2%, about 1.9 ps.
+     - medium
+     - A node-capacitance check within 1 fF on those nodes too, a symmetric vss strap for the tails, and benches that fail when a kicked or preset node is missing after extraction (R7-8).
+     - Not built yet; part of the drawn ring.

@@ -54,6 +54,10 @@ Every tuning curve and band search runs on the ring deck: the bias cell, the rep
 
 The sampler load of every bench is the kit's `dfxtp_2` cut to its clock-input devices, read from the kit's netlist (`eggtap/loads.py`). `make sampler-load` drives a phase buffer at 800 MHz at typical with the full flip-flops and with the cut load side by side: the delay differs by 0.001 ps (rise) and 0.000 ps (fall), and the 20-80% edge by -0.017% and -0.005%, against 0.5 ps and 2% (run of the cells of commit 3c9c6b1, outside CI; the phase buffer's main path has not changed since). The power row keeps the full flip-flops.
 
+### The detector's decisions on transistors
+
+`make duty-decisions` ran once at typical on commit 0c4c1e4, outside CI: the duty bench's own flow up to the RTL's search, then the duty detector on the real ring and phase buffers at each pair's final codes and one code each side, read on the third reference edge as the logic reads it. The search ended at balance +1 and common -1 on every pair. Of the 24 decisions, 21 agree with the search's model. Balance code 0 of pairs 0 and 1 decides 1 on transistors (pair differences of +0.021% and +0.005%) where the model decides 0, and common code -1 of pair 0 decides 0 where the model's input lies 0.002% above its trip. So the mode 0 trip on the real phases lies between -0.04% and +0.01%, against the +0.32% that the duty bench measures on its stand-in buffer, and the balance search ends one code high, which leaves each pair 0.35% to 0.39% apart instead of within 0.05%. The mode 1 trip lies between +0.53% and +0.83%, which holds the bench's +0.654%. The run took 4427 s of CPU and 22 minutes of wall time in two bench runs of 702 s and 615 s. With `--half` (commit 45f0071) the same 24 decisions repeated and all 8 rounding steps decided the other way from the model. The duty detector's guide gives every decision, and the pending row `finding_duty_trip_stand_in` keeps the disagreement open.
+
 ### The whole-deck lock run
 
 `make lock-full` ran once at typical on commit 2574e38, outside CI: the whole transistor deck for 130 reference cycles from a 1 ns phase error at N = 16. It locked after 53 reference cycles, with a largest error of 38.2 ps after lock, 16 phase-0 edges in every divider period, vctl falling at the first edge (-3.88 mV) and 13.20 mW of supply power. The main run took 7430 s of CPU (7819 s for the bench) and about 2 hours 16 minutes of wall time on a shared machine. The model of that commit, which had no ring lag yet, differed from the transistor edges by at most 148.5 ps (at edge 17), 14.8% of the start, over the first 60 edges and over all 131 (the second figure computed from that run's own outputs with the bench's `agreement` over every edge, which the bench now prints as `agreement_all_edges_pct`). The trim legs of the phase buffer changed after that commit, and its main signal path and the ring did not.
@@ -77,18 +81,18 @@ CPU seconds of each bench run in the CI run of commit 0315a29 (ngspice's own CPU
 | duty | 328 (401) | 291 (368) | 440 (428) | 264 to 341 (297 to 415) |
 | loop | 1362 (785) | 1060 (691) | 1632 (1120) | |
 
-The whole CI run took 42 minutes (2520 s) against the 60 minutes that the issue sets: the spec group 2019 s, the planted faults 466 s, and the installs and the project's tests the rest. The spec group's CPU over all its runs fell from 25075 s in the CI run of commit e95ff0a to 12921 s: every tuning curve and band search runs on the ring deck, the loop's ten transistor edges on the loop deck, and the pump's runs stop 1 ns after the measured cycle (the notes on the ring deck and the loop deck, and the design review's R6-1 to R6-6). The loop runs, whose rows come after the duty samples in the specification's order, started 15 minutes into the spec group, against 35 before. The loop bench at fast is the longest single run and the one with the least margin: 1120 s of wall time against the 20 minutes set for a bench run, of which 14 minutes are its 190 ns transistor run on one core and 4.5 minutes its lock points and pre-run while the duty runs and the other loops shared the machine.
+The whole CI run took 42 minutes (2520 s) against the project's own bound of 60 minutes: the spec group 2019 s, the planted faults 466 s, and the installs and the project's tests the rest. The spec group's CPU over all its runs fell from 25075 s in the CI run of commit e95ff0a to 12921 s: every tuning curve and band search runs on the ring deck, the loop's ten transistor edges on the loop deck, and the pump's runs stop 1 ns after the measured cycle (the notes on the ring deck and the loop deck, and the design review's R6-1 to R6-6). The loop runs, whose rows come after the duty samples in the specification's order, started 15 minutes into the spec group, against 35 before. The loop bench at fast is the longest single run and the one with the least margin: 1120 s of wall time against the 20 minutes set for a bench run, of which 14 minutes are its 190 ns transistor run on one core and 4.5 minutes its lock points and pre-run while the duty runs and the other loops shared the machine.
 
 ## What the runs do not cover
 
 - No block is drawn yet, so every figure comes from the schematic with estimated wire loads, or from the model fed by schematic runs.
 - The phase spacing row misses at the final phases: four of ten samples are outside ±8 ps, and the first stages (9.26 ps worst) and the phase buffers are both above their shares of the budget under mismatch (the ring's and the phase buffer's notes give each attempt).
-- The detector's trip points in the duty bench are taken with pair 0 selected on a stand-in phase buffer, which draws its own mismatch. The other pairs' mux gates are taken to trip alike, which is not run.
+- The detector's trip points in the duty bench are taken with pair 0 selected on a stand-in phase buffer, which draws its own mismatch, and the other pairs' mux gates are taken to trip alike. On the real phases at typical every pair's mode 0 trip lies between -0.04% and +0.01%, against the bench's +0.32%, so the balance search ends one code high on every pair (below, the detector's decisions on transistors). Each pair's own trip in the duty bench would cost about 520 s of CPU a run, and is not built.
 - The loop bench at fast keeps the 20 minutes of a bench run only while the machine runs at the speed of the CI run of commit 0315a29 (1120 s). In the CI run of commit 60630bf, whose bench code differs from that of 0315a29 only in comments and in which the same decks took 1.2 to 1.9 times the CPU, it took 1259 s, past 20 minutes, with the spec group at 2635 s. Its 190 ns transistor run on one core sets it.
-- The trim search's decisions have not been confirmed on transistors at the final codes and one code each side. The duty bench takes `cmp` from the measured trip points and step response, and runs the search on settled curves.
+- The trim search's decisions on transistors disagree with the search's model in 3 of 24 cases at the final codes and one code each side, and in all 8 rounding steps, at typical (`make duty-decisions`). No mismatch sample of them has been run.
 - The logic has not been through the OpenROAD flow, so slack, routing and the logic's power are not known (149 flip-flops in a generic synthesis).
 - The jitter budget, the divider bench, the crossings of the corners and the datasheet are not built yet.
-- The test of the trim search's read edge uses the slow averager of the detector's first cut. With the present detector's step response, the patched search ends one code away, which the rounding comparison partly recovers.
+- With the present detector's step response (0.787, 0.959, 0.993 and 1 at the first four edges), the copy of the RTL patched to read `cmp` on the second edge ends on the RTL's own codes, so the read-edge case is a listed miss of `tests/logic/test_trim_search.py` and that fault is not caught yet. The same case on the first cut's slow averager still ends more than one code away.
 
 ## Commands
 
@@ -100,7 +104,8 @@ You need the tools that the machine provides: ngspice, Icarus Verilog, the SKY13
 | `make test` | the project's tests, then `signoff run` on each configuration in `signoff/`, then the pending list |
 | `make osc`, `make pump`, `make phases`, `make duty`, `make model`, `make loop` | one bench at one corner without mismatch samples (`CORNER=typical`, `slow` or `fast`) |
 | `make logic` | the logic's reset test and its cocotb bench against the loop model |
-| `make lock-full` | the lock run on the whole transistor deck for 130 reference cycles (about two and a quarter hours on one core) |
+| `make duty-decisions` | the duty detector's decisions on transistors at typical at each pair's final codes and one code each side, in two runs of the duty bench (about 22 minutes in all); it fails on any disagreement with the search's model |
+| `make lock-full` | the lock run on the whole transistor deck for 130 reference cycles, bench `loop_full`, which no row names, so `signoff run` leaves it out (about two and a quarter hours on one core) |
 | `make sampler-load` | the phase buffer's delay and edge rate on the sampler clock-input load against the full flip-flops |
 | `make blocks` | every block and development testbench in `benches/blocks/` and `benches/dev/` at typical |
 | `make ci` | what CI runs (`.ci/run`) |

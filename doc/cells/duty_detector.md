@@ -126,7 +126,7 @@ The figures come from the duty bench at each corner without mismatch. Over sampl
 
 The decisions are compared with the preamp input at the clock edge, but the latch sees the preamp output, which lags it through the third pole (about 3.5 ns). On a steep part of a ramp the bracket therefore shifts by up to about 8 mV. At fast the mode 0 ramp fell by 48 mV in the cycle before an edge that still decided 1 at -10.6 mV, so the mode 0 trip there is probably about 0.4% too low. `benches/dev/trim_reference.sp` gave a mode 1 trip of +0.31% at typical and -0.45% at slow. That bench drives phase 0 through other buffers and loads, and the difference at slow is not explained yet.
 
-The trip is measured with pair 0 selected, and the search takes it for all four pairs. Measuring each pair's own trip in the same way takes three more detector runs of 268 ns, each with the stand-in buffer on phases k and k+4 and `sel` at k. The detector run took 174 s of CPU at typical in the run of commit 0c4c1e4 (`make duty-decisions`), where the whole flow up to the search took 313 s, so the bench would need about 520 s more CPU a run, or about 6800 s over the thirteen duty runs of CI, Beside the bench's two decks they would make five decks at once, and after them they would add at least 175 s of wall time, against the bench's 300 s to 430 s in CI. This is not done. The decision runs below show each pair's own trip on the real phases instead.
+The trip is measured with pair 0 selected, and the search takes it for all four pairs. Measuring each pair's own trip in the same way takes three more detector runs of 268 ns, each with the stand-in buffer on phases k and k+4 and `sel` at k. The detector run took 174 s of CPU at typical in the run of commit 0c4c1e4 (`make duty-decisions`), where the whole flow up to the search took 313 s, so the bench would need about 520 s more CPU a run, or about 6800 s over the thirteen duty runs of CI. Beside the bench's two decks they would make five decks at once, and after them they would add at least 175 s of wall time, against the bench's 300 s to 430 s in CI. This is not done. The decision runs below show each pair's own trip on the real phases instead.
 
 ## Decisions on transistors
 
