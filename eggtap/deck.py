@@ -284,6 +284,17 @@ def oscillator_blocks():
     return lines
 
 
+def buffered_reference(vdd, first_edge, pin, prefix):
+    """50 MHz reference from a source with real edges and some impedance onto pin, and the top level's
+    two-inverter reference buffer from pin onto ref."""
+    period = 1 / REFERENCE_HZ
+    return [f"vref ref_source 0 pulse(0 {vdd} {first_edge - EDGE_S / 2:.6e} {EDGE_S} {EDGE_S} "
+            f"{period / 2 - EDGE_S:.6e} {period:.6e})",
+            f"rref ref_source {pin} {SOURCE_OHM}",
+            f"{prefix}1 {pin} vss vss vdd vdd ref_bar sky130_fd_sc_hd__inv_2",
+            f"{prefix}2 ref_bar vss vss vdd vdd ref sky130_fd_sc_hd__inv_4"]
+
+
 def sampler_loads(samplers):
     """Four lanes' sampler clocks and wire on every phase.
 
@@ -446,15 +457,7 @@ class Detector(Deck):
 
     def reference(self, first_edge):
         """50 MHz reference through a source impedance and the top level's reference buffer."""
-        vdd = self.corner.vdd
-        period = 1 / REFERENCE_HZ
-        self.lines += [
-            f"vref ref_source 0 pulse(0 {vdd} {first_edge - EDGE_S / 2:.6e} {EDGE_S} {EDGE_S} "
-            f"{period / 2 - EDGE_S:.6e} {period:.6e})",
-            f"rref ref_source ref_in {SOURCE_OHM}",
-            "xref1 ref_in vss vss vdd vdd ref_bar sky130_fd_sc_hd__inv_2",
-            "xref2 ref_bar vss vss vdd vdd ref sky130_fd_sc_hd__inv_4",
-        ]
+        self.lines += buffered_reference(self.corner.vdd, first_edge, "ref_in", "xref")
 
     def netlist(self):
         vdd = self.corner.vdd
@@ -510,15 +513,7 @@ class DetectorOscillator(Oscillator):
 
     def reference(self, first_edge):
         """50 MHz reference on ref_clk through a source impedance, buffered onto ref as in the top level."""
-        vdd = self.corner.vdd
-        period = 1 / REFERENCE_HZ
-        self.lines += [
-            f"vref ref_source 0 pulse(0 {vdd} {first_edge - EDGE_S / 2:.6e} {EDGE_S} {EDGE_S} "
-            f"{period / 2 - EDGE_S:.6e} {period:.6e})",
-            f"rref ref_source ref_clk {SOURCE_OHM}",
-            "xrefbuf1 ref_clk vss vss vdd vdd ref_bar sky130_fd_sc_hd__inv_2",
-            "xrefbuf2 ref_bar vss vss vdd vdd ref sky130_fd_sc_hd__inv_4",
-        ]
+        self.lines += buffered_reference(self.corner.vdd, first_edge, "ref_clk", "xrefbuf")
 
     def netlist(self):
         pins = ["en", "band2", "band1", "band0"]

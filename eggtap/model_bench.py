@@ -118,20 +118,7 @@ def drawn_charge(charge_into_vctl):
 
 def charge_table(offsets, charges):
     """Offsets and charges drawn from vctl sorted by offset, checked to rise with it."""
-    try:
-        offsets = np.asarray(offsets, dtype=float).ravel()
-        charges = np.asarray(charges, dtype=float).ravel()
-    except (TypeError, ValueError):
-        raise waveform.MeasurementError("the charge table must hold numbers") from None
-    if offsets.size != charges.size or offsets.size < 3:
-        raise waveform.MeasurementError(f"the charge table needs three matching points or more, "
-                                        f"got {offsets.size} offsets and {charges.size} charges")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
-        raise waveform.MeasurementError("the charge table holds a value that is not finite")
-    order = np.argsort(offsets)
-    offsets, charges = offsets[order], charges[order]
-    if np.any(np.diff(offsets) <= 0):
-        raise waveform.MeasurementError("the charge table repeats an offset")
+    offsets, charges = pump.probe_table(offsets, charges, 3, "the charge table")
     if offsets[0] >= 0 or offsets[-1] <= 0:
         raise waveform.MeasurementError("the charge table must hold offsets on both sides of zero")
     if np.any(np.diff(charges) <= 0):

@@ -67,6 +67,25 @@ def filter_charge(table, instants, c1, c2):
     return float(c2 * (vctl[1] - vctl[0]) + c1 * (zero[1] - zero[0]))
 
 
+def probe_table(offsets, charges, least, name):
+    """Offsets and charges as arrays sorted by offset, at least least matching finite pairs with no offset twice."""
+    try:
+        offsets = np.asarray(offsets, dtype=float).ravel()
+        charges = np.asarray(charges, dtype=float).ravel()
+    except (TypeError, ValueError):
+        raise waveform.MeasurementError(f"{name} needs numbers for its probes") from None
+    if offsets.size != charges.size or offsets.size < least:
+        raise waveform.MeasurementError(f"{name} needs {least} matching probes or more, "
+                                        f"got {offsets.size} offsets and {charges.size} charges")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise waveform.MeasurementError(f"a probe of {name} is not finite")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise waveform.MeasurementError(f"{name} repeats a probe offset")
+    return offsets, charges
+
+
 def balance(offsets, charges):
     """Offset of div behind ref at which the line through the probes gives no charge, and the pump gain.
 
@@ -74,20 +93,7 @@ def balance(offsets, charges):
     into vctl must fall from each probe to the next later one. A pump that corrects
     the wrong way has the same zero with the other slope, and is refused here.
     """
-    try:
-        offsets = np.asarray(offsets, dtype=float).ravel()
-        charges = np.asarray(charges, dtype=float).ravel()
-    except (TypeError, ValueError):
-        raise waveform.MeasurementError("the balance needs numbers for its probes") from None
-    if offsets.size != charges.size or offsets.size < 2:
-        raise waveform.MeasurementError(f"the balance needs two matching probes or more, "
-                                        f"got {offsets.size} offsets and {charges.size} charges")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
-        raise waveform.MeasurementError("a probe of the balance is not finite")
-    order = np.argsort(offsets)
-    offsets, charges = offsets[order], charges[order]
-    if np.any(np.diff(offsets) <= 0):
-        raise waveform.MeasurementError("the balance repeats a probe offset")
+    offsets, charges = probe_table(offsets, charges, 2, "the balance")
 
     # refuse a charge that does not fall as the feedback edge lags
     rising = np.nonzero(np.diff(charges) >= 0)[0]
