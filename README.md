@@ -15,7 +15,7 @@ logic (ref_clk): sequencer, band search, duty trim, lock detect, registers ◄�
 
 ## Results
 
-All figures come from the schematic (the cells with estimated wire loads) or from the model fed by schematic runs at the same corner. No block is drawn yet. Unless a row says otherwise, every figure comes from the CI run of commit 0315a29 (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run signoff/eggtap.toml` at the typical corner (tt, 1.8 V, 27 C), the slow corner (ss, 1.71 V, 125 C, high R and C) and the fast corner (ff, 1.89 V, -40 C, low R and C), with ten mismatch samples at typical). In that run the spec group took 2019 s and passed 19 of 26 items, every failed item being on the pending list; the planted faults passed, 3 of 3 caught in 466 s (the replica amplifier swapped by `static_phase_error`, -1034 ps at worst; the band search the wrong way by `logic_bench`, 10 failed cases; the zero resistor at a tenth by `phase_margin`, 4.3 to 7.5 degrees over the three corners); the last line read SIGNOFF OPEN and `.ci/run` exited 0; the whole run took 42 minutes (2520 s). Every tuning curve and band search now runs on the ring deck, and the loop's ten transistor edges on the loop deck (below, and the notes on the ring deck and the loop deck).
+All figures come from the schematic (the cells with estimated wire loads) or from the model fed by schematic runs at the same corner. No block is drawn yet. Unless a row says otherwise, every figure comes from the CI run of commit 7ac10d6 (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run signoff/eggtap.toml` at the typical corner (tt, 1.8 V, 27 C), the slow corner (ss, 1.71 V, 125 C, high R and C) and the fast corner (ff, 1.89 V, -40 C, low R and C), with ten mismatch samples at typical). In that run the spec group took 2597 s and passed 19 of 26 items, every failed item being on the pending list. The planted faults passed, 3 of 3 caught in 500 s: the replica amplifier swapped by `static_phase_error` (-1034 ps at worst), the band search the wrong way by `logic_bench` (21 of 31 cases failed) and the zero resistor at a tenth by `phase_margin` (4.27 to 7.47 degrees over the three corners). The last line read SIGNOFF OPEN, `.ci/run` exited 0, and the whole run took 53 minutes (3162 s). Every tuning curve and band search runs on the ring deck, and the loop's ten transistor edges on the loop deck (below, and the notes on the ring deck and the loop deck).
 
 | figure | typical | slow | fast | limit | bench, source |
 |---|---|---|---|---|---|
@@ -28,10 +28,11 @@ All figures come from the schematic (the cells with estimated wire loads) or fro
 | static phase error across the window (ps) | -1.3 to +1.1 | -1.2 to +3.9 | -1.6 to +0.2 | -40 to 40 | pump, schematic |
 | static phase error, ten mismatch samples (ps) | -15.1 to +19.5 |  |  | -40 to 40 | pump, schematic |
 | reference spur at 800 MHz (dBc) | -106.1 | -130.6 | -95.1 | at most -35 | pump, schematic |
-| PFD and pump gain times the filter's R (V) | 0.104 | 0.090 | 0.124 |  | pump, schematic (charge on both capacitors) |
+| PFD and pump gain times the filter's R (V) | 0.104 | 0.101 | 0.110 |  | pump, schematic (charge on both capacitors, R, C1 and C2 from the corner's netlist) |
 | ring's lag behind vctl (ns), share that arrives at once | 6.0, 0.61 | 8.0, 0.58 | 4.4, 0.59 |  | model bench, schematic (at vmid) |
 | closed-loop bandwidth over N = 10 to 16 (MHz) | 2.27 to 2.52 | 2.10 to 2.41 | 2.22 to 3.42 | 1.2 to 5 | model |
 | phase margin over N = 10 to 16 (deg) | 58.0 to 58.1 | 59.1 to 59.4 | 54.5 to 56.1 | at least 50 | model |
+| fourth count of the band search over N = 10 to 16 | 64.2 to 69.3 | 64.0 to 71.6 | 64.7 to 97.0 | 48 to 104 (the logic's limits) | model, schematic |
 | relock after one band step (reference cycles) | 60, 89 | 109 | 69, 73 | at most 150, stretch | model |
 | logic bench against the corner's model (failed cases) | 0 | 0 | 0 | 0 | model, logic in Icarus |
 | phase spacing error, ten samples, worst (ps) | 11.41 |  |  | -8 to 8, missed | phases, schematic |
@@ -39,16 +40,16 @@ All figures come from the schematic (the cells with estimated wire loads) or fro
 | duty after trim, ten samples (%) | 49.86 to 51.02 |  |  | 48 to 52 | duty, schematic and logic in Icarus |
 | duty after trim at the corners (%) | 50.17 to 50.57 | 50.46 to 50.64 | 50.58 to 50.74 | 48 to 52 (project row) | duty, schematic and logic in Icarus |
 | detector trip, pair and single-ended modes (% of duty) | +0.32, +0.65 | +0.20, +0.46 | +0.01, +0.68 |  | duty, schematic |
-| lock, reference cycles to stay within 40 ps for 20 cycles | 47 | 52 | 39 | at most 100 | loop, settling run |
+| lock, first reference cycle from which every later error stays within 40 ps, with 20 cycles or more after it | 47 | 52 | 39 | at most 100 | loop, settling run |
 | largest error after lock (ps) | 34.9 | 37.4 | 34.6 |  | loop, settling run |
 | phase-0 edges in each divider period of the ten transistor edges | 16 | 16 | 16 | 16 | loop, loop deck |
 | error reduction over the ten transistor edges, vctl falling at the first | 94% | 102% | 100% | falls | loop, loop deck |
 | model against the ten transistor edges and the settling run, 1 ns start (% of the start) | 3.9, 0.9 | 14.2, 1.1 | 2.4, 1.6 | at most 20 | loop, model, loop deck and settling run |
 | model against the settling run from 50 ps (% of the start) | 11.3 | 10.4 | 14.2 | at most 20 (project row) | loop, model and schematic |
 | supply power at the lock point, full sampler flip-flops (mW) | 13.19 |  |  | at most 13.5 | loop, schematic |
-| logic bench and reset test (failures, unknown outputs) | 0, 0 |  |  | 0, 0 | logic, Icarus |
+| logic bench (31 cases) and reset test (failures, unknown outputs) | 0, 0 |  |  | 0, 0 | logic, Icarus |
 
-The phase spacing of each sample at the outputs is 7.80, 9.39, 6.21, 5.22, 4.32, 11.41, 5.93, 9.63, 8.26, 5.19 ps (samples 1 to 10), so 4 of ten samples miss the ±8 ps row. With the earlier trim legs, which opposed each other below code 0, the worst was 9.33 ps (CI run of commit 3c9c6b1). The legs were changed for the duty rows, and the phase buffer's own spread with the present legs has not been measured yet.
+The phase spacing of each sample at the outputs is, in the same run, 7.80, 9.39, 6.21, 5.22, 4.32, 11.41, 5.93, 9.63, 8.26, 5.19 ps (samples 1 to 10), so 4 of ten samples miss the ±8 ps row. With the earlier trim legs, which opposed each other below code 0, the worst was 9.33 ps (CI run of commit 3c9c6b1). The legs were changed for the duty rows, and the phase buffer's own spread with the present legs has not been measured yet.
 
 Every tuning curve and band search runs on the ring deck: the bias cell, the replica bias, the ring and each phase buffer's input stage, read from the phase buffer's netlist (`eggtap/loads.py`), at about a seventh of the oscillator deck's CPU. The osc bench runs bands 0 and 7 at vmid on both decks at a 5 ps step at every corner and prints the difference, which the project's row `ring_deck` holds to 0.2% (table above). The ring's lag stays on the oscillator deck, read at phase 0 as the divider sees it, and the loop's settled lock point is moved onto the oscillator deck by one run there. The loop's ten transistor edges run on the loop deck: the chip with the duty detector, held off in every loop run, cut to its devices on the phase pins, and the four lanes' clock-input devices lumped into one instance on each phase; `make lock-full` keeps the whole chip and the power run the full flip-flops. The notes on the ring deck and on the loop deck give the comparisons and what was tried.
 
@@ -70,25 +71,26 @@ The sampler load of every bench is the kit's `dfxtp_2` cut to its clock-input de
 
 ### Cost of the benches
 
-CPU seconds of each bench run in the CI run of commit 0315a29 (ngspice's own CPU of every deck, as each bench prints it), with its wall time in seconds in brackets (from the first to the last file of its run folder), while eight runs and their side-by-side decks shared the eight cores:
+CPU seconds of each bench run in the CI run of commit 7ac10d6 (ngspice's own CPU of every deck, as each bench prints it), with its wall time in seconds in brackets (from the first to the last file of its run folder), while eight runs and their side-by-side decks shared the eight cores:
 
 | bench | typical | slow | fast | mismatch samples |
 |---|---|---|---|---|
-| osc | 262 (412) | 252 (380) | 296 (431) | |
-| pump | 247 (232) | 258 (249) | 302 (190) | 101 to 124 (87 to 134) |
-| model | 398 (320) | 377 (293) | 454 (384) | |
-| phases | | | | 68 to 81 (71 to 139) |
-| duty | 328 (401) | 291 (368) | 440 (428) | 264 to 341 (297 to 415) |
-| loop | 1362 (785) | 1060 (691) | 1632 (1120) | |
+| osc | 389 (589) | 370 (597) | 435 (657) | |
+| pump | 480 (460) | 472 (445) | 473 (321) | 142 to 191 (122 to 201) |
+| model | 670 (520) | 648 (495) | 782 (647) | |
+| phases | | | | 81 to 103 (98 to 162) |
+| duty | 415 (507) | 348 (450) | 559 (583) | 366 to 444 (420 to 531) |
+| loop | 1777 (975) | 1428 (874) | 2004 (1237) | |
+| logic (no corners) | (112) | | | |
 
-The whole CI run took 42 minutes (2520 s) against the project's own bound of 60 minutes: the spec group 2019 s, the planted faults 466 s, and the installs and the project's tests the rest. The spec group's CPU over all its runs fell from 25075 s in the CI run of commit e95ff0a to 12921 s: every tuning curve and band search runs on the ring deck, the loop's ten transistor edges on the loop deck, and the pump's runs stop 1 ns after the measured cycle (the notes on the ring deck and the loop deck, and the design review's R6-1 to R6-6). The loop runs, whose rows come after the duty samples in the specification's order, started 15 minutes into the spec group, against 35 before. The loop bench at fast is the longest single run and the one with the least margin: 1120 s of wall time against the 20 minutes set for a bench run, of which 14 minutes are its 190 ns transistor run on one core and 4.5 minutes its lock points and pre-run while the duty runs and the other loops shared the machine.
+The whole CI run took 53 minutes (3162 s) against the project's own bound of 60 minutes: the spec group 2597 s, the planted faults 500 s, and the installs and the project's tests the rest. The wall times come from the start of each run's command to its last line, as signoff ran eight bench runs at once, each with its own side-by-side decks. The load reached 16 on the eight cores while the three loop runs, the three duty corners and the logic bench ran together, from 23 minutes into the spec group. The loop bench at fast took 1237 s of wall time, past the 20 minutes set for a bench run and inside its 25-minute time-out. Its ten-edge transistor run and pre-run took 884 s of CPU on one core over about 20 minutes (the pre-run ended 5 minutes in and the ten-edge run 15 minutes later), and the chain of its small-step run and the model's decks beside it took about 680 s of CPU. Outside CI, on a less loaded machine, the same bench took 848 s (commit ca52971, the note on the loop deck). The same decks took about 1.5 times the CPU of the CI run of commit 0315a29 (osc at typical 389 s against 262 s, with its decks unchanged), as in the CI run of commit 60630bf on a slower machine.
 
 ## What the runs do not cover
 
 - No block is drawn yet, so every figure comes from the schematic with estimated wire loads, or from the model fed by schematic runs.
-- The phase spacing row misses at the final phases: four of ten samples are outside ±8 ps, and the first stages (9.26 ps worst) and the phase buffers are both above their shares of the budget under mismatch (the ring's and the phase buffer's notes give each attempt).
+- The phase spacing row misses at the final phases: four of ten samples are outside ±8 ps, and the first stages (9.21 ps worst) and the phase buffers are both above their shares of the budget under mismatch (the ring's and the phase buffer's notes give each attempt).
 - The detector's trip points in the duty bench are taken with pair 0 selected on a stand-in phase buffer, which draws its own mismatch, and the other pairs' mux gates are taken to trip alike. On the real phases at typical every pair's mode 0 trip lies between -0.04% and +0.01%, against the bench's +0.32%, so the balance search ends one code high on every pair (below, the detector's decisions on transistors). Each pair's own trip in the duty bench would cost about 520 s of CPU a run, and is not built.
-- The loop bench at fast keeps the 20 minutes of a bench run only while the machine runs at the speed of the CI run of commit 0315a29 (1120 s). In the CI run of commit 60630bf, whose bench code differs from that of 0315a29 only in comments and in which the same decks took 1.2 to 1.9 times the CPU, it took 1259 s, past 20 minutes, with the spec group at 2635 s. Its 190 ns transistor run on one core sets it.
+- The loop bench at fast does not keep the 20 minutes of a bench run in CI: 1237 s in the CI run of commit 7ac10d6, 1259 s in that of commit 60630bf and 1120 s in that of commit 0315a29, against 848 s outside CI. Its pre-run and 190 ns transistor run on one core take 884 s of CPU, and the small-step run and the model's decks beside them about 680 s, so by estimate a higher priority for the transistor run alone would make the chain beside it the longer one. It was not tried. A cheaper loop deck at fast, or fewer runs beside the loops, is not built yet. The bench's time-out is 25 minutes.
 - The trim search's decisions on transistors disagree with the search's model in 3 of 24 cases at the final codes and one code each side, and in all 8 rounding steps, at typical (`make duty-decisions`). No mismatch sample of them has been run.
 - The logic has not been through the OpenROAD flow, so slack, routing and the logic's power are not known (149 flip-flops in a generic synthesis).
 - The jitter budget, the divider bench, the crossings of the corners and the datasheet are not built yet.
