@@ -40,3 +40,5 @@ The operating points take most of the pre-run and part of the ten-edge run. The 
 Every deck spends about 13 s expanding the netlist before it starts. An iteration of the operating point with guesses costs about 0.6 s against 0.03 s for an iteration of the transient, and a profile put 74% of that deck's CPU in one loop of ngspice, so the guesses cost more the more nodes they hold.
 
 The pre-run decks at typical and slow (band 3 at 0.730 V and band 0 at 0.744 V, built with the bench's deck builder on the kit's corner files) converged with ngspice's own stepping in 34 s and 23 s, and with `gminsteps=0` in 56 s and 33 s (at typical source stepping failed and ngspice fell back on its transient operating point). Source stepping would therefore help at fast only, and it was left, as was the narrower set of guesses, which saves about 8 s of CPU once. The transient of the ten-edge deck spends its time in the device models (a profile of its first 5 ns showed no other large item), at about 4.4 s of CPU a nanosecond at fast for 191 ns, and its step is set by the edges (14.5 ps on average over the first 5 ns against the largest step of 25 ps). No cut that keeps every deck and every figure as it is was found, so the ten-edge run on one core still sets the bench.
+
+In the CI run of commit 7ac10d6 the loop bench at fast took 1237 s of wall time, past the 20 minutes set for a bench run, against 848 s outside CI on the same code. The three loop runs started 23 minutes into the spec group beside the three duty corners and the logic bench, and the load stayed near 16 on eight cores. The pre-run ended 5 minutes after the bench started and the ten-edge run 15 minutes after that, 884 s of CPU over about 20 minutes, while the small-step run and the model's decks beside it took about 680 s of CPU. The bench needs either a cheaper deck for the ten-edge run at fast or fewer runs beside it in CI, and neither is built yet.
