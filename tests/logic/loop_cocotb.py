@@ -584,6 +584,24 @@ async def reset_mid_sequence(dut):
     checks.close(bench)
 
 
+async def write_in_band(bench, checks, address, value, cycles, restart, band, named):
+    """Write during the second band count, then check READY, the cycles from the write to LOCK, the band and the status."""
+    checks.check(await bench.run_until(["BAND"]), "BAND reached")
+
+    # write during the second band count
+    await bench.run(COUNT_CYCLES + 40)
+    written = len(bench.states)
+    await bench.write(address, value)
+    checks.check(await bench.run_until(["READY", "FAIL"]) and bench.state() == "READY", f"READY reached ({bench.state()})")
+    lock_at = bench.states.index(STATES.index("LOCK"), written)
+    checks.check(lock_at - written == cycles, f"{restart} ({lock_at - written} cycles from the write to LOCK)")
+    found = int(bench.dut.band.value)
+    checks.check(found == band, f"band {found} is {named}")
+    status = await bench.read(STATUS)
+    checks.check(status == LOCK | CAL_DONE, f"lock and cal_done ({status:#04x})")
+    checks.close(bench)
+
+
 async def divide_written_in_band(dut, case, first, second):
     checks = Checks(dut, case)
     loop_parameters = parameters()
@@ -591,21 +609,9 @@ async def divide_written_in_band(dut, case, first, second):
     await bench.reset()
     if first != 16:
         await bench.write(DIVIDE, first)
-    checks.check(await bench.run_until(["BAND"]), "BAND reached")
-
-    # write during the second band count
-    await bench.run(COUNT_CYCLES + 40)
-    written = len(bench.states)
-    await bench.write(DIVIDE, second)
-    checks.check(await bench.run_until(["READY", "FAIL"]) and bench.state() == "READY", f"READY reached ({bench.state()})")
-    lock_at = bench.states.index(STATES.index("LOCK"), written)
-    checks.check(lock_at - written == SEARCH_CYCLES + 2,
-                 f"the search starts again after the write ({lock_at - written} cycles from the write to LOCK)")
     want = expected_band(loop_parameters, second * 50e6)
-    checks.check(int(dut.band.value) == want, f"band {int(dut.band.value)} is the band for N = {second} ({want})")
-    status = await bench.read(STATUS)
-    checks.check(status == LOCK | CAL_DONE, f"lock and cal_done ({status:#04x})")
-    checks.close(bench)
+    await write_in_band(bench, checks, DIVIDE, second, SEARCH_CYCLES + 2, "the search starts again after the write",
+                        want, f"the band for N = {second} ({want})")
 
 
 @cocotb.test()
@@ -629,20 +635,8 @@ async def band_override_enabled_in_band(dut):
     bench = Bench(dut, model_loop(loop_parameters, 50e6), 50e6)
     await bench.reset()
     await bench.write(BAND, code)
-    checks.check(await bench.run_until(["BAND"]), "BAND reached")
-
-    # enable the override during the second band count
-    await bench.run(COUNT_CYCLES + 40)
-    written = len(bench.states)
-    await bench.write(CONTROL, BAND_OVERRIDE)
-    checks.check(await bench.run_until(["READY", "FAIL"]) and bench.state() == "READY", f"READY reached ({bench.state()})")
-    lock_at = bench.states.index(STATES.index("LOCK"), written)
-    checks.check(lock_at - written == COUNT_CYCLES + 2,
-                 f"the fourth count alone follows the write ({lock_at - written} cycles from the write to LOCK)")
-    checks.check(int(dut.band.value) == code, f"band {int(dut.band.value)} is the override {code}")
-    status = await bench.read(STATUS)
-    checks.check(status == LOCK | CAL_DONE, f"lock and cal_done ({status:#04x})")
-    checks.close(bench)
+    await write_in_band(bench, checks, CONTROL, BAND_OVERRIDE, COUNT_CYCLES + 2,
+                        "the fourth count alone follows the write", code, f"the override {code}")
 
 
 async def fourth_count(dut, case, count, enters_lock):
