@@ -291,7 +291,10 @@ def lock_run(full):
 
     # find the band and vctl for 800 MHz at N = 16, and the divider's edges on the transistor deck
     name, loads = ("loop_main", "whole") if full else ("transistors", "loop")
-    point, pre, cpu_total = lock_points(corner, folder, name, loads)
+    # the chain up to the ten-edge run sets the bench's wall time, so its decks run at the
+    # bench's own priority and every deck beside it at the lower one
+    with ngspice.foreground():
+        point, pre, cpu_total = lock_points(corner, folder, name, loads)
     for code, frequency in enumerate(point["bands"]):
         if np.isfinite(frequency):
             print(f"loop: band {code} at vmid {frequency / 1e6:.1f} MHz")
@@ -331,7 +334,8 @@ def lock_run(full):
     # the transistor edges, the power run, the settling run, and the small step with the
     # model's values, each of the four on its own core
     def transistors():
-        return transistor_run(corner, folder, point, SHORT_CYCLES, name, pre, loads)
+        with ngspice.foreground():
+            return transistor_run(corner, folder, point, SHORT_CYCLES, name, pre, loads)
 
     def power():
         return power_run(corner, folder, point, "power") if corner.name == POWER_CORNER else (None, 0.0)

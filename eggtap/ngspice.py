@@ -1,6 +1,8 @@
 """ngspice runs for the benches"""
 
 import concurrent.futures
+import contextlib
+import contextvars
 import os
 import re
 import subprocess
@@ -20,6 +22,29 @@ FATAL = re.compile(
     r"|.*no such command|.*is not available or has zero length).*$",
     re.IGNORECASE | re.MULTILINE,
 )
+
+
+# Every deck runs at this niceness above the bench's own, apart from the decks of a
+# chain that sets a bench's wall time, run in foreground(): signoff runs eight benches
+# at once and each runs decks side by side, so a single long deck shared a core with
+# the rest (the note on the loop bench beside the other benches).
+BACKGROUND_NICENESS = 10
+_NICENESS = contextvars.ContextVar("ngspice_niceness", default=BACKGROUND_NICENESS)
+
+
+@contextlib.contextmanager
+def foreground():
+    """Run the decks started in this block, and in the side-by-side jobs that it starts, at the bench's own priority."""
+    token = _NICENESS.set(0)
+    try:
+        yield
+    finally:
+        _NICENESS.reset(token)
+
+
+def niceness():
+    """The niceness above the bench's own at which a deck started here runs."""
+    return _NICENESS.get()
 
 
 class SimulationError(RuntimeError):
@@ -97,6 +122,11 @@ def run_file(deck, folder):
     log_path = folder / f"{deck.stem}.log"
     with open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        if niceness():
+            try:
+                os.setpriority(os.PRIO_PROCESS, process.pid, os.getpriority(os.PRIO_PROCESS, 0) + niceness())
+            except ProcessLookupError:
+                pass  # the deck has ended already
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
@@ -133,13 +163,14 @@ def write_whole(path, text):
 def side_by_side(*jobs, at_once=True):
     """Call each job in its own thread and return their results in order; the first failure is raised.
 
-    Each job runs its ngspice decks one after another, so a bench uses one core a job.
+    Each job runs its ngspice decks one after another, so a bench uses one core a job,
+    and at the caller's priority (foreground).
     Without at_once the jobs run one after another in the caller's thread.
     """
     if not at_once:
         return [job() for job in jobs]
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = [pool.submit(job) for job in jobs]
+        futures = [pool.submit(contextvars.copy_context().run, job) for job in jobs]
         return [future.result() for future in futures]
 
 

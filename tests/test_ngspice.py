@@ -1,5 +1,6 @@
 """ngspice runner tests"""
 
+import os
 import re
 from pathlib import Path
 
@@ -135,3 +136,28 @@ def test_screen_reads_other_spellings_and_lists_every_line():
              "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
              "Using SPARSE 1.3 as Direct Linear Solver\nv(n0) = 1.0\n")
     assert ngspice.screen(clean) == []
+
+
+def test_decks_run_in_the_background_unless_in_the_foreground():
+    assert ngspice.niceness() == ngspice.BACKGROUND_NICENESS > 0
+    with ngspice.foreground():
+        assert ngspice.niceness() == 0
+        # side-by-side jobs keep the caller's priority
+        assert ngspice.side_by_side(ngspice.niceness, ngspice.niceness) == [0, 0]
+    assert ngspice.niceness() == ngspice.BACKGROUND_NICENESS
+    assert ngspice.side_by_side(ngspice.niceness, ngspice.niceness) == [ngspice.BACKGROUND_NICENESS] * 2
+
+
+@pytest.mark.parametrize("in_foreground", [False, True])
+def test_deck_runs_at_its_niceness(tmp_path, in_foreground):
+    # the deck's shell reads its own niceness (field 19 of /proc/self/stat), inherited from ngspice
+    (tmp_path / "niceness.sh").write_text("awk '{print \"niceness = \" $19}' /proc/self/stat\n")
+    deck = "niceness check\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nshell sh niceness.sh\n.endc\n.end\n"
+    own = os.getpriority(os.PRIO_PROCESS, 0)
+    if in_foreground:
+        with ngspice.foreground():
+            log, _ = ngspice.run(deck, tmp_path, "foreground")
+        assert ngspice.figure(log, "niceness") == own
+    else:
+        log, _ = ngspice.run(deck, tmp_path, "background")
+        assert ngspice.figure(log, "niceness") == min(own + ngspice.BACKGROUND_NICENESS, 19)
