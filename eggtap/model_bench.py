@@ -12,6 +12,9 @@ from model import LoopParameters
 
 WINDOW_V = 0.3
 BANDS = 8
+# the logic's band search: reference cycles a count, and the count at which a trial bit is kept
+SEARCH_WINDOW = 64
+SEARCH_KEEP = 65
 # a sized window holds this many periods, so that it always holds two edges
 WINDOW_PERIODS = 2.2
 # the top may run this far below the line through the bottom and vmid, and the line
@@ -87,13 +90,8 @@ def top_estimate(low, centre):
     return TOP_MARGIN * np.maximum(2 * centre - low, TOP_FLOOR * centre)
 
 
-def choose_band(frequencies, target):
-    """Band code that the logic's search ends on for a target, from every band's frequency at vmid.
-
-    The search is a three-step binary search from code 4 that keeps a bit when the
-    band counts above the target, so it ends on the slowest band that still runs
-    above the target (the faster of the two around it), or on code 0 if none does.
-    """
+def band_table(frequencies, target):
+    """Every band's frequency at vmid, checked to fall with the code, and a positive target."""
     frequencies = np.asarray(frequencies, dtype=float)
     if frequencies.ndim != 1 or frequencies.size != BANDS:
         raise waveform.MeasurementError(f"the band search needs {BANDS} band frequencies, got {frequencies.size}")
@@ -103,11 +101,46 @@ def choose_band(frequencies, target):
         raise waveform.MeasurementError("band frequencies must fall as the code rises")
     if not math.isfinite(target) or target <= 0:
         raise waveform.MeasurementError(f"target {target!r} is not a positive frequency")
+    return frequencies
+
+
+def choose_band(frequencies, target):
+    """Band code that the logic's search ends on for a target, from every band's frequency at vmid.
+
+    The search is a three-step binary search from code 4 that keeps a bit when the
+    band counts above the target, so it ends on the slowest band that still runs
+    above the target (the faster of the two around it), or on code 0 if none does.
+    """
+    frequencies = band_table(frequencies, target)
     code = 0
     for bit in (4, 2, 1):
         if frequencies[code | bit] > target:
             code |= bit
     return code
+
+
+def search_bands(frequencies, target):
+    """Band codes that the logic's search can end on for a target, from every band's frequency at vmid.
+
+    The search counts divided edges over SEARCH_WINDOW reference cycles, SEARCH_WINDOW
+    times the band's frequency over the target, read one edge low or high by where
+    the window falls, and keeps a trial bit at a count of SEARCH_KEEP or more, from
+    code 4 in three steps. A count between SEARCH_KEEP - 1 and SEARCH_KEEP can read
+    either way, so both branches are followed there. Returns the codes in order: one
+    code where no trial count lies in between.
+    """
+    frequencies = band_table(frequencies, target)
+    codes = {0}
+    for bit in (4, 2, 1):
+        following = set()
+        for code in codes:
+            count = SEARCH_WINDOW * frequencies[code | bit] / target
+            if count > SEARCH_KEEP - 1:
+                following.add(code | bit)
+            if count < SEARCH_KEEP:
+                following.add(code)
+        codes = following
+    return sorted(codes)
 
 
 # pump and detector

@@ -51,6 +51,40 @@ def test_sixteen_times_the_reference_picks_band_of_the_bench():
     assert model_bench.choose_band(AT_VMID, 16 * deck.REFERENCE_HZ) == 2
 
 
+def test_search_bands_follow_the_logic_s_count_of_65():
+    # band 2 runs 1.5% above the target: a count of 64.96, which reads 64 or 65, so both ends
+    target = AT_VMID[2] / 1.015
+    assert model_bench.search_bands(AT_VMID, target) == [1, 2]
+    # 2% above: a count of 65.28 always keeps the bit; 0.5% above: 64.32 reads 64 or 65
+    assert model_bench.search_bands(AT_VMID, AT_VMID[2] / 1.02) == [2]
+    assert model_bench.search_bands(AT_VMID, AT_VMID[2] / 1.005) == [1, 2]
+    # just below the target the count is under 64 and the bit is never kept
+    assert model_bench.search_bands(AT_VMID, AT_VMID[2] / 0.999) == [1]
+
+
+def test_search_bands_where_no_count_is_in_between_match_the_frequency_rule():
+    for target in np.linspace(400e6, 1100e6, 141):
+        counts = 64 * AT_VMID / target
+        if np.any((counts > 64) & (counts < 65)):
+            continue
+        assert model_bench.search_bands(AT_VMID, target) == [model_bench.choose_band(AT_VMID, target)]
+
+
+def test_search_bands_follow_the_trial_order_not_the_nearest_band():
+    # code 4 is tried first: with band 4 in between, both halves of the search stay open
+    frequencies = 1000e6 * 0.9 ** np.arange(8)
+    target = frequencies[4] / 1.008
+    assert model_bench.search_bands(frequencies, target) == [3, 4]
+
+
+def test_search_bands_reject_garbage():
+    for frequencies in (AT_VMID[::-1], AT_VMID[:7], np.where(np.arange(8) == 4, np.nan, AT_VMID)):
+        with pytest.raises(MeasurementError):
+            model_bench.search_bands(frequencies, 800e6)
+    with pytest.raises(MeasurementError):
+        model_bench.search_bands(AT_VMID, 0.0)
+
+
 # charge table
 def test_drawn_charge_is_the_negated_charge_into_vctl():
     assert model_bench.drawn_charge(10e-15) == pytest.approx(-10e-15, rel=1e-12, abs=0)
