@@ -283,8 +283,8 @@ The CI runs of commits d204aa6 and 20ef125 met every row of the fourth review's 
    * - R5-2
      - Every bench ran its independent decks side by side, so about twenty ngspice runs shared eight cores, the loop bench ran 23 minutes at fast, and the planted faults took 20 minutes (the note on bench decks outnumbering the cores).
      - high
-     - The model bench in two rounds (R5-4); the pump's window points, the loop's settling, power and model runs and the duty detector's run beside the decks that need the lock point; a band search from a pair of bands with a single tuning point for the benches that need no settled start; pump runs of one cycle after two (R5-1); the logic's cases in four Icarus runs at once. Machine-wide slots for the decks were tried and taken out, because they starved the chains of single decks (the note).
-     - The README records each bench's CPU and wall time and CI's wall time from one CI run.
+     - The model bench in two rounds (R5-4); the pump's window points, the loop's settling, power and model runs and the duty detector's run beside the decks that need the lock point; a band search from a pair of bands with a single tuning point for the benches that need no settled start; pump runs of one cycle after two (R5-1); the logic's cases in four Icarus runs at once. Machine-wide slots for the decks were tried and taken out, because they starved the chains of single decks (the note). Every deck runs at a niceness 10 above its bench, apart from the loop bench's chain to its ten-edge run (the note on the loop deck).
+     - The README records each bench's CPU and wall time and CI's wall time from one CI run; in the CI run of commit 2be817e no bench run passed 713 s and the whole run took 37 minutes.
    * - R5-3
      - The kit cells and the bench loads were rewritten by each deck as it was built, and a deck started beside another read them half written and failed with an unknown subcircuit (``signoff sim`` of the model bench at fast on commit 7296153).
      - medium

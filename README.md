@@ -15,7 +15,7 @@ logic (ref_clk): sequencer, band search, duty trim, lock detect, registers ◄�
 
 ## Results
 
-All figures come from the schematic (the cells with estimated wire loads) or from the model fed by schematic runs at the same corner. No block is drawn yet. Unless a row says otherwise, every figure comes from the CI run of commit 7ac10d6 (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run signoff/eggtap.toml` at the typical corner (tt, 1.8 V, 27 C), the slow corner (ss, 1.71 V, 125 C, high R and C) and the fast corner (ff, 1.89 V, -40 C, low R and C), with ten mismatch samples at typical). In that run the spec group took 2597 s and passed 19 of 26 items, every failed item being on the pending list. The planted faults passed, 3 of 3 caught in 500 s: the replica amplifier swapped by `static_phase_error` (-1034 ps at worst), the band search the wrong way by `logic_bench` (21 of 31 cases failed) and the zero resistor at a tenth by `phase_margin` (4.27 to 7.47 degrees over the three corners). The last line read SIGNOFF OPEN, `.ci/run` exited 0, and the whole run took 53 minutes (3162 s). Every tuning curve and band search runs on the ring deck, and the loop's ten transistor edges on the loop deck (below, and the notes on the ring deck and the loop deck).
+All figures come from the schematic (the cells with estimated wire loads) or from the model fed by schematic runs at the same corner. No block is drawn yet. Unless a row says otherwise, every figure comes from the CI run of commit 2be817e (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run signoff/eggtap.toml` at the typical corner (tt, 1.8 V, 27 C), the slow corner (ss, 1.71 V, 125 C, high R and C) and the fast corner (ff, 1.89 V, -40 C, low R and C), with ten mismatch samples at typical). In that run the spec group took 1820 s and passed 19 of 26 items, every failed item being on the pending list. The planted faults passed, 3 of 3 caught in 316 s: the replica amplifier swapped by `static_phase_error` (-1034 ps at worst), the band search the wrong way by `logic_bench` (21 of 31 cases failed) and the zero resistor at a tenth by `phase_margin` (4.27 to 7.47 degrees over the three corners). The last line read SIGNOFF OPEN, `.ci/run` exited 0, and the whole run took 37 minutes (2192 s). Every figure is the same as in the CI run of commit 7ac10d6, whose benches differ only in the CPU priority of their decks. Every tuning curve and band search runs on the ring deck, and the loop's ten transistor edges on the loop deck (below, and the notes on the ring deck and the loop deck).
 
 | figure | typical | slow | fast | limit | bench, source |
 |---|---|---|---|---|---|
@@ -71,26 +71,25 @@ The sampler load of every bench is the kit's `dfxtp_2` cut to its clock-input de
 
 ### Cost of the benches
 
-CPU seconds of each bench run in the CI run of commit 7ac10d6 (ngspice's own CPU of every deck, as each bench prints it), with its wall time in seconds in brackets (from the first to the last file of its run folder), while eight runs and their side-by-side decks shared the eight cores:
+CPU seconds of each bench run in the CI run of commit 2be817e (ngspice's own CPU of every deck, as each bench prints it), with its wall time in seconds in brackets (from the first to the last file of its run folder), while eight runs and their side-by-side decks shared the eight cores:
 
 | bench | typical | slow | fast | mismatch samples |
 |---|---|---|---|---|
-| osc | 389 (589) | 370 (597) | 435 (657) | |
-| pump | 480 (460) | 472 (445) | 473 (321) | 142 to 191 (122 to 201) |
-| model | 670 (520) | 648 (495) | 782 (647) | |
-| phases | | | | 81 to 103 (98 to 162) |
-| duty | 415 (507) | 348 (450) | 559 (583) | 366 to 444 (420 to 531) |
-| loop | 1777 (975) | 1428 (874) | 2004 (1237) | |
-| logic (no corners) | (112) | | | |
+| osc | 312 (629) | 302 (622) | 347 (652) | |
+| pump | 366 (433) | 363 (428) | 303 (300) | 96 to 137 (90 to 201) |
+| model | 529 (423) | 515 (383) | 597 (556) | |
+| phases | | | | 58 to 76 (70 to 113) |
+| duty | 284 (464) | 252 (415) | 414 (455) | 246 to 297 (279 to 530) |
+| loop | 1204 (683) | 946 (651) | 1321 (713) | |
+| logic (no corners) | (31) | | | |
 
-The whole CI run took 53 minutes (3162 s) against the project's own bound of 60 minutes: the spec group 2597 s, the planted faults 500 s, and the installs and the project's tests the rest. The wall times come from the start of each run's command to its last line, as signoff ran eight bench runs at once, each with its own side-by-side decks. The load reached 16 on the eight cores while the three loop runs, the three duty corners and the logic bench ran together, from 23 minutes into the spec group. The loop bench at fast took 1237 s of wall time, past the 20 minutes set for a bench run and inside its 25-minute time-out. Its ten-edge transistor run and pre-run took 884 s of CPU on one core over about 20 minutes (the pre-run ended 5 minutes in and the ten-edge run 15 minutes later), and the chain of its small-step run and the model's decks beside it took about 680 s of CPU. Outside CI, on a less loaded machine, the same bench took 848 s (commit ca52971, the note on the loop deck). The same decks took about 1.5 times the CPU of the CI run of commit 0315a29 (osc at typical 389 s against 262 s, with its decks unchanged), as in the CI run of commit 60630bf on a slower machine.
+The whole CI run took 37 minutes (2192 s) against the project's own bound of 60 minutes: the spec group 1820 s, the planted faults 316 s, and the installs and the project's tests the rest. signoff runs eight bench runs at once, and each bench runs its independent decks side by side, so the load average read 15 to 18 on the eight cores at two readings in the spec group. Every deck runs at a niceness 10 above its bench, apart from the loop bench's chain to its ten-edge transistor run (the ring deck's lock point, the oscillator deck's point beside the pre-run, and the ten-edge run), which keeps the bench's own priority (`eggtap.ngspice.foreground`). In this run the three ten-edge runs held about 90% of a core each, the loop bench at fast reached its ten-edge run 103 s after it started and ended after 713 s, against 1237 s in the CI run of commit 7ac10d6, and the spec group took 1820 s against 2597 s with the same figures. The note on the loop deck gives where the loop bench's time goes.
 
 ## What the runs do not cover
 
 - No block is drawn yet, so every figure comes from the schematic with estimated wire loads, or from the model fed by schematic runs.
 - The phase spacing row misses at the final phases: four of ten samples are outside ±8 ps, and the first stages (9.21 ps worst) and the phase buffers are both above their shares of the budget under mismatch (the ring's and the phase buffer's notes give each attempt).
 - The detector's trip points in the duty bench are taken with pair 0 selected on a stand-in phase buffer, which draws its own mismatch, and the other pairs' mux gates are taken to trip alike. On the real phases at typical every pair's mode 0 trip lies between -0.04% and +0.01%, against the bench's +0.32%, so the balance search ends one code high on every pair (below, the detector's decisions on transistors). Each pair's own trip in the duty bench would cost about 520 s of CPU a run, and is not built.
-- The loop bench at fast does not keep the 20 minutes of a bench run in CI: 1237 s in the CI run of commit 7ac10d6, 1259 s in that of commit 60630bf and 1120 s in that of commit 0315a29, against 848 s outside CI. Its pre-run and 190 ns transistor run on one core take 884 s of CPU, and the small-step run and the model's decks beside them about 680 s, so by estimate a higher priority for the transistor run alone would make the chain beside it the longer one. It was not tried. A cheaper loop deck at fast, or fewer runs beside the loops, is not built yet. The bench's time-out is 25 minutes.
 - The trim search's decisions on transistors disagree with the search's model in 3 of 24 cases at the final codes and one code each side, and in all 8 rounding steps, at typical (`make duty-decisions`). No mismatch sample of them has been run.
 - The logic has not been through the OpenROAD flow, so slack, routing and the logic's power are not known (149 flip-flops in a generic synthesis).
 - The jitter budget, the divider bench, the crossings of the corners and the datasheet are not built yet.

@@ -42,3 +42,5 @@ Every deck spends about 13 s expanding the netlist before it starts. An iteratio
 The pre-run decks at typical and slow (band 3 at 0.730 V and band 0 at 0.744 V, built with the bench's deck builder on the kit's corner files) converged with ngspice's own stepping in 34 s and 23 s, and with `gminsteps=0` in 56 s and 33 s (at typical source stepping failed and ngspice fell back on its transient operating point). Source stepping would therefore help at fast only, and it was left, as was the narrower set of guesses, which saves about 8 s of CPU once. The transient of the ten-edge deck spends its time in the device models (a profile of its first 5 ns showed no other large item), at about 4.4 s of CPU a nanosecond at fast for 191 ns, and its step is set by the edges (14.5 ps on average over the first 5 ns against the largest step of 25 ps). No cut that keeps every deck and every figure as it is was found, so the ten-edge run on one core still sets the bench.
 
 In the CI run of commit 7ac10d6 the loop bench at fast took 1237 s of wall time, past the 20 minutes set for a bench run, against 848 s outside CI on the same code. The three loop runs started 23 minutes into the spec group beside the three duty corners and the logic bench, and the load stayed near 16 on eight cores. The pre-run ended 5 minutes after the bench started and the ten-edge run 15 minutes after that, 884 s of CPU over about 20 minutes, while the small-step run and the model's decks beside it took about 680 s of CPU. The bench needs either a cheaper deck for the ten-edge run at fast or fewer runs beside it in CI, and neither is built yet.
+
+Fix: every deck of every bench runs at a niceness 10 above its bench, and the loop bench's chain to the ten-edge run (the ring deck's lock point, the oscillator deck's point beside the pre-run, and the ten-edge run) runs in `eggtap.ngspice.foreground()` at the bench's own priority. The settling run, the run from 50 ps, the model's decks and the power run beside it take what the chain leaves. Unlike the machine-wide slots (the note on bench decks outnumbering the cores), nothing waits: every deck keeps running, and the kernel's scheduler weights the chain about ten to one against a deck at niceness 10. In the CI run of commit 2be817e the three ten-edge runs held about 90% of a core each while the load average read 15 to 18. The loop bench at fast reached its ten-edge run 103 s after it started and took 713 s of wall time and 1321 s of CPU (623 s for the pre-run and the ten-edge run), typical 683 s and slow 651 s, with the same figures as before. The spec group took 1820 s against 2597 s in the CI run of commit 7ac10d6, and no other bench run took more than 652 s.
