@@ -13,15 +13,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from eggtap import characterise, deck, model_bench, ngspice, waveform  # noqa: E402
-from model import TuningCurve, lock_index, lock_vctl, phase_step, relock_cycles, response_at_lock  # noqa: E402
+from model import TuningCurve, lock_index, lock_vctl, phase_step, response_at_lock  # noqa: E402
+from tests.logic.bench import relock_results  # noqa: E402
 from tests.logic.simulation import reach_limits  # noqa: E402
 
 DIVIDES = range(10, 17)
 STEP_DIVIDE = 16
 STEPS_S = {"50ps": 50e-12, "1ns": 1e-9}
 STEP_CYCLES = 200
-# modelled cycles after a band change; a loop that has not relocked by then is printed one past it
-RELOCK_CYCLES = 300
 FAILURES = (ngspice.SimulationError, waveform.MeasurementError, ValueError)
 
 
@@ -154,7 +153,7 @@ def check_fourth_counts(parameters, at_vmid):
 
 
 def logic_failures(parameters, folder):
-    """Failures of the logic's cocotb bench run against this corner's loop values, its lines passed on."""
+    """Failures of the logic's cocotb bench run against this corner's loop values, its lines passed on, and its output."""
     path = model_bench.write_parameters(parameters, folder / "model_parameters.json")
     command = [sys.executable, "-m", "tests.logic.bench", "--parameters", str(path)]
     lines = []
@@ -165,7 +164,30 @@ def logic_failures(parameters, folder):
             lines.append(line.rstrip("\n"))
             if line.startswith("logic bench:"):
                 print(f"model: {line.rstrip()}", flush=True)
-    return model_bench.failure_count("\n".join(lines), run.returncode)
+    output = "\n".join(lines)
+    return model_bench.failure_count(output, run.returncode), output
+
+
+def report_relock(output):
+    """Print relock_cycles for each band change in the logic bench's output, and say so where none relocked.
+
+    Each change is one band code, written in READY as the chip's user would. Output
+    without a relock line, or with one that does not read, raises MeasurementError.
+    """
+    try:
+        results = relock_results(output)
+    except ValueError as error:
+        raise waveform.MeasurementError(str(error)) from None
+    if not results:
+        raise waveform.MeasurementError("the logic bench printed no relock after a band change")
+    for divide, band, new_band, cycles, flag in results:
+        change = f"model: band {band} to {new_band} at N = {divide}"
+        rise = "the lock flag not raised" if flag is None else f"the lock flag {flag} cycles after the write"
+        if cycles is None:
+            print(f"{change}: no relock held to the end of the sequence, so no figure ({rise})", flush=True)
+            continue
+        print(f"{change}: relocked {cycles} reference cycles after the write, {rise}", flush=True)
+        print(f"relock_cycles = {cycles}", flush=True)
 
 
 def main():
@@ -197,32 +219,11 @@ def main():
         print(f"model: fourth counts: {error}", flush=True)
         failed.append("fourth counts")
 
-    # relock after a change of one band code at N = 16
+    # phase steps at N = 16
     band = bands.get(STEP_DIVIDE)
     if band is None:
         print(f"model: error: no lock point at N = {STEP_DIVIDE}", file=sys.stderr)
         return 1
-    for new_band in (band - 1, band + 1):
-        if not 0 <= new_band < model_bench.BANDS:
-            continue
-        try:
-            lock_vctl(parameters, new_band, STEP_DIVIDE, deck.REFERENCE_HZ)
-        except ValueError:
-            print(f"model: band {new_band} cannot hold N = {STEP_DIVIDE} within the window, so no relock to it")
-            continue
-        cycles, _ = relock_cycles(parameters, band, new_band, STEP_DIVIDE, deck.REFERENCE_HZ,
-                                  cycles=RELOCK_CYCLES)
-        if cycles is None:
-            # a loop that does not relock is an outcome of the loop, not of the bench: the
-            # row gets a bound that no limit admits, so it fails with the other figures kept
-            print(f"model: band {band} to {new_band}: no relock within {RELOCK_CYCLES} modelled cycles, "
-                  f"printed as {RELOCK_CYCLES + 1}", flush=True)
-            print(f"relock_cycles = {RELOCK_CYCLES + 1}", flush=True)
-            continue
-        print(f"model: band {band} to {new_band}: relocked", flush=True)
-        print(f"relock_cycles = {cycles}", flush=True)
-
-    # phase steps at N = 16
     for label, error_s in STEPS_S.items():
         cycles, overshoot = step_figures(parameters, band, label, error_s, folder)
         if cycles is None:
@@ -234,11 +235,23 @@ def main():
 
     # logic bench against this corner's loop values
     print(f"model: logic bench on this corner's values, {cpu_seconds():.0f} s so far", flush=True)
+    output = None
     try:
-        print(f"logic_failures = {logic_failures(parameters, folder)}", flush=True)
+        failures, output = logic_failures(parameters, folder)
+        print(f"logic_failures = {failures}", flush=True)
     except (OSError, waveform.MeasurementError) as error:
         print(f"model: logic bench: {error}", flush=True)
         failed.append("logic bench")
+
+    # relock after a change of one band code, from the logic bench
+    if output is None:
+        print("model: relock: no figure, because the logic bench gave no output", flush=True)
+    else:
+        try:
+            report_relock(output)
+        except waveform.MeasurementError as error:
+            print(f"model: relock: {error}", flush=True)
+            failed.append("relock")
 
     print(f"cpu_s = {cpu_seconds():.0f}")
     if failed:

@@ -71,15 +71,50 @@ def phase_step(parameters, band, divide, reference_hz, error_s, cycles):
     return loop.phase_errors()[:cycles]
 
 
-def relock_cycles(parameters, band, new_band, divide, reference_hz, settle_cycles=100, cycles=300):
-    """Reference cycles after a change from band to new_band until lock, else None, and the errors after it."""
-    settle_cycles = int(positive("settle_cycles", settle_cycles))
-    cycles = int(positive("cycles", cycles))
-    loop = locked_loop(parameters, band, divide, reference_hz)
-    period = 1 / reference_hz
-    loop.advance((settle_cycles + 0.5) * period)
-    settled = loop.phase_errors().size
-    loop.set_band(new_band)
-    loop.advance((settle_cycles + cycles + 0.5) * period)
-    errors = loop.phase_errors()[settled:settled + cycles]
-    return lock_index(errors), errors
+def relock_index(reference_s, feedback_s, written_s, tolerance_s=LOCK_TOLERANCE_S, run=LOCK_RUN):
+    """Reference cycles from the edge that took a write until lock as lock_index has it, else None, and the errors.
+
+    Each reference edge from written_s on takes the divided edge nearest to it, and
+    NaN where none lies within half a period, because the loop runs unlocked there.
+    The reference edges must be evenly spaced, every divided edge within half a
+    period after the last of them must be given, and written_s must be one of them.
+    """
+    reference = edge_list("reference edges", reference_s)
+    feedback = edge_list("divided edges", feedback_s)
+    written_s = finite("written_s", written_s)
+    if reference.size < 2:
+        raise ValueError(f"reference edges: need two or more to give a period, got {reference.size}")
+    period = float(np.median(np.diff(reference)))
+    if np.any(np.abs(np.diff(reference) - period) > 1e-3 * period):
+        raise ValueError("reference edges: not evenly spaced")
+
+    # errors from the edge that took the write
+    distance = np.abs(reference - written_s)
+    first = int(np.argmin(distance))
+    if distance[first] > 1e-3 * period:
+        raise ValueError(f"written_s {written_s!r} lies on no reference edge")
+    reference = reference[first:]
+    after = np.clip(np.searchsorted(feedback, reference), 0, feedback.size - 1)
+    before = np.clip(after - 1, 0, feedback.size - 1)
+    late = feedback[after] - reference
+    early = feedback[before] - reference
+    errors = np.where(np.abs(early) < np.abs(late), early, late)
+    errors = np.where(np.abs(errors) < period / 2, errors, np.nan)
+    if errors.size < run:
+        raise ValueError(f"{errors.size} reference edges from the write, fewer than the {run} that lock needs")
+    return lock_index(errors, tolerance_s, run), errors
+
+
+def edge_list(name, values):
+    """A rising list of one finite edge time or more, or ValueError."""
+    try:
+        edges = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be numbers") from None
+    if edges.ndim != 1 or edges.size == 0:
+        raise ValueError(f"{name} must be one list of one edge or more, got shape {edges.shape}")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError(f"{name} hold a value that is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name} do not rise")
+    return edges

@@ -336,14 +336,6 @@ def test_acquires_from_thirty_percent_low():
     assert loop.frequency() == pytest.approx(TARGET, rel=1e-3)
 
 
-def test_relock_after_a_band_step():
-    for new_band in (2, 4):
-        cycles, errors = model.relock_cycles(parameters(), 3, new_band, DIVIDE, REFERENCE, settle_cycles=20,
-                                             cycles=200)
-        assert cycles is not None and 20 < cycles < 200
-        assert np.max(np.abs(errors[cycles:])) < 40e-12
-
-
 # garbled inputs
 @pytest.mark.parametrize("changes", [
     dict(bands=[([0.5], [800e6])]),

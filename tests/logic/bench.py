@@ -13,6 +13,9 @@ from tests.logic import reset
 from tests.logic.simulation import RTL, Simulation
 
 CASES = Path(__file__).with_name("loop_cocotb.py")
+RELOCK = re.compile(r"relock at N = (\d+) from band (\d) to band (\d): (?:(\d+) reference cycles from the write to lock"
+                    r"|no relock held in the (\d+) reference cycles from the write), "
+                    r"(?:lock flag (\d+) cycles after the write|lock flag not raised)")
 # the cases run in this many Icarus simulations at once, each on its own core
 SHARDS = 4
 
@@ -26,9 +29,39 @@ def case_names():
     return re.findall(r"^@cocotb\.test\(\)\nasync def (\w+)", CASES.read_text(), re.MULTILINE)
 
 
+def relock_text(divide, band, new_band, cycles, measured, flag):
+    """One line for a relock after a band change: cycles to lock or None, edges measured, and the lock flag's cycle."""
+    text = f"relock at N = {divide} from band {band} to band {new_band}: "
+    if cycles is None:
+        text += f"no relock held in the {measured} reference cycles from the write, "
+    else:
+        text += f"{cycles} reference cycles from the write to lock, "
+    return text + ("lock flag not raised" if flag is None else f"lock flag {flag} cycles after the write")
+
+
+def relock_results(output):
+    """Each relock line of the bench's output as (N, band, new band, cycles or None, lock flag cycle or None).
+
+    A line that begins as a relock line but does not read as one raises ValueError.
+    """
+    results = []
+    for line in output.splitlines():
+        found = re.match(r"logic bench:\s+(relock\b.*?)\s*$", line)
+        if not found:
+            continue
+        match = RELOCK.fullmatch(found.group(1))
+        if not match:
+            raise ValueError(f"unreadable relock line: {line!r}")
+        divide, band, new_band, cycles, _, flag = match.groups()
+        results.append((int(divide), int(band), int(new_band), None if cycles is None else int(cycles),
+                        None if flag is None else int(flag)))
+    return results
+
+
 def report_progress(log, done):
     """Print each case's start, failed checks and result as the simulation log grows."""
-    pattern = re.compile(r"running tests\.logic\.loop_cocotb\.(\w+)|(FAILED: .*)$|loop_cocotb\.(\w+) (passed|failed)")
+    pattern = re.compile(r"running tests\.logic\.loop_cocotb\.(\w+)|(FAILED: .*)$|loop_cocotb\.(\w+) (passed|failed)"
+                         r"|(relock at N = .*)$")
     with open(log) as handle:
         while True:
             line = handle.readline()
@@ -44,6 +77,8 @@ def report_progress(log, done):
                 print(f"logic bench: case {match.group(1)}", flush=True)
             elif match.group(2):
                 print(f"logic bench:     {match.group(2).lower()}", flush=True)
+            elif match.group(5):
+                print(f"logic bench:     {match.group(5).rstrip()}", flush=True)
             else:
                 print(f"logic bench:     {match.group(3)} {'pass' if match.group(4) == 'passed' else 'MISS'}", flush=True)
 

@@ -7,7 +7,8 @@ import cocotb
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
-from model import Loop
+from model import Loop, relock_index
+from tests.logic.bench import relock_text
 from tests.logic.detector import Detector, Pair, signed
 from tests.logic.simulation import RTL, reach_limits
 from tests.logic.sources import IdealDivider, counted_divider, load_parameters, nominal_parameters, \
@@ -707,9 +708,32 @@ async def fourth_count_highest_locks(dut):
     await fourth_count_locks(dut, "fourth_count_highest_locks", 7, REACH_HIGH - 0.5)
 
 
+def report_relock(bench, checks, written, band, new_band):
+    """Log the cycles from the reference edge that took a band change to lock and to the lock flag.
+
+    The errors run from that edge to now, so a loop that slips before now has not relocked.
+    """
+    checks.check(STATES[bench.states[written]] == "BAND", f"band change taken at edge {written}")
+    loop = bench.source
+    reference = loop.reference_edges()
+    reference = reference[reference <= loop.time - bench.period / 2]
+    cycles, errors = relock_index(reference, loop.feedback_edges(), written * bench.period)
+
+    # first rise of the lock flag after the write
+    flag = None
+    for index in range(written + 1, len(bench.locks)):
+        if bench.locks[index] and not bench.locks[index - 1]:
+            flag = index + 1 - written
+            break
+    bench.dut._log.info("%s", relock_text(loop.divide, band, new_band, cycles, errors.size, flag))
+
+
 @cocotb.test()
 async def band_override_restart(dut):
-    """In READY: enabling the override, a new override code and disabling it each restart at BAND."""
+    """In READY: enabling the override, a new override code and disabling it each restart at BAND.
+
+    The two writes that move the band by one code also log the cycles to relock.
+    """
     checks = Checks(dut, "band_override_restart")
     loop_parameters = parameters()
     searched = expected_band(loop_parameters, 800e6)
@@ -723,6 +747,7 @@ async def band_override_restart(dut):
     checks.check(all(STATES[state] == "READY" for state in bench.states[start:]), "override code alone: READY held")
 
     # enable at the neighbouring code, then write the searched code, then disable
+    band = searched
     for control, data, cycles, want, text in (
             (CONTROL, BAND_OVERRIDE, COUNT_CYCLES, code, "override enabled"),
             (BAND, searched, COUNT_CYCLES, searched, "new override code"),
@@ -730,6 +755,11 @@ async def band_override_restart(dut):
         written = len(bench.states)
         await bench.write(control, data)
         checks.check(await bench.run_until(["READY", "FAIL"]) and bench.state() == "READY", f"{text}: READY again")
+
+        # relock after a change of one code, from the second edge of the write, which the register takes
+        if want != band:
+            report_relock(bench, checks, written + 2, band, want)
+            band = want
         _, length = stretch(bench.states, "BAND", written)
         checks.check(length == cycles, f"{text}: BAND for {cycles} cycles ({length})")
         checks.check(int(dut.band.value) == want, f"{text}: band {int(dut.band.value)} ({want})")
