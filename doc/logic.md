@@ -127,11 +127,13 @@ The reset test (`tests/logic/reset_tb.sv`, run by `python3 -m tests.logic.reset`
 | fourth_count_lowest, fourth_count_below_lowest | a divided clock that gives 48 and 47 edges in every 64 cycles enters LOCK at band 0, and ends in FAIL at band 0 with `band_fail` alone |
 | fourth_count_highest, fourth_count_above_highest | 104 and 105 edges enter LOCK at band 7, and end in FAIL at band 7 with `band_fail` alone |
 | fourth_count_lowest_locks, fourth_count_highest_locks | band 0 counting 48.5 and band 7 counting 103.5, in loop values whose bands span exactly the least reach (1.48 to 0.52 times their vmid frequency), reach READY in that band with `lock` and `cal_done` alone |
-| band_override_restart | in READY, an override code written while the override is off changes nothing, enabling it restarts with the fourth count alone (96 cycles) in the band next to the searched one, a new code does the same, the same code restarts nothing, and disabling it runs the whole search |
+| band_override_restart | in READY, an override code written while the override is off changes nothing, enabling it restarts with the fourth count alone (96 cycles) in the band next to the searched one, a new code does the same, the same code restarts nothing, and disabling it runs the whole search. The two writes that move the band by one code also print the relock (below) |
 | trim_override | trims written in BIAS and the trim override give READY straight from LOCK with no half bit raised, and the outputs and registers keep the written codes |
 | start_in_ready | `start` written in TRIM is ignored, and in READY it clears `lock` and `cal_done` and runs the whole search and trim again to the same band and codes |
 | loss_in_trim_recal | two reference edges lost during TRIM with `auto_recal` restart at BAND before the trim ends, with `det_en` and the half bits low, and the sequence ends in READY with the search's codes and the sticky flag |
 | trim_write_in_trim | trim writes as the search starts and during it set `bad_write` and leave the search's codes, and a trim write in READY is taken |
+
+The case `band_override_restart` prints one line for each write that moves the band by one code, with the reference cycles from the edge at which the register takes the write until the model's phase error stays within 40 ps (the lock row's rule, with 20 cycles or more after it), and the cycle at which `lock` rises. The errors run up to READY, so a loop that slips before READY has not relocked, and the line then says so in place of a count. The bench passes these lines on, and the model bench prints each count as `relock_cycles` (the model guide gives the details). The relock is printed only and gates no case.
 
 The lost reference edges are removed from the logic's clock alone, so the loop model stays locked while the logic counts two reference cycles fewer. The fourth-count cases read the limits from `rtl/sequencer.sv` of the RTL under test, and drive a divided clock whose edges keep clear of the reference edges, so that every count is exact.
 

@@ -82,11 +82,11 @@ It prints `unity_gain_mhz`, `bandwidth_mhz` and `phase_margin_deg`, and exits wi
 | function | result |
 |---|---|
 | `phase_step(p, band, divide, reference_hz, error_s, cycles)` | phase errors at each reference edge, starting at the lock point with the first divided edge `error_s` late |
-| `relock_cycles(p, band, new_band, divide, reference_hz)` | reference cycles after a change of band code until the error stays within 40 ps for 20 cycles (None if never), and the errors |
-| `lock_index(errors)` | first reference cycle from which 20 errors in a row lie within 40 ps |
+| `relock_index(reference_edges, divided_edges, written_s)` | reference cycles from the edge at `written_s` until lock as `lock_index` has it (None if never), and the phase error at each reference edge from that edge on |
+| `lock_index(errors)` | first reference cycle from which every later error lies within 40 ps, with 20 errors or more from it |
 | `lock_vctl(p, band, divide, reference_hz)` | vctl in the window at which the band runs at N times the reference |
 
-The relock run holds the loop at the lock point for 100 reference cycles, changes the band code half a reference period after the last of them, and counts from the next reference edge.
+The model has no relock run of its own, because the chip changes the band only in BAND, with the preset on and the PFD in reset, and then locks from vmid. The relock is measured in the logic's bench instead (below, under the model bench). `relock_index` takes the nearest divided edge to each reference edge, and NaN where none lies within half a period. It refuses reference edges that are not evenly spaced, edges that are missing, not finite or do not rise, a `written_s` that lies on no reference edge, and fewer than 20 reference edges from it. The caller must give every divided edge up to half a period after the last reference edge.
 
 ## Model bench
 
@@ -117,20 +117,30 @@ The bench prints these figures as `name = value` lines:
 | figure | meaning |
 |---|---|
 | `bandwidth_mhz`, `phase_margin_deg` | one line each for N = 10 to 16 |
-| `relock_cycles` | at N = 16, after a change to each neighbouring band that can hold 800 MHz within the window |
+| `relock_cycles` | reference cycles from a write that moves the band by one code in READY at N = 16 until the phase error stays within 40 ps, from the logic's bench on this corner's values (below), one line for each change that relocks |
 | `step_50ps_lock_cycles`, `step_1ns_lock_cycles` | reference cycles from a phase step at N = 16 (feedback edge late) until 20 errors in a row lie within 40 ps |
 | `step_50ps_overshoot_ps`, `step_1ns_overshoot_ps` | largest error of the opposite sign after the step |
 | `vmid_v`, `filter_r_kohm`, `filter_c1_pf`, `filter_c2_pf`, `icp_ua`, `charge_gain`, `reset_ps`, `pfd_delay_ps`, `divider_delay_ps`, `lag_ns`, `direct_share` | the measured values |
 | `logic_failures` | failed cases of the logic's cocotb bench (`python3 -m tests.logic.bench`) run against this corner's values |
 | `cpu_s` | CPU seconds of the bench and every ngspice run it started |
 
-Before the logic bench runs, the bench writes its values to `model_parameters.json` (the `LoopParameters` fields, each band as a pair of vctl and frequency lists) and keeps the logic bench's output in `logic_bench.log`. A crash of the logic bench or a missing `failures` line fails the bench and prints no `logic_failures`. It also writes `model_tuning.txt`, `model_charge.txt` and the phase errors of each step (`model_step_50ps.txt`, `model_step_1ns.txt`) into its run folder, for the comparison with the `loop` bench. It exits with status 1 when a simulation or a measurement fails, when an N has no lock point in its band, or when the loop does not relock or lock after a step.
+Before the logic bench runs, the bench writes its values to `model_parameters.json` (the `LoopParameters` fields, each band as a pair of vctl and frequency lists) and keeps the logic bench's output in `logic_bench.log`. A crash of the logic bench or a missing `failures` line fails the bench and prints no `logic_failures`. It also writes `model_tuning.txt`, `model_charge.txt` and the phase errors of each step (`model_step_50ps.txt`, `model_step_1ns.txt`) into its run folder, for the comparison with the `loop` bench. It exits with status 1 when a simulation or a measurement fails, when an N has no lock point in its band, or when the logic bench's output holds no relock line or one that does not read. A loop that does not relock or lock after a step is an outcome of the loop, so the bench then prints no figure for it, says so, and keeps its other figures.
 
 To run it at one corner, use a configuration that holds a `model` bench entry (command `python3 benches/model.py`, every cell):
 
 ```
 signoff sim signoff/eggtap.toml model --corner typical --samples 0
 ```
+
+### Relock in the logic's bench
+
+The relock follows the chip's own sequence. The logic's case `band_override_restart` calibrates at N = 16 on the corner's values, writes the neighbouring band code (the one below the searched band where that holds 800 MHz within the window, else the one above) to BAND with the override off, and then enables the override in CONTROL. That write restarts the sequence at BAND, which makes the fourth count alone at the new code with the preset on and the PFD in reset (96 cycles), and LOCK then releases the loop from vmid. After READY the case writes the searched code back to BAND, which moves the band one code the other way. For each of the two writes the case gives `relock_index` the model's reference and divided edges from the reference edge at which the register takes the write up to READY, and logs a line such as:
+
+```
+relock at N = 16 from band 2 to band 1: 192 reference cycles from the write to lock, lock flag 417 cycles after the write
+```
+
+A loop that does not stay within 40 ps to READY gives `no relock held in the N reference cycles from the write` in place of the count. The lock flag is the logic's `lock` output. It needs four good windows of 64 cycles after LOCK is entered, so it rises at least 353 cycles after the write, and it is printed beside the count, not used. The logic bench passes these lines on, and the model bench prints `relock_cycles = N` for each change that relocked.
 
 ## Agreement with the transistors
 
@@ -161,7 +171,7 @@ These figures come from one run of the `model` bench at the typical corner witho
 | 15 | 3 | 0.769 | -1.287 | 1.459 | 2.334 | 59.30 |
 | 16 | 2 | 0.790 | -1.432 | 1.516 | 2.440 | 59.39 |
 
-At N = 16 the loop relocked in 61 reference cycles after a change from band 2 to band 1, and in 89 after a change to band 3. From a 1 ns step it locked in 46 cycles with 196 ps of overshoot, and from a 50 ps step in 2 cycles with 8.5 ps of overshoot. The logic bench passed all 17 of its cases on these values (`logic_failures = 0`).
+At N = 16, with the closed-loop band switch that the model then ran, the loop relocked in 61 reference cycles after a change from band 2 to band 1, and in 89 after a change to band 3. From a 1 ns step it locked in 46 cycles with 196 ps of overshoot, and from a 50 ps step in 2 cycles with 8.5 ps of overshoot. The logic bench passed all 17 of its cases on these values (`logic_failures = 0`).
 
 The run took 734 s of CPU while another ngspice run shared the machine: 475 s for the three tuning decks (about 160, 130 and 190 s of wall time at vmid, the bottom and the top), 124 s for the three pump runs, about 30 s for the PFD, divider and filter runs and 104 s for the logic bench. An earlier run with four pump runs, fixed windows and the former phase buffer took 976 s without the logic bench. The sweep's 3 ns of settling after each of the 24 band steps is a fixed part of the tuning decks' cost.
 
@@ -182,7 +192,7 @@ The transistor edges fall faster than both the settling run and the model. After
 
 The runs below carry the ring's lag, which each bench measured at its own lock point (commit 052f5d0 with this model, `build/model4/model_slow`, `model_typical`, `model_fast` and `loop_slow` in a clean clone). The figures without the lag come from the same runs' values with the lag set to zero, and they equal those of the CI runs of commit 3c9c6b1. The lag costs 0.9 to 2.0 degrees of phase margin and raises the bandwidth by 1.5% to 4%. The logic bench passed all 17 cases at every corner.
 
-| corner | lag (ns) | share at once | bandwidth (MHz) | phase margin (degrees) | without the lag (degrees) | relock (cycles) | lag runs (s of CPU) |
+| corner | lag (ns) | share at once | bandwidth (MHz) | phase margin (degrees) | without the lag (degrees) | relock, closed-loop band switch (cycles) | lag runs (s of CPU) |
 |---|---|---|---|---|---|---|---|
 | slow | 7.82 | 0.58 | 2.572 to 2.956 | 58.01 to 58.86 | 59.99 to 60.63 | 95 | 94 |
 | typical | 6.21 | 0.61 | 2.333 to 2.589 | 58.00 to 58.09 | 59.24 to 59.43 | 61, 88 | 119 |
@@ -192,7 +202,7 @@ The `loop` bench at slow measured 8.16 ns with 0.58 at once and still misses its
 
 ### Test loop
 
-The figures below use the test's tuning curves (eight bands 12% apart, band 3 at 800 MHz at vmid, K_vco -1.13 GHz/V there) and the typical filter values (16 uA, 5.5 kOhm, 64 pF, 3 pF, 150 ps reset, no PFD or divider delay). The charge table has 1.34 times I_cp at ±20 ps and 1.01 times at ±1 ns. They come from the small-signal functions and from `phase_step` and `relock_cycles` at N = 16 and 50 MHz.
+The figures below use the test's tuning curves (eight bands 12% apart, band 3 at 800 MHz at vmid, K_vco -1.13 GHz/V there) and the typical filter values (16 uA, 5.5 kOhm, 64 pF, 3 pF, 150 ps reset, no PFD or divider delay). The charge table has 1.34 times I_cp at ±20 ps and 1.01 times at ±1 ns. They come from the small-signal functions and from `phase_step` at N = 16 and 50 MHz, and the relock figures from the closed-loop band switch that the model ran before the relock moved to the logic's bench.
 
 | figure | ideal pump | charge table |
 |---|---|---|
@@ -212,8 +222,10 @@ The model has no noise, so it gives no jitter. The pump's mismatch and static ph
 
 ## Tests
 
-`tests/test_model.py` runs in about 8 s with `python3 -m pytest -q tests/test_model.py`. It checks the small-signal response against the hand formulas of a type-II loop, the sampling delay, the typical loop's figures and the zero-resistor fault. It also checks the filter against the matrix exponential, divided edges at a constant frequency, an edge that lands exactly on a stop time, lock from 1 ns and the sign of the correction, the charge of each compare, the window edges, preset and PFD enable, acquisition from 30% low, relock, garbled inputs and the command line.
+`tests/test_model.py` runs in about 8 s with `python3 -m pytest -q tests/test_model.py`. It checks the small-signal response against the hand formulas of a type-II loop, the sampling delay, the typical loop's figures and the zero-resistor fault. It also checks the filter against the matrix exponential, divided edges at a constant frequency, an edge that lands exactly on a stop time, lock from 1 ns and the sign of the correction, the charge of each compare, the window edges, preset and PFD enable, acquisition from 30% low, garbled inputs and the command line.
 
 The lag tests compare the lagged copy of vctl with the matrix exponential of the three-state system (also at a lag equal to the filter's time constant), step vctl with the pump off and check the frequency and every divided edge against the closed form, check that a small lag costs 360 times the unity-gain frequency times the lag in degrees of phase margin, and check that the default of no lag leaves every edge as it was.
+
+`tests/test_relock.py` runs in about 2 s. It gives `relock_index` drawn edges with known answers: a loop 3 ns off both ways after the write, 41 ps off at the edge before the relock and 39.9 ps from it, which must give exactly 130 cycles (and 120 and 150 with the write or the relock moved), the same with every error's sign flipped, a second divided edge 0.4 of a period either side, a relock that drifts out and slips again (no relock), a slip of a few cycles and a second relock (the second counts), a loop at 792 MHz that never relocks, and the model held in BAND for 96 cycles from the write, which must not relock before its release. Missing, empty, unevenly spaced, falling, non-finite and two-dimensional edges, divided edges given as reference edges, a write time off the reference edges or past them, and fewer than 20 edges after it are refused. It also reads the logic bench's relock lines back in order, refuses garbled ones, and checks that the model bench prints a figure for each relock, none for a change that does not relock, and fails on output with no relock line.
 
 `tests/test_model_bench.py` runs in about 2 s and needs no simulation. It checks the band choice at every target against the slowest band above it, at the table's ends and at a target equal to a band's frequency, and the charge table's sign and I_cp. A charge count through `measure_charge` on drawn tables with C1 and C2 of the slow and fast corners must give the drawn charge, so a second scaling by the capacitors shows as 12%. It also checks the tuning windows, the quadratic fit of the lock band that the `loop` bench gives the model, the parameter file read back by the logic bench's loader, the failure count of the logic bench (a crash is never zero), the grouping of the filter's device lines, the PFD's reset pulse and delay, the divider's launch delay and the lag fit on drawn waveforms with known answers, and that garbled band tables, charge tables, netlists and waveforms are refused.
