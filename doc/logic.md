@@ -142,6 +142,7 @@ A case that fails on the design as it stands is kept in the bench's list of miss
 | run | result |
 |---|---|
 | `make logic` (`python3 -m tests.logic.bench`), commit a9d87f6, nominal loop values, Icarus 13.0, cocotb 2.1.0 | `unknown_outputs = 0`, 31 of 31 cases pass, no listed miss, `failures = 0`, 93 s wall and 196 s of CPU in four Icarus runs on a shared machine |
+| `make logic`, commit 112a46b, nominal loop values | `unknown_outputs = 0`, 31 of 31 cases pass, `failures = 0`, relock from band 2 to 1 in 192 cycles and back in 168, `lock` rising 417 and 353 cycles after the writes, 99 s wall and 132 s of CPU |
 | the same on a copy of commit a9d87f6 patched with `tests/faults/band_search_wrong_way.patch` | 21 of 31 cases missed, `failures = 21`, 66 s wall, 179 s of CPU |
 | `signoff sim signoff/eggtap.toml model --corner fast --samples 0`, commit a9d87f6 | fourth counts 97.0, 88.2, 80.8, 74.6, 69.3, 64.7 in band 7 for N = 10 to 15 and 65.4 in band 6 for N = 16, every one within 48 to 104 and reached at vctl 0.825 to 1.019 V; the logic bench on the fast corner's values 31 of 31, `logic_failures = 0`; 805 s of CPU, 359 s wall |
 | `pytest tests/logic` (trim search in Icarus, fourth-count limits), after the merge of the read-edge case on the present detector's response | 28 passed, and the read-edge case as its one listed miss (expected to fail), 9 s |

@@ -140,7 +140,7 @@ The relock follows the chip's own sequence. The logic's case `band_override_rest
 relock at N = 16 from band 2 to band 1: 192 reference cycles from the write to lock, lock flag 417 cycles after the write
 ```
 
-A loop that does not stay within 40 ps to READY gives `no relock held in the N reference cycles from the write` in place of the count. The lock flag is the logic's `lock` output. It needs four good windows of 64 cycles after LOCK is entered, so it rises at least 353 cycles after the write, and it is printed beside the count, not used. The logic bench passes these lines on, and the model bench prints `relock_cycles = N` for each change that relocked.
+A loop that does not stay within 40 ps to READY gives `no relock held in the N reference cycles from the write` in place of the count. The lock flag is the logic's `lock` output. It needs four good windows of 64 cycles after LOCK is entered, so it rises at least 353 cycles after the write, and it is printed beside the count, not used. The logic bench passes these lines on, and the model bench prints `relock_cycles = N` for each change that relocked. The note on the relock sequence gives the figures at the three corners.
 
 ## Agreement with the transistors
 
