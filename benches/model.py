@@ -13,11 +13,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from eggtap import characterise, deck, model_bench, ngspice, waveform  # noqa: E402
-from model import TuningCurve, lock_index, lock_vctl, phase_step, relock_cycles, response_at_lock  # noqa: E402
+from model import TuningCurve, lock_index, lock_vctl, loop_response, phase_step, relock_cycles  # noqa: E402
 from tests.logic.simulation import reach_limits  # noqa: E402
 
 DIVIDES = range(10, 17)
 STEP_DIVIDE = 16
+# the lock points at which the pump's charge and the ring's lag run
+MEASURED_DIVIDES = (10, 16)
 STEPS_S = {"50ps": 50e-12, "1ns": 1e-9}
 STEP_CYCLES = 200
 # modelled cycles after a band change; a loop that has not relocked by then is printed one past it
@@ -33,81 +35,173 @@ def cpu_seconds():
 
 
 def characterise_corner(corner, folder):
-    """Every value the model takes, each from a block simulation at this corner, and the band frequencies at vmid.
+    """Every value the model takes, each from a block simulation at this corner, the band frequencies at vmid,
+    and each N's lock points.
 
-    The runs go in two rounds, each run of a round on its own core. The first holds
-    the tuning points at vmid and at the bottom of the window, the filter's devices,
-    the divider, and the pump's charge and the PFD at vmid. The second holds the
-    top of the window and the ring's lag at vmid in the band that N = 16 locks in,
-    which the first round's points at vmid give. The lock point for N = 16 lies
-    at most one band step (about 60 mV) above vmid.
+    vmid and the pump's compliance run first, because the window's ends set the tuning
+    points. Then the runs go in three rounds, each run of a round on its own core: the
+    tuning points at vmid and at the bottom of the window with the filter's devices,
+    the PFD and the divider; the top of the window, whose windows the first round's
+    points size; and each N's lock points, with the pump's charge and the ring's lag
+    at the lock points of N = 10 and N = 16.
     """
-    middle, _ = characterise.vmid(corner, folder)
+    (middle, _), (swept, sink, source, cpu_compliance) = ngspice.side_by_side(
+        lambda: characterise.vmid(corner, folder), lambda: model_bench.pump_compliance(corner, folder))
     print(f"vmid_v = {middle:.4f}", flush=True)
-    lines = []
+    bottom, top, bottom_side, top_side = model_bench.compliance_window(swept, sink, source, middle)
+    np.savetxt(folder / "model_compliance.txt", np.column_stack([swept, sink * 1e6, source * 1e6]),
+               header="vctl (V), current sunk with up held (uA), current sourced with dn held (uA)")
+    print(f"model: pump compliance: {np.interp(middle, swept, sink) * 1e6:.2f} uA sunk and "
+          f"{np.interp(middle, swept, source) * 1e6:.2f} uA sourced at vmid; the {bottom_side} falls to "
+          f"{model_bench.COMPLIANCE_SHARE:.0%} at {bottom:.3f} V and the {top_side} at {top:.3f} V, "
+          f"{cpu_compliance:.0f} s", flush=True)
+    print(f"window_low_v = {bottom:.4f}")
+    print(f"window_high_v = {top:.4f}", flush=True)
 
-    def filter_and_charge():
-        r, c1, c2, _ = model_bench.filter_values(corner, folder)
-        offsets, charges, cpu = model_bench.measure_charge(corner, folder, middle, c1, c2, report=lines.append)
-        return r, c1, c2, offsets, charges, cpu
-
-    (centre, low, cpu_tuning), (r, c1, c2, offsets, charges, cpu_charge), (reset_s, pfd_delay_s, _), \
-        (divider_delay_s, _) = ngspice.side_by_side(
-            lambda: model_bench.lower_curves(corner, folder, middle),
-            filter_and_charge,
+    # tuning at vmid and the bottom, filter, PFD and divider
+    (centre, low, cpu_tuning), (r, c1, c2, _), (reset_s, pfd_delay_s, _), (divider_delay_s, _) = \
+        ngspice.side_by_side(
+            lambda: model_bench.lower_curves(corner, folder, middle, bottom),
+            lambda: model_bench.filter_values(corner, folder),
             lambda: model_bench.pfd_timing(corner, folder, middle),
             lambda: model_bench.divider_delay(corner, folder))
     print(f"filter_r_kohm = {r / 1e3:.4f}")
     print(f"filter_c1_pf = {c1 * 1e12:.3f}")
     print(f"filter_c2_pf = {c2 * 1e12:.4f}", flush=True)
-    for line in lines:
-        print(line, flush=True)
-    np.savetxt(folder / "model_charge.txt", np.column_stack([offsets * 1e12, charges * 1e15]),
-               header="div behind ref (ps), charge drawn from vctl per cycle (fC), at vmid")
-    print(f"model: pump runs {cpu_charge:.0f} s", flush=True)
     print(f"reset_ps = {reset_s * 1e12:.1f}")
     print(f"pfd_delay_ps = {pfd_delay_s * 1e12:.1f}", flush=True)
     print(f"divider_delay_ps = {divider_delay_s * 1e12:.1f}", flush=True)
 
-    # the top of the window, and the ring's lag in the band for N = 16
-    band = model_bench.choose_band(centre, STEP_DIVIDE * deck.REFERENCE_HZ)
-    (high, cpu_high), (lag, cpu_lag) = ngspice.side_by_side(
-        lambda: model_bench.top_curve(corner, folder, middle, low, centre,
-                                      report=lambda line: print(line, flush=True)),
-        lambda: model_bench.replica_lag(corner, folder, band, middle))
-    voltages = np.array([middle - model_bench.WINDOW_V, middle, middle + model_bench.WINDOW_V])
+    # top of the window
+    high, cpu_high = model_bench.top_curve(corner, folder, (bottom, middle, top), low, centre,
+                                           report=lambda line: print(line, flush=True))
+    voltages = np.array([bottom, middle, top])
     curves = np.column_stack([low, centre, high])
     np.savetxt(folder / "model_tuning.txt", curves / 1e6,
                header="MHz at vctl " + " ".join(f"{v:.3f}" for v in voltages) + " V, a band a row")
     for code, curve in enumerate(curves):
         print(f"model: band {code}: " + ", ".join(f"{f / 1e6:.1f}" for f in curve) + " MHz", flush=True)
     print(f"model: tuning sweep {cpu_tuning + cpu_high:.0f} s", flush=True)
-    print(f"model: {model_bench.lag_summary(lag)}, band {band} at vmid, {cpu_lag:.0f} s", flush=True)
-    print(f"lag_ns = {lag['lag_s'] * 1e9:.3f}")
-    print(f"direct_share = {lag['direct_share']:.3f}", flush=True)
-    vctl = TuningCurve(voltages, curves[band]).vctl_for(
-        STEP_DIVIDE * deck.REFERENCE_HZ, middle - model_bench.WINDOW_V, middle + model_bench.WINDOW_V)
-    if vctl is None:
-        raise waveform.MeasurementError(f"band {band} cannot reach N = {STEP_DIVIDE} within the window")
-    print(f"model: N = {STEP_DIVIDE} locks in band {band} at vctl {vctl:.3f} V, "
-          f"{(vctl - middle) * 1e3:+.0f} mV from where the pump, PFD and lag were run", flush=True)
 
-    parameters = model_bench.parameters(middle, voltages, curves, r, c1, c2, offsets, charges,
-                                        reset_s, pfd_delay_s, divider_delay_s, lag)
-    print(f"icp_ua = {parameters.icp * 1e6:.3f}")
-    print(f"charge_gain = {parameters.charge_gain():.3f}", flush=True)
-    return parameters, centre
+    # lock points, charge and lag
+    window = (bottom, top)
+    locks, points = lock_points(corner, folder, voltages, curves, centre, window, c1, c2)
+    home = next((point for point in points if point["divide"] == STEP_DIVIDE), None)
+    if home is None:
+        raise waveform.MeasurementError(f"no lock point at N = {STEP_DIVIDE} for the pump's charge and the lag")
+    parameters = model_bench.parameters(middle, voltages, curves, r, c1, c2, home["offsets"], home["charges"],
+                                        reset_s, pfd_delay_s, divider_delay_s, home["lag"], window)
+    np.savetxt(folder / "model_charge.txt", np.column_stack([home["offsets"] * 1e12, home["charges"] * 1e15]),
+               header=f"div behind ref (ps), charge drawn from vctl per cycle (fC), at N = {STEP_DIVIDE}'s lock "
+                      f"point, band {home['band']} at {home['vctl']:.3f} V")
+    return parameters, centre, locks, points
 
 
-def dynamics(parameters, at_vmid, divide):
-    """Band, lock point and small-signal response at N, the band as the logic's search picks it at vmid."""
-    target = divide * deck.REFERENCE_HZ
-    band = model_bench.choose_band(at_vmid, target)
-    vctl = lock_vctl(parameters, band, divide, deck.REFERENCE_HZ)
-    response = response_at_lock(parameters, band, divide, deck.REFERENCE_HZ)
-    print(f"model: N = {divide}: band {band}, vctl {vctl:.3f} V, K_vco {response.kvco_hz_per_v / 1e9:.3f} GHz/V, "
-          f"unity gain {response.unity_gain_hz / 1e6:.3f} MHz", flush=True)
-    return band, response
+def lock_points(corner, folder, voltages, curves, at_vmid, window, c1, c2):
+    """Each N's lock points in every band that the search can end on, and the charge and lag at N = 10's and 16's.
+
+    A lock point's vctl is first read from the band's curve through the window's ends
+    and vmid. Its tuning points run LOCK_STEP_V either side of it, and a second pair
+    runs about the line through the first where the first does not bracket the target.
+    The pump's charge and the ring's lag run at the first estimate, which lies within
+    LOCK_STEP_V of the lock point or within the second pair's step.
+    """
+    bottom, top = window
+    locks = []
+    for divide in DIVIDES:
+        target = divide * deck.REFERENCE_HZ
+        for band in model_bench.search_bands(at_vmid, target):
+            estimate = TuningCurve(voltages, curves[band]).vctl_for(target, bottom, top)
+            locks.append({"divide": divide, "band": band, "target": target, "estimate": estimate})
+    reached = [lock for lock in locks if lock["estimate"] is not None]
+    measured = [lock for lock in reached if lock["divide"] in MEASURED_DIVIDES]
+    lines = []
+
+    def tuning(lock, centre, label):
+        return lambda: model_bench.lock_tuning(corner, folder, lock["band"], centre, lock["target"],
+                                               f"model_lock_n{lock['divide']}_band{lock['band']}{label}")
+
+    def charge(lock):
+        return lambda: model_bench.measure_charge(
+            corner, folder, lock["estimate"], c1, c2, offsets=model_bench.LOCK_CHARGE_OFFSETS_S,
+            report=lambda line: lines.append(f"{line} at N = {lock['divide']}'s lock point"),
+            name=f"model_charge_n{lock['divide']}_band{lock['band']}")
+
+    def lag(lock):
+        return lambda: model_bench.replica_lag(corner, folder, lock["band"], lock["estimate"],
+                                               name=f"model_lag_n{lock['divide']}_band{lock['band']}")
+
+    runs = ngspice.side_by_side(*[tuning(lock, lock["estimate"], "") for lock in reached],
+                                *[charge(lock) for lock in measured], *[lag(lock) for lock in measured])
+    tunings = runs[:len(reached)]
+    charges = runs[len(reached):len(reached) + len(measured)]
+    lags = runs[len(reached) + len(measured):]
+    cpu_tuning = sum(cpu for _, _, cpu in tunings)
+    for line in lines:
+        print(line, flush=True)
+
+    # a second pair about the line where the first misses the target
+    for lock, (volts, hz, _) in zip(reached, tunings):
+        lock["voltages"], lock["frequencies"] = volts, hz
+        lock["vctl"], lock["gain"], lock["bracketed"] = model_bench.lock_line(volts, hz, lock["target"])
+    again = [lock for lock in reached if not lock["bracketed"]]
+    for lock in again:
+        print(f"model: N = {lock['divide']}, band {lock['band']}: the points about {lock['estimate']:.3f} V miss "
+              f"the target, running them again about {lock['vctl']:.3f} V", flush=True)
+    for lock, (volts, hz, cpu) in zip(again, ngspice.side_by_side(
+            *[tuning(lock, lock["vctl"], "_again") for lock in again])):
+        cpu_tuning += cpu
+        lock["voltages"], lock["frequencies"] = volts, hz
+        lock["vctl"], lock["gain"], lock["bracketed"] = model_bench.lock_line(volts, hz, lock["target"])
+    print(f"model: lock points {cpu_tuning:.0f} s", flush=True)
+
+    # charge and lag at the measured lock points
+    points = []
+    for lock, (offsets, drawn, cpu_charge), (fit, cpu_lag) in zip(measured, charges, lags):
+        point = model_bench.lock_values(offsets, drawn, fit)
+        point.update({"divide": lock["divide"], "band": lock["band"], "vctl": lock["estimate"]})
+        points.append(point)
+        print(f"model: N = {lock['divide']}, band {lock['band']} at {lock['estimate']:.3f} V: "
+              f"{model_bench.lag_summary(fit)}; pump runs {cpu_charge:.0f} s, lag runs {cpu_lag:.0f} s", flush=True)
+        print(f"icp_ua = {point['icp'] * 1e6:.3f}")
+        print(f"charge_gain = {point['charge_gain']:.3f}")
+        print(f"lag_ns = {fit['lag_s'] * 1e9:.3f}")
+        print(f"direct_share = {fit['direct_share']:.3f}", flush=True)
+    return locks, points
+
+
+def lock_figures(parameters, lock, points):
+    """A line on the values and the response of one N and band at its lock point, for each measured point it takes.
+
+    N = 10 and N = 16 take the charge and lag measured at their own lock point in that
+    band. N = 11 to 15 take each of the measured points in turn, and every result is
+    printed, so that the row holds the worse of them.
+    """
+    divide, band = lock["divide"], lock["band"]
+    if lock["estimate"] is None:
+        raise ValueError(f"band {band} cannot reach {lock['target'] / 1e6:.1f} MHz within the window "
+                         f"{parameters.low:.3f} to {parameters.high:.3f} V")
+    if not lock["bracketed"]:
+        raise waveform.MeasurementError(f"band {band}: the tuning points at {lock['voltages'][0]:.3f} and "
+                                        f"{lock['voltages'][1]:.3f} V do not bracket {lock['target'] / 1e6:.1f} MHz")
+    if not parameters.low <= lock["vctl"] <= parameters.high:
+        raise ValueError(f"band {band} reaches {lock['target'] / 1e6:.1f} MHz at {lock['vctl']:.3f} V, outside "
+                         f"the window {parameters.low:.3f} to {parameters.high:.3f} V")
+    own = [point for point in points if (point["divide"], point["band"]) == (divide, band)]
+    taken = own if divide in MEASURED_DIVIDES else points
+    if not taken:
+        raise waveform.MeasurementError("no measured charge and lag for this lock point")
+    figures = []
+    for point in taken:
+        response = loop_response(point["icp"], parameters.r, parameters.c1, parameters.c2, lock["gain"], divide,
+                                 deck.REFERENCE_HZ, point["charge_gain"], point["lag_s"], point["direct_share"])
+        figures.append((f"model: N = {divide}: band {band}, vctl {lock['vctl']:.3f} V, K_vco "
+                        f"{lock['gain'] / 1e9:.3f} GHz/V from {lock['voltages'][0]:.3f} and "
+                        f"{lock['voltages'][1]:.3f} V, I_cp {point['icp'] * 1e6:.2f} uA times "
+                        f"{point['charge_gain']:.3f}, lag {point['lag_s'] * 1e9:.2f} ns with "
+                        f"{point['direct_share']:.2f} at once (N = {point['divide']}'s lock point), unity gain "
+                        f"{response.unity_gain_hz / 1e6:.3f} MHz", response))
+    return figures
 
 
 def step_figures(parameters, band, label, error_s, folder):
@@ -121,7 +215,7 @@ def step_figures(parameters, band, label, error_s, folder):
 
 
 def fourth_counts(parameters, at_vmid, limits):
-    """Each N's band, fourth count and lock point, the band chosen from the frequencies at vmid.
+    """Each N's fourth count and lock point in every band that the search can end on, from the frequencies at vmid.
 
     The band search counts divided edges over 64 reference cycles, so it reads the
     count below or above the exact figure. Returns rows of N, band, count, vctl (None
@@ -132,11 +226,11 @@ def fourth_counts(parameters, at_vmid, limits):
     rows = []
     for divide in DIVIDES:
         target = divide * deck.REFERENCE_HZ
-        band = model_bench.choose_band(at_vmid, target)
-        count = 64 * float(at_vmid[band]) / target
-        vctl = parameters.curves[band].vctl_for(target, parameters.low, parameters.high)
-        good = low <= math.floor(count) and math.ceil(count) <= high and vctl is not None
-        rows.append((divide, band, count, vctl, good))
+        for band in model_bench.search_bands(at_vmid, target):
+            count = model_bench.SEARCH_WINDOW * float(at_vmid[band]) / target
+            vctl = parameters.curves[band].vctl_for(target, parameters.low, parameters.high)
+            good = low <= math.floor(count) and math.ceil(count) <= high and vctl is not None
+            rows.append((divide, band, count, vctl, good))
     return rows
 
 
@@ -173,21 +267,24 @@ def main():
     folder = corner.folder
     print(f"model: corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C, seed '{corner.seed}'", flush=True)
     try:
-        parameters, at_vmid = characterise_corner(corner, folder)
+        parameters, at_vmid, locks, points = characterise_corner(corner, folder)
     except FAILURES as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
     failed = []
 
-    # bandwidth and phase margin at every N
+    # bandwidth and phase margin at every N and band
     bands = {}
-    for divide in DIVIDES:
+    for lock in locks:
+        divide = lock["divide"]
         try:
-            bands[divide], response = dynamics(parameters, at_vmid, divide)
-            print(f"bandwidth_mhz = {response.bandwidth_hz / 1e6:.4f}")
-            print(f"phase_margin_deg = {response.phase_margin_deg:.2f}", flush=True)
+            for line, response in lock_figures(parameters, lock, points):
+                print(line)
+                print(f"bandwidth_mhz = {response.bandwidth_hz / 1e6:.4f}")
+                print(f"phase_margin_deg = {response.phase_margin_deg:.2f}", flush=True)
+            bands.setdefault(divide, lock["band"])
         except FAILURES as error:
-            print(f"model: N = {divide}: {error}", flush=True)
+            print(f"model: N = {divide}, band {lock['band']}: {error}", flush=True)
             failed.append(f"N = {divide}")
 
     # fourth count of the band search at every N

@@ -8,7 +8,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from eggtap import characterise, deck, ngspice, pump, waveform
-from model import LoopParameters
+from model import ChargeCurve, LoopParameters
 
 WINDOW_V = 0.3
 BANDS = 8
@@ -26,6 +26,19 @@ TOP_WINDOWS_S = (6e-9, 12e-9)
 SLOW_BANDS = range(4, 8)
 # the near-lock slope and the lock run's start, the feedback edge 1 ns late
 CHARGE_OFFSETS_S = [-10e-12, 10e-12, 1e-9]
+# the charge curve at a lock point: the slope over the pump bench's balance probes, and I_cp to 1 ns
+LOCK_CHARGE_OFFSETS_S = [-30e-12, 30e-12, 1e-9]
+# tuning points either side of a lock point, and the periods of the target that each one averages
+LOCK_STEP_V = 0.02
+LOCK_PERIODS = 4
+# the pump's compliance sweep: vctl forced from this far inside the rails, in steps
+COMPLIANCE_EDGE_V = 0.1
+COMPLIANCE_STEP_V = 0.005
+# the window ends where the sink (up held) or the source (dn held) falls below this share of
+# its current at vmid, because there a cascode of that side has left saturation
+COMPLIANCE_SHARE = 0.9
+COMPLIANCE_SIDES = {"sink": (1, 0), "source": (0, 1)}
+COMPLIANCE_SAVED = ["v(vctl)", "i(vforce)"]
 PROBE_HZ = 1e6
 PFD_FIRST_EDGE_S = 10e-9
 PFD_CYCLES = 2
@@ -47,28 +60,65 @@ LAG_SAVED = ["v(phase0)", "v(vctl)", "v(vbn)"]
 
 
 # control window
-def lower_curves(corner, folder, middle):
+def lower_curves(corner, folder, middle, bottom):
     """Frequency of every band at vmid and at the bottom of the window, side by side on the sweep's own windows."""
     (centre, cpu), (low, cpu_low) = ngspice.side_by_side(
         lambda: band_sweep(corner, folder, middle, characterise.windows(range(BANDS)), "model_tuning_mid"),
-        lambda: band_sweep(corner, folder, middle - WINDOW_V, characterise.windows(range(BANDS)),
-                           "model_tuning_low"))
+        lambda: band_sweep(corner, folder, bottom, characterise.windows(range(BANDS)), "model_tuning_low"))
     return centre, low, cpu + cpu_low
 
 
-def top_curve(corner, folder, middle, low, centre, report=print):
-    """Frequency of every band at the top of the window.
+def top_curve(corner, folder, window, low, centre, report=print):
+    """Frequency of every band at the top of the window, which runs from window[0] through vmid to window[2].
 
     The windows are sized from the straight line through the other two points, and
     the top runs again on fixed windows if a band there shows fewer than two edges.
     """
+    bottom, middle, top = window
+    estimate = top_estimate(low, centre, (top - middle) / (middle - bottom))
     try:
-        return band_sweep(corner, folder, middle + WINDOW_V, sized_windows(top_estimate(low, centre)),
-                          "model_tuning_high")
+        return band_sweep(corner, folder, top, sized_windows(estimate), "model_tuning_high")
     except waveform.MeasurementError as error:
         report(f"model: top of the window: {error}; running it again on the fixed windows")
         fixed = [TOP_WINDOWS_S[band in SLOW_BANDS] for band in range(BANDS)]
-        return band_sweep(corner, folder, middle + WINDOW_V, fixed, "model_tuning_top")
+        return band_sweep(corner, folder, top, fixed, "model_tuning_top")
+
+
+def lock_tuning(corner, folder, band, vctl, target, name):
+    """Settled frequencies of band LOCK_STEP_V either side of vctl, on the ring deck after its start-up drift.
+
+    Both points run at once, each on its own core, on windows of LOCK_PERIODS periods of the target.
+    """
+    voltages = np.array([vctl - LOCK_STEP_V, vctl + LOCK_STEP_V])
+    window = max(characterise.MEASURE_S, LOCK_PERIODS / target)
+    runs = ngspice.side_by_side(*[
+        lambda volts=volts, side=side: characterise.fixed_vctl(
+            corner, folder, volts, [band], [window], f"{name}_{side}", characterise.SETTLED_START_S)
+        for side, volts in zip(("below", "above"), voltages)])
+    return voltages, np.array([found[0] for found, _ in runs]), sum(cpu for _, cpu in runs)
+
+
+def lock_line(voltages, frequencies, target):
+    """vctl at which the line through two tuning points reaches the target, its slope, and whether they bracket it.
+
+    The slope must be negative, because the ring slows as vctl rises. Outside the two
+    points the line is extended, to centre a second pair on the lock point.
+    """
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if voltages.shape != (2,) or frequencies.shape != (2,):
+        raise waveform.MeasurementError("a lock point needs two tuning points")
+    if not (np.all(np.isfinite(voltages)) and np.all(np.isfinite(frequencies))) or voltages[0] == voltages[1]:
+        raise waveform.MeasurementError("the tuning points must be finite and at two voltages")
+    if not math.isfinite(target) or target <= 0:
+        raise waveform.MeasurementError(f"target {target!r} is not a positive frequency")
+    gain = float((frequencies[1] - frequencies[0]) / (voltages[1] - voltages[0]))
+    if not gain < 0:
+        raise waveform.MeasurementError(f"the ring runs {frequencies[0] / 1e6:.2f} MHz at {voltages[0]:.3f} V and "
+                                        f"{frequencies[1] / 1e6:.2f} MHz at {voltages[1]:.3f} V, not slower as "
+                                        f"vctl rises")
+    vctl = float(voltages[0] + (target - frequencies[0]) / gain)
+    return vctl, gain, bool(frequencies.min() <= target <= frequencies.max())
 
 
 def band_sweep(corner, folder, volts, windows, name):
@@ -84,10 +134,13 @@ def sized_windows(frequencies):
     return list(WINDOW_PERIODS / frequencies)
 
 
-def top_estimate(low, centre):
-    """Lowest frequency expected at the window's top, TOP_MARGIN of the line through the bottom and vmid."""
+def top_estimate(low, centre, ratio=1.0):
+    """Lowest frequency expected at the window's top, TOP_MARGIN of the line through the bottom and vmid.
+
+    ratio is the top's distance above vmid over the bottom's distance below it.
+    """
     low, centre = np.asarray(low, dtype=float), np.asarray(centre, dtype=float)
-    return TOP_MARGIN * np.maximum(2 * centre - low, TOP_FLOOR * centre)
+    return TOP_MARGIN * np.maximum(centre + ratio * (centre - low), TOP_FLOOR * centre)
 
 
 def band_table(frequencies, target):
@@ -102,21 +155,6 @@ def band_table(frequencies, target):
     if not math.isfinite(target) or target <= 0:
         raise waveform.MeasurementError(f"target {target!r} is not a positive frequency")
     return frequencies
-
-
-def choose_band(frequencies, target):
-    """Band code that the logic's search ends on for a target, from every band's frequency at vmid.
-
-    The search is a three-step binary search from code 4 that keeps a bit when the
-    band counts above the target, so it ends on the slowest band that still runs
-    above the target (the faster of the two around it), or on code 0 if none does.
-    """
-    frequencies = band_table(frequencies, target)
-    code = 0
-    for bit in (4, 2, 1):
-        if frequencies[code | bit] > target:
-            code |= bit
-    return code
 
 
 def search_bands(frequencies, target):
@@ -165,14 +203,15 @@ def pump_current(offsets, charges):
     return float((charges[-1] - charges[0]) / (offsets[-1] - offsets[0]))
 
 
-def measure_charge(corner, folder, vctl, c1, c2, offsets=CHARGE_OFFSETS_S, report=print, at_once=True):
+def measure_charge(corner, folder, vctl, c1, c2, offsets=CHARGE_OFFSETS_S, report=print, at_once=True,
+                   name="model_charge"):
     """Charge drawn from vctl per reference cycle at each offset, on the PFD and pump deck, counted on C1 and C2.
 
     The offsets run at once, each on its own core, or one after another without at_once.
     """
     def run(offset):
-        name = f"model_charge_{'lag' if offset > 0 else 'lead'}{abs(offset) * 1e12:.0f}ps"
-        charge, _, _, cpu = pump.charge_run(corner, folder, vctl, offset, name, c1, c2)
+        label = f"{name}_{'lag' if offset > 0 else 'lead'}{abs(offset) * 1e12:.0f}ps"
+        charge, _, _, cpu = pump.charge_run(corner, folder, vctl, offset, label, c1, c2)
         return float(drawn_charge(charge)), cpu
 
     runs = ngspice.side_by_side(*[lambda offset=offset: run(offset) for offset in offsets], at_once=at_once)
@@ -181,6 +220,122 @@ def measure_charge(corner, folder, vctl, c1, c2, offsets=CHARGE_OFFSETS_S, repor
         report(f"model: div {offset * 1e12:+.0f} ps behind ref: {charge * 1e15:+.3f} fC drawn, {cpu:.0f} s")
     offsets, charges = charge_table(offsets, charges)
     return offsets, charges, cpu_total
+
+
+# pump compliance
+def compliance_deck(corner, up, dn, output):
+    """Bias cell and pump with up and dn held, vctl swept by a DC source between the rails."""
+    vdd = corner.vdd
+    nets = {port: port for port in ("vdd", "vss", "vmid", "ibias_cp", "ibias_buf", "up", "upb", "dn", "dnb",
+                                    "vctl")}
+    nets.update({f"ibias_trim{pair}": f"ibias_trim{pair}" for pair in range(4)})
+    nets.update({"en": "vdd", "ibias": "ibias_cp"})
+    lines = [f"EGGTAP pump compliance, up {up}, dn {dn}", corner.includes(), "",
+             f"vdd vdd 0 {vdd}", "vss vss 0 0", "", "* pump inputs held"]
+    for pin, bit in (("up", up), ("upb", 1 - up), ("dn", dn), ("dnb", 1 - dn)):
+        lines += [f"v{pin} {pin}_drive 0 dc {deck.level(bit, vdd)}", f"r{pin} {pin}_drive {pin} {deck.SOURCE_OHM}"]
+    lines += ["vforce vctl 0 dc 0.9", "", "* blocks as joined in the top level",
+              deck.instance("bias", "xbias", nets), deck.instance("charge_pump", "xpump", nets),
+              "* stand-in for the duty detector's bias input",
+              "xdetector_bias ibias_buf ibias_buf vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 "
+              "ad=2.32 as=2.32 pd=16.58 ps=16.58", "",
+              ".options klu", ".control",
+              f"dc vforce {COMPLIANCE_EDGE_V:.4f} {vdd - COMPLIANCE_EDGE_V:.4f} {COMPLIANCE_STEP_V:.4f}",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              f"wrdata {output} " + " ".join(COMPLIANCE_SAVED), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_columns(path, names):
+    """Named columns of an ngspice wrdata file of a DC sweep, each finite."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            if not header:
+                raise waveform.MeasurementError(f"{path} is empty")
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise waveform.MeasurementError(f"cannot read {path}: {error}") from error
+    if data.size == 0 or data.shape[1] != len(header):
+        raise waveform.MeasurementError(f"{path}: {len(header)} names for a table of shape {data.shape}")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise waveform.MeasurementError(f"{path} has no column " + ", ".join(missing))
+    if not np.all(np.isfinite(data)):
+        raise waveform.MeasurementError(f"{path} holds values that are not finite")
+    return {name: data[:, header.index(name)] for name in names}
+
+
+def pump_compliance(corner, folder):
+    """vctl and the current that the sink draws from vctl with up held, and the source gives with dn held."""
+    def run(side):
+        up, dn = COMPLIANCE_SIDES[side]
+        name = f"model_compliance_{side}"
+        _, cpu = ngspice.run(compliance_deck(corner, up, dn, f"{name}.txt"), folder, name)
+        table = read_columns(folder / f"{name}.txt", COMPLIANCE_SAVED)
+        return table["v(vctl)"], table["i(vforce)"], cpu
+
+    (sink_v, sink_i, cpu_sink), (source_v, source_i, cpu_source) = ngspice.side_by_side(
+        lambda: run("sink"), lambda: run("source"))
+    if sink_v.shape != source_v.shape or not np.allclose(sink_v, source_v, rtol=0, atol=1e-6):
+        raise waveform.MeasurementError("the sink and source sweeps ran at different vctl")
+
+    # the forcing source takes the sourced current in at its positive node and gives the sunk one out
+    return sink_v, -sink_i, source_i, cpu_sink + cpu_source
+
+
+def compliance_window(vctl, sink, source, middle, share=COMPLIANCE_SHARE):
+    """Window ends about vmid within which both the sink and the source give share of their current at vmid or more.
+
+    vctl rises through the sweep; sink is the current drawn from vctl with up held and
+    source the current given to it with dn held, each positive for a pump that works.
+    Returns the bottom, the top and the side that sets each.
+    """
+    vctl, sink, source = (np.asarray(values, dtype=float) for values in (vctl, sink, source))
+    if not (vctl.ndim == 1 and vctl.size >= 3 and vctl.shape == sink.shape == source.shape):
+        raise waveform.MeasurementError("the compliance sweep needs three points or more of vctl, sink and source")
+    if not (np.all(np.isfinite(vctl)) and np.all(np.isfinite(sink)) and np.all(np.isfinite(source))):
+        raise waveform.MeasurementError("the compliance sweep holds a value that is not finite")
+    if np.any(np.diff(vctl) <= 0):
+        raise waveform.MeasurementError("vctl must rise through the compliance sweep")
+    if not vctl[0] < middle < vctl[-1]:
+        raise waveform.MeasurementError(f"vmid {middle:.3f} V lies outside the sweep")
+    at_middle = {"sink": float(np.interp(middle, vctl, sink)), "source": float(np.interp(middle, vctl, source))}
+    for side, current in at_middle.items():
+        if not current > 0:
+            raise waveform.MeasurementError(f"the pump's {side} gives {current * 1e6:+.3f} uA at vmid, "
+                                            f"so it does not pull vctl the way its input asks")
+    shares = {"sink": sink / at_middle["sink"], "source": source / at_middle["source"]}
+    least = np.minimum(shares["sink"], shares["source"]) - share
+    inside = least >= 0
+    centre = int(np.searchsorted(vctl, middle))
+    if not (inside[centre - 1] and inside[centre]):
+        raise waveform.MeasurementError("the pump falls below its share of current next to vmid")
+
+    def end(indices):
+        for index in indices:
+            if not inside[index]:
+                return index
+        raise waveform.MeasurementError(f"the pump keeps {share:.0%} of its current to the sweep's end, "
+                                        f"so the sweep does not show its compliance")
+
+    ends = []
+    for outside, step in ((end(range(centre - 1, -1, -1)), 1), (end(range(centre, vctl.size)), -1)):
+        kept = outside + step
+        fraction = least[kept] / (least[kept] - least[outside])
+        volts = float(vctl[kept] + fraction * (vctl[outside] - vctl[kept]))
+        side = min(shares, key=lambda name: shares[name][outside])
+        ends += [volts, side]
+    return ends[0], ends[2], ends[1], ends[3]
+
+
+def lock_values(offsets, charges, fit):
+    """I_cp, the charge gain and the lag of one lock point, from its charge table and lag fit."""
+    offsets, charges = charge_table(offsets, charges)
+    icp = pump_current(offsets, charges)
+    return {"offsets": offsets, "charges": charges, "icp": icp,
+            "charge_gain": ChargeCurve(offsets, charges, icp).gain(), "lag": fit, "lag_s": fit["lag_s"],
+            "direct_share": fit["direct_share"]}
 
 
 # filter devices
@@ -431,14 +586,18 @@ def fit_lag(still, stepped, step, settle_s=LAG_SETTLE_S):
 
 # model values
 def parameters(middle, voltages, curves, r, c1, c2, offsets, charges, reset_s, pfd_delay_s, divider_delay_s,
-               lag=None):
-    """LoopParameters from the measured values, I_cp from the charge table's outer points, no lag without a fit."""
+               lag=None, window=None):
+    """LoopParameters from the measured values, I_cp from the charge table's outer points, no lag without a fit.
+
+    window is the pair of measured window ends, or None for vmid plus and minus WINDOW_V.
+    """
     bands = [(voltages, curve) for curve in curves]
     lag = lag or {"lag_s": 0.0, "direct_share": 0.0}
+    bottom, top = (None, None) if window is None else window
     return LoopParameters(icp=pump_current(offsets, charges), r=r, c1=c1, c2=c2, bands=bands,
                           charge=(offsets, charges), vmid=middle, window=WINDOW_V, reset_s=reset_s,
                           pfd_delay_s=pfd_delay_s, divider_delay_s=divider_delay_s, lag_s=lag["lag_s"],
-                          direct_share=lag["direct_share"])
+                          direct_share=lag["direct_share"], bottom=bottom, top=top)
 
 
 def fitted_band(voltages, frequencies, vctl, points=13):
@@ -452,7 +611,7 @@ def parameter_fields(loop_parameters):
     """LoopParameters fields as plain numbers and lists, each band a pair of vctl and frequency lists."""
     fields = {name: float(getattr(loop_parameters, name)) for name in
               ("icp", "r", "c1", "c2", "vmid", "window", "reset_s", "pfd_delay_s", "divider_delay_s", "lag_s",
-               "direct_share")}
+               "direct_share", "bottom", "top")}
     fields["bands"] = [[np.asarray(volts, dtype=float).tolist(), np.asarray(hz, dtype=float).tolist()]
                        for volts, hz in loop_parameters.bands]
     if loop_parameters.charge is not None:

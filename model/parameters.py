@@ -140,6 +140,8 @@ class LoopParameters:
     divider_delay_s: float = 0.0
     lag_s: float = 0.0
     direct_share: float = 0.0
+    bottom: float = None
+    top: float = None
     curves: list = field(init=False, repr=False)
     pump: ChargeCurve = field(init=False, repr=False)
 
@@ -157,6 +159,12 @@ class LoopParameters:
         self.direct_share = finite("direct_share", self.direct_share)
         if not -1 <= self.direct_share <= 1:
             raise ValueError(f"direct_share must lie from -1 to 1, got {self.direct_share!r}")
+
+        # window ends, vmid less and plus window unless measured
+        self.bottom = self.vmid - self.window if self.bottom is None else finite("bottom", self.bottom)
+        self.top = self.vmid + self.window if self.top is None else finite("top", self.top)
+        if not self.bottom < self.vmid < self.top:
+            raise ValueError(f"the window from {self.bottom!r} to {self.top!r} V must hold vmid {self.vmid!r} V")
         if self.bands is None or len(self.bands) == 0:
             raise ValueError("bands must hold one tuning curve or more")
         self.curves = []
@@ -178,12 +186,12 @@ class LoopParameters:
     @property
     def low(self):
         """Lowest vctl the pump can reach."""
-        return self.vmid - self.window
+        return self.bottom
 
     @property
     def high(self):
         """Highest vctl the pump can reach."""
-        return self.vmid + self.window
+        return self.top
 
     def seen(self, vctl, lagged):
         """The control voltage that sets the ring's frequency: a direct share of vctl, the rest through the lag."""

@@ -42,7 +42,8 @@ def lock_vctl(parameters, band, divide, reference_hz):
     target = divide * reference_hz
     vctl = curve.vctl_for(target, parameters.low, parameters.high)
     if vctl is None:
-        raise ValueError(f"band {band} cannot reach {target / 1e6:.1f} MHz within vmid +/- {parameters.window} V")
+        raise ValueError(f"band {band} cannot reach {target / 1e6:.1f} MHz within "
+                         f"{parameters.low:.3f} to {parameters.high:.3f} V")
     return vctl
 
 

@@ -17,38 +17,38 @@ GAIN = np.array([1.01, 1.3, 1.34, 1.34, 1.3, 1.01])
 
 
 # band choice
+def slowest_band_above(frequencies, target):
+    """The slowest band that runs above the target, or code 0 where none does."""
+    above = np.nonzero(np.asarray(frequencies) > target)[0]
+    return int(above[-1]) if above.size else 0
+
+
 def test_band_is_the_faster_of_the_two_around_the_target():
-    assert model_bench.choose_band(AT_VMID, 850e6) == 1
-    assert model_bench.choose_band(AT_VMID, 500e6) == 6
-
-
-def test_band_at_every_target_matches_the_slowest_band_above_it():
-    for target in np.linspace(400e6, 1100e6, 141):
-        above = np.nonzero(AT_VMID > target)[0]
-        expected = int(above[-1]) if above.size else 0
-        assert model_bench.choose_band(AT_VMID, target) == expected
+    assert model_bench.search_bands(AT_VMID, 850e6) == [1]
+    assert model_bench.search_bands(AT_VMID, 500e6) == [6]
 
 
 def test_band_beyond_the_table_ends_at_its_edges():
-    assert model_bench.choose_band(AT_VMID, 2e9) == 0
-    assert model_bench.choose_band(AT_VMID, 100e6) == 7
+    assert model_bench.search_bands(AT_VMID, 2e9) == [0]
+    assert model_bench.search_bands(AT_VMID, 100e6) == [7]
 
 
 def test_band_equal_to_the_target_counts_as_not_above():
-    assert model_bench.choose_band(AT_VMID, AT_VMID[3]) == 2
+    assert model_bench.search_bands(AT_VMID, AT_VMID[3]) == [2]
 
 
 def test_band_choice_rejects_garbage():
     for frequencies in (AT_VMID[::-1], AT_VMID[:7], np.where(np.arange(8) == 4, np.nan, AT_VMID),
                         -AT_VMID, [[1e9] * 8]):
         with pytest.raises(MeasurementError):
-            model_bench.choose_band(frequencies, 800e6)
+            model_bench.search_bands(frequencies, 800e6)
     with pytest.raises(MeasurementError):
-        model_bench.choose_band(AT_VMID, float("nan"))
+        model_bench.search_bands(AT_VMID, float("nan"))
 
 
-def test_sixteen_times_the_reference_picks_band_of_the_bench():
-    assert model_bench.choose_band(AT_VMID, 16 * deck.REFERENCE_HZ) == 2
+def test_sixteen_times_the_reference_reads_either_way_at_a_count_of_64_8():
+    assert 64 < 64 * AT_VMID[2] / (16 * deck.REFERENCE_HZ) < 65
+    assert model_bench.search_bands(AT_VMID, 16 * deck.REFERENCE_HZ) == [1, 2]
 
 
 def test_search_bands_follow_the_logic_s_count_of_65():
@@ -67,7 +67,7 @@ def test_search_bands_where_no_count_is_in_between_match_the_frequency_rule():
         counts = 64 * AT_VMID / target
         if np.any((counts > 64) & (counts < 65)):
             continue
-        assert model_bench.search_bands(AT_VMID, target) == [model_bench.choose_band(AT_VMID, target)]
+        assert model_bench.search_bands(AT_VMID, target) == [slowest_band_above(AT_VMID, target)]
 
 
 def test_search_bands_follow_the_trial_order_not_the_nearest_band():
