@@ -88,7 +88,9 @@ def characterise_corner(corner, folder):
     locks, points = lock_points(corner, folder, voltages, curves, centre, window, c1, c2)
     home = next((point for point in points if point["divide"] == STEP_DIVIDE), None)
     if home is None:
-        raise waveform.MeasurementError(f"no lock point at N = {STEP_DIVIDE} for the pump's charge and the lag")
+        errors = [str(lock.get("error", "out of reach")) for lock in locks if lock["divide"] == STEP_DIVIDE]
+        raise waveform.MeasurementError(f"no lock point at N = {STEP_DIVIDE} for the pump's charge and the lag: "
+                                        + "; ".join(errors))
     parameters = model_bench.parameters(middle, voltages, curves, r, c1, c2, home["offsets"], home["charges"],
                                         reset_s, pfd_delay_s, divider_delay_s, home["lag"], window)
     np.savetxt(folder / "model_charge.txt", np.column_stack([home["offsets"] * 1e12, home["charges"] * 1e15]),
@@ -101,10 +103,9 @@ def lock_points(corner, folder, voltages, curves, at_vmid, window, c1, c2):
     """Each N's lock points in every band that the search can end on, and the charge and lag at N = 10's and 16's.
 
     A lock point's vctl is first read from the band's curve through the window's ends
-    and vmid. Its tuning points run LOCK_STEP_V either side of it, and a second pair
-    runs about the line through the first where the first does not bracket the target.
-    The pump's charge and the ring's lag run at the first estimate, which lies within
-    LOCK_STEP_V of the lock point or within the second pair's step.
+    and vmid, and then from tuning points either side of it. The pump's charge and the
+    ring's lag of N = 10 and N = 16 run at that vctl once their own tuning points are
+    done, beside the other N's points. A lock point that fails keeps its error.
     """
     bottom, top = window
     locks = []
@@ -114,59 +115,43 @@ def lock_points(corner, folder, voltages, curves, at_vmid, window, c1, c2):
             estimate = TuningCurve(voltages, curves[band]).vctl_for(target, bottom, top)
             locks.append({"divide": divide, "band": band, "target": target, "estimate": estimate})
     reached = [lock for lock in locks if lock["estimate"] is not None]
-    measured = [lock for lock in reached if lock["divide"] in MEASURED_DIVIDES]
     lines = []
 
-    def tuning(lock, centre, label):
-        return lambda: model_bench.lock_tuning(corner, folder, lock["band"], centre, lock["target"],
-                                               f"model_lock_n{lock['divide']}_band{lock['band']}{label}")
+    def chain(lock):
+        divide, band = lock["divide"], lock["band"]
+        label = f"n{divide}_band{band}"
+        try:
+            lock.update(model_bench.settled_lock(corner, folder, band, lock["estimate"], lock["target"],
+                                                 f"model_lock_{label}", report=lines.append))
+            if divide not in MEASURED_DIVIDES:
+                return None
+            (offsets, drawn, cpu_charge), (fit, cpu_lag) = ngspice.side_by_side(
+                lambda: model_bench.measure_charge(
+                    corner, folder, lock["vctl"], c1, c2, offsets=model_bench.LOCK_CHARGE_OFFSETS_S,
+                    report=lambda line: lines.append(f"{line} at N = {divide}'s lock point"),
+                    name=f"model_charge_{label}"),
+                lambda: model_bench.replica_lag(corner, folder, band, lock["vctl"], name=f"model_lag_{label}"))
+            point = model_bench.lock_values(offsets, drawn, fit)
+        except FAILURES as error:
+            lock["error"] = error
+            return None
+        point.update({"divide": divide, "band": band, "vctl": lock["vctl"], "cpu": cpu_charge + cpu_lag})
+        return point
 
-    def charge(lock):
-        return lambda: model_bench.measure_charge(
-            corner, folder, lock["estimate"], c1, c2, offsets=model_bench.LOCK_CHARGE_OFFSETS_S,
-            report=lambda line: lines.append(f"{line} at N = {lock['divide']}'s lock point"),
-            name=f"model_charge_n{lock['divide']}_band{lock['band']}")
-
-    def lag(lock):
-        return lambda: model_bench.replica_lag(corner, folder, lock["band"], lock["estimate"],
-                                               name=f"model_lag_n{lock['divide']}_band{lock['band']}")
-
-    runs = ngspice.side_by_side(*[tuning(lock, lock["estimate"], "") for lock in reached],
-                                *[charge(lock) for lock in measured], *[lag(lock) for lock in measured])
-    tunings = runs[:len(reached)]
-    charges = runs[len(reached):len(reached) + len(measured)]
-    lags = runs[len(reached) + len(measured):]
-    cpu_tuning = sum(cpu for _, _, cpu in tunings)
+    found = ngspice.side_by_side(*[lambda lock=lock: chain(lock) for lock in reached])
     for line in lines:
         print(line, flush=True)
-
-    # a second pair about the line where the first misses the target
-    for lock, (volts, hz, _) in zip(reached, tunings):
-        lock["voltages"], lock["frequencies"] = volts, hz
-        lock["vctl"], lock["gain"], lock["bracketed"] = model_bench.lock_line(volts, hz, lock["target"])
-    again = [lock for lock in reached if not lock["bracketed"]]
-    for lock in again:
-        print(f"model: N = {lock['divide']}, band {lock['band']}: the points about {lock['estimate']:.3f} V miss "
-              f"the target, running them again about {lock['vctl']:.3f} V", flush=True)
-    for lock, (volts, hz, cpu) in zip(again, ngspice.side_by_side(
-            *[tuning(lock, lock["vctl"], "_again") for lock in again])):
-        cpu_tuning += cpu
-        lock["voltages"], lock["frequencies"] = volts, hz
-        lock["vctl"], lock["gain"], lock["bracketed"] = model_bench.lock_line(volts, hz, lock["target"])
-    print(f"model: lock points {cpu_tuning:.0f} s", flush=True)
+    print(f"model: tuning at the lock points {sum(lock.get('cpu', 0.0) for lock in reached):.0f} s", flush=True)
 
     # charge and lag at the measured lock points
-    points = []
-    for lock, (offsets, drawn, cpu_charge), (fit, cpu_lag) in zip(measured, charges, lags):
-        point = model_bench.lock_values(offsets, drawn, fit)
-        point.update({"divide": lock["divide"], "band": lock["band"], "vctl": lock["estimate"]})
-        points.append(point)
-        print(f"model: N = {lock['divide']}, band {lock['band']} at {lock['estimate']:.3f} V: "
-              f"{model_bench.lag_summary(fit)}; pump runs {cpu_charge:.0f} s, lag runs {cpu_lag:.0f} s", flush=True)
+    points = [point for point in found if point is not None]
+    for point in points:
+        print(f"model: N = {point['divide']}, band {point['band']} at {point['vctl']:.3f} V: "
+              f"{model_bench.lag_summary(point['lag'])}; pump and lag runs {point['cpu']:.0f} s", flush=True)
         print(f"icp_ua = {point['icp'] * 1e6:.3f}")
         print(f"charge_gain = {point['charge_gain']:.3f}")
-        print(f"lag_ns = {fit['lag_s'] * 1e9:.3f}")
-        print(f"direct_share = {fit['direct_share']:.3f}", flush=True)
+        print(f"lag_ns = {point['lag_s'] * 1e9:.3f}")
+        print(f"direct_share = {point['direct_share']:.3f}", flush=True)
     return locks, points
 
 
@@ -178,12 +163,11 @@ def lock_figures(parameters, lock, points):
     printed, so that the row holds the worse of them.
     """
     divide, band = lock["divide"], lock["band"]
+    if "error" in lock:
+        raise lock["error"]
     if lock["estimate"] is None:
         raise ValueError(f"band {band} cannot reach {lock['target'] / 1e6:.1f} MHz within the window "
                          f"{parameters.low:.3f} to {parameters.high:.3f} V")
-    if not lock["bracketed"]:
-        raise waveform.MeasurementError(f"band {band}: the tuning points at {lock['voltages'][0]:.3f} and "
-                                        f"{lock['voltages'][1]:.3f} V do not bracket {lock['target'] / 1e6:.1f} MHz")
     if not parameters.low <= lock["vctl"] <= parameters.high:
         raise ValueError(f"band {band} reaches {lock['target'] / 1e6:.1f} MHz at {lock['vctl']:.3f} V, outside "
                          f"the window {parameters.low:.3f} to {parameters.high:.3f} V")

@@ -121,6 +121,28 @@ def lock_line(voltages, frequencies, target):
     return vctl, gain, bool(frequencies.min() <= target <= frequencies.max())
 
 
+def settled_lock(corner, folder, band, estimate, target, name, report=print):
+    """vctl at which band reaches the target, K_vco there and the tuning points, from points about an estimate.
+
+    The first pair runs LOCK_STEP_V either side of the estimate. Where it does not
+    bracket the target, a second pair runs about the line through the first, and a
+    second miss fails.
+    """
+    voltages, frequencies, cpu = lock_tuning(corner, folder, band, estimate, target, name)
+    vctl, gain, bracketed = lock_line(voltages, frequencies, target)
+    if not bracketed:
+        report(f"model: {name}: the points about {estimate:.3f} V miss the target, "
+               f"running them again about {vctl:.3f} V")
+        voltages, frequencies, more = lock_tuning(corner, folder, band, vctl, target, f"{name}_again")
+        cpu += more
+        vctl, gain, bracketed = lock_line(voltages, frequencies, target)
+        if not bracketed:
+            raise waveform.MeasurementError(
+                f"band {band}: the points at {voltages[0]:.3f} and {voltages[1]:.3f} V run at "
+                f"{frequencies[0] / 1e6:.2f} and {frequencies[1] / 1e6:.2f} MHz and miss {target / 1e6:.1f} MHz")
+    return {"vctl": vctl, "gain": gain, "voltages": voltages, "frequencies": frequencies, "cpu": cpu}
+
+
 def band_sweep(corner, folder, volts, windows, name):
     """Frequency of every band at one vctl."""
     return characterise.sweep(corner, folder, [(band, volts) for band in range(BANDS)], name, measure=windows)

@@ -220,3 +220,41 @@ def test_top_estimate_follows_the_line_over_an_uneven_window():
     assert model_bench.top_estimate(low, centre, 1.5) == pytest.approx(model_bench.TOP_MARGIN * 700e6)
     assert model_bench.top_estimate(low, centre, 10.0) == pytest.approx(
         model_bench.TOP_MARGIN * model_bench.TOP_FLOOR * 1000e6)
+
+
+def linear_ring(calls, above=-1.3e9):
+    """lock_tuning on a ring through 600 MHz at 1 V, of -1.3 GHz/V below 1 V and above Hz/V over it."""
+    def lock_tuning(corner, folder, band, vctl, target, name):
+        calls.append((vctl, name))
+        volts = np.array([vctl - model_bench.LOCK_STEP_V, vctl + model_bench.LOCK_STEP_V])
+        return volts, 600e6 + np.where(volts < 1.0, -1.3e9, above) * (volts - 1.0), 3.0
+    return lock_tuning
+
+
+def test_settled_lock_takes_one_pair_about_a_good_estimate(monkeypatch):
+    calls = []
+    monkeypatch.setattr(model_bench, "lock_tuning", linear_ring(calls))
+    found = model_bench.settled_lock(None, None, 7, 1.01, 600e6 - 1.3e9 * 0.015, "lock", report=calls.append)
+    assert found["vctl"] == pytest.approx(1.015, abs=1e-9)
+    assert found["gain"] == pytest.approx(-1.3e9, rel=1e-9)
+    assert found["cpu"] == 3.0
+    assert calls == [(1.01, "lock")]
+
+
+def test_settled_lock_runs_a_second_pair_about_the_line(monkeypatch):
+    calls = []
+    monkeypatch.setattr(model_bench, "lock_tuning", linear_ring(calls))
+    found = model_bench.settled_lock(None, None, 7, 0.95, 600e6 - 1.3e9 * 0.015, "lock", report=lambda line: None)
+    assert found["vctl"] == pytest.approx(1.015, abs=1e-9)
+    assert [name for _, name in calls] == ["lock", "lock_again"]
+    assert calls[1][0] == pytest.approx(1.015, abs=1e-9)
+    assert found["voltages"] == pytest.approx([0.995, 1.035])
+    assert found["cpu"] == 6.0
+
+
+def test_settled_lock_fails_when_the_second_pair_misses_too(monkeypatch):
+    calls = []
+    monkeypatch.setattr(model_bench, "lock_tuning", linear_ring(calls, above=-0.1e9))
+    with pytest.raises(MeasurementError, match="miss"):
+        model_bench.settled_lock(None, None, 7, 0.90, 590e6, "lock", report=lambda line: None)
+    assert len(calls) == 2

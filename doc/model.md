@@ -12,7 +12,7 @@ The PFD is a tri-state detector. A reference edge sets UP and a divided edge set
 
 The ring's frequency does not follow vctl at once, because its tail current comes from the replica bias, whose vbn settles a few nanoseconds after vctl moves. The model keeps a lagged copy of vctl that relaxes towards vctl with the time constant `lag_s`, and the ring runs at the tuning curve's frequency at `direct_share` times vctl plus (1 - `direct_share`) times the lagged copy. Because vctl is a constant, a ramp and one exponential between two events, the lagged copy is also known in closed form, and the quadrature runs along it. With `lag_s` at zero the ring follows vctl itself, as before.
 
-The pump cannot drive vctl beyond vmid ± `window`. When it pushes vctl to a window edge, vctl is held there and C1 charges towards it through R, until the pump stops pushing. While preset is on, vctl and the C1 node are held at vmid. While the PFD is disabled, it is held in reset and the pump gives no charge.
+The pump cannot drive vctl beyond the window, from `bottom` to `top` (vmid ± `window` unless they are given). When it pushes vctl to a window edge, vctl is held there and C1 charges towards it through R, until the pump stops pushing. While preset is on, vctl and the C1 node are held at vmid. While the PFD is disabled, it is held in reset and the pump gives no charge.
 
 ## Sign conventions
 
@@ -39,6 +39,7 @@ The charge run in `eggtap/pump.py` counts the charge into the filter (C2 times t
 | `divider_delay_s` | s | delay from the ring's Nth cycle to the divided edge |
 | `lag_s` | s | time constant of the ring's frequency behind vctl (0, the default, for none) |
 | `direct_share` | | share of a vctl step that reaches the frequency at once, from -1 to 1 (default 0, a single pole) |
+| `bottom`, `top` | V | window ends where they are measured (default vmid - `window` and vmid + `window`) |
 
 A missing or garbled value raises `ValueError` with the name of the value. This includes a band with fewer than two points, a frequency that rises with vctl, a negative or zero capacitance, NaN, a charge table that falls with the offset, and a band code outside the table.
 
@@ -95,32 +96,41 @@ The `model` bench (`benches/model.py`, with its measurements in `eggtap/model_be
 | value | deck | how it is measured |
 |---|---|---|
 | vmid | bias, PFD, pump and filter, operating point | vctl through the closed preset switch |
-| tuning curves | ring deck (bias, replica bias, ring and the phase buffers' input stages), one deck for each vctl | frequency of ring node 0 less node 4 in every band at vmid - 0.3 V, vmid and vmid + 0.3 V, with the sweep of `eggtap.characterise`, over a window of two periods of the band at the slow corner (see below) |
+| window ends | bias and pump, up or dn held high, vctl swept by a DC source from 0.1 V to vdd - 0.1 V in 5 mV steps | the vctl range about vmid in which the sink (up held) and the source (dn held) each give at least 90% of their current at vmid |
+| tuning curves | ring deck (bias, replica bias, ring and the phase buffers' input stages), one deck for each vctl | frequency of ring node 0 less node 4 in every band at the window's bottom, vmid and the window's top, with the sweep of `eggtap.characterise`, over a window of two periods of the band at the slow corner (see below) |
+| lock points | ring deck, one deck for each point | for each N and each band that the search can end on, the frequency 20 mV either side of the lock point, read over four periods of the target after 27 ns, when the ring's start-up drift has settled |
 | R | the filter's resistor line alone, operating point | 1 V across it |
 | C1, C2 | the filter's capacitor lines alone, AC at 1 MHz | C = Im(I) / (2 pi f) for each group |
-| charge table | PFD and pump deck (`charge_run` in `eggtap/pump.py`) | net charge per reference cycle with div 10 ps ahead of ref and 10 ps and 1 ns behind it, with vctl at vmid |
-| I_cp | charge table | charge slope between the -10 ps and 1 ns points |
+| charge table | PFD and pump deck (`charge_run` in `eggtap/pump.py`) | net charge per reference cycle with div 30 ps ahead of ref and 30 ps and 1 ns behind it, with vctl at the lock points of N = 10 and N = 16 |
+| I_cp | charge table | charge slope between the -30 ps and 1 ns points |
 | reset pulse, PFD delay | PFD and pump deck, ref and div aligned, 10 ps step | overlap of UP and DN at vdd/2 at the second compare, and the mean delay from each input edge to its output |
 | divider delay | divider alone at N = 16, clocked at 800 MHz through kit inverters, output on a PFD input | first output edge less the clock edge that launched it |
-| ring lag, share at once | oscillator deck at vmid in the band that N = 16 locks in, run twice for 30 ns | frequency of each phase 0 period after a 10 mV fall of vctl at 3 ns, less the run without the fall, fitted with one pole and a share at once |
+| ring lag, share at once | oscillator deck at the lock points of N = 10 and N = 16, each run twice for 30 ns | frequency of each phase 0 period after a 10 mV fall of vctl at 3 ns, less the run without the fall, fitted with one pole and a share at once |
 
-The filter's lines are read from the loop filter subcircuit in the netlist that signoff hands the bench, and each capacitor keeps its own orientation. The charge run counts the charge into the filter on the measured C1 and C2, C2 times the change of vctl plus C1 times the change of the zero node, over the cycle after two, and the bench negates it. The count is not rescaled afterwards, because it already holds the corner's capacitors (the note on the pump's typed capacitors). Counted at vctl alone, as before, it read about a fifth high at slow (the note on the pump's charge count). The charge table is measured once, with vctl at vmid, and serves every N; each N locks at most one band step (about 60 mV) above vmid. Every step of the sweep must show two edges of the ring in its measuring window, and the windows are sized to save CPU. The bench runs in two rounds, each run of a round on its own core. The decks at vmid and at the bottom of the window run first, side by side with the filter's, the divider's, the pump's and the PFD's runs, on the sweep's own windows (4 ns for bands 0 to 3 and 7 ns for bands 4 to 7); each vctl's sweep runs as one deck. The top runs in the second round, beside the ring's lag. Its windows hold 2.2 periods at 0.75 times the straight line through the bottom and vmid (never below a quarter of the frequency at vmid). If a band at the top still shows fewer than two edges, the top runs again on fixed windows of 6 ns (bands 0 to 3) and 12 ns (bands 4 to 7), and the bench says so. Note that a ring that fails to start at the top therefore costs two decks before the bench fails.
+The window's ends come from the pump. Each side of the pump is a cascoded current source, and its current holds while both of its devices stay saturated. At the bottom of the window the sink's cascode leaves saturation, and at the top the source's cascode and the replica amplifier run out of headroom, so the current falls steeply past a knee. The window ends where either side has lost 10% of its current at vmid, which marks that knee. The model holds vctl at these ends, and the tuning curves are measured there, so that no lock point rests on a curve extended past its points.
 
-The ring's lag is also measured once, at vmid in the band that N = 16 locks in, which the points at vmid give, side by side with the top of the window. The ring's frequency still drifts by 2 to 4 MHz for about 20 ns after the kick, so the lag deck runs a second time without the step, and the step's response is the difference in phase between the two runs. The fit leaves out the first nanosecond after the kick and the period that holds the step, because the phase buffer delays the edges around it. A single pole does not describe the ring. More than half of a step reaches the frequency within the period that holds it, and a single pole leaves two to four times the residual of the fit with a share at once.
+The filter's lines are read from the loop filter subcircuit in the netlist that signoff hands the bench, and each capacitor keeps its own orientation. The charge run counts the charge into the filter on the measured C1 and C2, C2 times the change of vctl plus C1 times the change of the zero node, over the cycle after two, and the bench negates it. The count is not rescaled afterwards, because it already holds the corner's capacitors (the note on the pump's typed capacitors). Counted at vctl alone, as before, it read about a fifth high at slow (the note on the pump's charge count). Every step of the sweep must show two edges of the ring in its measuring window, and the windows are sized to save CPU.
 
-The charge table has no point with the feedback edge 1 ns ahead, so the model holds the excess charge at its -10 ps value for every earlier feedback edge. That drops the difference between the sink and source currents far from lock. On the typical values of the run below, with and without a measured -1 ns point, the model's errors after a 1 ns step differed by at most 11 ps (26 ps after a -1 ns step), and the relock counts by two cycles.
+vmid and the pump's compliance run first, because the window's ends set the tuning points. The bench then runs in three rounds, each run of a round on its own core. The decks at vmid and at the bottom of the window run first, side by side with the filter's, the divider's and the PFD's runs, on the sweep's own windows (4 ns for bands 0 to 3 and 7 ns for bands 4 to 7); each vctl's sweep runs as one deck. The top runs in the second round. Its windows hold 2.2 periods at 0.75 times the straight line through the bottom and vmid, carried on to the top (never below a quarter of the frequency at vmid). If a band at the top still shows fewer than two edges, the top runs again on fixed windows of 6 ns (bands 0 to 3) and 12 ns (bands 4 to 7), and the bench says so. Note that a ring that fails to start at the top therefore costs two decks before the bench fails. The lock points run in the third round.
 
-For each N from 10 to 16 the band is the one that the logic's band search ends on. The search counts each band at vmid and keeps a code bit when the band runs above N times 50 MHz, so it ends on the slowest band that still runs above the target (code 0 if none does). The loop then locks within one band step above vmid. `choose_band` makes that choice from the measured frequencies at vmid, and `response_at_lock` takes K_vco from that band's curve at its lock point.
+For each N from 10 to 16 the band is the one that the logic's band search ends on. The search counts divided edges over 64 reference cycles in each trial band at vmid and keeps the bit at a count of 65 or more, from code 4 in three steps. The count reads one edge low or high by where the window falls, so a band whose exact count lies between 64 and 65 can go either way, and the search can then end on two codes. `search_bands` returns every code that the search can end on, and the bench evaluates each of them. A lock point's vctl is first read from the band's curve through the three tuning points, and the points 20 mV either side of it give the lock vctl (the line through them at N times 50 MHz) and K_vco (their slope). Where the pair does not bracket the target, a second pair runs about the line's vctl, and a second miss fails that N. The pump's charge and the ring's lag of N = 10 and N = 16 run at their lock vctl as soon as their own tuning points are done, beside the other N's points.
+
+N = 11 to 15 are evaluated twice, once with the charge and lag of N = 10's lock point and once with those of N = 16's, and both results are printed, so the rows hold the worse of the two. Interpolating by vctl would not serve, because the two lock points lie in different bands and, at typical, within a few millivolts of each other, so their difference is the band's and not the control voltage's. The edge model's runs (relock, phase steps and the logic bench) take the values of N = 16's lock point.
+
+The charge table's slope is taken over ±30 ps, the span of the pump bench's balance and of the errors after a 50 ps step. The table has no point with the feedback edge 1 ns ahead, so the model holds the excess charge at its -30 ps value for every earlier feedback edge. That drops the difference between the sink and source currents far from lock. On the typical values of an earlier run, with and without a measured -1 ns point, the model's errors after a 1 ns step differed by at most 11 ps (26 ps after a -1 ns step), and the relock counts by two cycles.
+
+The ring's frequency still drifts by 2 to 4 MHz for about 20 ns after the kick, so the lag deck runs a second time without the step, and the step's response is the difference in phase between the two runs. The fit leaves out the first nanosecond after the kick and the period that holds the step, because the phase buffer delays the edges around it. A single pole does not describe the ring. More than half of a step reaches the frequency within the period that holds it, and a single pole leaves two to four times the residual of the fit with a share at once.
 
 The bench prints these figures as `name = value` lines:
 
 | figure | meaning |
 |---|---|
-| `bandwidth_mhz`, `phase_margin_deg` | one line each for N = 10 to 16 |
+| `bandwidth_mhz`, `phase_margin_deg` | one line each for every N from 10 to 16, every band that the search can end on, and for N = 11 to 15 each of the two measured lock points |
 | `relock_cycles` | at N = 16, after a change to each neighbouring band that can hold 800 MHz within the window |
 | `step_50ps_lock_cycles`, `step_1ns_lock_cycles` | reference cycles from a phase step at N = 16 (feedback edge late) until 20 errors in a row lie within 40 ps |
 | `step_50ps_overshoot_ps`, `step_1ns_overshoot_ps` | largest error of the opposite sign after the step |
-| `vmid_v`, `filter_r_kohm`, `filter_c1_pf`, `filter_c2_pf`, `icp_ua`, `charge_gain`, `reset_ps`, `pfd_delay_ps`, `divider_delay_ps`, `lag_ns`, `direct_share` | the measured values |
+| `vmid_v`, `window_low_v`, `window_high_v`, `filter_r_kohm`, `filter_c1_pf`, `filter_c2_pf`, `reset_ps`, `pfd_delay_ps`, `divider_delay_ps` | the measured values |
+| `icp_ua`, `charge_gain`, `lag_ns`, `direct_share` | the measured values at each of the lock points of N = 10 and N = 16, N = 10's first |
 | `logic_failures` | failed cases of the logic's cocotb bench (`python3 -m tests.logic.bench`) run against this corner's values |
 | `cpu_s` | CPU seconds of the bench and every ngspice run it started |
 
@@ -216,4 +226,8 @@ The model has no noise, so it gives no jitter. The pump's mismatch and static ph
 
 The lag tests compare the lagged copy of vctl with the matrix exponential of the three-state system (also at a lag equal to the filter's time constant), step vctl with the pump off and check the frequency and every divided edge against the closed form, check that a small lag costs 360 times the unity-gain frequency times the lag in degrees of phase margin, and check that the default of no lag leaves every edge as it was.
 
-`tests/test_model_bench.py` runs in about 2 s and needs no simulation. It checks the band choice at every target against the slowest band above it, at the table's ends and at a target equal to a band's frequency, and the charge table's sign and I_cp. A charge count through `measure_charge` on drawn tables with C1 and C2 of the slow and fast corners must give the drawn charge, so a second scaling by the capacitors shows as 12%. It also checks the tuning windows, the quadratic fit of the lock band that the `loop` bench gives the model, the parameter file read back by the logic bench's loader, the failure count of the logic bench (a crash is never zero), the grouping of the filter's device lines, the PFD's reset pulse and delay, the divider's launch delay and the lag fit on drawn waveforms with known answers, and that garbled band tables, charge tables, netlists and waveforms are refused.
+`tests/test_model_bench.py` runs in about 2 s and needs no simulation. It checks the band codes that the search can end on, at targets where a count reads either way, at the table's ends and at a target equal to a band's frequency, and the charge table's sign and I_cp. A charge count through `measure_charge` on drawn tables with C1 and C2 of the slow and fast corners must give the drawn charge, so a second scaling by the capacitors shows as 12%. It also checks the tuning windows, the quadratic fit of the lock band that the `loop` bench gives the model, the parameter file read back by the logic bench's loader, the failure count of the logic bench (a crash is never zero), the grouping of the filter's device lines, the PFD's reset pulse and delay, the divider's launch delay and the lag fit on drawn waveforms with known answers, and that garbled band tables, charge tables, netlists and waveforms are refused.
+
+`tests/test_lock_points.py` needs no simulation. It checks the window's ends on drawn sweeps whose sink and source knees lie at known voltages, with the failing side in both orders, and refuses a pump whose side pulls the wrong way, a sweep that never shows the compliance and garbled sweeps. It checks the lock point's line and slope, the second pair of tuning points about the line when the first misses the target and the failure when the second misses too, the charge gain over ±30 ps and I_cp to 1 ns, and that measured window ends reach the logic bench's loader.
+
+`tests/test_lock_response.py` compares the edge model's errors after a 50 ps step at N = 10 (band 7) and N = 16 (band 3) with the linear loop of `response_at_lock`, on values like the typical corner's (a near-lock charge gain of 1.2, a 6 ns lag with 0.6 at once, the PFD and divider delays). The linear error comes from the cosine transform of the error transfer, which a test checks against the closed form of a second-order loop. Because the linear loop carries the sampling as half a reference period of delay, each edge is compared with the linear error half a period after it. The two differ by less than 6% of the step, and with the linear loop's gain doubled or halved by more than 20%.
