@@ -94,3 +94,12 @@ def test_band_out_of_reach_fails_within_the_limits():
     rows = model_script.fourth_counts(loop_values(at_vmid, reach_down=0.7), at_vmid, (48, 104))
     assert rows[0][3] is None and not rows[0][4]
     assert all(row[4] for row in rows[1:])
+
+
+def test_count_within_one_edge_of_the_threshold_gives_both_bands():
+    # band 7 counts 64.68 for N = 15, so the search ends on band 6 or band 7
+    at_vmid = np.array([1400, 1300, 1200, 1100, 1000, 900, 850, 758]) * 1e6
+    rows = [row for row in model_script.fourth_counts(loop_values(at_vmid), at_vmid, (48, 104)) if row[0] == 15]
+    assert [row[1] for row in rows] == [6, 7]
+    assert [row[2] for row in rows] == pytest.approx([64 * 850 / 750, 64 * 758 / 750])
+    assert all(row[4] for row in rows)
