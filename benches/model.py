@@ -38,13 +38,15 @@ def characterise_corner(corner, folder):
     """Every value the model takes, each from a block simulation at this corner, the band frequencies at vmid,
     and each N's lock points.
 
-    vmid and the pump's compliance run first, because the window's ends set the tuning
-    points. Then the runs go in three rounds, each run of a round on its own core: the
-    tuning points at vmid and at the bottom of the window with the filter's devices,
-    the PFD and the divider; the top of the window, whose windows the first round's
-    points size; and each N's lock points, with the pump's charge and the ring's lag
-    at the lock points of N = 10 and N = 16.
+    The tuning curves run at vmid and TUNING_SPAN_V either side, because the ring stops
+    short of the pump's compliance at the top. vmid and the compliance run first, and
+    then the runs go in three rounds, each run of a round on its own core: the tuning
+    points at vmid and below it with the filter's devices, the PFD and the divider; the
+    points above vmid, whose windows the first round's points size; and each N's lock
+    points, with the pump's charge and the ring's lag at the lock points of N = 10 and
+    N = 16.
     """
+    # vmid and the pump's compliance
     (middle, _), (swept, sink, source, cpu_compliance) = ngspice.side_by_side(
         lambda: characterise.vmid(corner, folder), lambda: model_bench.pump_compliance(corner, folder))
     print(f"vmid_v = {middle:.4f}", flush=True)
@@ -58,10 +60,11 @@ def characterise_corner(corner, folder):
     print(f"window_low_v = {bottom:.4f}")
     print(f"window_high_v = {top:.4f}", flush=True)
 
-    # tuning at vmid and the bottom, filter, PFD and divider
+    # tuning at vmid and below, filter, PFD and divider
+    voltages = middle + model_bench.TUNING_SPAN_V * np.array([-1.0, 0.0, 1.0])
     (centre, low, cpu_tuning), (r, c1, c2, _), (reset_s, pfd_delay_s, _), (divider_delay_s, _) = \
         ngspice.side_by_side(
-            lambda: model_bench.lower_curves(corner, folder, middle, bottom),
+            lambda: model_bench.lower_curves(corner, folder, middle, voltages[0]),
             lambda: model_bench.filter_values(corner, folder),
             lambda: model_bench.pfd_timing(corner, folder, middle),
             lambda: model_bench.divider_delay(corner, folder))
@@ -72,10 +75,9 @@ def characterise_corner(corner, folder):
     print(f"pfd_delay_ps = {pfd_delay_s * 1e12:.1f}", flush=True)
     print(f"divider_delay_ps = {divider_delay_s * 1e12:.1f}", flush=True)
 
-    # top of the window
-    high, cpu_high = model_bench.top_curve(corner, folder, (bottom, middle, top), low, centre,
+    # tuning above vmid
+    high, cpu_high = model_bench.top_curve(corner, folder, voltages, low, centre,
                                            report=lambda line: print(line, flush=True))
-    voltages = np.array([bottom, middle, top])
     curves = np.column_stack([low, centre, high])
     np.savetxt(folder / "model_tuning.txt", curves / 1e6,
                header="MHz at vctl " + " ".join(f"{v:.3f}" for v in voltages) + " V, a band a row")

@@ -11,6 +11,8 @@ from eggtap import characterise, deck, ngspice, pump, waveform
 from model import ChargeCurve, LoopParameters
 
 WINDOW_V = 0.3
+# the tuning curves' points either side of vmid; the model carries a curve past them along its end slopes
+TUNING_SPAN_V = 0.3
 BANDS = 8
 # the logic's band search: reference cycles a count, and the count at which a trial bit is kept
 SEARCH_WINDOW = 64
@@ -33,10 +35,12 @@ LOCK_STEP_V = 0.02
 LOCK_PERIODS = 4
 # the pump's compliance sweep: vctl forced from this far inside the rails, in steps
 COMPLIANCE_EDGE_V = 0.1
-COMPLIANCE_STEP_V = 0.005
-# the window ends where the sink (up held) or the source (dn held) falls below this share of
-# its current at vmid, because there a cascode of that side has left saturation
-COMPLIANCE_SHARE = 0.9
+COMPLIANCE_STEP_V = 0.01
+# The window ends where the sink (up held) or the source (dn held) has lost 1% of its current
+# at vmid. Both sides match within 0.1% at vmid, so within the window they stay matched
+# within about 2%, which a 150 ps reset pulse turns into at most 3 ps of static phase error.
+# Beyond it a cascode has left saturation and the current falls faster with every step.
+COMPLIANCE_SHARE = 0.99
 COMPLIANCE_SIDES = {"sink": (1, 0), "source": (0, 1)}
 COMPLIANCE_SAVED = ["v(vctl)", "i(vforce)"]
 PROBE_HZ = 1e6

@@ -19,7 +19,7 @@ KNEE_V = 0.05
 
 
 def knee(volts, edge, falling_above):
-    """Share of a cascoded current that fades over KNEE_V past its edge, 90% at edge plus or minus ln 10 KNEE_V."""
+    """Share of a cascoded current that fades over KNEE_V past its edge, 99% at edge plus or minus ln 100 KNEE_V."""
     headroom = (edge - volts) if falling_above else (volts - edge)
     return np.where(headroom > 0, 1 - np.exp(-np.clip(headroom, 0, None) / KNEE_V), 0.0)
 
@@ -32,10 +32,10 @@ def sweep(sink_edge=0.3, source_edge=1.4):
 
 
 # window ends from the pump's compliance
-def test_window_ends_where_each_side_keeps_ninety_percent():
+def test_window_ends_where_each_side_keeps_ninety_nine_percent():
     bottom, top, bottom_side, top_side = model_bench.compliance_window(*sweep(), VMID)
-    assert bottom == pytest.approx(0.3 + KNEE_V * math.log(10), abs=1e-3)
-    assert top == pytest.approx(1.4 - KNEE_V * math.log(10), abs=1e-3)
+    assert bottom == pytest.approx(0.3 + KNEE_V * math.log(100), abs=1e-3)
+    assert top == pytest.approx(1.4 - KNEE_V * math.log(100), abs=1e-3)
     assert (bottom_side, top_side) == ("sink", "source")
 
 
@@ -43,11 +43,11 @@ def test_window_ends_follow_the_side_that_fails_first_in_both_orders():
     volts, sink, source = sweep()
     both = SINK_UA * 1e-6 * knee(volts, 0.3, False) * knee(volts, 1.4, True)
     late = SOURCE_UA * 1e-6 * knee(volts, 0.36, False) * knee(volts, 1.3, True)
-    bottom, top, bottom_side, top_side = model_bench.compliance_window(volts, both, late, VMID)
+    bottom, top, bottom_side, top_side = model_bench.compliance_window(volts, both, late, VMID, share=0.9)
     assert bottom == pytest.approx(0.36 + KNEE_V * math.log(10), abs=1e-3)
     assert top == pytest.approx(1.3 - KNEE_V * math.log(10), abs=1e-3)
     assert (bottom_side, top_side) == ("source", "source")
-    bottom, top, bottom_side, top_side = model_bench.compliance_window(volts, late, both, VMID)
+    bottom, top, bottom_side, top_side = model_bench.compliance_window(volts, late, both, VMID, share=0.9)
     assert bottom == pytest.approx(0.36 + KNEE_V * math.log(10), abs=1e-3)
     assert top == pytest.approx(1.3 - KNEE_V * math.log(10), abs=1e-3)
     assert (bottom_side, top_side) == ("sink", "sink")
@@ -102,7 +102,7 @@ def test_compliance_deck_holds_each_side_on_alone():
     assert "vup up_drive 0 dc 1.8" in sink and "vdn dn_drive 0 dc 0.0" in sink
     assert "vupb upb_drive 0 dc 0.0" in sink and "vdnb dnb_drive 0 dc 1.8" in sink
     assert "vup up_drive 0 dc 0.0" in source and "vdn dn_drive 0 dc 1.8" in source
-    assert "dc vforce 0.1000 1.7000 0.0050" in sink
+    assert "dc vforce 0.1000 1.7000 0.0100" in sink
     assert "xpump up upb dn dnb vctl ibias_cp vdd vss charge_pump" in sink
 
 
