@@ -39,17 +39,25 @@ def characterise_corner(corner, folder):
     and each N's lock points.
 
     The tuning curves run at vmid and TUNING_SPAN_V either side, because the ring stops
-    short of the pump's compliance at the top. vmid and the compliance run first, and
-    then the runs go in three rounds, each run of a round on its own core: the tuning
-    points at vmid and below it with the filter's devices, the PFD and the divider; the
-    points above vmid, whose windows the first round's points size; and each N's lock
-    points, with the pump's charge and the ring's lag at the lock points of N = 10 and
-    N = 16.
+    short of the pump's compliance at the top. vmid runs first, and then the runs go in
+    three rounds, each run of a round on its own core: the tuning points at vmid and
+    below it with the pump's compliance, the filter's devices, the PFD and the divider;
+    the points above vmid, whose windows the first round's points size; and each N's
+    lock points, with the pump's charge and the ring's lag at the lock points of N = 10
+    and N = 16.
     """
-    # vmid and the pump's compliance
-    (middle, _), (swept, sink, source, cpu_compliance) = ngspice.side_by_side(
-        lambda: characterise.vmid(corner, folder), lambda: model_bench.pump_compliance(corner, folder))
+    middle, _ = characterise.vmid(corner, folder)
     print(f"vmid_v = {middle:.4f}", flush=True)
+
+    # tuning at vmid and below, the pump's compliance, filter, PFD and divider
+    voltages = middle + model_bench.TUNING_SPAN_V * np.array([-1.0, 0.0, 1.0])
+    (centre, low, cpu_tuning), (swept, sink, source, cpu_compliance), (r, c1, c2, _), (reset_s, pfd_delay_s, _), \
+        (divider_delay_s, _) = ngspice.side_by_side(
+            lambda: model_bench.lower_curves(corner, folder, middle, voltages[0]),
+            lambda: model_bench.pump_compliance(corner, folder),
+            lambda: model_bench.filter_values(corner, folder),
+            lambda: model_bench.pfd_timing(corner, folder, middle),
+            lambda: model_bench.divider_delay(corner, folder))
     bottom, top, bottom_side, top_side = model_bench.compliance_window(swept, sink, source, middle)
     np.savetxt(folder / "model_compliance.txt", np.column_stack([swept, sink * 1e6, source * 1e6]),
                header="vctl (V), current sunk with up held (uA), current sourced with dn held (uA)")
@@ -59,15 +67,6 @@ def characterise_corner(corner, folder):
           f"{cpu_compliance:.0f} s", flush=True)
     print(f"window_low_v = {bottom:.4f}")
     print(f"window_high_v = {top:.4f}", flush=True)
-
-    # tuning at vmid and below, filter, PFD and divider
-    voltages = middle + model_bench.TUNING_SPAN_V * np.array([-1.0, 0.0, 1.0])
-    (centre, low, cpu_tuning), (r, c1, c2, _), (reset_s, pfd_delay_s, _), (divider_delay_s, _) = \
-        ngspice.side_by_side(
-            lambda: model_bench.lower_curves(corner, folder, middle, voltages[0]),
-            lambda: model_bench.filter_values(corner, folder),
-            lambda: model_bench.pfd_timing(corner, folder, middle),
-            lambda: model_bench.divider_delay(corner, folder))
     print(f"filter_r_kohm = {r / 1e3:.4f}")
     print(f"filter_c1_pf = {c1 * 1e12:.3f}")
     print(f"filter_c2_pf = {c2 * 1e12:.4f}", flush=True)
