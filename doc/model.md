@@ -157,6 +157,58 @@ Each figure is the largest difference between the model's and the run's phase er
 
 ## Results
 
+### At the lock points
+
+These figures come from `signoff sim signoff/eggtap.toml model --corner CORNER --samples 0` at each corner on commit f9969e3, run one corner at a time on a machine that other benches shared. Each N's lock vctl and K_vco come from its tuning points 20 mV either side. For N = 11 to 15 the bandwidth and the phase margin are given with the charge and lag of N = 10's lock point first and N = 16's second. A second row for an N is the other band that the search can end on.
+
+| corner | window (V) | lock point | I_cp (uA), charge gain | lag (ns), share at once |
+|---|---|---|---|---|
+| typical | 0.248 to 1.337 | N = 10, band 7, 0.794 V | 16.15, 1.165 | 5.96, 0.54 |
+| typical | | N = 16, band 2, 0.789 V | 16.15, 1.165 | 5.94, 0.60 |
+| slow | 0.279 to 1.242 | N = 10, band 4, 0.741 V | 13.16, 1.172 | 7.82, 0.56 |
+| slow | | N = 16, band 0, 0.743 V | 13.16, 1.172 | 8.21, 0.58 |
+| fast | 0.250 to 1.430 | N = 10, band 7, 1.015 V | 19.55, 1.192 | 5.41, 0.47 |
+| fast | | N = 16, band 6, 0.831 V | 19.54, 1.223 | 3.89, 0.56 |
+
+| corner | N | band | lock vctl (V) | K_vco (GHz/V) | bandwidth (MHz) | phase margin (degrees) |
+|---|---|---|---|---|---|---|
+| typical | 10 | 7 | 0.794 | -0.944 | 2.54 | 57.9 |
+| typical | 11 | 6 | 0.787 | -1.017 | 2.49, 2.48 | 57.9, 58.1 |
+| typical | 12 | 5 | 0.787 | -1.101 | 2.47, 2.46 | 57.9, 58.1 |
+| typical | 13 | 4 | 0.793 | -1.200 | 2.48, 2.47 | 57.9, 58.1 |
+| typical | 14 | 3 | 0.806 | -1.323 | 2.55, 2.54 | 57.9, 58.1 |
+| typical | 14 | 4 | 0.752 | -1.199 | 2.29, 2.28 | 57.8, 58.0 |
+| typical | 15 | 3 | 0.768 | -1.318 | 2.35, 2.35 | 57.8, 58.0 |
+| typical | 16 | 2 | 0.789 | -1.466 | 2.45 | 58.1 |
+| slow | 10 | 4 | 0.741 | -0.849 | 2.20 | 59.3 |
+| slow | 11 | 3 | 0.748 | -0.942 | 2.23, 2.22 | 59.3, 59.3 |
+| slow | 12 | 2 | 0.762 | -1.056 | 2.29, 2.29 | 59.2, 59.2 |
+| slow | 13 | 1 | 0.785 | -1.205 | 2.43, 2.43 | 59.0, 59.0 |
+| slow | 13 | 2 | 0.715 | -1.056 | 2.10, 2.10 | 59.4, 59.4 |
+| slow | 14 | 1 | 0.744 | -1.203 | 2.23, 2.23 | 59.3, 59.3 |
+| slow | 15 | 0 | 0.779 | -1.390 | 2.43, 2.43 | 59.0, 59.0 |
+| slow | 16 | 0 | 0.743 | -1.391 | 2.26 | 59.3 |
+| fast | 10 | 7 | 1.015 | -1.283 | 3.80 | 55.2 |
+| fast | 11 | 7 | 0.977 | -1.300 | 3.46, 3.51 | 55.4, 56.2 |
+| fast | 12 | 7 | 0.938 | -1.311 | 3.17, 3.21 | 55.4, 56.2 |
+| fast | 13 | 7 | 0.900 | -1.320 | 2.93, 2.97 | 55.3, 56.1 |
+| fast | 14 | 7 | 0.862 | -1.323 | 2.71, 2.75 | 55.1, 55.9 |
+| fast | 15 | 6 | 0.866 | -1.416 | 2.71, 2.75 | 55.1, 55.9 |
+| fast | 15 | 7 | 0.825 | -1.320 | 2.52, 2.56 | 54.8, 55.5 |
+| fast | 16 | 6 | 0.831 | -1.408 | 2.56 | 55.5 |
+
+The bandwidth runs from 2.28 to 2.55 MHz at typical, 2.10 to 2.43 MHz at slow and 2.52 to 3.80 MHz at fast, and the phase margin from 57.8, 59.0 and 54.8 degrees up. N = 10 at fast sets the highest bandwidth, 1.20 MHz below 5 MHz, N = 13 in band 2 at slow the lowest, 0.90 MHz above 1.2 MHz, and N = 15 in band 7 at fast, with N = 10's lag, the smallest phase margin, 54.75 degrees. With N = 16's charge and lag in place of its own, N = 10 at fast would give 3.86 MHz and 56.1 degrees, and without any lag 3.65 MHz and 57.4 degrees. Every fourth count lay within the logic's limits of 48 to 104 (64.2 to 70.7 at typical, 64.0 to 72.3 at slow, 64.7 to 97.0 at fast), the logic bench passed every case at every corner, and relock took 60 and 89, 107, and 68 and 72 reference cycles.
+
+The pump's charge at the two lock points agrees within 0.5% at typical and slow. At fast, N = 10's lock point at 1.015 V moves the charge at -30 ps from -0.720 to -0.660 fC, so the balance shifts there while the slope changes by 2.5%. The ring's lag grows with vctl at fast, from 3.89 ns at 0.831 V to 5.41 ns at 1.015 V, so at fast N = 11 to 15, which lock between the two, take N = 10's longer lag for their lower margin.
+
+| corner | CPU (s) | wall time (s) |
+|---|---|---|
+| typical | 887 | 438 |
+| slow | 812 | 584 |
+| fast | 1148 | 609 |
+
+The wall times run from the first to the last file of each run folder, while the machine's load average lay between 17 and 40 on its eight cores. The pump's compliance sweep costs 50 to 136 s of CPU, the tuning at the lock points 140 to 174 s, and the charge and lag at each of the two lock points 181 to 292 s.
+
 ### Typical corner on transistors
 
 These figures come from one run of the `model` bench at the typical corner without mismatch (`build/model/run11`, the cell schematics in the work tree at 16:59, which other work was still changing). The measured values were vmid 0.750 V, R 5.500 kOhm, C1 63.98 pF, C2 3.001 pF, I_cp 16.37 uA (the slope from -10 ps to 1 ns), a charge slope of 1.20 times I_cp between ±10 ps, a 153.8 ps reset pulse, 168.7 ps of PFD delay and 530 ps of divider delay. Band 2 holds 800 MHz at vctl 0.790 V.
