@@ -207,6 +207,8 @@ The pump's charge at the two lock points agrees within 0.5% at typical and slow.
 | slow | 812 | 584 |
 | fast | 1148 | 609 |
 
+The planted zero-resistor fault (`tests/faults/zero_resistor_tenth.patch`), applied to a copy of commit 8ab66ec, whose bench code is that of f9969e3, and run at typical alone, gave a phase margin of 5.78 to 6.17 degrees, so `phase_margin` fails as it must. Its bandwidth was 1.22 to 1.29 MHz, the loop did not relock within 300 cycles (`relock_cycles = 301`), and the run took 997 s of CPU and 7.5 minutes.
+
 The wall times run from the first to the last file of each run folder, while the machine's load average lay between 17 and 40 on its eight cores. The pump's compliance sweep costs 50 to 136 s of CPU, the tuning at the lock points 140 to 174 s, and the charge and lag at each of the two lock points 181 to 292 s.
 
 ### Typical corner on transistors
