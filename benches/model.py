@@ -13,12 +13,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from eggtap import characterise, deck, model_bench, ngspice, waveform  # noqa: E402
-from model import TuningCurve, lock_index, lock_vctl, phase_step, response_at_lock  # noqa: E402
+from model import TuningCurve, lock_index, loop_response, phase_step  # noqa: E402
 from tests.logic.bench import relock_results  # noqa: E402
 from tests.logic.simulation import reach_limits  # noqa: E402
 
 DIVIDES = range(10, 17)
 STEP_DIVIDE = 16
+# the lock points at which the pump's charge and the ring's lag run
+MEASURED_DIVIDES = (10, 16)
 STEPS_S = {"50ps": 50e-12, "1ns": 1e-9}
 STEP_CYCLES = 200
 FAILURES = (ngspice.SimulationError, waveform.MeasurementError, ValueError)
@@ -32,81 +34,158 @@ def cpu_seconds():
 
 
 def characterise_corner(corner, folder):
-    """Every value the model takes, each from a block simulation at this corner, and the band frequencies at vmid.
+    """Every value the model takes, each from a block simulation at this corner, the band frequencies at vmid,
+    and each N's lock points.
 
-    The runs go in two rounds, each run of a round on its own core. The first holds
-    the tuning points at vmid and at the bottom of the window, the filter's devices,
-    the divider, and the pump's charge and the PFD at vmid. The second holds the
-    top of the window and the ring's lag at vmid in the band that N = 16 locks in,
-    which the first round's points at vmid give. The lock point for N = 16 lies
-    at most one band step (about 60 mV) above vmid.
+    The tuning curves run at vmid and TUNING_SPAN_V either side, because the ring stops
+    short of the pump's compliance at the top. vmid runs first, and then the runs go in
+    three rounds, each run of a round on its own core: the tuning points at vmid and
+    below it with the pump's compliance, the filter's devices, the PFD and the divider;
+    the points above vmid, whose windows the first round's points size; and each N's
+    lock points, with the pump's charge and the ring's lag at the lock points of N = 10
+    and N = 16.
     """
     middle, _ = characterise.vmid(corner, folder)
     print(f"vmid_v = {middle:.4f}", flush=True)
-    lines = []
 
-    def filter_and_charge():
-        r, c1, c2, _ = model_bench.filter_values(corner, folder)
-        offsets, charges, cpu = model_bench.measure_charge(corner, folder, middle, c1, c2, report=lines.append)
-        return r, c1, c2, offsets, charges, cpu
-
-    (centre, low, cpu_tuning), (r, c1, c2, offsets, charges, cpu_charge), (reset_s, pfd_delay_s, _), \
+    # tuning at vmid and below, the pump's compliance, filter, PFD and divider
+    voltages = middle + model_bench.TUNING_SPAN_V * np.array([-1.0, 0.0, 1.0])
+    (centre, low, cpu_tuning), (swept, sink, source, cpu_compliance), (r, c1, c2, _), (reset_s, pfd_delay_s, _), \
         (divider_delay_s, _) = ngspice.side_by_side(
-            lambda: model_bench.lower_curves(corner, folder, middle),
-            filter_and_charge,
+            lambda: model_bench.lower_curves(corner, folder, middle, voltages[0]),
+            lambda: model_bench.pump_compliance(corner, folder),
+            lambda: model_bench.filter_values(corner, folder),
             lambda: model_bench.pfd_timing(corner, folder, middle),
             lambda: model_bench.divider_delay(corner, folder))
+    bottom, top, bottom_side, top_side = model_bench.compliance_window(swept, sink, source, middle)
+    np.savetxt(folder / "model_compliance.txt", np.column_stack([swept, sink * 1e6, source * 1e6]),
+               header="vctl (V), current sunk with up held (uA), current sourced with dn held (uA)")
+    print(f"model: pump compliance: {np.interp(middle, swept, sink) * 1e6:.2f} uA sunk and "
+          f"{np.interp(middle, swept, source) * 1e6:.2f} uA sourced at vmid; the {bottom_side} falls to "
+          f"{model_bench.COMPLIANCE_SHARE:.0%} at {bottom:.3f} V and the {top_side} at {top:.3f} V, "
+          f"{cpu_compliance:.0f} s", flush=True)
+    print(f"window_low_v = {bottom:.4f}")
+    print(f"window_high_v = {top:.4f}", flush=True)
     print(f"filter_r_kohm = {r / 1e3:.4f}")
     print(f"filter_c1_pf = {c1 * 1e12:.3f}")
     print(f"filter_c2_pf = {c2 * 1e12:.4f}", flush=True)
-    for line in lines:
-        print(line, flush=True)
-    np.savetxt(folder / "model_charge.txt", np.column_stack([offsets * 1e12, charges * 1e15]),
-               header="div behind ref (ps), charge drawn from vctl per cycle (fC), at vmid")
-    print(f"model: pump runs {cpu_charge:.0f} s", flush=True)
     print(f"reset_ps = {reset_s * 1e12:.1f}")
     print(f"pfd_delay_ps = {pfd_delay_s * 1e12:.1f}", flush=True)
     print(f"divider_delay_ps = {divider_delay_s * 1e12:.1f}", flush=True)
 
-    # the top of the window, and the ring's lag in the band for N = 16
-    band = model_bench.choose_band(centre, STEP_DIVIDE * deck.REFERENCE_HZ)
-    (high, cpu_high), (lag, cpu_lag) = ngspice.side_by_side(
-        lambda: model_bench.top_curve(corner, folder, middle, low, centre,
-                                      report=lambda line: print(line, flush=True)),
-        lambda: model_bench.replica_lag(corner, folder, band, middle))
-    voltages = np.array([middle - model_bench.WINDOW_V, middle, middle + model_bench.WINDOW_V])
+    # tuning above vmid
+    high, cpu_high = model_bench.top_curve(corner, folder, voltages, low, centre,
+                                           report=lambda line: print(line, flush=True))
     curves = np.column_stack([low, centre, high])
     np.savetxt(folder / "model_tuning.txt", curves / 1e6,
                header="MHz at vctl " + " ".join(f"{v:.3f}" for v in voltages) + " V, a band a row")
     for code, curve in enumerate(curves):
         print(f"model: band {code}: " + ", ".join(f"{f / 1e6:.1f}" for f in curve) + " MHz", flush=True)
     print(f"model: tuning sweep {cpu_tuning + cpu_high:.0f} s", flush=True)
-    print(f"model: {model_bench.lag_summary(lag)}, band {band} at vmid, {cpu_lag:.0f} s", flush=True)
-    print(f"lag_ns = {lag['lag_s'] * 1e9:.3f}")
-    print(f"direct_share = {lag['direct_share']:.3f}", flush=True)
-    vctl = TuningCurve(voltages, curves[band]).vctl_for(
-        STEP_DIVIDE * deck.REFERENCE_HZ, middle - model_bench.WINDOW_V, middle + model_bench.WINDOW_V)
-    if vctl is None:
-        raise waveform.MeasurementError(f"band {band} cannot reach N = {STEP_DIVIDE} within the window")
-    print(f"model: N = {STEP_DIVIDE} locks in band {band} at vctl {vctl:.3f} V, "
-          f"{(vctl - middle) * 1e3:+.0f} mV from where the pump, PFD and lag were run", flush=True)
 
-    parameters = model_bench.parameters(middle, voltages, curves, r, c1, c2, offsets, charges,
-                                        reset_s, pfd_delay_s, divider_delay_s, lag)
-    print(f"icp_ua = {parameters.icp * 1e6:.3f}")
-    print(f"charge_gain = {parameters.charge_gain():.3f}", flush=True)
-    return parameters, centre
+    # lock points, charge and lag
+    window = (bottom, top)
+    locks, points = lock_points(corner, folder, voltages, curves, centre, window, c1, c2)
+    home = next((point for point in points if point["divide"] == STEP_DIVIDE), None)
+    if home is None:
+        errors = [str(lock.get("error", "out of reach")) for lock in locks if lock["divide"] == STEP_DIVIDE]
+        raise waveform.MeasurementError(f"no lock point at N = {STEP_DIVIDE} for the pump's charge and the lag: "
+                                        + "; ".join(errors))
+    parameters = model_bench.parameters(middle, voltages, curves, r, c1, c2, home["offsets"], home["charges"],
+                                        reset_s, pfd_delay_s, divider_delay_s, home["lag"], window)
+    np.savetxt(folder / "model_charge.txt", np.column_stack([home["offsets"] * 1e12, home["charges"] * 1e15]),
+               header=f"div behind ref (ps), charge drawn from vctl per cycle (fC), at N = {STEP_DIVIDE}'s lock "
+                      f"point, band {home['band']} at {home['vctl']:.3f} V")
+    return parameters, centre, locks, points
 
 
-def dynamics(parameters, at_vmid, divide):
-    """Band, lock point and small-signal response at N, the band as the logic's search picks it at vmid."""
-    target = divide * deck.REFERENCE_HZ
-    band = model_bench.choose_band(at_vmid, target)
-    vctl = lock_vctl(parameters, band, divide, deck.REFERENCE_HZ)
-    response = response_at_lock(parameters, band, divide, deck.REFERENCE_HZ)
-    print(f"model: N = {divide}: band {band}, vctl {vctl:.3f} V, K_vco {response.kvco_hz_per_v / 1e9:.3f} GHz/V, "
-          f"unity gain {response.unity_gain_hz / 1e6:.3f} MHz", flush=True)
-    return band, response
+def lock_points(corner, folder, voltages, curves, at_vmid, window, c1, c2):
+    """Each N's lock points in every band that the search can end on, and the charge and lag at N = 10's and 16's.
+
+    A lock point's vctl is first read from the band's curve through the window's ends
+    and vmid, and then from tuning points either side of it. The pump's charge and the
+    ring's lag of N = 10 and N = 16 run at that vctl once their own tuning points are
+    done, beside the other N's points. A lock point that fails keeps its error.
+    """
+    bottom, top = window
+    locks = []
+    for divide in DIVIDES:
+        target = divide * deck.REFERENCE_HZ
+        for band in model_bench.search_bands(at_vmid, target):
+            estimate = TuningCurve(voltages, curves[band]).vctl_for(target, bottom, top)
+            locks.append({"divide": divide, "band": band, "target": target, "estimate": estimate})
+    reached = [lock for lock in locks if lock["estimate"] is not None]
+    lines = []
+
+    def chain(lock):
+        divide, band = lock["divide"], lock["band"]
+        label = f"n{divide}_band{band}"
+        try:
+            lock.update(model_bench.settled_lock(corner, folder, band, lock["estimate"], lock["target"],
+                                                 f"model_lock_{label}", report=lines.append))
+            if divide not in MEASURED_DIVIDES:
+                return None
+            (offsets, drawn, cpu_charge), (fit, cpu_lag) = ngspice.side_by_side(
+                lambda: model_bench.measure_charge(
+                    corner, folder, lock["vctl"], c1, c2, offsets=model_bench.LOCK_CHARGE_OFFSETS_S,
+                    report=lambda line: lines.append(f"{line} at N = {divide}'s lock point"),
+                    name=f"model_charge_{label}"),
+                lambda: model_bench.replica_lag(corner, folder, band, lock["vctl"], name=f"model_lag_{label}"))
+            point = model_bench.lock_values(offsets, drawn, fit)
+        except FAILURES as error:
+            lock["error"] = error
+            return None
+        point.update({"divide": divide, "band": band, "vctl": lock["vctl"], "cpu": cpu_charge + cpu_lag})
+        return point
+
+    found = ngspice.side_by_side(*[lambda lock=lock: chain(lock) for lock in reached])
+    for line in lines:
+        print(line, flush=True)
+    print(f"model: tuning at the lock points {sum(lock.get('cpu', 0.0) for lock in reached):.0f} s", flush=True)
+
+    # charge and lag at the measured lock points
+    points = [point for point in found if point is not None]
+    for point in points:
+        print(f"model: N = {point['divide']}, band {point['band']} at {point['vctl']:.3f} V: "
+              f"{model_bench.lag_summary(point['lag'])}; pump and lag runs {point['cpu']:.0f} s", flush=True)
+        print(f"icp_ua = {point['icp'] * 1e6:.3f}")
+        print(f"charge_gain = {point['charge_gain']:.3f}")
+        print(f"lag_ns = {point['lag_s'] * 1e9:.3f}")
+        print(f"direct_share = {point['direct_share']:.3f}", flush=True)
+    return locks, points
+
+
+def lock_figures(parameters, lock, points):
+    """A line on the values and the response of one N and band at its lock point, for each measured point it takes.
+
+    N = 10 and N = 16 take the charge and lag measured at their own lock point in that
+    band. N = 11 to 15 take each of the measured points in turn, and every result is
+    printed, so that the row holds the worse of them.
+    """
+    divide, band = lock["divide"], lock["band"]
+    if "error" in lock:
+        raise lock["error"]
+    if lock["estimate"] is None:
+        raise ValueError(f"band {band} cannot reach {lock['target'] / 1e6:.1f} MHz within the window "
+                         f"{parameters.low:.3f} to {parameters.high:.3f} V")
+    if not parameters.low <= lock["vctl"] <= parameters.high:
+        raise ValueError(f"band {band} reaches {lock['target'] / 1e6:.1f} MHz at {lock['vctl']:.3f} V, outside "
+                         f"the window {parameters.low:.3f} to {parameters.high:.3f} V")
+    own = [point for point in points if (point["divide"], point["band"]) == (divide, band)]
+    taken = own if divide in MEASURED_DIVIDES else points
+    if not taken:
+        raise waveform.MeasurementError("no measured charge and lag for this lock point")
+    figures = []
+    for point in taken:
+        response = loop_response(point["icp"], parameters.r, parameters.c1, parameters.c2, lock["gain"], divide,
+                                 deck.REFERENCE_HZ, point["charge_gain"], point["lag_s"], point["direct_share"])
+        figures.append((f"model: N = {divide}: band {band}, vctl {lock['vctl']:.3f} V, K_vco "
+                        f"{lock['gain'] / 1e9:.3f} GHz/V from {lock['voltages'][0]:.3f} and "
+                        f"{lock['voltages'][1]:.3f} V, I_cp {point['icp'] * 1e6:.2f} uA times "
+                        f"{point['charge_gain']:.3f}, lag {point['lag_s'] * 1e9:.2f} ns with "
+                        f"{point['direct_share']:.2f} at once (N = {point['divide']}'s lock point), unity gain "
+                        f"{response.unity_gain_hz / 1e6:.3f} MHz", response))
+    return figures
 
 
 def step_figures(parameters, band, label, error_s, folder):
@@ -120,7 +199,7 @@ def step_figures(parameters, band, label, error_s, folder):
 
 
 def fourth_counts(parameters, at_vmid, limits):
-    """Each N's band, fourth count and lock point, the band chosen from the frequencies at vmid.
+    """Each N's fourth count and lock point in every band that the search can end on, from the frequencies at vmid.
 
     The band search counts divided edges over 64 reference cycles, so it reads the
     count below or above the exact figure. Returns rows of N, band, count, vctl (None
@@ -131,11 +210,11 @@ def fourth_counts(parameters, at_vmid, limits):
     rows = []
     for divide in DIVIDES:
         target = divide * deck.REFERENCE_HZ
-        band = model_bench.choose_band(at_vmid, target)
-        count = 64 * float(at_vmid[band]) / target
-        vctl = parameters.curves[band].vctl_for(target, parameters.low, parameters.high)
-        good = low <= math.floor(count) and math.ceil(count) <= high and vctl is not None
-        rows.append((divide, band, count, vctl, good))
+        for band in model_bench.search_bands(at_vmid, target):
+            count = model_bench.SEARCH_WINDOW * float(at_vmid[band]) / target
+            vctl = parameters.curves[band].vctl_for(target, parameters.low, parameters.high)
+            good = low <= math.floor(count) and math.ceil(count) <= high and vctl is not None
+            rows.append((divide, band, count, vctl, good))
     return rows
 
 
@@ -195,21 +274,24 @@ def main():
     folder = corner.folder
     print(f"model: corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C, seed '{corner.seed}'", flush=True)
     try:
-        parameters, at_vmid = characterise_corner(corner, folder)
+        parameters, at_vmid, locks, points = characterise_corner(corner, folder)
     except FAILURES as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
     failed = []
 
-    # bandwidth and phase margin at every N
+    # bandwidth and phase margin at every N and band
     bands = {}
-    for divide in DIVIDES:
+    for lock in locks:
+        divide = lock["divide"]
         try:
-            bands[divide], response = dynamics(parameters, at_vmid, divide)
-            print(f"bandwidth_mhz = {response.bandwidth_hz / 1e6:.4f}")
-            print(f"phase_margin_deg = {response.phase_margin_deg:.2f}", flush=True)
+            for line, response in lock_figures(parameters, lock, points):
+                print(line)
+                print(f"bandwidth_mhz = {response.bandwidth_hz / 1e6:.4f}")
+                print(f"phase_margin_deg = {response.phase_margin_deg:.2f}", flush=True)
+            bands.setdefault(divide, lock["band"])
         except FAILURES as error:
-            print(f"model: N = {divide}: {error}", flush=True)
+            print(f"model: N = {divide}, band {lock['band']}: {error}", flush=True)
             failed.append(f"N = {divide}")
 
     # fourth count of the band search at every N
