@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from eggtap import characterise, deck, model_bench, ngspice, waveform  # noqa: E402
+from eggtap import characterise, deck, model_bench, ngspice, pump, waveform  # noqa: E402
 from model import lock_index, phase_step  # noqa: E402
 
 DIVIDE = 16
@@ -75,9 +75,13 @@ def chip_deck(corner, point, reference_edge, pfd_enable, stop, output, loads="wh
     return bench.text(stop, LOOP_STEP_S, output)
 
 
-def settling_deck(corner, point, stop, output, lead=LEAD_S):
-    """Transistor bias, PFD, pump and filter around a ring and divider fitted to this corner's tuning curve."""
+def settling_deck(corner, point, stop, output, levels, lead=LEAD_S):
+    """Transistor bias, PFD, pump and filter around a ring and divider fitted to this corner's tuning curve.
+
+    levels holds the nets of the stand-in for the ring's gates on vctl.
+    """
     core = deck.LoopCore(corner, f"EGGTAP settling run, N = {DIVIDE}, behavioural ring and divider")
+    core.hold_vctl_load(levels)
     core.clock("reference", "ref", SETTLING_EDGE_S)
     core.enable_pfd(SETTLING_EDGE_S - ENABLE_AHEAD_S)
     coefficients = np.polyfit(np.array(point["voltages"]) - point["vctl"], point["tuning"], 2)
@@ -103,10 +107,11 @@ def settling_deck(corner, point, stop, output, lead=LEAD_S):
 def settling_run(corner, folder, point, cycles, name, lead=LEAD_S):
     """Run the settling deck for cycles from a lead of the reference and return its phase errors and CPU."""
     stop = SETTLING_EDGE_S + cycles * PERIOD_S + 1e-9
-    log, cpu = ngspice.run(settling_deck(corner, point, stop, f"{name}.txt", lead), folder, name)
+    levels, cpu_levels = pump.vctl_levels(corner, folder, point["vctl"], f"{name}_levels")
+    log, cpu = ngspice.run(settling_deck(corner, point, stop, f"{name}.txt", levels, lead), folder, name)
     print(f"loop: {name} run took {cpu:.0f} s", flush=True)
     _, _, _, errors = read_errors(folder, name, "v(ref)", corner.vdd, SETTLING_EDGE_S - PERIOD_S / 2, CORE_SAVED)
-    return waveform.whole_run(errors, cycles + 1, f"{name} run"), cpu
+    return waveform.whole_run(errors, cycles + 1, f"{name} run"), cpu_levels + cpu
 
 
 def model_parameters(corner, folder, point):
@@ -122,11 +127,12 @@ def model_parameters(corner, folder, point):
 
     def filter_and_charge():
         r, c1, c2, cpu_filter = model_bench.filter_values(corner, folder)
+        _, load, cpu_load = pump.vctl_load(corner, folder, point["vctl"], "model_vctl_load")
         offsets, charges, cpu_charge = model_bench.measure_charge(corner, folder, point["vctl"], c1, c2,
                                                                   report=lines.append, at_once=False)
-        return r, c1, c2, offsets, charges, cpu_filter + cpu_charge
+        return r, c1, c2, load, offsets, charges, cpu_filter + cpu_load + cpu_charge
 
-    (r, c1, c2, offsets, charges, cpu_charge), (reset_s, pfd_delay_s, cpu_pfd), (lag, cpu_lag) = \
+    (r, c1, c2, load, offsets, charges, cpu_charge), (reset_s, pfd_delay_s, cpu_pfd), (lag, cpu_lag) = \
         ngspice.side_by_side(
             filter_and_charge, lambda: model_bench.pfd_timing(corner, folder, point["vctl"]),
             lambda: model_bench.replica_lag(corner, folder, point["band"], point["vctl"], at_once=False), at_once=False)
@@ -135,8 +141,9 @@ def model_parameters(corner, folder, point):
         print(f"loop: {line}", flush=True)
     print(f"loop: model: {model_bench.lag_summary(lag)}, {cpu_lag:.0f} s", flush=True)
     parameters = model_bench.parameters(point["vmid"], voltages, [tuning], r, c1, c2, offsets, charges,
-                                        reset_s, pfd_delay_s, 0.0, lag)
-    print(f"loop: model: R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, "
+                                        reset_s, pfd_delay_s, 0.0, lag, vctl_load=load)
+    print(f"loop: model: R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF "
+          f"with {load * 1e15:.1f} fF of gates on vctl, "
           f"I_cp {parameters.icp * 1e6:.2f} uA, near-lock gain {parameters.charge_gain():.3f}, "
           f"reset {reset_s * 1e12:.0f} ps, PFD delay {pfd_delay_s * 1e12:.0f} ps, {cpu_total:.0f} s", flush=True)
     return parameters, cpu_total

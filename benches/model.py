@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from eggtap import characterise, deck, model_bench, ngspice, waveform  # noqa: E402
+from eggtap import characterise, deck, model_bench, ngspice, pump, waveform  # noqa: E402
 from model import TuningCurve, lock_index, lock_vctl, phase_step, relock_cycles, response_at_lock  # noqa: E402
 from tests.logic.simulation import reach_limits  # noqa: E402
 
@@ -48,10 +48,11 @@ def characterise_corner(corner, folder):
 
     def filter_and_charge():
         r, c1, c2, _ = model_bench.filter_values(corner, folder)
+        _, load, _ = pump.vctl_load(corner, folder, middle, "model_vctl_load")
         offsets, charges, cpu = model_bench.measure_charge(corner, folder, middle, c1, c2, report=lines.append)
-        return r, c1, c2, offsets, charges, cpu
+        return r, c1, c2, load, offsets, charges, cpu
 
-    (centre, low, cpu_tuning), (r, c1, c2, offsets, charges, cpu_charge), (reset_s, pfd_delay_s, _), \
+    (centre, low, cpu_tuning), (r, c1, c2, load, offsets, charges, cpu_charge), (reset_s, pfd_delay_s, _), \
         (divider_delay_s, _) = ngspice.side_by_side(
             lambda: model_bench.lower_curves(corner, folder, middle),
             filter_and_charge,
@@ -59,7 +60,8 @@ def characterise_corner(corner, folder):
             lambda: model_bench.divider_delay(corner, folder))
     print(f"filter_r_kohm = {r / 1e3:.4f}")
     print(f"filter_c1_pf = {c1 * 1e12:.3f}")
-    print(f"filter_c2_pf = {c2 * 1e12:.4f}", flush=True)
+    print(f"filter_c2_pf = {c2 * 1e12:.4f}")
+    print(f"vctl_load_ff = {load * 1e15:.2f}", flush=True)
     for line in lines:
         print(line, flush=True)
     np.savetxt(folder / "model_charge.txt", np.column_stack([offsets * 1e12, charges * 1e15]),
@@ -93,7 +95,8 @@ def characterise_corner(corner, folder):
           f"{(vctl - middle) * 1e3:+.0f} mV from where the pump, PFD and lag were run", flush=True)
 
     parameters = model_bench.parameters(middle, voltages, curves, r, c1, c2, offsets, charges,
-                                        reset_s, pfd_delay_s, divider_delay_s, lag)
+                                        reset_s, pfd_delay_s, divider_delay_s, lag, vctl_load=load)
+    print(f"model_c2_pf = {parameters.c2 * 1e12:.4f}")
     print(f"icp_ua = {parameters.icp * 1e6:.3f}")
     print(f"charge_gain = {parameters.charge_gain():.3f}", flush=True)
     return parameters, centre

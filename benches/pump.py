@@ -32,11 +32,12 @@ def balance(corner, folder, vctl, label, filter_c):
 
 
 def lock_chain(corner, folder, vmid, filter_c):
-    """Lock point at 800 MHz, the balance there and the charge left at it."""
+    """Lock point at 800 MHz, the balance there, the charge left at it and the gates on vctl there."""
     point = characterise.lock_point(corner, folder, 800e6, middle=vmid)
     zero, gain, cpu = balance(corner, folder, point["vctl"], "lock", filter_c)
     left, ripple, _, cpu_zero = pump.charge_run(corner, folder, point["vctl"], zero, "pump_lock_zero", *filter_c)
-    return point, zero, gain, left, ripple, point["cpu"] + cpu + cpu_zero
+    _, load, cpu_load = pump.vctl_load(corner, folder, point["vctl"], "pump_vctl_load_lock")
+    return point, zero, gain, left, ripple, load, point["cpu"] + cpu + cpu_zero + cpu_load
 
 
 def lead_run(corner, folder, vmid, filter_c):
@@ -59,6 +60,13 @@ def measure(corner):
     print(f"filter_r_kohm = {r / 1e3:.4f}")
     print(f"filter_c1_pf = {c1 * 1e12:.3f}")
     print(f"filter_c2_pf = {c2 * 1e12:.4f}", flush=True)
+
+    # gates that the ring and the replica bias put on vctl, at vmid
+    levels, load, cpu = pump.vctl_load(corner, folder, vmid, "pump_vctl_load")
+    cpu_total += cpu
+    print("pump: held nets of the gates on vctl at vmid: "
+          + ", ".join(f"{port} {volts:.3f} V" for port, volts in levels.items()))
+    print(f"vctl_load_ff = {load * 1e15:.2f}", flush=True)
 
     # static phase error across the window, one point after another with its early and late
     # decks side by side; at corners the 800 MHz point and the lead run go beside them
@@ -85,9 +93,10 @@ def measure(corner):
         return 0
 
     # spur at the 800 MHz point
-    point, zero, gain, left, ripple, cpu = results[1]
+    point, zero, gain, left, ripple, load, cpu = results[1]
     cpu_total += cpu
     print(f"vctl_800_v = {point['vctl']:.4f}")
+    print(f"vctl_load_800_ff = {load * 1e15:.2f}")
     print(f"kvco_ghz_per_v = {point['gain'] / 1e9:.3f}")
     print(f"pump: 800 MHz point: {left * 1e15:.3f} fC left a cycle at the balance")
     print(f"static_phase_error_ps = {zero * 1e12:.2f}")

@@ -13,6 +13,10 @@ SAMPLER_LEVELS = {
     "a_381_47#": 1, "a_466_413#": 1, "a_561_413#": 1, "a_592_47#": None, "a_634_159#": 0,
     "a_891_413#": 0, "a_975_413#": None, "a_1017_47#": 0, "a_1059_315#": 1,
 }
+# the ring's loads and the replica bias gate the control line
+VCTL = "vctl"
+VCTL_CELLS = ("ring", "replica_bias")
+VCTL_LOAD = "vctl_load"
 DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", re.IGNORECASE)
 
 
@@ -144,3 +148,41 @@ def pin_dummy(cell_text, cell, pin, name):
         body.append(" ".join([device, terminals[0], gate, terminals[1], bulk, model]) + sizes)
     body.append(f".ends {name}")
     return "\n".join(body) + "\n"
+
+
+def vctl_load(cells_text, cells=VCTL_CELLS, name=VCTL_LOAD):
+    """Bench subcircuit of every device that the cells gate from vctl, and the nets it holds.
+
+    Each device keeps its line, with its drain and source left on a rail where the
+    cell puts them there and otherwise moved to a port of its own, named for the cell
+    and the net, which the deck holds at that net's level in lock. Returns the text
+    and the held nets as (cell, net, port) in port order.
+    """
+    rails = {"vdd", "vss"}
+    held, body = [], []
+    for cell in cells:
+        ports, lines = subckt(cells_text, cell)
+        if VCTL not in ports:
+            raise SimulationError(f"{cell} has no pin {VCTL}")
+        kept = [device for device in devices(lines) if device[2] == VCTL]
+        if not kept:
+            raise SimulationError(f"{cell}: no device gated by {VCTL}")
+        for device, drain, _, source, bulk, model, sizes in kept:
+            if bulk not in rails:
+                raise SimulationError(f"{cell}: {device} has its body on {bulk}, not a rail")
+            if VCTL in (drain, source):
+                raise SimulationError(f"{cell}: {device} conducts onto {VCTL}, which a gate load cannot stand in for")
+            terminals = []
+            for net in (drain, source):
+                if net not in rails:
+                    port = f"{cell}_{net}"
+                    if port not in [entry[2] for entry in held]:
+                        held.append((cell, net, port))
+                    net = port
+                terminals.append(net)
+            body.append(" ".join([f"X{cell}_{device[1:]}", terminals[0], VCTL, terminals[1], bulk, model]) + sizes)
+    text = [f".subckt {name} {VCTL} vdd vss " + " ".join(port for _, _, port in held),
+            "* devices gated by " + VCTL + " in " + ", ".join(cells) + ", other nets held at their levels in lock"]
+    text += body
+    text.append(f".ends {name}")
+    return "\n".join(text) + "\n", held

@@ -255,7 +255,9 @@ def filter_values(corner, folder, name="model_filter"):
 # PFD timing
 def pfd_timing(corner, folder, vctl):
     """Reset pulse and input-to-output delay of the PFD with ref and div aligned, from the last compare."""
+    levels, cpu_levels = pump.vctl_levels(corner, folder, vctl, "model_pfd_levels")
     core = deck.LoopCore(corner, "EGGTAP PFD reset pulse and delay, ref and div aligned")
+    core.hold_vctl_load(levels)
     core.clock("reference", "ref", PFD_FIRST_EDGE_S)
     core.clock("feedback", "div_out", PFD_FIRST_EDGE_S)
     core.enable_pfd(PFD_FIRST_EDGE_S - 3e-9)
@@ -265,7 +267,7 @@ def pfd_timing(corner, folder, vctl):
     log, cpu = ngspice.run(core.text(stop, PFD_STEP_S, PFD_SAVED, "model_pfd.txt"), folder, "model_pfd")
     table = waveform.read_table(folder / "model_pfd.txt", PFD_SAVED)
     reset, delay = pulse_timing(table, corner.vdd / 2)
-    return reset, delay, cpu
+    return reset, delay, cpu_levels + cpu
 
 
 def pulse_timing(table, threshold):
@@ -431,11 +433,18 @@ def fit_lag(still, stepped, step, settle_s=LAG_SETTLE_S):
 
 # model values
 def parameters(middle, voltages, curves, r, c1, c2, offsets, charges, reset_s, pfd_delay_s, divider_delay_s,
-               lag=None):
-    """LoopParameters from the measured values, I_cp from the charge table's outer points, no lag without a fit."""
+               lag=None, *, vctl_load):
+    """LoopParameters from the measured values, I_cp from the charge table's outer points, no lag without a fit.
+
+    c2 is the filter's own C2 and vctl_load the gates that the ring and the replica bias
+    put on vctl, which the model's C2 takes. The charge runs count the charge into
+    those gates, so the charge table is the pump's own and holds no share of the load.
+    """
+    if not isinstance(vctl_load, (int, float, np.floating)) or not math.isfinite(vctl_load) or vctl_load <= 0:
+        raise waveform.MeasurementError(f"the gates on vctl of {vctl_load!r} F are not a capacitance")
     bands = [(voltages, curve) for curve in curves]
     lag = lag or {"lag_s": 0.0, "direct_share": 0.0}
-    return LoopParameters(icp=pump_current(offsets, charges), r=r, c1=c1, c2=c2, bands=bands,
+    return LoopParameters(icp=pump_current(offsets, charges), r=r, c1=c1, c2=c2 + vctl_load, bands=bands,
                           charge=(offsets, charges), vmid=middle, window=WINDOW_V, reset_s=reset_s,
                           pfd_delay_s=pfd_delay_s, divider_delay_s=divider_delay_s, lag_s=lag["lag_s"],
                           direct_share=lag["direct_share"])

@@ -18,14 +18,56 @@ LAST_EDGE_AFTER_S = 1e-9
 FIRST_EDGE_S = 10e-9
 PERIOD_S = 1 / deck.REFERENCE_HZ
 STEP_S = 10e-12
-SAVED = ["v(vctl)", "v(ref)", "v(div_out)", "v(xfilter.rz)"]
+LOAD_CURRENT = f"i({deck.LoopCore.LOAD_PROBE})"
+SAVED = ["v(vctl)", "v(ref)", "v(div_out)", "v(xfilter.rz)", LOAD_CURRENT]
 # the counting instants sit this far ahead of the reference edges, before the pulses
 COUNT_AHEAD_S = 0.5e-9
+LOAD_PROBE_HZ = 1e6
 
 
-def pump_deck(corner, vctl, offset, output):
-    """PFD, pump, filter and bias with ref and div from sources; div lags ref by offset."""
+# The held nets take the cells' own DC operating point at the run's vctl. There the
+# replica bias sits where it holds in lock, and the ring rests at its balanced point,
+# where each load carries half its tail current, so every ring node sits in the middle
+# of its swing from vdd down to vctl, the mean level of its oscillation.
+def vctl_levels(corner, folder, vctl, name):
+    """Levels of the stand-in's held nets on vctl, by port, from the ring's and replica bias's operating point."""
+    _, held = deck.vctl_load_file(corner)
+    log, cpu = ngspice.run(deck.vctl_levels_deck(corner, vctl, held), folder, name)
+    levels = {port: ngspice.figure(log, f"v({deck.held_node(cell, net)})") for cell, net, port in held}
+    for port, volts in levels.items():
+        if not -0.1 <= volts <= corner.vdd + 0.1:
+            raise waveform.MeasurementError(f"{name}: {port} sits at {volts:.4f} V, outside the rails")
+    return levels, cpu
+
+
+def vctl_load_capacitance(corner, folder, vctl, levels, name):
+    """Capacitance of the stand-in on vctl from an AC run at vctl with its nets at their levels."""
+    text = [f"EGGTAP gates on vctl at {vctl:.4f} V", corner.includes(), "",
+            f"vdd vdd 0 {corner.vdd}", "vss vss 0 0", f"vvctl vctl 0 dc {vctl:.6f} ac 1"]
+    text += deck.vctl_load_lines(corner, levels, "vctl")
+    text += [".control", f"ac lin 1 {LOAD_PROBE_HZ} {LOAD_PROBE_HZ}",
+             f"let vctl_load = imag(-i(vvctl)) / (2 * pi * {LOAD_PROBE_HZ})", "print vctl_load", ".endc", ".end"]
+    log, cpu = ngspice.run("\n".join(text) + "\n", folder, name)
+    farads = ngspice.figure(log, "vctl_load")
+    if not math.isfinite(farads) or farads <= 0:
+        raise waveform.MeasurementError(f"{name}: the gates on vctl measured as {farads!r} F")
+    return farads, cpu
+
+
+def vctl_load(corner, folder, vctl, name):
+    """Levels of the stand-in at vctl, its capacitance there and the CPU of both runs."""
+    levels, cpu_levels = vctl_levels(corner, folder, vctl, f"{name}_levels")
+    farads, cpu = vctl_load_capacitance(corner, folder, vctl, levels, name)
+    return levels, farads, cpu_levels + cpu
+
+
+def pump_deck(corner, vctl, offset, output, levels):
+    """PFD, pump, filter and bias with ref and div from sources; div lags ref by offset.
+
+    levels holds the stand-in's nets on vctl.
+    """
     core = deck.LoopCore(corner, f"EGGTAP PFD and pump at vctl {vctl:.3f} V, div {offset * 1e12:.1f} ps behind ref")
+    core.hold_vctl_load(levels)
     core.clock("reference", "ref", FIRST_EDGE_S)
     core.clock("feedback", "div_out", FIRST_EDGE_S + offset)
     core.enable_pfd(FIRST_EDGE_S - 3e-9)
@@ -36,23 +78,28 @@ def pump_deck(corner, vctl, offset, output):
 
 
 def charge_run(corner, folder, vctl, offset, name, c1, c2):
-    """Net charge per reference cycle into the filter of C1 and C2, the ripple fundamental at vctl, and the table."""
-    log, cpu = ngspice.run(pump_deck(corner, vctl, offset, f"{name}.txt"), folder, name)
+    """Net charge per reference cycle into vctl, the ripple fundamental at vctl, and the table.
+
+    The charge is counted on the filter's C1 and C2 and on the gates that load vctl,
+    so that it is the pump's own. c2 is the filter's own C2, without that load.
+    """
+    levels, cpu_levels = vctl_levels(corner, folder, vctl, f"{name}_levels")
+    log, cpu = ngspice.run(pump_deck(corner, vctl, offset, f"{name}.txt", levels), folder, name)
     table = waveform.read_table(folder / f"{name}.txt", SAVED)
     try:
         charge, ripple = cycle_charge(table, corner.vdd, c1, c2)
     except waveform.MeasurementError as error:
         raise waveform.MeasurementError(f"{name}: {error}") from None
-    return charge, ripple, table, cpu
+    return charge, ripple, table, cpu_levels + cpu
 
 
 def cycle_charge(table, vdd, c1, c2):
-    """Charge into the filter over the measured cycle, and the ripple fundamental at vctl over it."""
+    """Charge into the filter and the gates on vctl over the measured cycle, and the ripple fundamental at vctl."""
     reference = waveform.rising_edges(table["time"], table["v(ref)"], vdd / 2)
     if reference.size < SETTLE_CYCLES + MEASURE_CYCLES + 1:
         raise waveform.MeasurementError(f"{reference.size} reference edges")
     instants = reference[SETTLE_CYCLES:SETTLE_CYCLES + MEASURE_CYCLES + 1] - COUNT_AHEAD_S
-    charge = filter_charge(table, instants, c1, c2) / MEASURE_CYCLES
+    charge = (filter_charge(table, instants, c1, c2) + load_charge(table, instants)) / MEASURE_CYCLES
     ripple = waveform.fundamental(table["time"], table["v(vctl)"], deck.REFERENCE_HZ, instants[-2])
     return charge, ripple
 
@@ -65,6 +112,17 @@ def filter_charge(table, instants, c1, c2):
     vctl = waveform.samples_at(table["time"], table["v(vctl)"], instants[[0, -1]])
     zero = waveform.samples_at(table["time"], table["v(xfilter.rz)"], instants[[0, -1]])
     return float(c2 * (vctl[1] - vctl[0]) + c1 * (zero[1] - zero[0]))
+
+
+def load_charge(table, instants):
+    """Charge into the gates on vctl between the first and last instant, from the stand-in's probe current."""
+    time = np.asarray(table["time"], dtype=float)
+    start, stop = float(instants[0]), float(instants[-1])
+    if not time[0] <= start < stop <= time[-1]:
+        raise waveform.MeasurementError("the load's counting instants lie outside the run")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    current = np.interp(grid, time, np.asarray(table[LOAD_CURRENT], dtype=float))
+    return float(np.trapezoid(current, grid))
 
 
 def probe_table(offsets, charges, least, name):

@@ -144,8 +144,9 @@ def test_settling_run_gives_every_edge(tmp_path, monkeypatch):
         return "", 1.0
 
     monkeypatch.setattr(loop, "settling_deck", lambda *arguments, **keywords: "")
+    monkeypatch.setattr(loop.pump, "vctl_levels", lambda corner, folder, vctl, name: ({}, 0.0))
     monkeypatch.setattr(loop.ngspice, "run", run)
-    found, _ = loop.settling_run(Corner(), tmp_path, {}, loop.CYCLES, "settling")
+    found, _ = loop.settling_run(Corner(), tmp_path, {"vctl": 0.75}, loop.CYCLES, "settling")
     assert found.size == loop.CYCLES + 1
     assert found == pytest.approx(errors, abs=0.1e-12)
 
@@ -160,9 +161,10 @@ def test_settling_run_that_slips_a_cycle_fails(tmp_path, monkeypatch):
         return "", 1.0
 
     monkeypatch.setattr(loop, "settling_deck", lambda *arguments, **keywords: "")
+    monkeypatch.setattr(loop.pump, "vctl_levels", lambda corner, folder, vctl, name: ({}, 0.0))
     monkeypatch.setattr(loop.ngspice, "run", run)
     with pytest.raises(waveform.MeasurementError, match="114 phase errors from a run made for 131"):
-        loop.settling_run(Corner(), tmp_path, {}, loop.CYCLES, "settling")
+        loop.settling_run(Corner(), tmp_path, {"vctl": 0.75}, loop.CYCLES, "settling")
 
 
 @pytest.mark.parametrize("lost", [None, 9])

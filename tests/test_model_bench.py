@@ -109,7 +109,7 @@ def test_parameters_carry_the_near_lock_gain():
     voltages = np.array([0.45, 0.75, 1.05])
     curves = [f * (1 - 1.4 * (voltages - 0.75)) for f in AT_VMID]
     p = model_bench.parameters(0.75, voltages, curves, 5.5e3, 64e-12, 3e-12, OFFSETS, ICP * GAIN * OFFSETS,
-                               150e-12, 160e-12, 530e-12)
+                               150e-12, 160e-12, 530e-12, vctl_load=0.1e-12)
     assert p.icp == pytest.approx(1.01 * ICP)
     assert p.charge_gain() == pytest.approx(1.34 / 1.01)
     assert p.vmid - p.window == pytest.approx(0.45)
@@ -201,7 +201,7 @@ def test_parameter_file_reads_back_as_the_same_loop(tmp_path):
     voltages = np.array([0.45, 0.75, 1.05])
     curves = [f * (1 - 1.4 * (voltages - 0.75)) for f in AT_VMID]
     p = model_bench.parameters(0.75, voltages, curves, 5.5e3, 64e-12, 3e-12, OFFSETS, ICP * GAIN * OFFSETS,
-                               150e-12, 160e-12, 530e-12)
+                               150e-12, 160e-12, 530e-12, vctl_load=0.1e-12)
     back = load_parameters(model_bench.write_parameters(p, tmp_path / "loop.json"))
     assert (back.icp, back.r, back.c1, back.c2, back.reset_s, back.divider_delay_s) == \
         pytest.approx((p.icp, p.r, p.c1, p.c2, p.reset_s, p.divider_delay_s), rel=1e-9, abs=0)
@@ -209,7 +209,8 @@ def test_parameter_file_reads_back_as_the_same_loop(tmp_path):
     assert back.charge_gain() == pytest.approx(p.charge_gain())
     assert (back.lag_s, back.direct_share) == (0.0, 0.0)
     lagged = model_bench.parameters(0.75, voltages, curves, 5.5e3, 64e-12, 3e-12, OFFSETS, ICP * GAIN * OFFSETS,
-                                    150e-12, 160e-12, 530e-12, {"lag_s": 8e-9, "direct_share": 0.5})
+                                    150e-12, 160e-12, 530e-12, {"lag_s": 8e-9, "direct_share": 0.5},
+                                    vctl_load=0.1e-12)
     back = load_parameters(model_bench.write_parameters(lagged, tmp_path / "lagged.json"))
     assert (back.lag_s, back.direct_share) == (8e-9, 0.5)
 
@@ -304,7 +305,7 @@ def ramp_table(offset, c1, c2, stop=71e-9, vdd=1.8):
     phase = 2 * np.pi * deck.REFERENCE_HZ * (time - pump.FIRST_EDGE_S)
     volts = -ICP * offset * deck.REFERENCE_HZ * time / (c1 + c2)
     return np.column_stack([time, 0.7 + volts, vdd / 2 * (1 + np.tanh(50 * np.sin(phase))),
-                            vdd / 2 * (1 + np.tanh(50 * np.sin(phase))), 0.7 + volts])
+                            vdd / 2 * (1 + np.tanh(50 * np.sin(phase))), 0.7 + volts, 0 * time])
 
 
 @pytest.mark.parametrize("c1, c2", [(71.82e-12, 3.37e-12), (56.56e-12, 2.65e-12), (64e-12, 3e-12)])
@@ -317,10 +318,110 @@ def test_measured_charge_takes_the_filter_values_once(monkeypatch, tmp_path, c1,
         np.savetxt(folder / f"{name}.txt", table, header=" ".join(["time"] + pump.SAVED), comments="")
         return "", 1.0
 
-    monkeypatch.setattr(pump, "pump_deck", lambda corner, vctl, offset, output: repr(offset))
+    monkeypatch.setattr(pump, "pump_deck", lambda corner, vctl, offset, output, levels: repr(offset))
+    monkeypatch.setattr(pump, "vctl_levels", lambda corner, folder, vctl, name: ({}, 0.0))
     monkeypatch.setattr(ngspice, "run", drawn_run)
     offsets, charges, cpu = model_bench.measure_charge(SimpleNamespace(vdd=1.8), tmp_path, 0.7, c1, c2,
                                                        report=lambda line: None)
     assert offsets == pytest.approx(model_bench.CHARGE_OFFSETS_S, rel=1e-9, abs=0)
     assert charges == pytest.approx(ICP * np.array(model_bench.CHARGE_OFFSETS_S), rel=1e-6, abs=0)
     assert cpu == 3.0
+
+
+# gates on vctl, counted once
+FILTER = {"r": 5.5e3, "c1": 64e-12, "c2": 3e-12}
+PULSE_S = 0.5e-9
+PULSE_A = 40e-6
+
+
+def loaded_run(load, stop=71e-9, vdd=1.8):
+    """A charge run's table of a pump that puts PULSE_A for PULSE_S into vctl after each reference edge.
+
+    vctl carries the filter's C2 and load in parallel, and the stand-in's probe
+    current is the load's share of the current into that node.
+    """
+    from model.filter import pumped
+    time = np.linspace(0.0, stop, 71001)
+    edges = pump.FIRST_EDGE_S + np.arange(4) / deck.REFERENCE_HZ
+    bounds = np.unique(np.concatenate([[0.0, stop], edges, edges + PULSE_S]))
+    vctl, node = np.empty_like(time), np.empty_like(time)
+    pumping = np.zeros_like(time)
+    start_vctl = start_node = 0.7
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        current = PULSE_A if np.any((edges <= first) & (first < edges + PULSE_S)) else 0.0
+        inside = (time >= first) & (time <= last)
+        vctl[inside], node[inside] = pumped(start_vctl, start_node, current, time[inside] - first,
+                                            FILTER["r"], FILTER["c1"], FILTER["c2"] + load)
+        pumping[inside & (time < last)] = current
+        start_vctl, start_node = pumped(start_vctl, start_node, current, last - first, FILTER["r"], FILTER["c1"],
+                                        FILTER["c2"] + load)
+    into_node = pumping - (vctl - node) / FILTER["r"]
+    phase = 2 * np.pi * deck.REFERENCE_HZ * (time - pump.FIRST_EDGE_S) - 0.01
+    return {"time": time, "v(ref)": vdd / 2 * (1 + np.tanh(50 * np.sin(phase))), "v(div_out)": 0 * time,
+            "v(vctl)": vctl, "v(xfilter.rz)": node, pump.LOAD_CURRENT: into_node * load / (FILTER["c2"] + load)}
+
+
+def modelled_vctl(parameters, charge, time):
+    """vctl of the model's filter after the counted charge arrives as the same pulse, from rest at 0.7 V."""
+    from model.filter import pumped
+    during = pumped(0.7, 0.7, charge / PULSE_S, np.minimum(time, PULSE_S), parameters.r, parameters.c1,
+                    parameters.c2)
+    vctl, node = pumped(0.7, 0.7, charge / PULSE_S, PULSE_S, parameters.r, parameters.c1, parameters.c2)
+    after = pumped(vctl, node, 0.0, np.maximum(time - PULSE_S, 0.0), parameters.r, parameters.c1, parameters.c2)
+    return np.where(time <= PULSE_S, during[0], after[0])
+
+
+def restated(load, count_c2, model_load):
+    """The counted charge of a loaded run, and the largest difference of the model's vctl from an unloaded start."""
+    table = loaded_run(load)
+    charge, _ = pump.cycle_charge(table, 1.8, FILTER["c1"], count_c2)
+    voltages = np.array([0.45, 0.75, 1.05])
+    curves = [f * (1 - 1.4 * (voltages - 0.75)) for f in AT_VMID]
+    parameters = model_bench.parameters(0.75, voltages, curves, FILTER["r"], FILTER["c1"], FILTER["c2"], OFFSETS,
+                                        ICP * GAIN * OFFSETS, 150e-12, 160e-12, 530e-12, vctl_load=model_load)
+
+    # one pulse from rest in the loaded network against the model's filter fed the counted charge
+    time = np.linspace(0.0, 15e-9, 1501)
+    alone = {key: value for key, value in loaded_run(load, stop=15e-9 + pump.FIRST_EDGE_S).items()}
+    shifted = np.interp(time + pump.FIRST_EDGE_S, alone["time"], alone["v(vctl)"])
+    return charge, parameters.c2, float(np.max(np.abs(modelled_vctl(parameters, charge, time) - shifted)))
+
+
+@pytest.mark.parametrize("load", [0.3e-12, 0.05e-12])
+def test_vctl_load_is_counted_once_in_the_charge_and_in_the_model(load):
+    print(f"gates on vctl: {load * 1e15:.0f} fF beside C2 of {FILTER['c2'] * 1e12:.1f} pF")
+    charge, c2, difference = restated(load, FILTER["c2"], load)
+    assert charge == pytest.approx(PULSE_A * PULSE_S, rel=1e-4)
+    assert c2 == pytest.approx(FILTER["c2"] + load, rel=1e-12)
+    assert difference < 1e-7
+
+
+def test_vctl_load_counted_twice_or_not_at_all_is_caught():
+    load = 0.3e-12
+    right = PULSE_A * PULSE_S
+
+    # not at all: the count misses the load's charge, or the model's C2 the load
+    missed = pump.filter_charge(loaded_run(load), np.array([49.5e-9, 69.5e-9]), FILTER["c1"], FILTER["c2"])
+    assert abs(missed / right - 1) > 0.005
+    _, c2, difference = restated(load, FILTER["c2"], 1e-21)
+    assert c2 == pytest.approx(FILTER["c2"], rel=1e-6)
+    assert difference > 1e-4
+
+    # twice: the count takes the load on C2 beside its probe, or the model's C2 takes it again
+    charge, _, difference = restated(load, FILTER["c2"] + load, load)
+    assert abs(charge / right - 1) > 0.005
+    assert difference > 1e-5
+    _, c2, difference = restated(load, FILTER["c2"], 2 * load)
+    assert difference > 1e-4
+
+
+@pytest.mark.parametrize("load", [None, 0.0, -0.1e-12, float("nan"), "136f"])
+def test_parameters_refuse_a_missing_or_garbled_vctl_load(load):
+    voltages = np.array([0.45, 0.75, 1.05])
+    curves = [f * (1 - 1.4 * (voltages - 0.75)) for f in AT_VMID]
+    with pytest.raises(MeasurementError):
+        model_bench.parameters(0.75, voltages, curves, 5.5e3, 64e-12, 3e-12, OFFSETS, ICP * GAIN * OFFSETS,
+                               150e-12, 160e-12, 530e-12, vctl_load=load)
+    with pytest.raises(TypeError):
+        model_bench.parameters(0.75, voltages, curves, 5.5e3, 64e-12, 3e-12, OFFSETS, ICP * GAIN * OFFSETS,
+                               150e-12, 160e-12, 530e-12)

@@ -101,7 +101,7 @@ def ramp_table(vctl_slope, zero_slope, ripple=0.0, stop=71e-9, vdd=1.8):
     return {"time": time, "v(ref)": vdd / 2 * (1 + np.tanh(50 * np.sin(phase))),
             "v(div_out)": vdd / 2 * (1 + np.tanh(50 * np.sin(phase))),
             "v(vctl)": 0.7 + vctl_slope * time + ripple * np.cos(phase),
-            "v(xfilter.rz)": 0.7 + zero_slope * time}
+            "v(xfilter.rz)": 0.7 + zero_slope * time, pump.LOAD_CURRENT: 0 * time}
 
 
 def test_filter_charge_counts_both_capacitors_with_their_own_values():
@@ -155,3 +155,22 @@ def test_lead_step_without_a_reference_edge_fails():
     flat["v(ref)"] = 0 * flat["time"]
     with pytest.raises(MeasurementError):
         pump.lead_step(flat, 1.8)
+
+
+# charge into the gates on vctl
+def test_load_charge_integrates_the_probe_current_between_the_instants():
+    time = np.linspace(0.0, 40e-9, 4001)
+    table = {"time": time, pump.LOAD_CURRENT: np.where((time > 12e-9) & (time < 14e-9), 3e-6, 0.0) - 0.1e-6}
+    # 3 uA for 2 ns less 0.1 uA for 20 ns is 4 fC
+    assert pump.load_charge(table, np.array([10e-9, 30e-9])) == pytest.approx(4e-15, rel=2e-3)
+    assert pump.load_charge(table, np.array([10e-9, 20e-9, 30e-9])) == pytest.approx(4e-15, rel=2e-3)
+    assert pump.load_charge(table, np.array([15e-9, 35e-9])) == pytest.approx(-2e-15, rel=1e-6)
+
+
+def test_load_charge_refuses_a_missing_probe_or_instants_outside_the_run():
+    time = np.linspace(0.0, 40e-9, 401)
+    with pytest.raises(KeyError):
+        pump.load_charge({"time": time}, np.array([10e-9, 30e-9]))
+    for instants in ([10e-9, 50e-9], [-1e-9, 30e-9], [30e-9, 10e-9]):
+        with pytest.raises(MeasurementError):
+            pump.load_charge({"time": time, pump.LOAD_CURRENT: 0 * time}, np.array(instants))
