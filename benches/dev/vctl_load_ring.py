@@ -16,8 +16,10 @@ from eggtap import characterise, deck, ngspice, pump, waveform  # noqa: E402
 STEP_AT_S = 30e-9
 STEP_V = 0.01
 STOP_S = 60e-9
-# the charge is averaged over this last stretch, where the replica bias has settled
+# the charge is averaged over this last stretch, where the replica bias has settled, and
+# over a stretch just after the step, before it follows
 AVERAGE_S = 10e-9
+EARLY_S = (1e-9, 3e-9)
 SAVED = ["v(vctl)", "i(vforce)", "v(xring.n0)", "v(xring.n4)"]
 
 
@@ -70,20 +72,25 @@ def main():
     # running ring, charge of a small step against the same deck unstepped
     still = ring_run(corner, options.band, options.vctl, 0.0, "ring_still")
     stepped = ring_run(corner, options.band, options.vctl, STEP_V, "ring_step")
-    grid = np.linspace(STOP_S - AVERAGE_S, STOP_S, 401)
-    charge = delivered(stepped, grid) - delivered(still, grid)
-    volts = np.interp(grid, stepped["time"], stepped["v(vctl)"]) - np.interp(grid, still["time"], still["v(vctl)"])
     wire = sum(float(farads.rstrip("f")) * 1e-15 for farads in deck.top_wires({"vctl"}).values())
-    ring = float(np.mean(charge) / np.mean(volts)) - wire
-    print(f"vctl_load_ring: step {np.mean(volts) * 1e3:.3f} mV, {np.mean(charge) * 1e15:.3f} fC, "
-          f"spread {np.ptp(charge) * 1e15:.3f} fC over the last {AVERAGE_S * 1e9:.0f} ns, "
-          f"less {wire * 1e15:.0f} fF of wire")
-    print(f"ring_ff = {ring * 1e15:.2f}")
+    stretches = {"ring_ff": (STOP_S - AVERAGE_S, STOP_S),
+                 "ring_early_ff": (STEP_AT_S + EARLY_S[0], STEP_AT_S + EARLY_S[1])}
+    for figure, (start, stop) in stretches.items():
+        grid = np.linspace(start, stop, 401)
+        charge = delivered(stepped, grid) - delivered(still, grid)
+        volts = np.interp(grid, stepped["time"], stepped["v(vctl)"]) - np.interp(grid, still["time"],
+                                                                                 still["v(vctl)"])
+        farads = float(np.mean(charge) / np.mean(volts)) - wire
+        print(f"vctl_load_ring: {(start - STEP_AT_S) * 1e9:.0f} to {(stop - STEP_AT_S) * 1e9:.0f} ns after the "
+              f"step: {np.mean(volts) * 1e3:.3f} mV, {np.mean(charge) * 1e15:.3f} fC, spread "
+              f"{np.ptp(charge) * 1e15:.3f} fC, less {wire * 1e15:.0f} fF of wire")
+        print(f"{figure} = {farads * 1e15:.2f}")
+        print(f"stand_in_over_{figure.removesuffix('_ff')} = {standing / farads:.3f}")
     window = still["time"] >= STOP_S - AVERAGE_S
     for node in ("n0", "n4"):
-        trace = still[f"v(xring.{node})"][window]
-        print(f"vctl_load_ring: {node} from {trace.min():.3f} to {trace.max():.3f} V, mean {trace.mean():.4f} V")
-    print(f"stand_in_over_ring = {standing / ring:.3f}")
+        time, trace = still["time"][window], still[f"v(xring.{node})"][window]
+        mean = np.trapezoid(trace, time) / (time[-1] - time[0])
+        print(f"vctl_load_ring: {node} from {trace.min():.3f} to {trace.max():.3f} V, mean {mean:.4f} V")
     return 0
 
 

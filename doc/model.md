@@ -22,7 +22,7 @@ The pump cannot drive vctl beyond vmid ± `window`. When it pushes vctl to a win
 | charge in the charge table | charge drawn out of vctl, so a leading reference gives positive charge and vctl falls |
 | K_vco in `loop_response` | either sign is accepted, and the loop is taken as closed with negative feedback |
 
-The charge run in `eggtap/pump.py` counts the charge into the filter (C2 times the change of vctl plus C1 times the change of the zero node), which is the negative of the table's charge. You must negate it when you build the table from that run.
+The charge run in `eggtap/pump.py` counts the charge into vctl (C2 times the change of vctl plus C1 times the change of the zero node, plus the charge into the ring's and replica bias's gates on vctl through their probe), which is the negative of the table's charge. You must negate it when you build the table from that run.
 
 ## Parameters
 
@@ -98,13 +98,14 @@ The `model` bench (`benches/model.py`, with its measurements in `eggtap/model_be
 | tuning curves | ring deck (bias, replica bias, ring and the phase buffers' input stages), one deck for each vctl | frequency of ring node 0 less node 4 in every band at vmid - 0.3 V, vmid and vmid + 0.3 V, with the sweep of `eggtap.characterise`, over a window of two periods of the band at the slow corner (see below) |
 | R | the filter's resistor line alone, operating point | 1 V across it |
 | C1, C2 | the filter's capacitor lines alone, AC at 1 MHz | C = Im(I) / (2 pi f) for each group |
+| gates on vctl | the stand-in for the ring's and replica bias's devices gated by vctl, AC at 1 MHz with vctl at vmid | C = Im(I) / (2 pi f), added to the filter's C2 to give the model's C2 |
 | charge table | PFD and pump deck (`charge_run` in `eggtap/pump.py`) | net charge per reference cycle with div 10 ps ahead of ref and 10 ps and 1 ns behind it, with vctl at vmid |
 | I_cp | charge table | charge slope between the -10 ps and 1 ns points |
 | reset pulse, PFD delay | PFD and pump deck, ref and div aligned, 10 ps step | overlap of UP and DN at vdd/2 at the second compare, and the mean delay from each input edge to its output |
 | divider delay | divider alone at N = 16, clocked at 800 MHz through kit inverters, output on a PFD input | first output edge less the clock edge that launched it |
 | ring lag, share at once | oscillator deck at vmid in the band that N = 16 locks in, run twice for 30 ns | frequency of each phase 0 period after a 10 mV fall of vctl at 3 ns, less the run without the fall, fitted with one pole and a share at once |
 
-The filter's lines are read from the loop filter subcircuit in the netlist that signoff hands the bench, and each capacitor keeps its own orientation. The charge run counts the charge into the filter on the measured C1 and C2, C2 times the change of vctl plus C1 times the change of the zero node, over the cycle after two, and the bench negates it. The count is not rescaled afterwards, because it already holds the corner's capacitors (the note on the pump's typed capacitors). Counted at vctl alone, as before, it read about a fifth high at slow (the note on the pump's charge count). The charge table is measured once, with vctl at vmid, and serves every N; each N locks at most one band step (about 60 mV) above vmid. Every step of the sweep must show two edges of the ring in its measuring window, and the windows are sized to save CPU. The bench runs in two rounds, each run of a round on its own core. The decks at vmid and at the bottom of the window run first, side by side with the filter's, the divider's, the pump's and the PFD's runs, on the sweep's own windows (4 ns for bands 0 to 3 and 7 ns for bands 4 to 7); each vctl's sweep runs as one deck. The top runs in the second round, beside the ring's lag. Its windows hold 2.2 periods at 0.75 times the straight line through the bottom and vmid (never below a quarter of the frequency at vmid). If a band at the top still shows fewer than two edges, the top runs again on fixed windows of 6 ns (bands 0 to 3) and 12 ns (bands 4 to 7), and the bench says so. Note that a ring that fails to start at the top therefore costs two decks before the bench fails.
+The filter's lines are read from the loop filter subcircuit in the netlist that signoff hands the bench, and each capacitor keeps its own orientation. The charge run counts the charge into the filter on the measured C1 and C2, C2 times the change of vctl plus C1 times the change of the zero node, over the cycle after two, and the bench negates it. The count is not rescaled afterwards, because it already holds the corner's capacitors (the note on the pump's typed capacitors). The PFD and pump deck also carries a stand-in for the gates that the ring and the replica bias put on vctl, and the count adds the charge that its probe measures, so the table holds the pump's own charge. The load therefore enters the model once, through its C2, which is the filter's C2 plus the stand-in's measured capacitance (the note on the pump deck's vctl load). Counted at vctl alone, as before, it read about a fifth high at slow (the note on the pump's charge count). The charge table is measured once, with vctl at vmid, and serves every N; each N locks at most one band step (about 60 mV) above vmid. Every step of the sweep must show two edges of the ring in its measuring window, and the windows are sized to save CPU. The bench runs in two rounds, each run of a round on its own core. The decks at vmid and at the bottom of the window run first, side by side with the filter's, the divider's, the pump's and the PFD's runs, on the sweep's own windows (4 ns for bands 0 to 3 and 7 ns for bands 4 to 7); each vctl's sweep runs as one deck. The top runs in the second round, beside the ring's lag. Its windows hold 2.2 periods at 0.75 times the straight line through the bottom and vmid (never below a quarter of the frequency at vmid). If a band at the top still shows fewer than two edges, the top runs again on fixed windows of 6 ns (bands 0 to 3) and 12 ns (bands 4 to 7), and the bench says so. Note that a ring that fails to start at the top therefore costs two decks before the bench fails.
 
 The ring's lag is also measured once, at vmid in the band that N = 16 locks in, which the points at vmid give, side by side with the top of the window. The ring's frequency still drifts by 2 to 4 MHz for about 20 ns after the kick, so the lag deck runs a second time without the step, and the step's response is the difference in phase between the two runs. The fit leaves out the first nanosecond after the kick and the period that holds the step, because the phase buffer delays the edges around it. A single pole does not describe the ring. More than half of a step reaches the frequency within the period that holds it, and a single pole leaves two to four times the residual of the fit with a share at once.
 
@@ -120,7 +121,8 @@ The bench prints these figures as `name = value` lines:
 | `relock_cycles` | at N = 16, after a change to each neighbouring band that can hold 800 MHz within the window |
 | `step_50ps_lock_cycles`, `step_1ns_lock_cycles` | reference cycles from a phase step at N = 16 (feedback edge late) until 20 errors in a row lie within 40 ps |
 | `step_50ps_overshoot_ps`, `step_1ns_overshoot_ps` | largest error of the opposite sign after the step |
-| `vmid_v`, `filter_r_kohm`, `filter_c1_pf`, `filter_c2_pf`, `icp_ua`, `charge_gain`, `reset_ps`, `pfd_delay_ps`, `divider_delay_ps`, `lag_ns`, `direct_share` | the measured values |
+| `vmid_v`, `filter_r_kohm`, `filter_c1_pf`, `filter_c2_pf`, `vctl_load_ff`, `icp_ua`, `charge_gain`, `reset_ps`, `pfd_delay_ps`, `divider_delay_ps`, `lag_ns`, `direct_share` | the measured values |
+| `model_c2_pf` | the model's C2, the filter's C2 with the gates on vctl |
 | `logic_failures` | failed cases of the logic's cocotb bench (`python3 -m tests.logic.bench`) run against this corner's values |
 | `cpu_s` | CPU seconds of the bench and every ngspice run it started |
 
@@ -134,7 +136,7 @@ signoff sim signoff/eggtap.toml model --corner typical --samples 0
 
 ## Agreement with the transistors
 
-The `loop` bench (`benches/loop.py`) compares the model with its own lock runs. It builds the model from measurements at its corner: the ring is the lock band's quadratic fit that the settling run uses, sampled at 13 points, and the pump's table (10 ps either side of lock and 1 ns behind), R, C1, C2, the reset pulse, the PFD delay and the ring's lag come from the functions of `eggtap/model_bench.py`. Note that the settling run's behavioural ring follows vctl at once, while the model compared with it carries the transistor ring's lag. The divider delay is left at zero, because a fixed delay only adds a fraction of a nanosecond of latency once the model starts from the measured first edge. The model starts at the lock point's band and vctl with N = 16, and its first divided edge is placed at the first measured error.
+The `loop` bench (`benches/loop.py`) compares the model with its own lock runs. It builds the model from measurements at its corner: the ring is the lock band's quadratic fit that the settling run uses, sampled at 13 points, and the pump's table (10 ps either side of lock and 1 ns behind), R, C1, C2 with the gates on vctl at the lock point, the reset pulse, the PFD delay and the ring's lag come from the functions of `eggtap/model_bench.py`. Note that the settling run's behavioural ring follows vctl at once, while the model compared with it carries the transistor ring's lag. The divider delay is left at zero, because a fixed delay only adds a fraction of a nanosecond of latency once the model starts from the measured first edge. The model starts at the lock point's band and vctl with N = 16, and its first divided edge is placed at the first measured error.
 
 | figure | compared run | edges |
 |---|---|---|

@@ -1,0 +1,27 @@
+# Pump deck without the ring's load on vctl
+
+The PFD and pump deck (`LoopCore` in `eggtap/deck.py`) joined the bias cell, PFD, pump and loop filter as in the top level, but left out the ring and the replica bias. In the chip those two put the gates of the ring's vctl-gated loads (eight lvt pfets of 6.72/0.35 um) and of the replica's half cell and amplifier input on vctl. The deck therefore carried about 20 fF of wire on vctl where the chip carries about 157 fF, and every row that rests on the deck (the reference spur, the static phase error and its mismatch row, the model's charge table and C2) left out about 4.5% of C2.
+
+## Fix
+
+The deck now carries a stand-in for those gates, read from the corner's own netlist as the sampler load is. `loads.vctl_load` keeps every device of `ring` and `replica_bias` whose gate is vctl, line for line. A drain or source on a rail stays there, and every other net moves to a port that the deck holds at a DC level. The levels come from an operating point of the two cells themselves at the run's vctl (`pump.vctl_levels`). There the replica bias sits where it holds in lock, with rep at vctl, and the ring rests at its balanced point, where each load carries half its tail current. Every ring node then sits near the middle of its swing from vdd down to vctl, which is the mean level of the oscillation. At typical and vmid (0.750 V) the ring nodes sit at 1.252 V, rep at 0.745 V, vbn at 0.725 V and the amplifier's tail at 1.414 V.
+
+The stand-in is placed after every block of the deck, so that a mismatch sample draws the blocks' devices as before. It is reached through a zero-volt probe, and the charge count adds the charge through that probe to C2 times the change of vctl and C1 times the change of the zero node. The count is therefore the pump's own charge, whatever sits on vctl. The model's C2 is the filter's C2 plus the stand-in's capacitance, measured by an AC run at 1 MHz with its nets at their levels, so the load enters the model once. A test in `tests/test_model_bench.py` builds the tables of a made-up filter with a 0.3 pF load and checks that the count and the model's filter give back the pulse, and that counting the load twice or not at all misses.
+
+On the typical run's tables the probe's charge matches the AC capacitance times the change of vctl within 0.2% (0.0562 fC against 0.0561 fC over the measured cycle of the 1 ns lead run), and the load takes 0.50 fC of the first 1 ns pulse, 3.68 mV times 137 fF.
+
+## Results
+
+Runs of `signoff sim signoff/eggtap.toml pump --samples 0` on commit 11f550a (after), against the CI run of commit 2be817e (before), whose pump bench, decks and cells equal those of the commit before the change:
+
+| figure | typical before | typical after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| gates on vctl at vmid, at the 800 MHz point (fF) | none | 136.82, 137.11 | none | 135.98, 135.39 | none | 138.02, 137.87 |
+| static phase error across the window (ps) | -1.27 to +1.12 | -1.27 to +1.12 | -1.18 to +3.90 | -1.18 to +3.91 | -1.56 to +0.24 | -1.56 to +0.24 |
+| ripple fundamental at the 800 MHz point (uV) | 0.38 | 0.36 | 0.02 | 0.04 | 1.26 | 1.27 |
+| reference spur at 800 MHz (dBc) | -106.12 | -106.63 | -130.59 | -125.01 | -95.07 | -95.00 |
+| pump gain at the 800 MHz point (uA) | 18.932 | 18.932 | 15.424 | 15.427 | 23.886 | 23.902 |
+| I_cp R (V) | 0.1041 | 0.1041 | 0.1014 | 0.1015 | 0.1099 | 0.1100 |
+| vctl step with the reference 1 ns ahead (mV) | -3.818 | -3.679 | -2.900 | -2.802 | -4.992 | -4.796 |
+
+The pump gain does not move, because the count now takes the load's charge. The 1 ns step falls by 3.4% to 3.9%, close to the load's share of C2. The spur stays more than 60 dB inside the specification's -35 dBc at every corner. At slow the ripple fundamental is a few tens of nanovolts, and its move from 0.02 to 0.04 uV has not been traced.
