@@ -86,6 +86,8 @@ Over ten mismatch samples at typical (seeds 1 to 10, each at its own vmid), the 
 
 The errors are in picoseconds, at vmid plus the offset in the column head. They span -15.1 to +19.5 ps, with a standard deviation of 10.5 ps over the 50 values, so the row of plus or minus 40 ps holds with about 20 ps to spare. The pump gain over the samples runs from 17.9 to 22.7 uA, because the bias cell's current varies from sample to sample. Before the source mirror was lengthened and the switches made to overlap, the pump bench gave -41.3 to +16.6 ps over the same ten samples.
 
+The bench's deck now also carries the gates that the ring and the replica bias put on vctl, about 137 fF at every corner, read from their netlists and held at their own operating point, and the charge count takes their charge (the note on the pump deck's vctl load). On commit 11f550a the static phase error moved by at most 0.03 ps across the window at typical and fast, and its range by 0.01 ps at slow, no mismatch sample moved by more than 0.05 ps, and the pump gain at the 800 MHz point moved by at most 0.07%. The spur moved from -106.12 to -106.63 dBc at typical, from -130.59 to -125.01 dBc at slow and from -95.07 to -95.00 dBc at fast, and the vctl step with the reference 1 ns ahead fell by 3.4% to 3.9%, to -3.68 mV at typical.
+
 ## Headroom
 
 A DC sweep of one sinking and one sourcing copy, with both switch states held and an ideal current into ibias (13 uA at the slow corner, about what the bias cell gives there, and 16 uA at the others), gives the following.

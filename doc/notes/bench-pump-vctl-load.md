@@ -8,6 +8,8 @@ The deck now carries a stand-in for those gates, read from the corner's own netl
 
 The stand-in is placed after every block of the deck, so that a mismatch sample draws the blocks' devices as before. It is reached through a zero-volt probe, and the charge count adds the charge through that probe to C2 times the change of vctl and C1 times the change of the zero node. The count is therefore the pump's own charge, whatever sits on vctl. The model's C2 is the filter's C2 plus the stand-in's capacitance, measured by an AC run at 1 MHz with its nets at their levels, so the load enters the model once. A test in `tests/test_model_bench.py` builds the tables of a made-up filter with a 0.3 pF load and checks that the count and the model's filter give back the pulse, and that counting the load twice or not at all misses.
 
+The held levels were checked against the running ring with `benches/dev/vctl_load_ring.py`, which takes a pump run's header and cells. It steps vctl by 10 mV from a bench source on the ring deck (bias, replica bias, ring and the phase buffers' input stages) in band 3 at 0.7299 V, the typical 800 MHz point, and takes the charge that the source delivers less that of the same deck left unstepped, less the 20 fF wire estimate. From 20 to 30 ns after the step, once the replica bias has followed, the ring's gates take 135.49 fF, and the stand-in gives 137.11 fF there, 1.2% more. From 1 to 3 ns after the step the ring takes 147.81 fF, 7% more than the stand-in, while the replica bias is still moving. The ring's oscillation leaves a spread of 0.72 fC and 0.43 fC on the 1.56 fC and 1.68 fC that these figures average. Ring nodes 0 and 4 swing from 0.81 to 1.73 V with a mean of 1.266 V, against the held 1.244 V. Only typical was run.
+
 On the typical run's tables the probe's charge matches the AC capacitance times the change of vctl within 0.2% (0.0562 fC against 0.0561 fC over the measured cycle of the 1 ns lead run), and the load takes 0.50 fC of the first 1 ns pulse, 3.68 mV times 137 fF.
 
 ## Results
@@ -25,3 +27,7 @@ Runs of `signoff sim signoff/eggtap.toml pump --samples 0` on commit 11f550a (af
 | vctl step with the reference 1 ns ahead (mV) | -3.818 | -3.679 | -2.900 | -2.802 | -4.992 | -4.796 |
 
 The pump gain does not move, because the count now takes the load's charge. The 1 ns step falls by 3.4% to 3.9%, close to the load's share of C2. The spur stays more than 60 dB inside the specification's -35 dBc at every corner. At slow the ripple fundamental is a few tens of nanovolts, and its move from 0.02 to 0.04 uV has not been traced.
+
+Over ten mismatch samples at typical (`--samples 10`, same commit) the static phase error runs from -15.10 to +19.54 ps, as in the CI run before the change, and no sample's figure moved by more than 0.05 ps. The gates on vctl measure 135.83 to 137.83 fF over the samples.
+
+The model bench at typical on the same commit takes C2 as 3.1377 pF (3.0008 pF of filter and 136.82 fF of gates). Against the CI run of commit 2be817e, I_cp moves from 16.121 to 16.124 uA, the bandwidth over N = 10 to 16 from 2.267 to 2.516 MHz to 2.273 to 2.523 MHz, and the phase margin from 57.99 to 58.14 degrees to 57.65 to 57.77 degrees. The model bench was not run at slow or fast.
