@@ -31,3 +31,9 @@ The pump gain does not move, because the count now takes the load's charge. The 
 Over ten mismatch samples at typical (`--samples 10`, same commit) the static phase error runs from -15.10 to +19.54 ps, as in the CI run before the change, and no sample's figure moved by more than 0.05 ps. The gates on vctl measure 135.83 to 137.83 fF over the samples.
 
 The model bench at typical on the same commit takes C2 as 3.1377 pF (3.0008 pF of filter and 136.82 fF of gates). Against the CI run of commit 2be817e, I_cp moves from 16.121 to 16.124 uA, the bandwidth over N = 10 to 16 from 2.267 to 2.516 MHz to 2.273 to 2.523 MHz, and the phase margin from 57.99 to 58.14 degrees to 57.65 to 57.77 degrees. The model bench was not run at slow or fast.
+
+The loop bench at typical on the same commit, whose settling run now carries the stand-in, gave lock after 47 reference cycles, a largest error after lock of 34.8 ps (34.9 ps before) and agreements of 3.9%, 0.9% and 11.3%, as before. It was not run at slow or fast.
+
+## Cost
+
+Each charge run and the settling and PFD runs now start with an operating point of the ring and the replica bias, about 1.3 s of CPU. The stand-in's ten devices cost more. The loop bench's small-step deck of this run took 136 s of CPU with the stand-in and 121 s with its lines removed, both run at once on the same machine, so the LoopCore decks take about 12% more CPU. Whole bench runs on the shared machine gave the pump bench 298 to 348 s of CPU at the three corners and the loop bench 1456 s at typical, against 303 to 366 s and 1204 s in the CI run of commit 2be817e. The machine's load differed between those runs, so they do not give the cost alone.
