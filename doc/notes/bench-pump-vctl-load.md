@@ -1,6 +1,6 @@
 # Pump deck without the ring's load on vctl
 
-The PFD and pump deck (`LoopCore` in `eggtap/deck.py`) joined the bias cell, PFD, pump and loop filter as in the top level, but left out the ring and the replica bias. In the chip those two put the gates of the ring's vctl-gated loads (eight lvt pfets of 6.72/0.35 um) and of the replica's half cell and amplifier input on vctl. The deck therefore carried about 20 fF of wire on vctl where the chip carries about 157 fF, and every row that rests on the deck (the reference spur, the static phase error and its mismatch row, the model's charge table and C2) left out about 4.5% of C2.
+The PFD and pump deck (`LoopCore` in `eggtap/deck.py`) joined the bias cell, PFD, pump and loop filter as in the top level, but left out the ring and the replica bias. In the chip those two put the gates of the ring's vctl-gated loads (eight lvt pfets of 6.72/0.35 um) and of the replica's half cell and amplifier input on vctl. The deck therefore carried the 20 fF wire estimate on vctl but not the 137 fF of those gates, and every row that rests on the deck (the reference spur, the static phase error and its mismatch row, the model's charge table and C2) left out about 4.5% of C2.
 
 ## Fix
 
@@ -30,7 +30,17 @@ The pump gain does not move, because the count now takes the load's charge. The 
 
 Over ten mismatch samples at typical (`--samples 10`, same commit) the static phase error runs from -15.10 to +19.54 ps, as in the CI run before the change, and no sample's figure moved by more than 0.05 ps. The gates on vctl measure 135.83 to 137.83 fF over the samples.
 
-The model bench at typical on the same commit takes C2 as 3.1377 pF (3.0008 pF of filter and 136.82 fF of gates). Against the CI run of commit 2be817e, I_cp moves from 16.121 to 16.124 uA, the bandwidth over N = 10 to 16 from 2.267 to 2.516 MHz to 2.273 to 2.523 MHz, and the phase margin from 57.99 to 58.14 degrees to 57.65 to 57.77 degrees. The model bench was not run at slow or fast.
+The model bench on the same commit takes C2 as the filter's C2 plus the gates at vmid. Against the CI run of commit 2be817e, whose model figures the later commits before the change left alone, it gives the following over N = 10 to 16.
+
+| figure | typical before | typical after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| model's C2 (pF) | 3.0008 | 3.1377 | 3.3692 | 3.5052 | 2.6523 | 2.7903 |
+| I_cp (uA) | 16.121 | 16.124 | 13.119 | 13.116 | 19.390 | 19.403 |
+| bandwidth (MHz) | 2.267 to 2.516 | 2.273 to 2.523 | 2.104 to 2.409 | 2.108 to 2.413 | 2.224 to 3.416 | 2.230 to 3.428 |
+| phase margin (deg) | 57.99 to 58.14 | 57.65 to 57.77 | 59.10 to 59.43 | 58.71 to 59.08 | 54.48 to 56.14 | 54.18 to 55.74 |
+| relock after one band step (cycles) | 60, 89 | 60, 89 | 109 | 109 | 69, 73 | 69, 73 |
+
+The larger C2 lowers the filter's pole, so the phase margin falls by 0.3 to 0.4 degrees at every corner and stays at least 4.18 degrees above the specification's 50.
 
 The loop bench at typical on the same commit, whose settling run now carries the stand-in, gave lock after 47 reference cycles, a largest error after lock of 34.8 ps (34.9 ps before) and agreements of 3.9%, 0.9% and 11.3%, as before. It was not run at slow or fast.
 
