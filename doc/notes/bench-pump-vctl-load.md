@@ -30,7 +30,7 @@ The pump gain does not move, because the count now takes the load's charge. The 
 
 Over ten mismatch samples at typical (`--samples 10`, same commit) the static phase error runs from -15.10 to +19.54 ps, as in the CI run before the change, and no sample's figure moved by more than 0.05 ps. The gates on vctl measure 135.83 to 137.83 fF over the samples.
 
-The model bench on the same commit takes C2 as the filter's C2 plus the gates at vmid. Against the CI run of commit 2be817e, whose model figures the later commits before the change left alone, it gives the following over N = 10 to 16.
+The model bench on the same commit takes C2 as the filter's C2 plus the gates at vmid. Against the CI run of commit 2be817e it gives the following over N = 10 to 16. At typical and fast every N locks in the same band and at the same vctl as in that run, and the slow run's folder was not kept to compare.
 
 | figure | typical before | typical after | slow before | slow after | fast before | fast after |
 |---|---|---|---|---|---|---|
