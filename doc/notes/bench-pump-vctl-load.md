@@ -26,7 +26,7 @@ Runs of `signoff sim signoff/eggtap.toml pump --samples 0` on commit 11f550a (af
 | I_cp R (V) | 0.1041 | 0.1041 | 0.1014 | 0.1015 | 0.1099 | 0.1100 |
 | vctl step with the reference 1 ns ahead (mV) | -3.818 | -3.679 | -2.900 | -2.802 | -4.992 | -4.796 |
 
-The pump gain does not move, because the count now takes the load's charge. The 1 ns step falls by 3.4% to 3.9%, close to the load's share of C2. The spur stays more than 60 dB inside the specification's -35 dBc at every corner. At slow the ripple fundamental is a few tens of nanovolts, and its move from 0.02 to 0.04 uV has not been traced.
+The pump gain does not move, because the count now takes the load's charge. The 1 ns step falls by 3.4% to 3.9%, close to the load's share of C2. The spur stays at least 60 dB inside the specification's -35 dBc at every corner. At slow the ripple fundamental is a few tens of nanovolts, and its move from 0.02 to 0.04 uV has not been traced.
 
 Over ten mismatch samples at typical (`--samples 10`, same commit) the static phase error runs from -15.10 to +19.54 ps, as in the CI run before the change, and no sample's figure moved by more than 0.05 ps. The gates on vctl measure 135.83 to 137.83 fF over the samples.
 
