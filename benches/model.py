@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from eggtap import characterise, deck, model_bench, ngspice, waveform  # noqa: E402
+from eggtap import characterise, deck, model_bench, ngspice, pump, waveform  # noqa: E402
 from model import TuningCurve, lock_index, loop_response, phase_step  # noqa: E402
 from tests.logic.bench import relock_results  # noqa: E402
 from tests.logic.simulation import reach_limits  # noqa: E402
@@ -33,6 +33,13 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def filter_and_load(corner, folder, middle):
+    """R, C1 and C2 of the filter and the gates on vctl at vmid, one deck after another."""
+    r, c1, c2, _ = model_bench.filter_values(corner, folder)
+    _, load, _ = pump.vctl_load(corner, folder, middle, "model_vctl_load")
+    return r, c1, c2, load
+
+
 def characterise_corner(corner, folder):
     """Every value the model takes, each from a block simulation at this corner, the band frequencies at vmid,
     and each N's lock points.
@@ -40,21 +47,21 @@ def characterise_corner(corner, folder):
     The tuning curves run at vmid and TUNING_SPAN_V either side, because the ring stops
     short of the pump's compliance at the top. vmid runs first, and then the runs go in
     three rounds, each run of a round on its own core: the tuning points at vmid and
-    below it with the pump's compliance, the filter's devices, the PFD and the divider;
-    the points above vmid, whose windows the first round's points size; and each N's
-    lock points, with the pump's charge and the ring's lag at the lock points of N = 10
-    and N = 16.
+    below it with the pump's compliance, the filter's devices and the gates on vctl, the
+    PFD and the divider; the points above vmid, whose windows the first round's points
+    size; and each N's lock points, with the pump's charge and the ring's lag at the
+    lock points of N = 10 and N = 16.
     """
     middle, _ = characterise.vmid(corner, folder)
     print(f"vmid_v = {middle:.4f}", flush=True)
 
     # tuning at vmid and below, the pump's compliance, filter, PFD and divider
     voltages = middle + model_bench.TUNING_SPAN_V * np.array([-1.0, 0.0, 1.0])
-    (centre, low, cpu_tuning), (swept, sink, source, cpu_compliance), (r, c1, c2, _), (reset_s, pfd_delay_s, _), \
+    (centre, low, cpu_tuning), (swept, sink, source, cpu_compliance), (r, c1, c2, load), (reset_s, pfd_delay_s, _), \
         (divider_delay_s, _) = ngspice.side_by_side(
             lambda: model_bench.lower_curves(corner, folder, middle, voltages[0]),
             lambda: model_bench.pump_compliance(corner, folder),
-            lambda: model_bench.filter_values(corner, folder),
+            lambda: filter_and_load(corner, folder, middle),
             lambda: model_bench.pfd_timing(corner, folder, middle),
             lambda: model_bench.divider_delay(corner, folder))
     bottom, top, bottom_side, top_side = model_bench.compliance_window(swept, sink, source, middle)
@@ -68,7 +75,8 @@ def characterise_corner(corner, folder):
     print(f"window_high_v = {top:.4f}", flush=True)
     print(f"filter_r_kohm = {r / 1e3:.4f}")
     print(f"filter_c1_pf = {c1 * 1e12:.3f}")
-    print(f"filter_c2_pf = {c2 * 1e12:.4f}", flush=True)
+    print(f"filter_c2_pf = {c2 * 1e12:.4f}")
+    print(f"vctl_load_ff = {load * 1e15:.2f}", flush=True)
     print(f"reset_ps = {reset_s * 1e12:.1f}")
     print(f"pfd_delay_ps = {pfd_delay_s * 1e12:.1f}", flush=True)
     print(f"divider_delay_ps = {divider_delay_s * 1e12:.1f}", flush=True)
@@ -92,7 +100,9 @@ def characterise_corner(corner, folder):
         raise waveform.MeasurementError(f"no lock point at N = {STEP_DIVIDE} for the pump's charge and the lag: "
                                         + "; ".join(errors))
     parameters = model_bench.parameters(middle, voltages, curves, r, c1, c2, home["offsets"], home["charges"],
-                                        reset_s, pfd_delay_s, divider_delay_s, home["lag"], window)
+                                        reset_s, pfd_delay_s, divider_delay_s, home["lag"], window,
+                                        vctl_load=load)
+    print(f"model_c2_pf = {parameters.c2 * 1e12:.4f}", flush=True)
     np.savetxt(folder / "model_charge.txt", np.column_stack([home["offsets"] * 1e12, home["charges"] * 1e15]),
                header=f"div behind ref (ps), charge drawn from vctl per cycle (fC), at N = {STEP_DIVIDE}'s lock "
                       f"point, band {home['band']} at {home['vctl']:.3f} V")

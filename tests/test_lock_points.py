@@ -207,11 +207,11 @@ def test_measured_window_reaches_the_logic_bench(tmp_path):
     curves = [800e6 * 1.1 ** -code * (1 - 1.4 * (voltages - 0.75)) for code in range(8)]
     offsets = np.array(model_bench.LOCK_CHARGE_OFFSETS_S)
     p = model_bench.parameters(0.75, voltages, curves, 5.5e3, 64e-12, 3e-12, offsets, 16e-6 * offsets, 150e-12,
-                               160e-12, 530e-12, window=(0.41, 1.28))
+                               160e-12, 530e-12, window=(0.41, 1.28), vctl_load=0.1e-12)
     loaded = load_parameters(model_bench.write_parameters(p, tmp_path / "values.json"))
     assert (loaded.low, loaded.high) == pytest.approx((0.41, 1.28))
     assert model_bench.parameters(0.75, voltages, curves, 5.5e3, 64e-12, 3e-12, offsets, 16e-6 * offsets, 150e-12,
-                                  160e-12, 530e-12).high == pytest.approx(0.75 + model_bench.WINDOW_V)
+                                  160e-12, 530e-12, vctl_load=0.1e-12).high == pytest.approx(0.75 + model_bench.WINDOW_V)
 
 
 def test_top_estimate_follows_the_line_over_an_uneven_window():

@@ -22,7 +22,7 @@ The pump cannot drive vctl beyond the window, from `bottom` to `top` (vmid ± `w
 | charge in the charge table | charge drawn out of vctl, so a leading reference gives positive charge and vctl falls |
 | K_vco in `loop_response` | either sign is accepted, and the loop is taken as closed with negative feedback |
 
-The charge run in `eggtap/pump.py` counts the charge into the filter (C2 times the change of vctl plus C1 times the change of the zero node), which is the negative of the table's charge. You must negate it when you build the table from that run.
+The charge run in `eggtap/pump.py` counts the charge into vctl (C2 times the change of vctl plus C1 times the change of the zero node, plus the charge into the ring's and replica bias's gates on vctl through their probe), which is the negative of the table's charge. You must negate it when you build the table from that run.
 
 ## Parameters
 
@@ -101,6 +101,7 @@ The `model` bench (`benches/model.py`, with its measurements in `eggtap/model_be
 | lock points | ring deck, one deck for each point | for each N and each band that the search can end on, the frequency 20 mV either side of the lock point, read over four periods of the target after 27 ns, when the ring's start-up drift has settled |
 | R | the filter's resistor line alone, operating point | 1 V across it |
 | C1, C2 | the filter's capacitor lines alone, AC at 1 MHz | C = Im(I) / (2 pi f) for each group |
+| gates on vctl | the stand-in for the ring's and replica bias's devices gated by vctl, AC at 1 MHz with vctl at vmid | C = Im(I) / (2 pi f), added to the filter's C2 to give the model's C2 |
 | charge table | PFD and pump deck (`charge_run` in `eggtap/pump.py`) | net charge per reference cycle with div 30 ps ahead of ref and 30 ps and 1 ns behind it, with vctl at the lock points of N = 10 and N = 16 |
 | I_cp | charge table | charge slope between the -30 ps and 1 ns points |
 | reset pulse, PFD delay | PFD and pump deck, ref and div aligned, 10 ps step | overlap of UP and DN at vdd/2 at the second compare, and the mean delay from each input edge to its output |
@@ -109,9 +110,9 @@ The `model` bench (`benches/model.py`, with its measurements in `eggtap/model_be
 
 The window's ends come from the pump. Each side of the pump is a cascoded current source, and the replica amplifier holds the source equal to the sink, so at vmid the two match within 0.1%. At the bottom the sink's cascode leaves saturation, and at the top the source's cascode and the replica amplifier run out of headroom. The window ends where either side has lost 1% of its current at vmid. Within it both sides stay matched within about 2%, which a 150 ps reset pulse turns into at most 3 ps of static phase error. The model holds vctl at these ends. The ring stops short of the top (the note on the model window past the ring's range), so the tuning curves stay at vmid and 0.3 V either side, and the model carries each curve past its points along its end slopes. Every lock point is measured on the ring deck, so no bandwidth or phase margin rests on that extension.
 
-The filter's lines are read from the loop filter subcircuit in the netlist that signoff hands the bench, and each capacitor keeps its own orientation. The charge run counts the charge into the filter on the measured C1 and C2, C2 times the change of vctl plus C1 times the change of the zero node, over the cycle after two, and the bench negates it. The count is not rescaled afterwards, because it already holds the corner's capacitors (the note on the pump's typed capacitors). Counted at vctl alone, as before, it read about a fifth high at slow (the note on the pump's charge count). Every step of the sweep must show two edges of the ring in its measuring window, and the windows are sized to save CPU.
+The filter's lines are read from the loop filter subcircuit in the netlist that signoff hands the bench, and each capacitor keeps its own orientation. The charge run counts the charge into the filter on the measured C1 and C2, C2 times the change of vctl plus C1 times the change of the zero node, over the cycle after two, and the bench negates it. The count is not rescaled afterwards, because it already holds the corner's capacitors (the note on the pump's typed capacitors). Counted at vctl alone, as before, it read about a fifth high at slow (the note on the pump's charge count). The PFD and pump deck also carries a stand-in for the gates that the ring and the replica bias put on vctl, and the charge count adds the charge that its probe measures, so the table holds the pump's own charge. The load therefore enters the model once, through its C2, which is the filter's C2 plus the stand-in's capacitance measured at vmid (the note on the pump deck's vctl load). Every step of the sweep must show two edges of the ring in its measuring window, and the windows are sized to save CPU.
 
-vmid runs first. The bench then runs in three rounds, each run of a round on its own core. The decks at vmid and at the bottom of the curves run first, side by side with the pump's compliance and the filter's, the divider's and the PFD's runs, on the sweep's own windows (4 ns for bands 0 to 3 and 7 ns for bands 4 to 7); each vctl's sweep runs as one deck. The top runs in the second round. Its windows hold 2.2 periods at 0.75 times the straight line through the bottom and vmid (never below a quarter of the frequency at vmid). If a band at the top still shows fewer than two edges, the top runs again on fixed windows of 6 ns (bands 0 to 3) and 12 ns (bands 4 to 7), and the bench says so. Note that a ring that fails to start at the top therefore costs two decks before the bench fails. The lock points run in the third round.
+vmid runs first. The bench then runs in three rounds, each run of a round on its own core. The decks at vmid and at the bottom of the curves run first, side by side with the pump's compliance, the filter's and the gates' runs, and the divider's and the PFD's, on the sweep's own windows (4 ns for bands 0 to 3 and 7 ns for bands 4 to 7); each vctl's sweep runs as one deck. The top runs in the second round. Its windows hold 2.2 periods at 0.75 times the straight line through the bottom and vmid (never below a quarter of the frequency at vmid). If a band at the top still shows fewer than two edges, the top runs again on fixed windows of 6 ns (bands 0 to 3) and 12 ns (bands 4 to 7), and the bench says so. Note that a ring that fails to start at the top therefore costs two decks before the bench fails. The lock points run in the third round.
 
 For each N from 10 to 16 the band is the one that the logic's band search ends on. The search counts divided edges over 64 reference cycles in each trial band at vmid and keeps the bit at a count of 65 or more, from code 4 in three steps. The count reads one edge low or high by where the window falls, so a band whose exact count lies between 64 and 65 can go either way, and the search can then end on two codes. `search_bands` returns every code that the search can end on, and the bench evaluates each of them. A lock point's vctl is first read from the band's curve through the three tuning points, and the points 20 mV either side of it give the lock vctl (the line through them at N times 50 MHz) and K_vco (their slope). Where the pair does not bracket the target, a second pair runs about the line's vctl, and a second miss fails that N. The pump's charge and the ring's lag of N = 10 and N = 16 run at their lock vctl as soon as their own tuning points are done, beside the other N's points.
 
@@ -129,8 +130,9 @@ The bench prints these figures as `name = value` lines:
 | `relock_cycles` | reference cycles from a write that moves the band by one code in READY at N = 16 until the phase error stays within 40 ps, from the logic's bench on this corner's values (below), one line for each change that relocks |
 | `step_50ps_lock_cycles`, `step_1ns_lock_cycles` | reference cycles from a phase step at N = 16 (feedback edge late) until 20 errors in a row lie within 40 ps |
 | `step_50ps_overshoot_ps`, `step_1ns_overshoot_ps` | largest error of the opposite sign after the step |
-| `vmid_v`, `window_low_v`, `window_high_v`, `filter_r_kohm`, `filter_c1_pf`, `filter_c2_pf`, `reset_ps`, `pfd_delay_ps`, `divider_delay_ps` | the measured values |
+| `vmid_v`, `window_low_v`, `window_high_v`, `filter_r_kohm`, `filter_c1_pf`, `filter_c2_pf`, `vctl_load_ff`, `reset_ps`, `pfd_delay_ps`, `divider_delay_ps` | the measured values |
 | `icp_ua`, `charge_gain`, `lag_ns`, `direct_share` | the measured values at each of the lock points of N = 10 and N = 16, N = 10's first |
+| `model_c2_pf` | the model's C2, the filter's C2 with the gates on vctl |
 | `logic_failures` | failed cases of the logic's cocotb bench (`python3 -m tests.logic.bench`) run against this corner's values |
 | `cpu_s` | CPU seconds of the bench and every ngspice run it started |
 
@@ -154,7 +156,7 @@ A loop that does not stay within 40 ps to READY gives `no relock held in the N r
 
 ## Agreement with the transistors
 
-The `loop` bench (`benches/loop.py`) compares the model with its own lock runs. It builds the model from measurements at its corner: the ring is the lock band's quadratic fit that the settling run uses, sampled at 13 points, and the pump's table (10 ps either side of lock and 1 ns behind), R, C1, C2, the reset pulse, the PFD delay and the ring's lag come from the functions of `eggtap/model_bench.py`. Note that the settling run's behavioural ring follows vctl at once, while the model compared with it carries the transistor ring's lag. The divider delay is left at zero, because a fixed delay only adds a fraction of a nanosecond of latency once the model starts from the measured first edge. The model starts at the lock point's band and vctl with N = 16, and its first divided edge is placed at the first measured error.
+The `loop` bench (`benches/loop.py`) compares the model with its own lock runs. It builds the model from measurements at its corner: the ring is the lock band's quadratic fit that the settling run uses, sampled at 13 points, and the pump's table (10 ps either side of lock and 1 ns behind), R, C1, C2 with the gates on vctl at the lock point, the reset pulse, the PFD delay and the ring's lag come from the functions of `eggtap/model_bench.py`. Note that the settling run's behavioural ring follows vctl at once, while the model compared with it carries the transistor ring's lag. The divider delay is left at zero, because a fixed delay only adds a fraction of a nanosecond of latency once the model starts from the measured first edge. The model starts at the lock point's band and vctl with N = 16, and its first divided edge is placed at the first measured error.
 
 | figure | compared run | edges |
 |---|---|---|
