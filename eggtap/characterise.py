@@ -9,6 +9,7 @@ VCTL_NODES = ["vctl", "xchip.xfilter.rz"]
 # leaves the band plates under it at another level and skews that pair's phases
 RING_KICK = [0.889, 0.839, 0.722, 0.606, 0.556, 0.606, 0.722, 0.839]
 SETTLE_S = 3e-9
+PLATE_SETTLE_S = 3e-9
 # two edges of each band at vmid at the slow corner, the slow bands needing longer; the
 # sides of the band nearest 800 MHz run above 600 MHz at every corner, so they take the short window
 MEASURE_S = 4e-9
@@ -96,10 +97,11 @@ def fixed_vctl(corner, folder, volts, bands, windows, name, start=START_S, kind=
     """
     bench = kind(corner, f"EGGTAP {kind.__name__.lower()} deck at vctl {volts:.4f} V, bands {bands}")
     hold_codes(bench)
+    waits = settle_times(bands)
     starts, time = [], start
-    for window in windows:
+    for wait, window in zip(waits, windows):
         starts.append(time)
-        time += SETTLE_S + window
+        time += wait + window
     bench.code_steps("band", 3, list(zip(starts, bands)))
     bench.drive_vctl([(0.0, volts)])
     bench.kick(RING_KICK)
@@ -107,8 +109,17 @@ def fixed_vctl(corner, folder, volts, bands, windows, name, start=START_S, kind=
     bench.save(*saved)
     log, cpu = ngspice.run(bench.text(time, step, f"{name}.txt"), folder, name)
     table = waveform.read_table(folder / f"{name}.txt", saved)
-    stops = [start + SETTLE_S + window for start, window in zip(starts, windows)]
+    stops = [start + wait + window for start, wait, window in zip(starts, waits, windows)]
     return window_frequencies(table["time"], pair_difference(table, kind.PAIR), stops, windows), cpu
+
+
+def settle_times(bands):
+    """Wait before each band's window: PLATE_SETTLE_S after a step that turns a band bit off, else SETTLE_S."""
+    waits = []
+    for index, band in enumerate(bands):
+        opened = index > 0 and bands[index - 1] & ~band
+        waits.append(PLATE_SETTLE_S if opened else SETTLE_S)
+    return waits
 
 
 def pair_difference(table, pair):
