@@ -5,11 +5,15 @@ import numpy as np
 from eggtap import deck, ngspice, waveform
 
 VCTL_NODES = ["vctl", "xchip.xfilter.rz"]
-# one snapshot of the oscillation on all eight nodes, as shares of vdd, because a kick on one pair
-# leaves the band plates under it at another level and skews that pair's phases
+# one snapshot of the oscillation on all eight nodes, as shares of vdd, so that every pair starts
+# alike; the band plates start at their node's level through their resistors and are not kicked
 RING_KICK = [0.889, 0.839, 0.722, 0.606, 0.556, 0.606, 0.722, 0.839]
 SETTLE_S = 3e-9
-PLATE_SETTLE_S = 3e-9
+# a step that turns a band bit off leaves its plates where the switch let go of them, and
+# their resistors take them back to the node's level: 3 ns after steps 1 to 2 and 3 to 4 the
+# ring read 0.066% and 0.165% slow against a deck started in the band, and 40 ns after them
+# within 0.03% at typical (make band-step)
+PLATE_SETTLE_S = 40e-9
 # two edges of each band at vmid at the slow corner, the slow bands needing longer; the
 # sides of the band nearest 800 MHz run above 600 MHz at every corner, so they take the short window
 MEASURE_S = 4e-9
@@ -67,7 +71,8 @@ def sweep(corner, folder, steps, name, measure=MEASURE_S, side_by_side=False):
 
     Each run of steps at one vctl is its own deck, which starts from the operating
     point at that vctl, because vbn takes tens of nanoseconds to follow a vctl step
-    through the replica bias. A change of band alone settles within SETTLE_S.
+    through the replica bias. A change of band alone settles within SETTLE_S, or within
+    PLATE_SETTLE_S when it turns a band bit off.
     measure is one window for every step or a list with one for each step. With
     side_by_side the decks run at once, each on its own core.
     """

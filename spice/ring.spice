@@ -218,6 +218,36 @@ XMO3p ph3 y3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XMO7n ph7 x3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMO7p ph7 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* off-plate levels
+* Each band plate returns to the mean of its own ring node through a resistor, so that
+* an off switch's drain rides above vss with the node's swing and all 24 plates sit alike.
+* They come after the first stages because a mismatch sample draws each device's
+* deviation in netlist order, which leaves the ring's and first stages' draws unchanged.
+XR0_0 n0 c0_0 vss sky130_fd_pr__res_xhigh_po_0p35 l=68 $ 0.35 um, least capacitance a MOhm; 0.5 MOhm, 40 times a unit at 800 MHz and 37 ns on a four-unit plate
+XR0_1 n0 c0_1 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+XR0_2 n0 c0_2 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+XR1_0 n1 c1_0 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+XR1_1 n1 c1_1 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+XR1_2 n1 c1_2 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+XR2_0 n2 c2_0 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+XR2_1 n2 c2_1 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+XR2_2 n2 c2_2 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+XR3_0 n3 c3_0 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+XR3_1 n3 c3_1 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+XR3_2 n3 c3_2 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+XR4_0 n4 c4_0 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+XR4_1 n4 c4_1 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+XR4_2 n4 c4_2 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+XR5_0 n5 c5_0 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+XR5_1 n5 c5_1 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+XR5_2 n5 c5_2 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+XR6_0 n6 c6_0 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+XR6_1 n6 c6_1 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+XR6_2 n6 c6_2 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+XR7_0 n7 c7_0 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+XR7_1 n7 c7_1 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+XR7_2 n7 c7_2 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+
 * wire estimate
 CWn0 n0 vss 3f
 CWn1 n1 vss 3f
