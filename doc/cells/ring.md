@@ -13,6 +13,7 @@ The cell is four times the first cut in width and current, because random mismat
 | load pfet_01v8_lvt, diode and vctl gate | 6.72 / 0.35 | 4x the first cut, sets 800 MHz near vmid |
 | band bank unit | MIM 2.8 x 2.8 | 4x the first unit area, keeps the band step |
 | band switch | 1.68, 3.36, 6.72 / 0.15 | scaled with its capacitors |
+| band plate resistor, res_xhigh_po | 0.35 / 68 | 0.5 MOhm to its node, about 37 ns on a four-unit plate |
 
 The replica bias contains a quarter-scale half cell of the ring cell (load W 1.68, pair device W 4 and tail W 40 at L 0.6 um) whose load gate is at vctl and whose input device is held on at vdd. A pfet_01v8_lvt pair compares the replica output with vctl and drives vbn through an nfet mirror, so every cell swings from vdd down to vctl. The mirror is twice the first cut's width for the larger amplifier current, which keeps the replica output within 5 mV of vctl. The amplifier's tail is a gate-grounded pfet of about 80 uA, eight times the first cut's, because it slews vbn with that current and the ring, buffer and replica tails put about 5.6 pF of gate on vbn. The replica must keep the ring tail's length, since a tail of another length carries another current at the same vbn.
 
@@ -30,7 +31,7 @@ One fully differential stage serves each complementary pair of ring nodes and dr
 | tie nfet and pfet | 0.42 and 0.84 / 0.15 | holds x and y complementary |
 | output nfet and pfet | 1 and 2 / 0.15 | equal edges into the phase buffer input |
 
-One stage for both phases of a pair doubles the current of each stage at the same power. The stage's timing spread is set by how fast its outputs slew through the thresholds of its loads and inverters, not by the pair's offset, so the current matters more than the device areas (see the note on first-stage mismatch). At 800 MHz the stage's outputs cross at 0.95 V about 90 ps after the ring nodes cross, but the inverters and their tie switch only 90 to 160 ps later, when the falling output has reached about 0.5 V and slews slowly. Most of the first stage's spread arises there. Converters meant to switch at the crossing of oa and ob were tried in a third attempt (a self-biased complementary amplifier per phase, a second pair into a cross-coupled inverter pair, and inverters with their trip near the crossing), and none of them switched at the crossing. The best of them in a sine-driven deck did worse than this stage in the ring (see the note on first-stage mismatch). The cell has 140 transistors, 56 MIM capacitors and 16 wire capacitors.
+One stage for both phases of a pair doubles the current of each stage at the same power. The stage's timing spread is set by how fast its outputs slew through the thresholds of its loads and inverters, not by the pair's offset, so the current matters more than the device areas (see the note on first-stage mismatch). At 800 MHz the stage's outputs cross at 0.95 V about 90 ps after the ring nodes cross, but the inverters and their tie switch only 90 to 160 ps later, when the falling output has reached about 0.5 V and slews slowly. Most of the first stage's spread arises there. Converters meant to switch at the crossing of oa and ob were tried in a third attempt (a self-biased complementary amplifier per phase, a second pair into a cross-coupled inverter pair, and inverters with their trip near the crossing), and none of them switched at the crossing. The best of them in a sine-driven deck did worse than this stage in the ring (see the note on first-stage mismatch). The cell has 140 transistors, 56 MIM capacitors, 24 resistors and 16 wire capacitors.
 
 ## Ports
 
@@ -43,13 +44,13 @@ Frequency falls as vctl rises. band[2:0] is a binary code, 0 fastest and 7 slowe
 
 ## Band bank
 
-Every ring node carries 1, 2 and 4 unit MIM capacitors for band0, band1 and band2, each group switched to vss by an nfet scaled with its capacitance. The band bits are buffered by two inverters inside the cell. Note that an off switch leaves its bottom plate floating, so the plate's DC level is set only by junction leakage. The estimated wire loads (3 fF on each ring node, 5 fF on each phase) are the `CW` capacitors under `* wire estimate`. Remove them once the ring is drawn.
+Every ring node carries 1, 2 and 4 unit MIM capacitors for band0, band1 and band2, each group switched to vss by an nfet scaled with its capacitance. The band bits are buffered by two inverters inside the cell. Each bottom plate returns to the mean of its own ring node through a 0.5 MOhm res_xhigh_po. An off plate therefore follows its node's swing about the node's level, and its switch's drain stays between about vctl and vdd. While a bit is on, its resistor draws about 2.5 uA from the node. The resistors come last in the cell, after the first stages, so that a mismatch sample draws the same deviations for the ring and first-stage devices as before they were added. After a code step that turns a bit off, allow about 40 ns for its plates to settle (the note on floating band plates). The estimated wire loads (3 fF on each ring node, 5 fF on each phase) are the `CW` capacitors under `* wire estimate`. Remove them once the ring is drawn.
 
 ## Start-up
 
 The amplifier's tail does not depend on vbn. With vbn at 0 V the replica output sits at vdd, so the pair steers all of its tail current into vbn and vbn rises. No separate start-up circuit is needed.
 
-The ring itself only starts from noise, so every testbench kicks all eight ring nodes with `.ic` as one snapshot of the oscillation. Do not kick one pair alone. That leaves the floating band plates of that pair at another level, and its phases stay skewed by more than 1 ps for longer than the run.
+The ring itself only starts from noise, so every testbench kicks all eight ring nodes with `.ic` as one snapshot of the oscillation. The band plates are not kicked, because they start at their nodes' levels through their resistors. With the floating plates of earlier cuts, a kick of one pair alone left that pair's plates at another level and skewed its phases by more than 1 ps for longer than the run. That case has not been run again with the resistors.
 
 ## Testbenches
 
@@ -84,7 +85,7 @@ The first stage's input-referred offset, where oa meets ob in a DC sweep of its 
 
 Supply current at 800 MHz in the same runs: the ring with its first-stage buffers draws 3.87 to 4.01 mA (3.95 mA on average) and the replica 0.15 mA, which gives 7.38 mW in all. `osc_tb.sp` gives 0.18 mA for the replica without mismatch.
 
-Range within the control window (`ring_phases.py range --stop 26e-9 --start 10e-9`, tags `t3_start_typical`, `t3_start_slow` and `t3_start_fast`, one run per point, phase buffers replaced by their input inverters). Points too slow for the run's measuring window were counted from 3 ns on. K_vco comes from points 20 mV apart around 800 MHz (tags `t3_k_typical`, `t3_k_slow` and `t3_k_fast`):
+The results below predate the plate resistors, which slow every band by 0.8 to 2.9% at typical (the note on floating band plates gives the band plan with them). Range within the control window (`ring_phases.py range --stop 26e-9 --start 10e-9`, tags `t3_start_typical`, `t3_start_slow` and `t3_start_fast`, one run per point, phase buffers replaced by their input inverters). Points too slow for the run's measuring window were counted from 3 ns on. K_vco comes from points 20 mV apart around 800 MHz (tags `t3_k_typical`, `t3_k_slow` and `t3_k_fast`):
 
 | corner | vmid | band 0, vmid - 0.3 V | band 0, vmid | band 7, vmid | band 7, vmid + 0.3 V | smallest overlap | band for 800 MHz | vctl for 800 MHz | K_vco at 800 MHz |
 |---|---|---|---|---|---|---|---|---|---|
