@@ -69,6 +69,14 @@ The worst output of each sample is now 9.24, 7.15, 7.35, 7.63, 7.50, 6.79, 5.37,
 
 ## Cost
 
-The kit's xhigh_po model is a voltage-dependent resistor, and its 24 instances double the ring deck's CPU. A 100 ns ring deck at typical took 20.5 and 21.4 s without them, 40.8 and 41.1 s with them, and 22.8 s with 24 ideal 0.5 MΩ resistors in their place (run back to back on one core, for comparison only). The `osc` bench at typical took 473 s of CPU against 252 s before, on a machine more heavily loaded during the second run. The `model` bench was not run. Its three eight-band sweeps each wait 111 ns longer and run on the dearer ring deck, and its lag runs and the loop's decks carry the same 24 resistors on larger decks.
+The kit's xhigh_po model is a voltage-dependent resistor, and its 24 instances double the ring deck's CPU. A 100 ns ring deck at typical took 20.5 and 21.4 s without them, 40.8 and 41.1 s with them, and 22.8 s with 24 ideal 0.5 MΩ resistors in their place (run back to back on one core, for comparison only). The benches at typical, on commit 66088eb with floating plates and on commits 757b68e and 63626a9 with the resistors, took the following. The machine was shared, and its load was higher during the later runs.
+
+| bench at typical | floating, CPU and wall | resistors, CPU and wall |
+|---|---|---|
+| `osc` | 252 s, 226 s | 473 s, 326 s |
+| `model` | 533 s, 236 s | 792 s, 324 s |
+| `band_step` | 723 s, 417 s | 1359 s, 463 s |
+
+The model's three eight-band sweeps each wait 111 ns longer, and its lag runs and the loop's decks carry the same 24 resistors on larger decks. At typical the model bench's figures moved little: the ring's lag from 5.97 to 5.36 ns (share at once 0.61 to 0.59), the bandwidth from 2.27 to 2.52 MHz to 2.28 to 2.46 MHz, the phase margin from 57.99 to 58.14 degrees to 58.06 to 58.18 degrees, and relock from 60 and 89 to 59 and 90 cycles. Its logic bench failed no case in either run. The `model` bench was not run at slow or fast, nor were `pump`, `duty` and `loop`.
 
 While a band bit is on, its resistors draw about 8 × 1.27 V / 0.5 MΩ, about 20 µA from the rings' loads. At vmid, the ring deck's supply current changed from 5.092 to 5.087 mA in band 2 and from 4.935 to 4.936 mA in band 4. The power row's loop run was not repeated.
