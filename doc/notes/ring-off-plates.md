@@ -4,7 +4,7 @@ Each band capacitor's bottom plate was left floating when its switch was off, so
 
 ## Fix
 
-Every bottom plate now returns to the mean of its own ring node through a 0.5 MΩ `sky130_fd_pr__res_xhigh_po_0p35` (L 68 µm), the same on all 24 plates (commit 757b68e). An off plate then follows its node's swing about the node's own level, which keeps its switch's drain between about vctl and vdd at any vctl and corner. The resistor is about 40 times the 12 kΩ that a unit presents at 800 MHz. With a four-unit plate (about 73 fF) it settles in about 37 ns, well inside the 640 ns that the band search waits. The resistors are placed after the first stages in the netlist, because a mismatch sample draws each device's deviation in netlist order, so the ring's and first stages' draws are unchanged.
+Every bottom plate now returns to the mean of its own ring node through a 0.5 MΩ `sky130_fd_pr__res_xhigh_po_0p35` (L 68 µm), the same on all 24 plates (commit 757b68e). An off plate then follows its node's swing about the node's own level, which keeps its switch's drain above vss over the whole swing. The plate levels were run at typical and vmid only. The resistor is about 40 times the 12 kΩ that a unit presents at 800 MHz. With a four-unit plate (about 73 fF) it settles in about 37 ns, well inside the 640 ns that the band search waits. The resistors are placed after the first stages in the netlist, because a mismatch sample draws each device's deviation in netlist order, so the ring's and first stages' draws are unchanged.
 
 Some other choices were ruled out by reasoning, without a run:
 
@@ -14,7 +14,7 @@ Some other choices were ruled out by reasoning, without a run:
 - A long pfet switched by the band bit carries tens of femtofarads of gate for the same resistance.
 - A res_high_po of 0.5 MΩ would put about 9 fF on each end, against 1 fF for the xhigh_po.
 
-Once the fix was in, the plates of the decks started in bands 2 and 4 stayed at +0.851 V and above. Complementary plates sat within 0.1 mV of each other, and every plate's mean lay within 0.1 mV of its node's (`make band-step` on commit 66088eb with the ring of commit 757b68e).
+Once the fix was in, the plates of the decks started in bands 2 and 4 stayed at +0.851 V and above. Complementary plates sat within 0.1 mV of each other, and every plate's mean lay within 0.1 mV of its node's (`make band-step` on commit 63626a9, and the same figures on commit 66088eb with the ring of commit 757b68e).
 
 ## Band steps and the sweeps' wait
 
