@@ -34,6 +34,8 @@ PERIOD_S = 1 / deck.REFERENCE_HZ
 SHORT_EDGE_RUN_S = ANCHOR_AFTER_S + 4e-9
 EDGE_RUN_S = ANCHOR_AFTER_S + PERIOD_S + 1e-9
 SETTLING_EDGE_S = 5e-9
+# the ring's frequency on the transistor deck is read as the tuning points are, after its start-up drift
+START_READ_S = characterise.SETTLED_START_S + characterise.SETTLE_S + characterise.MEASURE_S
 SMALL_LEAD_S = 50e-12
 SMALL_CYCLES = 60
 # edges each comparison with the model is made over; it refuses a run that gives fewer
@@ -142,10 +144,11 @@ def model_parameters(corner, folder, point):
     return parameters, cpu_total
 
 
-def agreement(parameters, measured, label):
+def agreement(parameters, measured, label, start_offset_hz=0.0):
     """Largest difference of the model from the measured errors over the label's edges, over the first error, in %.
 
-    A comparison with fewer measured edges than it is made over is refused.
+    A comparison with fewer measured edges than it is made over is refused. The
+    model's ring starts start_offset_hz from the lock frequency.
     """
     edges = COMPARED_EDGES[label]
     measured = waveform.finite_list(measured, label)
@@ -154,7 +157,8 @@ def agreement(parameters, measured, label):
     measured = measured[:edges]
 
     # run one cycle more, because the last edge is counted only half a period after it
-    modelled = phase_step(parameters, 0, DIVIDE, deck.REFERENCE_HZ, measured[0], edges + 1)[:edges]
+    modelled = phase_step(parameters, 0, DIVIDE, deck.REFERENCE_HZ, measured[0], edges + 1,
+                          start_offset_hz=start_offset_hz)[:edges]
     if modelled.size < edges or not np.all(np.isfinite(modelled)):
         raise waveform.MeasurementError(f"{label}: the model slipped a cycle or stopped early")
     share, worst = waveform.agreement(modelled, measured)
@@ -199,6 +203,38 @@ def power_run(corner, folder, point, name):
     watts = waveform.average_power(time, np.full_like(time, corner.vdd), -table["i(vdd)"], PRE_RUN_S - PERIOD_S,
                                    PRE_RUN_S)
     return watts, cpu
+
+
+def start_frequency(corner, folder, point, name, loads, guesses):
+    """Phase 0's frequency on a transistor deck at a lock point's band and vctl after the ring's start-up drift.
+
+    The PFD is held in reset, as before the transistor run's first edge, and the window
+    is that of the tuning points that the lock point's fit rests on. Returns the
+    frequency and the CPU.
+    """
+    log, cpu = ngspice.run(chip_deck(corner, point, RESET_RELEASE_S + 2e-9, None, START_READ_S, f"{name}.txt", loads,
+                                     guesses), folder, name)
+    table = waveform.read_table(folder / f"{name}.txt", CHIP_SAVED)
+    frequency = characterise.window_frequencies(table["time"], table["v(phase0)"], [START_READ_S],
+                                                [characterise.MEASURE_S], corner.vdd / 2)[0]
+    return float(frequency), cpu
+
+
+def fitted_frequency(point):
+    """The frequency that the lock point's quadratic fit gives at its vctl."""
+    coefficients = np.polyfit(np.array(point["voltages"]) - point["vctl"], point["tuning"], 2)
+    return float(coefficients[-1])
+
+
+def start_difference(measured, point):
+    """Print the transistor deck's start frequency against the fit at the lock point; the difference in Hz."""
+    fitted = fitted_frequency(point)
+    difference = measured - fitted
+    print(f"loop: transistors: {measured / 1e6:.3f} MHz after the start-up drift at vctl {point['vctl']:.4f} V, "
+          f"the fit {fitted / 1e6:.3f} MHz there", flush=True)
+    print(f"start_difference_mhz = {difference / 1e6:.3f}")
+    print(f"start_difference_pct = {100 * difference / fitted:.3f}", flush=True)
+    return difference
 
 
 def pre_run(corner, folder, point, name, loads):
@@ -255,7 +291,8 @@ def lock_points(corner, folder, name, loads):
     deck's point scales the ring deck's tuning points. The pre-run, which only finds the
     divider's edges, need not wait for it.
     """
-    quick = characterise.lock_point(corner, folder, TARGET_HZ, settled=True)
+    quick = characterise.lock_point(corner, folder, TARGET_HZ, settled=True,
+                                    report=lambda line: print(f"loop: {line}", flush=True))
     point, pre = ngspice.side_by_side(
         lambda: characterise.settled_point(corner, folder, TARGET_HZ, quick, deck.Oscillator),
         lambda: pre_run(corner, folder, quick, name, loads))
@@ -296,26 +333,31 @@ def lock_run(full):
     with ngspice.foreground():
         point, pre, cpu_total = lock_points(corner, folder, name, loads)
     for code, frequency in enumerate(point["bands"]):
-        if np.isfinite(frequency):
-            print(f"loop: band {code} at vmid {frequency / 1e6:.1f} MHz")
+        print(f"loop: band {code} at vmid {frequency / 1e6:.1f} MHz, count "
+              f"{characterise.search_count(frequency, TARGET_HZ):.2f}")
     print(f"vmid_v = {point['vmid']:.4f}")
+    for code in point["codes"]:
+        print(f"search_band = {code}")
     print(f"band = {point['band']}")
     print(f"vctl_start_v = {point['vctl']:.4f}")
     print(f"kvco_ghz_per_v = {point['gain'] / 1e9:.3f}", flush=True)
 
     if full:
-        # whole transistor deck for the full lock run
+        # whole transistor deck for the full lock run, its start frequency beside it
         watts, cpu = power_run(corner, folder, point, "power")
         cpu_total += cpu
-        table, reference, feedback, errors, cpu = transistor_run(corner, folder, point, CYCLES, name, pre, loads)
-        cpu_total += cpu + pre["cpu"]
+        (table, reference, feedback, errors, cpu), (started, cpu_start) = ngspice.side_by_side(
+            lambda: transistor_run(corner, folder, point, CYCLES, name, pre, loads),
+            lambda: start_frequency(corner, folder, point, "start_frequency", loads, pre["solution"]))
+        cpu_total += cpu + pre["cpu"] + cpu_start
         np.savetxt(folder / "loop_errors.txt", errors, header="feedback less reference edge (s), a reference cycle each")
         print(f"loop_cpu_s = {cpu + pre['cpu']:.0f}")
+        offset = start_difference(started, point)
         parameters, cpu = model_parameters(corner, folder, point)
         cpu_total += cpu
-        print(f"agreement_pct = {agreement(parameters, errors, 'whole transistor deck'):.1f}",
+        print(f"agreement_pct = {agreement(parameters, errors, 'whole transistor deck', offset):.1f}",
               flush=True)
-        every = agreement(parameters, errors, "whole transistor deck, every edge")
+        every = agreement(parameters, errors, "whole transistor deck, every edge", offset)
         print(f"agreement_all_edges_pct = {every:.1f}", flush=True)
         index = report_lock(errors, "whole transistor deck")
         step = correction(table, reference)
@@ -331,23 +373,25 @@ def lock_run(full):
         print(f"cpu_s = {cpu_total:.0f}")
         return 0
 
-    # the transistor edges, the power run, the settling run, and the small step with the
-    # model's values, each of the four on its own core
+    # the transistor edges; beside them the power run and the start frequency, the settling
+    # run, and the small step with the model's values, each of the three on its own core
     def transistors():
         with ngspice.foreground():
             return transistor_run(corner, folder, point, SHORT_CYCLES, name, pre, loads)
 
-    def power():
-        return power_run(corner, folder, point, "power") if corner.name == POWER_CORNER else (None, 0.0)
+    def power_and_start():
+        watts, cpu_power = power_run(corner, folder, point, "power") if corner.name == POWER_CORNER else (None, 0.0)
+        return (watts, cpu_power), start_frequency(corner, folder, point, "start_frequency", loads, pre["solution"])
 
     def small_step_and_model():
         return (settling_run(corner, folder, point, SMALL_CYCLES, "small_step", SMALL_LEAD_S),
                 model_parameters(corner, folder, point))
 
-    (table, reference, feedback, errors, cpu), (watts, cpu_power), (settling, cpu_settling), \
-        ((small, cpu_small), (parameters, cpu_model)) = ngspice.side_by_side(
-            transistors, power, lambda: settling_run(corner, folder, point, CYCLES, "settling"), small_step_and_model)
-    cpu_total += pre["cpu"] + cpu + cpu_power + cpu_settling + cpu_small + cpu_model
+    (table, reference, feedback, errors, cpu), ((watts, cpu_power), (started, cpu_start)), \
+        (settling, cpu_settling), ((small, cpu_small), (parameters, cpu_model)) = ngspice.side_by_side(
+            transistors, power_and_start, lambda: settling_run(corner, folder, point, CYCLES, "settling"),
+            small_step_and_model)
+    cpu_total += pre["cpu"] + cpu + cpu_power + cpu_start + cpu_settling + cpu_small + cpu_model
     cpu += pre["cpu"]
 
     # settling run
@@ -373,9 +417,11 @@ def lock_run(full):
     else:
         print(f"power_mw = {watts * 1e3:.3f}")
 
-    # model against the settling run, the transistor edges and a 50 ps step
+    # model against the settling run, the transistor edges from their start frequency and a 50 ps step
+    offset = start_difference(started, point)
+    print(f"agreement_transistors_on_fit_pct = {agreement(parameters, errors, 'transistors'):.1f}")
     agreements = {"settling": agreement(parameters, settling, "settling run"),
-                  "transistors": agreement(parameters, errors, "transistors")}
+                  "transistors": agreement(parameters, errors, "transistors", offset)}
     for label, figure in agreements.items():
         print(f"agreement_{label}_pct = {figure:.1f}")
     worst, figure = waveform.largest(agreements)

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from eggtap import deck, ngspice, waveform
+from eggtap import deck, model_bench, ngspice, waveform
 
 VCTL_NODES = ["vctl", "xchip.xfilter.rz"]
 # one snapshot of the oscillation on all eight nodes, as shares of vdd, because a kick on one pair
@@ -23,10 +23,11 @@ TUNING_STEP_V = 0.15
 # a dead band bit leaves two codes at one frequency, which the windows' step error of up to
 # 0.3% can show either way round, so a band must run this much below the code before it
 BAND_FALL = 0.01
-# where the search for the band nearest 800 MHz at vmid starts at each corner: the band found
-# in the CI run of commit 068342e, then its neighbour on the far side of 800 MHz, which only
-# order the search and never decide it
-BAND_HINTS = {"typical": (3, 2), "slow": (0, 1), "fast": (6, 7)}
+# the band whose tuning points run beside the band search at each corner, which only saves
+# wall time and never decides the band
+LIKELY_BANDS = {"typical": 2, "slow": 0, "fast": 6}
+# the band search's decks, each a run of neighbouring codes read after the start-up drift
+SEARCH_GROUPS = ((0, 1, 2, 3), (4, 5, 6, 7))
 
 
 def prepare(bench):
@@ -133,43 +134,58 @@ def windows(bands, fast=MEASURE_S, slow=SLOW_MEASURE_S):
     return [slow if band in SLOW_BANDS else fast for band in bands]
 
 
-def band_sweep(corner, folder, middle, bands=range(8), name="band_sweep"):
-    """Frequency of each of bands at vmid, as the band search counts it."""
-    bands = list(bands)
-    return sweep(corner, folder, [(band, middle) for band in bands], name, windows(bands))
+def band_search(corner, folder, middle, target):
+    """Every band's frequency at vmid after the ring's start-up drift, and the band that the logic's search ends on.
 
-
-def band_search(corner, folder, middle, target, hint):
-    """The band nearest the target at vmid, found from the hinted bands outwards.
-
-    The frequency falls with the band code, so the band nearest the target among a
-    run of neighbouring codes is the nearest of all unless it is an end of the run
-    and the target lies beyond it, where the next code out may be nearer. hint is a
-    pair of neighbouring codes to run first, or one code to run with both its
-    neighbours, and only orders the work. Returns the band, the frequency of every
-    code (nan where not run) and the CPU.
+    The chip counts each band long after its bias has settled, so each deck of
+    SEARCH_GROUPS starts its first window after the drift, and the decks run side by
+    side. Returns the band, every band that the search can end on, the frequencies
+    and the CPU.
     """
+    runs = ngspice.side_by_side(*[
+        lambda group=group: fixed_vctl(corner, folder, middle, list(group), windows(group),
+                                       f"band_search_{group[0]}_{group[-1]}", SETTLED_START_S)
+        for group in SEARCH_GROUPS])
     frequencies = np.full(8, np.nan)
-    if np.iterable(hint):
-        low, high = max(0, min(hint)), min(7, max(hint))
-    else:
-        low, high = max(0, hint - 1), min(7, hint + 1)
-    bands, cpu_total = list(range(low, high + 1)), 0.0
-    while bands:
-        found, cpu = band_sweep(corner, folder, middle, bands, f"band_sweep_{bands[0]}_{bands[-1]}")
-        frequencies[bands] = found
-        cpu_total += cpu
-        require_band_order(frequencies, "at vmid")
-        band = nearest_band(frequencies[low:high + 1], target) + low
-        if band == low and low > 0 and target > frequencies[low]:
-            low -= 1
-            bands = [low]
-        elif band == high and high < 7 and target < frequencies[high]:
-            high += 1
-            bands = [high]
-        else:
-            bands = []
-    return band, frequencies, cpu_total
+    for group, (found, _) in zip(SEARCH_GROUPS, runs):
+        frequencies[list(group)] = found
+    require_band_order(frequencies, "at vmid")
+    band, codes = search_end(frequencies, target)
+    return band, codes, frequencies, sum(cpu for _, cpu in runs)
+
+
+def search_count(frequency, target):
+    """The logic's count of divided edges over its window for a band at vmid, before rounding."""
+    return model_bench.SEARCH_WINDOW * frequency / target
+
+
+def search_end(frequencies, target):
+    """The band that the logic's search ends on more often, and every band that it can end on.
+
+    A trial count between 64 and 65 reads 65, and keeps its bit, in the share of
+    window phases by which it exceeds 64. Two possible bands are neighbours, the
+    slower one's count being the one in between, and the slower is taken where that
+    share is at least a half. More than two possible bands cannot be ranked this way
+    and are refused.
+    """
+    codes = model_bench.search_bands(frequencies, target)
+    if len(codes) == 1:
+        return codes[0], codes
+    slower = codes[-1]
+    count = search_count(frequencies[slower], target)
+    if len(codes) != 2 or codes[0] != slower - 1 or not model_bench.SEARCH_KEEP - 1 < count < model_bench.SEARCH_KEEP:
+        raise waveform.MeasurementError(f"the band search can end on bands {codes}, which the count cannot rank")
+    share = count - (model_bench.SEARCH_KEEP - 1)
+    return (slower if share >= 0.5 else codes[0]), codes
+
+
+def search_summary(band, codes, frequencies, target):
+    """One line on the band that the search ends on, with each possible band's count at vmid."""
+    counts = ", ".join(f"band {code} {search_count(frequencies[code], target):.2f}" for code in codes)
+    if len(codes) == 1:
+        return f"the logic's search ends on band {band} (count at vmid: {counts})"
+    return (f"the logic's search can end on bands {codes[0]} and {codes[1]} (counts at vmid: {counts}); band {band} "
+            f"is taken, on which it ends in more window phases")
 
 
 def bands_out_of_order(frequencies):
@@ -192,14 +208,6 @@ def require_band_order(frequencies, where):
             f"the bands {where} do not fall with the code, which the band search needs: " + ", ".join(
                 f"band {slow} runs at {frequencies[slow] / 1e6:.1f} MHz against {frequencies[fast] / 1e6:.1f} MHz "
                 f"in band {fast}" for fast, slow in pairs))
-
-
-def nearest_band(frequencies, target):
-    """Band code whose frequency at vmid lies closest to the target."""
-    frequencies = np.asarray(frequencies, dtype=float)
-    if frequencies.size == 0 or not np.all(np.isfinite(frequencies)):
-        raise waveform.MeasurementError("no band frequencies")
-    return int(np.argmin(np.abs(frequencies - target)))
 
 
 def voltage_for(voltages, frequencies, target):
@@ -241,57 +249,60 @@ def voltage_on_line(voltages, frequencies, target):
     return float(voltages[0] + (target - frequencies[0]) / gain), float(gain)
 
 
-def lock_point(corner, folder, target, settled=False, middle=None):
-    """vmid, the band nearest the target at vmid, the vctl that gives the target, the gain there and the tuning points.
+def lock_point(corner, folder, target, settled=False, middle=None, report=print):
+    """vmid, the band that the logic's search ends on, the vctl that gives the target, the gain there and the tuning points.
 
-    Every run is on the ring deck. settled reads three tuning points after the ring's
-    start-up drift and fits a quadratic, for a run that must start at the target itself
-    (settled_point runs them again on another deck); the likely band's points run beside
-    the band search, each deck on its own core, and run again for another band only
-    when the search ends elsewhere. Otherwise one point runs on the
-    side of vmid where the target lies (the ring slows as vctl rises), and the line
-    through it and the band search's point at vmid gives vctl and the gain, within
-    about 1% of the target; the other side runs only when that point misses the target.
-    middle is vmid where the caller has measured it already.
+    Every run is on the ring deck, and every frequency is read after the ring's
+    start-up drift. settled reads three tuning points and fits a quadratic, for a run
+    that must start at the target itself (settled_point runs them again on another
+    deck). Otherwise one point runs on the side of vmid where the target lies (the
+    ring slows as vctl rises), and the line through it and the band search's point at
+    vmid gives vctl and the gain, within about 1% of the target; the other side runs
+    only when that point misses the target. The likely band's points run beside the
+    band search, each deck on its own core, and run again for another band only when
+    the search ends elsewhere. middle is vmid where the caller has measured it
+    already; report takes the line on the search's band.
     """
     middle, cpu_total = vmid(corner, folder) if middle is None else (middle, 0.0)
-    hint = BAND_HINTS.get(corner.name, 3)
-    likely = hint[0] if np.iterable(hint) else hint
+    likely = LIKELY_BANDS.get(corner.name, 2)
     voltages = [middle - TUNING_STEP_V, middle, middle + TUNING_STEP_V]
+    indices = (0, 1, 2) if settled else (2,)
 
-    def tuning(band, points, start):
+    def tuning(band, points):
         return [lambda index=index: fixed_vctl(corner, folder, voltages[index], [band], [MEASURE_S],
-                                               f"tuning_band{band}_{index}", start) for index in points]
+                                               f"tuning_band{band}_{index}", SETTLED_START_S) for index in points]
+
+    (band, codes, frequencies, cpu), *runs = ngspice.side_by_side(
+        lambda: band_search(corner, folder, middle, target), *tuning(likely, indices))
+    cpu_total += cpu + sum(cpu for _, cpu in runs)
+    report(f"lock point: {search_summary(band, codes, frequencies, target)}")
+    if band != likely:
+        runs = ngspice.side_by_side(*tuning(band, indices))
+        cpu_total += sum(cpu for _, cpu in runs)
+    found = {index: frequency[0] for index, (frequency, _) in zip(indices, runs)}
 
     if settled:
-        (band, frequencies, cpu), *runs = ngspice.side_by_side(
-            lambda: band_search(corner, folder, middle, target, hint), *tuning(likely, (0, 1, 2), SETTLED_START_S))
-        cpu_total += cpu + sum(cpu for _, cpu in runs)
-        if band != likely:
-            runs = ngspice.side_by_side(*tuning(band, (0, 1, 2), SETTLED_START_S))
-            cpu_total += sum(cpu for _, cpu in runs)
-        tuning_hz = np.array([frequency[0] for frequency, _ in runs])
+        tuning_hz = np.array([found[index] for index in range(3)])
         volts, gain = voltage_for(voltages, tuning_hz, target)
     else:
-        band, frequencies, cpu = band_search(corner, folder, middle, target, hint)
-        cpu_total += cpu
-        found = {1: frequencies[band]}
+        found[1] = frequencies[band]
         side = 2 if found[1] > target else 0
-        frequency, cpu = tuning(band, (side,), START_S)[0]()
-        cpu_total += cpu
-        found[side] = frequency[0]
-        if min(found.values()) <= target <= max(found.values()):
-            points = sorted(found)
-            volts, gain = voltage_on_line([voltages[index] for index in points], [found[index] for index in points],
+        if side not in found:
+            frequency, cpu = tuning(band, (side,))[0]()
+            cpu_total += cpu
+            found[side] = frequency[0]
+        pair = sorted((1, side))
+        if min(found[index] for index in pair) <= target <= max(found[index] for index in pair):
+            volts, gain = voltage_on_line([voltages[index] for index in pair], [found[index] for index in pair],
                                           target)
         else:
-            other = 2 - side
-            frequency, cpu = tuning(band, (other,), START_S)[0]()
-            cpu_total += cpu
-            found[other] = frequency[0]
+            for index in sorted(set(range(3)) - set(found)):
+                frequency, cpu = tuning(band, (index,))[0]()
+                cpu_total += cpu
+                found[index] = frequency[0]
             volts, gain = voltage_for(voltages, [found[index] for index in range(3)], target)
         tuning_hz = np.array([found.get(index, np.nan) for index in range(3)])
-    return {"vmid": middle, "bands": frequencies, "band": band, "voltages": voltages,
+    return {"vmid": middle, "bands": frequencies, "band": band, "codes": codes, "voltages": voltages,
             "tuning": tuning_hz, "vctl": volts, "gain": gain, "cpu": cpu_total}
 
 

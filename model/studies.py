@@ -54,19 +54,33 @@ def response_at_lock(parameters, band, divide, reference_hz):
                          reference_hz, parameters.charge_gain(), parameters.lag_s, parameters.direct_share)
 
 
-def locked_loop(parameters, band, divide, reference_hz, error_s=0.0):
-    """A loop settled at the lock point whose first feedback edge lies error_s after the first reference edge."""
+def locked_loop(parameters, band, divide, reference_hz, error_s=0.0, start_offset_hz=0.0):
+    """A settled loop whose first feedback edge lies error_s after the first reference edge.
+
+    The ring starts start_offset_hz from the lock frequency, with the filter and the
+    lag settled at the vctl where its band runs there, so the loop must pull it back.
+    """
+    offset = finite("start_offset_hz", start_offset_hz)
     vctl = lock_vctl(parameters, band, divide, reference_hz)
+    if offset:
+        curve = parameters.curves[band]
+        vctl = curve.vctl_for(divide * reference_hz + offset, parameters.low, parameters.high)
+        if vctl is None:
+            raise ValueError(f"band {band} cannot start {offset / 1e6:+.3f} MHz from its lock frequency "
+                             f"within vmid +/- {parameters.window} V")
     period = 1 / reference_hz
     phase = divide - parameters.curves[band](vctl) * (period + error_s - parameters.divider_delay_s)
     return Loop(parameters, reference_hz, divide, band, vctl, phase_cycles=float(phase))
 
 
-def phase_step(parameters, band, divide, reference_hz, error_s, cycles):
-    """Phase errors at each reference edge after starting in lock with the feedback edge error_s late."""
+def phase_step(parameters, band, divide, reference_hz, error_s, cycles, start_offset_hz=0.0):
+    """Phase errors at each reference edge after starting with the feedback edge error_s late.
+
+    The ring starts at its lock point, or start_offset_hz from its lock frequency.
+    """
     finite("error_s", error_s)
     cycles = int(positive("cycles", cycles))
-    loop = locked_loop(parameters, band, divide, reference_hz, error_s)
+    loop = locked_loop(parameters, band, divide, reference_hz, error_s, start_offset_hz)
     loop.advance((cycles + 0.5) / reference_hz)
     return loop.phase_errors()[:cycles]
 

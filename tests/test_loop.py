@@ -34,7 +34,7 @@ def parameters():
     return model.LoopParameters(icp=16e-6, r=5.5e3, c1=64e-12, c2=3e-12, bands=[band], vmid=0.75)
 
 
-def decay(parameters, band, divide, reference_hz, error_s, cycles):
+def decay(parameters, band, divide, reference_hz, error_s, cycles, start_offset_hz=0.0):
     """A stand-in for the model's phase step: the error falls by a tenth each cycle."""
     return error_s * 0.9 ** np.arange(cycles)
 
@@ -235,6 +235,74 @@ def test_agreement_with_the_model_itself():
     measured = model.phase_step(parameters(), 0, loop.DIVIDE, 50e6, 1e-9, 61)[:60]
     assert measured[0] == pytest.approx(1e-9, abs=10e-12)
     assert loop.agreement(parameters(), measured, "settling run") < 1.0
+
+
+def test_agreement_starts_the_model_at_the_measured_frequency():
+    measured = model.phase_step(parameters(), 0, loop.DIVIDE, 50e6, 1e-9, 11, start_offset_hz=-1.6e6)[:10]
+    matched = loop.agreement(parameters(), measured, "transistors", -1.6e6)
+    on_fit = loop.agreement(parameters(), measured, "transistors")
+    flipped = loop.agreement(parameters(), measured, "transistors", 1.6e6)
+    assert matched < 1.0
+    assert 5 < on_fit < flipped
+    assert flipped == pytest.approx(2 * on_fit, rel=0.1)
+
+
+# start frequency
+def phase_table(path, frequencies, change_s, stop):
+    """A loop deck table whose phase 0 runs at the first frequency up to change_s and at the second after it."""
+    time = np.arange(0.0, stop, 2e-12)
+    cycles = np.cumsum(np.where(time < change_s, frequencies[0], frequencies[1])) * 2e-12
+    columns = {"time": time, "v(phase0)": VDD / 2 * (1 + np.sin(2 * np.pi * cycles))}
+    for name in loop.CHIP_SAVED:
+        columns.setdefault(name, np.zeros_like(time))
+    np.savetxt(path, np.column_stack(list(columns.values())), header=" ".join(columns), comments="")
+
+
+def test_start_frequency_is_read_after_the_drift(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_deck(corner, point, reference_edge, pfd_enable, stop, output, loads="whole", guesses=None):
+        decks.append((pfd_enable, stop, loads, guesses))
+        return ""
+
+    def run(deck, folder, name):
+        phase_table(tmp_path / f"{name}.txt", (796e6, 801.6e6), 20e-9, loop.START_READ_S)
+        return "", 7.0
+
+    monkeypatch.setattr(loop, "chip_deck", fake_deck)
+    monkeypatch.setattr(loop.ngspice, "run", run)
+    frequency, cpu = loop.start_frequency(Corner(), tmp_path, {}, "start_frequency", "loop", {"vctl": 0.79})
+    assert loop.START_READ_S == pytest.approx(31e-9)
+    assert decks == [(None, loop.START_READ_S, "loop", {"vctl": 0.79})]
+    assert frequency == pytest.approx(801.6e6, rel=2e-4)
+    assert cpu == 7.0
+
+
+def test_start_frequency_without_edges_fails(tmp_path, monkeypatch):
+    def run(deck, folder, name):
+        phase_table(tmp_path / f"{name}.txt", (800e6, 0.0), 20e-9, loop.START_READ_S)
+        return "", 7.0
+
+    monkeypatch.setattr(loop, "chip_deck", lambda *arguments, **keywords: "")
+    monkeypatch.setattr(loop.ngspice, "run", run)
+    with pytest.raises(waveform.MeasurementError, match="edges in the window"):
+        loop.start_frequency(Corner(), tmp_path, {}, "start_frequency", "loop", {})
+    (tmp_path / "start_frequency.txt").write_text("time v(phase0)\n0 0\n")
+    monkeypatch.setattr(loop.ngspice, "run", lambda deck, folder, name: ("", 7.0))
+    with pytest.raises(waveform.MeasurementError, match="no column"):
+        loop.start_frequency(Corner(), tmp_path, {}, "start_frequency", "loop", {})
+
+
+@pytest.mark.parametrize("measured, mhz, pct", [(801.6e6, "1.600", "0.200"), (798.4e6, "-1.600", "-0.200")])
+def test_start_difference_is_the_measured_frequency_less_the_fit(capsys, measured, mhz, pct):
+    voltages = [0.64, 0.79, 0.94]
+    tuning = [1000e6, 800e6, 640e6]
+    point = {"voltages": voltages, "tuning": tuning, "vctl": 0.79}
+    assert loop.fitted_frequency(point) == pytest.approx(800e6, rel=1e-12)
+    assert loop.fitted_frequency({**point, "vctl": 0.64}) == pytest.approx(1000e6, rel=1e-12)
+    assert loop.start_difference(measured, point) == pytest.approx(measured - 800e6, rel=1e-9)
+    printed = capsys.readouterr().out
+    assert f"start_difference_mhz = {mhz}\n" in printed and f"start_difference_pct = {pct}\n" in printed
 
 
 # plot and configuration

@@ -277,6 +277,45 @@ def test_correction_pulls_vctl_against_the_error(error):
     assert abs(loop.vctl - start) > 1e-3
 
 
+@pytest.mark.parametrize("lag", [0.0, 10e-9])
+@pytest.mark.parametrize("offset", [1e6, -1e6])
+def test_start_offset_runs_the_open_loop_that_far_from_the_lock_frequency(lag, offset):
+    loop = model.locked_loop(parameters(lag_s=lag), 3, DIVIDE, REFERENCE, 200e-12, start_offset_hz=offset)
+    assert loop.frequency() == pytest.approx(TARGET + offset, rel=1e-12)
+    assert loop.vctl == pytest.approx(VMID + offset / KVCO, rel=1e-5)
+    assert loop.node == loop.vctl == loop.lagged
+
+    # with the pump off the feedback edge moves by T times the offset over the frequency each cycle
+    loop.set_pfd_enable(False)
+    loop.advance(10.5 / REFERENCE)
+    errors = loop.phase_errors()
+    step = offset / (TARGET + offset) / REFERENCE
+    assert errors.size == 10
+    assert errors == pytest.approx(200e-12 - step * np.arange(10), abs=1e-15)
+    assert abs(step) == pytest.approx(24.97e-12, rel=1e-3)
+
+
+def test_start_offset_moves_the_closed_loop_against_its_sign():
+    p = parameters()
+    on_curve = model.phase_step(p, 3, DIVIDE, REFERENCE, 1e-9, 150)
+    assert np.array_equal(model.phase_step(p, 3, DIVIDE, REFERENCE, 1e-9, 150, start_offset_hz=0.0), on_curve)
+    faster = model.phase_step(p, 3, DIVIDE, REFERENCE, 1e-9, 150, start_offset_hz=1e6)
+    slower = model.phase_step(p, 3, DIVIDE, REFERENCE, 1e-9, 150, start_offset_hz=-1e6)
+    assert faster[0] == pytest.approx(on_curve[0], abs=0.1e-12)
+    assert slower[0] == pytest.approx(on_curve[0], abs=0.1e-12)
+    assert faster[1] - on_curve[1] == pytest.approx(-24.97e-12, rel=0.05)
+    assert slower[1] - on_curve[1] == pytest.approx(24.97e-12, rel=0.05)
+    for errors in (faster, slower):
+        assert model.lock_index(errors) is not None
+        assert abs(errors[-1]) < 1e-12
+
+
+@pytest.mark.parametrize("offset", [float("nan"), "1 MHz", 500e6, -500e6])
+def test_start_offset_garbled_or_out_of_reach_raises(offset):
+    with pytest.raises(ValueError):
+        model.phase_step(parameters(), 3, DIVIDE, REFERENCE, 1e-9, 10, start_offset_hz=offset)
+
+
 @pytest.mark.parametrize("gain, error, ratio", [
     (1.34, 20e-12, 1.34), (1.34, -20e-12, 1.34), (1.34, 1e-9, 1.01), (None, 20e-12, 1.0), (None, -20e-12, 1.0),
 ])

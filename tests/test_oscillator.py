@@ -99,16 +99,12 @@ def test_gain_at_unreachable():
         oscillator.gain_at(VOLTS, [[700e6, 650e6, 600e6, 550e6]], 800e6)
 
 
-def test_nearest_band_and_voltage():
-    assert characterise.nearest_band([900e6, 830e6, 795e6], 800e6) == 2
-    assert characterise.nearest_band([795e6, 830e6, 900e6], 800e6) == 0
+def test_voltage_for_known_line():
     volts, gain = characterise.voltage_for([0.6, 0.75, 0.9], [900e6, 800e6, 700e6], 850e6)
     assert volts == pytest.approx(0.675)
     assert gain == pytest.approx(-100e6 / 0.15)
     with pytest.raises(MeasurementError):
         characterise.voltage_for([0.6, 0.75, 0.9], [900e6, 800e6, 700e6], 950e6)
-    with pytest.raises(MeasurementError):
-        characterise.nearest_band([], 800e6)
 
 
 def test_voltage_for_follows_curvature():
@@ -146,62 +142,124 @@ def test_window_frequencies_known_steps():
 BAND_FREQUENCIES = np.array([1500e6, 1250e6, 1030e6, 850e6, 700e6, 580e6, 480e6, 400e6])
 
 
-def search_with(monkeypatch, hint, target, table=BAND_FREQUENCIES):
-    """band_search on a made-up band table; returns its result and the bands each sweep ran."""
+def search_with(monkeypatch, target, table=BAND_FREQUENCIES):
+    """band_search on a made-up band table; returns its result and each deck's vctl, bands, windows and start."""
     runs = []
 
-    def fake_sweep(corner, folder, middle, bands, name):
-        runs.append(list(bands))
+    def fake_run(corner, folder, volts, bands, windows, name, start):
+        runs.append((volts, list(bands), list(windows), start))
         return table[list(bands)], 10.0
 
-    monkeypatch.setattr(characterise, "band_sweep", fake_sweep)
-    return characterise.band_search(None, None, 0.7, target, hint), runs
+    monkeypatch.setattr(characterise, "fixed_vctl", fake_run)
+    return characterise.band_search(None, None, 0.7, target), sorted(runs, key=lambda run: run[1])
 
 
-@pytest.mark.parametrize("hint", range(8))
-def test_band_search_finds_the_nearest_band_from_any_hint(monkeypatch, hint):
-    for target, nearest in ((800e6, 3), (1600e6, 0), (300e6, 7), (760e6, 4), (1100e6, 2)):
-        (band, frequencies, cpu), runs = search_with(monkeypatch, hint, target)
-        assert band == nearest
-        assert cpu == pytest.approx(10.0 * len(runs))
-        ran = sorted(code for bands in runs for code in bands)
-        assert len(ran) == len(set(ran))
-        assert np.isfinite(frequencies[ran]).all() and np.isnan(np.delete(frequencies, ran)).all()
+def test_band_search_reads_every_band_after_the_drift(monkeypatch):
+    (band, codes, frequencies, cpu), runs = search_with(monkeypatch, 800e6)
+    settled = characterise.SETTLED_START_S
+    assert runs == [(0.7, [0, 1, 2, 3], [4e-9] * 4, settled), (0.7, [4, 5, 6, 7], [7e-9] * 4, settled)]
+    assert frequencies == pytest.approx(BAND_FREQUENCIES)
+    assert cpu == pytest.approx(20.0)
+    assert band == 3 and codes == [3]
 
 
-def test_band_search_runs_three_bands_at_a_right_hint(monkeypatch):
-    (band, _, _), runs = search_with(monkeypatch, 3, 800e6)
-    assert band == 3 and runs == [[2, 3, 4]]
-    (band, _, _), runs = search_with(monkeypatch, 0, 1600e6)
-    assert band == 0 and runs == [[0, 1]]
-    (band, _, _), runs = search_with(monkeypatch, 3, 1100e6)
-    assert band == 2 and runs == [[2, 3, 4], [1]]
+@pytest.mark.parametrize("target, expected", [
+    # the nearest band would be 4 (60 MHz off) and 2 (70 MHz off) for the first two
+    (760e6, 3), (1100e6, 1), (800e6, 3), (1300e6, 0), (680e6, 4), (2000e6, 0), (300e6, 7),
+])
+def test_band_search_ends_on_the_slowest_band_that_counts_65(monkeypatch, target, expected):
+    (band, codes, _, _), _ = search_with(monkeypatch, target)
+    assert band == expected and codes == [expected]
 
 
-def test_band_search_stops_where_the_target_lies_inside_the_run(monkeypatch):
-    # band 2 is nearest of 2 to 4 and the target lies below it, so band 1 cannot be nearer
-    (band, _, _), runs = search_with(monkeypatch, 3, 1000e6)
-    assert band == 2 and runs == [[2, 3, 4]]
-    # band 4 is nearest and the target lies above it, so band 5 cannot be nearer
-    (band, _, _), runs = search_with(monkeypatch, 3, 720e6)
-    assert band == 4 and runs == [[2, 3, 4]]
-    # beyond the run's slow end the next code out is run
-    (band, _, _), runs = search_with(monkeypatch, 3, 620e6)
-    assert band == 5 and runs == [[2, 3, 4], [5]]
+@pytest.mark.parametrize("count, expected", [(64.3, 2), (64.7, 3)])
+def test_band_search_between_two_bands_takes_the_one_read_more_often(monkeypatch, count, expected):
+    # band 3 counts between 64 and 65, so the search ends on band 3 or band 2
+    target = 64 * BAND_FREQUENCIES[3] / count
+    (band, codes, _, _), _ = search_with(monkeypatch, target)
+    assert codes == [2, 3] and band == expected
+    assert characterise.search_end(BAND_FREQUENCIES, target) == (expected, [2, 3])
+
+
+def test_search_end_refuses_what_the_count_cannot_rank():
+    # bands 2 and 3 only 1.2% apart, both counting between 64 and 65
+    frequencies = BAND_FREQUENCIES.copy()
+    frequencies[2] = 1.012 * frequencies[3]
+    target = 64 * frequencies[3] / 64.2
+    with pytest.raises(MeasurementError, match=r"can end on bands \[1, 2, 3\]"):
+        characterise.search_end(frequencies, target)
+
+
+def test_search_summary_names_every_possible_band():
+    one = characterise.search_summary(3, [3], BAND_FREQUENCIES, 800e6)
+    assert one == "the logic's search ends on band 3 (count at vmid: band 3 68.00)"
+    two = characterise.search_summary(2, [2, 3], BAND_FREQUENCIES, 64 * 850e6 / 64.3)
+    assert "can end on bands 2 and 3" in two and "band 3 64.30" in two and "band 2 is taken" in two
 
 
 def test_band_search_refuses_bands_that_do_not_fall(monkeypatch):
-    # a dead bit 2 repeats codes 0 to 3 in 4 to 7, seen as soon as codes 3 and 4 both run
+    # a dead bit 2 repeats codes 0 to 3 in 4 to 7
     dead_high = BAND_FREQUENCIES[[0, 1, 2, 3, 0, 1, 2, 3]]
     with pytest.raises(MeasurementError, match="band 4 runs at 1500.0 MHz against 850.0 MHz in band 3"):
-        search_with(monkeypatch, 3, 800e6, dead_high)
-    # the slowest first, seen in the first run
-    with pytest.raises(MeasurementError, match="band 3 runs at 700.0 MHz against 580.0 MHz in band 2"):
-        search_with(monkeypatch, 3, 800e6, BAND_FREQUENCIES[::-1])
-    # a dead bit 0, seen once the search walks onto a pair, here 0 and 1
+        search_with(monkeypatch, 800e6, dead_high)
+    with pytest.raises(MeasurementError, match="band 1 runs at 480.0 MHz against 400.0 MHz in band 0"):
+        search_with(monkeypatch, 800e6, BAND_FREQUENCIES[::-1])
+    # a dead bit 0 leaves each odd code at the even code below it
     dead_low = BAND_FREQUENCIES[[0, 0, 2, 2, 4, 4, 6, 6]]
     with pytest.raises(MeasurementError, match="band 1 runs at 1500.0 MHz against 1500.0 MHz in band 0"):
-        search_with(monkeypatch, (1, 2), 1600e6, dead_low)
+        search_with(monkeypatch, 1600e6, dead_low)
+
+
+def test_band_search_fails_with_a_deck_that_fails(monkeypatch):
+    def fake_run(corner, folder, volts, bands, windows, name, start):
+        if 5 in bands:
+            raise MeasurementError("the ring has 1 edges in the window ending at 6.6e-08 s")
+        return BAND_FREQUENCIES[list(bands)], 10.0
+
+    monkeypatch.setattr(characterise, "fixed_vctl", fake_run)
+    with pytest.raises(MeasurementError, match="1 edges"):
+        characterise.band_search(None, None, 0.7, 800e6)
+
+
+def linear_bands(bands, volts):
+    """Each band falling 1.5 times its vmid frequency a volt about 0.7 V."""
+    return BAND_FREQUENCIES[list(bands)] * (1 - 1.5 * (volts - 0.7))
+
+
+def lock_point_with(monkeypatch, corner, settled):
+    """lock_point on linear made-up bands; returns the point, each tuning deck's band, vctl and start, and the report."""
+    tuning, lines = [], []
+
+    def fake_run(corner, folder, volts, bands, windows, name, start):
+        if name.startswith("tuning"):
+            tuning.append((bands[0], round(volts, 6), start))
+        return linear_bands(bands, volts), 10.0
+
+    monkeypatch.setattr(characterise, "fixed_vctl", fake_run)
+    point = characterise.lock_point(corner, None, 800e6, settled=settled, middle=0.7, report=lines.append)
+    return point, sorted(tuning), lines
+
+
+@pytest.mark.parametrize("settled", [True, False])
+def test_lock_point_in_the_search_s_band_at_a_known_vctl(monkeypatch, settled):
+    monkeypatch.setitem(characterise.LIKELY_BANDS, "typical", 3)
+    point, tuning, lines = lock_point_with(monkeypatch, SimpleNamespace(name="typical"), settled)
+    assert point["band"] == 3 and point["codes"] == [3]
+    # 850 MHz at vmid falling 1275 MHz/V reaches 800 MHz 39.2 mV above vmid
+    assert point["vctl"] == pytest.approx(0.7 + 50 / 1275, abs=1e-6)
+    assert point["gain"] == pytest.approx(-1275e6, rel=1e-6)
+    points = [(3, 0.55), (3, 0.7), (3, 0.85)] if settled else [(3, 0.85)]
+    assert tuning == [(band, volts, characterise.SETTLED_START_S) for band, volts in points]
+    assert lines == ["lock point: the logic's search ends on band 3 (count at vmid: band 3 68.00)"]
+
+
+def test_lock_point_runs_the_search_s_band_again_when_the_likely_one_is_wrong(monkeypatch):
+    point, tuning, _ = lock_point_with(monkeypatch, SimpleNamespace(name="slow"), True)
+    assert characterise.LIKELY_BANDS["slow"] != 3
+    assert point["band"] == 3
+    assert [band for band, _, _ in tuning].count(3) == 3
+    assert [band for band, _, _ in tuning].count(characterise.LIKELY_BANDS["slow"]) == 3
+    assert point["tuning"] == pytest.approx(linear_bands([3], np.array([0.55, 0.7, 0.85])))
 
 
 def test_voltage_on_line_known_answer_in_both_orders():
@@ -224,19 +282,6 @@ def test_voltage_on_line_refuses_a_target_outside_or_a_garbled_line():
         characterise.voltage_on_line([0.6, 0.75, 0.9], [900e6, 850e6, 700e6], 800e6)
     with pytest.raises(MeasurementError):
         characterise.voltage_on_line([0.75, 0.9], [800e6, 800e6], 800e6)
-
-
-def test_band_search_runs_the_hinted_pair_first(monkeypatch):
-    # 800 MHz lies between bands 3 and 4, so the pair decides in either order
-    for hint in ((3, 4), (4, 3)):
-        (band, _, _), runs = search_with(monkeypatch, hint, 800e6)
-        assert band == 3 and runs == [[3, 4]]
-    # above the pair's fast end the next code out is run, and is not nearer here
-    (band, _, _), runs = search_with(monkeypatch, (3, 4), 900e6)
-    assert band == 3 and runs == [[3, 4], [2]]
-    # below the pair's slow end the search goes on until the target lies inside
-    (band, _, _), runs = search_with(monkeypatch, (3, 4), 450e6)
-    assert band == 6 and runs == [[3, 4], [5], [6], [7]]
 
 
 def instance_lines(bench, monkeypatch, tmp_path):

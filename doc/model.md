@@ -81,10 +81,12 @@ It prints `unity_gain_mhz`, `bandwidth_mhz` and `phase_margin_deg`, and exits wi
 
 | function | result |
 |---|---|
-| `phase_step(p, band, divide, reference_hz, error_s, cycles)` | phase errors at each reference edge, starting at the lock point with the first divided edge `error_s` late |
+| `phase_step(p, band, divide, reference_hz, error_s, cycles, start_offset_hz=0.0)` | phase errors at each reference edge, starting at the lock point with the first divided edge `error_s` late, or with the ring `start_offset_hz` from the lock frequency |
 | `relock_cycles(p, band, new_band, divide, reference_hz)` | reference cycles after a change of band code until the error stays within 40 ps for 20 cycles (None if never), and the errors |
 | `lock_index(errors)` | first reference cycle from which 20 errors in a row lie within 40 ps |
 | `lock_vctl(p, band, divide, reference_hz)` | vctl in the window at which the band runs at N times the reference |
+
+With `start_offset_hz` the loop starts settled at the vctl where the band runs that far from N times the reference, so the loop must pull the ring back to the target. This is how you start the model from a transistor run whose ring does not run exactly on the fitted curve.
 
 The relock run holds the loop at the lock point for 100 reference cycles, changes the band code half a reference period after the last of them, and counts from the next reference edge.
 
@@ -134,12 +136,15 @@ signoff sim signoff/eggtap.toml model --corner typical --samples 0
 
 ## Agreement with the transistors
 
-The `loop` bench (`benches/loop.py`) compares the model with its own lock runs. It builds the model from measurements at its corner: the ring is the lock band's quadratic fit that the settling run uses, sampled at 13 points, and the pump's table (10 ps either side of lock and 1 ns behind), R, C1, C2, the reset pulse, the PFD delay and the ring's lag come from the functions of `eggtap/model_bench.py`. Note that the settling run's behavioural ring follows vctl at once, while the model compared with it carries the transistor ring's lag. The divider delay is left at zero, because a fixed delay only adds a fraction of a nanosecond of latency once the model starts from the measured first edge. The model starts at the lock point's band and vctl with N = 16, and its first divided edge is placed at the first measured error.
+The `loop` bench (`benches/loop.py`) compares the model with its own lock runs. It builds the model from measurements at its corner: the ring is the lock band's quadratic fit that the settling run uses, sampled at 13 points, and the pump's table (10 ps either side of lock and 1 ns behind), R, C1, C2, the reset pulse, the PFD delay and the ring's lag come from the functions of `eggtap/model_bench.py`. Note that the settling run's behavioural ring follows vctl at once, while the model compared with it carries the transistor ring's lag. The divider delay is left at zero, because a fixed delay only adds a fraction of a nanosecond of latency once the model starts from the measured first edge. The model starts in the lock point's band with N = 16, and its first divided edge is placed at the first measured error.
+
+The lock point is the band that the logic's search ends on (`eggtap.characterise.lock_point`), so the transistors start from the codes that the chip would preset. Its ring is read on the transistor deck a second time, beside the ten-edge run, with the PFD held in reset, over the same window after the start-up drift as the tuning points (27 to 31 ns after the kick). The bench prints that frequency less the fit's at the lock point as `start_difference_mhz` and `start_difference_pct`. The model is compared with the transistor edges starting that far from the lock frequency. Against the settling run it starts on the fit, because the settling run's ring is the fit itself.
 
 | figure | compared run | edges |
 |---|---|---|
 | `agreement_settling_pct` | the settling run from 1 ns (transistor PFD, pump and filter around the fitted ring) | first 60 |
-| `agreement_transistors_pct` | the whole transistor deck from 1 ns | all ten |
+| `agreement_transistors_pct` | the loop deck from 1 ns, the model started at the measured frequency | all ten |
+| `agreement_transistors_on_fit_pct` | the same edges, the model started on the fit, printed for comparison | all ten |
 | `agreement_pct` | the larger of the two, and the bench names the run that sets it | |
 | `small_step_agreement_pct` | a settling run of 60 reference cycles from a 50 ps lead | first 60 |
 
@@ -212,7 +217,7 @@ The model has no noise, so it gives no jitter. The pump's mismatch and static ph
 
 ## Tests
 
-`tests/test_model.py` runs in about 8 s with `python3 -m pytest -q tests/test_model.py`. It checks the small-signal response against the hand formulas of a type-II loop, the sampling delay, the typical loop's figures and the zero-resistor fault. It also checks the filter against the matrix exponential, divided edges at a constant frequency, an edge that lands exactly on a stop time, lock from 1 ns and the sign of the correction, the charge of each compare, the window edges, preset and PFD enable, acquisition from 30% low, relock, garbled inputs and the command line.
+`tests/test_model.py` runs in about 8 s with `python3 -m pytest -q tests/test_model.py`. It checks the small-signal response against the hand formulas of a type-II loop, the sampling delay, the typical loop's figures and the zero-resistor fault. It also checks the filter against the matrix exponential, divided edges at a constant frequency, an edge that lands exactly on a stop time, lock from 1 ns and the sign of the correction, a start off the lock frequency (the drift of each edge with the pump off, and its sign in the closed loop), the charge of each compare, the window edges, preset and PFD enable, acquisition from 30% low, relock, garbled inputs and the command line.
 
 The lag tests compare the lagged copy of vctl with the matrix exponential of the three-state system (also at a lag equal to the filter's time constant), step vctl with the pump off and check the frequency and every divided edge against the closed form, check that a small lag costs 360 times the unity-gain frequency times the lag in degrees of phase margin, and check that the default of no lag leaves every edge as it was.
 
