@@ -34,8 +34,10 @@ PERIOD_S = 1 / deck.REFERENCE_HZ
 SHORT_EDGE_RUN_S = ANCHOR_AFTER_S + 4e-9
 EDGE_RUN_S = ANCHOR_AFTER_S + PERIOD_S + 1e-9
 SETTLING_EDGE_S = 5e-9
-# the ring's frequency on the transistor deck is read as the tuning points are, after its start-up drift
-START_READ_S = characterise.SETTLED_START_S + characterise.SETTLE_S + characterise.MEASURE_S
+# the ring's frequency on the transistor deck is read after its start-up drift over 16 ns, because
+# the tuning points' 4 ns window scatters by about 0.05% (0.4 MHz) at 800 MHz
+START_WINDOW_S = 16e-9
+START_READ_S = characterise.SETTLED_START_S + START_WINDOW_S
 SMALL_LEAD_S = 50e-12
 SMALL_CYCLES = 60
 # edges each comparison with the model is made over; it refuses a run that gives fewer
@@ -208,15 +210,14 @@ def power_run(corner, folder, point, name):
 def start_frequency(corner, folder, point, name, loads, guesses):
     """Phase 0's frequency on a transistor deck at a lock point's band and vctl after the ring's start-up drift.
 
-    The PFD is held in reset, as before the transistor run's first edge, and the window
-    is that of the tuning points that the lock point's fit rests on. Returns the
+    The PFD is held in reset, as before the transistor run's first edge. Returns the
     frequency and the CPU.
     """
     log, cpu = ngspice.run(chip_deck(corner, point, RESET_RELEASE_S + 2e-9, None, START_READ_S, f"{name}.txt", loads,
                                      guesses), folder, name)
     table = waveform.read_table(folder / f"{name}.txt", CHIP_SAVED)
     frequency = characterise.window_frequencies(table["time"], table["v(phase0)"], [START_READ_S],
-                                                [characterise.MEASURE_S], corner.vdd / 2)[0]
+                                                [START_WINDOW_S], corner.vdd / 2)[0]
     return float(frequency), cpu
 
 

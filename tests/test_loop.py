@@ -266,13 +266,13 @@ def test_start_frequency_is_read_after_the_drift(tmp_path, monkeypatch):
         return ""
 
     def run(deck, folder, name):
-        phase_table(tmp_path / f"{name}.txt", (796e6, 801.6e6), 20e-9, loop.START_READ_S)
+        phase_table(tmp_path / f"{name}.txt", (796e6, 801.6e6), loop.characterise.SETTLED_START_S, loop.START_READ_S)
         return "", 7.0
 
     monkeypatch.setattr(loop, "chip_deck", fake_deck)
     monkeypatch.setattr(loop.ngspice, "run", run)
     frequency, cpu = loop.start_frequency(Corner(), tmp_path, {}, "start_frequency", "loop", {"vctl": 0.79})
-    assert loop.START_READ_S == pytest.approx(31e-9)
+    assert loop.START_READ_S == pytest.approx(40e-9)
     assert decks == [(None, loop.START_READ_S, "loop", {"vctl": 0.79})]
     assert frequency == pytest.approx(801.6e6, rel=2e-4)
     assert cpu == 7.0

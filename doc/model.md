@@ -138,7 +138,7 @@ signoff sim signoff/eggtap.toml model --corner typical --samples 0
 
 The `loop` bench (`benches/loop.py`) compares the model with its own lock runs. It builds the model from measurements at its corner: the ring is the lock band's quadratic fit that the settling run uses, sampled at 13 points, and the pump's table (10 ps either side of lock and 1 ns behind), R, C1, C2, the reset pulse, the PFD delay and the ring's lag come from the functions of `eggtap/model_bench.py`. Note that the settling run's behavioural ring follows vctl at once, while the model compared with it carries the transistor ring's lag. The divider delay is left at zero, because a fixed delay only adds a fraction of a nanosecond of latency once the model starts from the measured first edge. The model starts in the lock point's band with N = 16, and its first divided edge is placed at the first measured error.
 
-The lock point is the band that the logic's search ends on (`eggtap.characterise.lock_point`), so the transistors start from the codes that the chip would preset. Its ring is read on the transistor deck a second time, beside the ten-edge run, with the PFD held in reset, over the same window after the start-up drift as the tuning points (27 to 31 ns after the kick). The bench prints that frequency less the fit's at the lock point as `start_difference_mhz` and `start_difference_pct`. The model is compared with the transistor edges starting that far from the lock frequency. Against the settling run it starts on the fit, because the settling run's ring is the fit itself.
+The lock point is the band that the logic's search ends on (`eggtap.characterise.lock_point`), so the transistors start from the codes that the chip would preset. Its ring is read on the transistor deck a second time, beside the ten-edge run, with the PFD held in reset, from 24 to 40 ns after the kick. The tuning points start after the same drift, but their 4 ns windows scatter by about 0.05% (0.4 MHz at 800 MHz), so this run takes a longer window. The bench prints that frequency less the fit's at the lock point as `start_difference_mhz` and `start_difference_pct`. The model is compared with the transistor edges starting that far from the lock frequency. Against the settling run it starts on the fit, because the settling run's ring is the fit itself.
 
 | figure | compared run | edges |
 |---|---|---|
