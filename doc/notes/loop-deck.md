@@ -42,3 +42,18 @@ Every deck spends about 13 s expanding the netlist before it starts. An iteratio
 The pre-run decks at typical and slow (band 3 at 0.730 V and band 0 at 0.744 V, built with the bench's deck builder on the kit's corner files) converged with ngspice's own stepping in 34 s and 23 s, and with `gminsteps=0` in 56 s and 33 s (at typical source stepping failed and ngspice fell back on its transient operating point). Source stepping would therefore help at fast only, and it was left, as was the narrower set of guesses, which saves about 8 s of CPU once. The transient of the ten-edge deck spends its time in the device models (a profile of its first 5 ns showed no other large item), at about 4.4 s of CPU a nanosecond at fast for 191 ns, and its step is set by the edges (14.5 ps on average over the first 5 ns against the largest step of 25 ps). No cut that keeps every deck and every figure as it is was found, so the ten-edge run on one core still sets the bench.
 
 In the CI run of commit 7ac10d6 the loop bench at fast took 1237 s of wall time, past the 20 minutes set for a bench run, against 848 s outside CI on the same code. The three loop runs started 23 minutes into the spec group beside the three duty corners and the logic bench, and the load stayed near 16 on eight cores. The pre-run ended 5 minutes after the bench started and the ten-edge run 15 minutes after that, 884 s of CPU over about 20 minutes, while the small-step run and the model's decks beside it took about 680 s of CPU. The bench needs either a cheaper deck for the ten-edge run at fast or fewer runs beside it in CI, and neither is built yet.
+
+In the CI run of commit 2be817e, whose decks beside the chain to the ten-edge run take a lower CPU priority, the loop bench at fast took 713 s of wall time. The ring deck's lock point was found after 11 s, the oscillator deck's point and the pre-run after 103 s, and the ten-edge run ended after 649 s. The small-step run and the model's values ended last, after 713 s, so the chain beside the ten-edge run now sets the bench.
+
+From commit 09f6723 the band search reads every band after the start-up drift in two decks of 52 and 64 ns, beside the lock band's three tuning points, and a 40 ns run of the loop deck for the start frequency goes beside the ten-edge run, after the power run at typical. `signoff sim signoff/eggtap.toml loop --corner fast --samples 0` on that commit, while other work held the load average at 17 to 30 on the eight cores, gave:
+
+| deck or chain | start (s) | end (s) |
+|---|---|---|
+| band search, codes 0 to 3 and 4 to 7, and the three tuning points | 2 | 57 |
+| oscillator deck's point beside the pre-run | 57 | 217 |
+| ten-edge run | 217 | 873 |
+| start frequency | 217 | 934 |
+| settling run | 217 | 1035 |
+| small-step run, then the model's values | 217 | 1167 |
+
+The bench took 1167 s of wall time and 1777 s of CPU, of which the pre-run and the ten-edge run took 758 s. The band search's decks took 49 and 55 s against 34 to 40 s for the tuning points beside them, so the new search adds about 15 s to the chain at that load. Under that load the decks at the lower priority ended up to 5 minutes after the ten-edge run, and they set the bench's time. In a CI run, where eight bench runs share the cores, the margin to 20 minutes rests on them. It has not been measured in CI yet.
