@@ -43,4 +43,17 @@ The pre-run decks at typical and slow (band 3 at 0.730 V and band 0 at 0.744 V, 
 
 In the CI run of commit 7ac10d6 the loop bench at fast took 1237 s of wall time, past the 20 minutes set for a bench run, against 848 s outside CI on the same code. The three loop runs started 23 minutes into the spec group beside the three duty corners and the logic bench, and the load stayed near 16 on eight cores. The pre-run ended 5 minutes after the bench started and the ten-edge run 15 minutes after that, 884 s of CPU over about 20 minutes, while the small-step run and the model's decks beside it took about 680 s of CPU. The bench needs either a cheaper deck for the ten-edge run at fast or fewer runs beside it in CI, and neither is built yet.
 
-Fix: every deck of every bench runs at a niceness 10 above its bench, and the loop bench's chain to the ten-edge run (the ring deck's lock point, the oscillator deck's point beside the pre-run, and the ten-edge run) runs in `eggtap.ngspice.foreground()` at the bench's own priority. The settling run, the run from 50 ps, the model's decks and the power run beside it take what the chain leaves. Unlike the machine-wide slots (the note on bench decks outnumbering the cores), nothing waits: every deck keeps running, and the kernel's scheduler weights the chain about ten to one against a deck at niceness 10. In the CI run of commit 2be817e the three ten-edge runs held about 90% of a core each while the load average read 15 to 18. The loop bench at fast reached its ten-edge run 103 s after it started and took 713 s of wall time and 1321 s of CPU (623 s for the pre-run and the ten-edge run), typical 683 s and slow 651 s, with the same figures as before. The spec group took 1820 s against 2597 s in the CI run of commit 7ac10d6, and no other bench run took more than 652 s.
+Fix: every deck of every bench runs at a niceness 10 above its bench, and the loop bench's chain to the ten-edge run (the ring deck's lock point, the oscillator deck's point beside the pre-run, and the ten-edge run) runs in `eggtap.ngspice.foreground()` at the bench's own priority. The settling run, the run from 50 ps, the model's decks and the power run beside it take what the chain leaves. Unlike the machine-wide slots (the note on bench decks outnumbering the cores), nothing waits: every deck keeps running, and the kernel's scheduler weights the chain about ten to one against a deck at niceness 10. In the CI run of commit 2be817e the three ten-edge runs held about 90% of a core each while the load average read 15 to 18. The loop bench at fast reached its ten-edge run 103 s after it started and took 713 s of wall time and 1321 s of CPU (623 s for the pre-run and the ten-edge run), typical 683 s and slow 651 s, with the same figures as before. The spec group took 1820 s against 2597 s in the CI run of commit 7ac10d6, and no other bench run took more than 652 s. In that run the ten-edge run ended after 649 s, and the small-step run and the model's values beside it ended last, after 713 s, so the chain beside the ten-edge run set the bench.
+
+From commit 09f6723 the band search reads every band after the start-up drift in two decks of 52 and 64 ns, beside the lock band's three tuning points, and a 40 ns run of the loop deck for the start frequency goes beside the ten-edge run, after the power run at typical. `signoff sim signoff/eggtap.toml loop --corner fast --samples 0` on that commit, while other work held the load average at 17 to 30 on the eight cores, gave:
+
+| deck or chain | start (s) | end (s) |
+|---|---|---|
+| band search, codes 0 to 3 and 4 to 7, and the three tuning points | 2 | 57 |
+| oscillator deck's point beside the pre-run | 57 | 217 |
+| ten-edge run | 217 | 873 |
+| start frequency | 217 | 934 |
+| settling run | 217 | 1035 |
+| small-step run, then the model's values | 217 | 1167 |
+
+The bench took 1167 s of wall time and 1777 s of CPU, of which the pre-run and the ten-edge run took 758 s. The band search's decks took 49 and 55 s against 34 to 40 s for the tuning points beside them, so the new search adds about 15 s to the chain at that load. Under that load the decks at the lower priority ended up to 5 minutes after the ten-edge run, and they set the bench's time. In a CI run, where eight bench runs share the cores, the margin to 20 minutes rests on them. It has not been measured in CI yet.
