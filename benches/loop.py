@@ -121,8 +121,8 @@ def settling_run(corner, folder, point, cycles, name, lead=LEAD_S):
 def model_parameters(corner, folder, point):
     """Loop model values from this corner's blocks, the ring as the settling run's fit of the lock band.
 
-    The filter, the pump's charge, the PFD and the ring's lag run one after another on
-    one core, beside the transistor run, which sets the bench's time. The divider
+    The filter and the pump's charge, the PFD, and the ring's two lag decks run as
+    three jobs beside the transistor run, each job's decks one after another. The divider
     delay is left out, because the model starts from the first measured edge and a
     fixed delay then only adds a latency of a fraction of a nanosecond.
     """
@@ -139,7 +139,7 @@ def model_parameters(corner, folder, point):
     (r, c1, c2, load, offsets, charges, cpu_charge), (reset_s, pfd_delay_s, cpu_pfd), (lag, cpu_lag) = \
         ngspice.side_by_side(
             filter_and_charge, lambda: model_bench.pfd_timing(corner, folder, point["vctl"]),
-            lambda: model_bench.replica_lag(corner, folder, point["band"], point["vctl"], at_once=False), at_once=False)
+            lambda: model_bench.replica_lag(corner, folder, point["band"], point["vctl"], at_once=False))
     cpu_total = cpu_charge + cpu_pfd + cpu_lag
     for line in lines:
         print(f"loop: {line}", flush=True)
@@ -382,7 +382,7 @@ def lock_run(full):
         return 0
 
     # the transistor edges; beside them the power run and the start frequency, the settling
-    # run, and the small step with the model's values, each of the three on its own core
+    # run, the small step and the model's values, each job on its own core
     def transistors():
         with ngspice.foreground():
             return transistor_run(corner, folder, point, SHORT_CYCLES, name, pre, loads)
@@ -391,14 +391,11 @@ def lock_run(full):
         watts, cpu_power = power_run(corner, folder, point, "power") if corner.name == POWER_CORNER else (None, 0.0)
         return (watts, cpu_power), start_frequency(corner, folder, point, "start_frequency", loads, pre["solution"])
 
-    def small_step_and_model():
-        return (settling_run(corner, folder, point, SMALL_CYCLES, "small_step", SMALL_LEAD_S),
-                model_parameters(corner, folder, point))
-
     (table, reference, feedback, errors, cpu), ((watts, cpu_power), (started, cpu_start)), \
-        (settling, cpu_settling), ((small, cpu_small), (parameters, cpu_model)) = ngspice.side_by_side(
+        (settling, cpu_settling), (small, cpu_small), (parameters, cpu_model) = ngspice.side_by_side(
             transistors, power_and_start, lambda: settling_run(corner, folder, point, CYCLES, "settling"),
-            small_step_and_model)
+            lambda: settling_run(corner, folder, point, SMALL_CYCLES, "small_step", SMALL_LEAD_S),
+            lambda: model_parameters(corner, folder, point))
     cpu_total += pre["cpu"] + cpu + cpu_power + cpu_start + cpu_settling + cpu_small + cpu_model
     cpu += pre["cpu"]
 
