@@ -30,8 +30,12 @@ FINAL_PERIODS = 6
 STEP_S = 25e-12
 PERIOD_S = 1 / deck.REFERENCE_HZ
 # detector run in reference cycles: settle and a step in mode 0, a ramp down in mode 0, a ramp up in mode 1
-SETTLE_CYCLES = 1
-STEP_CYCLES = 4
+# The averager must have settled before the step and again by the last edge of the
+# step, where it may move by at most SETTLED_SHARE of the step, so that its fractions
+# are taken from the settled change and not from a level still moving at slow.
+SETTLE_CYCLES = 4
+STEP_CYCLES = 7
+SETTLED_SHARE = 0.02
 PAIR_RAMP_CYCLES = 3
 PHASE_RAMP_CYCLES = 5
 PAIR_SHARE = 0.015
@@ -59,6 +63,13 @@ DECISION_RUNS = {"balance-decisions": 0, "common-decisions": 1}
 # averaged difference 3 to 5.5 ns later was +0.8, -2.2, -9.1 and -12.7 mV.
 RELEASE_S = 4.062e-9
 DECISION_VECTORS = ["v(ref_clk)", "v(cmp)", "v(xdetector.pre_in_a)", "v(xdetector.pre_in_b)"] + PHASES
+# response runs (EGGTAP_DUTY=responses): each change that the search makes, once with
+# the input after it RESPONSE_CODE codes up and once down, on the real phases
+RESPONSE_RUN = "responses"
+RESPONSE_CODE = 8
+RESPONSE_HOLD_EDGES = 4
+RESPONSE_EDGES = 6
+RESPONSE_KINDS = ("enable", "select", "mode", "trim")
 
 
 def signed_bits(code):
@@ -184,7 +195,11 @@ def phase_curve(curves, balance):
 
 
 def search_case(curves, trips, response, balances):
-    """Input of the RTL's trim search, each pair's common curve taken at its given balance code."""
+    """Input of the RTL's trim search, each pair's common curve taken at its given balance code.
+
+    The averager starts from a zero difference when det_en rises, as both sides start
+    alike in every detector run, and not from the first trial's settled level.
+    """
     pairs = []
     for curve, balance in zip(curves, balances):
         pair = {"balance_curve_pct": curve["balance_curve_pct"], "common_curve_pct": phase_curve(curve, balance),
@@ -193,7 +208,7 @@ def search_case(curves, trips, response, balances):
             if key in curve:
                 pair[key] = curve[key]
         pairs.append(pair)
-    return {"pairs": pairs, "step_response": list(response)}
+    return {"pairs": pairs, "step_response": list(response), "start_difference_pct": 0.0}
 
 
 def detector_program(first_edge):
@@ -261,11 +276,13 @@ def detector_record(table, vdd, step, phase_ramp):
 
 
 def step_response(edges, levels_at_edges, values, step, count):
-    """Fraction of a duty step that the averaged input reaches at each of count edges after it, the last taken as 1.
+    """Fraction of a duty step that the averaged input reaches at each of count edges after it.
 
     values holds the duty over the cycle before each edge. The phases do not hold a
     clean step at the detector's inputs, so the response is solved edge by edge from
-    the duty changes of every cycle since the step.
+    the duty changes of every cycle since the step. The last edge is the settled
+    change, and the run is refused when the response still moves by more than
+    SETTLED_SHARE over that edge.
     """
     after = np.nonzero(edges > step)[0][:count]
     before = np.nonzero(edges < step)[0]
@@ -285,6 +302,9 @@ def step_response(edges, levels_at_edges, values, step, count):
     if abs(weights[-1]) < 1e-4:
         raise waveform.MeasurementError("the averager did not move with the duty step")
     response = np.array(weights) / weights[-1]
+    if count < 2 or abs(1 - response[-2]) > SETTLED_SHARE:
+        raise waveform.MeasurementError(f"the averager has not settled by edge {count} of the step: "
+                                        + " ".join(f"{value:.3f}" for value in response))
     if np.any(response < 0) or np.any(response > 1.5):
         raise waveform.MeasurementError("the step response leaves 0 to 1.5 of the step: "
                                         + " ".join(f"{value:.3f}" for value in response))
@@ -489,7 +509,7 @@ def decisions(corner, folder, point, codes, found, response, mode, half=False):
     Each pair's runs share one deck, because the ring's kick depends on the pair.
     Returns the disagreements and the CPU.
     """
-    pairs, _, _ = load_case(folder / "trim_input.json")
+    pairs = load_case(folder / "trim_input.json")[0]
     trials = decision_trials(codes, found, mode, half)
     groups = [[trial for trial in trials if trial["pair"] == pair] for pair in range(4)]
     runs = ngspice.side_by_side(*[lambda group=group, pair=pair: decision_run(
@@ -519,13 +539,162 @@ def decisions(corner, folder, point, codes, found, response, mode, half=False):
     return disagreements, cpu
 
 
+def response_states(kind, sign):
+    """The detector's controls before and after one change of a response run.
+
+    Each state holds det_en, sel, mode and every pair's (balance, common). The run of
+    either sign starts alike, so that only the input after the change differs.
+    """
+    code = sign * RESPONSE_CODE
+    zero = [(0, 0)] * 4
+    if kind == "enable":
+        codes = [(code, 0)] + zero[1:]
+        return {"det_en": 0, "sel": 0, "mode": 0, "codes": codes}, {"det_en": 1, "sel": 0, "mode": 0, "codes": codes}
+    if kind == "trim":
+        return ({"det_en": 1, "sel": 0, "mode": 0, "codes": zero},
+                {"det_en": 1, "sel": 0, "mode": 0, "codes": [(code, 0)] + zero[1:]})
+    if kind == "mode":
+        # the common code moves phase k and phase k+4 together, so mode 0 sees no change
+        codes = [(0, code)] + zero[1:]
+        return {"det_en": 1, "sel": 0, "mode": 0, "codes": codes}, {"det_en": 1, "sel": 0, "mode": 1, "codes": codes}
+    if kind == "select":
+        # as the search leaves a pair's common trim for the next pair's balance trim
+        codes = [(0, 0), (code, 0), (0, 0), (0, 0)]
+        return {"det_en": 1, "sel": 0, "mode": 1, "codes": codes}, {"det_en": 1, "sel": 1, "mode": 0, "codes": codes}
+    raise ValueError(f"{kind} is not a kind of change")
+
+
+def response_times(kind):
+    """det_en's rise, the first reference edge, the change, the edges read after it and the end of a response run."""
+    start, first, _ = decision_stop(0)
+    held = 0 if kind == "enable" else RESPONSE_HOLD_EDGES
+    change = start + held * PERIOD_S
+    edges = [first + (held + index) * PERIOD_S for index in range(RESPONSE_EDGES)]
+    return start, first, change, edges, edges[-1] + DECISION_SETTLE_S + 0.1e-9
+
+
+def state_levels(corner, state):
+    """Bit of every control pin in one state of a response run."""
+    bits = {"det_en": state["det_en"], "sel1": state["sel"] >> 1, "sel0": state["sel"] & 1, "mode": state["mode"]}
+    for pair, (balance, common) in enumerate(state["codes"]):
+        for bit in range(5):
+            bits[f"trim{pair}_{bit}"] = (signed_bits(balance) >> bit) & 1
+            bits[f"common{pair}_{bit}"] = (signed_bits(common) >> bit) & 1
+        bits[f"trim{pair}_half"] = 0
+        bits[f"common{pair}_half"] = 0
+    return bits
+
+
+def response_run(corner, folder, point, kind, sign):
+    """Averaged difference of the preamp inputs over the ring period before each edge after one change (mV).
+
+    Returns the levels before the change and at each edge after it, cmp after each
+    of those edges and the CPU.
+    """
+    name = f"response_{kind}_{'up' if sign > 0 else 'down'}"
+    before, after = response_states(kind, sign)
+    start, first, change, edges, stop = response_times(kind)
+    bench = deck.DetectorOscillator(corner, f"EGGTAP detector response to {kind}, {name}, band {point['band']}")
+    characterise.hold_codes(bench, band=point["band"])
+    old, new = state_levels(corner, before), state_levels(corner, after)
+    for pin in old:
+        if old[pin] == new[pin]:
+            bench.control(pin, old[pin])
+        else:
+            bench.step(pin, [(0.0, old[pin]), (change - deck.EDGE_S / 2, new[pin])])
+    if kind != "enable":
+        bench.step("det_en", [(0.0, 0), (start - deck.EDGE_S / 2, 1)])
+    bench.drive_vctl([(0.0, point["vctl"])])
+    bench.kick(characterise.RING_KICK)
+    for node in AVERAGER_NODES:
+        bench.start_at(f"xdetector.{node}", corner.vdd / 2)
+    bench.reference(first)
+    lines = deck.transient(bench.initial, DECISION_VECTORS, stop, STEP_S, f"{name}.txt")
+    log, cpu = ngspice.run("\n".join(bench.netlist() + lines) + "\n", folder, name)
+    table = waveform.read_table(folder / f"{name}.txt", DECISION_VECTORS)
+    time = table["time"]
+    difference = table["v(xdetector.pre_in_a)"] - table["v(xdetector.pre_in_b)"]
+    found = waveform.rising_edges(time, table["v(ref_clk)"], corner.vdd / 2)
+    if found.size < len(edges) or np.max(np.abs(found[-len(edges):] - edges)) > 0.2e-9:
+        raise waveform.MeasurementError(f"{name}: the reference edges do not fall where the run placed them")
+
+    def mean_before(instant):
+        grid = np.linspace(instant - 1 / TARGET_HZ, instant, 401)
+        return 1e3 * float(np.mean(waveform.samples_at(time, difference, grid)[:-1]))
+
+    levels = [mean_before(edge) for edge in edges]
+    decisions = [int(level > corner.vdd / 2) for level in
+                 waveform.samples_at(time, table["v(cmp)"], np.asarray(edges) + DECISION_SETTLE_S)]
+    return {"before": mean_before(change), "levels": levels, "decisions": decisions}, cpu
+
+
+def response_fractions(up, down):
+    """Share of the settled change reached at each edge, from the run that moves the input up and the one that moves it down.
+
+    up and down are the averaged levels at each edge after the change, the last taken
+    as settled. The runs start alike, so their difference is the response to the
+    change of input alone. Returns the fractions, the part of the level that both runs
+    share less its settled value at each edge (the same units as the levels), and the
+    change of the fraction over the last edge, which shows how well the last edge has
+    settled.
+    """
+    up = np.asarray(up, dtype=float)
+    down = np.asarray(down, dtype=float)
+    if up.ndim != 1 or up.shape != down.shape or up.size < 3:
+        raise waveform.MeasurementError("a response needs the same three or more edges in both runs")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise waveform.MeasurementError("a response level is not a number")
+    settled = up[-1] - down[-1]
+    if settled <= 0.0:
+        raise waveform.MeasurementError(f"the run that moves the input up settles {settled:+.3f} against the run "
+                                        "that moves it down, so the input or the detector is the wrong way round")
+    fractions = (up - down) / settled
+    shared = (up + down) / 2 - (up[-1] + down[-1]) / 2
+    return fractions, shared, float(fractions[-1] - fractions[-2])
+
+
+def responses(corner, folder, point):
+    """Each kind of change on the real phases, both ways; prints the fractions at every edge and returns them."""
+    jobs = [lambda kind=kind: [response_run(corner, folder, point, kind, sign) for sign in (1, -1)]
+            for kind in RESPONSE_KINDS]
+    runs = ngspice.side_by_side(*jobs)
+    cpu = sum(cpu for pair in runs for _, cpu in pair)
+    found = {}
+    for kind, ((up, _), (down, _)) in zip(RESPONSE_KINDS, runs):
+        fractions, shared, last = response_fractions(up["levels"], down["levels"])
+        change = (up["levels"][-1] - down["levels"][-1]) / 2
+        print(f"duty: response to {kind}: settled change {up['before']:+.2f} to {up['levels'][-1]:+.2f} mV and "
+              f"{down['before']:+.2f} to {down['levels'][-1]:+.2f} mV; fractions "
+              + " ".join(f"{value:.4f}" for value in fractions)
+              + f"; shared part " + " ".join(f"{value:+.2f}" for value in shared)
+              + f" mV ({np.max(np.abs(shared)) / abs(change) * 100:.1f}% of half the change at most); "
+              f"last edge moved {last * 100:+.2f}% of the change; cmp up {up['decisions']}, down {down['decisions']}",
+              flush=True)
+        for index, value in enumerate(fractions, start=1):
+            print(f"response_{kind}_edge{index} = {value:.4f}")
+        for index, value in enumerate(shared, start=1):
+            print(f"response_{kind}_shared_edge{index}_mv = {value:.3f}")
+        found[kind] = fractions
+    print(f"duty: response runs, {2 * len(RESPONSE_KINDS)} decks ({cpu:.0f} s)", flush=True)
+    return found, cpu
+
+
 def main():
     run = os.environ.get("EGGTAP_DUTY", "")
-    if run not in ("", *DECISION_RUNS):
+    if run not in ("", RESPONSE_RUN, *DECISION_RUNS):
         raise SystemExit(f"EGGTAP_DUTY={run} is not a run of the duty bench")
     corner = ngspice.Corner()
     folder = corner.folder
     print(f"duty: corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C, seed '{corner.seed}'", flush=True)
+
+    # the detector's response to each change, without the search
+    if run == RESPONSE_RUN:
+        point = characterise.lock_point(corner, folder, TARGET_HZ)
+        print(f"duty: band {point['band']}, vctl {point['vctl']:.4f} V for 800 MHz ({point['cpu']:.0f} s)",
+              flush=True)
+        _, cpu = responses(corner, folder, point)
+        print(f"cpu_s = {point['cpu'] + cpu:.0f}")
+        return 0
 
     # band and vctl for 800 MHz, then the trim curves of every pair; the detector's run,
     # which needs no lock point, beside them on its own core

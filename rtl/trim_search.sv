@@ -1,6 +1,11 @@
 // Duty trim search
 
-module trim_search (
+module trim_search #(
+    // edge after a change on which cmp is sampled, and the same for the first
+    // trial of each search, which follows det_en rising or a change of sel or mode
+    parameter int unsigned READ_EDGE       = 3,
+    parameter int unsigned FIRST_READ_EDGE = 3
+) (
     input  logic            clk,
     input  logic            reset_n,
     input  logic            start,
@@ -22,13 +27,16 @@ module trim_search (
 
     logic       busy;
     logic [2:0] bit_index;
-    logic [1:0] wait_count;
+    logic [3:0] wait_count;
+    logic       first_trial;
+    logic [3:0] last_wait;
     logic [4:0] code;
     logic [4:0] decided;
     logic [4:0] rounded;
     logic       rounding;
 
     assign code = mode ? common[sel] : balance[sel];
+    assign last_wait = first_trial ? 4'(FIRST_READ_EDGE - 1) : 4'(READ_EDGE - 1);
 
     // The rounding step follows bit 0, where bit_index wraps to 7. The code
     // goes up one unless the half step already trips cmp, and stops at +15.
@@ -57,7 +65,8 @@ module trim_search (
             done        <= 1'b0;
             fail        <= 1'b0;
             bit_index   <= 3'd4;
-            wait_count  <= 2'd0;
+            wait_count  <= 4'd0;
+            first_trial <= 1'b0;
         end else if (abort) begin
             trim_half   <= '0;
             common_half <= '0;
@@ -75,14 +84,16 @@ module trim_search (
             done       <= 1'b0;
             fail       <= 1'b0;
             bit_index  <= 3'd4;
-            wait_count <= 2'd0;
+            wait_count <= 4'd0;
+            first_trial <= 1'b1;
         end else if (busy) begin
-            // The detector decides on the second edge after a change and cmp
-            // moves just after it, so cmp is sampled on the third edge.
-            if (wait_count != 2'd2) begin
-                wait_count <= wait_count + 2'd1;
+            // The detector decides on the edge before the read edge and cmp
+            // moves just after it.
+            if (wait_count != last_wait) begin
+                wait_count <= wait_count + 4'd1;
             end else begin
-                wait_count <= 2'd0;
+                wait_count  <= 4'd0;
+                first_trial <= rounding;
 
                 if (!rounding) begin
                     // store the decision

@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import duty  # noqa: E402
+from eggtap import deck  # noqa: E402
 from eggtap.waveform import MeasurementError  # noqa: E402
 
 
@@ -99,28 +100,44 @@ def test_search_case_fields():
     assert case["pairs"][1]["common_curve_pct"][16] == pytest.approx(50 - 0.2 * 3)
     assert case["pairs"][3]["half_common_pct"] == pytest.approx(0.125)
     assert case["step_response"] == [0.6, 0.9, 1.0]
+    assert case["start_difference_pct"] == 0.0
+
+
+SETTLING = [0.6, 0.9, 0.97, 0.993, 0.999, 1.0]
 
 
 def test_step_response_known_answer():
     print("duty test: step response of a known averager behind a clean step")
-    edges = np.arange(6) * 20e-9
-    values = np.array([-3.0, -3.0, 3.0, 3.0, 3.0, 3.0])
-    levels = 0.018 * duty.lagged(values, [0.6, 0.9, 0.98, 1.0]) + 0.004
-    response = duty.step_response(edges, levels, values, 25e-9, 4)
-    assert response == pytest.approx([0.6, 0.9, 0.98, 1.0])
-    falling = duty.step_response(edges, -levels, -values, 25e-9, 4)
-    assert falling == pytest.approx([0.6, 0.9, 0.98, 1.0])
+    edges = np.arange(8) * 20e-9
+    values = np.array([-3.0, -3.0] + [3.0] * 6)
+    levels = 0.018 * duty.lagged(values, SETTLING) + 0.004
+    response = duty.step_response(edges, levels, values, 25e-9, 6)
+    assert response == pytest.approx(SETTLING)
+    falling = duty.step_response(edges, -levels, -values, 25e-9, 6)
+    assert falling == pytest.approx(SETTLING)
 
 
 def test_step_response_removes_an_uneven_step():
     print("duty test: a duty that overshoots after the step leaves the averager's own response")
-    edges = np.arange(7) * 20e-9
-    values = np.array([-5.0, -5.0, 3.8, 1.3, 1.3, 1.3, 1.3])
-    levels = 0.018 * duty.lagged(values, [0.7, 0.95, 0.99, 1.0])
-    response = duty.step_response(edges, levels, values, 25e-9, 4)
-    assert response == pytest.approx([0.7, 0.95, 0.99, 1.0])
-    apparent = (levels[2:6] - levels[1]) / (levels[5] - levels[1])
+    edges = np.arange(8) * 20e-9
+    values = np.array([-5.0, -5.0, 3.8, 1.3, 1.3, 1.3, 1.3, 1.3])
+    levels = 0.018 * duty.lagged(values, SETTLING)
+    response = duty.step_response(edges, levels, values, 25e-9, 6)
+    assert response == pytest.approx(SETTLING)
+    apparent = (levels[2:8] - levels[1]) / (levels[7] - levels[1])
     assert apparent[0] > 0.75
+
+
+def test_step_response_refuses_an_averager_still_moving():
+    print("duty test: a response that still moves at its last edge is refused, not taken as settled")
+    edges = np.arange(6) * 20e-9
+    values = np.array([-3.0, -3.0] + [3.0] * 4)
+    slow = [0.68, 0.92, 0.98, 1.0]
+    levels = 0.018 * duty.lagged(values, slow)
+    with pytest.raises(MeasurementError, match="not settled"):
+        duty.step_response(edges, levels, values, 25e-9, 3)
+    settled = duty.step_response(edges, levels, values, 25e-9, 4)
+    assert settled == pytest.approx(slow)
 
 
 def test_step_response_rejects_bad_runs():
@@ -135,6 +152,68 @@ def test_step_response_rejects_bad_runs():
         duty.step_response(edges, np.array([0.1, 0.1, 0.5, 0.1, 0.2, 0.2]), values, 25e-9, 4)
     with pytest.raises(MeasurementError):
         duty.step_response(edges, np.linspace(0.1, 0.2, 6), np.zeros(6), 25e-9, 4)
+
+
+def test_response_fractions_known_answer():
+    print("duty test: fractions of a change from two runs that share a kick")
+    fractions = np.array([0.55, 0.85, 0.96, 0.99, 1.0])
+    kick = np.array([6.0, 2.0, 0.5, 0.1, 0.0])
+    up = 1.5 + kick + 40.0 * fractions
+    down = 1.5 + kick - 40.0 * fractions
+    found, shared, last = duty.response_fractions(up, down)
+    assert found == pytest.approx(fractions)
+    assert shared == pytest.approx(kick)
+    assert last == pytest.approx(0.01)
+
+    # unequal changes either way give the same fractions
+    found, _, _ = duty.response_fractions(1.5 + 70.0 * fractions, 1.5 - 10.0 * fractions)
+    assert found == pytest.approx(fractions)
+
+
+def test_response_fractions_refuse_swapped_or_broken_runs():
+    print("duty test: swapped runs, unequal lengths, too few edges and a missing level fail")
+    up, down = np.array([20.0, 35.0, 40.0]), np.array([-20.0, -35.0, -40.0])
+    with pytest.raises(MeasurementError, match="wrong way round"):
+        duty.response_fractions(down, up)
+    with pytest.raises(MeasurementError):
+        duty.response_fractions(up, down[:2])
+    with pytest.raises(MeasurementError):
+        duty.response_fractions(up[:2], down[:2])
+    with pytest.raises(MeasurementError):
+        duty.response_fractions(np.array([20.0, np.nan, 40.0]), down)
+
+
+@pytest.mark.parametrize("kind", duty.RESPONSE_KINDS)
+def test_response_states_differ_only_after_the_change(kind):
+    print(f"duty test: the two runs of the {kind} response start alike and part after the change")
+    before_up, after_up = duty.response_states(kind, 1)
+    before_down, after_down = duty.response_states(kind, -1)
+    changed = {key for key in before_up if before_up[key] != after_up[key]}
+    expected = {"enable": {"det_en"}, "trim": {"codes"}, "mode": {"mode"}, "select": {"sel", "mode"}}
+    assert changed == expected[kind]
+    if kind == "enable":
+        assert before_up["det_en"] == before_down["det_en"] == 0
+    else:
+        # The pair selected before the change holds the same balance code in both
+        # runs, and a common code, which mode 0 does not see, only in the mode runs.
+        up_codes, down_codes = before_up["codes"][before_up["sel"]], before_down["codes"][before_down["sel"]]
+        assert up_codes[0] == down_codes[0]
+        assert (up_codes[1] != down_codes[1]) == (kind == "mode")
+        assert before_up["mode"] == before_down["mode"]
+    assert after_up["det_en"] == 1
+    code = after_up["codes"][after_up["sel"]][0 if kind != "mode" else 1]
+    assert code == duty.RESPONSE_CODE
+    assert after_down["codes"][after_down["sel"]][0 if kind != "mode" else 1] == -duty.RESPONSE_CODE
+
+
+def test_response_times_read_after_the_change():
+    print("duty test: each response run reads its edges after the change, the first one a period on")
+    for kind in duty.RESPONSE_KINDS:
+        start, first, change, edges, stop = duty.response_times(kind)
+        assert len(edges) == duty.RESPONSE_EDGES
+        assert edges[0] - change == pytest.approx(duty.PERIOD_S - duty.CODE_CHANGE_S)
+        assert stop > edges[-1] + duty.DECISION_SETTLE_S
+        assert (change == start) == (kind == "enable")
 
 
 def test_lagged_follows_the_step_response():
@@ -459,3 +538,69 @@ def test_decisions_script_reads_each_figure():
     assert script.figures(text, "cpu_s") == [2343.0]
     assert script.figures(text.replace("decision_disagreements = 2", "decision_disagreements = two"),
                           "decision_disagreements") == []
+
+
+def fake_response_run(monkeypatch, tmp_path, kind, sign, averaged):
+    """response_run on a faked ngspice that writes the given averaged difference; returns the reading and the deck."""
+    from types import SimpleNamespace
+    from eggtap import ngspice
+    monkeypatch.setattr(deck, "bench_loads", lambda corner: tmp_path / "bench_loads.spice")
+    corner = SimpleNamespace(vdd=1.8, includes=lambda top=None: "* includes")
+    point = {"band": 2, "vctl": 0.79}
+    _, first, _, edges, stop = duty.response_times(kind)
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        time = np.arange(0, stop, 10e-12)
+        columns = {"v(ref_clk)": square(time, duty.PERIOD_S, first, 0.5),
+                   "v(cmp)": cmp_wave(time, edges, [1] * len(edges)),
+                   "v(xdetector.pre_in_a)": 0.9 + averaged(time) / 2, "v(xdetector.pre_in_b)": 0.9 - averaged(time) / 2}
+        columns.update({vector: square(time, 1 / duty.TARGET_HZ, 1e-9, 0.5) for vector in duty.PHASES})
+        header = ["time"] + duty.DECISION_VECTORS
+        rows = np.column_stack([time] + [columns[vector] for vector in duty.DECISION_VECTORS])
+        np.savetxt(Path(folder) / f"{name}.txt", rows, header=" ".join(header), comments="")
+        return "", 12.0
+
+    monkeypatch.setattr(ngspice, "run", run)
+    reading, cpu = duty.response_run(corner, tmp_path, point, kind, sign)
+    assert cpu == 12.0
+    return reading, decks[0], edges
+
+
+def test_response_run_reads_the_mean_before_each_edge(monkeypatch, tmp_path):
+    print("duty test: a response run steps only the changed pins and reads the level over the period before each edge")
+    _, _, change, _, _ = duty.response_times("trim")
+    settled = 0.04
+    # a first-order averager with 10 ns and an 800 MHz ripple of 3 mV, which the mean removes
+    averaged = lambda time: (settled * (1 - np.exp(-np.clip(time - change, 0, None) / 10e-9)) * (time > change)
+                             + 0.003 * np.sin(2 * np.pi * duty.TARGET_HZ * time))
+    reading, text, edges = fake_response_run(monkeypatch, tmp_path, "trim", 1, averaged)
+    expected = [1e3 * settled * (1 - np.exp(-(edge - change) / 10e-9)) for edge in edges]
+    mean_shift = 1e3 * settled * (np.exp(1.25e-9 / 10e-9) - 1) / (1.25e-9 / 10e-9) - 1e3 * settled
+    assert reading["levels"] == pytest.approx(np.array(expected) - mean_shift * np.exp(-(np.array(edges) - change) / 10e-9),
+                                              abs=0.05)
+    assert abs(reading["before"]) < 0.05
+    assert reading["decisions"] == [1] * len(edges)
+
+    # only the changed bit of pair 0's balance code and det_en are stepped
+    stepped = sorted(line.split()[0][1:] for line in text.splitlines() if line.startswith("v") and " pwl(" in line
+                     and "_drive" in line)
+    assert stepped == ["det_en", "trim0_3"]
+    # code 0 then +8: bit 3 rises at the change
+    line = next(line for line in text.splitlines() if line.startswith("vtrim0_3 "))
+    assert f"{change + deck.EDGE_S / 2:.4e} 1.8" in line
+
+
+def test_response_run_refuses_misplaced_edges(monkeypatch, tmp_path):
+    print("duty test: a response run whose reference edges fall elsewhere fails")
+    _, _, _, edges, _ = duty.response_times("mode")
+    original = duty.response_times
+
+    def shifted(kind):
+        start, first, change, edges, stop = original(kind)
+        return start, first, change, [edge + 1e-9 for edge in edges], stop
+
+    monkeypatch.setattr(duty, "response_times", shifted)
+    with pytest.raises(MeasurementError, match="reference edges"):
+        fake_response_run(monkeypatch, tmp_path, "mode", 1, lambda time: 0.01 + 0 * time)

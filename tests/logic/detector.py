@@ -105,25 +105,48 @@ class Pair:
         return self.difference(balance) + half_difference - self.trip_offset[0]
 
 
-class Averager:
-    """Linear averager given by the fraction of a step reached at each rising reference edge."""
+KINDS = ("step", "enable", "select", "mode")
 
-    def __init__(self, step_response):
-        if not isinstance(step_response, list) or not step_response:
-            raise InputError("step_response: expected a list of fractions at the 1st, 2nd, ... edge")
-        self.step = [_number(item, f"step_response[{index}]") for index, item in enumerate(step_response)]
-        if any(not 0.0 <= item <= 1.5 for item in self.step):
-            raise InputError("step_response: fractions must lie between 0 and 1.5")
+
+def _response(value, where):
+    if not isinstance(value, list) or not value:
+        raise InputError(f"{where}: expected a list of fractions at the 1st, 2nd, ... edge")
+    fractions = [_number(item, f"{where}[{index}]") for index, item in enumerate(value)]
+    if any(not 0.0 <= item <= 1.5 for item in fractions):
+        raise InputError(f"{where}: fractions must lie between 0 and 1.5")
+    return fractions
+
+
+class Averager:
+    """Linear averager given by the fraction of a change reached at each rising reference edge.
+
+    Each kind of change (a code or input step, det_en rising, a change of sel or of
+    mode) has its own fractions of the settled change, and a change older than its
+    list counts in full. Without a start level the averager is taken as settled at
+    its first input.
+    """
+
+    def __init__(self, step_response, responses=None, start=None):
+        self.step = _response(step_response, "step_response")
+        self.responses = {kind: self.step for kind in KINDS}
+        for kind, fractions in (responses or {}).items():
+            if kind not in KINDS:
+                raise InputError(f"responses: {kind!r} is not one of {', '.join(KINDS)}")
+            self.responses[kind] = _response(fractions, f"responses.{kind}")
+        self.start = None if start is None else _number(start, "start")
         self.settled = None
         self.changes = []
 
-    def edge(self, value):
+    def edge(self, value, kind="step"):
         """Averager state at a rising edge, for the input held since the previous edge."""
+        if kind not in KINDS:
+            raise InputError(f"{kind!r} is not a kind of change")
         if self.settled is None:
-            self.settled = value
-            self.last = value
+            self.settled = value if self.start is None else self.start
+            self.last = self.settled
+            kind = "enable"
         if value != self.last:
-            self.changes.append([0, value - self.last])
+            self.changes.append([0, value - self.last, self.responses[kind]])
             self.last = value
 
         # age every change and fold the settled ones into the base
@@ -131,27 +154,48 @@ class Averager:
         keep = []
         for change in self.changes:
             change[0] += 1
-            if change[0] > len(self.step):
+            fractions = change[2]
+            if change[0] > len(fractions):
                 self.settled += change[1]
                 state += change[1]
             else:
-                state += change[1] * self.step[change[0] - 1]
+                state += change[1] * fractions[change[0] - 1]
                 keep.append(change)
         self.changes = keep
         return state
 
 
 class Detector:
-    """Forms cmp at each rising reference edge from the pair, mode and codes held before it."""
+    """Forms cmp at each rising reference edge from the pair, mode and codes held before it.
 
-    def __init__(self, pairs, step_response):
+    start_difference is the averaged difference in % of duty when det_en rises, in the
+    units of the pair compare before its trip offset; None takes the averager as settled
+    at its first input.
+    """
+
+    def __init__(self, pairs, step_response, responses=None, start_difference=None):
         self.pairs = pairs
-        self.averager = Averager(step_response)
+        self.start_difference = start_difference
+        self.averager = None
+        self.responses = responses
+        self.step_response = step_response
+        self.held = None
 
     def edge(self, sel, mode, balance, common, trim_half=0, common_half=0):
         pair = self.pairs[sel]
         value = pair.detector_input(mode, balance, common, trim_half, common_half)
-        return 1 if self.averager.edge(value) > 0.0 else 0
+        if self.averager is None:
+            start = None
+            if self.start_difference is not None:
+                start = self.start_difference - pair.trip_offset[mode]
+            self.averager = Averager(self.step_response, self.responses, start)
+        kind = "step"
+        if self.held is not None and sel != self.held[0]:
+            kind = "select"
+        elif self.held is not None and mode != self.held[1]:
+            kind = "mode"
+        self.held = (sel, mode)
+        return 1 if self.averager.edge(value, kind) > 0.0 else 0
 
 
 def load_case(path):
@@ -169,8 +213,14 @@ def load_case(path):
     if not isinstance(data["pairs"], list) or len(data["pairs"]) != 4:
         raise InputError(f"{path}: expected 4 pairs")
     pairs = [Pair(item, f"pairs[{index}]") for index, item in enumerate(data["pairs"])]
-    Averager(data["step_response"])
+    responses = data.get("responses", {})
+    if not isinstance(responses, dict):
+        raise InputError(f"{path}: responses: expected an object of fractions for each kind of change")
+    start = data.get("start_difference_pct")
+    if start is not None:
+        start = _number(start, "start_difference_pct")
+    Averager(data["step_response"], responses, start)
     delay = _number(data.get("cmp_delay_ps", 300.0), "cmp_delay_ps")
     if not 0.0 < delay < 10000.0:
         raise InputError("cmp_delay_ps: expected a delay between 0 and 10000 ps")
-    return pairs, data["step_response"], delay
+    return pairs, data["step_response"], delay, responses, start

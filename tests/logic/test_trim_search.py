@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from tests.logic import trim_search
-from tests.logic.detector import Averager, InputError, load_case
+from tests.logic.detector import Averager, Detector, InputError, Pair, load_case
 from tests.logic.simulation import patched_rtl
 
 FAULTS = Path(__file__).resolve().parents[1] / "faults"
@@ -52,6 +52,63 @@ def test_averager_follows_step_response():
     assert averager.edge(-1.0) == pytest.approx(1.0 - 2 * 0.82)
     assert averager.edge(-1.0) == pytest.approx(1.0 - 2 * 0.999)
     assert averager.edge(-1.0) == pytest.approx(-1.0)
+
+
+def test_averager_starts_from_the_given_level():
+    # from a zero difference, not settled at the first input
+    averager = Averager([0.5, 0.9], start=0.0)
+    assert [averager.edge(2.0) for _ in range(3)] == pytest.approx([1.0, 1.8, 2.0])
+    settled = Averager([0.5, 0.9])
+    assert settled.edge(2.0) == pytest.approx(2.0)
+
+
+def test_averager_keeps_each_kind_of_change_apart():
+    averager = Averager([0.8], responses={"select": [0.3, 0.6, 0.95]})
+    assert averager.edge(1.0) == pytest.approx(1.0)
+    assert averager.edge(-1.0, "select") == pytest.approx(1.0 - 2 * 0.3)
+    # a code step on top of the select change, each at its own age
+    assert averager.edge(0.0, "step") == pytest.approx(1.0 - 2 * 0.6 + 0.8)
+    assert averager.edge(0.0) == pytest.approx(1.0 - 2 * 0.95 + 1.0)
+    assert averager.edge(0.0) == pytest.approx(0.0)
+
+
+def test_averager_enable_response_from_the_start():
+    averager = Averager([0.9, 1.0], responses={"enable": [0.2, 0.7]}, start=-0.3)
+    assert averager.edge(0.5) == pytest.approx(-0.3 + 0.8 * 0.2)
+    assert averager.edge(0.5) == pytest.approx(-0.3 + 0.8 * 0.7)
+    assert averager.edge(0.5) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("responses", [{"slow": [0.5]}, {"mode": []}, {"mode": [0.5, "0.9"]}, {"enable": [2.0]}])
+def test_averager_refuses_garbled_responses(responses):
+    with pytest.raises(InputError):
+        Averager([0.8], responses=responses)
+
+
+def test_detector_tells_select_and_mode_changes_from_code_steps():
+    pairs = [Pair(pair_at(point, 0.0), f"pairs[{index}]") for index, point in enumerate([-2.0, 2.0, -2.0, 2.0])]
+    # A select or mode change that has not moved the averager by the read leaves
+    # the last decision, and a code step moves it at once.
+    held = {"select": [0.0, 0.0], "mode": [0.0, 0.0]}
+    detector = Detector(pairs, [1.0], held)
+    assert detector.edge(0, 0, 0, 0) == 1
+    assert detector.edge(1, 0, 0, 0) == 1
+    assert detector.edge(1, 0, 0, 0) == 1
+    assert detector.edge(1, 0, 0, 0) == 0
+    assert detector.edge(1, 0, 4, 0) == 1
+    assert detector.edge(1, 1, 4, 0) == 1
+    assert detector.edge(1, 1, 4, -5) == 0
+
+
+def test_detector_starts_at_zero_difference_less_the_trip():
+    data = pair_at(-1.0, 0.0)
+    data["trip_offset_pct"] = [0.3, 0.0]
+    # code 0 lies 0.6% above the balance point, 0.3% above the trip
+    pairs = [Pair(data, "pair") for _ in range(4)]
+    slow = Detector(pairs, [0.4, 0.45], start_difference=0.0)
+    assert [slow.edge(0, 0, 0, 0) for _ in range(3)] == [0, 0, 1]
+    settled = Detector(pairs, [0.5, 0.9])
+    assert settled.edge(0, 0, 0, 0) == 1
 
 
 def test_search_finds_known_codes(tmp_path):
@@ -143,7 +200,7 @@ def test_second_edge_read_is_caught(tmp_path, step_response):
 
 
 @pytest.mark.parametrize("damage", ["missing pairs", "short curve", "text in curve", "three pairs", "text half step",
-                                    "no file"])
+                                    "no file", "unknown response", "text in response", "text start"])
 def test_garbled_input_fails(tmp_path, damage):
     data = {"step_response": REALISTIC_STEP, "pairs": [pair(50.2, 49.8) for _ in range(4)]}
     if damage == "missing pairs":
@@ -156,6 +213,12 @@ def test_garbled_input_fails(tmp_path, damage):
         data["pairs"] = data["pairs"][:3]
     elif damage == "text half step":
         data["pairs"][3]["half_common_pct"] = "0.15"
+    elif damage == "unknown response":
+        data["responses"] = {"sel": [0.5, 0.9]}
+    elif damage == "text in response":
+        data["responses"] = {"select": [0.5, "0.9"]}
+    elif damage == "text start":
+        data["start_difference_pct"] = "0"
     path = tmp_path / "case.json"
     if damage != "no file":
         path.write_text(json.dumps(data))

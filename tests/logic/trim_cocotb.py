@@ -21,8 +21,8 @@ def codes(bus):
 
 @cocotb.test()
 async def trim_search(dut):
-    pairs, step_response, delay_ps = load_case(os.environ["EGGTAP_TRIM_INPUT"])
-    detector = Detector(pairs, step_response)
+    pairs, step_response, delay_ps, responses, start = load_case(os.environ["EGGTAP_TRIM_INPUT"])
+    detector = Detector(pairs, step_response, responses, start)
 
     # clock and reset
     cocotb.start_soon(Clock(dut.clk, PERIOD_NS, unit="ns").start())
