@@ -1,6 +1,7 @@
 """Trim search harness tests"""
 
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -10,6 +11,7 @@ from tests.logic.detector import Averager, Detector, InputError, Pair, load_case
 from tests.logic.simulation import patched_rtl
 
 FAULTS = Path(__file__).resolve().parents[1] / "faults"
+TRIM_RTL = Path(__file__).resolve().parents[2] / "rtl" / "trim_search.sv"
 REALISTIC_STEP = [0.82, 0.999]
 
 # An averager with a 14 ns time constant, as the detector's first cut had
@@ -40,10 +42,21 @@ def pair_at(balance_point, common_point, step=0.3, **half):
     return data
 
 
-def write_case(folder, pairs, step_response=REALISTIC_STEP):
+def write_case(folder, pairs, step_response=REALISTIC_STEP, **extra):
     path = Path(folder) / "case.json"
-    path.write_text(json.dumps({"step_response": step_response, "pairs": pairs}))
+    path.write_text(json.dumps({"step_response": step_response, "pairs": pairs, **extra}))
     return path
+
+
+def read_edges():
+    """READ_EDGE and FIRST_READ_EDGE, the defaults of the trim search's parameters."""
+    text = TRIM_RTL.read_text()
+    edges = []
+    for name in ("READ_EDGE", "FIRST_READ_EDGE"):
+        found = re.findall(rf"parameter\s+int\s+unsigned\s+{name}\s*=\s*(\d+)", text)
+        assert len(found) == 1, f"{TRIM_RTL}: {len(found)} defaults of {name}"
+        edges.append(int(found[0]))
+    return tuple(edges)
 
 
 def test_averager_follows_step_response():
@@ -127,8 +140,23 @@ def test_search_finds_known_codes(tmp_path):
         duty = entry["phase_duty_pct"]
         assert abs(duty - 50.0 - data["trip_offset_pct"][1]) <= 0.15
     assert not result["trim_fail"]
-    assert result["cycles"] == 4 * 2 * 6 * 3
+    read_edge, first_read_edge = read_edges()
+    assert result["cycles"] == 4 * 2 * (5 * read_edge + first_read_edge)
     assert json.loads((tmp_path / "out.json").read_text()) == result
+
+
+def test_first_trial_waits_for_its_read_edge(tmp_path):
+    # After det_en rises or sel or mode changes, the averager holds its old level
+    # until the edge before the first trial's read edge, so only a search that
+    # waits for that edge finds the codes.
+    _, first_read_edge = read_edges()
+    held = [0.0] * (first_read_edge - 2) + [1.0]
+    pairs = [pair_at(-6.25, 2.3), pair_at(3.7, -4.7), pair_at(-0.3, 5.3), pair_at(0.4, -1.3)]
+    case = write_case(tmp_path, pairs, step_response=[1.0], start_difference_pct=-3.0,
+                      responses={"enable": held, "select": held, "mode": held})
+    result = trim_search.search(case, tmp_path / "out.json")
+    assert [entry["balance"] for entry in result["pairs"]] == [-6, 4, 0, 0]
+    assert [entry["common"] for entry in result["pairs"]] == [2, -5, 5, -1]
 
 
 def test_pair_apart_ends_within_half_step(tmp_path):

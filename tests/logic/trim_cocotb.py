@@ -40,6 +40,7 @@ async def trim_search(dut):
     dut.start.value = 1
     while True:
         # read what the detector sees until the next edge
+        enabled = int(dut.det_en.value)
         sel, mode = int(dut.sel.value), int(dut.mode.value)
         balance, common = codes(dut.balance), codes(dut.common)
         trim_half, common_half = (int(dut.trim_half.value) >> sel) & 1, (int(dut.common_half.value) >> sel) & 1
@@ -54,9 +55,10 @@ async def trim_search(dut):
 
         # decide at the edge, and move cmp a latch delay later
         await RisingEdge(dut.clk)
-        decision = detector.edge(*held)
-        await Timer(round(delay_ps), unit="ps")
-        dut.cmp.value = decision
+        if enabled:
+            decision = detector.edge(*held)
+            await Timer(round(delay_ps), unit="ps")
+            dut.cmp.value = decision
 
         await FallingEdge(dut.clk)
         dut.start.value = 0
