@@ -653,14 +653,15 @@ def response_fractions(up, down):
     return fractions, shared, float(fractions[-1] - fractions[-2])
 
 
-def responses(corner, folder, point):
-    """Each kind of change on the real phases, both ways; prints the fractions at every edge and returns them."""
-    jobs = [lambda kind=kind: [response_run(corner, folder, point, kind, sign) for sign in (1, -1)]
-            for kind in RESPONSE_KINDS]
+def responses(corner, folder, point, kinds=RESPONSE_KINDS):
+    """Each kind of change on the real phases, both ways, every run on its own core; prints the fractions at every edge."""
+    jobs = [lambda kind=kind, sign=sign: response_run(corner, folder, point, kind, sign)
+            for kind in kinds for sign in (1, -1)]
     runs = ngspice.side_by_side(*jobs)
-    cpu = sum(cpu for pair in runs for _, cpu in pair)
+    cpu = sum(cpu for _, cpu in runs)
     found = {}
-    for kind, ((up, _), (down, _)) in zip(RESPONSE_KINDS, runs):
+    for index, kind in enumerate(kinds):
+        (up, _), (down, _) = runs[2 * index:2 * index + 2]
         fractions, shared, last = response_fractions(up["levels"], down["levels"])
         change = (up["levels"][-1] - down["levels"][-1]) / 2
         print(f"duty: response to {kind}: settled change {up['before']:+.2f} to {up['levels'][-1]:+.2f} mV and "
@@ -687,12 +688,16 @@ def main():
     folder = corner.folder
     print(f"duty: corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C, seed '{corner.seed}'", flush=True)
 
-    # the detector's response to each change, without the search
+    # The detector's response to each change, without the search. Two kinds a bench
+    # run (EGGTAP_DUTY_KINDS) keep a run's four decks inside its 20 minutes.
     if run == RESPONSE_RUN:
         point = characterise.lock_point(corner, folder, TARGET_HZ)
         print(f"duty: band {point['band']}, vctl {point['vctl']:.4f} V for 800 MHz ({point['cpu']:.0f} s)",
               flush=True)
-        _, cpu = responses(corner, folder, point)
+        kinds = os.environ.get("EGGTAP_DUTY_KINDS", ",".join(RESPONSE_KINDS)).split(",")
+        if not kinds or any(kind not in RESPONSE_KINDS for kind in kinds):
+            raise SystemExit(f"EGGTAP_DUTY_KINDS={','.join(kinds)} names no kind of change of the response runs")
+        _, cpu = responses(corner, folder, point, kinds)
         print(f"cpu_s = {point['cpu'] + cpu:.0f}")
         return 0
 

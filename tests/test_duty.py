@@ -604,3 +604,20 @@ def test_response_run_refuses_misplaced_edges(monkeypatch, tmp_path):
     monkeypatch.setattr(duty, "response_times", shifted)
     with pytest.raises(MeasurementError, match="reference edges"):
         fake_response_run(monkeypatch, tmp_path, "mode", 1, lambda time: 0.01 + 0 * time)
+
+
+def test_responses_pair_each_kinds_runs(monkeypatch, capsys):
+    print("duty test: the response runs pair each kind's up and down runs and print every edge")
+    fractions = {"enable": [0.5, 0.9, 1.0], "mode": [0.8, 0.97, 1.0]}
+
+    def run(corner, folder, point, kind, sign):
+        levels = [sign * 30.0 * value + 2.0 for value in fractions[kind]]
+        return {"before": 2.0, "levels": levels, "decisions": [int(sign > 0)] * 3}, 10.0
+
+    monkeypatch.setattr(duty, "response_run", run)
+    found, cpu = duty.responses(None, None, {"band": 0}, ("enable", "mode"))
+    assert cpu == 40.0
+    for kind, expected in fractions.items():
+        assert found[kind] == pytest.approx(expected)
+    printed = capsys.readouterr().out
+    assert "response_mode_edge1 = 0.8000" in printed and "response_enable_edge2 = 0.9000" in printed
