@@ -70,6 +70,8 @@ RESPONSE_CODE = 8
 RESPONSE_HOLD_EDGES = 4
 RESPONSE_EDGES = 6
 RESPONSE_KINDS = ("enable", "select", "mode", "trim")
+# det_en also rises at code 0 these shares of a ring period later (EGGTAP_DUTY_KINDS=kick)
+KICK_SHARES = (0.25, 0.5, 0.75)
 
 
 def signed_bits(code):
@@ -564,9 +566,13 @@ def response_states(kind, sign):
     raise ValueError(f"{kind} is not a kind of change")
 
 
-def response_times(kind):
-    """det_en's rise, the first reference edge, the change, the edges read after it and the end of a response run."""
-    start, first, _ = decision_stop(0)
+def response_times(kind, shift=0.0):
+    """det_en's rise, the first reference edge, the change, the edges read after it and the end of a response run.
+
+    shift moves the whole run against the ring's start, which moves the change within
+    the ring's cycle.
+    """
+    start, first, _ = decision_stop(0, RELEASE_S + shift)
     held = 0 if kind == "enable" else RESPONSE_HOLD_EDGES
     change = start + held * PERIOD_S
     edges = [first + (held + index) * PERIOD_S for index in range(RESPONSE_EDGES)]
@@ -585,15 +591,18 @@ def state_levels(corner, state):
     return bits
 
 
-def response_run(corner, folder, point, kind, sign):
+def response_run(corner, folder, point, kind, sign, shift=0.0):
     """Averaged difference of the preamp inputs over the ring period before each edge after one change (mV).
 
-    Returns the levels before the change and at each edge after it, cmp after each
-    of those edges and the CPU.
+    A sign of 0 makes the change at code 0, as the search does. Returns the levels
+    before the change and at each edge after it, cmp after each of those edges and
+    the CPU.
     """
-    name = f"response_{kind}_{'up' if sign > 0 else 'down'}"
+    name = f"response_{kind}_{ {1: 'up', -1: 'down', 0: 'zero'}[sign] }"
+    if shift:
+        name += f"_{shift * 1e12:.0f}ps"
     before, after = response_states(kind, sign)
-    start, first, change, edges, stop = response_times(kind)
+    start, first, change, edges, stop = response_times(kind, shift)
     bench = deck.DetectorOscillator(corner, f"EGGTAP detector response to {kind}, {name}, band {point['band']}")
     characterise.hold_codes(bench, band=point["band"])
     old, new = state_levels(corner, before), state_levels(corner, after)
@@ -676,8 +685,28 @@ def responses(corner, folder, point, kinds=RESPONSE_KINDS):
         for index, value in enumerate(shared, start=1):
             print(f"response_{kind}_shared_edge{index}_mv = {value:.3f}")
         found[kind] = fractions
-    print(f"duty: response runs, {2 * len(RESPONSE_KINDS)} decks ({cpu:.0f} s)", flush=True)
+    print(f"duty: response runs, {len(runs)} decks ({cpu:.0f} s)", flush=True)
     return found, cpu
+
+
+def enable_kicks(corner, folder, point):
+    """det_en rising at code 0 at three more places in the ring's cycle, each run on its own core.
+
+    Prints the level at each edge less the last edge's (mV), and returns the CPU.
+    """
+    shifts = [share / TARGET_HZ for share in KICK_SHARES]
+    runs = ngspice.side_by_side(*[lambda shift=shift: response_run(corner, folder, point, "enable", 0, shift)
+                                  for shift in shifts])
+    for shift, (reading, _) in zip(shifts, runs):
+        residual = np.asarray(reading["levels"]) - reading["levels"][-1]
+        print(f"duty: det_en rising at code 0, {shift * 1e12:.0f} ps later in the ring's cycle: settles at "
+              f"{reading['levels'][-1]:+.2f} mV, less that at each edge " + " ".join(f"{value:+.2f}" for value in residual)
+              + f" mV; cmp {reading['decisions']}", flush=True)
+        for index, value in enumerate(residual, start=1):
+            print(f"enable_kick_{shift * 1e12:.0f}ps_edge{index}_mv = {value:.3f}")
+    cpu = sum(cpu for _, cpu in runs)
+    print(f"duty: det_en runs at code 0, {len(runs)} decks ({cpu:.0f} s)", flush=True)
+    return cpu
 
 
 def main():
@@ -695,9 +724,12 @@ def main():
         print(f"duty: band {point['band']}, vctl {point['vctl']:.4f} V for 800 MHz ({point['cpu']:.0f} s)",
               flush=True)
         kinds = os.environ.get("EGGTAP_DUTY_KINDS", ",".join(RESPONSE_KINDS)).split(",")
-        if not kinds or any(kind not in RESPONSE_KINDS for kind in kinds):
+        if kinds == ["kick"]:
+            cpu = enable_kicks(corner, folder, point)
+        elif kinds and all(kind in RESPONSE_KINDS for kind in kinds):
+            _, cpu = responses(corner, folder, point, kinds)
+        else:
             raise SystemExit(f"EGGTAP_DUTY_KINDS={','.join(kinds)} names no kind of change of the response runs")
-        _, cpu = responses(corner, folder, point, kinds)
         print(f"cpu_s = {point['cpu'] + cpu:.0f}")
         return 0
 

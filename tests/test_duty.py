@@ -540,14 +540,14 @@ def test_decisions_script_reads_each_figure():
                           "decision_disagreements") == []
 
 
-def fake_response_run(monkeypatch, tmp_path, kind, sign, averaged):
+def fake_response_run(monkeypatch, tmp_path, kind, sign, averaged, shift=0.0):
     """response_run on a faked ngspice that writes the given averaged difference; returns the reading and the deck."""
     from types import SimpleNamespace
     from eggtap import ngspice
     monkeypatch.setattr(deck, "bench_loads", lambda corner: tmp_path / "bench_loads.spice")
     corner = SimpleNamespace(vdd=1.8, includes=lambda top=None: "* includes")
     point = {"band": 2, "vctl": 0.79}
-    _, first, _, edges, stop = duty.response_times(kind)
+    _, first, _, edges, stop = duty.response_times(kind, shift)
     decks = []
 
     def run(text, folder, name):
@@ -563,7 +563,7 @@ def fake_response_run(monkeypatch, tmp_path, kind, sign, averaged):
         return "", 12.0
 
     monkeypatch.setattr(ngspice, "run", run)
-    reading, cpu = duty.response_run(corner, tmp_path, point, kind, sign)
+    reading, cpu = duty.response_run(corner, tmp_path, point, kind, sign, shift)
     assert cpu == 12.0
     return reading, decks[0], edges
 
@@ -597,8 +597,8 @@ def test_response_run_refuses_misplaced_edges(monkeypatch, tmp_path):
     _, _, _, edges, _ = duty.response_times("mode")
     original = duty.response_times
 
-    def shifted(kind):
-        start, first, change, edges, stop = original(kind)
+    def shifted(kind, shift=0.0):
+        start, first, change, edges, stop = original(kind, shift)
         return start, first, change, [edge + 1e-9 for edge in edges], stop
 
     monkeypatch.setattr(duty, "response_times", shifted)
@@ -621,3 +621,32 @@ def test_responses_pair_each_kinds_runs(monkeypatch, capsys):
         assert found[kind] == pytest.approx(expected)
     printed = capsys.readouterr().out
     assert "response_mode_edge1 = 0.8000" in printed and "response_enable_edge2 = 0.9000" in printed
+
+
+def test_enable_run_at_code_zero_moves_with_the_shift(monkeypatch, tmp_path):
+    print("duty test: det_en rising at code 0 moves the whole run, reference edges included")
+    shift = 0.5 / duty.TARGET_HZ
+    start, _, change, _, _ = duty.response_times("enable", shift)
+    assert start == pytest.approx(duty.RELEASE_S + shift) and change == start
+    reading, text, edges = fake_response_run(monkeypatch, tmp_path, "enable", 0, lambda time: 0.002 + 0 * time,
+                                             shift)
+    assert reading["levels"] == pytest.approx([2.0] * duty.RESPONSE_EDGES)
+    assert not any(line.startswith("vtrim") and "pwl(" in line for line in text.splitlines())
+    assert "EGGTAP detector response to enable, response_enable_zero_625ps" in text
+
+
+def test_enable_kicks_print_each_residual(monkeypatch, capsys):
+    print("duty test: the det_en runs at code 0 print each edge's level less the last edge's")
+    shifts = []
+
+    def run(corner, folder, point, kind, sign, shift):
+        assert (kind, sign) == ("enable", 0)
+        shifts.append(shift)
+        return {"before": 0.0, "levels": [9.0, 4.0, 3.1, 3.0], "decisions": [1, 1, 1, 1]}, 5.0
+
+    monkeypatch.setattr(duty, "response_run", run)
+    assert duty.enable_kicks(None, None, {"band": 0}) == 15.0
+    assert shifts == pytest.approx([share / duty.TARGET_HZ for share in duty.KICK_SHARES])
+    printed = capsys.readouterr().out
+    assert "enable_kick_312ps_edge1_mv = 6.000" in printed
+    assert "enable_kick_938ps_edge4_mv = 0.000" in printed
