@@ -649,4 +649,4 @@ def test_enable_kicks_print_each_residual(monkeypatch, capsys):
     assert shifts == pytest.approx([share / duty.TARGET_HZ for share in duty.KICK_SHARES])
     printed = capsys.readouterr().out
     assert "enable_kick_312ps_edge1_mv = 6.000" in printed
-    assert "enable_kick_938ps_edge4_mv = 0.000" in printed
+    assert "enable_kick_937ps_edge4_mv = 0.000" in printed
