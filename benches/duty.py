@@ -67,8 +67,8 @@ DECISION_VECTORS = ["v(ref_clk)", "v(cmp)", "v(xdetector.pre_in_a)", "v(xdetecto
 # the input after it RESPONSE_CODE codes up and once down, on the real phases
 RESPONSE_RUN = "responses"
 RESPONSE_CODE = 8
-RESPONSE_HOLD_EDGES = 4
-RESPONSE_EDGES = 6
+RESPONSE_HOLD_EDGES = 3
+RESPONSE_EDGES = 5
 RESPONSE_KINDS = ("enable", "select", "mode", "trim")
 # det_en also rises at code 0 these shares of a ring period later (EGGTAP_DUTY_KINDS=kick)
 KICK_SHARES = (0.25, 0.5, 0.75)
