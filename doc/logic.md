@@ -148,7 +148,7 @@ In the fast run the bands' frequencies at vmid − 0.3 V, vmid (0.819 V) and vmi
 
 ## Trim search on measured curves
 
-The duty bench runs the RTL's own trim search in Icarus with `python3 -m tests.logic.trim_search INPUT.json OUTPUT.json`. It forms `cmp` at each rising reference edge from a linear averager driven by the detector's input as it was held before that edge, and moves `cmp` a latch delay after the edge. Each change of the input adds the step response's fraction of its size at the first, second and later edges, and is complete after the last listed edge. The input file holds:
+The duty bench runs the RTL's own trim search in Icarus with `python3 -m tests.logic.trim_search INPUT.json OUTPUT.json`. It forms `cmp` at each rising reference edge while `det_en` is high, from a linear averager driven by the detector's input as it was held before that edge, and moves `cmp` a latch delay after the edge. Each change of the input adds its response's fraction of its size at the first, second and later edges, and is complete after the last listed edge. A change of `sel` or `mode` and the rise of `det_en` can each have a response of their own, and a code step takes `step_response`. The input file holds:
 
 | key | content |
 |---|---|
@@ -158,7 +158,9 @@ The duty bench runs the RTL's own trim search in Icarus with `python3 -m tests.l
 | `pairs[k].trip_offset_pct` | `[mode 0, mode 1]`, the input in % of duty at which `cmp` trips |
 | `pairs[k].half_balance_pct` | change of the mode-0 input when `trim_half` is set at code 0, optional |
 | `pairs[k].half_common_pct` | change of phase k's duty when `common_half` is set at code 0, optional |
-| `step_response` | fraction of a step reached at the 1st, 2nd, ... rising edge after a change |
+| `step_response` | fraction of the settled change reached at the 1st, 2nd, ... rising edge after a code step |
+| `responses` | optional object with a list of fractions like `step_response` for any of `enable`, `select` and `mode`, each taken as `step_response` when left out |
+| `start_difference_pct` | optional averaged difference in % of duty when `det_en` rises (0 when both averagers start alike); when left out the averager is taken as settled at the first trial |
 | `cmp_delay_ps` | delay of `cmp` after the deciding edge, 300 ps if left out |
 
 A half step that is left out is taken as half the change of the curve from c to c + 1 (from 14 to 15 at code 15). The measured half step is added at whatever code the rounding comparison is made. `trim_half` moves phase k and phase k+4 apart by equal amounts, so in mode 1 it would add half of `half_balance_pct` to phase k's duty, although the logic never sets it there.
