@@ -676,7 +676,7 @@ def responses(corner, folder, point, kinds=RESPONSE_KINDS):
         print(f"duty: response to {kind}: settled change {up['before']:+.2f} to {up['levels'][-1]:+.2f} mV and "
               f"{down['before']:+.2f} to {down['levels'][-1]:+.2f} mV; fractions "
               + " ".join(f"{value:.4f}" for value in fractions)
-              + f"; shared part " + " ".join(f"{value:+.2f}" for value in shared)
+              + "; shared part " + " ".join(f"{value:+.2f}" for value in shared)
               + f" mV ({np.max(np.abs(shared)) / abs(change) * 100:.1f}% of half the change at most); "
               f"last edge moved {last * 100:+.2f}% of the change; cmp up {up['decisions']}, down {down['decisions']}",
               flush=True)
