@@ -638,7 +638,7 @@ def response_run(corner, folder, point, kind, sign, shift=0.0):
 
 
 def response_fractions(up, down):
-    """Share of the settled change reached at each edge, from the run that moves the input up and the one that moves it down.
+    """Share of the settled change reached at each edge, from the runs that move the input up and down.
 
     up and down are the averaged levels at each edge after the change, the last taken
     as settled. The runs start alike, so their difference is the response to the
@@ -663,7 +663,7 @@ def response_fractions(up, down):
 
 
 def responses(corner, folder, point, kinds=RESPONSE_KINDS):
-    """Each kind of change on the real phases, both ways, every run on its own core; prints the fractions at every edge."""
+    """Each kind of change on the real phases, both ways, each run on its own core; prints every edge's fraction."""
     jobs = [lambda kind=kind, sign=sign: response_run(corner, folder, point, kind, sign)
             for kind in kinds for sign in (1, -1)]
     runs = ngspice.side_by_side(*jobs)
@@ -700,8 +700,8 @@ def enable_kicks(corner, folder, point):
     for shift, (reading, _) in zip(shifts, runs):
         residual = np.asarray(reading["levels"]) - reading["levels"][-1]
         print(f"duty: det_en rising at code 0, {shift * 1e12:.0f} ps later in the ring's cycle: settles at "
-              f"{reading['levels'][-1]:+.2f} mV, less that at each edge " + " ".join(f"{value:+.2f}" for value in residual)
-              + f" mV; cmp {reading['decisions']}", flush=True)
+              f"{reading['levels'][-1]:+.2f} mV, less that at each edge "
+              + " ".join(f"{value:+.2f}" for value in residual) + f" mV; cmp {reading['decisions']}", flush=True)
         for index, value in enumerate(residual, start=1):
             print(f"enable_kick_{shift * 1e12:.0f}ps_edge{index}_mv = {value:.3f}")
     cpu = sum(cpu for _, cpu in runs)

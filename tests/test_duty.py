@@ -578,8 +578,8 @@ def test_response_run_reads_the_mean_before_each_edge(monkeypatch, tmp_path):
     reading, text, edges = fake_response_run(monkeypatch, tmp_path, "trim", 1, averaged)
     expected = [1e3 * settled * (1 - np.exp(-(edge - change) / 10e-9)) for edge in edges]
     mean_shift = 1e3 * settled * (np.exp(1.25e-9 / 10e-9) - 1) / (1.25e-9 / 10e-9) - 1e3 * settled
-    assert reading["levels"] == pytest.approx(np.array(expected) - mean_shift * np.exp(-(np.array(edges) - change) / 10e-9),
-                                              abs=0.05)
+    decay = np.exp(-(np.array(edges) - change) / 10e-9)
+    assert reading["levels"] == pytest.approx(np.array(expected) - mean_shift * decay, abs=0.05)
     assert abs(reading["before"]) < 0.05
     assert reading["decisions"] == [1] * len(edges)
 
