@@ -591,16 +591,18 @@ def state_levels(corner, state):
     return bits
 
 
-def response_run(corner, folder, point, kind, sign, shift=0.0):
+def response_run(corner, folder, point, kind, sign, shift=0.0, start_share=0.5):
     """Averaged difference of the preamp inputs over the ring period before each edge after one change (mV).
 
-    A sign of 0 makes the change at code 0, as the search does. Returns the levels
-    before the change and at each edge after it, cmp after each of those edges and
-    the CPU.
+    A sign of 0 makes the change at code 0, as the search does. The averager's nodes
+    start at start_share of vdd. Returns the levels before the change and at each edge
+    after it, cmp after each of those edges and the CPU.
     """
     name = f"response_{kind}_{ {1: 'up', -1: 'down', 0: 'zero'}[sign] }"
     if shift:
         name += f"_{shift * 1e12:.0f}ps"
+    if start_share != 0.5:
+        name += f"_from_{start_share * 100:.0f}pct"
     before, after = response_states(kind, sign)
     start, first, change, edges, stop = response_times(kind, shift)
     bench = deck.DetectorOscillator(corner, f"EGGTAP detector response to {kind}, {name}, band {point['band']}")
@@ -616,7 +618,7 @@ def response_run(corner, folder, point, kind, sign, shift=0.0):
     bench.drive_vctl([(0.0, point["vctl"])])
     bench.kick(characterise.RING_KICK)
     for node in AVERAGER_NODES:
-        bench.start_at(f"xdetector.{node}", corner.vdd / 2)
+        bench.start_at(f"xdetector.{node}", start_share * corner.vdd)
     bench.reference(first)
     lines = deck.transient(bench.initial, DECISION_VECTORS, stop, STEP_S, f"{name}.txt")
     log, cpu = ngspice.run("\n".join(bench.netlist() + lines) + "\n", folder, name)
@@ -690,20 +692,22 @@ def responses(corner, folder, point, kinds=RESPONSE_KINDS):
 
 
 def enable_kicks(corner, folder, point):
-    """det_en rising at code 0 at three more places in the ring's cycle, each run on its own core.
+    """det_en rising at code 0 at three more places in the ring's cycle, and once with the averager at 0 V.
 
-    Prints the level at each edge less the last edge's (mV), and returns the CPU.
+    Each run is on its own core. Prints the level at each edge less the last edge's
+    (mV), and returns the CPU.
     """
-    shifts = [share / TARGET_HZ for share in KICK_SHARES]
-    runs = ngspice.side_by_side(*[lambda shift=shift: response_run(corner, folder, point, "enable", 0, shift)
-                                  for shift in shifts])
-    for shift, (reading, _) in zip(shifts, runs):
+    starts = [(share / TARGET_HZ, 0.5) for share in KICK_SHARES] + [(0.0, 0.0)]
+    runs = ngspice.side_by_side(*[lambda shift=shift, level=level: response_run(
+        corner, folder, point, "enable", 0, shift, level) for shift, level in starts])
+    for (shift, level), (reading, _) in zip(starts, runs):
         residual = np.asarray(reading["levels"]) - reading["levels"][-1]
-        print(f"duty: det_en rising at code 0, {shift * 1e12:.0f} ps later in the ring's cycle: settles at "
-              f"{reading['levels'][-1]:+.2f} mV, less that at each edge "
+        name = f"{shift * 1e12:.0f}ps" if level == 0.5 else f"from_{level * 100:.0f}pct"
+        print(f"duty: det_en rising at code 0, {shift * 1e12:.0f} ps later in the ring's cycle, averager from "
+              f"{level * corner.vdd:.3f} V: settles at {reading['levels'][-1]:+.2f} mV, less that at each edge "
               + " ".join(f"{value:+.2f}" for value in residual) + f" mV; cmp {reading['decisions']}", flush=True)
         for index, value in enumerate(residual, start=1):
-            print(f"enable_kick_{shift * 1e12:.0f}ps_edge{index}_mv = {value:.3f}")
+            print(f"enable_kick_{name}_edge{index}_mv = {value:.3f}")
     cpu = sum(cpu for _, cpu in runs)
     print(f"duty: det_en runs at code 0, {len(runs)} decks ({cpu:.0f} s)", flush=True)
     return cpu

@@ -3,6 +3,8 @@
 import sys
 from pathlib import Path
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -542,7 +544,6 @@ def test_decisions_script_reads_each_figure():
 
 def fake_response_run(monkeypatch, tmp_path, kind, sign, averaged, shift=0.0):
     """response_run on a faked ngspice that writes the given averaged difference; returns the reading and the deck."""
-    from types import SimpleNamespace
     from eggtap import ngspice
     monkeypatch.setattr(deck, "bench_loads", lambda corner: tmp_path / "bench_loads.spice")
     corner = SimpleNamespace(vdd=1.8, includes=lambda top=None: "* includes")
@@ -639,14 +640,16 @@ def test_enable_kicks_print_each_residual(monkeypatch, capsys):
     print("duty test: the det_en runs at code 0 print each edge's level less the last edge's")
     shifts = []
 
-    def run(corner, folder, point, kind, sign, shift):
+    def run(corner, folder, point, kind, sign, shift, start_share):
         assert (kind, sign) == ("enable", 0)
-        shifts.append(shift)
-        return {"before": 0.0, "levels": [9.0, 4.0, 3.1, 3.0], "decisions": [1, 1, 1, 1]}, 5.0
+        shifts.append((shift, start_share))
+        return {"before": 0.0, "levels": [9.0 + start_share, 4.0, 3.1, 3.0], "decisions": [1, 1, 1, 1]}, 5.0
 
     monkeypatch.setattr(duty, "response_run", run)
-    assert duty.enable_kicks(None, None, {"band": 0}) == 15.0
-    assert shifts == pytest.approx([share / duty.TARGET_HZ for share in duty.KICK_SHARES])
+    assert duty.enable_kicks(SimpleNamespace(vdd=1.8), None, {"band": 0}) == 20.0
+    expected = [(share / duty.TARGET_HZ, 0.5) for share in duty.KICK_SHARES] + [(0.0, 0.0)]
+    assert np.array(shifts) == pytest.approx(np.array(expected))
     printed = capsys.readouterr().out
-    assert "enable_kick_312ps_edge1_mv = 6.000" in printed
+    assert "enable_kick_312ps_edge1_mv = 6.500" in printed
     assert "enable_kick_937ps_edge4_mv = 0.000" in printed
+    assert "enable_kick_from_0pct_edge1_mv = 6.000" in printed
