@@ -4,7 +4,7 @@ module trim_search #(
     // edge after a change on which cmp is sampled, and the same for the first
     // trial of each search, which follows det_en rising or a change of sel or mode
     parameter int unsigned READ_EDGE       = 3,
-    parameter int unsigned FIRST_READ_EDGE = 3
+    parameter int unsigned FIRST_READ_EDGE = 4
 ) (
     input  logic            clk,
     input  logic            reset_n,

@@ -20,6 +20,9 @@ SLOW_STEP = [0.76, 0.943, 0.986, 0.997]
 # The present detector's response at typical, from `make duty` on commit d4a2132
 PRESENT_STEP = [0.787, 0.959, 0.993, 1.0]
 
+# An 8-code balance step on the real phases at slow (response runs of the duty bench, commit ab774d4)
+SLOW_TRIM_STEP = [0.505, 0.852, 0.961, 0.991, 1.0]
+
 
 def pair(duty_k, duty_k4, step=0.3, offsets=(0.0, 0.0)):
     """A pair whose outputs move by step per code in each trim."""
@@ -209,8 +212,10 @@ def test_search_flags_range_end(tmp_path, points, codes, fail):
 
 @pytest.mark.parametrize("step_response", [
     pytest.param(PRESENT_STEP, id="present", marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: with the present averager the patched search ends on the RTL's codes")),
+        strict=True, reason="listed miss: with the present averager the patched search ends on the RTL's code for "
+                           "pair 0 and misses pair 2 alone, on a first-edge level 0.004 code below the trip")),
     pytest.param(SLOW_STEP, id="first_cut"),
+    pytest.param(SLOW_TRIM_STEP, id="slow_trim_step"),
 ])
 def test_second_edge_read_is_caught(tmp_path, step_response):
     # The first-edge decision at +8 and at -8 still carries a share of the step from code 0.

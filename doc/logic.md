@@ -63,7 +63,7 @@ For each pair in turn, the balance trim is searched in mode 0 and then the commo
 
 A rounding comparison then picks the nearer of the two codes. The logic sets the pair's half bit (`trim_half` in mode 0, `common_half` in mode 1) at code c and reads `cmp` once more. If `cmp` is 1, the duty at c + 1/2 is already above the target and the result is c. If `cmp` is 0, the result is c + 1, held at +15. The half bit is cleared as the result is stored, in the same cycle that the search moves on. The result is therefore within half a step of the balance point, as far as the half leg gives exactly half a step. A half leg that gives 0.4 of a step moves the rounding point to c + 0.4, so a result can then be 0.6 of a step off.
 
-The codes, the half bits, `sel` and `mode` change just after a rising reference edge. The detector decides on the second rising edge after a change and `cmp` moves a few hundred picoseconds later, so the logic samples `cmp` on the third edge. Each decision takes 3 cycles, a search of five trials and the rounding comparison 18 cycles, and the whole trim 144 cycles. `trim_fail` is set when a search ends at −16, or when its rounding would go above +15, because the balance point may then lie outside the range.
+The codes, the half bits, `sel` and `mode` change just after a rising reference edge. The detector decides on the second rising edge after a code step and `cmp` moves a few hundred picoseconds later, so the logic samples `cmp` on the third edge (parameter `READ_EDGE`). The first trial of each search follows the rise of `det_en` or a change of `sel` or `mode`, which also moves the averager by a few millivolts of its own, so there `cmp` is sampled on the fourth edge (`FIRST_READ_EDGE`). The note on the detector's response at slow gives the measured responses. A search of five trials and the rounding comparison takes 19 cycles, and the whole trim 152 cycles. `trim_fail` is set when a search ends at −16, or when its rounding would go above +15, because the balance point may then lie outside the range.
 
 At 0.3% a step for each output, the balance trim leaves the pair's difference within ±0.3% of the detector's trip point, and the common trim leaves phase k within ±0.15% of 50% plus the detector's offset in mode 1.
 
@@ -167,11 +167,12 @@ A half step that is left out is taken as half the change of the curve from c to 
 
 The output file gives for each pair the final `balance` and `common` codes, the difference and duty that the curves give there, and the codes tried in order (`balance_trials`, `common_trials`, with the rounding trial listed as c + 0.5), followed by `trim_fail` and the number of cycles. A missing or garbled input stops the run with exit code 2 and writes no output.
 
-`tests/faults/trim_cmp_second_edge.patch` makes the search sample `cmp` on the second edge, so that it acts on the detector's first-edge decision. The wrong decision comes at the trial of ±8, whose first-edge reading still carries a share of the step from code 0, and the rounding comparison then recovers most of it. `tests/logic/test_trim_search.py` runs four pairs whose balance points lie at −6.25, +0.4, +6.3 and −0.4 codes, and requires the patched search to miss the first and the third by more than one code. It runs the case with two step responses:
+`tests/faults/trim_cmp_second_edge.patch` makes the search sample `cmp` on the second edge after a code step (`READ_EDGE` of 2, the first trial of each search unchanged), so that it acts on the detector's first-edge decision. The wrong decision comes at the trial of ±8, whose first-edge reading still carries a share of the step from code 0, and the rounding comparison then recovers most of it. `tests/logic/test_trim_search.py` runs four pairs whose balance points lie at −6.25, +0.4, +6.3 and −0.4 codes, and requires the patched search to miss the first and the third by more than one code. It runs the case with three step responses:
 
-| step response at edges 1 to 4 | RTL | patched search |
+| step response at edges 1 to 5 | RTL | patched search |
 |---|---|---|
-| 0.787, 0.959, 0.993, 1 (present detector, duty bench at typical, `make duty` on commit d4a2132) | −6, 0, +6, 0 | −6, 0, +6, 0 |
+| 0.787, 0.959, 0.993, 1 (present detector, duty bench at typical, `make duty` on commit d4a2132) | −6, 0, +6, 0 | −6, 0, +8, 0 |
 | 0.76, 0.943, 0.986, 0.997 (first cut's averager, 14 ns time constant) | −6, 0, +6, 0 | −8, 0, +8, 0 |
+| 0.505, 0.852, 0.961, 0.991, 1 (an 8-code balance step on the real phases at slow, response runs of commit ab774d4) | −6, 0, +6, 0 | −8, 0, +8, 0 |
 
-With the present detector the patched search ends on the RTL's own codes, so this test does not catch the fault. That case is a listed miss, run as an expected failure that must keep failing. The first-cut case shows that the test does see the fault when the averager is slower.
+With the present detector's averager at typical the patched search ends on the RTL's code for the first pair and misses only the third, whose first-edge level lies 0.004 of a code below the trip. That case is a listed miss, run as an expected failure that must keep failing. The first-cut case shows that the test sees the fault when the averager is slower, and the slow corner's 8-code step on the real phases shows that it sees the fault with the response that the search meets there.
