@@ -112,7 +112,7 @@ The decision times above are for steps made at the phase pins. Behind a phase bu
 
 ## Trip point in the duty bench
 
-The duty bench (`benches/duty.py`) measures the trip point that the trim search is modelled with. Pair 0 of a phase buffer drives the detector, and the buffer's input duty is programmed in one transient of 268 ns (thirteen reference cycles after the first edge). In mode 0 the input is stepped from 48.5% to 51.5% and then ramped back to 48.5% over three cycles. The step gives the step response at the next four edges, solved from the duty change of every cycle since the step because the duty at the detector's inputs does not hold a clean step. In mode 1 it is ramped from 47.5% to 52.5% over five cycles.
+The duty bench (`benches/duty.py`) measures the trip point that the trim search is modelled with. Pair 0 of a phase buffer drives the detector, and the buffer's input duty is programmed in one transient of 388 ns (nineteen reference cycles after the first edge). In mode 0 the input is held at 48.5% for four cycles, stepped to 51.5% for seven and then ramped back to 48.5% over three cycles. The step gives the step response at the next seven edges, solved from the duty change of every cycle since the step because the duty at the detector's inputs does not hold a clean step. The seventh edge is taken as the settled change, and the bench stops with an error when the response still moves by more than 2% of the step over that edge. In mode 1 it is ramped from 47.5% to 52.5% over five cycles. The search's averager starts from a zero difference when `det_en` rises, as both averagers start alike in every detector run.
 
 At each edge the bench records the duty of phase 0 and phase 4 over the cycle before it, the preamp input difference and the decision. The preamp input is fitted as a straight line of the duty, lagged through the measured step response. The decisions bracket the latch's threshold in volts, and the trip is the duty at which the fitted line meets the threshold. Because one ramp step moves the preamp input by 10 mV to 30 mV, the point of the bracket nearest 0 V is taken as the threshold, so the trip carries the comparator's own offset (1.4 mV sigma for the preamp pair, about 0.1% of duty) as its error. The bench stops with an error when one mode's decisions do not change or the fitted gain is far from vdd/100 per % of duty.
 
@@ -122,7 +122,7 @@ At each edge the bench records the duty of phase 0 and phase 4 over the cycle be
 | slow | +0.20% | +0.46% | 0.679, 0.916, 0.982, 1 | 17.74 and 18.10 mV/% |
 | fast | +0.01% | +0.68% | 0.852, 0.981, 0.998, 1 | 20.30 and 19.27 mV/% |
 
-The figures come from the duty bench at each corner without mismatch. Over samples 1 to 10 at typical the mode 0 trip ran from +0.20% to +0.66% and the mode 1 trip from +0.54% to +0.97%.
+The figures come from the duty bench at each corner without mismatch, with the step response normalised to its fourth edge. Over samples 1 to 10 at typical the mode 0 trip ran from +0.20% to +0.66% and the mode 1 trip from +0.54% to +0.97%. Read at seven edges after four settling edges (commit d086245), the step response was 0.783, 0.957, 0.991, 0.998, 1, 1, 1 at typical and 0.674, 0.910, 0.976, 0.993, 0.998, 1, 1 at slow, with trips of +0.32% and +0.65% at typical and +0.20% and +0.45% at slow. Fast was not run with the seven edges. The note on the detector's response at slow compares these with the responses on the real phases.
 
 The decisions are compared with the preamp input at the clock edge, but the latch sees the preamp output, which lags it through the third pole (about 3.5 ns). On a steep part of a ramp the bracket therefore shifts by up to about 8 mV. At fast the mode 0 ramp fell by 48 mV in the cycle before an edge that still decided 1 at -10.6 mV, so the mode 0 trip there is probably about 0.4% too low. `benches/dev/trim_reference.sp` gave a mode 1 trip of +0.31% at typical and -0.45% at slow. That bench drives phase 0 through other buffers and loads, and the difference at slow is not explained yet.
 

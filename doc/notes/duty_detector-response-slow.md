@@ -43,7 +43,7 @@ The shared part depends on where in the ring's cycle the change comes, which the
 
 So the shared part at the second edge spans −2.3 to +2.7 mV, and at the third −0.7 to +0.9 mV. An averager discharged to 0 V while `det_en` was low settled faster than one at vdd/2 in this run. In the first row the detector decided 0 on the first three edges and 1 from the fourth, where the settled level lies 0.7 mV above 0.
 
-The averager's own response (`enable`, `select`) matches the duty bench's step response at slow, which reached 0.679 and 0.916 at edges 1 and 2 against its fourth edge. An 8-code trim step is slower, 0.852 at edge 2, because the switched legs disturb the phase buffer's leg bias first (the note on the settling of a search step). The `mode` change is the fastest, as it only moves the preamp's b input between two settled averagers.
+The averager's own response (`enable`, `select`) matches the duty bench's step response at slow on its stand-in phase buffer, which reads 0.674, 0.910, 0.976, 0.993, 0.998, 1 and 1 at seven edges (commit d086245). An 8-code trim step is slower, 0.852 at edge 2, because the switched legs disturb the phase buffer's leg bias first (the note on the settling of a search step). The `mode` change is the fastest, as it only moves the preamp's b input between two settled averagers.
 
 ## The read edge
 
@@ -51,6 +51,15 @@ The search decides on the edge before its read edge. Reading on the third edge l
 
 The 8-code step leaves 14.8% of the step at the deciding edge of the second trial, about 1.2 codes, so a balance point within 1.2 codes outside ±8 is misjudged there. The later steps are smaller, and the rounding comparison takes a half step. This was not changed, because the balance points of the runs so far lie within a few codes of 0.
 
+## Duty after the change
+
+The duty bench on commit d086245 (the search reading its first trials on the fourth edge, the averager started at a zero difference, the seven-edge step response), one `signoff sim ... duty --samples 0` run at each corner:
+
+| corner | search's codes, every pair | duty of the 8 phases | CPU | wall |
+|---|---|---|---|---|
+| slow | balance 0, common −1 | 50.457% to 50.639% | 350 s | 258 s |
+| typical | balance +1, common −1 | 50.170% to 50.572% | 444 s | 312 s |
+
 ## Not run
 
-Typical was not run. The duty bench forms `cmp` with its own step response for every change (the averager's response on its stand-in phase buffer, read at seven edges after four settling edges and refused when it still moves by more than 2% over the last edge), starts the averager at a zero difference, and does not model the shared part or the slower 8-code step. The averager's level while `det_en` is low on the chip depends on leakage and was not simulated.
+The response runs were not made at typical or fast, nor with mismatch. The duty bench forms `cmp` with its own step response for every change (the averager's response on its stand-in phase buffer, read at seven edges after four settling edges and refused when it still moves by more than 2% over the last edge), starts the averager at a zero difference, and does not model the shared part or the slower 8-code step. The averager's level while `det_en` is low on the chip depends on leakage and was not simulated.
