@@ -60,6 +60,8 @@ The duty bench on commit d086245 (the search reading its first trials on the fou
 | slow | balance 0, common −1 | 50.457% to 50.639% | 350 s | 258 s |
 | typical | balance +1, common −1 | 50.170% to 50.572% | 444 s | 312 s |
 
+The ten mismatch samples at typical (`--samples 10`, same commit) gave 49.889% to 51.020% over the 80 phases (51.020% in sample 3, 49.889% in sample 4), with 375 s to 453 s of CPU a sample and 259 s to 1010 s of wall time while eight samples and other runs shared the machine (20.6 minutes for the whole command, typical included).
+
 ## Not run
 
 The response runs were not made at typical or fast, nor with mismatch. The duty bench forms `cmp` with its own step response for every change (the averager's response on its stand-in phase buffer, read at seven edges after four settling edges and refused when it still moves by more than 2% over the last edge), starts the averager at a zero difference, and does not model the shared part or the slower 8-code step. The averager's level while `det_en` is low on the chip depends on leakage and was not simulated.
