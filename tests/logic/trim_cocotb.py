@@ -21,8 +21,8 @@ def codes(bus):
 
 @cocotb.test()
 async def trim_search(dut):
-    pairs, step_response, delay_ps = load_case(os.environ["EGGTAP_TRIM_INPUT"])
-    detector = Detector(pairs, step_response)
+    pairs, step_response, delay_ps, responses, start = load_case(os.environ["EGGTAP_TRIM_INPUT"])
+    detector = Detector(pairs, step_response, responses, start)
 
     # clock and reset
     cocotb.start_soon(Clock(dut.clk, PERIOD_NS, unit="ns").start())
@@ -40,6 +40,7 @@ async def trim_search(dut):
     dut.start.value = 1
     while True:
         # read what the detector sees until the next edge
+        enabled = int(dut.det_en.value)
         sel, mode = int(dut.sel.value), int(dut.mode.value)
         balance, common = codes(dut.balance), codes(dut.common)
         trim_half, common_half = (int(dut.trim_half.value) >> sel) & 1, (int(dut.common_half.value) >> sel) & 1
@@ -54,9 +55,10 @@ async def trim_search(dut):
 
         # decide at the edge, and move cmp a latch delay later
         await RisingEdge(dut.clk)
-        decision = detector.edge(*held)
-        await Timer(round(delay_ps), unit="ps")
-        dut.cmp.value = decision
+        if enabled:
+            decision = detector.edge(*held)
+            await Timer(round(delay_ps), unit="ps")
+            dut.cmp.value = decision
 
         await FallingEdge(dut.clk)
         dut.start.value = 0
