@@ -27,7 +27,7 @@ SEQUENCE_LIMIT = 4000
 SEARCH_CYCLES = 384
 COUNT_CYCLES = 96
 REACH_LOW, REACH_HIGH = reach_limits(os.environ.get("EGGTAP_RTL", RTL))
-TRIM_CYCLES = 144
+TRIM_CYCLES = 152
 
 OUTPUTS = ["en", "preset", "pfd_en", "rstb", "band", "nsel", "trim0", "trim1", "trim2", "trim3",
            "common0", "common1", "common2", "common3", "trim_half", "common_half", "sel", "mode", "det_en", "rdata"]
