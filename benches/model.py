@@ -113,9 +113,10 @@ def lock_points(corner, folder, voltages, curves, at_vmid, window, c1, c2):
     """Each N's lock points in every band that the search can end on, and the charge and lag at N = 10's and 16's.
 
     A lock point's vctl is first read from the band's curve through the window's ends
-    and vmid, and then from tuning points either side of it. The pump's charge and the
-    ring's lag of N = 10 and N = 16 run at that vctl once their own tuning points are
-    done, beside the other N's points. A lock point that fails keeps its error.
+    and vmid, and then from tuning points either side of it. The pump's charge of
+    N = 10 and N = 16 runs at that vctl once their own tuning points are done, and the
+    ring's lag at the curve's estimate beside them. A lock point that fails keeps its
+    error.
     """
     bottom, top = window
     locks = []
@@ -130,22 +131,33 @@ def lock_points(corner, folder, voltages, curves, at_vmid, window, c1, c2):
     def chain(lock):
         divide, band = lock["divide"], lock["band"]
         label = f"n{divide}_band{band}"
-        try:
+        def settle():
             lock.update(model_bench.settled_lock(corner, folder, band, lock["estimate"], lock["target"],
                                                  f"model_lock_{label}", report=lines.append))
+
+        def settle_and_charge():
+            settle()
+            return model_bench.measure_charge(
+                corner, folder, lock["vctl"], c1, c2, offsets=model_bench.LOCK_CHARGE_OFFSETS_S,
+                report=lambda line: lines.append(f"{line} at N = {divide}'s lock point"), name=f"model_charge_{label}")
+
+        # The lag runs at the curves' estimate of the lock point, beside its tuning points,
+        # because its two oscillator decks would otherwise set the bench's time.
+        try:
             if divide not in MEASURED_DIVIDES:
+                settle()
                 return None
             (offsets, drawn, cpu_charge), (fit, cpu_lag) = ngspice.side_by_side(
-                lambda: model_bench.measure_charge(
-                    corner, folder, lock["vctl"], c1, c2, offsets=model_bench.LOCK_CHARGE_OFFSETS_S,
-                    report=lambda line: lines.append(f"{line} at N = {divide}'s lock point"),
-                    name=f"model_charge_{label}"),
-                lambda: model_bench.replica_lag(corner, folder, band, lock["vctl"], name=f"model_lag_{label}"))
+                settle_and_charge,
+                lambda: model_bench.replica_lag(corner, folder, band, lock["estimate"], name=f"model_lag_{label}"))
             point = model_bench.lock_values(offsets, drawn, fit)
         except FAILURES as error:
             lock["error"] = error
             return None
-        point.update({"divide": divide, "band": band, "vctl": lock["vctl"], "cpu": cpu_charge + cpu_lag})
+        lines.append(f"model: N = {divide}, band {band}: lag run at {lock['estimate']:.4f} V, "
+                     f"{(lock['estimate'] - lock['vctl']) * 1e3:+.1f} mV from the lock point")
+        point.update({"divide": divide, "band": band, "vctl": lock["vctl"], "lag_vctl": lock["estimate"],
+                      "cpu": cpu_charge + cpu_lag})
         return point
 
     found = ngspice.side_by_side(*[lambda lock=lock: chain(lock) for lock in reached])

@@ -148,8 +148,18 @@ def settled_lock(corner, folder, band, estimate, target, name, report=print):
 
 
 def band_sweep(corner, folder, volts, windows, name):
-    """Frequency of every band at one vctl."""
-    return characterise.sweep(corner, folder, [(band, volts) for band in range(BANDS)], name, measure=windows)
+    """Frequency of every band at one vctl, each group of codes a deck of its own, the decks side by side.
+
+    A sweep that turns a band bit off waits PLATE_SETTLE_S for the off plates, so one
+    deck through all eight codes would set the bench's time.
+    """
+    windows = list(windows)
+    runs = ngspice.side_by_side(*[
+        lambda group=group: characterise.sweep(corner, folder, [(band, volts) for band in group],
+                                               f"{name}_{group[0]}_{group[-1]}",
+                                               measure=[windows[band] for band in group])
+        for group in characterise.SEARCH_GROUPS])
+    return np.concatenate([found for found, _ in runs]), sum(cpu for _, cpu in runs)
 
 
 def sized_windows(frequencies):

@@ -7,6 +7,7 @@ import cocotb
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
+from eggtap.model_bench import SEARCH_WINDOW, search_bands
 from model import Loop, relock_index
 from tests.logic.bench import relock_text
 from tests.logic.detector import Detector, Pair, signed
@@ -28,6 +29,8 @@ SEARCH_CYCLES = 384
 COUNT_CYCLES = 96
 REACH_LOW, REACH_HIGH = reach_limits(os.environ.get("EGGTAP_RTL", RTL))
 TRIM_CYCLES = 152
+# counts from 64 at vmid that a loop without charge keeps clear of the lock detector's windows
+LOCK_REACH = 2
 
 OUTPUTS = ["en", "preset", "pfd_en", "rstb", "band", "nsel", "trim0", "trim1", "trim2", "trim3",
            "common0", "common1", "common2", "common3", "trim_half", "common_half", "sel", "mode", "det_en", "rdata"]
@@ -54,11 +57,28 @@ def parameters():
     return load_parameters(path) if path else nominal_parameters()
 
 
-def expected_band(loop_parameters, target_hz):
-    """Slowest band still faster than the target at vmid, else 0."""
-    faster = [code for code, curve in enumerate(loop_parameters.curves)
-              if float(curve(loop_parameters.vmid)) > target_hz]
-    return max(faster) if faster else 0
+def expected_bands(loop_parameters, target_hz):
+    """Every band that the search can end on, from each band's frequency at vmid.
+
+    A trial count between 64 and 65 reads either way with the window's phase, so the
+    search can end on two neighbouring codes.
+    """
+    return search_bands([float(curve(loop_parameters.vmid)) for curve in loop_parameters.curves], target_hz)
+
+
+def quiet_divide(loop_parameters):
+    """A divide ratio whose possible bands all run at least LOCK_REACH counts from 64 at vmid, or None.
+
+    With no charge from the pump the loop stays at vmid, where a band within a count or
+    so of 64 passes the lock detector's windows for a while.
+    """
+    for divide in range(16, 9, -1):
+        target = divide * 50e6
+        counts = [SEARCH_WINDOW * float(loop_parameters.curves[code](loop_parameters.vmid)) / target
+                  for code in expected_bands(loop_parameters, target)]
+        if all(abs(count - SEARCH_WINDOW) >= LOCK_REACH for count in counts):
+            return divide
+    return None
 
 
 class Bench:
@@ -251,13 +271,13 @@ async def calibrated(dut, checks, source, reference_hz=50e6, control=0):
     return bench
 
 
-def neighbour_band(loop_parameters, band, target_hz):
-    """The band below the searched one, or the one above where that cannot hold the target in the window."""
-    for code in (band - 1, band + 1):
+def neighbour_band(loop_parameters, bands, target_hz):
+    """The band below the searched ones, or the one above where that cannot hold the target in the window."""
+    for code in (min(bands) - 1, max(bands) + 1):
         if 0 <= code < len(loop_parameters.curves) and loop_parameters.curves[code].vctl_for(
                 target_hz, loop_parameters.low, loop_parameters.high) is not None:
             return code
-    raise ValueError(f"no band next to {band} holds {target_hz / 1e6:.1f} MHz within the window")
+    raise ValueError(f"no band next to {bands} holds {target_hz / 1e6:.1f} MHz within the window")
 
 
 def stretch(states, name, start=0):
@@ -293,8 +313,8 @@ async def normal_sequence(dut):
     states = bench.states
     band_index = states.index(STATES.index("BAND"))
     checks.check(states.index(STATES.index("LOCK")) - band_index == 384, "band search takes 4 counts of 96 cycles")
-    want = expected_band(loop_parameters, 800e6)
-    checks.check(int(dut.band.value) == want, f"band {int(dut.band.value)} is the slowest faster band {want}")
+    wants = expected_bands(loop_parameters, 800e6)
+    checks.check(int(dut.band.value) in wants, f"band {int(dut.band.value)} is one the search can end on {wants}")
 
     # lock held in READY
     locks_before = len(bench.locks)
@@ -369,9 +389,15 @@ async def out_of_bands_low(dut):
 
 async def lock_never_comes(dut, case, control, band_entries):
     checks = Checks(dut, case)
-    bench = Bench(dut, model_loop(parameters(), 50e6), 50e6)
+    loop_parameters = parameters()
+    divide = quiet_divide(loop_parameters)
+    checks.check(divide is not None, "a divide ratio whose bands run clear of the lock windows at vmid")
+    divide = divide or 16
+    bench = Bench(dut, model_loop(loop_parameters, 50e6, divide), 50e6)
     bench.pfd_broken = True
     await bench.reset()
+    if divide != 16:
+        await bench.write(DIVIDE, divide)
     if control:
         await bench.write(CONTROL, control)
     for attempt in range(band_entries):
@@ -416,8 +442,8 @@ async def divide_written_in_ready(dut):
     checks.check(status & (LOCK | CAL_DONE) == 0, f"lock and cal_done cleared ({status:#04x})")
     checks.check(int(dut.nsel.value) == 0, f"nsel reads 0 ({int(dut.nsel.value)})")
     checks.check(await bench.run_until(["READY", "FAIL"]) and bench.state() == "READY", "READY again")
-    want = expected_band(loop_parameters, 500e6)
-    checks.check(int(dut.band.value) == want, f"band {int(dut.band.value)} is the band for 500 MHz {want}")
+    wants = expected_bands(loop_parameters, 500e6)
+    checks.check(int(dut.band.value) in wants, f"band {int(dut.band.value)} is a band for 500 MHz {wants}")
     status = await bench.read(STATUS)
     checks.check(status == LOCK | CAL_DONE, f"lock and cal_done ({status:#04x})")
     checks.close(bench)
@@ -597,7 +623,7 @@ async def write_in_band(bench, checks, address, value, cycles, restart, band, na
     lock_at = bench.states.index(STATES.index("LOCK"), written)
     checks.check(lock_at - written == cycles, f"{restart} ({lock_at - written} cycles from the write to LOCK)")
     found = int(bench.dut.band.value)
-    checks.check(found == band, f"band {found} is {named}")
+    checks.check(found in band, f"band {found} is {named}")
     status = await bench.read(STATUS)
     checks.check(status == LOCK | CAL_DONE, f"lock and cal_done ({status:#04x})")
     checks.close(bench)
@@ -610,9 +636,9 @@ async def divide_written_in_band(dut, case, first, second):
     await bench.reset()
     if first != 16:
         await bench.write(DIVIDE, first)
-    want = expected_band(loop_parameters, second * 50e6)
+    wants = expected_bands(loop_parameters, second * 50e6)
     await write_in_band(bench, checks, DIVIDE, second, SEARCH_CYCLES + 2, "the search starts again after the write",
-                        want, f"the band for N = {second} ({want})")
+                        wants, f"a band for N = {second} {wants}")
 
 
 @cocotb.test()
@@ -632,12 +658,12 @@ async def band_override_enabled_in_band(dut):
     """The override of the band next to the searched one, enabled during the search, is taken at once."""
     checks = Checks(dut, "band_override_enabled_in_band")
     loop_parameters = parameters()
-    code = neighbour_band(loop_parameters, expected_band(loop_parameters, 800e6), 800e6)
+    code = neighbour_band(loop_parameters, expected_bands(loop_parameters, 800e6), 800e6)
     bench = Bench(dut, model_loop(loop_parameters, 50e6), 50e6)
     await bench.reset()
     await bench.write(BAND, code)
     await write_in_band(bench, checks, CONTROL, BAND_OVERRIDE, COUNT_CYCLES + 2,
-                        "the fourth count alone follows the write", code, f"the override {code}")
+                        "the fourth count alone follows the write", [code], f"the override {code}")
 
 
 async def fourth_count(dut, case, count, enters_lock):
@@ -736,9 +762,11 @@ async def band_override_restart(dut):
     """
     checks = Checks(dut, "band_override_restart")
     loop_parameters = parameters()
-    searched = expected_band(loop_parameters, 800e6)
-    code = neighbour_band(loop_parameters, searched, 800e6)
     bench = await calibrated(dut, checks, model_loop(loop_parameters, 50e6))
+    searched = int(dut.band.value)
+    wants = expected_bands(loop_parameters, 800e6)
+    checks.check(searched in wants, f"band {searched} is one the search can end on {wants}")
+    code = neighbour_band(loop_parameters, [searched], 800e6)
 
     # a code written with the override off changes nothing
     start = len(bench.states)
