@@ -779,18 +779,23 @@ async def band_override_restart(dut):
     for control, data, cycles, want, text in (
             (CONTROL, BAND_OVERRIDE, COUNT_CYCLES, code, "override enabled"),
             (BAND, searched, COUNT_CYCLES, searched, "new override code"),
-            (CONTROL, 0, SEARCH_CYCLES, searched, "override disabled")):
+            (CONTROL, 0, SEARCH_CYCLES, None, "override disabled")):
         written = len(bench.states)
         await bench.write(control, data)
         checks.check(await bench.run_until(["READY", "FAIL"]) and bench.state() == "READY", f"{text}: READY again")
 
         # relock after a change of one code, from the second edge of the write, which the register takes
-        if want != band:
+        if want is not None and want != band:
             report_relock(bench, checks, written + 2, band, want)
             band = want
         _, length = stretch(bench.states, "BAND", written)
         checks.check(length == cycles, f"{text}: BAND for {cycles} cycles ({length})")
-        checks.check(int(dut.band.value) == want, f"{text}: band {int(dut.band.value)} ({want})")
+        found = int(dut.band.value)
+        if want is None:
+            # a new search may end on either band where a count reads either way
+            checks.check(found in wants, f"{text}: band {found} ({wants})")
+        else:
+            checks.check(found == want, f"{text}: band {found} ({want})")
 
         # the same override code again restarts nothing
         if control == CONTROL and data == BAND_OVERRIDE:
@@ -854,7 +859,8 @@ async def start_in_ready(dut):
     _, length = stretch(bench.states, "BAND", written)
     checks.check(length == SEARCH_CYCLES, f"a whole search of {SEARCH_CYCLES} cycles ({length})")
     checks.check("TRIM" in [STATES[state] for state in bench.states[written:]], "the trim runs again")
-    checks.check(int(dut.band.value) == band, f"same band {band} ({int(dut.band.value)})")
+    wants = expected_bands(loop_parameters, 800e6)
+    checks.check(int(dut.band.value) in wants, f"a band the search can end on {wants} ({int(dut.band.value)})")
     again = [int(getattr(dut, f"trim{index}").value) for index in range(4)]
     checks.check(again == codes, f"same balance codes ({again})")
     status = await bench.read(STATUS)

@@ -108,15 +108,15 @@ The `model` bench (`benches/model.py`, with its measurements in `eggtap/model_be
 | I_cp | charge table | charge slope between the -30 ps and 1 ns points |
 | reset pulse, PFD delay | PFD and pump deck, ref and div aligned, 10 ps step | overlap of UP and DN at vdd/2 at the second compare, and the mean delay from each input edge to its output |
 | divider delay | divider alone at N = 16, clocked at 800 MHz through kit inverters, output on a PFD input | first output edge less the clock edge that launched it |
-| ring lag, share at once | oscillator deck at the lock points of N = 10 and N = 16, each run twice for 30 ns | frequency of each phase 0 period after a 10 mV fall of vctl at 3 ns, less the run without the fall, fitted with one pole and a share at once |
+| ring lag, share at once | oscillator deck at the three curves' estimate of the lock points of N = 10 and N = 16 (a few millivolts from the measured point, printed), each run twice for 30 ns | frequency of each phase 0 period after a 10 mV fall of vctl at 3 ns, less the run without the fall, fitted with one pole and a share at once |
 
 The window's ends come from the pump. Each side of the pump is a cascoded current source, and the replica amplifier holds the source equal to the sink, so at vmid the two match within 0.1%. At the bottom the sink's cascode leaves saturation, and at the top the source's cascode and the replica amplifier run out of headroom. The window ends where either side has lost 1% of its current at vmid. Within it both sides stay matched within about 2%, which a 150 ps reset pulse turns into at most 3 ps of static phase error. The model holds vctl at these ends. The ring stops short of the top (the note on the model window past the ring's range), so the tuning curves stay at vmid and 0.3 V either side, and the model carries each curve past its points along its end slopes. Every lock point is measured on the ring deck, so no bandwidth or phase margin rests on that extension.
 
 The filter's lines are read from the loop filter subcircuit in the netlist that signoff hands the bench, and each capacitor keeps its own orientation. The charge run counts the charge into the filter on the measured C1 and C2, C2 times the change of vctl plus C1 times the change of the zero node, over the cycle after two, and the bench negates it. The count is not rescaled afterwards, because it already holds the corner's capacitors (the note on the pump's typed capacitors). Counted at vctl alone, as before, it read about a fifth high at slow (the note on the pump's charge count). The PFD and pump deck also carries a stand-in for the gates that the ring and the replica bias put on vctl, and the charge count adds the charge that its probe measures, so the table holds the pump's own charge. The load therefore enters the model once, through its C2, which is the filter's C2 plus the stand-in's capacitance measured at vmid (the note on the pump deck's vctl load). Every step of the sweep must show two edges of the ring in its measuring window, and the windows are sized to save CPU.
 
-vmid runs first. The bench then runs in three rounds, each run of a round on its own core. The decks at vmid and at the bottom of the curves run first, side by side with the pump's compliance, the filter's and the gates' runs, and the divider's and the PFD's, on the sweep's own windows (4 ns for bands 0 to 3 and 7 ns for bands 4 to 7); each vctl's sweep runs as one deck. The top runs in the second round. Its windows hold 2.2 periods at 0.75 times the straight line through the bottom and vmid (never below a quarter of the frequency at vmid). If a band at the top still shows fewer than two edges, the top runs again on fixed windows of 6 ns (bands 0 to 3) and 12 ns (bands 4 to 7), and the bench says so. Note that a ring that fails to start at the top therefore costs two decks before the bench fails. The lock points run in the third round.
+vmid runs first. The bench then runs in three rounds, each run of a round on its own core. The decks at vmid and at the bottom of the curves run first, side by side with the pump's compliance, the filter's and the gates' runs, and the divider's and the PFD's, on the sweep's own windows (4 ns for bands 0 to 3 and 7 ns for bands 4 to 7); each vctl's sweep runs as two decks side by side, codes 0 to 3 and 4 to 7, because a sweep waits 40 ns after each step that turns a band bit off. The top runs in the second round. Its windows hold 2.2 periods at 0.75 times the straight line through the bottom and vmid (never below a quarter of the frequency at vmid). If a band at the top still shows fewer than two edges, the top runs again on fixed windows of 6 ns (bands 0 to 3) and 12 ns (bands 4 to 7), and the bench says so. Note that a ring that fails to start at the top therefore costs two decks before the bench fails. The lock points run in the third round.
 
-For each N from 10 to 16 the band is the one that the logic's band search ends on. The search counts divided edges over 64 reference cycles in each trial band at vmid and keeps the bit at a count of 65 or more, from code 4 in three steps. The count reads one edge low or high by where the window falls, so a band whose exact count lies between 64 and 65 can go either way, and the search can then end on two codes. `search_bands` returns every code that the search can end on, and the bench evaluates each of them. A lock point's vctl is first read from the band's curve through the three tuning points, and the points 20 mV either side of it give the lock vctl (the line through them at N times 50 MHz) and K_vco (their slope). Where the pair does not bracket the target, a second pair runs about the line's vctl, and a second miss fails that N. The pump's charge and the ring's lag of N = 10 and N = 16 run at their lock vctl as soon as their own tuning points are done, beside the other N's points.
+For each N from 10 to 16 the band is the one that the logic's band search ends on. The search counts divided edges over 64 reference cycles in each trial band at vmid and keeps the bit at a count of 65 or more, from code 4 in three steps. The count reads one edge low or high by where the window falls, so a band whose exact count lies between 64 and 65 can go either way, and the search can then end on two codes. `search_bands` returns every code that the search can end on, and the bench evaluates each of them. A lock point's vctl is first read from the band's curve through the three tuning points, and the points 20 mV either side of it give the lock vctl (the line through them at N times 50 MHz) and K_vco (their slope). Where the pair does not bracket the target, a second pair runs about the line's vctl, and a second miss fails that N. The pump's charge of N = 10 and N = 16 runs at their lock vctl as soon as their own tuning points are done, and the ring's lag at the curves' estimate beside those points, because its two oscillator decks would otherwise set the bench's time.
 
 N = 11 to 15 are evaluated twice, once with the charge and lag of N = 10's lock point and once with those of N = 16's, and both results are printed, so the rows hold the worse of the two. Interpolating by vctl would not serve, because the two lock points lie in different bands and, at typical, within a few millivolts of each other, so their difference is the band's and not the control voltage's. The edge model's runs (relock, phase steps and the logic bench) take the values of N = 16's lock point.
 
