@@ -6,7 +6,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: all help venv lock lock-full duty-decisions band-step osc pump phases duty model loop logic sampler-load blocks test signoff pending ci clean
+.PHONY: all help venv lock lock-full duty-decisions duty-responses band-step osc pump phases duty model loop logic sampler-load blocks test signoff pending ci clean
 
 all: test
 
@@ -29,6 +29,11 @@ lock-full: venv ## whole transistor deck for 130 reference cycles, about two hou
 
 duty-decisions: venv ## detector decisions on transistors at the trim search's final codes, two duty runs at typical
 	python3 scripts/duty_decisions.py
+
+duty-responses: venv ## the duty detector's responses on the real phases at CORNER, in three duty runs of two kinds each
+	EGGTAP_DUTY=responses EGGTAP_DUTY_KINDS=enable,select signoff sim signoff/eggtap.toml duty --corner $(CORNER) --samples 0
+	EGGTAP_DUTY=responses EGGTAP_DUTY_KINDS=mode,trim signoff sim signoff/eggtap.toml duty --corner $(CORNER) --samples 0
+	EGGTAP_DUTY=responses EGGTAP_DUTY_KINDS=kick signoff sim signoff/eggtap.toml duty --corner $(CORNER) --samples 0
 
 band-step: venv ## band steps 1 to 2 and 3 to 4 at CORNER against decks started in the band, read 3 to 640 ns after
 	signoff sim signoff/eggtap.toml band_step --corner $(CORNER) --samples 0

@@ -374,7 +374,7 @@ The cells, benches, model and logic of the phase path were read again with a few
      - The model's bandwidth away from N = 16 rests on values taken at vmid in N = 16's band. N = 10 at fast locks at 1.02 V in band 7 and gives the row's highest bandwidth (3.42 MHz). K_vco there was checked on the ring deck (−1.26 to −1.30 GHz/V in 20 mV steps about 1.019 V, against the model's −1.295), but the pump's charge and the lag there are not measured, and the model picks the band by a rule other than the logic's.
      - medium
      - Each N's band is every code that the logic's search can end on (``search_bands``, a count of 65 keeping a bit, both codes where a count reads either way), and both are evaluated. Each lock point's vctl and K_vco come from ring-deck points 20 mV either side of it. The pump's charge (30 ps either side and 1 ns behind) runs at the lock points of N = 10 and N = 16 and the ring's lag at the curves' estimate of them, and N = 11 to 15 are evaluated with each, so the rows hold the worse. The window's ends are where the pump's sink or source has lost 1% of its current at vmid.
-     - ``tests/test_lock_points.py``, ``tests/test_lock_response.py`` (the edge model after a 50 ps step against the linear response at N = 10 and N = 16) and ``tests/test_model_bench.py``; bench ``model`` at three corners in CI (CI_RUN).
+     - ``tests/test_lock_points.py``, ``tests/test_lock_response.py`` (the edge model after a 50 ps step against the linear response at N = 10 and N = 16) and ``tests/test_model_bench.py``; bench ``model`` at three corners in CI (CI run of commit ad8b8c0).
    * - R7-5
      - The band overlap assumed that the bands come fastest first. Three bands slowest first gave 75.8% and 78.6%, and in code order 0, 2, 1 one overlap was −7.1% but the other 75.8%, so a dead band bit, the drawn ring's planned fault, would raise the figure instead of showing a gap.
      - medium
@@ -384,12 +384,12 @@ The cells, benches, model and logic of the phase path were read again with a few
      - The model starts on the fitted curve's lock point with the filter and the lag settled, while the transistor run's first edge comes 9 to 10 ns after the ring's kick, still drifting by 2 to 4 MHz (1.5 to 1.7 MHz below the fit at slow). The loop bench locks in band 3 at 0.730 V at typical, where the chip's search picks band 2 at about 0.79 V.
      - medium
      - The loop bench reads the transistor deck's frequency after the start-up drift in a run beside the ten-edge run, prints the difference from the fit, and starts the model that far from the lock frequency. The shared lock point takes the band that the logic's search ends on.
-     - ``tests/test_model.py`` (a start off the lock frequency), ``tests/test_loop.py``; bench ``loop`` at three corners in CI (CI_RUN), which prints ``start_difference_mhz`` and the agreement from the fit beside it.
+     - ``tests/test_model.py`` (a start off the lock frequency), ``tests/test_loop.py``; bench ``loop`` at three corners in CI (CI run of commit ad8b8c0), which prints ``start_difference_mhz`` and the agreement from the fit beside it.
    * - R7-7
      - The trim search decides on the third edge after every change, while the bench models the averager as settled at its first edge after ``det_en``, treats ``sel`` and ``mode`` changes as small steps and normalises the measured response to its fourth edge, so a detector still moving at slow reads as settled.
      - medium
      - The responses at slow to ``det_en``, ``sel``, ``mode`` and an 8-code step were measured on the real phases without normalising (the note on the detector's response at slow). The first trial of each search is read on the fourth edge (``FIRST_READ_EDGE``) and the others on the third (``READ_EDGE``). The slower 8-code step and the averager's own movement are not in the duty bench yet (pending).
-     - ``tests/test_duty.py``, ``tests/logic/test_trim_search.py``; the duty bench's response runs at slow (``EGGTAP_DUTY=responses``, commits ab774d4 and 3bca7fd); bench ``duty`` at three corners and ten samples in CI (CI_RUN).
+     - ``tests/test_duty.py``, ``tests/logic/test_trim_search.py``; the duty bench's response runs at slow (``EGGTAP_DUTY=responses``, commits ab774d4 and 3bca7fd); bench ``duty`` at three corners and ten samples in CI (CI run of commit ad8b8c0).
    * - R7-8
      - The ngspice error screen passed dropped instance lines ("is not a valid resistor instance line, ignored"), unknown model parameters, IC and nodeset lines on a missing node or a subcircuit's port, and control commands that ngspice lacks, each with exit 0 and a figure, so a kicked or preset node that the extracted ring renames would vanish without a word.
      - medium
@@ -409,7 +409,7 @@ The cells, benches, model and logic of the phase path were read again with a few
      - An off capacitor's bottom plate keeps the level that its node had when the switch opened. In a nominal run the plate of n0 swings to −0.49 V, so its off switch turns partly on near the bottom of every cycle, and the plates of complementary nodes sit 0.34 V apart after the start.
      - medium
      - Each of the 24 plates returns to its own ring node through a 0.5 MOhm ``res_xhigh_po_0p35`` (about 37 ns on a four-unit plate), and the sweeps wait 40 ns after a step that turns a band bit off.
-     - ``make band-step`` (bench ``band_step``, commit 63626a9): plates at +0.851 V and above, complementary plates 0.02 mV apart, band steps read within 0.03% of a deck started in that band from 40 ns; ``tests/test_plates.py``; benches ``osc`` and ``phases`` in CI (CI_RUN).
+     - ``make band-step`` (bench ``band_step``, commit 63626a9): plates at +0.851 V and above, complementary plates 0.02 mV apart, band steps read within 0.03% of a deck started in that band from 40 ns; ``tests/test_plates.py``; benches ``osc`` and ``phases`` in CI (CI run of commit ad8b8c0).
    * - R7-12
      - The phase path's spread, group by group: 1.56 ps rms at the ring nodes, 3.91 after the first stage and 4.08 at the outputs over the CI run's 80 intervals, with no group dominant. Removing the tie, the output inverters and the buffer's first-stage spread altogether would still leave about 3.3 ps rms, 7.6 to 9.2 ps worst over ten samples.
      - high
@@ -419,7 +419,7 @@ The cells, benches, model and logic of the phase path were read again with a few
      - The model switches the band with the loop closed, but the logic changes the band only in BAND with the preset on and the PFD in reset, and then locks from vmid.
      - low
      - The logic's case ``band_override_restart`` writes a neighbouring band code with the override and then the searched code back, and counts from each write to the lock row's criterion, with the ``lock`` flag printed beside it. The model bench prints ``relock_cycles`` for each change that relocks and no figure for one that does not.
-     - ``tests/test_relock.py``; bench ``model`` at three corners in CI (CI_RUN), the stretch row ``relock``.
+     - ``tests/test_relock.py``; bench ``model`` at three corners in CI (CI run of commit ad8b8c0), the stretch row ``relock``.
    * - R7-14
      - A trim write during TRIM was accepted and then overwritten by the search, and the band override with its restart, ``trim_override``, ``start`` in READY and a loss of lock during TRIM with ``auto_recal`` had no case.
      - low
@@ -429,7 +429,7 @@ The cells, benches, model and logic of the phase path were read again with a few
      - The ring's vctl-gated loads and the replica put about 136 fF on vctl at typical, 4.5% of C2, while the pump's deck carries 9 fF.
      - low
      - A stand-in of the ring's and the replica bias's devices gated by vctl, read from the corner's netlist and held at their levels in lock, sits on vctl in every pump, PFD and settling deck. The charge count adds its probe's charge, and the model's C2 is the filter's C2 plus its measured capacitance.
-     - ``tests/test_loads.py`` (the ``vctl_load`` cases) and ``tests/test_model_bench.py`` (the load counted once); benches ``pump`` and ``model`` at three corners in CI (CI_RUN), which print ``vctl_load_ff``.
+     - ``tests/test_loads.py`` (the ``vctl_load`` cases) and ``tests/test_model_bench.py`` (the load counted once); benches ``pump`` and ``model`` at three corners in CI (CI run of commit ad8b8c0), which print ``vctl_load_ff``.
    * - R7-16
      - The loop bench's time-out of 240 minutes, set for the whole-deck run, could hold a hung CI run for four hours.
      - low
