@@ -1,6 +1,7 @@
 """PFD and pump charge runs"""
 
 import math
+import threading
 
 import numpy as np
 
@@ -29,15 +30,30 @@ LOAD_PROBE_HZ = 1e6
 # replica bias sits where it holds in lock, and the ring rests at its balanced point,
 # where each load carries half its tail current, so every ring node sits in the middle
 # of its swing from vdd down to vctl, the mean level of its oscillation.
+_LEVELS = {}
+_LEVELS_GUARD = threading.Lock()
+
+
 def vctl_levels(corner, folder, vctl, name):
-    """Levels of the stand-in's held nets on vctl, by port, from the ring's and replica bias's operating point."""
-    _, held = deck.vctl_load_file(corner)
-    log, cpu = ngspice.run(deck.vctl_levels_deck(corner, vctl, held), folder, name)
-    levels = {port: ngspice.figure(log, f"v({deck.held_node(cell, net)})") for cell, net, port in held}
-    for port, volts in levels.items():
-        if not -0.1 <= volts <= corner.vdd + 0.1:
-            raise waveform.MeasurementError(f"{name}: {port} sits at {volts:.4f} V, outside the rails")
-    return levels, cpu
+    """Levels of the stand-in's held nets on vctl, by port, from the ring's and replica bias's operating point.
+
+    Every charge run at one vctl holds the same levels, so the operating point runs once
+    for each corner's netlist and vctl in a bench, and a later call costs no CPU.
+    """
+    key = (str(corner.netlist), str(corner.header), corner.vdd, corner.temp, f"{vctl:.6f}")
+    with _LEVELS_GUARD:
+        entry = _LEVELS.setdefault(key, {"guard": threading.Lock()})
+    with entry["guard"]:
+        if "levels" in entry:
+            return dict(entry["levels"]), 0.0
+        _, held = deck.vctl_load_file(corner)
+        log, cpu = ngspice.run(deck.vctl_levels_deck(corner, vctl, held), folder, name)
+        levels = {port: ngspice.figure(log, f"v({deck.held_node(cell, net)})") for cell, net, port in held}
+        for port, volts in levels.items():
+            if not -0.1 <= volts <= corner.vdd + 0.1:
+                raise waveform.MeasurementError(f"{name}: {port} sits at {volts:.4f} V, outside the rails")
+        entry["levels"] = levels
+        return dict(levels), cpu
 
 
 def vctl_load_capacitance(corner, folder, vctl, levels, name):

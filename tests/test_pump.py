@@ -1,6 +1,7 @@
 """Pump measurement tests"""
 
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -174,3 +175,28 @@ def test_load_charge_refuses_a_missing_probe_or_instants_outside_the_run():
     for instants in ([10e-9, 50e-9], [-1e-9, 30e-9], [30e-9, 10e-9]):
         with pytest.raises(MeasurementError):
             pump.load_charge({"time": time, pump.LOAD_CURRENT: 0 * time}, np.array(instants))
+
+
+def test_vctl_levels_run_once_for_each_netlist_and_vctl(tmp_path, monkeypatch):
+    runs = []
+
+    def run(text, folder, name):
+        runs.append(name)
+        return f"v(xring.n0) = {0.5 + 0.1 * len(runs)}\n", 2.0
+
+    monkeypatch.setattr(pump, "_LEVELS", {})
+    monkeypatch.setattr(pump.deck, "vctl_load_file", lambda corner: (None, [("ring", "n0", "ring_n0")]))
+    monkeypatch.setattr(pump.deck, "vctl_levels_deck", lambda corner, vctl, held: "deck")
+    monkeypatch.setattr(pump.deck, "held_node", lambda cell, net: f"x{cell}.{net}")
+    monkeypatch.setattr(pump.ngspice, "run", run)
+    corner = SimpleNamespace(netlist=tmp_path / "a.spice", header=tmp_path / "h.spice", vdd=1.8, temp=27.0)
+    first = pump.vctl_levels(corner, tmp_path, 0.8, "first")
+    again = pump.vctl_levels(corner, tmp_path, 0.8, "again")
+    other = pump.vctl_levels(corner, tmp_path, 0.9, "other")
+    elsewhere = pump.vctl_levels(SimpleNamespace(**{**vars(corner), "netlist": tmp_path / "b.spice"}), tmp_path, 0.8,
+                                 "elsewhere")
+    assert runs == ["first", "other", "elsewhere"]
+    assert first == ({"ring_n0": pytest.approx(0.6)}, 2.0)
+    assert again == ({"ring_n0": pytest.approx(0.6)}, 0.0)
+    assert other[0]["ring_n0"] == pytest.approx(0.7)
+    assert elsewhere[0]["ring_n0"] == pytest.approx(0.8)
