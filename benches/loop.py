@@ -88,8 +88,7 @@ def settling_deck(corner, point, stop, output, levels, lead=LEAD_S):
     core.hold_vctl_load(levels)
     core.clock("reference", "ref", SETTLING_EDGE_S)
     core.enable_pfd(SETTLING_EDGE_S - ENABLE_AHEAD_S)
-    coefficients = np.polyfit(np.array(point["voltages"]) - point["vctl"], point["tuning"], 2)
-    second, first, constant = coefficients
+    second, first, constant = model_bench.lock_fit(point["voltages"], point["tuning"], point["vctl"])
     vdd = corner.vdd
     offset = point["vctl"]
     start_phase = DIVIDE - TARGET_HZ * (SETTLING_EDGE_S + lead)
@@ -230,8 +229,7 @@ def start_frequency(corner, folder, point, name, loads, guesses):
 
 def fitted_frequency(point):
     """The frequency that the lock point's quadratic fit gives at its vctl."""
-    coefficients = np.polyfit(np.array(point["voltages"]) - point["vctl"], point["tuning"], 2)
-    return float(coefficients[-1])
+    return float(model_bench.lock_fit(point["voltages"], point["tuning"], point["vctl"])[-1])
 
 
 def start_difference(measured, point):

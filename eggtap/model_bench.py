@@ -643,9 +643,14 @@ def parameters(middle, voltages, curves, r, c1, c2, offsets, charges, reset_s, p
                           direct_share=lag["direct_share"], bottom=bottom, top=top)
 
 
+def lock_fit(voltages, frequencies, vctl):
+    """Coefficients of the quadratic fit of a tuning curve in the offset from vctl, highest power first."""
+    return np.polyfit(np.asarray(voltages, dtype=float) - vctl, np.asarray(frequencies, dtype=float), 2)
+
+
 def fitted_band(voltages, frequencies, vctl, points=13):
     """Tuning points across the measured vctl span from the quadratic fit about vctl that the settling run uses."""
-    coefficients = np.polyfit(np.asarray(voltages, dtype=float) - vctl, np.asarray(frequencies, dtype=float), 2)
+    coefficients = lock_fit(voltages, frequencies, vctl)
     grid = np.linspace(min(voltages), max(voltages), points)
     return grid, np.polyval(coefficients, grid - vctl)
 
