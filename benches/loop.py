@@ -381,19 +381,22 @@ def lock_run(full):
 
     # the transistor edges; beside them the power run and the start frequency, the settling
     # run, the small step and the model's values, each job on its own core
+    # The bench ends with the last of them, and signoff starts it after most other benches, so
+    # every job runs at the bench's own priority: in the CI run of commit ad8b8c0 the settling run at
+    # the lower one ended 38 s after the transistor edges at fast, 801 s after it started.
     def transistors():
-        with ngspice.foreground():
-            return transistor_run(corner, folder, point, SHORT_CYCLES, name, pre, loads)
+        return transistor_run(corner, folder, point, SHORT_CYCLES, name, pre, loads)
 
     def power_and_start():
         watts, cpu_power = power_run(corner, folder, point, "power") if corner.name == POWER_CORNER else (None, 0.0)
         return (watts, cpu_power), start_frequency(corner, folder, point, "start_frequency", loads, pre["solution"])
 
-    (table, reference, feedback, errors, cpu), ((watts, cpu_power), (started, cpu_start)), \
-        (settling, cpu_settling), (small, cpu_small), (parameters, cpu_model) = ngspice.side_by_side(
-            transistors, power_and_start, lambda: settling_run(corner, folder, point, CYCLES, "settling"),
-            lambda: settling_run(corner, folder, point, SMALL_CYCLES, "small_step", SMALL_LEAD_S),
-            lambda: model_parameters(corner, folder, point))
+    with ngspice.foreground():
+        (table, reference, feedback, errors, cpu), ((watts, cpu_power), (started, cpu_start)), \
+            (settling, cpu_settling), (small, cpu_small), (parameters, cpu_model) = ngspice.side_by_side(
+                transistors, power_and_start, lambda: settling_run(corner, folder, point, CYCLES, "settling"),
+                lambda: settling_run(corner, folder, point, SMALL_CYCLES, "small_step", SMALL_LEAD_S),
+                lambda: model_parameters(corner, folder, point))
     cpu_total += pre["cpu"] + cpu + cpu_power + cpu_start + cpu_settling + cpu_small + cpu_model
     cpu += pre["cpu"]
 

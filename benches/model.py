@@ -60,7 +60,7 @@ def characterise_corner(corner, folder):
     (centre, low, cpu_tuning), (swept, sink, source, cpu_compliance), (r, c1, c2, load), (reset_s, pfd_delay_s, _), \
         (divider_delay_s, _) = ngspice.side_by_side(
             lambda: model_bench.lower_curves(corner, folder, middle, voltages[0]),
-            lambda: model_bench.pump_compliance(corner, folder),
+            lambda: model_bench.pump_compliance(corner, folder, middle),
             lambda: filter_and_load(corner, folder, middle),
             lambda: model_bench.pfd_timing(corner, folder, middle),
             lambda: model_bench.divider_delay(corner, folder))
@@ -295,8 +295,12 @@ def main():
     corner = ngspice.Corner()
     folder = corner.folder
     print(f"model: corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C, seed '{corner.seed}'", flush=True)
+    # Every deck runs at the bench's own priority: the planted zero-resistor fault reruns this
+    # bench at three corners after the spec group, beside the pump and logic benches alone, and the bench at
+    # fast ended that stage in the CI run of commit ad8b8c0.
     try:
-        parameters, at_vmid, locks, points = characterise_corner(corner, folder)
+        with ngspice.foreground():
+            parameters, at_vmid, locks, points = characterise_corner(corner, folder)
     except FAILURES as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1

@@ -41,19 +41,18 @@ def main():
     folder = corner.folder
     print(f"osc: corner {corner.name}, vdd {corner.vdd} V, {corner.temp} C", flush=True)
 
-    # tuning curve of every band across the window
+    # tuning curve of every band across the window, each band read after the start-up drift
     middle, cpu_total = characterise.vmid(corner, folder)
     print(f"vmid_v = {middle:.4f}")
     voltages = [middle + offset for offset in OFFSETS_V]
-    steps = [(band, volts) for volts in voltages for band in range(8)]
-    windows = characterise.windows(range(8), characterise.MEASURE_S, characterise.MEASURE_S)
-    windows += characterise.windows(range(8))
-    windows += characterise.windows(range(8), TOP_FAST_S, TOP_SLOW_S)
-    (frequencies, cpu), (ring, whole, cpu_compare) = ngspice.side_by_side(
-        lambda: characterise.sweep(corner, folder, steps, "tuning", windows, side_by_side=True),
+    windows = [characterise.windows(range(8), characterise.MEASURE_S, characterise.MEASURE_S),
+               characterise.windows(range(8)), characterise.windows(range(8), TOP_FAST_S, TOP_SLOW_S)]
+    *sweeps, (ring, whole, cpu_compare) = ngspice.side_by_side(
+        *[lambda index=index: characterise.band_frequencies(corner, folder, voltages[index], windows[index],
+                                                            f"tuning_{index}") for index in range(len(voltages))],
         lambda: deck_difference(corner, folder, middle))
-    cpu_total += cpu + cpu_compare
-    curves = frequencies.reshape(len(voltages), 8).T
+    cpu_total += sum(cpu for _, cpu in sweeps) + cpu_compare
+    curves = np.column_stack([frequencies for frequencies, _ in sweeps])
     np.savetxt(folder / "tuning.txt", curves / 1e6,
                header="MHz at vctl " + " ".join(f"{v:.3f}" for v in voltages) + " V, a band a row")
     for band, curve in enumerate(curves):

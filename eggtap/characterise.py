@@ -31,8 +31,9 @@ BAND_FALL = 0.01
 # the band whose tuning points run beside the band search at each corner, which only saves
 # wall time and never decides the band
 LIKELY_BANDS = {"typical": 2, "slow": 0, "fast": 6}
-# the band search's decks, each a run of neighbouring codes read after the start-up drift
-SEARCH_GROUPS = ((0, 1, 2, 3), (4, 5, 6, 7))
+# the band search's decks, each read after the start-up drift: runs of codes in which no step
+# turns a bit off, so that none waits PLATE_SETTLE_S for the off plates
+SEARCH_GROUPS = ((0, 1, 3, 7), (2, 6), (4, 5))
 
 
 def prepare(bench):
@@ -150,24 +151,32 @@ def windows(bands, fast=MEASURE_S, slow=SLOW_MEASURE_S):
     return [slow if band in SLOW_BANDS else fast for band in bands]
 
 
-def band_search(corner, folder, middle, target):
-    """Every band's frequency at vmid after the ring's start-up drift, and the band that the logic's search ends on.
+def band_frequencies(corner, folder, volts, band_windows, name):
+    """Every band's frequency at one vctl after the ring's start-up drift, and the CPU.
 
-    The chip counts each band long after its bias has settled, so each deck of
-    SEARCH_GROUPS starts its first window after the drift, and the decks run side by
-    side. Returns the band, every band that the search can end on, the frequencies
-    and the CPU.
+    Each deck of SEARCH_GROUPS starts its first window after the drift, and the decks
+    run side by side. band_windows holds each band's window, in code order.
     """
     runs = ngspice.side_by_side(*[
-        lambda group=group: fixed_vctl(corner, folder, middle, list(group), windows(group),
-                                       f"band_search_{group[0]}_{group[-1]}", SETTLED_START_S)
+        lambda group=group: fixed_vctl(corner, folder, volts, list(group), [band_windows[band] for band in group],
+                                       f"{name}_{group[0]}_{group[-1]}", SETTLED_START_S)
         for group in SEARCH_GROUPS])
     frequencies = np.full(8, np.nan)
     for group, (found, _) in zip(SEARCH_GROUPS, runs):
         frequencies[list(group)] = found
+    return frequencies, sum(cpu for _, cpu in runs)
+
+
+def band_search(corner, folder, middle, target):
+    """Every band's frequency at vmid after the ring's start-up drift, and the band that the logic's search ends on.
+
+    The chip counts each band long after its bias has settled. Returns the band, every
+    band that the search can end on, the frequencies and the CPU.
+    """
+    frequencies, cpu = band_frequencies(corner, folder, middle, windows(range(8)), "band_search")
     require_band_order(frequencies, "at vmid")
     band, codes = search_end(frequencies, target)
-    return band, codes, frequencies, sum(cpu for _, cpu in runs)
+    return band, codes, frequencies, cpu
 
 
 def search_count(frequency, target):

@@ -265,6 +265,40 @@ class Ring(Deck):
         return deck
 
 
+class PhaseZero(Ring):
+    """The ring deck with pair 0's whole phase buffer and its loads, so that phase 0 is timed as in the oscillator deck.
+
+    Pairs 1 to 3 keep the ring deck's input stages, which load the ring as their whole
+    buffers do. The deck costs about a third of the oscillator deck's CPU, for reads of
+    phase 0 alone such as the ring's lag behind vctl.
+    """
+
+    PAIR = ("phase0", "phase4")
+    PHASES = (0, 4)
+
+    def netlist(self):
+        pins = ["en", "band2", "band1", "band0"] + [f"{trim}0_{bit}" for trim in ("trim", "common") for bit in range(5)]
+        deck = self.preamble(pins + ["trim0_half", "common0_half"])
+        deck.append("* blocks as joined in the top level, in the oscillator deck's order")
+        deck += oscillator_blocks()[:4]
+        deck.append("* input stages of the other pairs")
+        deck += [f"xinput{pair} ring{pair} ring{pair + 4} vdd vss {INPUT_STAGE}" for pair in range(1, 4)]
+        deck.append("* stand-ins for the bias outputs' loads")
+        deck += [f"xstand_in_{net} {net} {net} vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 "
+                 "ad=2.32 as=2.32 pd=16.58 ps=16.58" for net in ("ibias_cp", "ibias_buf")]
+        deck += [f"xstand_in_ibias_trim{pair} ibias_trim{pair} ibias_trim{pair} vss vss sky130_fd_pr__nfet_01v8 "
+                 "w=0.42 l=0.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42" for pair in range(1, 4)]
+        deck += [f"cw_{net} {net} vss {farads}" for net, farads in top_wires(self.NETS).items()]
+        deck.append("")
+        deck.append("* divider input and detector devices on phases 0 and 4")
+        for index in self.PHASES:
+            deck.append(f"xdivider_input{index} phase{index} vdd vss divider_input")
+            deck.append(f"xdetector_input{index} phase{index} vdd vss detector_input{index}")
+        deck.append("")
+        deck += sampler_loads("clock", self.PHASES)
+        return deck
+
+
 def oscillator_blocks():
     """Instance lines of bias, replica bias, ring and the four phase buffers."""
     nets = {"vdd": "vdd", "vss": "vss", "en": "en", "vmid": "vmid", "ibias_cp": "ibias_cp",
@@ -295,7 +329,7 @@ def buffered_reference(vdd, first_edge, pin, prefix):
             f"{prefix}2 ref_bar vss vss vdd vdd ref sky130_fd_sc_hd__inv_4"]
 
 
-def sampler_loads(samplers):
+def sampler_loads(samplers, phases=range(8)):
     """Four lanes' sampler clocks and wire on every phase.
 
     samplers is "full" for the full flip-flops, "clock" for their clock-input devices,
@@ -305,7 +339,7 @@ def sampler_loads(samplers):
     if samplers not in ("full", "clock", "lumped"):
         raise SimulationError(f"no sampler load called {samplers}")
     lines = ["* four lanes' sampler clocks and wire on every phase"]
-    for index in range(8):
+    for index in phases:
         if samplers == "full":
             lines += [f"xsampler{index}_{lane} phase{index} vss vss vss vdd_lanes vdd_lanes "
                       f"sampled{index}_{lane} {loads.SAMPLER}" for lane in range(SAMPLERS_PER_PHASE)]

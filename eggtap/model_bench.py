@@ -33,9 +33,13 @@ LOCK_CHARGE_OFFSETS_S = [-30e-12, 30e-12, 1e-9]
 # tuning points either side of a lock point, and the periods of the target that each one averages
 LOCK_STEP_V = 0.02
 LOCK_PERIODS = 4
-# the pump's compliance sweep: vctl forced from this far inside the rails, in steps
+# the pump's compliance sweep: vctl forced from this far inside the rails in coarse steps, then
+# in fine steps about each end of the window that the coarse points give, because every point
+# of the sweep takes about 1500 Newton iterations
 COMPLIANCE_EDGE_V = 0.1
-COMPLIANCE_STEP_V = 0.01
+COMPLIANCE_COARSE_V = 0.05
+COMPLIANCE_STEP_V = 0.005
+COMPLIANCE_SPAN_V = 0.06
 # The window ends where the sink (up held) or the source (dn held) has lost 1% of its current
 # at vmid. Both sides match within 0.1% at vmid, so within the window they stay matched
 # within about 2%, which a 150 ps reset pulse turns into at most 3 ps of static phase error.
@@ -65,9 +69,14 @@ LAG_SAVED = ["v(phase0)", "v(vctl)", "v(vbn)"]
 
 # control window
 def lower_curves(corner, folder, middle, bottom):
-    """Frequency of every band at vmid and at the bottom of the window, side by side on the sweep's own windows."""
+    """Frequency of every band at vmid and at the bottom of the window, side by side on the sweep's own windows.
+
+    vmid's points give each N's band by the logic's rule, so they are read after the
+    ring's start-up drift, as the loop, pump, phase and duty benches read them.
+    """
     (centre, cpu), (low, cpu_low) = ngspice.side_by_side(
-        lambda: band_sweep(corner, folder, middle, characterise.windows(range(BANDS)), "model_tuning_mid"),
+        lambda: characterise.band_frequencies(corner, folder, middle, characterise.windows(range(BANDS)),
+                                              "model_tuning_mid"),
         lambda: band_sweep(corner, folder, bottom, characterise.windows(range(BANDS)), "model_tuning_low"))
     return centre, low, cpu + cpu_low
 
@@ -148,18 +157,24 @@ def settled_lock(corner, folder, band, estimate, target, name, report=print):
 
 
 def band_sweep(corner, folder, volts, windows, name):
-    """Frequency of every band at one vctl, each group of codes a deck of its own, the decks side by side.
+    """Frequency of every band at one vctl, each of the band search's groups of codes a deck of its own, side by side.
 
-    A sweep that turns a band bit off waits PLATE_SETTLE_S for the off plates, so one
-    deck through all eight codes would set the bench's time.
+    No step of a group turns a band bit off, so none waits PLATE_SETTLE_S for the off
+    plates. The first code of each deck is read during the ring's start-up drift,
+    which these points, used only for the curves' shape and the lock points' estimates,
+    can take.
     """
     windows = list(windows)
+    groups = characterise.SEARCH_GROUPS
     runs = ngspice.side_by_side(*[
         lambda group=group: characterise.sweep(corner, folder, [(band, volts) for band in group],
                                                f"{name}_{group[0]}_{group[-1]}",
                                                measure=[windows[band] for band in group])
-        for group in characterise.SEARCH_GROUPS])
-    return np.concatenate([found for found, _ in runs]), sum(cpu for _, cpu in runs)
+        for group in groups])
+    frequencies = np.full(BANDS, np.nan)
+    for group, (found, _) in zip(groups, runs):
+        frequencies[list(group)] = found
+    return frequencies, sum(cpu for _, cpu in runs)
 
 
 def sized_windows(frequencies):
@@ -259,8 +274,11 @@ def measure_charge(corner, folder, vctl, c1, c2, offsets=CHARGE_OFFSETS_S, repor
 
 
 # pump compliance
-def compliance_deck(corner, up, dn, output):
-    """Bias cell and pump with up and dn held, vctl swept by a DC source between the rails."""
+def compliance_deck(corner, up, dn, name, ranges):
+    """Bias cell and pump with up and dn held, vctl swept by a DC source over each (start, stop, step) of ranges.
+
+    Each range writes its own table, name_0.txt, name_1.txt and so on.
+    """
     vdd = corner.vdd
     nets = {port: port for port in ("vdd", "vss", "vmid", "ibias_cp", "ibias_buf", "up", "upb", "dn", "dnb",
                                     "vctl")}
@@ -275,10 +293,11 @@ def compliance_deck(corner, up, dn, output):
               "* stand-in for the duty detector's bias input",
               "xdetector_bias ibias_buf ibias_buf vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 "
               "ad=2.32 as=2.32 pd=16.58 ps=16.58", "",
-              ".options klu", ".control",
-              f"dc vforce {COMPLIANCE_EDGE_V:.4f} {vdd - COMPLIANCE_EDGE_V:.4f} {COMPLIANCE_STEP_V:.4f}",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              f"wrdata {output} " + " ".join(COMPLIANCE_SAVED), ".endc", ".end"]
+              ".options klu", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    for index, (start, stop, step) in enumerate(ranges):
+        lines += [f"dc vforce {start:.4f} {stop:.4f} {step:.4f}",
+                  f"wrdata {name}_{index}.txt " + " ".join(COMPLIANCE_SAVED)]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -302,14 +321,18 @@ def read_columns(path, names):
     return {name: data[:, header.index(name)] for name in names}
 
 
-def pump_compliance(corner, folder):
-    """vctl and the current that the sink draws from vctl with up held, and the source gives with dn held."""
+def compliance_sweeps(corner, folder, ranges, label):
+    """vctl over ranges, the current that the sink draws from vctl with up held and the one the source gives with dn held.
+
+    The sink's and the source's decks run side by side.
+    """
     def run(side):
         up, dn = COMPLIANCE_SIDES[side]
-        name = f"model_compliance_{side}"
-        _, cpu = ngspice.run(compliance_deck(corner, up, dn, f"{name}.txt"), folder, name)
-        table = read_columns(folder / f"{name}.txt", COMPLIANCE_SAVED)
-        return table["v(vctl)"], table["i(vforce)"], cpu
+        name = f"{label}_{side}"
+        _, cpu = ngspice.run(compliance_deck(corner, up, dn, name, ranges), folder, name)
+        tables = [read_columns(folder / f"{name}_{index}.txt", COMPLIANCE_SAVED) for index in range(len(ranges))]
+        return (np.concatenate([table["v(vctl)"] for table in tables]),
+                np.concatenate([table["i(vforce)"] for table in tables]), cpu)
 
     (sink_v, sink_i, cpu_sink), (source_v, source_i, cpu_source) = ngspice.side_by_side(
         lambda: run("sink"), lambda: run("source"))
@@ -318,6 +341,27 @@ def pump_compliance(corner, folder):
 
     # the forcing source takes the sourced current in at its positive node and gives the sunk one out
     return sink_v, -sink_i, source_i, cpu_sink + cpu_source
+
+
+def merged_sweeps(*sweeps):
+    """Points of several compliance sweeps in rising vctl, each vctl once."""
+    vctl, sink, source = (np.concatenate([sweep[index] for sweep in sweeps]) for index in range(3))
+    order = np.argsort(vctl, kind="stable")
+    vctl, sink, source = vctl[order], sink[order], source[order]
+    kept = np.concatenate([[True], np.diff(vctl) > 1e-6])
+    return vctl[kept], sink[kept], source[kept]
+
+
+def pump_compliance(corner, folder, middle):
+    """vctl, the sink's and the source's currents from coarse steps between the rails and fine steps about the
+    window's ends that the coarse points give, and the CPU."""
+    low, high = COMPLIANCE_EDGE_V, corner.vdd - COMPLIANCE_EDGE_V
+    *coarse, cpu = compliance_sweeps(corner, folder, [(low, high, COMPLIANCE_COARSE_V)], "model_compliance")
+    bottom, top, _, _ = compliance_window(*coarse, middle)
+    ranges = [(max(low, end - COMPLIANCE_SPAN_V), min(high, end + COMPLIANCE_SPAN_V), COMPLIANCE_STEP_V)
+              for end in (bottom, top)]
+    *fine, cpu_fine = compliance_sweeps(corner, folder, ranges, "model_compliance_fine")
+    return (*merged_sweeps(coarse, fine), cpu + cpu_fine)
 
 
 def compliance_window(vctl, sink, source, middle, share=COMPLIANCE_SHARE):
@@ -536,14 +580,16 @@ def lag_summary(fit):
 
 
 def lag_deck(corner, band, vctl, step_v, output):
-    """The oscillator deck held at band and vctl, vctl stepped by step_v once the ring has started.
+    """The ring deck with pair 0's whole phase buffer, held at band and vctl, vctl stepped by step_v once the ring has started.
 
     The lag is read at phase 0, which the divider sees, after the phase buffer: read at
     the ring's nodes on the ring deck it came out 14% longer at the loop's lock point at
     fast (4.40 against 3.87 ns), and the model's agreement with the settling run from
-    50 ps moved from 15.0% to 18.3% at typical (the note on the ring deck).
+    50 ps moved from 15.0% to 18.3% at typical (the note on the ring deck). Pairs 1 to 3
+    need only their input stages there: at fast, N = 10's and N = 16's lock points gave
+    5.44 and 4.54 ns against 5.57 and 4.26 ns on the oscillator deck, for a third of its CPU.
     """
-    bench = deck.Oscillator(corner, f"EGGTAP ring frequency after a {step_v * 1e3:.0f} mV vctl step, "
+    bench = deck.PhaseZero(corner, f"EGGTAP ring frequency after a {step_v * 1e3:.0f} mV vctl step, "
                                           f"band {band} at {vctl:.4f} V")
     characterise.hold_codes(bench, band)
     bench.drive_vctl([(0.0, vctl), (LAG_STEP_AT_S, vctl), (LAG_STEP_AT_S + deck.EDGE_S, vctl + step_v)])

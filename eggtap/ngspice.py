@@ -130,6 +130,8 @@ def run_file(deck, folder):
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
+    with open(folder / "cpu.tsv", "a") as record:
+        record.write(f"{deck.stem}\t{cpu:.1f}\n")
     text = log_path.read_text(errors="replace")
     if process.returncode != 0:
         raise SimulationError(f"{deck.stem}: ngspice exited {process.returncode}; see {log_path}")

@@ -97,13 +97,46 @@ def test_window_refuses_garbled_sweeps(change):
 
 def test_compliance_deck_holds_each_side_on_alone():
     corner = SimpleNamespace(vdd=1.8, includes=lambda: "* includes")
-    sink = model_bench.compliance_deck(corner, 1, 0, "sink.txt")
-    source = model_bench.compliance_deck(corner, 0, 1, "source.txt")
+    ranges = [(0.1, 0.4, 0.005), (1.3, 1.6, 0.005)]
+    sink = model_bench.compliance_deck(corner, 1, 0, "sink", ranges)
+    source = model_bench.compliance_deck(corner, 0, 1, "source", ranges)
     assert "vup up_drive 0 dc 1.8" in sink and "vdn dn_drive 0 dc 0.0" in sink
     assert "vupb upb_drive 0 dc 0.0" in sink and "vdnb dnb_drive 0 dc 1.8" in sink
     assert "vup up_drive 0 dc 0.0" in source and "vdn dn_drive 0 dc 1.8" in source
-    assert "dc vforce 0.1000 1.7000 0.0100" in sink
+    assert "dc vforce 0.1000 0.4000 0.0050\nwrdata sink_0.txt" in sink
+    assert "dc vforce 1.3000 1.6000 0.0050\nwrdata sink_1.txt" in sink
     assert "xpump up upb dn dnb vctl ibias_cp vdd vss charge_pump" in sink
+
+
+def test_merged_sweeps_keep_each_vctl_once_in_order():
+    coarse = (np.array([0.1, 0.15, 0.2, 0.25]), np.array([1.0, 2.0, 3.0, 4.0]), np.array([5.0, 6.0, 7.0, 8.0]))
+    fine = (np.array([0.14, 0.15, 0.16]), np.array([1.9, 2.0, 2.1]), np.array([5.9, 6.0, 6.1]))
+    # either order of the sweeps gives the same table
+    for sweeps in ((coarse, fine), (fine, coarse)):
+        vctl, sink, source = model_bench.merged_sweeps(*sweeps)
+        assert vctl == pytest.approx([0.1, 0.14, 0.15, 0.16, 0.2, 0.25])
+        assert sink == pytest.approx([1.0, 1.9, 2.0, 2.1, 3.0, 4.0])
+        assert source == pytest.approx([5.0, 5.9, 6.0, 6.1, 7.0, 8.0])
+
+
+def test_compliance_runs_fine_steps_about_the_coarse_ends(monkeypatch):
+    volts, sink, source = sweep()
+    ran = []
+
+    def fake_sweeps(corner, folder, ranges, label):
+        ran.append((label, ranges))
+        grid = np.concatenate([np.arange(start, stop + step / 2, step) for start, stop, step in ranges])
+        return grid, np.interp(grid, volts, sink), np.interp(grid, volts, source), 1.0
+
+    monkeypatch.setattr(model_bench, "compliance_sweeps", fake_sweeps)
+    vctl, _, _, cpu = model_bench.pump_compliance(SimpleNamespace(vdd=1.8), None, VMID)
+    bottom, top, _, _ = model_bench.compliance_window(volts, sink, source, VMID)
+    assert ran[0] == ("model_compliance", [(0.1, 1.7, model_bench.COMPLIANCE_COARSE_V)])
+    label, ranges = ran[1]
+    assert label == "model_compliance_fine" and len(ranges) == 2
+    for (start, stop, step), end in zip(ranges, (bottom, top)):
+        assert start < end < stop and step == model_bench.COMPLIANCE_STEP_V
+    assert cpu == 2.0 and np.all(np.diff(vctl) > 0)
 
 
 def test_compliance_columns_are_read_by_name(tmp_path):

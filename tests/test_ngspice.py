@@ -101,9 +101,15 @@ def test_initial_solution_fails_without_its_table_or_on_a_garbled_line():
 
 
 def test_clean_deck_keeps_its_initial_condition(tmp_path):
-    log, _ = ngspice.run_file(CASES / "clean.sp", tmp_path)
+    log, cpu = ngspice.run_file(CASES / "clean.sp", tmp_path)
     assert ngspice.screen(log) == []
     assert ngspice.figure(log, "v(x1.mid)[0]") == pytest.approx(0.5)
+
+    # each deck's CPU is recorded beside it, a line a run
+    ngspice.run_file(CASES / "clean.sp", tmp_path)
+    lines = (tmp_path / "cpu.tsv").read_text().splitlines()
+    assert [line.split("\t")[0] for line in lines] == ["clean", "clean"]
+    assert float(lines[0].split("\t")[1]) == pytest.approx(cpu, abs=0.05)
 
 
 @pytest.mark.parametrize("case, line", [

@@ -157,9 +157,12 @@ def search_with(monkeypatch, target, table=BAND_FREQUENCIES):
 def test_band_search_reads_every_band_after_the_drift(monkeypatch):
     (band, codes, frequencies, cpu), runs = search_with(monkeypatch, 800e6)
     settled = characterise.SETTLED_START_S
-    assert runs == [(0.7, [0, 1, 2, 3], [4e-9] * 4, settled), (0.7, [4, 5, 6, 7], [7e-9] * 4, settled)]
+    assert runs == [(0.7, [0, 1, 3, 7], [4e-9] * 3 + [7e-9], settled), (0.7, [2, 6], [4e-9, 7e-9], settled),
+                    (0.7, [4, 5], [7e-9] * 2, settled)]
     assert frequencies == pytest.approx(BAND_FREQUENCIES)
-    assert cpu == pytest.approx(20.0)
+    assert cpu == pytest.approx(30.0)
+    # no deck steps a band bit off, so none waits for the off plates
+    assert all(characterise.settle_times(bands) == [characterise.SETTLE_S] * len(bands) for _, bands, _, _ in runs)
     assert band == 3 and codes == [3]
 
 
@@ -301,6 +304,25 @@ def test_ring_deck_builds_the_ring_as_the_oscillator_deck_does(monkeypatch, tmp_
     assert ring[:end] == whole[:end]
     assert ring[end:end + 4] == [f"xinput{pair}" for pair in range(4)]
     assert "xpair0" in whole and "xpair0" not in ring
+
+
+def test_phase_zero_deck_holds_pair_zero_whole_and_the_rest_as_the_ring_deck(monkeypatch, tmp_path):
+    corner = SimpleNamespace(vdd=1.8, includes=lambda top=None: "* includes")
+    bench = deck.PhaseZero(corner, "phase zero")
+    lines = instance_lines(bench, monkeypatch, tmp_path)
+    whole = instance_lines(deck.Oscillator(corner, "oscillator"), monkeypatch, tmp_path)
+    assert lines[:4] == whole[:4] == ["xbias", "xreplica", "xring", "xpair0"]
+    assert [line for line in lines if line.startswith(("xinput", "xpair"))] == ["xpair0", "xinput1", "xinput2", "xinput3"]
+
+    # phases 0 and 4 carry every load that the oscillator deck puts on them, and no other phase is built
+    loaded = [line.split()[:2] for line in bench.netlist()
+              if line[:1] in ("x", "c") and len(line.split()) > 1 and line.split()[1].startswith("phase")]
+    for index in (0, 4):
+        expected = sorted(line.split()[:2] for line in deck.Oscillator(corner, "oscillator").netlist()
+                          if line[:1] in ("x", "c") and f" phase{index} " in f" {line} " and "xpair" not in line)
+        assert sorted(entry for entry in loaded if entry[1] == f"phase{index}") == expected
+    assert not [entry for entry in loaded if entry[1] not in ("phase0", "phase4")]
+    assert deck.PhaseZero.PAIR == ("phase0", "phase4")
 
 
 def test_settled_point_scales_the_curve_to_the_other_deck(monkeypatch):
