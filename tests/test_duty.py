@@ -647,8 +647,9 @@ def test_enable_kicks_print_each_residual(monkeypatch, capsys):
 
     monkeypatch.setattr(duty, "response_run", run)
     assert duty.enable_kicks(SimpleNamespace(vdd=1.8), None, {"band": 0}) == 20.0
+    # the runs go side by side, so they may start in any order
     expected = [(share / duty.TARGET_HZ, 0.5) for share in duty.KICK_SHARES] + [(0.0, 0.0)]
-    assert np.array(shifts) == pytest.approx(np.array(expected))
+    assert np.array(sorted(shifts)) == pytest.approx(np.array(sorted(expected)))
     printed = capsys.readouterr().out
     assert "enable_kick_312ps_edge1_mv = 6.500" in printed
     assert "enable_kick_937ps_edge4_mv = 0.000" in printed
