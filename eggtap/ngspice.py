@@ -3,10 +3,13 @@
 import concurrent.futures
 import contextlib
 import contextvars
+import fcntl
 import os
 import re
 import subprocess
+import tempfile
 import threading
+import time
 from pathlib import Path
 
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
@@ -45,6 +48,36 @@ def foreground():
 def niceness():
     """The niceness above the bench's own at which a deck started here runs."""
     return _NICENESS.get()
+
+
+# At most this many decks run at once on the machine, over every bench and planted fault of
+# a run: with each bench's decks side by side, 96 decks at once ran the 24 GB out of memory
+# in a CI run of commit 13ec098, whose kernel then killed one. A deck of the foreground
+# waits on a free slot at shorter intervals, so it is usually the next to take one.
+DECK_SLOTS = 20
+SLOT_FOLDER = Path(tempfile.gettempdir()) / "eggtap-ngspice-slots"
+SLOT_WAIT_S = {True: 0.2, False: 1.0}
+
+
+@contextlib.contextmanager
+def deck_slot():
+    """Hold one of DECK_SLOTS lock files for the length of the block, waiting for one to be free."""
+    SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(DECK_SLOTS):
+            handle = open(SLOT_FOLDER / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_WAIT_S[niceness() == 0])
 
 
 class SimulationError(RuntimeError):
@@ -120,7 +153,7 @@ def run_file(deck, folder):
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     log_path = folder / f"{deck.stem}.log"
-    with open(log_path, "w") as log:
+    with deck_slot(), open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         if niceness():
             try:

@@ -2,6 +2,7 @@
 
 import os
 import re
+import threading
 from pathlib import Path
 
 import pytest
@@ -167,3 +168,38 @@ def test_deck_runs_at_its_niceness(tmp_path, in_foreground):
     else:
         log, _ = ngspice.run(deck, tmp_path, "background")
         assert ngspice.figure(log, "niceness") == min(own + ngspice.BACKGROUND_NICENESS, 19)
+
+
+def test_deck_slots_hold_the_number_of_decks_at_once(monkeypatch, tmp_path):
+    print("ngspice test: a third deck waits for one of two slots")
+    monkeypatch.setattr(ngspice, "SLOT_FOLDER", tmp_path / "slots")
+    monkeypatch.setattr(ngspice, "DECK_SLOTS", 2)
+    monkeypatch.setattr(ngspice, "SLOT_WAIT_S", {True: 0.01, False: 0.01})
+    held, release, taken = threading.Barrier(3), threading.Event(), {}
+
+    def hold(name):
+        with ngspice.deck_slot() as index:
+            taken[name] = index
+            held.wait()
+            release.wait()
+
+    def third():
+        with ngspice.deck_slot() as index:
+            taken["third"] = index
+
+    first = [threading.Thread(target=hold, args=(name,)) for name in ("a", "b")]
+    for thread in first:
+        thread.start()
+    held.wait()
+    assert sorted(taken.values()) == [0, 1]
+
+    # both slots are taken, so the third block waits until one is given back
+    waiting = threading.Thread(target=third)
+    waiting.start()
+    waiting.join(0.3)
+    assert waiting.is_alive() and "third" not in taken
+    release.set()
+    for thread in first:
+        thread.join()
+    waiting.join(2)
+    assert not waiting.is_alive() and taken["third"] in (0, 1)

@@ -6,7 +6,7 @@ Fix: the ring deck (`eggtap.deck.Ring`) holds the bias cell, the replica bias, t
 
 The first comparison ran at the sweeps' 25 ps step. At typical it gave 0.043% and 0.016% (`signoff sim` of the osc bench), but in the CI run of commit 27817bb it gave 0.258% at fast (band 0 at vmid, 1404.8 against 1408.5 MHz), which failed the row; slow gave 0.004%. That is the step control's difference, below: the comparison now runs both decks at a 5 ps step, so that it measures the load.
 
-The ring's lag stays on the oscillator deck, read at phase 0, which the divider sees after the phase buffer. Read at the ring's nodes on the ring deck, the lag at the loop's lock point at fast came out 4.40 ns against 3.87 ns on the oscillator deck (the CI run of commit 27817bb against that of commit e95ff0a), and in the CI run of commit 27817bb the model's agreement with the settling run from 50 ps moved from 15.0% to 18.3% at typical, against its 20%.
+The ring's lag is read at phase 0, which the divider sees after the phase buffer. Read at the ring's nodes on the ring deck, the lag at the loop's lock point at fast came out 4.40 ns against 3.87 ns on the oscillator deck (the CI run of commit 27817bb against that of commit e95ff0a), and in the CI run of commit 27817bb the model's agreement with the settling run from 50 ps moved from 15.0% to 18.3% at typical, against its 20%. So the lag runs on the ring deck with pair 0's whole phase buffer and the loads of phases 0 and 4 (`deck.PhaseZero`), the other pairs keeping their input stages. At fast, on the cells of commit bc72cf7 (`signoff sim` runs outside CI), it gave 5.44 ns with 0.43 of the step at once at N = 10's lock point (band 7 at 1.0184 V) against 5.57 ns and 0.44 on the oscillator deck, and 4.54 ns with 0.55 at N = 16's in band 6 (0.8232 V) against 4.26 ns and 0.57, for 79 and 83 s of CPU a pair of runs against 222 and 258 s (each run beside other bench runs on the shared machine). Its frequency there read 0.015% to 0.03% above the oscillator deck's.
 
 Two things came out on the way.
 
