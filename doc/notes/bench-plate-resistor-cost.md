@@ -6,4 +6,16 @@ Every deck that holds the ring carries them. In the CI run of commit ad8b8c0 aga
 
 The model bench at fast reached its 20-minute time-out in a CI run of commit 009fb96, which was stopped after its spec group, with each band sweep as one deck, because every sweep now waits 40 ns for the off plates after a step that turns a band bit off, and its lag runs waited for the lock points' tuning. Each sweep now runs as two decks side by side (codes 0 to 3 and 4 to 7) and the lag runs beside the tuning points, at the curves' estimate of the lock point (0.2 to 3.6 mV from the measured point at fast). `signoff sim` of the model bench at fast then took 336 s of wall time on an otherwise idle machine, and 996 s in CI.
 
-Not tried yet: a cheaper stand-in for the resistor in the decks whose rows do not rest on its voltage coefficient, with a check against the kit's device; fewer of the model bench's decks at once, which held the load average at 42 and 20 GB of the 24 GB at the start of the CI run; and a shorter comparison deck for the osc bench, which took 916 s at fast.
+## Cheaper decks
+
+A stand-in for the kit's resistor is not used, because every resistor of the IP must be the kit's. On a 28 ns ring deck at typical (cells of commit bc72cf7, one deck alone) the 24 resistors took the run from 17.5 s to 32.7 s of CPU with the same 5619 time points and about 18,700 Newton iterations, so the cost is the evaluation of the resistor's behavioural body at every iteration and not a smaller time step. The CPU of a deck also grows with the machine's load: a 30 ns ring deck of the same cells took 7.9 s alone, 12.1 to 12.4 s two at once, 13.0 to 14.0 s four at once and 13.4 to 15.5 s eight at once on the eight cores.
+
+The ring's frequency drifts for about 20 ns after the kick whatever the plates do: in band 2 at typical (the same cells) it fell from 629.7 MHz (2 to 6 ns) to 624.1 MHz with a time constant of about 7 ns while vbn fell 1.8 mV, and starting the off plates at their node's mean level changed no reading by more than 0.03 MHz. So every read that a lock point rests on still waits SETTLED_START_S.
+
+The decks were cut instead (commit 13ec098):
+- The ring's lag runs on the ring deck with pair 0's whole phase buffer (the note on the ring deck), for about a third of the oscillator deck's CPU.
+- The band search runs in three decks of codes, (0, 1, 3, 7), (2, 6) and (4, 5), in none of which a step turns a band bit off, so none waits PLATE_SETTLE_S: 140 ns of ring in place of 190 ns. The osc bench's curves and the model's points at vmid run the same way, so every band is read after the start-up drift, and the model's other sweeps run in the same groups from the start.
+- The pump's compliance runs in 50 mV steps and then in 5 mV steps 60 mV either side of each end, because every point of the DC sweep takes about 1500 Newton iterations: 75 s of CPU at fast against 183 s, with the window's ends within 0.1 mV.
+- The loop bench's side jobs and every deck of the model bench run at the bench's own priority.
+
+The first CI run of commit 13ec098 ran the machine out of memory. The osc bench now ran eleven decks at once at each corner, and with the model's lock points 96 decks ran at once and the kernel killed one, so the run was stopped. At most 20 decks now run at once on the machine over every bench (`eggtap.ngspice.deck_slot`, commit a3ee7e4).
