@@ -283,8 +283,8 @@ The CI runs of commits d204aa6 and 20ef125 met every row of the fourth review's 
    * - R5-2
      - Every bench ran its independent decks side by side, so about twenty ngspice runs shared eight cores, the loop bench ran 23 minutes at fast, and the planted faults took 20 minutes (the note on bench decks outnumbering the cores).
      - high
-     - The model bench in two rounds (R5-4); the pump's window points, the loop's settling, power and model runs and the duty detector's run beside the decks that need the lock point; a band search from a pair of bands with a single tuning point for the benches that need no settled start; pump runs of one cycle after two (R5-1); the logic's cases in four Icarus runs at once. Machine-wide slots for the decks were tried and taken out, because they starved the chains of single decks (the note). Every deck runs at a niceness 10 above its bench, apart from the loop bench's chain to its ten-edge run (the note on the loop deck).
-     - The README records each bench's CPU and wall time and CI's wall time from one CI run; in the CI run of commit 2be817e no bench run passed 713 s and the whole run took 37 minutes.
+     - The model bench in two rounds (R5-4); the pump's window points, the loop's settling, power and model runs and the duty detector's run beside the decks that need the lock point; a band search from a pair of bands with a single tuning point for the benches that need no settled start; pump runs of one cycle after two (R5-1); the logic's cases in four Icarus runs at once. Machine-wide slots for the decks, one a core, were tried and taken out, because they starved the chains of single decks (the note); at most 20 decks now run at once on the machine, a bound for its memory, after 96 decks at once ran it out of memory (the note on the off plates' CPU). Every deck runs at a niceness 10 above its bench, apart from the loop bench's chain to its ten-edge run (the note on the loop deck), the loop bench's side jobs and the model bench's decks.
+     - The README records each bench's CPU and wall time and CI's wall time from one CI run; in the CI run of commit 2be817e no bench run passed 713 s and the whole run took 37 minutes, and in that of commit a3ee7e4, with the plate resistors, the loop bench at fast took 1227 s and the whole run 66 minutes (pending, ``finding_ci_wall_time``).
    * - R5-3
      - The kit cells and the bench loads were rewritten by each deck as it was built, and a deck started beside another read them half written and failed with an unknown subcircuit (``signoff sim`` of the model bench at fast on commit 7296153).
      - medium
@@ -313,7 +313,7 @@ The CI run of commit e95ff0a took 84 minutes against 60, and the loop and model 
    * - R6-1
      - Every tuning curve, band search and ring-lag run used the oscillator deck, whose phase buffers and phase loads took about nine tenths of its CPU while the ring's frequency rests on the ring, its replica bias and the phase buffers' input stage (176 s against 23 s for a band sweep at typical; the note on the ring deck).
      - high
-     - The ring deck: bias, replica bias, ring and each phase buffer's input stage, read from its netlist, for every tuning curve and band search. The loop's settled lock point is moved to the oscillator deck by one settled run there, and the ring's lag stays on the oscillator deck, read at phase 0, which the divider sees: on the ring's nodes it came out 4.40 against 3.87 ns at fast.
+     - The ring deck: bias, replica bias, ring and each phase buffer's input stage, read from its netlist, for every tuning curve and band search. The loop's settled lock point is moved to the oscillator deck by one settled run there, and the ring's lag is read at phase 0, which the divider sees (on the ring's nodes it came out 4.40 against 3.87 ns at fast), on the ring deck with pair 0's whole phase buffer and its loads.
      - ``tests/test_loads.py``, ``tests/test_oscillator.py``; row ``ring_deck`` (bands 0 and 7 at vmid on both decks at a 5 ps step, at most 0.2%) at three corners in CI.
    * - R6-2
      - At about 1.6 GHz the 25 ps step of the sweeps reads the ring 0.6 to 0.9% below a 5 ps step, by an amount that depends on how many nodes set the steps: 0.31% between the ring deck and the oscillator deck there, against 0.04% at vmid.

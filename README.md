@@ -15,45 +15,45 @@ logic (ref_clk): sequencer, band search, duty trim, lock detect, registers ◄�
 
 ## Results
 
-All figures come from the schematic (the cells with estimated wire loads) or from the model fed by schematic runs at the same corner. No block is drawn yet. Unless a row says otherwise, every figure comes from the CI run of commit ad8b8c0 (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run signoff/eggtap.toml` at the typical corner (tt, 1.8 V, 27 C), the slow corner (ss, 1.71 V, 125 C, high R and C) and the fast corner (ff, 1.89 V, -40 C, low R and C), with ten mismatch samples at typical). In that run the spec group took 3046 s and passed 19 of 26 items, every failed item being on the pending list. The planted faults passed, 3 of 3 caught in 866 s: the replica amplifier swapped by `static_phase_error` (-1034 ps at worst), the band search the wrong way by `logic_bench` (21 of 31 cases failed) and the zero resistor at a tenth by `phase_margin` (4.02 to 7.39 degrees over the three corners). The last line read SIGNOFF OPEN and `.ci/run` exited 0, but the whole run took 66 minutes (3957 s), past the project's own bound of 60 minutes (below, the cost of the benches). Every tuning curve and band search runs on the ring deck, and the loop's ten transistor edges on the loop deck (below, and the notes on the ring deck and the loop deck).
+All figures come from the schematic (the cells with estimated wire loads) or from the model fed by schematic runs at the same corner. No block is drawn yet. Unless a row says otherwise, every figure comes from the CI run of commit a3ee7e4 (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run signoff/eggtap.toml` at the typical corner (tt, 1.8 V, 27 C), the slow corner (ss, 1.71 V, 125 C, high R and C) and the fast corner (ff, 1.89 V, -40 C, low R and C), with ten mismatch samples at typical). In that run the spec group took 2960 s and passed 19 of 26 items, every failed item being on the pending list. The planted faults passed, 3 of 3 caught in 936 s: the replica amplifier swapped by `static_phase_error` (-1034 ps at worst), the band search the wrong way by `logic_bench` (21 of 31 cases failed) and the zero resistor at a tenth by `phase_margin` (4.03 to 7.35 degrees over the three corners). The last line read SIGNOFF OPEN and `.ci/run` exited 0, but the whole run took 66 minutes (3949 s), past the project's own bound of 60 minutes, and the loop bench at fast took 1227 s, past 20 minutes (below, the cost of the benches). Every tuning curve and band search runs on the ring deck, and the loop's ten transistor edges on the loop deck (below, and the notes on the ring deck and the loop deck).
 
 | figure | typical | slow | fast | limit | bench, source |
 |---|---|---|---|---|---|
-| lowest frequency in the window (MHz) | 268 | 206 | 373 | at most 500 | osc, schematic |
-| highest frequency in the window (MHz) | 1558 | 1196 | 2027 | at least 800 | osc, schematic |
-| smallest overlap of adjacent bands (%) | 170 | 149 | 173 | at least 5 | osc, schematic |
+| lowest frequency in the window (MHz) | 269 | 207 | 374 | at most 500 | osc, schematic |
+| highest frequency in the window (MHz) | 1562 | 1199 | 2029 | at least 800 | osc, schematic |
+| smallest overlap of adjacent bands (%) | 171 | 150 | 173 | at least 5 | osc, schematic |
 | ring deck against the oscillator deck, bands 0 and 7 at vmid (%) | 0.001 | 0.016 | 0.001 | at most 0.2 (project row) | osc, schematic |
-| band for 800 MHz by the logic's search, vctl there (V) | 2, 0.777 | 0, 0.723 | 5 (or 6), 0.867 |  | loop, schematic (at fast a trial count of 64.49 reads either way; the band of more window phases is run) |
-| K_vco at 800 MHz (GHz/V) | -1.43 | -1.33 | -1.49 |  | pump, schematic (line through two tuning points) |
+| band for 800 MHz by the logic's search, vctl there (V) | 2, 0.777 | 0, 0.723 | 6 (or 5), 0.823 |  | loop, schematic (at fast a trial count of about 64.5 reads either way; the band of more window phases is run) |
+| K_vco at 800 MHz (GHz/V) | -1.43 | -1.33 | -1.39 |  | pump, schematic (line through two tuning points) |
 | static phase error across the window (ps) | -1.3 to +1.1 | -1.2 to +3.9 | -1.6 to +0.2 | -40 to 40 | pump, schematic (vmid and 0.15 V and 0.3 V either side) |
 | static phase error, ten mismatch samples (ps) | -15.1 to +19.5 |  |  | -40 to 40 | pump, schematic |
-| reference spur at 800 MHz (dBc) | -94.7 | -110.8 | -103.5 | at most -35 | pump, schematic |
+| reference spur at 800 MHz (dBc) | -94.7 | -110.8 | -88.2 | at most -35 | pump, schematic |
 | PFD and pump gain times the filter's R (V) | 0.104 | 0.101 | 0.110 |  | pump, schematic (charge on both capacitors and the gates on vctl, R, C1 and C2 from the corner's netlist) |
 | gates that the ring and the replica bias put on vctl (fF) | 136.8 | 136.0 | 138.0 |  | pump and model, schematic (stand-in of the devices, AC at vmid) |
-| ring's lag behind vctl (ns), share that arrives at once, at the lock points of N = 10 and N = 16 | 6.24, 0.53; 6.03, 0.61 | 8.54, 0.57; 7.61, 0.57 | 5.57, 0.44; 4.44, 0.55 (band 5) and 4.26, 0.57 (band 6) |  | model bench, schematic |
-| closed-loop bandwidth over N = 10 to 16 (MHz) | 2.31 to 2.51 | 2.15 to 2.36 | 2.49 to 3.73 | 1.2 to 5 | model, from each N's lock point |
-| phase margin over N = 10 to 16 (deg) | 57.3 to 57.8 | 58.6 to 59.1 | 54.2 to 55.7 | at least 50 | model, from each N's lock point |
-| fourth count of the band search over N = 10 to 16 | 65.1 to 69.7 | 65.0 to 70.7 | 64.2 to 96.3 | 48 to 104 (the logic's limits) | model, schematic |
-| relock after a one-code band write in READY (reference cycles) | 155, 176 | 208, 177 | 170, 167 | at most 150, stretch, missed | model, the logic's bench in Icarus on the corner's values |
+| ring's lag behind vctl (ns), share that arrives at once, at the lock points of N = 10 and N = 16 | 6.27, 0.53; 6.57, 0.62 | 8.24, 0.57; 8.17, 0.58 | 5.38, 0.42; 4.63, 0.54 (band 5) and 4.79, 0.57 (band 6) |  | model bench, schematic |
+| closed-loop bandwidth over N = 10 to 16 (MHz) | 2.31 to 2.51 | 2.14 to 2.36 | 2.49 to 3.73 | 1.2 to 5 | model, from each N's lock point |
+| phase margin over N = 10 to 16 (deg) | 57.4 to 57.7 | 58.7 to 59.0 | 54.2 to 55.6 | at least 50 | model, from each N's lock point |
+| fourth count of the band search over N = 10 to 16 | 65.1 to 69.7 | 64.8 to 70.6 | 64.2 to 96.4 | 48 to 104 (the logic's limits) | model, schematic |
+| relock after a one-code band write in READY (reference cycles) | 156, 177 | 207, 166 | 168, 170 | at most 150, stretch, missed | model, the logic's bench in Icarus on the corner's values |
 | logic bench against the corner's model (failed cases) | 0 | 0 | 0 | 0 | model, logic in Icarus |
-| phase spacing error, ten samples, worst (ps) | 11.05 |  |  | -8 to 8, missed | phases, schematic |
+| phase spacing error, ten samples, worst (ps) | 11.01 |  |  | -8 to 8, missed | phases, schematic |
 | ring-node and first-stage spacing error, ten samples, worst (ps) | 4.09, 9.77 |  |  |  | phases, schematic |
 | duty after trim, ten samples (%) | 50.03 to 51.01 |  |  | 48 to 52 | duty, schematic and logic in Icarus |
-| duty after trim at the corners (%) | 50.27 to 50.66 | 50.47 to 50.50 | 50.65 to 50.69 | 48 to 52 (project row) | duty, schematic and logic in Icarus |
+| duty after trim at the corners (%) | 50.27 to 50.66 | 50.47 to 50.50 | 50.53 to 50.62 | 48 to 52 (project row) | duty, schematic and logic in Icarus |
 | detector trip, pair and single-ended modes (% of duty) | +0.32, +0.65 | +0.20, +0.45 | +0.01, +0.68 |  | duty, schematic |
-| lock, first reference cycle from which every later error stays within 40 ps, with 20 cycles or more after it | 45 | 54 | 37 | at most 100 | loop, settling run |
-| largest error after lock (ps) | 35.4 | 37.0 | 36.0 |  | loop, settling run |
+| lock, first reference cycle from which every later error stays within 40 ps, with 20 cycles or more after it | 45 | 54 | 39 | at most 100 | loop, settling run |
+| largest error after lock (ps) | 35.4 | 37.0 | 35.7 |  | loop, settling run |
 | phase-0 edges in each divider period of the ten transistor edges | 16 | 16 | 16 | 16 | loop, loop deck |
-| error reduction over the ten transistor edges, vctl falling at the first | 97% | 85% | 106% | falls | loop, loop deck |
-| transistors' frequency after the start-up drift less the fit at the lock point (MHz) | +0.048 | -0.201 | +0.222 |  | loop, loop deck |
-| model against the ten transistor edges and the settling run, 1 ns start (% of the start) | 2.9, 0.8 | 2.4, 1.0 | 2.8, 1.6 | at most 20 | loop, model from the transistors' start frequency, loop deck and settling run |
-| model against the settling run from 50 ps (% of the start) | 10.3 | 13.2 | 15.0 | at most 20 (project row) | loop, model and schematic |
+| error reduction over the ten transistor edges, vctl falling at the first | 97% | 85% | 100% | falls | loop, loop deck |
+| transistors' frequency after the start-up drift less the fit at the lock point (MHz) | +0.048 | -0.201 | +0.070 |  | loop, loop deck |
+| model against the ten transistor edges and the settling run, 1 ns start (% of the start) | 2.9, 0.8 | 2.4, 1.0 | 1.8, 1.4 | at most 20 | loop, model from the transistors' start frequency, loop deck and settling run |
+| model against the settling run from 50 ps (% of the start) | 10.3 | 13.2 | 15.6 | at most 20 (project row) | loop, model and schematic |
 | supply power at the lock point, full sampler flip-flops (mW) | 12.28 |  |  | at most 13.5 | loop, schematic |
 | logic bench (31 cases) and reset test (failures, unknown outputs) | 0, 0 |  |  | 0, 0 | logic, Icarus |
 
-The phase spacing of each sample at the outputs is, in the same run, 10.07, 7.61, 7.79, 8.15, 8.27, 6.72, 5.31, 9.09, 11.05, 5.09 ps (samples 1 to 10), so 5 of ten samples miss the ±8 ps row. With the earlier trim legs, which opposed each other below code 0, the worst was 9.33 ps (CI run of commit 3c9c6b1). The band bank's off plates now return to their nodes through resistors, which draws the phase buffers' mismatch anew, and the lock point at typical moved to band 2 (the logic's search), so the samples differ from those of the CI run of commit 2be817e (11.41 ps worst, 4 samples out).
+The phase spacing of each sample at the outputs is, in the same run, 10.07, 7.61, 7.79, 8.15, 8.27, 6.72, 5.31, 9.09, 11.01, 5.14 ps (samples 1 to 10), so 5 of ten samples miss the ±8 ps row. With the earlier trim legs, which opposed each other below code 0, the worst was 9.33 ps (CI run of commit 3c9c6b1). The band bank's off plates now return to their nodes through resistors, which draws the phase buffers' mismatch anew, and the lock point at typical moved to band 2 (the logic's search), so the samples differ from those of the CI run of commit 2be817e (11.41 ps worst, 4 samples out).
 
-Every tuning curve and band search runs on the ring deck: the bias cell, the replica bias, the ring and each phase buffer's input stage, read from the phase buffer's netlist (`eggtap/loads.py`), at about a seventh of the oscillator deck's CPU. The osc bench runs bands 0 and 7 at vmid on both decks at a 5 ps step at every corner and prints the difference, which the project's row `ring_deck` holds to 0.2% (table above). The ring's lag stays on the oscillator deck, read at phase 0 as the divider sees it, and the loop's settled lock point is moved onto the oscillator deck by one run there. The loop's ten transistor edges run on the loop deck: the chip with the duty detector, held off in every loop run, cut to its devices on the phase pins, and the four lanes' clock-input devices lumped into one instance on each phase; `make lock-full` keeps the whole chip and the power run the full flip-flops. The notes on the ring deck and on the loop deck give the comparisons and what was tried.
+Every tuning curve and band search runs on the ring deck: the bias cell, the replica bias, the ring and each phase buffer's input stage, read from the phase buffer's netlist (`eggtap/loads.py`), at about a seventh of the oscillator deck's CPU. The osc bench runs bands 0 and 7 at vmid on both decks at a 5 ps step at every corner and prints the difference, which the project's row `ring_deck` holds to 0.2% (table above). The ring's lag runs on the ring deck with pair 0's whole phase buffer and the loads of phases 0 and 4, read at phase 0 as the divider sees it, and the loop's settled lock point is moved onto the oscillator deck by one run there. The loop's ten transistor edges run on the loop deck: the chip with the duty detector, held off in every loop run, cut to its devices on the phase pins, and the four lanes' clock-input devices lumped into one instance on each phase; `make lock-full` keeps the whole chip and the power run the full flip-flops. The notes on the ring deck and on the loop deck give the comparisons and what was tried.
 
 The sampler load of every bench is the kit's `dfxtp_2` cut to its clock-input devices, read from the kit's netlist (`eggtap/loads.py`). `make sampler-load` drives a phase buffer at 800 MHz at typical with the full flip-flops and with the cut load side by side: the delay differs by 0.001 ps (rise) and 0.000 ps (fall), and the 20-80% edge by -0.017% and -0.005%, against 0.5 ps and 2% (run of the cells of commit 3c9c6b1, outside CI; the phase buffer's main path has not changed since). The power row keeps the full flip-flops.
 
@@ -73,26 +73,26 @@ The sampler load of every bench is the kit's `dfxtp_2` cut to its clock-input de
 
 ### Cost of the benches
 
-CPU seconds of each bench run in the CI run of commit ad8b8c0 (ngspice's own CPU of every deck, as each bench prints it), with its wall time in seconds in brackets (from the first to the last file of its run folder), while eight runs and their side-by-side decks shared the eight cores:
+CPU seconds of each bench run in the CI run of commit a3ee7e4 (ngspice's own CPU of every deck, as each bench prints it, and as `cpu.tsv` in each run folder gives deck by deck), with its wall time in seconds in brackets (from the first to the last file of its run folder), while eight runs and their side-by-side decks shared the eight cores:
 
 | bench | typical | slow | fast | mismatch samples |
 |---|---|---|---|---|
-| osc | 478 (844) | 448 (821) | 549 (916) | |
-| pump | 391 (533) | 393 (524) | 537 (458) | 146 to 170 (157 to 308) |
-| model | 1141 (784) | 1053 (694) | 1935 (996) | |
-| phases | | | | 189 to 210 (193 to 279) |
-| duty | 543 (886) | 446 (699) | 707 (743) | 509 to 584 (553 to 1005) |
-| loop | 1936 (1102) | 1486 (1062) | 2297 (1018) | |
-| logic (no corners) | (46) | | | |
+| osc | 446 (725) | 429 (797) | 520 (897) | |
+| pump | 393 (664) | 398 (727) | 400 (279) | 131 to 145 (118 to 209) |
+| model | 849 (451) | 785 (485) | 1190 (449) | |
+| phases | | | | 158 to 187 (163 to 247) |
+| duty | 527 (899) | 434 (437) | 670 (475) | 531 to 603 (569 to 1143) |
+| loop | 2049 (934) | 1657 (817) | 2333 (1227) | |
+| logic (no corners) | (95) | | | |
 
-The whole CI run took 66 minutes (3957 s), past the project's own bound of 60 minutes: the spec group 3046 s, the planted faults 866 s (the zero-resistor fault reruns the model bench at every corner), and the installs and the project's tests the rest. No bench run passed 20 minutes, but the loop bench at typical took 1102 s and the duty bench's ninth and tenth samples 1005 s. In the CI run of commit 2be817e the whole run took 37 minutes (2192 s), the spec group 1820 s and the faults 316 s. Most of the rise comes from the resistors that return the band bank's off plates to their nodes: the kit's `res_xhigh_po` is a voltage-dependent behavioural resistor, and the 24 of them about double the CPU of every deck that holds the ring (osc at typical 478 s against 312 s, a phases sample about 200 s against 70 s, a duty sample about 550 s against 280 s). The model bench also runs each N's lock points and the charge and lag at two of them, 1141 s of CPU at typical against 529 s. The load average reached 42 while the three model runs started their lock points, and 20 GB of the machine's 24 GB was in use. The note on the off plates' CPU gives the figures and what is left to try.
+The whole CI run took 66 minutes (3949 s), past the project's own bound of 60 minutes: the spec group 2960 s, the planted faults 936 s, and the installs and the project's tests the rest. The loop bench at fast took 1227 s, past 20 minutes, and the duty bench's seventh to tenth samples 1129 to 1143 s. The 24 kit resistors that return the band bank's off plates to their nodes are behavioural and about double the CPU of every deck that holds the ring, and the spec group's decks took 21,471 s of CPU in all, which eight cores cannot run in much under 2700 s. In the CI run of commit ad8b8c0 the whole run took 3957 s, the spec group 3046 s and the faults 866 s, and in that of commit 2be817e, before the plate resistors, 2192 s. The note on the off plates' CPU gives what was cut, what each kind of deck costs, and what is left to try.
 
-signoff runs eight bench runs at once, and each bench runs its independent decks side by side. Every deck runs at a niceness 10 above its bench, apart from the loop bench's chain to its ten-edge transistor run (the ring deck's lock point, the oscillator deck's point beside the pre-run, and the ten-edge run), which keeps the bench's own priority (`eggtap.ngspice.foreground`). In the CI run of commit 2be817e that took the loop bench at fast from 1237 s to 713 s. The note on the loop deck gives where the loop bench's time goes.
+signoff runs eight bench runs at once, and each bench runs its independent decks side by side, with at most 20 decks at once on the machine (`eggtap.ngspice.deck_slot`), because 96 decks at once ran it out of memory in the first CI run of commit 13ec098. Every deck runs at a niceness 10 above its bench, apart from the loop bench's chain to its ten-edge transistor run and, in this commit, the loop bench's side jobs and every deck of the model bench, which keep the bench's own priority (`eggtap.ngspice.foreground`). The model runs ended sooner than in the CI run of commit ad8b8c0, but the loop's side jobs took the cores from the duty bench's last samples and from the transistor edges. The note on the loop deck gives where the loop bench's time goes.
 
 ## What the runs do not cover
 
 - No block is drawn yet, so every figure comes from the schematic with estimated wire loads, or from the model fed by schematic runs.
-- The whole CI run takes 66 minutes against the project's own bound of 60 minutes (the cost of the benches, above). A cheaper deck for the plate resistors, fewer decks at once in the model bench, or a shorter oscillator deck for the osc bench's comparison is not built yet.
+- The whole CI run takes 66 minutes against the project's own bound of 60 minutes, and the loop bench at fast took 1227 s, past 20 minutes (the cost of the benches, above). Branch `ci-tail-priority` puts the loop's side jobs back at the lower priority and has not been through CI.
 - The phase spacing row misses at the final phases: five of ten samples are outside ±8 ps, and the first stages (9.77 ps worst) and the phase buffers are both above their shares of the budget under mismatch (the ring's and the phase buffer's notes give each attempt).
 - The detector's trip points in the duty bench are taken with pair 0 selected on a stand-in phase buffer, which draws its own mismatch, and the other pairs' mux gates are taken to trip alike. On the real phases at typical every pair's mode 0 trip lies between -0.04% and +0.01%, against the bench's +0.32%, so the balance search ends one code high on every pair (below, the detector's decisions on transistors). Each pair's own trip in the duty bench would cost about 520 s of CPU a run, and is not built.
 - The trim search's decisions on transistors disagree with the search's model in 3 of 24 cases at the final codes and one code each side, and in all 8 rounding steps, at typical (`make duty-decisions`). No mismatch sample of them has been run.

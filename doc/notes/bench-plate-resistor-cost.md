@@ -19,3 +19,7 @@ The decks were cut instead (commit 13ec098):
 - The loop bench's side jobs and every deck of the model bench run at the bench's own priority.
 
 The first CI run of commit 13ec098 ran the machine out of memory. The osc bench now ran eleven decks at once at each corner, and with the model's lock points 96 decks ran at once and the kernel killed one, so the run was stopped. At most 20 decks now run at once on the machine over every bench (`eggtap.ngspice.deck_slot`, commit a3ee7e4).
+
+In the CI run of commit a3ee7e4 (fresh clone, empty HOME) the whole run still took 66 minutes (3949 s): the spec group 2960 s and the planted faults 936 s. The benches' CPU fell from about 23,400 s to 21,471 s in the spec group (ngspice's CPU of every deck, `cpu.tsv` in each run folder), the model bench at typical from 1141 s to 849 s and at fast from 1935 s to 1190 s, and the model runs ended after 449 to 485 s instead of 694 to 996 s. But the loop bench's side jobs, run at the bench's own priority in that commit, took the cores from the duty bench's last samples, which took 1129 to 1143 s, and from the transistor edges, so the loop bench at fast took 1227 s, past 20 minutes. The duty bench's corner runs, which signoff starts last, started 2348 s and 2374 s into the spec group. The faults ran two model runs at once and then the third, each about 420 s, of which the logic's cases in Icarus took about 146 s.
+
+The spec group is bound by CPU: 21,471 s on eight cores is 2684 s at best, and a deck takes 1.5 to 2 times its CPU alone when eight run at once. The run needs about a quarter less CPU, or faults that do not rerun the model bench twice over, to keep inside 60 minutes with a margin. Branch `ci-tail-priority` puts the loop's side jobs back at the lower priority, the duty bench's corner runs at the bench's own and the logic's cases in eight Icarus runs; it has not been through CI. The largest consumers in that run were the duty detector's run (3554 s over 13 runs), the band searches (2268 s over 87 decks), the pump's charge runs (1973 s), the ten transistor edges (1932 s over three runs) and the duty bench's trim curves (1840 s over 13 runs).
