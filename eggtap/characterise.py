@@ -68,34 +68,6 @@ def vmid(corner, folder):
     return ngspice.figure(log, "v(vctl)"), cpu
 
 
-def sweep(corner, folder, steps, name, measure=MEASURE_S, side_by_side=False):
-    """Frequency of phase 0 at each (band, vctl) step, vctl forced from a bench source.
-
-    Each run of steps at one vctl is its own deck, which starts from the operating
-    point at that vctl, because vbn takes tens of nanoseconds to follow a vctl step
-    through the replica bias. A change of band alone settles within SETTLE_S, or within
-    PLATE_SETTLE_S when it turns a band bit off.
-    measure is one window for every step or a list with one for each step. With
-    side_by_side the decks run at once, each on its own core.
-    """
-    windows = list(measure) if np.iterable(measure) else [measure] * len(steps)
-    groups, first = [], 0
-    while first < len(steps):
-        last = first
-        while last + 1 < len(steps) and steps[last + 1][1] == steps[first][1]:
-            last += 1
-        groups.append((first, last))
-        first = last + 1
-    jobs = []
-    for first, last in groups:
-        label = name if len(groups) == 1 else f"{name}_{first}"
-        jobs.append(lambda first=first, last=last, label=label: fixed_vctl(
-            corner, folder, steps[first][1], [band for band, _ in steps[first:last + 1]],
-            windows[first:last + 1], label))
-    runs = ngspice.side_by_side(*jobs) if side_by_side else [job() for job in jobs]
-    return np.concatenate([found for found, _ in runs]), sum(cpu for _, cpu in runs)
-
-
 def fixed_vctl(corner, folder, volts, bands, windows, name, start=START_S, kind=deck.Ring, step=FREQUENCY_STEP_S):
     """Frequency of the ring in each band in turn, with vctl held from the operating point on.
 
@@ -151,15 +123,16 @@ def windows(bands, fast=MEASURE_S, slow=SLOW_MEASURE_S):
     return [slow if band in SLOW_BANDS else fast for band in bands]
 
 
-def band_frequencies(corner, folder, volts, band_windows, name):
-    """Every band's frequency at one vctl after the ring's start-up drift, and the CPU.
+def band_frequencies(corner, folder, volts, band_windows, name, start=SETTLED_START_S):
+    """Every band's frequency at one vctl, and the CPU.
 
-    Each deck of SEARCH_GROUPS starts its first window after the drift, and the decks
-    run side by side. band_windows holds each band's window, in code order.
+    Each deck of SEARCH_GROUPS opens its first window start after the kick, by default
+    after the ring's start-up drift, and the decks run side by side. band_windows holds
+    each band's window, in code order.
     """
     runs = ngspice.side_by_side(*[
         lambda group=group: fixed_vctl(corner, folder, volts, list(group), [band_windows[band] for band in group],
-                                       f"{name}_{group[0]}_{group[-1]}", SETTLED_START_S)
+                                       f"{name}_{group[0]}_{group[-1]}", start)
         for group in SEARCH_GROUPS])
     frequencies = np.full(8, np.nan)
     for group, (found, _) in zip(SEARCH_GROUPS, runs):

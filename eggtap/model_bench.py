@@ -164,17 +164,7 @@ def band_sweep(corner, folder, volts, windows, name):
     which these points, used only for the curves' shape and the lock points' estimates,
     can take.
     """
-    windows = list(windows)
-    groups = characterise.SEARCH_GROUPS
-    runs = ngspice.side_by_side(*[
-        lambda group=group: characterise.sweep(corner, folder, [(band, volts) for band in group],
-                                               f"{name}_{group[0]}_{group[-1]}",
-                                               measure=[windows[band] for band in group])
-        for group in groups])
-    frequencies = np.full(BANDS, np.nan)
-    for group, (found, _) in zip(groups, runs):
-        frequencies[list(group)] = found
-    return frequencies, sum(cpu for _, cpu in runs)
+    return characterise.band_frequencies(corner, folder, volts, list(windows), name, start=characterise.START_S)
 
 
 def sized_windows(frequencies):
