@@ -5,8 +5,9 @@ export PATH := $(CURDIR)/$(PYTHON_VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all help venv lock lock-full duty-decisions duty-responses band-step osc pump phases duty model loop logic sampler-load blocks test signoff pending ci clean
+.PHONY: all help venv lock lock-full duty-decisions duty-responses band-step osc pump phases duty model loop logic sampler-load blocks layout test signoff pending ci clean
 
 all: test
 
@@ -54,7 +55,10 @@ test: venv ## the project's tests, signoff run on each configuration, then the p
 	python3 -m pytest -q tests
 	$(MAKE) --no-print-directory signoff pending
 
-signoff: ## signoff run on each configuration in signoff/
+layout: ## the ring's layout, build/layout/ring.gds, drawn with klayout.db
+	$(KLAYOUT_PYTHON) layout/ring.py
+
+signoff: layout ## signoff run on each configuration in signoff/
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 pending: ## print the pending list

@@ -248,24 +248,6 @@ XR7_0 n7 c7_0 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
 XR7_1 n7 c7_1 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
 XR7_2 n7 c7_2 vss sky130_fd_pr__res_xhigh_po_0p35 l=68
 
-* wire estimate
-CWn0 n0 vss 3f
-CWn1 n1 vss 3f
-CWn2 n2 vss 3f
-CWn3 n3 vss 3f
-CWn4 n4 vss 3f
-CWn5 n5 vss 3f
-CWn6 n6 vss 3f
-CWn7 n7 vss 3f
 
-* wire estimate
-CWph0 ph0 vss 5f
-CWph1 ph1 vss 5f
-CWph2 ph2 vss 5f
-CWph3 ph3 vss 5f
-CWph4 ph4 vss 5f
-CWph5 ph5 vss 5f
-CWph6 ph6 vss 5f
-CWph7 ph7 vss 5f
 
 .ends ring
