@@ -12,6 +12,7 @@ import threading
 import time
 from pathlib import Path
 
+CELLS = Path(__file__).resolve().parents[1] / "spice"
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BENCH_CELLS = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__dfxtp_2"]
@@ -106,6 +107,7 @@ class Corner:
         for path in (self.header, self.netlist, self.standard_cells):
             if not path.is_file():
                 raise SimulationError(f"missing {path}")
+        self.netlist = with_missing_cells(self.netlist, self.folder)
 
     def kit_cells(self, names):
         """Write the kit's standard cells that a bench adds, apart from those already in the netlist."""
@@ -132,6 +134,22 @@ class Corner:
         if top is not None:
             lines.append(f".include {Path(top).resolve()}")
         return "\n".join(lines)
+
+
+def with_missing_cells(netlist, folder, cells=CELLS):
+    """The netlist, or a copy in folder with the project's cells that it lacks, from spice/.
+
+    A configuration that signs off one drawn cell hands its benches that cell alone.
+    """
+    text = Path(netlist).read_text()
+    present = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
+    added = [path for path in sorted(Path(cells).glob("*.spice"))
+             if path.stem != "eggtap" and path.stem.lower() not in present]
+    if not added:
+        return Path(netlist)
+    combined = Path(folder) / "netlist_with_cells.spice"
+    write_whole(combined, text + "\n" + "".join(f"* {path.name}\n{path.read_text()}\n" for path in added))
+    return combined
 
 
 def run(deck, folder, name):

@@ -418,10 +418,19 @@ class Block:
             self.links.append((row, net, x, ys[(net, "a")], "a"))
         for row, net, x in below:
             self.links.append((row, net, x, ys[(net, "b")], "b"))
+        spans = {}
         for (net, kind), y in ys.items():
             xs = [x for _, name, x, ty, _ in self.links if name == net and ty == y]
             xs += [x for name, x, *_ in self.risers if name == net]
-            self.tracks.append((net, min(xs) - 0.2, max(xs) + 0.2, y))
+            spans[net, kind] = (min(xs) - 0.2, max(xs) + 0.2)
+
+        # give a net and its mirror image tracks of one length
+        for (net, kind), y in ys.items():
+            low, high = spans[net, kind]
+            partner = spans.get((SWAP.get(net), kind))
+            if partner:
+                low, high = min(low, self.width - partner[1]), max(high, self.width - partner[0])
+            self.tracks.append((net, low, high, y))
         return (min(ys.values()) - 0.45) if ys else cursor - 0.3
 
     def track_ys(self, net):

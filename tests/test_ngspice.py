@@ -203,3 +203,20 @@ def test_deck_slots_hold_the_number_of_decks_at_once(monkeypatch, tmp_path):
         thread.join()
     waiting.join(2)
     assert not waiting.is_alive() and taken["third"] in (0, 1)
+
+
+def test_missing_cells_come_from_the_project(tmp_path):
+    cells = tmp_path / "spice"
+    cells.mkdir()
+    (cells / "ring.spice").write_text(".subckt ring a b\n.ends ring\n")
+    (cells / "bias.spice").write_text(".subckt bias a\n.ends bias\n")
+    (cells / "eggtap.spice").write_text(".subckt eggtap a\n.ends eggtap\n")
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text(".subckt ring a b\nc1 a b 1f\n.ends ring\n")
+    combined = ngspice.with_missing_cells(netlist, tmp_path, cells)
+    text = combined.read_text()
+    assert text.count(".subckt ring") == 1 and "c1 a b 1f" in text
+    assert ".subckt bias" in text and "eggtap" not in text
+    whole = tmp_path / "whole.spice"
+    whole.write_text(".subckt ring a b\n.ends\n.subckt bias a\n.ends\n")
+    assert ngspice.with_missing_cells(whole, tmp_path, cells) == whole
