@@ -31,7 +31,7 @@ One fully differential stage serves each complementary pair of ring nodes and dr
 | tie nfet and pfet | 0.42 and 0.84 / 0.15 | holds x and y complementary |
 | output nfet and pfet | 1 and 2 / 0.15 | equal edges into the phase buffer input |
 
-One stage for both phases of a pair doubles the current of each stage at the same power. The stage's timing spread is set by how fast its outputs slew through the thresholds of its loads and inverters, not by the pair's offset, so the current matters more than the device areas (see the note on first-stage mismatch). At 800 MHz the stage's outputs cross at 0.95 V about 90 ps after the ring nodes cross, but the inverters and their tie switch only 90 to 160 ps later, when the falling output has reached about 0.5 V and slews slowly. Most of the first stage's spread arises there. Converters meant to switch at the crossing of oa and ob were tried in a third attempt (a self-biased complementary amplifier per phase, a second pair into a cross-coupled inverter pair, and inverters with their trip near the crossing), and none of them switched at the crossing. The best of them in a sine-driven deck did worse than this stage in the ring (see the note on first-stage mismatch). The cell has 140 transistors, 56 MIM capacitors, 24 resistors and 16 wire capacitors.
+One stage for both phases of a pair doubles the current of each stage at the same power. The stage's timing spread is set by how fast its outputs slew through the thresholds of its loads and inverters, not by the pair's offset, so the current matters more than the device areas (see the note on first-stage mismatch). At 800 MHz the stage's outputs cross at 0.95 V about 90 ps after the ring nodes cross, but the inverters and their tie switch only 90 to 160 ps later, when the falling output has reached about 0.5 V and slews slowly. Most of the first stage's spread arises there. Converters meant to switch at the crossing of oa and ob were tried in a third attempt (a self-biased complementary amplifier per phase, a second pair into a cross-coupled inverter pair, and inverters with their trip near the crossing), and none of them switched at the crossing. The best of them in a sine-driven deck did worse than this stage in the ring (see the note on first-stage mismatch). The cell has 140 transistors, 56 MIM capacitors and 24 resistors.
 
 ## Ports
 
@@ -44,13 +44,60 @@ Frequency falls as vctl rises. band[2:0] is a binary code, 0 fastest and 7 slowe
 
 ## Band bank
 
-Every ring node carries 1, 2 and 4 unit MIM capacitors for band0, band1 and band2, each group switched to vss by an nfet scaled with its capacitance. The band bits are buffered by two inverters inside the cell. Each bottom plate returns to the mean of its own ring node through a 0.5 MOhm res_xhigh_po. An off plate therefore follows its node's swing about the node's level, and its switch's drain stays between about vctl and vdd. While a bit is on, its resistor draws about 2.5 uA from the node. The resistors come last in the cell, after the first stages, so that a mismatch sample draws the same deviations for the ring and first-stage devices as before they were added. After a code step that turns a bit off, allow about 40 ns for its plates to settle (the note on floating band plates). The estimated wire loads (3 fF on each ring node, 5 fF on each phase) are the `CW` capacitors under `* wire estimate`. Remove them once the ring is drawn.
+Every ring node carries 1, 2 and 4 unit MIM capacitors for band0, band1 and band2, each group switched to vss by an nfet scaled with its capacitance. The band bits are buffered by two inverters inside the cell. Each bottom plate returns to the mean of its own ring node through a 0.5 MOhm res_xhigh_po. An off plate therefore follows its node's swing about the node's level, and its switch's drain stays between about vctl and vdd. While a bit is on, its resistor draws about 2.5 uA from the node. The resistors come last in the cell, after the first stages, so that a mismatch sample draws the same deviations for the ring and first-stage devices as before they were added. After a code step that turns a bit off, allow about 40 ns for its plates to settle (the note on floating band plates). The schematic has no wire capacitors, because ideal capacitors fail LVS. A bench that simulates the schematic therefore sees no wiring on the ring, and the drawn ring's extraction supplies it (see Layout).
 
 ## Start-up
 
 The amplifier's tail does not depend on vbn. With vbn at 0 V the replica output sits at vdd, so the pair steers all of its tail current into vbn and vbn rises. No separate start-up circuit is needed.
 
 The ring itself only starts from noise, so every testbench kicks all eight ring nodes with `.ic` as one snapshot of the oscillation. The band plates are not kicked, because they start at their nodes' levels through their resistors. With the floating plates of earlier cuts, a kick of one pair alone left that pair's plates at another level and skewed its phases by more than 1 ps for longer than the run. That case has not been run again with the resistors.
+
+## Layout
+
+`layout/ring.py` draws the cell `ring` from the kit's layers with klayout.db and writes `build/layout/ring.gds`. The four delay cells sit side by side at the bottom left, the four first stages to their right and the three band bit buffers at the right end. Above them a bus runs the full width, and the band bank stands above the bus with one column for each ring node. The picture is `doc/plots/ring_layout.png`, written by `layout/plot.py` from the GDS of commit e29df57 (`make layout`, then `/opt/eda/bin/python3 layout/plot.py`).
+
+Each delay cell is one geometry, drawn four times, and its right half is the mirror image of its left half. The pair is the top row, flipped so that its gates face the bus, then come the loads and, at the bottom, the tail of four 40 µm fingers with p-taps as tall as the tail. The first stages are built the same way from five rows (pair, pfet_01v8_lvt loads, pfets, nfets, tail). Under each row a channel holds one met2 track per net for the pins from above and another for the pins from below, and met3 risers join a net's tracks. The supplies and vbn leave every block on risers to three met4 straps below the blocks, which carry the vdd, vss and vbn labels.
+
+Each band bank column holds its node's three plates (1, 2 and 4 units of 2.8 µm), each with its switch and a p-tap beside it. The plate resistor is folded once, so both of its heads sit next to its switch (see the note on the plate resistors). The top plates are joined by a met4 spine down to the bus. The bank and vss tracks of each band bit run across all eight columns to the band bit buffers.
+
+### Keeping the nodes alike
+
+Every ring node is a copy of one geometry. Its bus track runs the whole width of the bus between two vss shields, so every track has the same length and the same neighbours. The stubs into the bus (the driving cell's met3 riser, the next cell's pair gate on met1, the first stage's pair gate on met1, and the band column's met1 and met3 stubs) all cross the whole bus, so each node crosses every other node's track the same number of times. Each node is driven from one side of one delay cell and feeds one side of the next, and the two sides are mirror images. The first stages are copies too, with oa, x and ph(k+4) on the left and their mirror images ob, y and ph(k) on the right. The phase outputs leave on met3 risers to the bottom edge, where the ph0 to ph7 labels are placed. The four tails share the vss track of the delay cells' tail channel, which runs through all four cells, and every cell has the same two vss risers to the vss strap.
+
+### Building and checking
+
+| step | command |
+|---|---|
+| draw | `make layout` |
+| DRC and LVS | `signoff run signoff/ring.toml --only drc,lvs` |
+| extract | `signoff extract signoff/ring.toml ring` (writes `build/extracted/ring.spice`) |
+| node check | `python3 layout/node_caps.py build/extracted/ring.spice` |
+| sign-off | `signoff run signoff/ring.toml` |
+
+`make layout` also checks the drawing for nets that touch on one conductor and exits non-zero when it finds one. The node check adds up the wiring capacitance of each node from the extraction, coupling included, and prints the largest difference in each group (ring nodes, oa/ob, x/y, phases). It fails when a difference exceeds 1 fF, when a node is missing or when a capacitor line cannot be read. `signoff/ring.toml` judges DRC, LVS and `range_high` on the extraction. Its bench, `osc`, lists only `ring`, and the benches then take the other cells from `spice/`.
+
+### Results
+
+The figures below come from the drawing of commit 50436ed and the runs named under each table.
+
+| item | value |
+|---|---|
+| area (`ring.area_um2`) | 11,952 µm² |
+| DRC, KLayout deck and Magic's full rules | no errors |
+| LVS | match |
+| extracted devices | 164 transistors, 56 MIM capacitors, 24 resistors |
+| wiring on each ring node | 49.9 to 51.0 fF |
+
+`signoff run signoff/ring.toml --only drc,lvs`, `signoff extract signoff/ring.toml ring` and the node check made these figures. The extraction has 24 transistors more than the schematic, because the delay cells' tails and the first stages' tails are drawn as four fingers each.
+
+| group | largest difference (fF) | limit (fF) |
+|---|---|---|
+| ring nodes | 1.04 (n4 to n0) | 1.0 |
+| oa/ob | 1.25 (oa0 to ob0) | 1.0 |
+| x/y | 1.24 (y3 to x0) | 1.0 |
+| phases | 0.67 (ph1 to ph4) | 1.0 |
+
+The node check fails on three groups. In the first stages the four copies agree within 0.05 fF and the two halves of a stage differ: ob0 carries 4.88 fF to vdd and 3.16 fF to vss against 4.19 and 2.84 fF on oa0. The tracks of a mirror-image pair of nets lie one above the other in a channel, so their neighbouring tracks differ, and this is the likely cause. The ring nodes driven from the right side of a delay cell (n0 to n3, 50.4 to 51.0 fF) carry more than those driven from the left (n4 to n7, 49.9 to 50.6 fF) for the same reason.
 
 ## Testbenches
 
