@@ -99,6 +99,14 @@ The figures below come from the drawing of commit 50436ed and the runs named und
 
 The node check fails on three groups. In the first stages the four copies agree within 0.05 fF and the two halves of a stage differ: ob0 carries 4.88 fF to vdd and 3.16 fF to vss against 4.19 and 2.84 fF on oa0. The tracks of a mirror-image pair of nets lie one above the other in a channel, so their neighbouring tracks differ, and this is the likely cause. The ring nodes driven from the right side of a delay cell (n0 to n3, 50.4 to 51.0 fF) carry more than those driven from the left (n4 to n7, 49.9 to 50.6 fF) for the same reason.
 
+| corner | `range_high` on the extraction (MHz) | on the schematic (MHz) | ratio |
+|---|---|---|---|
+| typical | 1118 | 1562 | 0.716 |
+| slow | no value | 1199 | |
+| fast | 1445 | 2029 | 0.712 |
+
+`signoff run signoff/ring.toml` on commit 8c20337 made these figures, with the planted open band switch gate caught by LVS. At the slow corner the osc bench stopped with "the ring has 1 edges in the window ending at 3.400e-08 s", because its read windows were sized for the schematic's speed. The slow corner's top band needs 0.67 of the schematic's speed to reach 800 MHz, and the other two corners ran at 0.71 to 0.72, but the slow figure has not been measured. The osc bench took 219 s of CPU at typical and 266 s at fast on the extraction. Its CPU on the schematic was not run for comparison.
+
 ## Testbenches
 
 | testbench | what it measures |
