@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from eggtap import characterise, deck, model_bench, ngspice, pump, waveform  # noqa: E402
+from eggtap import characterise, deck, model_bench, ngspice, pump, search_rule, waveform  # noqa: E402
 from model import TuningCurve, lock_index, loop_response, phase_step  # noqa: E402
 from tests.logic.bench import relock_results  # noqa: E402
 from tests.logic.simulation import reach_limits  # noqa: E402
@@ -122,7 +122,7 @@ def lock_points(corner, folder, voltages, curves, at_vmid, window, c1, c2):
     locks = []
     for divide in DIVIDES:
         target = divide * deck.REFERENCE_HZ
-        for band in model_bench.search_bands(at_vmid, target):
+        for band in search_rule.search_bands(at_vmid, target):
             estimate = TuningCurve(voltages, curves[band]).vctl_for(target, bottom, top)
             locks.append({"divide": divide, "band": band, "target": target, "estimate": estimate})
     reached = [lock for lock in locks if lock["estimate"] is not None]
@@ -232,8 +232,8 @@ def fourth_counts(parameters, at_vmid, limits):
     rows = []
     for divide in DIVIDES:
         target = divide * deck.REFERENCE_HZ
-        for band in model_bench.search_bands(at_vmid, target):
-            count = model_bench.SEARCH_WINDOW * float(at_vmid[band]) / target
+        for band in search_rule.search_bands(at_vmid, target):
+            count = search_rule.SEARCH_WINDOW * float(at_vmid[band]) / target
             vctl = parameters.curves[band].vctl_for(target, parameters.low, parameters.high)
             good = low <= math.floor(count) and math.ceil(count) <= high and vctl is not None
             rows.append((divide, band, count, vctl, good))

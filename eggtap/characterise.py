@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from eggtap import deck, model_bench, ngspice, waveform
+from eggtap import deck, ngspice, search_rule, waveform
 
 VCTL_NODES = ["vctl", "xchip.xfilter.rz"]
 # one snapshot of the oscillation on all eight nodes, as shares of vdd, so that every pair starts
@@ -154,7 +154,7 @@ def band_search(corner, folder, middle, target):
 
 def search_count(frequency, target):
     """The logic's count of divided edges over its window for a band at vmid, before rounding."""
-    return model_bench.SEARCH_WINDOW * frequency / target
+    return search_rule.SEARCH_WINDOW * frequency / target
 
 
 def search_end(frequencies, target):
@@ -166,14 +166,14 @@ def search_end(frequencies, target):
     share is at least a half. More than two possible bands cannot be ranked this way
     and are refused.
     """
-    codes = model_bench.search_bands(frequencies, target)
+    codes = search_rule.search_bands(frequencies, target)
     if len(codes) == 1:
         return codes[0], codes
     slower = codes[-1]
     count = search_count(frequencies[slower], target)
-    if len(codes) != 2 or codes[0] != slower - 1 or not model_bench.SEARCH_KEEP - 1 < count < model_bench.SEARCH_KEEP:
+    if len(codes) != 2 or codes[0] != slower - 1 or not search_rule.SEARCH_KEEP - 1 < count < search_rule.SEARCH_KEEP:
         raise waveform.MeasurementError(f"the band search can end on bands {codes}, which the count cannot rank")
-    share = count - (model_bench.SEARCH_KEEP - 1)
+    share = count - (search_rule.SEARCH_KEEP - 1)
     return (slower if share >= 0.5 else codes[0]), codes
 
 

@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from eggtap import deck, model_bench, ngspice, pump
+from eggtap import deck, model_bench, ngspice, pump, search_rule
 from eggtap.ngspice import SimulationError
 from eggtap.waveform import MeasurementError
 
@@ -24,42 +24,42 @@ def slowest_band_above(frequencies, target):
 
 
 def test_band_is_the_faster_of_the_two_around_the_target():
-    assert model_bench.search_bands(AT_VMID, 850e6) == [1]
-    assert model_bench.search_bands(AT_VMID, 500e6) == [6]
+    assert search_rule.search_bands(AT_VMID, 850e6) == [1]
+    assert search_rule.search_bands(AT_VMID, 500e6) == [6]
 
 
 def test_band_beyond_the_table_ends_at_its_edges():
-    assert model_bench.search_bands(AT_VMID, 2e9) == [0]
-    assert model_bench.search_bands(AT_VMID, 100e6) == [7]
+    assert search_rule.search_bands(AT_VMID, 2e9) == [0]
+    assert search_rule.search_bands(AT_VMID, 100e6) == [7]
 
 
 def test_band_equal_to_the_target_counts_as_not_above():
-    assert model_bench.search_bands(AT_VMID, AT_VMID[3]) == [2]
+    assert search_rule.search_bands(AT_VMID, AT_VMID[3]) == [2]
 
 
 def test_band_choice_rejects_garbage():
     for frequencies in (AT_VMID[::-1], AT_VMID[:7], np.where(np.arange(8) == 4, np.nan, AT_VMID),
                         -AT_VMID, [[1e9] * 8]):
         with pytest.raises(MeasurementError):
-            model_bench.search_bands(frequencies, 800e6)
+            search_rule.search_bands(frequencies, 800e6)
     with pytest.raises(MeasurementError):
-        model_bench.search_bands(AT_VMID, float("nan"))
+        search_rule.search_bands(AT_VMID, float("nan"))
 
 
 def test_sixteen_times_the_reference_reads_either_way_at_a_count_of_64_8():
     assert 64 < 64 * AT_VMID[2] / (16 * deck.REFERENCE_HZ) < 65
-    assert model_bench.search_bands(AT_VMID, 16 * deck.REFERENCE_HZ) == [1, 2]
+    assert search_rule.search_bands(AT_VMID, 16 * deck.REFERENCE_HZ) == [1, 2]
 
 
 def test_search_bands_follow_the_logic_s_count_of_65():
     # band 2 runs 1.5% above the target: a count of 64.96, which reads 64 or 65, so both ends
     target = AT_VMID[2] / 1.015
-    assert model_bench.search_bands(AT_VMID, target) == [1, 2]
+    assert search_rule.search_bands(AT_VMID, target) == [1, 2]
     # 2% above: a count of 65.28 always keeps the bit; 0.5% above: 64.32 reads 64 or 65
-    assert model_bench.search_bands(AT_VMID, AT_VMID[2] / 1.02) == [2]
-    assert model_bench.search_bands(AT_VMID, AT_VMID[2] / 1.005) == [1, 2]
+    assert search_rule.search_bands(AT_VMID, AT_VMID[2] / 1.02) == [2]
+    assert search_rule.search_bands(AT_VMID, AT_VMID[2] / 1.005) == [1, 2]
     # just below the target the count is under 64 and the bit is never kept
-    assert model_bench.search_bands(AT_VMID, AT_VMID[2] / 0.999) == [1]
+    assert search_rule.search_bands(AT_VMID, AT_VMID[2] / 0.999) == [1]
 
 
 def test_search_bands_where_no_count_is_in_between_match_the_frequency_rule():
@@ -67,22 +67,22 @@ def test_search_bands_where_no_count_is_in_between_match_the_frequency_rule():
         counts = 64 * AT_VMID / target
         if np.any((counts > 64) & (counts < 65)):
             continue
-        assert model_bench.search_bands(AT_VMID, target) == [slowest_band_above(AT_VMID, target)]
+        assert search_rule.search_bands(AT_VMID, target) == [slowest_band_above(AT_VMID, target)]
 
 
 def test_search_bands_follow_the_trial_order_not_the_nearest_band():
     # code 4 is tried first: with band 4 in between, both halves of the search stay open
     frequencies = 1000e6 * 0.9 ** np.arange(8)
     target = frequencies[4] / 1.008
-    assert model_bench.search_bands(frequencies, target) == [3, 4]
+    assert search_rule.search_bands(frequencies, target) == [3, 4]
 
 
 def test_search_bands_reject_garbage():
     for frequencies in (AT_VMID[::-1], AT_VMID[:7], np.where(np.arange(8) == 4, np.nan, AT_VMID)):
         with pytest.raises(MeasurementError):
-            model_bench.search_bands(frequencies, 800e6)
+            search_rule.search_bands(frequencies, 800e6)
     with pytest.raises(MeasurementError):
-        model_bench.search_bands(AT_VMID, 0.0)
+        search_rule.search_bands(AT_VMID, 0.0)
 
 
 # charge table

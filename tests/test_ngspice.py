@@ -203,3 +203,15 @@ def test_deck_slots_hold_the_number_of_decks_at_once(monkeypatch, tmp_path):
         thread.join()
     waiting.join(2)
     assert not waiting.is_alive() and taken["third"] in (0, 1)
+
+
+@pytest.mark.parametrize("case, line", [
+    ("extracted_kick_renamed", "IC on non-existent node - xring.n0, ignored"),
+    ("extracted_probe_renamed", "vector xring.n0 is not available or has zero length"),
+])
+def test_deck_on_an_extraction_that_renamed_its_node_fails(tmp_path, case, line):
+    # the same deck reads its other node and exits 0
+    with pytest.raises(ngspice.SimulationError) as failure:
+        ngspice.run_file(CASES / f"{case}.sp", tmp_path)
+    assert line in str(failure.value)
+    assert re.search(r"^v\(n4\)(\[0\])? = [-+0-9.e]+$", (tmp_path / f"{case}.log").read_text(), re.MULTILINE)

@@ -7,7 +7,7 @@ import cocotb
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
-from eggtap.model_bench import SEARCH_WINDOW, search_bands
+from eggtap.search_rule import SEARCH_WINDOW, search_bands
 from model import Loop, relock_index
 from tests.logic.bench import relock_text
 from tests.logic.detector import Detector, Pair, signed
