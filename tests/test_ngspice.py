@@ -220,3 +220,15 @@ def test_missing_cells_come_from_the_project(tmp_path):
     whole = tmp_path / "whole.spice"
     whole.write_text(".subckt ring a b\n.ends\n.subckt bias a\n.ends\n")
     assert ngspice.with_missing_cells(whole, tmp_path, cells) == whole
+
+
+@pytest.mark.parametrize("case, line", [
+    ("extracted_kick_renamed", "IC on non-existent node - xring.n0, ignored"),
+    ("extracted_probe_renamed", "vector xring.n0 is not available or has zero length"),
+])
+def test_deck_on_an_extraction_that_renamed_its_node_fails(tmp_path, case, line):
+    # the same deck reads its other node and exits 0
+    with pytest.raises(ngspice.SimulationError) as failure:
+        ngspice.run_file(CASES / f"{case}.sp", tmp_path)
+    assert line in str(failure.value)
+    assert re.search(r"^v\(n4\)(\[0\])? = [-+0-9.e]+$", (tmp_path / f"{case}.log").read_text(), re.MULTILINE)
