@@ -22,24 +22,24 @@ $(PYTHON_VENV)/.installed: requirements.txt
 	$(PYTHON_VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-lock: venv ## lock run at CORNER in the two-run form, with its plot
+lock: venv layout ## lock run at CORNER in the two-run form, with its plot
 	python3 scripts/lock.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
 
-lock-full: venv ## whole transistor deck for 130 reference cycles, about two hours a corner
+lock-full: venv layout ## whole transistor deck for 130 reference cycles, about two hours a corner
 	python3 scripts/lock.py --full --corner $(CORNER) --plot doc/plots/lock_full_$(CORNER).png
 
-duty-decisions: venv ## detector decisions on transistors at the trim search's final codes, two duty runs at typical
+duty-decisions: venv layout ## detector decisions on transistors at the trim search's final codes, two duty runs at typical
 	python3 scripts/duty_decisions.py
 
-duty-responses: venv ## the duty detector's responses on the real phases at CORNER, in three duty runs of two kinds each
+duty-responses: venv layout ## the duty detector's responses on the real phases at CORNER, in three duty runs of two kinds each
 	EGGTAP_DUTY=responses EGGTAP_DUTY_KINDS=enable,select signoff sim signoff/eggtap.toml duty --corner $(CORNER) --samples 0
 	EGGTAP_DUTY=responses EGGTAP_DUTY_KINDS=mode,trim signoff sim signoff/eggtap.toml duty --corner $(CORNER) --samples 0
 	EGGTAP_DUTY=responses EGGTAP_DUTY_KINDS=kick signoff sim signoff/eggtap.toml duty --corner $(CORNER) --samples 0
 
-band-step: venv ## band steps 1 to 2 and 3 to 4 at CORNER against decks started in the band, read 3 to 640 ns after
+band-step: venv layout ## band steps 1 to 2 and 3 to 4 at CORNER against decks started in the band, read 3 to 640 ns after
 	signoff sim signoff/eggtap.toml band_step --corner $(CORNER) --samples 0
 
-osc pump phases duty model loop: venv ## one bench at CORNER without mismatch samples
+osc pump phases duty model loop: venv layout ## one bench at CORNER without mismatch samples
 	signoff sim signoff/eggtap.toml $@ --corner $(CORNER) --samples 0
 
 logic: venv ## reset test and cocotb bench of the logic against the loop model

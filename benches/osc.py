@@ -11,9 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from eggtap import characterise, deck, ngspice, oscillator  # noqa: E402
 
 WINDOW_V = 0.3
-# two edges of the slowest band at the window's top at the slow corner
-TOP_FAST_S = 7e-9
-TOP_SLOW_S = 12e-9
+# two edges of the slowest band at the window's top at the slow corner, drawn ring at 0.6 of the schematic
+TOP_FAST_S = 11e-9
+TOP_SLOW_S = 18e-9
 OFFSETS_V = [-0.3, 0.0, 0.3]
 # the ring deck against the oscillator deck at vmid, at both ends of the band plan, on
 # windows of three periods or more of band 7 at the slow corner, with a step at which the

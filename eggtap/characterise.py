@@ -14,10 +14,11 @@ SETTLE_S = 3e-9
 # ring read 0.066% and 0.165% slow against a deck started in the band, and 40 ns after them
 # within 0.03% at typical (make band-step)
 PLATE_SETTLE_S = 40e-9
-# two edges of each band at vmid at the slow corner, the slow bands needing longer; the
-# sides of the band nearest 800 MHz run above 600 MHz at every corner, so they take the short window
-MEASURE_S = 4e-9
-SLOW_MEASURE_S = 7e-9
+# two edges of each band at vmid at the slow corner on a drawn ring that runs at 0.6 of the
+# schematic's speed, the slow bands needing longer; the sides of the band nearest 800 MHz run
+# above 400 MHz at every corner, so they take the short window
+MEASURE_S = 6e-9
+SLOW_MEASURE_S = 11e-9
 SLOW_BANDS = range(4, 8)
 START_S = 2e-9
 # the ring's frequency drifts by 2 to 4 MHz for about 20 ns after the kick, while vbn settles

@@ -21,7 +21,7 @@ WINDOW_PERIODS = 2.2
 TOP_MARGIN = 0.75
 TOP_FLOOR = 0.25
 # fixed windows at the top, two edges of each band at the slow corner, for a top that sized windows miss
-TOP_WINDOWS_S = (6e-9, 12e-9)
+TOP_WINDOWS_S = (9e-9, 18e-9)
 SLOW_BANDS = range(4, 8)
 # the near-lock slope and the lock run's start, the feedback edge 1 ns late
 CHARGE_OFFSETS_S = [-10e-12, 10e-12, 1e-9]

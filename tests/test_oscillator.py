@@ -157,8 +157,8 @@ def search_with(monkeypatch, target, table=BAND_FREQUENCIES):
 def test_band_search_reads_every_band_after_the_drift(monkeypatch):
     (band, codes, frequencies, cpu), runs = search_with(monkeypatch, 800e6)
     settled = characterise.SETTLED_START_S
-    assert runs == [(0.7, [0, 1, 3, 7], [4e-9] * 3 + [7e-9], settled), (0.7, [2, 6], [4e-9, 7e-9], settled),
-                    (0.7, [4, 5], [7e-9] * 2, settled)]
+    assert runs == [(0.7, [0, 1, 3, 7], [6e-9] * 3 + [11e-9], settled), (0.7, [2, 6], [6e-9, 11e-9], settled),
+                    (0.7, [4, 5], [11e-9] * 2, settled)]
     assert frequencies == pytest.approx(BAND_FREQUENCIES)
     assert cpu == pytest.approx(30.0)
     # no deck steps a band bit off, so none waits for the off plates
