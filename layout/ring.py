@@ -495,7 +495,7 @@ SWAP.update({value: key for key, value in SWAP.items()})
 
 def delay_cell():
     pair = [(Mos("n", 16, 0.3, ["nA", "t"], "in_a"), 2.0), (Tap("p", 16, "vss"), 0.6)]
-    loads = [(Mos("plvt", 6.72, 0.35, ["vdd", "nA"], "vctl"), 0.2), (Mos("plvt", 6.72, 0.35, ["nA", "vdd"], "nA"), 1.6)]
+    loads = [(Mos("plvt", 8.72, 0.35, ["vdd", "nA"], "vctl"), 0.2), (Mos("plvt", 8.72, 0.35, ["nA", "vdd"], "nA"), 1.6)]
     taps = [(Tap("p", 40, "vss"), 0.3)]
     rows = [Row(pair + mirror(pair, CELL_W, SWAP), up=True),
             Row(loads + mirror(loads, CELL_W, SWAP) + [(Tap("n", 2.0, "vdd"), CELL_W / 2 - 0.205)]),

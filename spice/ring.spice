@@ -6,37 +6,37 @@
 XMP0a n4 n7 t0 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2x min L for flicker, 4x the first cut for matching
 XMP0b n0 n3 t0 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMT0 t0 vbn vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.6 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ long, its mismatch moves the cell delay
-XML0pd n0 n0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ 4x the first cut, sets 800 MHz near vmid
-XML0pc n0 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ equal to the diode load
-XML0nd n4 n4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-XML0nc n4 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XML0pd n0 n0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02 $ 1.3x the schematic's, so the drawn ring puts 800 MHz near vmid
+XML0pc n0 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02 $ equal to the diode load
+XML0nd n4 n4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
+XML0nc n4 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
 
 * delay cell 1
 XMP1a n5 n0 t1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP1b n1 n4 t1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMT1 t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.6 ad=46.4 as=46.4 pd=320.58 ps=320.58
-XML1pd n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-XML1pc n1 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-XML1nd n5 n5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-XML1nc n5 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XML1pd n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
+XML1pc n1 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
+XML1nd n5 n5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
+XML1nc n5 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
 
 * delay cell 2
 XMP2a n6 n1 t2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP2b n2 n5 t2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMT2 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.6 ad=46.4 as=46.4 pd=320.58 ps=320.58
-XML2pd n2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-XML2pc n2 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-XML2nd n6 n6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-XML2nc n6 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XML2pd n2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
+XML2pc n2 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
+XML2nd n6 n6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
+XML2nc n6 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
 
 * delay cell 3
 XMP3a n7 n2 t3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP3b n3 n6 t3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMT3 t3 vbn vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.6 ad=46.4 as=46.4 pd=320.58 ps=320.58
-XML3pd n3 n3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-XML3pc n3 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-XML3nd n7 n7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-XML3nc n7 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XML3pd n3 n3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
+XML3pc n3 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
+XML3nd n7 n7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
+XML3nc n7 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
 
 * band bit buffers
 XMB0na bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum input load
