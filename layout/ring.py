@@ -404,34 +404,60 @@ class Block:
 
     def channel(self, side, cursor, _, number):
         above, below = side
-        order = []
-        for _, net, _ in above:
-            if (net, "a") not in order:
-                order.append((net, "a"))
-        for _, net, _ in below:
-            if (net, "b") not in order:
-                order.append((net, "b"))
-        ys = {}
-        for index, key in enumerate(order):
-            ys[key] = cursor - 0.45 - index * 0.5
-        for row, net, x in above:
-            self.links.append((row, net, x, ys[(net, "a")], "a"))
-        for row, net, x in below:
-            self.links.append((row, net, x, ys[(net, "b")], "b"))
-        spans = {}
-        for (net, kind), y in ys.items():
-            xs = [x for _, name, x, ty, _ in self.links if name == net and ty == y]
-            xs += [x for name, x, *_ in self.risers if name == net]
-            spans[net, kind] = (min(xs) - 0.2, max(xs) + 0.2)
+        pins = {"a": above, "b": below}
 
-        # give a net and its mirror image tracks of one length
-        for (net, kind), y in ys.items():
-            low, high = spans[net, kind]
+        # track spans, a net and its mirror image of one length
+        spans = {}
+        for kind, found in pins.items():
+            for _, net, x in found:
+                spans.setdefault((net, kind), []).append(x)
+        for (net, kind), xs in spans.items():
+            xs += [x for name, x, *_ in self.risers if name == net]
+        spans = {key: (min(xs) - 0.2, max(xs) + 0.2) for key, xs in spans.items()}
+        for (net, kind), (low, high) in list(spans.items()):
             partner = spans.get((SWAP.get(net), kind))
             if partner:
-                low, high = min(low, self.width - partner[1]), max(high, self.width - partner[0])
-            self.tracks.append((net, low, high, y))
+                spans[net, kind] = (min(low, self.width - partner[1]), max(high, self.width - partner[0]))
+
+        # rows: pins from above over pins from below
+        rows = []
+        for kind in ("a", "b"):
+            rows += self.rows_of(kind, [(net, kind) for _, net, _ in pins[kind]], spans)
+        ys = {}
+        for index, keys in enumerate(rows):
+            for key in keys:
+                ys[key] = cursor - 0.45 - index * 0.5
+        for kind, found in pins.items():
+            for row, net, x in found:
+                self.links.append((row, net, x, ys[(net, kind)], kind))
+        for (net, kind), y in ys.items():
+            self.tracks.append((net, *spans[net, kind], y))
         return (min(ys.values()) - 0.45) if ys else cursor - 0.3
+
+    def rows_of(self, kind, keys, spans):
+        """Track rows of one side of a channel, each a list of keys (net, kind).
+
+        A net and its mirror image share a row when their tracks do not overlap, so that
+        both see the same tracks above and below. Pairs that overlap take adjacent rows
+        at the top, where the deeper track's links cross only its partner's track.
+        """
+        keys = list(dict.fromkeys(keys))
+        shared, stacked, single, seen = [], [], [], set()
+        for net, _ in keys:
+            if net in seen:
+                continue
+            partner = SWAP.get(net)
+            seen.add(net)
+            if (partner, kind) not in spans:
+                single.append([(net, kind)])
+                continue
+            seen.add(partner)
+            left, right = sorted([(net, kind), (partner, kind)], key=lambda key: spans[key][0])
+            if spans[left][1] + 0.3 <= spans[right][0]:
+                shared.append([left, right])
+            else:
+                stacked += [[(net, kind)], [(partner, kind)]]
+        return stacked + shared + single
 
     def track_ys(self, net):
         return [y for name, _, _, y in self.tracks if name == net]
