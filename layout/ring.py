@@ -372,6 +372,7 @@ class Block:
         self.links = []
         self.stubs = []
         self.aligns = []
+        self.turns = {}
         cursor = 0.0
         sides = []
         if top_channel:
@@ -439,7 +440,8 @@ class Block:
 
         A net and its mirror image share a row when their tracks do not overlap, so that
         both see the same tracks above and below. Pairs that overlap take adjacent rows
-        at the top, where the deeper track's links cross only its partner's track.
+        at the top, where the deeper track's links cross only its partner's track, and a
+        pair that overlaps in several channels swaps its two rows from one to the next.
         """
         keys = list(dict.fromkeys(keys))
         shared, stacked, single, seen = [], [], [], set()
@@ -456,7 +458,10 @@ class Block:
             if spans[left][1] + 0.3 <= spans[right][0]:
                 shared.append([left, right])
             else:
-                stacked += [[(net, kind)], [(partner, kind)]]
+                pair = [[(net, kind)], [(partner, kind)]]
+                turn = self.turns.get(frozenset((net, partner)), False)
+                self.turns[frozenset((net, partner))] = not turn
+                stacked += pair[::-1] if turn else pair
         return stacked + shared + single
 
     def track_ys(self, net):
@@ -669,7 +674,7 @@ def draw_ring(art):
     floor = core_top + min(cell.bottom, stage.bottom, buffers.bottom)
     straps = {"vdd": floor - 1.0, "vss": floor - 2.6, "vbn": floor - 4.2}
     pins_y = floor - 5.8
-    stage_x0 = 4 * CELL_W + 1.0
+    stage_x0 = 4 * CELL_W + 2.0
     buffer_x0 = stage_x0 + 4 * STAGE_W + 1.0
 
     # band bank position: its stubs clear of the core's stubs
@@ -737,9 +742,15 @@ def draw_ring(art):
     x_low, x_high = -1.5, max(xs) + 0.6
     for index in range(NODES + 1):
         art.rect("met2", x_low, shield_y(index) - TRACK / 2, bank_end + 0.2, shield_y(index) + TRACK / 2, "vss")
-        via2(art, -1.2, shield_y(index), "vss")
-    art.rect("met3", -1.2 - RISER / 2, straps["vss"] - 0.2, -1.2 + RISER / 2, shield_y(NODES) + 0.17, "vss")
-    via3(art, -1.2, straps["vss"], "vss")
+
+    # vss risers just outside the end delay cells, where a neighbouring cell's node riser would be
+    ends = [nx - CELL_W for net, nx, up, _ in cell.risers if net == "nB"]
+    ends += [3 * CELL_W + nx + CELL_W for net, nx, up, _ in cell.risers if net == "nA"]
+    for x in ends:
+        for index in range(NODES + 1):
+            via2(art, x, shield_y(index), "vss")
+        art.rect("met3", x - RISER / 2, straps["vss"] - 0.2, x + RISER / 2, shield_y(NODES) + 0.17, "vss")
+        via3(art, x, straps["vss"], "vss")
     for node in range(NODES):
         art.rect("met2", x_low + 0.6, node_y(node) - TRACK / 2, x_high, node_y(node) + TRACK / 2, f"n{node}")
     for net, x, y, layer in stubs:
