@@ -588,6 +588,9 @@ PLATE_RIGHT = 5.8
 SWITCH_X = 5.3
 TAP_X = 6.3
 BUS_GAP = 1.5
+# ring node of each bank column, left to right. The columns' bus stubs fall between the
+# core's stubs, and this order gave the smallest ring node spread in the extraction.
+COLUMN_ORDER = [5, 4, 1, 3, 7, 6, 2, 0]
 
 
 def plate_height(units):
@@ -726,7 +729,7 @@ def draw_ring(art):
     # band bank above the bus
     bank_stubs = []
     for node in range(NODES):
-        bank_stubs += band_column(art, bank_x0 + node * COLUMN, bank_base, node)
+        bank_stubs += band_column(art, bank_x0 + COLUMN_ORDER.index(node) * COLUMN, bank_base, node)
     bank_end = buffer_x0 + 2 * BUFFER_W + 1.5 + 0.4
     for bit, y in enumerate(bases):
         art.rect("met2", bank_x0 - 0.8, y + 0.3 - TRACK / 2, buffer_x0 + bit * BUFFER_W + 1.8, y + 0.3 + TRACK / 2,
