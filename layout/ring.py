@@ -654,6 +654,8 @@ def band_column(art, x0, base, node):
 # ring node bus: eight tracks, each between two vss shields
 
 NODES = 8
+# node tracks at met2's minimum width, which takes about 2.5 fF off each node
+NODE_TRACK = 0.14
 BUS_TOP = 0.6 + 1.2 * NODES
 
 
@@ -755,7 +757,7 @@ def draw_ring(art):
         art.rect("met3", x - RISER / 2, straps["vss"] - 0.2, x + RISER / 2, shield_y(NODES) + 0.17, "vss")
         via3(art, x, straps["vss"], "vss")
     for node in range(NODES):
-        art.rect("met2", x_low + 0.6, node_y(node) - TRACK / 2, x_high, node_y(node) + TRACK / 2, f"n{node}")
+        art.rect("met2", x_low + 0.6, node_y(node) - NODE_TRACK / 2, x_high, node_y(node) + NODE_TRACK / 2, f"n{node}")
     for net, x, y, layer in stubs:
         art.rect("met1", x - STRIP / 2, y - 0.1, x + STRIP / 2, BUS_TOP, net)
         via1(art, x, node_y(int(net[1:])), net)
