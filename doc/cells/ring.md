@@ -54,15 +54,15 @@ The ring itself only starts from noise, so every testbench kicks all eight ring 
 
 ## Layout
 
-`layout/ring.py` draws the cell `ring` from the kit's layers with klayout.db and writes `build/layout/ring.gds`. The four delay cells sit side by side at the bottom left, the four first stages to their right and the three band bit buffers at the right end. Above them a bus runs the full width, and the band bank stands above the bus with one column for each ring node. The picture is `doc/plots/ring_layout.png`, written by `layout/plot.py` from the GDS of commit e29df57 (`make layout`, then `/opt/eda/bin/python3 layout/plot.py`).
+`layout/ring.py` draws the cell `ring` from the kit's layers with klayout.db and writes `build/layout/ring.gds`. The four delay cells sit side by side at the bottom left, the four first stages to their right and the three band bit buffers at the right end. Above them a bus runs the full width, and the band bank stands above the bus with one column for each ring node. The picture is `doc/plots/ring_layout.png`, written by `layout/plot.py` from the GDS of commit 69708b7 (`make layout`, then `/opt/eda/bin/python3 layout/plot.py`).
 
-Each delay cell is one geometry, drawn four times, and its right half is the mirror image of its left half. The pair is the top row, flipped so that its gates face the bus, then come the loads and, at the bottom, the tail of four 40 µm fingers with p-taps as tall as the tail. The first stages are built the same way from five rows (pair, pfet_01v8_lvt loads, pfets, nfets, tail). Under each row a channel holds one met2 track per net for the pins from above and another for the pins from below, and met3 risers join a net's tracks. The supplies and vbn leave every block on risers to three met4 straps below the blocks, which carry the vdd, vss and vbn labels.
+Each delay cell is one geometry, drawn four times, and its right half is the mirror image of its left half. The pair is the top row, flipped so that its gates face the bus, then come the loads and, at the bottom, the tail of four 40 µm fingers with p-taps as tall as the tail. The first stages are built the same way from five rows (pair, pfet_01v8_lvt loads, pfets, nfets, tail). Under each row a channel holds met2 tracks for the pins from above over tracks for the pins from below, and met3 risers join a net's tracks. A net and its mirror image share one track row wherever their tracks do not overlap, the left net on the left. Pairs that overlap (oa and ob under the loads, x and y under the pfets and nfets) take the top two rows of their side of the channel, and x and y swap rows between the two channels they share. The supplies and vbn leave every block on risers to three met4 straps below the blocks, which carry the vdd, vss and vbn labels.
 
-Each band bank column holds its node's three plates (1, 2 and 4 units of 2.8 µm), each with its switch and a p-tap beside it. The plate resistor is folded once, so both of its heads sit next to its switch (see the note on the plate resistors). The top plates are joined by a met4 spine down to the bus. The bank and vss tracks of each band bit run across all eight columns to the band bit buffers.
+The band bank's columns hold the nodes n5, n4, n1, n3, n7, n6, n2 and n0 from left to right, the order that gave the smallest ring node spread in the extraction, because the columns' bus stubs fall between the core's stubs at different distances. Each column holds its node's three plates (1, 2 and 4 units of 2.8 µm), each with its switch and a p-tap beside it. The plate resistor is folded once, so both of its heads sit next to its switch (see the note on the plate resistors). The top plates are joined by a met4 spine down to the bus. The bank and vss tracks of each band bit run across all eight columns to the band bit buffers.
 
 ### Keeping the nodes alike
 
-Every ring node is a copy of one geometry. Its bus track runs the whole width of the bus between two vss shields, so every track has the same length and the same neighbours. The stubs into the bus (the driving cell's met3 riser, the next cell's pair gate on met1, the first stage's pair gate on met1, and the band column's met1 and met3 stubs) all cross the whole bus, so each node crosses every other node's track the same number of times. Each node is driven from one side of one delay cell and feeds one side of the next, and the two sides are mirror images. The first stages are copies too, with oa, x and ph(k+4) on the left and their mirror images ob, y and ph(k) on the right. The phase outputs leave on met3 risers to the bottom edge, where the ph0 to ph7 labels are placed. The four tails share the vss track of the delay cells' tail channel, which runs through all four cells, and every cell has the same two vss risers to the vss strap.
+Every ring node is a copy of one geometry. Its bus track (met2 at its minimum width of 0.14 µm) runs the whole width of the bus between two vss shields, so every track has the same length and the same neighbours. The stubs into the bus (the driving cell's met3 riser, the next cell's pair gate on met1, the first stage's pair gate on met1, and the band column's met1 and met3 stubs) all cross the whole bus, so each node crosses every other node's track the same number of times. Each node is driven from one side of one delay cell and feeds one side of the next, and the two sides are mirror images. The first stages are copies too, with oa, x and ph(k+4) on the left and their mirror images ob, y and ph(k) on the right. The phase outputs leave on met3 risers to the bottom edge, where the ph0 to ph7 labels are placed. The four tails share the vss track of the delay cells' tail channel, which runs through all four cells, and every cell has the same two vss risers to the vss strap. A vss riser stands 2 µm outside each end delay cell, where a neighbouring cell's node riser would be, so n3 and n4 see the same riser beside them as the other nodes.
 
 ### Building and checking
 
@@ -78,26 +78,26 @@ Every ring node is a copy of one geometry. Its bus track runs the whole width of
 
 ### Results
 
-The figures below come from the drawing of commit 50436ed and the runs named under each table.
+The figures below come from the drawing of commit 69708b7. `make layout`, `signoff run signoff/ring.toml --only drc,lvs`, `signoff extract signoff/ring.toml ring` and the node check made them.
 
 | item | value |
 |---|---|
-| area (`ring.area_um2`) | 11,952 µm² |
+| area (`ring.area_um2`) | 11,824 µm² |
 | DRC, KLayout deck and Magic's full rules | no errors |
 | LVS | match |
 | extracted devices | 164 transistors, 56 MIM capacitors, 24 resistors |
-| wiring on each ring node | 49.9 to 51.0 fF |
+| wiring on each ring node | 47.23 to 47.60 fF |
 
-`signoff run signoff/ring.toml --only drc,lvs`, `signoff extract signoff/ring.toml ring` and the node check made these figures. The extraction has 24 transistors more than the schematic, because the delay cells' tails and the first stages' tails are drawn as four fingers each.
+The extraction has 24 transistors more than the schematic, because the delay cells' tails and the first stages' tails are drawn as four fingers each.
 
 | group | largest difference (fF) | limit (fF) |
 |---|---|---|
-| ring nodes | 1.04 (n4 to n0) | 1.0 |
-| oa/ob | 1.25 (oa0 to ob0) | 1.0 |
-| x/y | 1.24 (y3 to x0) | 1.0 |
-| phases | 0.67 (ph1 to ph4) | 1.0 |
+| ring nodes | 0.38 (n3 to n5) | 1.0 |
+| oa/ob | 0.27 (oa0 to ob0) | 1.0 |
+| x/y | 0.24 (x0 to y0) | 1.0 |
+| phases | 0.04 (ph5 to ph3) | 1.0 |
 
-The node check fails on three groups. In the first stages the four copies agree within 0.05 fF and the two halves of a stage differ: ob0 carries 4.88 fF to vdd and 3.16 fF to vss against 4.19 and 2.84 fF on oa0. The tracks of a mirror-image pair of nets lie one above the other in a channel, so their neighbouring tracks differ, and this is the likely cause. The ring nodes driven from the right side of a delay cell (n0 to n3, 50.4 to 51.0 fF) carry more than those driven from the left (n4 to n7, 49.9 to 50.6 fF) for the same reason.
+The four copies of each first-stage net agree within 0.05 fF. The ob nets carry 0.27 fF more than the oa nets, and y 0.24 fF more than x, through the rows that each stacked pair shares. The ring node spread comes from the band bank's stubs, which lie at different distances from the core's stubs on the bus. In commit eebd1e7 the ring nodes carried 49.9 to 51.0 fF each, and the groups differed by 1.04, 1.25, 1.24 and 0.67 fF (see the note "Ring layout: mirror-image nets on stacked tracks"). The minimum-width node tracks take about 2.5 fF off each node. A wider bus pitch was tried in the extraction and kept no gain, because the longer stubs make up for the wider gaps: at 1.6 µm the nodes carried about the same and the spread grew to 0.60 fF, and at 2.0 µm they carried 0.6 fF more with a spread of 0.82 fF. The pitch therefore stays at 1.2 µm. `signoff run signoff/ring.toml --only faults` on commit 69708b7 passed, with the planted open band switch gate caught. The osc bench was not run on this drawing, so `range_high` below is still that of the earlier drawing.
 
 | corner | `range_high` on the extraction (MHz) | on the schematic (MHz) | ratio |
 |---|---|---|---|
