@@ -372,6 +372,7 @@ class Block:
         self.links = []
         self.stubs = []
         self.aligns = []
+        self.turns = {}
         cursor = 0.0
         sides = []
         if top_channel:
@@ -404,34 +405,64 @@ class Block:
 
     def channel(self, side, cursor, _, number):
         above, below = side
-        order = []
-        for _, net, _ in above:
-            if (net, "a") not in order:
-                order.append((net, "a"))
-        for _, net, _ in below:
-            if (net, "b") not in order:
-                order.append((net, "b"))
-        ys = {}
-        for index, key in enumerate(order):
-            ys[key] = cursor - 0.45 - index * 0.5
-        for row, net, x in above:
-            self.links.append((row, net, x, ys[(net, "a")], "a"))
-        for row, net, x in below:
-            self.links.append((row, net, x, ys[(net, "b")], "b"))
-        spans = {}
-        for (net, kind), y in ys.items():
-            xs = [x for _, name, x, ty, _ in self.links if name == net and ty == y]
-            xs += [x for name, x, *_ in self.risers if name == net]
-            spans[net, kind] = (min(xs) - 0.2, max(xs) + 0.2)
+        pins = {"a": above, "b": below}
 
-        # give a net and its mirror image tracks of one length
-        for (net, kind), y in ys.items():
-            low, high = spans[net, kind]
+        # track spans, a net and its mirror image of one length
+        spans = {}
+        for kind, found in pins.items():
+            for _, net, x in found:
+                spans.setdefault((net, kind), []).append(x)
+        for (net, kind), xs in spans.items():
+            xs += [x for name, x, *_ in self.risers if name == net]
+        spans = {key: (min(xs) - 0.2, max(xs) + 0.2) for key, xs in spans.items()}
+        for (net, kind), (low, high) in list(spans.items()):
             partner = spans.get((SWAP.get(net), kind))
             if partner:
-                low, high = min(low, self.width - partner[1]), max(high, self.width - partner[0])
-            self.tracks.append((net, low, high, y))
+                spans[net, kind] = (min(low, self.width - partner[1]), max(high, self.width - partner[0]))
+
+        # rows: pins from above over pins from below
+        rows = []
+        for kind in ("a", "b"):
+            rows += self.rows_of(kind, [(net, kind) for _, net, _ in pins[kind]], spans)
+        ys = {}
+        for index, keys in enumerate(rows):
+            for key in keys:
+                ys[key] = cursor - 0.45 - index * 0.5
+        for kind, found in pins.items():
+            for row, net, x in found:
+                self.links.append((row, net, x, ys[(net, kind)], kind))
+        for (net, kind), y in ys.items():
+            self.tracks.append((net, *spans[net, kind], y))
         return (min(ys.values()) - 0.45) if ys else cursor - 0.3
+
+    def rows_of(self, kind, keys, spans):
+        """Track rows of one side of a channel, each a list of keys (net, kind).
+
+        A net and its mirror image share a row when their tracks do not overlap, so that
+        both see the same tracks above and below. Pairs that overlap take adjacent rows
+        at the top, where the deeper track's links cross only its partner's track, and a
+        pair that overlaps in several channels swaps its two rows from one to the next.
+        """
+        keys = list(dict.fromkeys(keys))
+        shared, stacked, single, seen = [], [], [], set()
+        for net, _ in keys:
+            if net in seen:
+                continue
+            partner = SWAP.get(net)
+            seen.add(net)
+            if (partner, kind) not in spans:
+                single.append([(net, kind)])
+                continue
+            seen.add(partner)
+            left, right = sorted([(net, kind), (partner, kind)], key=lambda key: spans[key][0])
+            if spans[left][1] + 0.3 <= spans[right][0]:
+                shared.append([left, right])
+            else:
+                pair = [[(net, kind)], [(partner, kind)]]
+                turn = self.turns.get(frozenset((net, partner)), False)
+                self.turns[frozenset((net, partner))] = not turn
+                stacked += pair[::-1] if turn else pair
+        return stacked + shared + single
 
     def track_ys(self, net):
         return [y for name, _, _, y in self.tracks if name == net]
@@ -557,6 +588,9 @@ PLATE_RIGHT = 5.8
 SWITCH_X = 5.3
 TAP_X = 6.3
 BUS_GAP = 1.5
+# ring node of each bank column, left to right. The columns' bus stubs fall between the
+# core's stubs, and this order gave the smallest ring node spread in the extraction.
+COLUMN_ORDER = [5, 4, 1, 3, 7, 6, 2, 0]
 
 
 def plate_height(units):
@@ -620,6 +654,8 @@ def band_column(art, x0, base, node):
 # ring node bus: eight tracks, each between two vss shields
 
 NODES = 8
+# node tracks at met2's minimum width, which takes about 2.5 fF off each node
+NODE_TRACK = 0.14
 BUS_TOP = 0.6 + 1.2 * NODES
 
 
@@ -643,7 +679,7 @@ def draw_ring(art):
     floor = core_top + min(cell.bottom, stage.bottom, buffers.bottom)
     straps = {"vdd": floor - 1.0, "vss": floor - 2.6, "vbn": floor - 4.2}
     pins_y = floor - 5.8
-    stage_x0 = 4 * CELL_W + 1.0
+    stage_x0 = 4 * CELL_W + 2.0
     buffer_x0 = stage_x0 + 4 * STAGE_W + 1.0
 
     # band bank position: its stubs clear of the core's stubs
@@ -695,7 +731,7 @@ def draw_ring(art):
     # band bank above the bus
     bank_stubs = []
     for node in range(NODES):
-        bank_stubs += band_column(art, bank_x0 + node * COLUMN, bank_base, node)
+        bank_stubs += band_column(art, bank_x0 + COLUMN_ORDER.index(node) * COLUMN, bank_base, node)
     bank_end = buffer_x0 + 2 * BUFFER_W + 1.5 + 0.4
     for bit, y in enumerate(bases):
         art.rect("met2", bank_x0 - 0.8, y + 0.3 - TRACK / 2, buffer_x0 + bit * BUFFER_W + 1.8, y + 0.3 + TRACK / 2,
@@ -711,11 +747,17 @@ def draw_ring(art):
     x_low, x_high = -1.5, max(xs) + 0.6
     for index in range(NODES + 1):
         art.rect("met2", x_low, shield_y(index) - TRACK / 2, bank_end + 0.2, shield_y(index) + TRACK / 2, "vss")
-        via2(art, -1.2, shield_y(index), "vss")
-    art.rect("met3", -1.2 - RISER / 2, straps["vss"] - 0.2, -1.2 + RISER / 2, shield_y(NODES) + 0.17, "vss")
-    via3(art, -1.2, straps["vss"], "vss")
+
+    # vss risers just outside the end delay cells, where a neighbouring cell's node riser would be
+    ends = [nx - CELL_W for net, nx, up, _ in cell.risers if net == "nB"]
+    ends += [3 * CELL_W + nx + CELL_W for net, nx, up, _ in cell.risers if net == "nA"]
+    for x in ends:
+        for index in range(NODES + 1):
+            via2(art, x, shield_y(index), "vss")
+        art.rect("met3", x - RISER / 2, straps["vss"] - 0.2, x + RISER / 2, shield_y(NODES) + 0.17, "vss")
+        via3(art, x, straps["vss"], "vss")
     for node in range(NODES):
-        art.rect("met2", x_low + 0.6, node_y(node) - TRACK / 2, x_high, node_y(node) + TRACK / 2, f"n{node}")
+        art.rect("met2", x_low + 0.6, node_y(node) - NODE_TRACK / 2, x_high, node_y(node) + NODE_TRACK / 2, f"n{node}")
     for net, x, y, layer in stubs:
         art.rect("met1", x - STRIP / 2, y - 0.1, x + STRIP / 2, BUS_TOP, net)
         via1(art, x, node_y(int(net[1:])), net)
