@@ -240,3 +240,52 @@ def duty_cycle(time, signal, threshold, start, stop):
     if not shares:
         raise MeasurementError(f"no whole period from {start:.4e} to {stop:.4e} s")
     return float(np.mean(shares))
+
+
+def divider_counts(time, clock, output, threshold, windows, minimum):
+    """Clock rising edges in each settled output period of each window, one array a window.
+
+    windows holds (start, stop, skipped): an output period is counted when both of
+    its rising edges lie from start to stop, after the first skipped such periods. So
+    the period that holds start, in which the ratio changed, is never counted. Each
+    window must give minimum periods or more.
+    """
+    time = finite_list(time, "time")
+    clock = finite_list(clock, "clock")
+    output = finite_list(output, "divider output")
+    if not time.size == clock.size == output.size:
+        raise MeasurementError(f"{time.size} times for {clock.size} clock and {output.size} output values")
+    clock_edges = rising_edges(time, clock, threshold)
+    output_edges = rising_edges(time, output, threshold)
+    counts = []
+    for start, stop, skipped in windows:
+        inside = output_edges[(output_edges >= start) & (output_edges <= stop)]
+        periods = counts_between(clock_edges, inside)[skipped:] if inside.size >= 2 else np.array([], dtype=int)
+        if periods.size < minimum:
+            raise MeasurementError(f"{periods.size} settled output periods from {start:.4e} to {stop:.4e} s, "
+                                   f"fewer than {minimum}")
+        counts.append(periods)
+    if not counts:
+        raise MeasurementError("no window to count in")
+    return counts
+
+
+def miscounts(counts, ratios):
+    """Number of counted periods, over every window, that are not exactly the window's ratio."""
+    if len(counts) != len(ratios) or not counts:
+        raise MeasurementError(f"{len(counts)} windows of counts for {len(ratios)} ratios")
+    return sum(int(np.count_nonzero(np.asarray(periods) != ratio)) for periods, ratio in zip(counts, ratios))
+
+
+def worst_count(counts, ratios):
+    """The counted period furthest from its ratio, as (ratio, count); the first met wins a tie."""
+    if len(counts) != len(ratios) or not counts:
+        raise MeasurementError(f"{len(counts)} windows of counts for {len(ratios)} ratios")
+    worst = None
+    for periods, ratio in zip(counts, ratios):
+        for count in np.asarray(periods, dtype=int):
+            if worst is None or abs(count - ratio) > abs(worst[1] - worst[0]):
+                worst = (ratio, int(count))
+    if worst is None:
+        raise MeasurementError("no counted period")
+    return worst
