@@ -6,7 +6,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: all help venv lock lock-full duty-decisions duty-responses band-step osc pump phases duty model loop logic sampler-load blocks test signoff pending ci clean
+.PHONY: all help venv lock lock-full duty-decisions duty-responses band-step osc pump phases duty divider model loop logic sampler-load blocks test signoff pending ci clean
 
 all: test
 
@@ -38,7 +38,7 @@ duty-responses: venv ## the duty detector's responses on the real phases at CORN
 band-step: venv ## band steps 1 to 2 and 3 to 4 at CORNER against decks started in the band, read 3 to 640 ns after
 	signoff sim signoff/eggtap.toml band_step --corner $(CORNER) --samples 0
 
-osc pump phases duty model loop: venv ## one bench at CORNER without mismatch samples
+osc pump phases duty divider model loop: venv ## one bench at CORNER without mismatch samples
 	signoff sim signoff/eggtap.toml $@ --corner $(CORNER) --samples 0
 
 logic: venv ## reset test and cocotb bench of the logic against the loop model

@@ -275,10 +275,15 @@ class PhaseZero(Ring):
 
     PAIR = ("phase0", "phase4")
     PHASES = (0, 4)
+    PINS = ()
+
+    def divider(self, index):
+        """Lines of what a phase drives of the divider: the top level's input dummy."""
+        return [f"xdivider_input{index} phase{index} vdd vss divider_input"]
 
     def netlist(self):
         pins = ["en", "band2", "band1", "band0"] + [f"{trim}0_{bit}" for trim in ("trim", "common") for bit in range(5)]
-        deck = self.preamble(pins + ["trim0_half", "common0_half"])
+        deck = self.preamble(pins + ["trim0_half", "common0_half", *self.PINS])
         deck.append("* blocks as joined in the top level, in the oscillator deck's order")
         deck += oscillator_blocks()[:4]
         deck.append("* input stages of the other pairs")
@@ -292,11 +297,34 @@ class PhaseZero(Ring):
         deck.append("")
         deck.append("* divider input and detector devices on phases 0 and 4")
         for index in self.PHASES:
-            deck.append(f"xdivider_input{index} phase{index} vdd vss divider_input")
+            deck += self.divider(index)
             deck.append(f"xdetector_input{index} phase{index} vdd vss detector_input{index}")
         deck.append("")
         deck += sampler_loads("clock", self.PHASES)
         return deck
+
+
+class Divider(PhaseZero):
+    """The phase-zero deck with the divider itself on phase 0, its output on the PFD's div input.
+
+    Phase 4 keeps the divider's input dummy, as in the top level. The PFD is held in
+    reset, so it loads div_out with its own gates alone.
+    """
+
+    PINS = ("nsel2", "nsel1", "nsel0", "rstb")
+
+    def divider(self, index):
+        if index != 0:
+            return super().divider(index)
+        nets = {"clk": "phase0", "nsel2": "nsel2", "nsel1": "nsel1", "nsel0": "nsel0", "rstb": "rstb",
+                "out": "div_out", "vdd": "vdd", "vss": "vss"}
+        # hold ref high, because with ref low the operating point needed true gmin stepping, about 5 s more at fast
+        load = {"ref": "vdd", "div": "div_out", "en": "vss", "up": "pfd_up", "upb": "pfd_upb", "dn": "pfd_dn",
+                "dnb": "pfd_dnb", "vdd": "vdd", "vss": "vss"}
+        lines = [instance("divider", "xdivider", nets), "* the PFD's div input, held in reset",
+                 instance("pfd", "xpfd", load)]
+        lines += [f"cw_{net} {net} vss {farads}" for net, farads in top_wires({"div_out"}).items()]
+        return lines
 
 
 def oscillator_blocks():
