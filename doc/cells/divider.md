@@ -92,6 +92,40 @@ The runs below use the testbench netlist with other clock frequencies, ratios or
 
 The highest clock that counts right at typical is 3.4 GHz, a little over twice the 1.6 GHz target. Above it the swallow is missed first, so odd ratios fail before even ones.
 
+## Bench
+
+The sign-off bench `divider` (`benches/divider.py`) clocks the divider from the ring at the ring's highest free-running frequency at each corner. The ring runs in band 0 with vctl at vmid - 0.3 V, the fast end of the control window, and phase 0 reaches the divider through pair 0's phase buffer. The deck is the ring deck with pair 0's whole phase buffer: the bias cell, the replica bias, the ring, the other three pairs' phase buffer input stages, and on phases 0 and 4 the four lanes' sampler clock inputs, 50 fF of wire and the duty detector's devices held off. Phase 0 drives the divider itself and phase 4 the divider's input dummy. The divider's output drives the PFD's div input, with the PFD held in reset, and the top level's wire estimate. The ring is taken from the netlist that signoff hands the bench, so the bench runs the drawn ring unchanged once its extraction is in place. The ring's start-up kick names its internal nodes, and a missing node fails the run.
+
+A short run of the ring deck first reads the frequency of band 0 at that vctl. One transient then steps nsel from 0 to 6. rstb rises 2 ns after the kick, and each nsel change is timed from that frequency to fall about half a period after an output edge. An output period is counted when it lies after the change (by 1 ns or more) and before the next change, so the period in which nsel changes is never counted, and the first period after reset is left out. Each ratio gives three counted periods. A counted period that holds other than exactly N rising edges of phase 0 is a miscount.
+
+The bench prints these figures:
+
+| Figure | Description |
+|---|---|
+| miscounts | Counted periods over all seven ratios that are not exactly N clock cycles, held to 0 by the row `divider_range` |
+| cycles_nN | Phase-0 cycles in each counted period at ratio N, one line a period |
+| periods_nN | Counted periods at ratio N |
+| worst_count_error | Cycles of the counted period furthest from its N, less N |
+| clock_mhz | Mean frequency of phase 0 over the counted windows |
+| cpu_s | ngspice CPU of the bench's decks |
+
+A ratio with fewer than three counted periods, a missing output edge or a failed deck stops the bench with an error and a non-zero exit, and no `miscounts` line is printed. Run the bench at one corner with:
+
+```
+signoff sim signoff/eggtap.toml divider --corner typical --samples 0
+```
+
+`make divider CORNER=fast` does the same at another corner. The figures below come from commit 23ba03a, run with that command at typical, slow and fast, one corner after another on a machine shared with other runs. The wall time is that of the whole command.
+
+| Corner | Phase 0 (MHz) | Counted periods | Miscounts | CPU (s) | Wall (s) |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 1562.7 | 3 a ratio, each exactly N | 0 | 129 | 130 |
+| ss, 1.71 V, 125 C | 1199.7 | 3 a ratio, each exactly N | 0 | 143 | 144 |
+| ff, 1.89 V, -40 C | 2028.8 | 3 a ratio, each exactly N | 0 | 223 | 225 |
+| ff, 1.89 V, -40 C, run again | 2028.8 | 3 a ratio, each exactly N | 0 | 165 | 167 |
+
+The CPU of a deck depends on the machine's load. The first fast run started at a load average of 5.7, which rose to 12, and the second ran at a load average of about 3. In the second, phase 0 ran at 2027.1 MHz over N = 10, inside the ring's drift after the kick, and at 2028.4 to 2029.3 MHz over the other ratios. In every run the period in which nsel changed kept the old ratio, and each change fell 4.6 to 8.7 clock cycles from the output edges on either side of it. The count transient covers about 370 phase-0 cycles (183 ns at fast, 308 ns at slow) at a 25 ps largest step. The note on the divider bench's CPU gives where the time goes.
+
 ## Running the testbench
 
 Run the testbench from a folder whose `.spiceinit` sets `ngbehavior=hsa`, `num_threads=1` and `ng_nomodcheck`:
