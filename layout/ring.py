@@ -526,7 +526,7 @@ SWAP.update({value: key for key, value in SWAP.items()})
 
 def delay_cell():
     pair = [(Mos("n", 16, 0.3, ["nA", "t"], "in_a"), 2.0), (Tap("p", 16, "vss"), 0.6)]
-    loads = [(Mos("plvt", 8.72, 0.35, ["vdd", "nA"], "vctl"), 0.2), (Mos("plvt", 8.72, 0.35, ["nA", "vdd"], "nA"), 1.6)]
+    loads = [(Mos("plvt", 8.06, 0.35, ["vdd", "nA"], "vctl"), 0.2), (Mos("plvt", 8.06, 0.35, ["nA", "vdd"], "nA"), 1.6)]
     taps = [(Tap("p", 40, "vss"), 0.3)]
     rows = [Row(pair + mirror(pair, CELL_W, SWAP), up=True),
             Row(loads + mirror(loads, CELL_W, SWAP) + [(Tap("n", 2.0, "vdd"), CELL_W / 2 - 0.205)]),
@@ -552,7 +552,7 @@ def first_stage():
             Row(loads + mirror(loads, STAGE_W, SWAP) + ntap),
             Row(pfets + mirror(pfets, STAGE_W, SWAP) + ntap),
             Row(nfets + mirror(nfets, STAGE_W, SWAP) + [(Tap("p", 1.0, "vss"), STAGE_W / 2 - 0.205)]),
-            Row([(Mos("n", 30, 0.5, ["vss", "s", "vss", "s", "vss"], "vbn", 4), STAGE_W / 2 - 1.705)]
+            Row([(Mos("n", 25, 0.5, ["vss", "s", "vss", "s", "vss"], "vbn", 4), STAGE_W / 2 - 1.705)]
                 + taps + mirror(taps, STAGE_W, SWAP))]
     risers = [("vdd", 0.35, None, "vdd"), ("vdd", 7.65, None, "vdd"), ("oa", 1.05, None, None),
               ("ob", 6.95, None, None), ("x", 1.75, None, None), ("y", 6.25, None, None), ("phA", 2.45, None, "pins"),

@@ -3,8 +3,8 @@
 .subckt replica_bias vctl vbn vdd vss
 
 * quarter-scale half cell
-XMRd rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.18 l=0.35 ad=0.6322 as=0.6322 pd=4.94 ps=4.94 $ quarter of a ring load
-XMRc rep vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.18 l=0.35 ad=0.6322 as=0.6322 pd=4.94 ps=4.94 $ quarter of a ring load
+XMRd rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.015 l=0.35 ad=0.58435 as=0.58435 pd=4.61 ps=4.61 $ quarter of a ring load
+XMRc rep vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.015 l=0.35 ad=0.58435 as=0.58435 pd=4.61 ps=4.61 $ quarter of a ring load
 XMRi rep vdd rtail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of a pair device
 XMRt rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.6 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ quarter of a ring tail
 

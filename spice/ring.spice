@@ -6,37 +6,37 @@
 XMP0a n4 n7 t0 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2x min L for flicker, 4x the first cut for matching
 XMP0b n0 n3 t0 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMT0 t0 vbn vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.6 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ long, its mismatch moves the cell delay
-XML0pd n0 n0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02 $ 1.3x the schematic's, so the drawn ring puts 800 MHz near vmid
-XML0pc n0 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02 $ equal to the diode load
-XML0nd n4 n4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
-XML0nc n4 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
+XML0pd n0 n0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.06 l=0.35 ad=2.3374 as=2.3374 pd=16.7 ps=16.7 $ 1.2x the first sizing, for the drawn ring's wiring at the slow corner
+XML0pc n0 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.06 l=0.35 ad=2.3374 as=2.3374 pd=16.7 ps=16.7 $ equal to the diode load
+XML0nd n4 n4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.06 l=0.35 ad=2.3374 as=2.3374 pd=16.7 ps=16.7
+XML0nc n4 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.06 l=0.35 ad=2.3374 as=2.3374 pd=16.7 ps=16.7
 
 * delay cell 1
 XMP1a n5 n0 t1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP1b n1 n4 t1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMT1 t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.6 ad=46.4 as=46.4 pd=320.58 ps=320.58
-XML1pd n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
-XML1pc n1 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
-XML1nd n5 n5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
-XML1nc n5 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
+XML1pd n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.06 l=0.35 ad=2.3374 as=2.3374 pd=16.7 ps=16.7
+XML1pc n1 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.06 l=0.35 ad=2.3374 as=2.3374 pd=16.7 ps=16.7
+XML1nd n5 n5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.06 l=0.35 ad=2.3374 as=2.3374 pd=16.7 ps=16.7
+XML1nc n5 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.06 l=0.35 ad=2.3374 as=2.3374 pd=16.7 ps=16.7
 
 * delay cell 2
 XMP2a n6 n1 t2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP2b n2 n5 t2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMT2 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.6 ad=46.4 as=46.4 pd=320.58 ps=320.58
-XML2pd n2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
-XML2pc n2 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
-XML2nd n6 n6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
-XML2nc n6 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
+XML2pd n2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.06 l=0.35 ad=2.3374 as=2.3374 pd=16.7 ps=16.7
+XML2pc n2 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.06 l=0.35 ad=2.3374 as=2.3374 pd=16.7 ps=16.7
+XML2nd n6 n6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.06 l=0.35 ad=2.3374 as=2.3374 pd=16.7 ps=16.7
+XML2nc n6 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.06 l=0.35 ad=2.3374 as=2.3374 pd=16.7 ps=16.7
 
 * delay cell 3
 XMP3a n7 n2 t3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP3b n3 n6 t3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMT3 t3 vbn vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.6 ad=46.4 as=46.4 pd=320.58 ps=320.58
-XML3pd n3 n3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
-XML3pc n3 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
-XML3nd n7 n7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
-XML3nc n7 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.72 l=0.35 ad=2.5288 as=2.5288 pd=18.02 ps=18.02
+XML3pd n3 n3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.06 l=0.35 ad=2.3374 as=2.3374 pd=16.7 ps=16.7
+XML3pc n3 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.06 l=0.35 ad=2.3374 as=2.3374 pd=16.7 ps=16.7
+XML3nd n7 n7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.06 l=0.35 ad=2.3374 as=2.3374 pd=16.7 ps=16.7
+XML3nc n7 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.06 l=0.35 ad=2.3374 as=2.3374 pd=16.7 ps=16.7
 
 * band bit buffers
 XMB0na bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum input load
@@ -137,7 +137,7 @@ XMS7_2 c7_2 bank2 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9
 * phase 0 and 4 buffers
 XMA0a oa0 n0 s0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair offset sigma 2.4 mV
 XMA0b ob0 n4 s0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMA0t s0 vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ near a ring tail, shared by two phases
+XMA0t s0 vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ first-stage current of the first sizing at the 1.2x vbn, shared by two phases
 XMA0da oa0 oa0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode load
 XMA0db ob0 ob0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA0xa oa0 ob0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 0.6 of the diode for gain
@@ -158,7 +158,7 @@ XMO4p ph4 x0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * phase 1 and 5 buffers
 XMA1a oa1 n1 s1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMA1b ob1 n5 s1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMA1t s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMA1t s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 XMA1da oa1 oa1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA1db ob1 ob1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA1xa oa1 ob1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38
@@ -179,7 +179,7 @@ XMO5p ph5 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * phase 2 and 6 buffers
 XMA2a oa2 n2 s2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMA2b ob2 n6 s2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMA2t s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMA2t s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 XMA2da oa2 oa2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA2db ob2 ob2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA2xa oa2 ob2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38
@@ -200,7 +200,7 @@ XMO6p ph6 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * phase 3 and 7 buffers
 XMA3a oa3 n3 s3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMA3b ob3 n7 s3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMA3t s3 vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMA3t s3 vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 XMA3da oa3 oa3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA3db ob3 ob3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA3xa oa3 ob3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38

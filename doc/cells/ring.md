@@ -4,18 +4,18 @@
 
 The ring is a four-stage differential ring of symmetric-load delay cells after Maneatis ("Low-Jitter Process-Independent DLL and PLL Based on Self-Biased Techniques"). Each cell has an nfet differential pair, an nfet tail at vbn and, on each side, two pfet_01v8_lvt loads, one diode-connected and one with its gate at vctl. Stage 3 feeds stage 0 with its outputs crossed. Ring node n(k) and its complement n(k+4) drive first-stage buffer k, so ph(k+1) lags ph(k) by T/8 and ph(k+4) is the complement of ph(k).
 
-The cell is four times the first cut in width and current, because random mismatch of the loads and the tail sets the spread of the cell delays. The tail is also twice as long as the first cut's, which cuts its share of the spread at no cost in speed. The loads stay at the minimum length of 0.35 um, because longer loads slow the ring more than their area helps. They are 1.3 times as wide as the first sizing (6.72 um), with the replica's loads scaled alike, because the drawn ring runs at about 0.71 of the schematic's speed, which put the slow corner's fastest band at 593 MHz at vmid and 800 MHz at 0.48 V, 0.07 V from the bottom of the window (the note on the drawn ring's speed). The pair nfets keep twice the minimum length, because flicker noise sets the ring's jitter.
+The cell is four times the first cut in width and current, because random mismatch of the loads and the tail sets the spread of the cell delays. The tail is also twice as long as the first cut's, which cuts its share of the spread at no cost in speed. The loads stay at the minimum length of 0.35 um, because longer loads slow the ring more than their area helps. They are 1.2 times as wide as the first sizing (6.72 um), with the replica's loads scaled alike, because the drawn ring runs at about 0.71 of the schematic's speed, which put the slow corner's fastest band at 593 MHz at vmid and 800 MHz at 0.48 V, 0.07 V from the bottom of the window. The first stages' tails are narrowed by the same factor, so that they keep their first current at the higher vbn (the notes on the drawn ring's speed and power). The pair nfets keep twice the minimum length, because flicker noise sets the ring's jitter.
 
 | device | size (W/L, um) | reason |
 |---|---|---|
 | pair nfet | 16 / 0.3 | twice the minimum length for flicker, 4x the first cut |
 | tail nfet | 160 / 0.6 | long for matching, 4x the first cut's current |
-| load pfet_01v8_lvt, diode and vctl gate | 8.72 / 0.35 | 1.3x the schematic's first sizing, so that the drawn ring puts 800 MHz near vmid |
+| load pfet_01v8_lvt, diode and vctl gate | 8.06 / 0.35 | 1.2x the first sizing, so that the drawn ring reaches 800 MHz at the slow corner with margin |
 | band bank unit | MIM 2.8 x 2.8 | 4x the first unit area, keeps the band step |
 | band switch | 1.68, 3.36, 6.72 / 0.15 | scaled with its capacitors |
 | band plate resistor, res_xhigh_po | 0.35 / 68 | 0.5 MOhm to its node, about 37 ns on a four-unit plate |
 
-The replica bias contains a quarter-scale half cell of the ring cell (load W 2.18, pair device W 4 and tail W 40 at L 0.6 um) whose load gate is at vctl and whose input device is held on at vdd. A pfet_01v8_lvt pair compares the replica output with vctl and drives vbn through an nfet mirror, so every cell swings from vdd down to vctl. The mirror is twice the first cut's width for the larger amplifier current, which keeps the replica output within 5 mV of vctl. The amplifier's tail is a gate-grounded pfet of about 80 uA, eight times the first cut's, because it slews vbn with that current and the ring, buffer and replica tails put about 5.6 pF of gate on vbn. The replica must keep the ring tail's length, since a tail of another length carries another current at the same vbn.
+The replica bias contains a quarter-scale half cell of the ring cell (load W 2.015, pair device W 4 and tail W 40 at L 0.6 um) whose load gate is at vctl and whose input device is held on at vdd. A pfet_01v8_lvt pair compares the replica output with vctl and drives vbn through an nfet mirror, so every cell swings from vdd down to vctl. The mirror is twice the first cut's width for the larger amplifier current, which keeps the replica output within 5 mV of vctl. The amplifier's tail is a gate-grounded pfet of about 80 uA, eight times the first cut's, because it slews vbn with that current and the ring, buffer and replica tails put about 5.6 pF of gate on vbn. The replica must keep the ring tail's length, since a tail of another length carries another current at the same vbn.
 
 ## First-stage buffers
 
@@ -24,7 +24,7 @@ One fully differential stage serves each complementary pair of ring nodes and dr
 | device | size (W/L, um) | reason |
 |---|---|---|
 | pair nfet | 8 / 0.5 | offset sigma 2.4 mV from the kit's A_VT of 3.36 mV um |
-| tail nfet | 120 / 0.5 | close to a ring tail's current, shared by two phases |
+| tail nfet | 100 / 0.5 | the first sizing's current (W 120) at the 1.2x vbn, shared by two phases |
 | load pfet_01v8_lvt diode | 4 / 0.35 | sets the stage's swing, 0.45 to 1.81 V |
 | load pfet_01v8_lvt cross-coupled | 2.4 / 0.35 | 0.6 of the diode for gain |
 | inverter nfet and pfet | 2 / 0.3 | twice the minimum length, less trip spread |
