@@ -78,15 +78,15 @@ Every ring node is a copy of one geometry. Its bus track (met2 at its minimum wi
 
 ### Results
 
-The figures below come from the drawing of commit 69708b7. `make layout`, `signoff run signoff/ring.toml --only drc,lvs`, `signoff extract signoff/ring.toml ring` and the node check made them.
+The figures below come from the drawing of commit 37b29cb, with the loads at 8.06 um and the first-stage tails at 100 um. `make layout`, `signoff run signoff/ring.toml --only drc,lvs`, `signoff extract signoff/ring.toml ring` and the node check made them.
 
 | item | value |
 |---|---|
-| area (`ring.area_um2`) | 11,824 µm² |
+| area (`ring.area_um2`) | 11,938 µm² |
 | DRC, KLayout deck and Magic's full rules | no errors |
 | LVS | match |
 | extracted devices | 164 transistors, 56 MIM capacitors, 24 resistors |
-| wiring on each ring node | 47.23 to 47.60 fF |
+| wiring on each ring node | 47.99 to 48.37 fF |
 
 The extraction has 24 transistors more than the schematic, because the delay cells' tails and the first stages' tails are drawn as four fingers each.
 
@@ -97,15 +97,7 @@ The extraction has 24 transistors more than the schematic, because the delay cel
 | x/y | 0.24 (x0 to y0) | 1.0 |
 | phases | 0.04 (ph5 to ph3) | 1.0 |
 
-The four copies of each first-stage net agree within 0.05 fF. The ob nets carry 0.27 fF more than the oa nets, and y 0.24 fF more than x, through the rows that each stacked pair shares. The ring node spread comes from the band bank's stubs, which lie at different distances from the core's stubs on the bus. In commit eebd1e7 the ring nodes carried 49.9 to 51.0 fF each, and the groups differed by 1.04, 1.25, 1.24 and 0.67 fF (see the note "Ring layout: mirror-image nets on stacked tracks"). The minimum-width node tracks take about 2.5 fF off each node. A wider bus pitch was tried in the extraction and kept no gain, because the longer stubs make up for the wider gaps: at 1.6 µm the nodes carried about the same and the spread grew to 0.60 fF, and at 2.0 µm they carried 0.6 fF more with a spread of 0.82 fF. The pitch therefore stays at 1.2 µm. `signoff run signoff/ring.toml --only faults` on commit 69708b7 passed, with the planted open band switch gate caught. The osc bench was not run on this drawing, so `range_high` below is still that of the earlier drawing.
-
-| corner | `range_high` on the extraction (MHz) | on the schematic (MHz) | ratio |
-|---|---|---|---|
-| typical | 1118 | 1562 | 0.716 |
-| slow | no value | 1199 | |
-| fast | 1445 | 2029 | 0.712 |
-
-`signoff run signoff/ring.toml` on commit 8c20337 made these figures, with the planted open band switch gate caught by LVS. At the slow corner the osc bench stopped with "the ring has 1 edges in the window ending at 3.400e-08 s", because its read windows were sized for the schematic's speed. The slow corner's top band needs 0.67 of the schematic's speed to reach 800 MHz, and the other two corners ran at 0.71 to 0.72, but the slow figure has not been measured. The osc bench took 219 s of CPU at typical and 266 s at fast on the extraction. Its CPU on the schematic was not run for comparison.
+The four copies of each first-stage net agree within 0.05 fF. The ob nets carry 0.27 fF more than the oa nets, and y 0.24 fF more than x, through the rows that each stacked pair shares. The ring node spread comes from the band bank's stubs, which lie at different distances from the core's stubs on the bus. In commit eebd1e7 the ring nodes carried 49.9 to 51.0 fF each, and the groups differed by 1.04, 1.25, 1.24 and 0.67 fF (see the note "Ring layout: mirror-image nets on stacked tracks"). The minimum-width node tracks take about 2.5 fF off each node. A wider bus pitch was tried in the extraction and kept no gain, because the longer stubs make up for the wider gaps: at 1.6 µm the nodes carried about the same and the spread grew to 0.60 fF, and at 2.0 µm they carried 0.6 fF more with a spread of 0.82 fF. The pitch therefore stays at 1.2 µm. Of the 48.1 fF on n0, 24.4 fF goes to vss (bus shields and substrate), 8.7 fF to its own band plates and 4.2 fF to vdd. The README gives `range_high` on the extraction at the three corners, from the CI run.
 
 ## Testbenches
 
