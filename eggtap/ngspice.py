@@ -147,6 +147,8 @@ def with_missing_cells(netlist, folder, cells=CELLS):
              if path.stem != "eggtap" and path.stem.lower() not in present]
     if not added:
         return Path(netlist)
+    print("bench: cells taken from spice/, which the configuration's netlist lacks: "
+          + ", ".join(path.stem for path in added), flush=True)
     combined = Path(folder) / "netlist_with_cells.spice"
     write_whole(combined, text + "\n" + "".join(f"* {path.name}\n{path.read_text()}\n" for path in added))
     return combined
