@@ -439,4 +439,69 @@ The cells, benches, model and logic of the phase path were read again with a few
      - Drawing the ring: the kit's KLayout PCells import a package that the machine's klayout Python lacks, so the devices are drawn from layers. The schematic's ideal wire capacitors fail LVS. Exposed nodes besides the ring nodes (oa, ob, x, y and the eight phase routes) turn a femtofarad into about 2 ps where they slew slowly, and one millivolt of vss between two ring tails moves a cell's current by about 1.2%, about 1.9 ps.
      - medium
      - A node-capacitance check within 1 fF on those nodes too, a symmetric vss strap for the tails, and benches that fail when a kicked or preset node is missing after extraction (R7-8).
-     - Not built yet; part of the drawn ring.
+     - ``layout/node_caps.py`` on the extraction (largest spread 0.38 fF) and ``tests/test_node_caps.py``; the extracted-netlist cases of ``tests/test_ngspice.py``, a kick and a probe on a node that the extraction renamed, which must fail; ``signoff run signoff/ring.toml`` in CI.
+
+Fifth review: the repairs and the lock points as built, before the drawing
+---------------------------------------------------------------------------
+
+The repairs of the fourth review and the model at every ratio's lock point were read and run again in a fresh clone with an empty HOME, with held-out logic cases, ring-deck runs at the slow corner's lock points, one ring deck with three kinds of plate resistor and the library's imports. The rows below were then built with the drawn ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R8-1
+     - The same content took 24 minutes of CI on one machine and 64 on another (the spec group 1167 s against about 2900 s), so a bound in seconds held finished work open.
+     - medium
+     - The whole CI run must fit in 90 minutes on the machine where it runs, under the landing's 120. The per-bench time-outs stay. The README gives each bench's CPU at each corner for the extraction and for the schematic, with the runs that made them.
+     - The CI run of the drawn ring and the README's cost table.
+   * - R8-2
+     - The kit's ``res_xhigh_po`` body is a behavioural resistance that depends on its own voltage: one 28 ns ring deck at typical took 17.0 s of CPU with the 24 kit resistors, 10.2 s with ideal resistors and 11.2 s with ``res_high_po_0p35``, which also ran the ring about 26% slower.
+     - medium
+     - The kit's resistors stay in every deck. The extraction's CPU is compared with the schematic's, and decks that repeat a measurement are cut where the extraction raises the spec group's CPU by more than a third.
+     - The README's cost table (extraction and schematic).
+   * - R8-3
+     - The layout rules sheet has no rules for the poly resistors, and the ring holds 24 of them.
+     - medium
+     - The rules were read from the kit's KLayout deck and Magic's tech file, and one resistor and one band unit went through signoff's DRC and LVS before the whole ring was drawn. Each resistor is folded once, so that both heads sit beside its switch.
+     - The note on the drawn ring's resistors; ``signoff run signoff/ring.toml`` (DRC and LVS) in CI.
+   * - R8-4
+     - ``eggtap/characterise.py``, ``eggtap/model_bench.py`` and ``eggtap/pump.py`` imported each other in a circle through the band search's rule.
+     - low
+     - The rule (``search_bands``, ``SEARCH_WINDOW``, ``SEARCH_KEEP``) is in ``eggtap/search_rule.py``, below both.
+     - ``tests/test_imports.py`` finds no import circle in the library, and finds the old one in a known graph.
+
+Findings of the drawn ring
+--------------------------
+
+The ring was drawn with ``layout/ring.py`` and every bench was run on its extraction, one bench at one corner at a time, before the CI run. Each case has a note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or finding
+     - Test or run
+   * - R9-1
+     - The first clean drawing failed the node check by 1.04 fF (ring nodes), 1.25 fF (oa/ob) and 1.24 fF (x/y), because a net and its mirror image had their tracks one above the other in a channel.
+     - medium
+     - Mirror-image nets share a track row, overlapping pairs take the top rows and swap between channels, vss risers stand beside the end cells, and the band columns are ordered for the least spread: 0.38, 0.27, 0.24 and 0.04 fF.
+     - ``layout/node_caps.py`` on the extraction, ``tests/test_node_caps.py``; the note on mirror-image tracks.
+   * - R9-2
+     - The drawn ring runs at 0.71 of the schematic's speed (about 48 fF of wiring on each ring node), so at the slow corner the fastest band gave 593 MHz at vmid and a fourth count of 47.4 at N = 16, below the logic's limit of 48, and the osc bench's windows held too few edges.
+     - high
+     - Ring and replica loads 1.2 times as wide, first-stage tails narrowed to keep their current, windows sized for 0.6 of the schematic's speed.
+     - Benches ``osc`` and ``model`` at slow; the note on the drawn ring's speed.
+   * - R9-3
+     - Wider loads raise the power at typical: 14.98 mW at 1.3 times with the first-stage tails unchanged, against the row's 13.5 mW.
+     - high
+     - Six sizings were run (the note on the drawn ring's power). At 1.2 times the loop locks in band 0 at 0.796 V at typical with 13.43 mW. Both margins are small: 0.075 mW under the row, and band 1's count at vmid is 63.7 against the 64 at which the search may end in band 1, where the power would rise by about 0.7 mW.
+     - Bench ``loop`` at typical (``power``); bench ``osc`` at typical (band frequencies at vmid).

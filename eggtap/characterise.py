@@ -30,8 +30,9 @@ TUNING_STEP_V = 0.15
 # 0.3% can show either way round, so a band must run this much below the code before it
 BAND_FALL = 0.01
 # the band whose tuning points run beside the band search at each corner, which only saves
-# wall time and never decides the band
-LIKELY_BANDS = {"typical": 2, "slow": 0, "fast": 6}
+# wall time and never decides the band; on the drawn ring the search ends on band 0 at
+# typical and band 4 at fast, where another band's points were run again for nothing
+LIKELY_BANDS = {"typical": 0, "slow": 0, "fast": 4}
 # the band search's decks, each read after the start-up drift: runs of codes in which no step
 # turns a bit off, so that none waits PLATE_SETTLE_S for the off plates
 SEARCH_GROUPS = ((0, 1, 3, 7), (2, 6), (4, 5))
