@@ -15,7 +15,7 @@ logic (ref_clk): sequencer, band search, duty trim, lock detect, registers â—„â”
 
 ## Results
 
-The ring (its delay cells, band bank and first-stage buffers) is drawn by `layout/ring.py` and every bench simulates its extraction, capacitance only with coupling, through the ring's `layout` key in `signoff/eggtap.toml`. The other blocks are simulated from their schematics with estimated wire loads, and the model is fed by those runs at the same corner. signoff's own report calls every row of `eggtap.toml` "met on the schematic", because not every block is drawn. Unless a row says otherwise, every figure comes from the CI run of commit 35d4a18 (`.ci/run` in a fresh clone with an empty HOME on this machine), which runs `signoff run` on both configurations at the typical corner (tt, 1.8 V, 27 C), the slow corner (ss, 1.71 V, 125 C, high R and C) and the fast corner (ff, 1.89 V, -40 C, low R and C), with ten mismatch samples at typical. The whole run took 2207 s (37 minutes). In `eggtap.toml` the spec group took 1705 s and passed 20 of 26 items, every failed item being on the pending list, and the planted faults passed, 3 of 3 in 276 s. `ring.toml` ended in SIGNOFF PASS: DRC with no errors in the kit's KLayout deck and Magic's full rules, an LVS match, `range_high` met at three corners on the extracted ring alone, and the planted open band switch gate caught by LVS. The last line of `eggtap.toml` read SIGNOFF OPEN, so the project is not signed off.
+The ring (its delay cells, band bank and first-stage buffers) is drawn by `layout/ring.py` and every bench simulates its extraction, capacitance only with coupling, through the ring's `layout` key in `signoff/eggtap.toml`. The other blocks are simulated from their schematics with estimated wire loads, and the model is fed by those runs at the same corner. signoff's own report calls every row of `eggtap.toml` "met on the schematic", because not every block is drawn. Unless a row says otherwise, every figure comes from the CI run of commit 35d4a18 (`.ci/run` in a fresh clone with an empty HOME on this machine), which runs `signoff run` on both configurations at the typical corner (tt, 1.8 V, 27 C), the slow corner (ss, 1.71 V, 125 C, high R and C) and the fast corner (ff, 1.89 V, -40 C, low R and C), with ten mismatch samples at typical. The whole run took 2207 s (37 minutes). In `eggtap.toml` the spec group took 1705 s and passed 20 of 26 items, every failed item being on the pending list, and the planted faults passed, 3 of 3 in 276 s. `ring.toml` ended in SIGNOFF PASS: DRC with no errors in the kit's KLayout deck and Magic's full rules, an LVS match, `range_high` met at three corners on the extracted ring alone, and the planted open band switch gate caught by LVS. The last line of `eggtap.toml` read SIGNOFF OPEN, so the project is not signed off. The CI run of commit 99015ba, whose only change to what runs is the band of the tuning points beside each band search, gave the same figures to the last digit in both configurations (`values.csv`) and took 1996 s (33 minutes): the spec group 1479 s and the planted faults 304 s.
 
 | figure | typical | slow | fast | limit | bench, source |
 |---|---|---|---|---|---|
