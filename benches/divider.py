@@ -7,9 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from eggtap import characterise, deck, ngspice, waveform  # noqa: E402
+from eggtap import characterise, deck, model_bench, ngspice, waveform  # noqa: E402
 
-WINDOW_V = 0.3
 TOP_BAND = 0
 RATIOS = list(range(10, 17))
 SETTLED_PERIODS = 3
@@ -99,7 +98,7 @@ def divider_bench():
 
     # fastest band at the fast end of the window
     middle, cpu_total = characterise.vmid(corner, folder)
-    volts = middle - WINDOW_V
+    volts = middle - model_bench.WINDOW_V
     early, cpu = early_frequency(corner, folder, volts)
     cpu_total += cpu
     print(f"divider: band {TOP_BAND} at vctl {volts:.4f} V runs at {early / 1e6:.1f} MHz on the ring deck "
