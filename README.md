@@ -44,7 +44,7 @@ The ring (its delay cells, band bank and first-stage buffers) is drawn by `layou
 | duty after trim, ten samples (%) | 49.40 to 50.62 | | | 48 to 52 | duty, extraction and logic in Icarus |
 | duty after trim at the corners (%) | 49.69 to 50.21 | 50.12 to 50.24 | 50.29 to 50.39 | 48 to 52 (project row) | duty, extraction and logic in Icarus |
 | detector trip, pair and single-ended modes (% of duty) | +0.32, +0.65 | +0.20, +0.45 | +0.01, +0.68 | | duty, schematic detector on the extraction |
-| lock, first reference cycle from which every later error stays within 40 ps, with 20 cycles or more after it | 45 | 63 | 39 | at most 100 | loop, settling run fitted to the extraction |
+| lock, first reference cycle from which every later error stays within 40 ps, with 20 cycles or more after it, started at the 800 MHz lock point's band and vctl with the reference 1 ns ahead. Released from vmid, as the sequencer does, the loop takes longer: in the relock row's model runs LOCK releases it from vmid 97 cycles after the band write, and it locks 62 to 83 (typical), 135 to 193 (slow) and 56 to 69 (fast) cycles after that release (the relock row's figures less those 97), so at slow it fails to lock within 100 cycles of the release | 45 | 63 | 39 | at most 100 | loop, settling run fitted to the extraction; from vmid, model, the logic's bench in Icarus on the corner's values |
 | largest error after lock (ps) | 35.3 | 37.1 | 34.2 | | loop, settling run |
 | phase-0 edges in each divider period of the ten transistor edges | 16 | 16 | 16 | 16 | loop, loop deck with the extraction |
 | error reduction over the ten transistor edges, vctl falling at the first | 96% | 72% | 100% | falls | loop, loop deck with the extraction |
